@@ -1,0 +1,1 @@
+"""pam4tx's model: the channel, and the link model built on the block simulations."""
