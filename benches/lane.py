@@ -192,6 +192,7 @@ def lane_deck(ics, t_end, wscale, frames):
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(ics.items())]
     probes = ["v(rxp)", "v(rxn)", "v(xlane.vs)", "v(xlane.vrp)", "v(xlane.vrn)", "i(vdd)", "v(sclk)",
               *(f"v(xlane.{n}{k})" for n in ("mm", "ml", "om", "ol", "lm", "ll", "p", "q") for k in range(4)),
+              *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
               *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
               f"tran 0.5p {t_end*1e12:.1f}p 0 1p", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
@@ -298,6 +299,23 @@ def main():
                 if changes.size == 0:
                     continue                                     # a lane that never changed has no hand-off
                 margins[f"{lane}{k}"] = rx.window_margin(changes, opens[:n], closes[:n]) / UI
+        # retime flop inputs around their capture edges (rising q at the flop): rank 1 on q2; main lane k
+        # (k = 1..3) re-captured from rank-1 node r_k on q(k+2); post lane k from main lane k-1 on q(k+2)
+        rise = {k: rx.crossings(tw, col[f"v(xlane.q{k})"][inside], half, "rise") for k in range(4)}
+        flops = {}
+        for bit, inst in (("m", "xrtm"), ("l", "xrtl")):
+            for k in range(4):
+                flops[f"rank1_{bit}{k}"] = (col[f"v(xlane.l{bit}{k})"], rise[2])
+                flops[f"post_{bit}{k}"] = (col[f"v(xlane.m{bit}{(k - 1) % 4})"], rise[(k + 2) % 4])
+            for k in (1, 2, 3):
+                flops[f"main_{bit}{k}"] = (col[f"v(xlane.{inst}.r{k})"], rise[(k + 2) % 4])
+        retime_in = {}
+        for name, (wave, edges) in flops.items():
+            changes = rx.crossings(tw, wave[inside], half)
+            if changes.size:
+                retime_in[name] = rx.edge_margin(changes, edges) / UI
+        flop_name, flop_margin = rx.worst(retime_in)
+        margins[flop_name] = flop_margin
         lane_name, handoff = rx.worst(margins)
         # mux84 inputs around the rising edge of sclk that captures them
         sclk_rise = rx.crossings(tw, col["v(sclk)"][inside], half, "rise")
@@ -329,8 +347,9 @@ def main():
     print(f"energy_pj_per_bit = {e_bit*1e12:.4f}")
     print(f"power_mw = {e_bit * 25.6e9 * 1e3:.3f}")
     print(f"handoff_margin_ui = {handoff:.3f}")
-    print(f"# worst hand-off: lane {lane_name}; worst mux84 input: {mux_name}")
+    print(f"# worst hand-off: {lane_name}; worst retime flop input: {flop_name}; worst mux84 input: {mux_name}")
     print(f"mux84_input_margin_ui = {mux_margin:.3f}")
+    print(f"retime_input_margin_ui = {flop_margin:.3f}")
     if args.plot:
         plot_eye(samples, p_slice, args.plot, args.corner, errors, bits)
 
