@@ -37,9 +37,9 @@ ROOT = ngrun.ROOT
 UI = rx.UI_S
 T_CK = 4 * UI                      # 3.2 GHz quarter-phase clocks
 T_SCLK = 8 * UI                    # 1.6 GHz
-LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "predrv", "drv", "pad", "sreg", "rreg"]
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L",
-             "TIELOx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
+             "INVx2_ASAP7_75t_L"]
 REG_NETS = ("vs", "vrp", "vrn", "vref", "ib_r")   # nets between the regulators and the driver, inside tx_lane
 WIRING = ["circuits/txdrv.sp", "circuits/tx_lane.sp", "circuits/channel.sp"]
 
@@ -52,10 +52,13 @@ REXT_OHM = 5.00e3
 RX_TERM_OHM = 100.0
 RX_PAD_F = 150e-15                 # matching pad capacitance, bench side, no spread
 CLOCK_EDGE_S = 15e-12
-T_RESET_S = 0.4e-9                 # rst_n released here
-WARMUP_SYMBOLS = 40                # >= 32 after data first reach the pads, plus the channel's delay
-COUNT_SYMBOLS = 132                # >= 127: one whole PRBS7 period of symbols (254 bits) and a few more
-FIRST_DATA_S = 2.2e-9              # sclk starts a few ck0 cycles after reset; data reach the pads ~1 ns later
+T_RESET_S = 0.15e-9                # rst_n released here: clkdiv raises sclk on the 3rd ck0 edge after (~1.0 ns)
+FIRST_DATA_S = 2.0e-9              # data launched at sclk's first rise reach the pads ~1 ns later
+WARMUP_SYMBOLS = 36                # >= 32 after data first reach the pads, plus the channel's 0.30 ns (3.9 UI)
+COUNT_SYMBOLS = 128                # >= 127: one whole PRBS7 period of symbols (254 bits) and one more
+LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after a bench ck0 rise: 100 ps after sclk's
+                                   # rise at tt (sclk follows ck0 by 56 ps), mid-way in mux84's capture window
+T_MAX_STEP_S = 2e-12               # the transient's largest step
 PHASES = 64
 
 
@@ -96,44 +99,68 @@ def static_codes():
     return lines
 
 
-def common_parts(wscale):
-    """Supplies, reference, channel and receiver: the same in the DC and the transient decks."""
+def supplies(wscale):
+    """Supplies and the bench reference: the lane's VDD (measured), the bench's own VDD, iref, R_ext."""
     return [
         f".param wscale={wscale}",
         "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
-        f"* bench reference: iref into sreg (an ideal source with 10 MOhm beside it), R_ext to ground, no spread",
+        "* bench reference: iref into sreg (an ideal source with 10 MOhm beside it), R_ext to ground, no spread",
         f"iiref vddb iref {IREF_A}", "riref vddb iref 10meg",
         f"rrext rext 0 {REXT_OHM}",
-        "* channel to the bench receiver: pads of 150 fF (no spread), 100 Ohm termination",
+        "Cw_iref iref 0 {0.15f*cscale*wscale}", "Cw_rext rext 0 {0.15f*cscale*wscale}"]
+
+
+def receiver(wscale):
+    """Channel to the bench receiver: pads of 150 fF (no spread), 100 Ohm termination; port wire loads."""
+    return [
         "xch padp padn rxp rxn channel",
         f"crxp rxp 0 {RX_PAD_F}", f"crxn rxn 0 {RX_PAD_F}", f"rterm rxp rxn {RX_TERM_OHM}",
-        "* wire loads of the lane's port nets",
-        *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("padp", "padn", "sclk", "sclkb", "wclk", "iref", "rext")),
-    ]
+        *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("padp", "padn"))]
 
 
-def reg_dc_deck(symbol, wscale):
-    """A DC deck of the regulators with the driver held at one symbol (0..3), for the operating point."""
+# Rails at which the driver's own DC runs hold V_s, V_rp and V_rn (typical values; the regulators then
+# set their own), and the predrivers' mean rail currents in data mode (random symbols at 12.8 GBd,
+# benches/blocks/txdrv_tran.sp at tt), which load the regulators' DC run as resistors.
+RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}
+PREDRIVER_RAIL_A = {"vrp": 149e-6, "vrn": 70.5e-6}
+
+
+def driver_dc_deck(symbol, wscale):
+    """A DC deck of the driver held at one symbol (0..3) on bench rails: its V_s current at that symbol."""
     m, l = symbol >> 1, symbol & 1
     data = {"smm": m, "smmb": 1 - m, "sml": l, "smlb": 1 - l, "spm": m, "spmb": 1 - m, "spl": l, "spla": 1 - l}
-    lines = [f"regulators at symbol {symbol}", ".include header.spice", ".include cells.spice",
-             *(f".include {ROOT / w}" for w in WIRING[:1] + WIRING[2:]), *common_parts(wscale), *static_codes()]
+    lines = [f"driver at symbol {symbol}", ".include header.spice", ".include cells.spice",
+             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[2]}", *supplies(wscale)[:3],
+             *receiver(wscale), *static_codes()]
     lines += [tie(net, bit) for net, bit in data.items()]
+    lines += [f"vrail_{n} {n} 0 {v}" for n, v in RAILS_V.items()]
+    lines += [".option klu"]            # the op of the driver with the channel's ladder is ~4x faster on KLU
     lines += [
         "xtxdrv smm smmb sml smlb spm spmb spl spla tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
         "+ corep coren vs vrp vrn vdd 0 txdrv",
         "xpadp padp corep 0 pad", "xpadn padn coren 0 pad",
-        "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd 0 sreg",
-        "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd 0 rreg",
-        "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f",
-        ".control", "op", "print all", ".endc", ".end"]
+        ".control", "op", "print i(vrail_vs) v(rxp) v(rxn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reg_dc_deck(i_vs, wscale):
+    """A DC deck of the regulators at their data-mode loads: the driver's mean V_s current and the
+    predrivers' mean rail currents, each as a resistor at its rail's typical voltage."""
+    lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
+             *supplies(wscale), *static_codes(),
+             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd 0 sreg",
+             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd 0 rreg",
+             f"rload_vs vs 0 {RAILS_V['vs'] / i_vs:.4f}",
+             *(f"rload_{n} {n} 0 {RAILS_V[n] / i:.4f}" for n, i in PREDRIVER_RAIL_A.items()),
+             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f",
+             ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def op_nodes(text, prefixes):
     """Node voltages 'name = value' of op's print all, for nodes under the instances named."""
     nodes = {}
-    for name, value in re.findall(r"(?m)^\s*v?\(?([\w.#:]+)\)?\s*=\s*([-+\d.eE]+)\s*$", text):
+    for name, value in re.findall(r"(?m)^\s*(?:v\()?([\w.#:]+)\)?\s*=\s*([-+\d.eE]+)\s*$", text):
         if name.lower().startswith(prefixes) and "#" not in name:
             nodes[name.lower()] = float(value)
     return nodes
@@ -145,7 +172,7 @@ def data_pwl(bits_per_sclk, n_periods, t0):
     for lane in range(16):
         points = []
         for j in range(n_periods):
-            v = "{vdd}" if not bits_per_sclk[j][lane] else "0"      # flops give QN: feed the inverse
+            v = "{vdd}" if not bits_per_sclk[j][lane] else "0"      # the kit inverter inverts: feed the inverse
             t = t0 + j * T_SCLK
             points.append(f"{t*1e12:.3f}p {v} {(t + 10e-12)*1e12:.3f}p {v}")
         pwl[lane] = " ".join(points)
@@ -164,7 +191,7 @@ def pattern(n_symbols):
 
 def lane_deck(ics, t_end, wscale, frames):
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
-             ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *common_parts(wscale), *static_codes()]
+             ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *receiver(wscale), *static_codes()]
     # quarter-phase clocks: PULSE through 100 Ohm into kit buffers (real edges and source impedance)
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = k * UI
@@ -175,27 +202,30 @@ def lane_deck(ics, t_end, wscale, frames):
     lines += [f"vsrc_rst src_rst 0 pwl(0 0 {T_RESET_S*1e12:.1f}p 0 {(T_RESET_S + 20e-12)*1e12:.1f}p {{vdd}})",
               "rsrc_rst src_rst in_rst 100", "xbuf_rst 0 vddb in_rst rst_n BUFx2_ASAP7_75t_L",
               "Cw_rst_n rst_n 0 {0.15f*cscale*wscale}"]
-    # the logic's launch: kit flops clocked by the lane's sclk through a kit buffer (the logic's clock tree)
-    lines += ["xbuf_sclk 0 vddb sclk lsclk BUFx4_ASAP7_75t_L", "Cw_lsclk lsclk 0 {0.15f*cscale*wscale}"]
-    # data change mid-way between sclk edges: 2 UI after a ck0 rise, whichever ck0 edge sclk rises on
-    pwl = data_pwl(frames, len(frames), 2 * UI)
+    # the logic's outputs: one sclk period a frame, through 100 Ohm into kit inverters (real edges and
+    # source impedance), changing LAUNCH_AFTER_CK0_S after a bench ck0 rise (both parities of sclk are safe)
+    pwl = data_pwl(frames, len(frames), LAUNCH_AFTER_CK0_S)
     names = [f"dm{k}" for k in range(8)] + [f"dl{k}" for k in range(8)]
     for lane, name in enumerate(names):
         lines += [f"vsrc_{name} src_{name} 0 pwl({pwl[lane]})", f"rsrc_{name} src_{name} in_{name} 100",
-                  f"xff_{name} 0 vddb lsclk in_{name} q_{name} DFFHQNx1_ASAP7_75t_L",
-                  f"xob_{name} 0 vddb q_{name} {name} BUFx2_ASAP7_75t_L",
-                  f"Cw_{name} {name} 0 {{0.15f*cscale*wscale}}", f"Cw_q_{name} q_{name} 0 {{0.15f*cscale*wscale}}"]
+                  f"xob_{name} 0 vddb in_{name} {name} INVx2_ASAP7_75t_L",
+                  f"Cw_{name} {name} 0 {{0.15f*cscale*wscale}}"]
     lines += ["xlane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7",
               "+ ck0 ck90 ck180 ck270 rst_n s0 s1 s2 s3 tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
               "+ en_sreg en_rreg iref rext padp padn sclk sclkb wclk vs_rdy vr_rdy vdd 0 tx_lane",
-              "xwclk 0 vddb wclk wclk_b INVx2_ASAP7_75t_L", "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
+              *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("sclk", "sclkb", "wclk")),
+              "xwclk 0 vddb wclk wclk_b INVx2_ASAP7_75t_L", "xsclkb 0 vddb sclkb sclkb_b INVx2_ASAP7_75t_L", "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
+    # the regulators start at their data-mode operating point (uic: no operating point of the whole lane,
+    # whose DC solution ngspice does not find at -40 C); every other node starts at 0 and settles in warm-up
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(ics.items())]
     probes = ["v(rxp)", "v(rxn)", "v(xlane.vs)", "v(xlane.vrp)", "v(xlane.vrn)", "i(vdd)", "v(sclk)",
               *(f"v(xlane.{n}{k})" for n in ("mm", "ml", "om", "ol", "lm", "ll", "p", "q") for k in range(4)),
               *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
               *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
+    # abstol 100 pA (default 1 pA): the default needs ~15 Newton iterations a step on ASAP7, 10x the run time
+    lines += [".option abstol=1e-10"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran 0.5p {t_end*1e12:.1f}p 0 1p", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
+              f"tran 0.5p {t_end*1e12:.1f}p 0 {T_MAX_STEP_S*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
@@ -227,25 +257,39 @@ def main():
     except (ngrun.SpiceError, OSError) as error:
         fail(str(error))
 
-    # 1. the regulators' data-mode operating point
-    ops = []
+    # 1. the regulators' data-mode operating point: the driver's V_s current at an outer and an inner
+    # symbol (the four levels are equally likely: the data-mode mean is their mean), then the regulators
+    # at that load and the predrivers' mean rail currents
+    currents = []
     for symbol in (0, 1):
-        sub = folder / f"op{symbol}"
+        sub = folder / f"drv{symbol}"
         sub.mkdir(exist_ok=True)
         for f in ("header.spice", "cells.spice"):
             (sub / f).write_text((folder / f).read_text())
         try:
-            text, _ = ngrun.run(reg_dc_deck(symbol, args.wscale), sub)
+            text, _ = ngrun.run(driver_dc_deck(symbol, args.wscale), sub)
         except ngrun.SpiceError as error:
-            fail(f"regulator operating point: {error}")
-        nodes = op_nodes(text, ("xsreg.", "xrreg.", "vs", "vrp", "vrn", "vref", "ib_r"))
-        ops.append({name: v for name, v in nodes.items() if name.startswith(("xsreg.", "xrreg.")) or name in REG_NETS})
-    if not ops[0] or ops[0].keys() != ops[1].keys():
-        fail("the two operating points gave no or different regulator nodes")
-    ics = {}
-    for name in ops[0]:
-        mean = (ops[0][name] + ops[1][name]) / 2
-        ics["xlane." + name] = mean
+            fail(f"driver operating point: {error}")
+        found = re.search(r"(?m)^i\(vrail_vs\)\s*=\s*(\S+)", text)
+        if not found:
+            fail(f"driver operating point at symbol {symbol}: no V_s current printed")
+        currents.append(-float(found[1]))
+    i_vs = sum(currents) / 2
+    if not 0.2e-3 < i_vs < 10e-3:
+        fail(f"the driver's mean V_s current {i_vs*1e3:.3f} mA is not a driver's")
+    sub = folder / "reg"
+    sub.mkdir(exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    try:
+        text, _ = ngrun.run(reg_dc_deck(i_vs, args.wscale), sub)
+    except ngrun.SpiceError as error:
+        fail(f"regulator operating point: {error}")
+    nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS))
+    ics = {"xlane." + n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS}
+    if not all("xlane." + n in ics for n in REG_NETS):
+        fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS))
+    print(f"vs_load_ma = {i_vs*1e3:.4f}")
     vs_dc = ics["xlane.vs"]
     print(f"vs_op_mv = {vs_dc*1e3:.2f}")
     print(f"vrp_op_mv = {ics['xlane.vrp']*1e3:.2f}")

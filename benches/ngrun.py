@@ -90,8 +90,12 @@ def spiceinit_dir():
         return Path(os.environ["SPICE_USERINIT_DIR"])
     folder = ROOT / "build" / "spice"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                                       f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n"
+    path = folder / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        spare = folder / f".spiceinit.{os.getpid()}"          # runs side by side never see a half-written file
+        spare.write_text(text)
+        os.replace(spare, path)
     return folder
 
 

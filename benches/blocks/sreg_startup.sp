@@ -1,0 +1,51 @@
+* sreg start-up: en rises at 200 ns (through a kit inverter pair from a 20 ps-edge source); time to rdy, V_s overshoot
+* Code 8, bench iref 60 uA (100 MOhm) and R_ext 5.00 kOhm, ib_r into a 16-fin diode NMOS, rdy into a kit inverter.
+* V_s is loaded by the driver holding a static outer symbol (1.3 mA at code 8: 198 Ohm), as when the sequencer
+* raises en_sreg. Coarse step (the plan's regulator settling at a coarse step): 1 ns maximum.
+* Prints the time from en to rdy high (50 % of VDD), the time for V_s to come within 1 % of its final value,
+* the overshoot, the final V_s and whether rdy stayed low before en.
+.include header.spice
+.include cells.spice
+.param wscale=1
+.option pivrel=0.1 gmin=1e-13 ; the default pivoting and gmin fail to find the operating point at ss_cold with this block
+vdd vdd 0 {vdd}
+vss vss 0 0
+vlo lo 0 0
+vhi hi 0 {vdd}
+iref vdd iref 60u
+rirefp vdd iref 100meg
+rext rext vss 5k
+rs0 lo s0 1k
+rs1 lo s1 1k
+rs2 lo s2 1k
+rs3 hi s3 1k
+ven ena 0 pwl(0 0 200n 0 200.02n {vdd})
+rena ena enb 100
+xe1 vss vdd enb enc INVx2_ASAP7_75t_L
+xe2 vss vdd enc en INVx2_ASAP7_75t_L
+xs iref rext s0 s1 s2 s3 en vref vs ibr rdy vdd vss sreg
+cref vref vss 2f
+nrr ibr ibr vss vss nmos_lvt l=20n nfin=4 m=4
+xr vss vdd rdy rdyb INVx1_ASAP7_75t_L
+rload vs vss {0.25/0.97/1.3m}
+vbrk brk 0 pulse(0 1 199n 5p 5p 10p 40p 400)   ; time points every 20 ps over the en edge (200..215 ns): with
+rbrk brk 0 1k                                   ; 1 ns steps there the solver lost the operating point (timestep too small)
+.tran 1n 8u 0 1n
+.control
+run
+meas tran rdy_pre max v(rdy) from=10n to=199n
+meas tran t_en when v(en)=0.5*v(vdd) rise=1
+meas tran t_rdy when v(rdy)=0.5*v(vdd) rise=1
+meas tran vs_fin avg v(vs) from=7.5u to=8u
+meas tran vs_max max v(vs) from=200n to=8u
+let lo1 = 0.99*vs_fin
+let hi1 = 1.01*vs_fin
+meas tran t_in1 when v(vs)=lo1 rise=1
+let startup_rdy_us = 1e6*(t_rdy - t_en)
+let startup_vs1pct_us = 1e6*(t_in1 - t_en)
+let startup_overshoot_pct = 100*(vs_max/vs_fin - 1)
+let startup_vs_final = vs_fin
+let rdy_before_en = rdy_pre
+print startup_rdy_us startup_vs1pct_us startup_overshoot_pct startup_vs_final rdy_before_en
+.endc
+.end

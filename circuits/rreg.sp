@@ -1,0 +1,331 @@
+* rreg: replica regulator. Two loops (D2) set the predriver rails: V_rn (pull-down gates swing 0..V_rn) and
+* V_rp (pull-up gates swing 0..V_rp), each from a replica of the driver's unit leg (circuits/drv.sp, UNIT LEG)
+* carrying a copy of ib_r = V_s/R_ext, so the driver's output impedance follows R_ext at every swing code.
+*
+* Ports (in order):
+*   ib_r   in   analog  current V_s/R_ext sourced by sreg into this pin (51.5 uA at code 8, 0.6..1.2 x over the
+*                       codes); sunk by a self-biased cascoded NMOS diode; pin at 0.20..0.43 V (ss_hot code 0 ..
+*                       ss_cold code 15; sreg allows <= 0.44 V)
+*   vref   in   analog  V_ref = 0.3 V from sreg; not used by this cut (kept for the plan's port list)
+*   vs     in   V_s     driver supply (0.155..0.309 V); compared with the replicas; 1.3 uA divider load
+*   en     in   VDD     enable; low: bias off, vset and rails pulled to vss, rdy low; high: soft start from 0
+*   vrn    out  V_rn    pull-down predriver rail, 0.35..0.59 V over corners and codes; 400 pF bypass inside
+*   vrp    out  V_rp    pull-up predriver rail, 0.38..0.55 V; 400 pF bypass inside
+*   rdy    out  VDD     high while en and both replica nodes sit inside a window of about +-23 mV
+*                       (nU_T ln 2, 18..33 mV over temperature) around their targets
+*   vdd vss
+*
+* Load sized for: each rail feeds the predrivers' final inverters (circuits/predrv.sp): ~1 mA average in data
+* mode at 12.8 GBd, ~0 with static symbols or idle; the step between them is the design case (benches/blocks/
+* rreg_step.sp). The driver's side is 216 unit legs = 50 Ohm.
+* Budget (plan): predrivers and rreg 1.8 mW at tt together; zout: each loop +-3 %, mismatch sigma <= 2 % (D7);
+* regulators settled <= 5 us; V_rp, V_rn <= VDD - 60 mV at ss corners.
+* Measured (schematic, rreg_dc.sp): 655 uA from VDD at tt code 8 (0.46 mW), 419 uA at code 0, 773 uA at code 15.
+*
+* What the loops regulate: the slope dV/dI at V_s/2, not V/I. For a leg whose current is quadratic in its
+* voltage, I = aV - bV^2, the chord V/I at V equals the tangent dV/dI at V/2 (mean-value theorem). The unit
+* leg is a FET with 65 % of its resistance in a series resistor, close to quadratic; where V/I equals dV/dI at
+* V_s/2 was read off the leg's own I-V at the four corners and codes 0, 8, 15 (benches/blocks/rreg_chord.sp):
+*   pull-down: V/I at 7/8 V_s is 0.997..1.013 x dV/dI at V_s/2 (the real curve's tangent at V_s/2 sits a little
+*     under the quadratic's). So the pull-down replica's top is held at 7/8 V_s (a divider tap), target 1.005 x.
+*   pull-up: with its pad end at vss and its V_s end held at V_s it is the chord over the whole swing; V/I there
+*     is 1.006..1.077 x dV/dI at tt codes 0/8 and at ss, 1.12 at tt code 15, 1.07..1.23 x at ff_cold, where the
+*     leg's FET runs near threshold at mid-level. Target 1.05 x: dV/dI within -6..+4 % at tt and ss, but
+*     -8 %/-10 % at ff_cold codes 8/15 (not met at ff_cold code 15; see the report of this cut).
+*   The plan's first form, V/I at V_s/2, is 0.89..0.99 x dV/dI (pull-down) and 1.04..2.4 x (pull-up) there.
+*
+* Structure
+*   bias     ib_r -> N_bi (2048 fins, 1.2 kOhm, self-biased cascode via R_bx) -> N_bo -> P_d (512 fins, 2 kOhm,
+*            self-biased cascode via R_pbc) -> bias line pb, cascode line vbc. Replica sources are P copies of
+*            ratio k with source resistors 2k/k (ratio exact), cascoded by vbc so their Vsd equals P_d's whatever
+*            the replica voltage: k within +2.0/+0.6/+0.3 % at tt codes 0/8/15 (rreg_dc.sp kerr_*).
+*   replicas pull-down: 10 units (30 fins) at 7/8 V_s: k_n = 0.875 x 5 kOhm x 10 / (10.8 kOhm x 1.005) = 4.031,
+*            set 2 % low for the copies' measured excess: 3.953 (506/128). Pull-up: 8 units (72 fins) at V_s:
+*            k_p = 5 kOhm x 8 / (10.8 kOhm x 1.05) = 3.527, set to 3.461 (443/128).
+*   loops    (each rail) outer: amplifier A (PMOS-input symmetrical OTA, 1024-fin pair, cascoded mirrors, 16 uA
+*            tail) integrates replica - target on C_c into vset; DC error = A's offset (-0.3..-1.3 mV measured,
+*            systematic). Inner: amplifier B (PMOS-input symmetrical OTA, 20 uA tail, full-swing output) holds
+*            rail/2 = vset through the PMOS pass device (480 fins) on the 400 pF bypass; the outer loop removes
+*            B's offset and the load regulation (rail shift at 1 mA: < 0.1 mV at DC, 0.7 mV at ss_hot).
+*            rreg_loop.sp at tt: inner 55 MHz / 54 deg at 1 mA; outer 2.5 MHz / 58 deg (N), 3.4 MHz / 46 deg (P)
+*            at idle; ff_cold idle only 36 / 27 deg (4..7 dB peaking): the outer crossover rises there.
+*   rdy      four PMOS-input comparators with a 2:1 pair (built-in offset nU_T ln 2) on a wired NOR (no stacked
+*            devices), a 20 fF filter and two inverters.
+*
+* Mismatch (sigma_Vt = 30 mV/sqrt(fins), by hand, code 8, tt):
+*   replica FETs: d ln R / dVt ~ 2.7 /V (the FET's 35 % share at Vov ~0.15 V): pull-down 30 fins 1.5 %, pull-up
+*   72 fins 0.95 %. Mirrors: N 2048/2048 fins at 0.062 + 0.034 V: 1.0 %; P 512/2024 at 0.103 + 0.034 V: 1.1 %.
+*   Amplifier A: pair 1024 fins 1.33 mV, N copies 0.76 mV, P mirror 0.67 mV: 1.7 mV = 0.74 % of 7/8 V_s.
+*   zout sigma: pull-down 2.2 %, pull-up 1.8 % (D7 asks <= 2 %; the pull-down misses it by this estimate).
+*   The replicas have 30 and 72 fins, not the >= 100 of D7: at the leg's own operating point 100 pull-down fins
+*   draw 0.8 mA (0.56 mW) and 100 pull-up fins 0.29 mA; series units would move each FET's source and break the
+*   replica. Not simulated with delvtrand seeds in this cut.
+*
+.subckt rreg ib_r vref vs en vrn vrp rdy vdd vss
+
+* ---- enable ----
+Nie_p enb en vdd vdd pmos_lvt l=20n nfin=2                 ; enb for the switches below (static, 2 fins)
+Nie_n enb en vss vss nmos_lvt l=20n nfin=1
+
+* ---- bias: ib_r -> N diode (self-biased cascode) -> N copy -> P diode pb ----
+Rbx ib_r gbn {2.0k*rscale}                                 ; self-biased cascode: N_bi's Vds ~ I R (62..124 mV), N_bic keeps Vgs - I R
+Nbic gbn ib_r xbi vss nmos_lvt l=20n nfin=4 m=512          ; input cascode, same density as N_bi (at 125 C, code 0 both near triode: +8 %)
+Nbi xbi gbn sbi vss nmos_lvt l=20n nfin=4 m=512            ; input diode, 2048 fins at 25 nA/fin (gmid_nmos_tt gm/ID ~ 36); 1.0 % with N_bo
+Rbi sbi vss {1.2k*rscale}                                  ; degeneration 62 mV at code 8: mirror error / (0.062 + 0.034 V); pin <= 0.43 V
+Nbo xbo gbn sbo vss nmos_lvt l=20n nfin=4 m=512            ; N copy 1:1 into the P diode
+Rbo sbo vss {1.2k*rscale}
+Nboc pbx ib_r xbo vss nmos_lvt l=20n nfin=4 m=512          ; output cascode: N_bo's Vds = N_bi's
+Nbs vbc en pbx vss nmos_lvt l=20n nfin=4 m=8                ; enable switch, 32 fins: < 5 mV at 62 uA
+Npd xpd pb spd vdd pmos_lvt l=20n nfin=4 m=128             ; P master diode, 512 fins at 0.1 uA/fin (gmid_pmos_tt gm/ID ~ 33)
+Rpd vdd spd {2k*rscale}                                    ; 0.103 V at code 8: P mirror error / (0.103 + 0.034 V); headroom at ss_cold
+Npdc pb vbc xpd vdd pmos_lvt l=20n nfin=4 m=128            ; self-biased cascode, same density as P_d
+Rpbc pb vbc {2.0k*rscale}                                  ; P_d's Vsd ~ I R (62..124 mV) in P_d and every copy alike
+Npu pb en vdd vdd pmos_lvt l=20n nfin=2                    ; en low: pb to VDD, every P copy off
+
+* ---- replica sources: k x ib_r, cascoded ----
+Nsrn xsrn pb ssrn vdd pmos_lvt l=20n nfin=4 m=506          ; k_n = 506/128 = 3.953: 4.031 less 2 % (the copies run 1..4 % high at tt, rreg_dc)
+Rsrn vdd ssrn {2k*128/506*rscale}
+Nsrnc dn vbc xsrn vdd pmos_lvt l=20n nfin=4 m=506          ; cascode: the copy's Vsd = P_d's whatever dn is
+Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=443          ; k_p = 443/128 = 3.461: 3.531 less 2 %
+Rsrp vdd ssrp {2k*128/443*rscale}
+Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=443
+
+* ---- replicas: the driver's unit leg (circuits/drv.sp UNIT LEG), units in parallel ----
+Rrn dn yrn {7k/10*rscale}                                  ; pull-down replica: 10 units: R_dn/10 from the pad side
+Nrn yrn vrn vss vss nmos_lvt l=20n nfin=3 m=10             ; 10 x 3 fins, gate on the rail it regulates
+Nrp dp vrp xrp vss nmos_lvt l=20n nfin=9 m=8               ; pull-up replica: 8 units: FET from the V_s side (dp = V_s)
+Rrp xrp vss {7k/8*rscale}                                  ; R_up/8 to the pad side, here vss (the chord's far end)
+
+* ---- targets: 7/8 V_s for the pull-down replica, V_s itself for the pull-up ----
+Rt1 vs tn {25k*rscale}                                     ; 7/8 tap, 200 kOhm: 1.3 uA from V_s; ratio exact
+Rt2 tn vss {175k*rscale}
+
+* ==== loop N (pull-down rail vrn) ====
+* amplifier A_n: vset rises when dn > tn
+Nan_t at_n pb sat_n vdd pmos_lvt l=20n nfin=4 m=40         ; tail 40/128 ib_r = 16 uA: >= 8 nA/fin in the pair, above the 1.5 nA/fin floor at 125 C
+Rn_at vdd sat_n {9.6k*rscale}
+Nan_a aa_n tn at_n vdd pmos_lvt l=20n nfin=4 m=256         ; input pair 2 x 1024 fins: 1.33 mV sigma; 8 nA/fin, weak inversion
+Nan_b ab_n dn at_n vdd pmos_lvt l=20n nfin=4 m=256
+Nan_la aa_n aa_n san_la vss nmos_lvt l=20n nfin=4 m=256    ; NMOS diodes 1024 fins, 6.25 kOhm (50 mV): fits under the pair at code 0
+Rn_la san_la vss {6.25k*rscale}
+Nan_lb ab_n ab_n san_lb vss nmos_lvt l=20n nfin=4 m=256
+Rn_lb san_lb vss {6.25k*rscale}
+Nan_ma xma_n aa_n san_ma vss nmos_lvt l=20n nfin=4 m=256   ; a-side copy to the P mirror
+Rn_ma san_ma vss {6.25k*rscale}
+Nan_mac am_n vcn_n xma_n vss nmos_lvt l=20n nfin=4 m=64    ; cascode: copy's Vds = diode's (without it, 2.6 mV systematic offset)
+Nan_mb xmb_n ab_n san_mb vss nmos_lvt l=20n nfin=4 m=256   ; b-side copy sinks from vset
+Rn_mb san_mb vss {6.25k*rscale}
+Nan_mbc vset_n vcn_n xmb_n vss nmos_lvt l=20n nfin=4 m=64
+Nan_pm xpm_n am_n san_pm vdd pmos_lvt l=20n nfin=4 m=64    ; P mirror diode 256 fins, 12.5 kOhm (0.1 V), gate on its cascode's drain
+Nan_pmc am_n vcp_n xpm_n vdd pmos_lvt l=20n nfin=4 m=64   ; low-voltage cascode: xpm = xpo (without it, 1..3 mV offset growing with V_s)
+Rn_pm vdd san_pm {12.5k*rscale}
+Nan_po xpo_n am_n san_po vdd pmos_lvt l=20n nfin=4 m=64
+Rn_po vdd san_po {12.5k*rscale}
+Nan_poc vset_n vcp_n xpo_n vdd pmos_lvt l=20n nfin=4 m=64  ; output cascode
+Cn_c vset_n vss {30p*cscale}                               ; outer dominant pole: crossover ~2.5 MHz, under the inner loop at idle (rreg_loop.sp)
+Nan_off vset_n enb vss vss nmos_lvt l=20n nfin=1           ; en low: vset to 0 (soft start from 0 at enable)
+Nan_cb vcn_n pb san_cb vdd pmos_lvt l=20n nfin=4 m=3       ; cascode biases, 1.2 uA
+Rn_cb vdd san_cb {128k*rscale}
+Nan_cn vcn_n vcn_n vss vss nmos_lvt l=20n nfin=1           ; vcn = Vgs of 1 fin at 1.2 uA ~0.28 V
+Nan_cn2 vcp_n vcn_n vss vss nmos_lvt l=20n nfin=1
+Nan_cp vcp_n vcp_n vdd vdd pmos_lvt l=20n nfin=1           ; vcp = VDD - ~0.3 V
+* rail divider: h = V_rn / 2 for B (PMOS inputs need <= ~0.3 V); 20 uA bleed keeps P_pass alive
+Rn_d1 vrn hn {10k*rscale}
+Rn_d2 hn vss {10k*rscale}
+* amplifier B_n: symmetrical OTA, gp falls when hn < vset
+Nbn_t bt_n pb sbt_n vdd pmos_lvt l=20n nfin=4 m=50         ; tail 50/128 ib_r = 20 uA
+Rn_bt vdd sbt_n {7.68k*rscale}
+Nbn_a ba_n vset_n bt_n vdd pmos_lvt l=20n nfin=4 m=4       ; 16 fins at 0.6 uA/fin: gm/ID ~ 25, small gate load on vset
+Nbn_b bb_n hn bt_n vdd pmos_lvt l=20n nfin=4 m=4
+Nbn_da ba_n ba_n vss vss nmos_lvt l=20n nfin=2 m=4
+Nbn_db bb_n bb_n vss vss nmos_lvt l=20n nfin=2 m=4
+Nbn_ma bm_n ba_n vss vss nmos_lvt l=20n nfin=2 m=4
+Nbn_pm bm_n bm_n vdd vdd pmos_lvt l=20n nfin=2 m=4
+Nbn_po gp_n bm_n vdd vdd pmos_lvt l=20n nfin=2 m=4         ; output swings 0.05..VDD-0.05: P_pass from off to full on
+Nbn_mb gp_n bb_n vss vss nmos_lvt l=20n nfin=2 m=4
+Nbn_off gp_n en vdd vdd pmos_lvt l=20n nfin=2              ; en low: pass device off
+* pass device and bypass
+Npass_n vrn gp_n vdd vdd pmos_lvt l=20n nfin=4 m=120       ; 480 fins: 1 mA at Vsd 60 mV with Vsg 0.5 V at ss_hot (2.5..3.6 uA/fin: one-off triode sweep, no table holds Vsd 60 mV)
+Cn_out vrn vss {400p*cscale}                               ; bypass: the inner loop takes ~5..6 ns to pick up a 1 mA step: 1 mA x 6 ns / 400 pF = 15 mV (rreg_step.sp)
+Nn_dis vrn enb vss vss nmos_lvt l=20n nfin=2               ; en low: rail to vss
+
+* ==== loop P (pull-up rail vrp): the same, target V_s itself ====
+Nap_t at_p pb sat_p vdd pmos_lvt l=20n nfin=4 m=40
+Rp_at vdd sat_p {9.6k*rscale}
+Nap_a aa_p vs at_p vdd pmos_lvt l=20n nfin=4 m=256
+Nap_b ab_p dp at_p vdd pmos_lvt l=20n nfin=4 m=256
+Nap_la aa_p aa_p sap_la vss nmos_lvt l=20n nfin=4 m=256
+Rp_la sap_la vss {6.25k*rscale}
+Nap_lb ab_p ab_p sap_lb vss nmos_lvt l=20n nfin=4 m=256
+Rp_lb sap_lb vss {6.25k*rscale}
+Nap_ma xma_p aa_p sap_ma vss nmos_lvt l=20n nfin=4 m=256
+Rp_ma sap_ma vss {6.25k*rscale}
+Nap_mac am_p vcn_p xma_p vss nmos_lvt l=20n nfin=4 m=64
+Nap_mb xmb_p ab_p sap_mb vss nmos_lvt l=20n nfin=4 m=256
+Rp_mb sap_mb vss {6.25k*rscale}
+Nap_mbc vset_p vcn_p xmb_p vss nmos_lvt l=20n nfin=4 m=64
+Nap_pm xpm_p am_p sap_pm vdd pmos_lvt l=20n nfin=4 m=64
+Nap_pmc am_p vcp_p xpm_p vdd pmos_lvt l=20n nfin=4 m=64
+Rp_pm vdd sap_pm {12.5k*rscale}
+Nap_po xpo_p am_p sap_po vdd pmos_lvt l=20n nfin=4 m=64
+Rp_po vdd sap_po {12.5k*rscale}
+Nap_poc vset_p vcp_p xpo_p vdd pmos_lvt l=20n nfin=4 m=64
+Cp_c vset_p vss {120p*cscale}                              ; 4 x loop N's: the pull-up replica near threshold has ~4 x the rail-to-replica gain
+Nap_off vset_p enb vss vss nmos_lvt l=20n nfin=1
+Nap_cb vcn_p pb sap_cb vdd pmos_lvt l=20n nfin=4 m=3
+Rp_cb vdd sap_cb {128k*rscale}
+Nap_cn vcn_p vcn_p vss vss nmos_lvt l=20n nfin=1
+Nap_cn2 vcp_p vcn_p vss vss nmos_lvt l=20n nfin=1
+Nap_cp vcp_p vcp_p vdd vdd pmos_lvt l=20n nfin=1
+Rp_d1 vrp hp {10k*rscale}
+Rp_d2 hp vss {10k*rscale}
+Nbp_t bt_p pb sbt_p vdd pmos_lvt l=20n nfin=4 m=50
+Rp_bt vdd sbt_p {7.68k*rscale}
+Nbp_a ba_p vset_p bt_p vdd pmos_lvt l=20n nfin=4 m=4
+Nbp_b bb_p hp bt_p vdd pmos_lvt l=20n nfin=4 m=4
+Nbp_da ba_p ba_p vss vss nmos_lvt l=20n nfin=2 m=4
+Nbp_db bb_p bb_p vss vss nmos_lvt l=20n nfin=2 m=4
+Nbp_ma bm_p ba_p vss vss nmos_lvt l=20n nfin=2 m=4
+Nbp_pm bm_p bm_p vdd vdd pmos_lvt l=20n nfin=2 m=4
+Nbp_po gp_p bm_p vdd vdd pmos_lvt l=20n nfin=2 m=4
+Nbp_mb gp_p bb_p vss vss nmos_lvt l=20n nfin=2 m=4
+Nbp_off gp_p en vdd vdd pmos_lvt l=20n nfin=2
+Npass_p vrp gp_p vdd vdd pmos_lvt l=20n nfin=4 m=120       ; 1 mA at Vsd 60 mV: V_rp 0.551 V at ss_cold leaves 114 mV
+Cp_out vrp vss {400p*cscale}
+Np_dis vrp enb vss vss nmos_lvt l=20n nfin=2
+
+* ---- rdy: window comparators on (dn, tn) and (dp, vs); 3.2 uA tails ----
+* A comparator's output cw_c is high when its "2x" input is above its "1x" input by more than nU_T ln 2
+* (that edge of the window crossed).
+Ncw1_t cw1_t pb scw1 vdd pmos_lvt l=20n nfin=4 m=8         ; comparator 1: dn > tn + w (dn on the 2x device)
+Rcw1 vdd scw1 {48k*rscale}
+Ncw1_a cw1_a dn cw1_t vdd pmos_lvt l=20n nfin=4 m=16       ; 64 fins vs 32: offset sigma 6.5 mV against the 23 mV window; 50 nA/fin
+Ncw1_b cw1_c tn cw1_t vdd pmos_lvt l=20n nfin=4 m=8
+Ncw1_la cw1_a cw1_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw1_lb cw1_c cw1_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw2_t cw2_t pb scw2 vdd pmos_lvt l=20n nfin=4 m=8         ; comparator 2: dn < tn - w (tn on the 2x device)
+Rcw2 vdd scw2 {48k*rscale}
+Ncw2_a cw2_a tn cw2_t vdd pmos_lvt l=20n nfin=4 m=16
+Ncw2_b cw2_c dn cw2_t vdd pmos_lvt l=20n nfin=4 m=8
+Ncw2_la cw2_a cw2_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw2_lb cw2_c cw2_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw3_t cw3_t pb scw3 vdd pmos_lvt l=20n nfin=4 m=8         ; comparator 3: dp > vs + w
+Rcw3 vdd scw3 {48k*rscale}
+Ncw3_a cw3_a dp cw3_t vdd pmos_lvt l=20n nfin=4 m=16
+Ncw3_b cw3_c vs cw3_t vdd pmos_lvt l=20n nfin=4 m=8
+Ncw3_la cw3_a cw3_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw3_lb cw3_c cw3_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw4_t cw4_t pb scw4 vdd pmos_lvt l=20n nfin=4 m=8         ; comparator 4: dp < vs - w
+Rcw4 vdd scw4 {48k*rscale}
+Ncw4_a cw4_a vs cw4_t vdd pmos_lvt l=20n nfin=4 m=16
+Ncw4_b cw4_c dp cw4_t vdd pmos_lvt l=20n nfin=4 m=8
+Ncw4_la cw4_a cw4_a vss vss nmos_lvt l=20n nfin=2 m=8
+Ncw4_lb cw4_c cw4_a vss vss nmos_lvt l=20n nfin=2 m=8
+* allok: pulled up by 0.8 uA, pulled down by any comparator that sees its node outside the window, or by enb.
+* A wired NOR with no stacked devices; the filter cap keeps rdy from chattering on fast rail glitches.
+Nok1 allok cw1_c vss vss nmos_lvt l=20n nfin=1             ; comparator 1: dn above tn + w
+Nok2 allok cw2_c vss vss nmos_lvt l=20n nfin=1             ; comparator 2: dn below tn - w
+Nok3 allok cw3_c vss vss nmos_lvt l=20n nfin=1             ; comparator 3: dp above vs + w
+Nok4 allok cw4_c vss vss nmos_lvt l=20n nfin=1             ; comparator 4: dp below vs - w
+Nok_en allok enb vss vss nmos_lvt l=20n nfin=1             ; en low: rdy low
+Nok_l allok pb sokl vdd pmos_lvt l=20n nfin=4 m=2          ; 0.8 uA pull-up (2/128 ib_r)
+Rokl vdd sokl {192k*rscale}
+Cf_ok allok vss {20f*cscale}                               ; filter: 0.8 uA into 20 fF, ~15 ns for a full swing
+Nri1_p rdyn allok vdd vdd pmos_lvt l=20n nfin=1            ; two inverters square the slow edge up
+Nri1_n rdyn allok vss vss nmos_lvt l=20n nfin=1
+Nri2_p rdy rdyn vdd vdd pmos_lvt l=20n nfin=2              ; drives one logic input
+Nri2_n rdy rdyn vss vss nmos_lvt l=20n nfin=1
+
+* ---- wire loads of the local nets (0.15 fF x cscale x wscale each) ----
+Cw_enb enb vss {0.15f*cscale*wscale}
+Cw_gbn gbn vss {0.15f*cscale*wscale}
+Cw_xbi xbi vss {0.15f*cscale*wscale}
+Cw_sbi sbi vss {0.15f*cscale*wscale}
+Cw_xbo xbo vss {0.15f*cscale*wscale}
+Cw_sbo sbo vss {0.15f*cscale*wscale}
+Cw_pbx pbx vss {0.15f*cscale*wscale}
+Cw_pb pb vss {0.15f*cscale*wscale}
+Cw_xpd xpd vss {0.15f*cscale*wscale}
+Cw_spd spd vss {0.15f*cscale*wscale}
+Cw_vbc vbc vss {0.15f*cscale*wscale}
+Cw_xsrn xsrn vss {0.15f*cscale*wscale}
+Cw_ssrn ssrn vss {0.15f*cscale*wscale}
+Cw_dn dn vss {0.15f*cscale*wscale}
+Cw_xsrp xsrp vss {0.15f*cscale*wscale}
+Cw_ssrp ssrp vss {0.15f*cscale*wscale}
+Cw_dp dp vss {0.15f*cscale*wscale}
+Cw_yrn yrn vss {0.15f*cscale*wscale}
+Cw_xrp xrp vss {0.15f*cscale*wscale}
+Cw_tn tn vss {0.15f*cscale*wscale}
+Cw_at_n at_n vss {0.15f*cscale*wscale}
+Cw_sat_n sat_n vss {0.15f*cscale*wscale}
+Cw_aa_n aa_n vss {0.15f*cscale*wscale}
+Cw_ab_n ab_n vss {0.15f*cscale*wscale}
+Cw_san_la san_la vss {0.15f*cscale*wscale}
+Cw_san_lb san_lb vss {0.15f*cscale*wscale}
+Cw_xma_n xma_n vss {0.15f*cscale*wscale}
+Cw_san_ma san_ma vss {0.15f*cscale*wscale}
+Cw_am_n am_n vss {0.15f*cscale*wscale}
+Cw_xpm_n xpm_n vss {0.15f*cscale*wscale}
+Cw_vcn_n vcn_n vss {0.15f*cscale*wscale}
+Cw_xmb_n xmb_n vss {0.15f*cscale*wscale}
+Cw_san_mb san_mb vss {0.15f*cscale*wscale}
+Cw_vset_n vset_n vss {0.15f*cscale*wscale}
+Cw_san_pm san_pm vss {0.15f*cscale*wscale}
+Cw_xpo_n xpo_n vss {0.15f*cscale*wscale}
+Cw_san_po san_po vss {0.15f*cscale*wscale}
+Cw_vcp_n vcp_n vss {0.15f*cscale*wscale}
+Cw_san_cb san_cb vss {0.15f*cscale*wscale}
+Cw_hn hn vss {0.15f*cscale*wscale}
+Cw_bt_n bt_n vss {0.15f*cscale*wscale}
+Cw_sbt_n sbt_n vss {0.15f*cscale*wscale}
+Cw_ba_n ba_n vss {0.15f*cscale*wscale}
+Cw_bb_n bb_n vss {0.15f*cscale*wscale}
+Cw_bm_n bm_n vss {0.15f*cscale*wscale}
+Cw_gp_n gp_n vss {0.15f*cscale*wscale}
+Cw_at_p at_p vss {0.15f*cscale*wscale}
+Cw_sat_p sat_p vss {0.15f*cscale*wscale}
+Cw_aa_p aa_p vss {0.15f*cscale*wscale}
+Cw_ab_p ab_p vss {0.15f*cscale*wscale}
+Cw_sap_la sap_la vss {0.15f*cscale*wscale}
+Cw_sap_lb sap_lb vss {0.15f*cscale*wscale}
+Cw_xma_p xma_p vss {0.15f*cscale*wscale}
+Cw_sap_ma sap_ma vss {0.15f*cscale*wscale}
+Cw_am_p am_p vss {0.15f*cscale*wscale}
+Cw_xpm_p xpm_p vss {0.15f*cscale*wscale}
+Cw_vcn_p vcn_p vss {0.15f*cscale*wscale}
+Cw_xmb_p xmb_p vss {0.15f*cscale*wscale}
+Cw_sap_mb sap_mb vss {0.15f*cscale*wscale}
+Cw_vset_p vset_p vss {0.15f*cscale*wscale}
+Cw_sap_pm sap_pm vss {0.15f*cscale*wscale}
+Cw_xpo_p xpo_p vss {0.15f*cscale*wscale}
+Cw_sap_po sap_po vss {0.15f*cscale*wscale}
+Cw_vcp_p vcp_p vss {0.15f*cscale*wscale}
+Cw_sap_cb sap_cb vss {0.15f*cscale*wscale}
+Cw_hp hp vss {0.15f*cscale*wscale}
+Cw_bt_p bt_p vss {0.15f*cscale*wscale}
+Cw_sbt_p sbt_p vss {0.15f*cscale*wscale}
+Cw_ba_p ba_p vss {0.15f*cscale*wscale}
+Cw_bb_p bb_p vss {0.15f*cscale*wscale}
+Cw_bm_p bm_p vss {0.15f*cscale*wscale}
+Cw_gp_p gp_p vss {0.15f*cscale*wscale}
+Cw_cw1_t cw1_t vss {0.15f*cscale*wscale}
+Cw_scw1 scw1 vss {0.15f*cscale*wscale}
+Cw_cw1_a cw1_a vss {0.15f*cscale*wscale}
+Cw_cw1_c cw1_c vss {0.15f*cscale*wscale}
+Cw_cw2_t cw2_t vss {0.15f*cscale*wscale}
+Cw_scw2 scw2 vss {0.15f*cscale*wscale}
+Cw_cw2_a cw2_a vss {0.15f*cscale*wscale}
+Cw_cw2_c cw2_c vss {0.15f*cscale*wscale}
+Cw_cw3_t cw3_t vss {0.15f*cscale*wscale}
+Cw_scw3 scw3 vss {0.15f*cscale*wscale}
+Cw_cw3_a cw3_a vss {0.15f*cscale*wscale}
+Cw_cw3_c cw3_c vss {0.15f*cscale*wscale}
+Cw_cw4_t cw4_t vss {0.15f*cscale*wscale}
+Cw_scw4 scw4 vss {0.15f*cscale*wscale}
+Cw_cw4_a cw4_a vss {0.15f*cscale*wscale}
+Cw_cw4_c cw4_c vss {0.15f*cscale*wscale}
+Cw_allok allok vss {0.15f*cscale*wscale}
+Cw_sokl sokl vss {0.15f*cscale*wscale}
+Cw_rdyn rdyn vss {0.15f*cscale*wscale}
+.ends rreg

@@ -1,0 +1,88 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix (or "open", with what is left). Grouped by
+block; figures are from the schematic runs named.
+
+## Channel (model/channel.py, circuits/channel.sp)
+
+- A plain lumped pi ladder of 6-8 ps cells rang 15-20 % on 20 ps edges and the pulse's RMS error was
+  2-3 %. Cause: a lumped LC cell's phase is wrong at second order and it cuts off sharply. Fix: each
+  cell's two inductor halves coupled with k = 0.2 (M = L/12), correct to fourth order: 0.54 % RMS.
+- Skin and dielectric fits with fixed log-spaced poles rippled +-40 % in loss tangent and read 0.29 dB
+  low at 6.4 GHz. Cause: too few, unoptimised poles. Fix: optimised pole frequencies weighted by the
+  loss they cause, 4 skin elements and 2 dielectric branches.
+- The first route (20 mm package, 24 mm board) gave 2.18 dB in 280 ps; an FR-4-only 3 dB route needed
+  ~400 ps and the cell count grows as delay^1.5. Fix: a lossier package trace (10 um strips, 25 mm)
+  and a short board route (22.7 mm): 303 ps, 38 cells a line.
+- A two-point .ac sweep returned one row. Fix: a 50 MHz grid that holds 6.4 GHz exactly.
+- The ladder's ABCD overflowed far past its cut-off in the inverse FFT. Fix: evaluate to 200 GHz and
+  zero non-finite values.
+
+## Tables (benches/tables.py)
+
+- Values made with `let` in a control loop were gone after the next analysis. Fix: print each
+  analysis's figures straight after it.
+- Vgs = VDD rows were missing at ss and ff (0.665, 0.735 V are off a 10 mV grid). Fix: the grid ends at VDD.
+- At -40 C with C loads the time step fell to ~10 fs. Cause: abstol 1 pA below the model's current
+  noise into the load. Fix: abstol 10 pA in the delay decks.
+- 56 chains in one deck failed their operating point at ss_hot and ff_cold. Fix: one chain a deck.
+- Trapezoidal integration failed at ff_cold on an input edge's corner. Fix: Gear integration.
+- A 1 ps step put fan-out-1 slews 13 % high. Fix: 0.5 ps maximum step (agrees with 0.25 ps within 0.5 %).
+
+## Lane bench (benches/lane.py)
+
+- One DC run of both regulators with the driver, pads and channel failed its operating point (gmin and
+  source stepping both failed after 8 minutes), with or without the channel; each part alone converged
+  in seconds. Fix: the data-mode operating point is found in parts: the driver's V_s current at an
+  outer and an inner symbol on bench rails, then the regulators alone at those loads (the mean V_s
+  current, and the predrivers' mean rail currents, as resistors); the lane's transient starts from it by
+  .ic on every node of sreg and rreg.
+- The driver's DC deck left the bench's iref source feeding an open node, which it drove to 600 V, and
+  the operating point stalled. Fix: the reference current is only in decks that hold sreg.
+- KLU made the driver's DC run 4x faster but failed the regulators' ("timestep too small at iref").
+  Fix: KLU in the driver's DC decks only.
+- The parser of op's `print all` read `vs = ...` as node `s` (an optional `v` prefix was taken greedily).
+  Fix: the prefix is matched only as `v(`.
+
+## Replica regulator (circuits/rreg.sp)
+
+- A loop that sets V/I of a replica at V_s/2 gives the wrong slope (0.89-0.99x the slope for the
+  pull-down, 1.04-2.4x for the pull-up). Fix: chord operating points: a quadratic leg's V/I over a span
+  equals its slope at the span's midpoint, so the pull-down replica sits at 7/8 V_s (V/I 0.997-1.013x the
+  slope at V_s/2) and the pull-up replica spans the whole swing (1.006-1.12x at tt and ss, with a 1.05x
+  target correction). Open at ff_cold codes 8 and 15 (pull-up 46.1 and 44.8 Ohm): the pull-up FET runs
+  near threshold at mid-level there; it needs more pull-up overdrive or a true slope loop.
+- Uncascoded replica current sources moved the mirror ratio 2-7 % over codes. Fix: cascoded copies.
+- Cascode bias from a separate diode collapsed at ss_hot (weak-inversion diode ~0.15 V). Fix:
+  self-biased cascodes (a resistor in each diode branch).
+- The outer amplifier died at 125 C (4 uA into a 2048-fin pair, under the leakage floor). Fix: 16 uA into 1024 fins.
+- Systematic offset of 1-3 mV from copies and mirrors at different drain voltages. Fix: cascoded
+  copies and a low-voltage cascode on the PMOS mirror diode; -0.3 to -1.3 mV remains.
+- Open: at ss_hot code 0 the mirrors run 8 % high and V_rn is pinned at VDD (pull-down 47.3 Ohm).
+- Open: a 1 mA load step droops the rails 16 mV at tt (goal 10 mV); 27 mV with 50 pF, 19 mV with 200 pF.
+  Cause: the inner amplifier's weak-inversion pair gives little current for small errors and sees half
+  the rail through a divider.
+- The pull-up outer loop was underdamped (20 deg, 8.8 dB peaking). Fix: compensation 30 -> 120 pF; a
+  series-resistor zero made the 1 mA inner loop unstable and was removed. ff_cold idle margin is low (27 deg).
+- Transients stalled ("timestep too small") when rdy or enable-gated switches toggled, also with the
+  kit's BUFx2/INVx1 on en and rdy. The same runs finish with the gate-current model off, which the kit's
+  model does not allow here. Partly open: block benches use a 1-fin hand inverter on en and rdy.
+- Open (D7): replicas are 30 and 72 fins, not >= 100: 100 pull-down fins at the leg's own operating point
+  draw 0.8 mA, and stacking units in series moves each FET's source and breaks the replica.
+
+## Clocks (circuits/clkbuf.sp, circuits/clkdiv.sp)
+
+- The select windows depended on the input duty cycle: p_k = ck_k AND ck_(k-1) ends on a falling input
+  edge, and the bench buffers' duty error gave -5.8 ps overlap and +4 ps gap at ss_hot. Fix: windows
+  built from matched true and complement copies, so each starts and ends on rising input edges only.
+- Cross-coupled keepers between the true and complement copies left no DC solution (NaN) at ss_cold and
+  ff_cold. Fix: keepers removed; the copies matched by sizing.
+- A 7/8-fin p/pb output stage gave a 14.5 ps edge at ss_hot against the 15 ps budget. Fix: 8/9 fins (13.4 ps).
+- sclk and sclkb crossed 3.5 ps apart (the flop output fell slower than it rose). Fix: output NMOS 2 -> 3 fins (1.6 ps).
+- wclk led sclk by 4.4 ps. Fix: wclk's last stage slowed to 2/2 fins (within 1.2 ps).
+- Simulator: at -40 C the kit's buffers with the block had no DC solution in ngspice (NaN); the block
+  benches ramp the supplies from 0 V over 20 ps. The default abstol (1 pA) cost ~15 Newton iterations a
+  step on ASAP7 and aborted a run at ss_cold: benches set abstol = 100 pA.
+- Simulator: the runner's shared ngspice start-up file was rewritten by every run, and one run started
+  while it was half written loaded no model. Fix (benches/ngrun.py): written only when it changes, by an
+  atomic rename.
