@@ -16,9 +16,19 @@
 *   qb       out  VDD  its complement
 *   vdd vss        supply
 *
-* Load sized for: q and qb each 5 fF (predriver input and wire).
+* Load sized for: q and qb each 5 fF (predriver input and wire). Clock load on clkbuf: 2 gate fins on
+* each p_k and 3 on each pb_k (8 and 12 for the four instances).
 * Budget (plan): retime and mux41 together 1.5 mW at 25.6 Gb/s, tt; final mux edge 20-80 % <= 25 ps at
-* the ss corners (benches/blocks/mux41_edge.sp).
+* the ss corners.
+* Measured, benches/blocks/mux41_edge.sp (p, pb from clkbuf; lanes 1, 0, 1, 0; 5 fF on q and qb),
+* tt / ss_hot / ss_cold / ff_cold:
+*   20-80 % edge (worst of q, qb, rise, fall)   14.9 / 23.9 / 18.8 / 9.9 ps
+*   delay, p_k rise to q (mean of 4 lanes)      35.1 / 51.3 / 42.3 / 25.2 ps
+*   worst UI width error on q                   0.7 / 1.2 / 0.7 / 1.9 ps
+*   duty error (high / period - 50 %)           -0.44 / 0.74 / -0.44 / -1.24 %
+*   q to qb crossing skew                       0.17 / 0.68 / 0.20 / 0.25 ps
+* Power from VDD, four instances, 25.6 Gb/s PRBS7 symbols (benches/blocks/datapath_chain.sp):
+*   0.098 / 0.093 / 0.090 / 0.103 mW.
 .subckt mux41 d0 d1 d2 d3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 q qb vdd vss
 
 * lane selects: clocked inverters into z

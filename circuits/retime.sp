@@ -2,19 +2,33 @@
 * one for the l bits. Fix D1 of the review: the four mux84 lanes change together once every 4 UI, so a
 * capture of lane k on its own phase leaves some flop a few ps; instead
 *   rank 1  : all four lanes are captured on ONE phase, q2, 2 UI after the q0 edge that moves them
-*             (mid-way in their 4-UI window: the lanes change 0.6-1.0 UI after q0, sclk lag plus
-*             sclk-to-q, benches/blocks/mux84_delay.sp);
+*             (mid-way in their 4-UI window: the lanes change 0.4-0.9 UI after q0, sclk lag 15-40 ps
+*             plus sclk-to-q, benches/blocks/mux84_window.sp);
 *   stagger : main lane k is re-launched on q(k+2) (lane 0: the rank-1 flop itself), so it changes
-*             ~2.3-2.6 UI after the start of its own select window [q_k, q_(k+1)] and 1.3-1.6 UI
-*             after its end; post lane k (the previous symbol) is captured from main lane k-1 on the
+*             ~2 UI after the start of its own select window [q_k, q_(k+1)], ~1 UI after its end
+*             and ~2 UI before the next one; post lane k (the previous symbol) is captured from main lane k-1 on the
 *             same phase as main lane k (post lane 0 from main lane 3 on q2), so it changes with
 *             main lane k and holds main lane k-1's symbol of the same frame (lane 0: lane 3 of the
 *             previous frame) through window k.
 *   Frame order: a frame captured on q2 at t = 2 UI leaves in the windows 4..8 UI, lanes 0, 1, 2, 3
 *   in consecutive UIs; the next frame (captured at 6 UI) follows in 8..12 UI.
 *   Timing: every re-launch captures a lane that its source flop moved 1 UI earlier (1 UI minus
-*   clock-to-q minus set-up of slack, the tightest) and holds it 3 UI; rank 1 has 1.0-1.4 UI set-up and
-*   2.6-3.0 UI hold. Figures: benches/blocks/retime_dff.sp (flop) and datapath_chain.sp (in place).
+*   clock-to-q minus set-up of slack, the tightest) and holds it 3 UI; rank 1 has 1.1-1.6 UI before and
+*   2.3-2.7 UI after its capture edge.
+*
+* Measured (tt / ss_hot / ss_cold / ff_cold):
+*   flop alone, benches/blocks/retime_dff.sp (q2 from clkbuf, lane load; set-up: clock-to-q push-out
+*   <= 10 %, at least 3 ps; hold: q stays on its side of 50 %):
+*     clock-to-q 9.8 / 15.7 / 12.6 / 6.3 ps; set-up 27.6 / 43.4 / 33.1 / 18.1 ps;
+*     hold -16.6 / -18.9 / -19.9 / -13.4 ps
+*   in place, benches/blocks/datapath_chain.sp (8 mux84, 2 retime, 4 mux41, PRBS7 symbols, 64 UI checked):
+*     hand-off margin, worst of the 16 main and post lanes: 1.04 / 0.95 / 0.95 / 0.97 UI (plan >= 0.4)
+*     set-up margin, worst of the 22 flop inputs, less the worst-corner set-up (43.4 ps):
+*       0.29 / 0.20 / 0.27 / 0.34 UI (post lane 3 and main lane 1 re-launches, 1 UI after their source)
+*     hold margin, worst of the 22, less the worst-corner hold (-13.4 ps): 1.27 / 1.30 / 1.28 / 1.25 UI
+*     symbol order: 0 errors at the four corners (main m and l, post m and l)
+*   power from VDD at 25.6 Gb/s, PRBS7 symbols, both instances: 0.026 / 0.025 / 0.022 / 0.029 mW (the
+*   quarter phases' gate charge, 110 gate fins an instance, is clkbuf's).
 *
 * Flop retime_dff: static master-slave of clocked inverters (C2MOS) with clocked keepers, no race-free
 * requirement beyond the 1-UI hop, no local clock inverter: a flop on q_j takes q_(j+2) as its inverted

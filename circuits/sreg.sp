@@ -6,43 +6,54 @@
 *   rext          out   analog  pin of the bench's precision R_ext = 5.00 kOhm to vss; sreg forces I_ext = iref into it
 *   s0 s1 s2 s3   in    VDD     swing[3:0], static; code 8 = nominal V_s (D5): 0.6 x at 0 (steps 0.05), 1.2 x at 15 (steps 0.2/7)
 *   en            in    VDD     enable; low: bias, pass device and ib_r off, V_s left to the load, rdy low
-*   vref          out   analog  V_ref (~0.2997 V: R_ext less the 0.11 % shunt of the tap ladder), through 10 kOhm, for rreg (gate load)
+*   vref          out   analog  V_ref (0.2997 V ideal: R_ext less the ladder's 0.11 % shunt), through 10 kOhm, for rreg (gate load)
 *   vs            out   V_s     regulated driver supply, 0.1546..0.3092 V; 200 pF bypass inside
 *   ib_r          out   analog  current sourced into rreg's diode-connected NMOS: V_s/R_ext = I_ext x u(code)/m_ext (51.5 uA at code 8)
 *   rdy           out   VDD     high while en and V_s within -6 %..+6 % of its target (two comparators on a V_s divider)
 *   vdd vss
 *
 * Sized for: the driver's V_s load, 1.3 mA (outer symbols) .. 2.45 mA (inner), mean ~1.9 mA in data mode at 12.8 GBd,
-* 2.3 mA in electrical idle, up to ~2.5 mA at code 15; ib_r into a diode-connected NMOS at <= 0.44 V (ss_cold);
-* vref into a gate; rdy into one logic input.
+* 2.3 mA in electrical idle, up to 2.9 mA (inner symbol, code 15); ib_r into a diode-connected NMOS at <= 0.35 V
+* (ss_cold; the DAC keeps ~0.1 V above that); vref into a gate; rdy into one logic input.
 * Budget (plan): sreg 0.1 mW besides the driver's V_s current; regulators settled <= 5 us; V_s +-2 % (D7: amplifier
 * offset <= 2.5 mV); ib_r ratio to V_s/R_ext within 1 %.
+* Measured (benches/blocks/sreg_*.sp): own VDD current 145 uA at tt, code 8 (101 uW, of which ib_r 51 uA = 36 uW
+* belongs to rreg's replicas and I_ext 60 uA to V_ref); A draws ~13 uA.
 *
 * Structure
-*   bias      iref -> N_ref (diode, 163 units) -> N_c (41 units) -> P_d (diode, 41 units) -> pb: every PMOS copy is a
-*             unit (24 fins at I_u = 60 uA/163 = 0.368 uA) with its own source resistor, 0.15 V drop: ratios are set by
-*             unit counts and resistor ratios (exact), the fin mismatch is divided by (V_R + n U_T) (degeneration).
-*   V_ref     P_ext (163 units) -> rext: I_ext = iref.  Ladder R_lad (4.5 MOhm) from rext: taps t0..t15 = u(code)/N_L x V_ref.
-*   loop      fast inner loop: N_m1, a common-gate NMOS with its source on V_s, its drain x loaded by R_x, drives the
-*             pass gate: G_m = gm1 R_x gm_pass ~ 0.2..0.3 S, dominant pole on the 200 pF bypass (f_u ~ 100..200 MHz).
-*             slow outer loop: amplifier A (two-stage Miller, PMOS-input, 2048-fin pair) integrates beta V_s - V_t onto
-*             the gate of N_m1 (vset): DC error = A's offset only.
+*   bias      iref -> N_ref (diode, 163 units) -> N_c (42 units) -> P_d (41 units) + P_u (1 unit, diode) -> pb. Every
+*             PMOS copy is a unit (24 fins at I_u = 60 uA/163 = 0.368 uA) with its own source resistor (0.15 V): ratios
+*             are unit counts and resistor ratios (exact); fin mismatch is divided by (V_R + n U_T). N_a (common gate)
+*             holds P_d's drain at V_ref, as P_ext's (N_rep, its replica, sits on rext), so DIBL does not skew the
+*             mirror (a diode-connected P_d made V_ref 2.3 % high at tt, 6 % at ss_hot).
+*   V_ref     P_ext (162 units) + N_rep's unit -> rext: I_ext = iref. Ladder (4.5 MOhm) from rext: taps t0..t15.
+*   loop      fast inner loop: N_m1, a common-gate NMOS with its source on V_s and its drain x loaded by R_x, drives the
+*             pass gate: G_m = gm1 R_x gm_pass ~ 0.3 S; dominant pole on the 200 pF bypass (unity gain 110..400 MHz,
+*             phase margin 70..85 deg over the corners: sreg_loop). Cvset holds N_m1's gate still.
+*             slow outer loop: amplifier A, a current-mirror OTA (PMOS pair of 2048 fins, symmetric N mirrors, P mirror;
+*             dominant pole Ca on its output oa), lifted by a PMOS source follower onto vset = gate of N_m1: it
+*             integrates beta V_s - V_t, so the DC error is A's offset (plus its DIBL imbalance, below).
 *   ib_r      DAC of the same PMOS units: base 84 + (s3) 56 + s_i x (s3 ? 4 : 7) x 2^i units; u(8) = 140.
-*   rdy       two PMOS-input comparators: fbh = V_s beta/0.94 > V_t and fbl = V_s beta/1.06 < V_t; NOR3 with enb.
+*   rdy       two PMOS-input comparators: fbh = V_s beta/0.94 > V_t and fbl = V_s beta/1.06 < V_t; NOR3 with enb;
+*             cl, ch held high while en is low so rdy does not glitch when en rises.
 *
 * Codes: u(c) = 84 + 7c (c <= 8), 108 + 4c (c > 8); V_s(c) = vs_eff x u/140, ib_r(c) = I_ext x u/m_ext = V_s/R_ext.
 * vs_nom (the one named value): V_s at code 8 = 250 mVppd / g_dc; m_ext = nint(140 V_ref / vs_nom) quantises it to
 * vs_eff = 140 x 0.3 / m_ext (0.25767 V for g_dc = 0.97, 0.02 % below vs_nom). If vs_nom changes, m_ext follows and
-* P_ext, R_pext follow it; the tap ladder's top resistor n_top follows too. vs_nom <= beta_max x V_ref / 1.2 = 0.2778 V
-* (g_dc >= 0.90) keeps tap 15 under V_ref.
+* P_ext, R_pext and the ladder's top resistor n_top follow it (N_ref's m too: the unit current stays 60 uA / m_ext).
+* vs_nom <= V_ref / (1.2 beta) = 0.2778 V (g_dc >= 0.90) keeps tap 15 under V_ref.
 *
 * Mismatch (sigma_Vt = 30 mV / sqrt(fins), by hand; V_s = 257.7 mV, beta = 0.9):
-*   A's input pair 2 x 2048 fins: 0.94 mV; mirror 2 x 1024 fins degenerated (16 kOhm, 41 mV; gm_load_eff / gm_in = 0.45):
-*   0.59 mV; stage 2 / A1: < 0.05 mV.  A offset = 1.11 mV at its input = 1.23 mV at V_s (0.48 %).
-*   V_ref: N_ref 3912 / N_c 984 fins, 0.2 V degeneration: 1.07 mV / 0.233 V = 0.46 %; P_d 984 / P_ext 3912 fins, 0.15 V:
-*   1.07 mV / 0.183 V = 0.58 %; V_ref 0.74 % = 1.91 mV at V_s.  sigma(V_s) = sqrt(1.23^2 + 1.91^2) = 2.3 mV (0.88 %).
-*   ib_r / (V_s/R_ext): DAC 3360 fins (code 8) vs P_ext 3912: 0.71 mV / 0.183 V = 0.39 %; with A's offset 0.48 %:
-*   0.62 % (the N-mirror's error is common to V_ref and ib_r and cancels).
+*   A: input pair 2 x 2048 fins 0.94 mV; two N mirrors, 1024 fins each, 16 kOhm (41 mV): 1.33 mV x 0.45 each, 0.85 mV
+*   together; P mirror 256 fins each, 0.15 V: 2.65 mV x 0.18 = 0.48 mV.  A = 1.35 mV at its input = 1.50 mV at V_s.
+*   V_ref: N_ref 3912 / N_c 1008 fins, 0.2 V: 1.06 mV / 0.233 V = 0.45 %; P_d 984 / P_ext 3888 fins, 0.15 V:
+*   1.07 mV / 0.183 V = 0.58 %; N_rep's 0.37 uA (4 fins from pb2's 8): ~50 % of it = 0.3 %; V_ref 0.79 % = 2.0 mV.
+*   sigma(V_s) = sqrt(1.50^2 + 2.0^2) = 2.5 mV (0.97 %): the swing's 3 sigma is 2.9 %.
+*   ib_r / (V_s/R_ext): DAC 3360 fins (code 8) vs P_ext 3888: 0.71 mV / 0.183 V = 0.39 %; A 0.58 %; N_rep 0.3 %:
+*   0.76 % (the N mirror's error is common to V_ref and ib_r and cancels).
+* Systematic (sreg_dc): A balances only when its output-side N and P copies see their diodes' drain voltages; they do
+* not (oa follows vset), and the FinFETs' DIBL in weak inversion turns that into an offset that grows at low codes and
+* at ss_hot, where the PMOS pair has little headroom (its Vsg is ~0 at 1.3 nA/fin, 125 C).
 *
 .subckt sreg iref rext s0 s1 s2 s3 en vref vs ib_r rdy vdd vss
 .param vs_nom = {0.25/0.97}                  ; V_s at code 8: 250 mVppd at the receiver / channel DC gain 0.97
@@ -58,7 +69,7 @@
 .param rx = 2.5k                             ; pass-gate load of N_m1
 
 * ---- bias: iref -> N mirror -> P bias line pb (units: 24 fins at 0.368 uA = 15 nA/fin) ----
-Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; 163 units = 3912 fins: 15 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 37); mismatch 0.46 % with N_c
+Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; 163 units = 3912 fins: 15 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 30), 8x ss_hot's leakage; 0.45 % with N_c
 Nc nc_d iref nc_s vss nmos_lvt l=20n nfin=4 nf=6 m=42          ; 42 units: I_c = iref x 42/163 = 15.5 uA = P_d (41) + P_u (1), same density as N_ref
 Nsw1 pd_d en nc_d vss nmos_lvt l=20n nfin=4 m=2                ; enable switch: cuts I_c when en is low; 8 fins, < 5 mV drop at 15 uA
 Npd pd_d pb pd_s vdd pmos_lvt l=20n nfin=4 nf=6 m=41           ; P master, 41 units, 15 nA/fin; its drain held at ~V_ref by N_a (no DIBL error against P_ext)
@@ -158,8 +169,8 @@ Nens vset enb vss vss nmos_lvt l=20n nfin=2                    ; en low: vset to
 Neoa oa enb vss vss nmos_lvt l=20n nfin=2                      ; en low: oa to 0, so A ramps vset up from 0 at start-up (V_s rose to 0.43 V without it)
 
 * ---- inner loop and pass device ----
-Nm1 x vset vs vss nmos_lvt l=20n nfin=4 m=256                  ; common gate, 1024 fins at 100..200 uA (0.1..0.2 uA/fin): Vgs <= 0.26 V at ss_cold, gm/ID ~ 25
-Npass vs x vdd vdd pmos_lvt l=20n nfin=4 m=576                 ; 2304 fins: 2.9 mA at ss_cold code 15 with x >= V_s + 0.05 V; gm/ID ~ 25 at tt; 4608 fins made the ss_cold operating point fail to converge
+Nm1 x vset vs vss nmos_lvt l=20n nfin=4 m=256                  ; common gate, 1024 fins at ~0.1 mA (Vsg_pass / R_x, 0.1 uA/fin): vset <= 0.55 V at ss_cold, code 15 (sreg_dc)
+Npass vs x vdd vdd pmos_lvt l=20n nfin=4 m=576                 ; 2304 fins: 2.9 mA at ss_cold, code 15, with x = V_s + 0.05 V (sreg_dc); ~1 uA/fin, gm/ID ~ 20 at tt (gmid_pmos_tt); 4608 fins: no ss_cold operating point
 
 * ---- ib_r DAC: same units as P_ext, drain switches from the code ----
 Ndb ib_r pb dbs vdd pmos_lvt l=20n nfin=4 nf=6 m=84            ; base 84 units (code 0 = 0.6 x)
@@ -256,9 +267,9 @@ Rpm vdd pm_s {58k*rscale}                                      ; 0.15 V at 2.58 
 Rpm2 vdd pm2_s {58k*rscale}
 Cvset vset vss {1p*cscale}                                     ; holds N_m1's gate still at the inner loop's crossover (Cgs 30 fF: was a ~100 MHz pole, PM 40 deg)
 Ca oa vss {4p*cscale}                                          ; A's unity gain beta gm_in / (2 pi Ca) ~ 3 MHz, well below the inner loop's 100+ MHz
-Rx vdd x {rx*rscale}                                           ; pass-gate pole 1/(2 pi R_x C_x) ~ 0.7 GHz with C_x ~ 0.15 pF; gm1 R_x ~ 6
+Rx vdd x {rx*rscale}                                           ; gm1 R_x = (gm/ID)_1 x Vsg_pass ~ 6; pass-gate pole 1/(2 pi R_x C_x) > 1 GHz (C_x ~ 0.1 pF)
 Crext rext vss {5p*cscale}                                     ; filters I_ext noise on V_ref: 25 ns with R_ext
-Cvs vs vss {200p*cscale}                                       ; bypass: closes the termination path; 0.2 mV per UI of 0.55 mA
+Cvs vs vss {200p*cscale}                                       ; bypass (>= 100 pF): closes the termination path; 0.2 mV per UI of 0.55 mA; 200 pF keeps the loop's unity gain <= 400 MHz
 
 * ---- wire loads of local nets ----
 Cw_nref_s nref_s vss {0.15f*cscale*wscale}

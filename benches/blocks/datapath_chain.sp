@@ -17,8 +17,8 @@
 *                       transition to the window, negative inside; handoff_margin_ui: the worst of all
 *   su_<flop>_ui, ho_<flop>_ui  data-to-clock distance at each retime flop input (last transition before,
 *                       first after each capturing edge of q_j at its pin) minus the flop's set-up and hold
-*                       time (retime_dff.sp, worst corner: tsu_ff, th_ff below); retime_setup_ui and
-*                       retime_hold_ui: the worst of all 22 flops
+*                       time (retime_dff.sp, the worst corner's, at every corner: tsu_ff, th_ff below);
+*                       retime_setup_ui and retime_hold_ui: the worst of all 22 flops
 *   order_errors        symbols at the four mux41 outputs that differ from those sent (main m and l at the
 *                       best latency, post m and l one UI later), over 64 UI (first_symbol_index: the symbol in the first window checked)
 *   p_mux84_mw, p_retime_mw, p_mux41_mw  power from each block's supply over 8 sclk cycles (5 ns) of this
@@ -199,9 +199,10 @@ let T = 312.5e-12
 let n = length(time)
 let tt = time[1,n-1]
 let late = tt gt 1.4e-9
-* the retime flop's own set-up and hold times, worst of the four corners (retime_dff.sp)
-let tsu_ff = 0
-let th_ff = 0
+* the retime flop's own set-up and hold times, worst of the four corners (retime_dff.sp: set-up
+* 43.4 ps at ss_hot, hold -13.4 ps at ff_cold)
+let tsu_ff = 43.4e-12
+let th_ff = -13.4e-12
 * power from each block's supply, 8 sclk cycles
 meas tran i84 avg i(v84) from=1.9n to=6.9n
 meas tran irt avg i(vrt) from=1.9n to=6.9n

@@ -54,8 +54,8 @@ xi8 a8 y8 vdd vss tci n=4
 c8 y8 0 {cl5*cscale}
 xi9 a9 y9 vdd vss tinv n=6
 c9 y9 0 {cl5*cscale}
-* input capacitance: a 1-fin inverter's gate (N+P) on node a10, charge from its buffer's supply is not
-* separable, so a series 1 Ohm probe measures the gate current
+* input capacitance: a 1-fin inverter's gate (N+P) on node a10; the charge from its buffer's supply is not
+* separable, so a 0 V source in series measures the gate current
 vprb a10 g10 0
 xi10 g10 y10 vdd vss tinv n=1
 c10 y10 0 {cl1*cscale}

@@ -3,7 +3,8 @@
 * (5.00 kOhm, no spread), codes and enable through 1 kOhm from static sources, ib_r into a diode-connected NMOS
 * (16 fins, as rreg's input), vref into 2 fF, rdy into a kit inverter, and V_s loaded by the driver's heaviest static
 * symbol: an inner level, 2.45 mA at code 8, i.e. 105 Ohm (2.94 mA at code 15, 1.47 mA at code 0).
-* Targets: V_s = 0.3 x u/163 (u = 84, 140, 168), ib_r = V_s / R_ext.
+* Targets: V_s = 0.3 x u/163 (u = 84, 140, 168), ib_r = V_s / R_ext. The code-8 copy has its own VDD source:
+* isreg = its VDD current less the V_s load current (bias, V_ref's 60 uA, A, comparators, ib_r; with and without ib_r).
 .include header.spice
 .include cells.spice
 .param wscale=1
@@ -40,7 +41,8 @@ rs18 lo s1_8 1k
 rs28 lo s2_8 1k
 rs38 hi s3_8 1k
 ren8 hi en8 1k
-xs8 iref8 rext8 s0_8 s1_8 s2_8 s3_8 en8 vref8 vs8 ibr8 rdy8 vdd vss sreg
+vdd8 vdd8 0 {vdd}                 ; code 8 copy on its own supply: sreg's own current
+xs8 iref8 rext8 s0_8 s1_8 s2_8 s3_8 en8 vref8 vs8 ibr8 rdy8 vdd8 vss sreg
 cref8 vref8 vss 2f
 vm8 ibr8 ibm8 0
 nrr8 ibm8 ibm8 vss vss nmos_lvt l=20n nfin=4 m=4
@@ -96,9 +98,13 @@ let vset_c0 = v(xs0.vset)
 let x_c0 = v(xs0.x)
 let iload_ma_c8 = 1e3*i(vl8)
 let iload_ma_c15 = 1e3*i(vl15)
+let isreg_ua_c8 = 1e6*(-i(vdd8) - i(vl8))
+let isreg_noibr_ua_c8 = 1e6*(-i(vdd8) - i(vl8) - i(vm8))
+let psreg_uw_c8 = 1e6*v(vdd8)*(-i(vdd8) - i(vl8))
 print vref_c0 vref_c8 vref_c15 vs_c0 vs_c8 vs_c15 vs_err_pct_c0 vs_err_pct_c8 vs_err_pct_c15
 print ibr_ua_c0 ibr_ua_c8 ibr_ua_c15 ibr_err_pct_c0 ibr_err_pct_c8 ibr_err_pct_c15 ibr_pin_c15
 print rdy_c0 rdy_c8 rdy_c15 x_c0 x_c15 vds_m1_c15 vset_c0 vset_c15 iload_ma_c8 iload_ma_c15
+print isreg_ua_c8 isreg_noibr_ua_c8 psreg_uw_c8
 print v(xs8.oa) v(xs8.oa1) v(xs8.ob1) v(xs8.pm) v(xs8.tail) v(xs8.pb) v(xs8.pb2) v(xs8.fb) v(xs8.vt) v(xs8.x) v(xs8.vset) v(iref8)
 print v(xs0.oa) v(xs0.oa1) v(xs0.ob1) v(xs0.tail) v(xs0.fb) v(xs0.vt) v(xs0.ol) v(xs0.oh) v(xs0.cl) v(xs0.ch)
 .endc

@@ -1,7 +1,9 @@
-* sreg start-up: en rises at 200 ns (through a kit inverter pair from a 20 ps-edge source); time to rdy, V_s overshoot
+* sreg start-up: en falls at 100 ns and rises again at 1.2 us (through a kit inverter pair from a 20 ps-edge source);
+* time from en to rdy, V_s overshoot. The run starts enabled because the operating point with en low (bias off,
+* floating nodes) is not found at ss_cold; 1.1 us disabled discharges V_s fully (198 Ohm x 200 pF = 40 ns).
 * Code 8, bench iref 60 uA (100 MOhm) and R_ext 5.00 kOhm, ib_r into a 16-fin diode NMOS, rdy into a kit inverter.
 * V_s is loaded by the driver holding a static outer symbol (1.3 mA at code 8: 198 Ohm), as when the sequencer
-* raises en_sreg. Coarse step (the plan's regulator settling at a coarse step): 1 ns maximum.
+* raises en_sreg. Step 50 ps maximum (a coarser step loses the solution at the en and rdy edges).
 * Prints the time from en to rdy high (50 % of VDD), the time for V_s to come within 1 % of its final value,
 * the overshoot, the final V_s and whether rdy stayed low before en.
 .include header.spice
@@ -19,7 +21,7 @@ rs0 lo s0 1k
 rs1 lo s1 1k
 rs2 lo s2 1k
 rs3 hi s3 1k
-ven ena 0 pwl(0 0 200n 0 200.02n {vdd})
+ven ena 0 pwl(0 {vdd} 100n {vdd} 100.02n 0 1200n 0 1200.02n {vdd})
 rena ena enb 100
 xe1 vss vdd enb enc INVx2_ASAP7_75t_L
 xe2 vss vdd enc en INVx2_ASAP7_75t_L
@@ -28,24 +30,25 @@ cref vref vss 2f
 nrr ibr ibr vss vss nmos_lvt l=20n nfin=4 m=4
 xr vss vdd rdy rdyb INVx1_ASAP7_75t_L
 rload vs vss {0.25/0.97/1.3m}
-vbrk brk 0 pulse(0 1 199n 5p 5p 10p 40p 400)   ; time points every 20 ps over the en edge (200..215 ns): with
-rbrk brk 0 1k                                   ; 1 ns steps there the solver lost the operating point (timestep too small)
-.tran 1n 8u 0 1n
+.tran 50p 3.2u 0 50p          ; 50 ps maximum step: with 1 ns steps the solver loses the operating point at the en
+*                               and rdy edges (timestep too small); 2 us after en covers the settling
 .control
 run
-meas tran rdy_pre max v(rdy) from=10n to=199n
-meas tran t_en when v(en)=0.5*v(vdd) rise=1
-meas tran t_rdy when v(rdy)=0.5*v(vdd) rise=1
-meas tran vs_fin avg v(vs) from=7.5u to=8u
-meas tran vs_max max v(vs) from=200n to=8u
+meas tran vs_off max v(vs) from=1.1u to=1.19u
+meas tran rdy_pre max v(rdy) from=300n to=1.19u
+meas tran t_en when v(en)=0.5*v(vdd) rise=1 from=1u
+meas tran t_rdy when v(rdy)=0.5*v(vdd) rise=1 from=1u
+meas tran vs_fin avg v(vs) from=3u to=3.2u
+meas tran vs_max max v(vs) from=1.2u to=3.2u
 let lo1 = 0.99*vs_fin
 let hi1 = 1.01*vs_fin
-meas tran t_in1 when v(vs)=lo1 rise=1
+meas tran t_in1 when v(vs)=lo1 rise=1 from=1.2u
 let startup_rdy_us = 1e6*(t_rdy - t_en)
 let startup_vs1pct_us = 1e6*(t_in1 - t_en)
 let startup_overshoot_pct = 100*(vs_max/vs_fin - 1)
 let startup_vs_final = vs_fin
 let rdy_before_en = rdy_pre
-print startup_rdy_us startup_vs1pct_us startup_overshoot_pct startup_vs_final rdy_before_en
+let vs_while_off = vs_off
+print startup_rdy_us startup_vs1pct_us startup_overshoot_pct startup_vs_final rdy_before_en vs_while_off
 .endc
 .end

@@ -1,0 +1,45 @@
+# pam4tx datasheet (preliminary)
+
+A 12.8 GBd PAM4 transmitter lane (25.6 Gb/s) on ASAP7 LVT FinFETs, 0.70 V +-5 %, -40..125 C: a
+regulated-swing, replica-calibrated N-over-N voltage-mode driver. Pre-layout: every figure below is
+from the schematic (hand-written subcircuits with estimated wire loads of 0.15 fF a net, ideal R and C
+with the corner's spread) in ngspice 45 with the kit's BSIM-CMG models, and names the run that made
+it. No figure here comes from an extracted layout (on ASAP7 nothing analog is drawn) or from the model
+(not built yet). ngspice's devices are silent in transient: a lane run proves no error rate, and the
+count of bits simulated is given with each lane figure. No compliance with a standard is claimed.
+
+## Interface
+
+| item | value |
+|---|---|
+| data in | d_m[7:0], d_l[7:0] at 1.6 Gb/s from the logic (Gray-decoded), launched after a rising edge of sclk, captured at the next (circuits/mux84.sp states the window) |
+| clocks in | ck0, ck90, ck180, ck270: quarter phases at 3.2 GHz from the bench |
+| clocks out | sclk, sclkb 1.6 GHz; wclk 800 MHz; phase fixed: first rise on the 3rd ck0 edge after rst_n rises |
+| reference | iref 60 uA into sreg only; R_ext 5.00 kOhm; V_ref = 300 mV |
+| codes | swing[3:0] (nominal 8), trim_up[4:0], trim_dn[4:0] (two's complement, 0.46 % of the swing a step), de-emphasis[1:0] (n/24), idle |
+| output | 100 Ohm differential pads, 150 fF a side, into the project's channel (3.0 dB at 6.4 GHz) and a 100 Ohm receiver |
+
+## Lane at the typical corner (transistors, schematic)
+
+LANE_TABLE
+
+## Blocks (schematic, block benches under benches/blocks/)
+
+| block | figure | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| clkbuf | ck_k to p_k delay (ps) | 27.3 | 38.0 | 32.7 | 20.5 | clkbuf_timing |
+| clkbuf | p/pb gap (+) or overlap (-) at 50 % (ps) | +0.2..+0.8 | -0.5..+1.6 | +0.1..+1.1 | +0.4..+0.5 | clkbuf_timing |
+| clkbuf | p/pb 20-80 % edge, worst (ps; budget 15 at ss) | 8.3 | 13.4 | 10.4 | 5.4 | clkbuf_edges |
+| clkdiv | ck0 pin to sclk rise (ps) | 37.0 | 53.4 | 46.6 | 26.5 | clkdiv_timing |
+| clkdiv | ck0 edges from rst_n release to first sclk rise | 3 | 3 | 3 | 3 | clkdiv_reset |
+| clkbuf + clkdiv | power from VDD (uW) | 182 | 173 | 168 | 195 | clkbuf_power, clkdiv_power |
+| drv | dV/dI at V_s/2, pull-up / pull-down, code 8, rails set by a bench replica at V/I (Ohm) | 44.9 / 53.7 | 47.8 / 50.8 | 46.8 / 51.7 | 40.7 / 62.0 | drv_zout |
+| rreg + drv | zout (dV/dI) with rreg's chord replicas, pull-up / pull-down, code 8 (Ohm) | 49.6 / 50.9 | 50.4 / 48.9 | 50.8 / 51.4 | 46.1 / 50.6 | rreg_dc |
+| txdrv | levels at the receiver, code 8, static (mV) | +-121.6, +-40.4 | | | | txdrv_levels |
+| txdrv | RLM before trim, static | 0.996 | | | | txdrv_levels |
+| txdrv | trim step, each inner level (% of swing); range | 0.462; +6.9 / -7.4 | | | | txdrv_levels |
+| txdrv | V_s current in data mode (mA) | 1.52 | | | | txdrv_tran (24 symbols counted) |
+| rreg | current from VDD, code 8, rails idle (uA) | 655 | | | | rreg_dc |
+| channel | differential loss at 6.4 / 12.8 GHz (dB); DC gain | 3.00 / 4.68; 0.9565 | | | | channel bench (no corner) |
+
+Figures left blank were not run at that corner.
