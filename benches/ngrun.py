@@ -103,8 +103,10 @@ def prepare(folder, corner_name, cells):
     """Write header.spice and cells.spice into the run folder: signoff's, or this runner's."""
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER"):
-        shutil.copyfile(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
-        shutil.copyfile(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
+        for source, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
+            target = folder / name
+            if not (target.exists() and os.path.samefile(source, target)):    # signoff's run folder is often this one
+                shutil.copyfile(source, target)
     else:
         (folder / "header.spice").write_text(header_text(corner_name))
         (folder / "cells.spice").write_text(cells_text(cells))
