@@ -387,7 +387,7 @@ def main():
     print(f"eye_lower_mv = {heights[0]*1e3:.2f}")
     print(f"eye_middle_mv = {heights[1]*1e3:.2f}")
     print(f"eye_upper_mv = {heights[2]*1e3:.2f}")
-    print(f"swing_rx_mvppd = {(means[3] - means[0])*1e3:.2f}")
+    print(f"level_span_rx_mvppd = {(means[3] - means[0])*1e3:.2f}")   # mean levels at the slicing phase, PRBS run (not the static swing)
     print(f"energy_pj_per_bit = {e_bit*1e12:.4f}")
     print(f"power_mw = {e_bit * 25.6e9 * 1e3:.3f}")
     print(f"handoff_margin_ui = {handoff:.3f}")
@@ -403,7 +403,7 @@ def plot_eye(samples, p_slice, path, corner, errors, bits):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     x = (np.arange(2 * PHASES) / PHASES - 0.5 + 0.0)
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for n in range(samples.shape[0] - 1):
         trace = np.concatenate([samples[n], samples[n + 1]]) * 1e3
         ax.plot(np.arange(2 * PHASES) / PHASES, trace, color="tab:blue", alpha=0.25, lw=0.6)

@@ -28,10 +28,19 @@
 * settled value (at least 3 ps); hold: the earliest data change after the edge that leaves q on the
 * right side of 50 % of VDD through its slot; benches/blocks/mux84_window.sp, worst of d0 and d1, of
 * rising and falling data):
-*   corner    set-up   hold    sclk-to-q (mean of both edges, benches/blocks/mux84_delay.sp)
-*   tt        see the datasheet table filled from mux84_window.sp and mux84_delay.sp
+*   corner    set-up    hold       sclk-to-q (mean of both slots and both q edges)
+*   tt        24.5 ps   -12.8 ps   16.9 ps
+*   ss_hot    34.9 ps   -17.0 ps   24.5 ps
+*   ss_cold   29.6 ps   -15.6 ps   21.3 ps
+*   ff_cold   17.4 ps   -10.2 ps   12.1 ps
 * The logic's data must arrive between the hold time and 625 ps minus the set-up time after the
-* launching sclk edge (at the slice's pins).
+* launching sclk edge (at the slice's pins): at every corner, anywhere from the launching edge itself
+* to 590 ps after it (the hold is negative: the bits being captured may already give way 10 ps before
+* the capturing edge).
+* In the lane (benches/blocks/datapath_chain.sp) q changes 0.4-0.9 UI after q0's edge (sclk lag 17-38 ps
+* plus sclk-to-q). Power from VDD, 8 slices, 25.6 Gb/s PRBS7 symbols (datapath_chain.sp):
+* 0.009 / 0.009 / 0.008 / 0.010 mW at tt / ss_hot / ss_cold / ff_cold (the clock pins' gate charge is
+* clkdiv's).
 *
 * Sizing (docs/tables/delay_inv_*.csv for inverters; benches/blocks/datapath_gates.sp for clocked
 * inverters, whose 1-fin stage into 1 fF takes 20 ps at tt and 31 ps at ss_hot): each stage drives

@@ -20,7 +20,33 @@ post-cursor de-emphasis group. It is a pre-layout design on predictive models; n
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (hand-written subcircuits, estimated wire loads, ngspice 45 with
+the kit's BSIM-CMG models); none is from an extracted layout, and the model is not built yet. The lane
+figures come from the `lane` bench (benches/lane.py) at tt, the run that `make lane` makes: PRBS7 from
+rst_n through the transistor lane, pads, channel and receiver, 36 symbols of warm-up, then 128 symbols
+(256 bits) compared. 256 bits prove no error rate: ngspice's devices are silent in transient.
+
+| row | limit | tt | run | status |
+|---|---|---|---|---|
+| PRBS7 bit errors (prbs_errors_tt) | 0 | 0 of 256 bits | lane, tt | met |
+| bits compared (prbs_bits_tt) | >= 254 | 256 | lane, tt | met |
+| upper eye at its centre phase | >= 30 mV | 31.5 mV | lane, tt | met at tt; other corners not closed |
+| middle eye | >= 30 mV | 28.4 mV | lane, tt | **unmet** at tt (de-emphasis off) |
+| lower eye | >= 30 mV | 36.3 mV | lane, tt | met at tt; other corners not closed |
+| energy of the analog path (energy) | <= 0.6 pJ/b | 0.059 pJ/b (1.51 mW at 25.6 Gb/s; below the sum of block figures, to be checked: docs/failures.md) | lane, tt | met |
+| energy, stretch (energy_stretch) | <= 0.35 pJ/b | 0.059 pJ/b | lane, tt | met (stretch) |
+| hand-off margin, main and post lanes and retime flop inputs | >= 0.25 UI | 0.83 UI (a post-lane flop input) | lane, tt | met at tt; other corners not closed |
+| mux84 input margin to sclk (no row) | | 1.22 UI | lane, tt | printed |
+| V_s at counting, its error before counting, ripple (no row) | | 262.2 mV, 2.5 mV, 1.5 % pk-pk | lane, tt | printed |
+| channel loss at 6.4 GHz (channel_loss) | 2.85..3.15 dB | 3.00 dB | channel bench (.ac, no corner) | met |
+| model agreement, swing, zout, RLM, eye width, train time | | not built | model bench | pending |
+| mismatch, logic, flow rows | | not built | | pending |
+
+Cost: the lane at tt took 25.4 CPU-minutes (plan: 14; see docs/failures.md, driver). CI's whole run,
+with the lane at the four corners side by side: CI_TIME.
+
+The eye at tt: docs/plots/eye_tt.png; the channel's loss: docs/plots/channel_loss.png; the datasheet:
+docs/datasheet.md.
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. Today the run
 ends `SIGNOFF OPEN`: every item that fails is listed, with its reason, in signoff/pending (the logic,

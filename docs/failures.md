@@ -86,3 +86,58 @@ block; figures are from the schematic runs named.
 - Simulator: the runner's shared ngspice start-up file was rewritten by every run, and one run started
   while it was half written loaded no model. Fix (benches/ngrun.py): written only when it changes, by an
   atomic rename.
+
+## Driver (circuits/drv.sp, predrv.sp, drvin.sp, txdrv.sp)
+
+- A pull-up leg's series resistor on the V_s side was hidden by the FET acting as a source follower:
+  dV/dI -25 to -46 %. Fix: the resistor on the pad side.
+- dV/dI within +-5 % of 50 Ohm is not reachable with V/I set at V_s/2 once the resistor's rscale tracks
+  process. Fix for the pull-down: its replica biased above mid-level (rreg uses a chord to 7/8 V_s).
+  Open for the pull-up: at ff_cold it is 40.7 Ohm at code 8 with a V/I replica (46.1 Ohm with rreg's
+  chord); no bias point, size or device flavour tried brought it within +-10 %.
+- The first drvin draft paired the AOI22 PMOS networks wrongly and inverted the copy polarity. Fix:
+  rewritten before its first simulation.
+- A replica .dc sweep inside the whole-driver deck re-solved the driver at every point. Fix: KLU and a 2 mV step.
+- A .dc sweep over a case index failed ("timestep too small") with complementary inputs ramping
+  through mid-rail together. Fix: one operating point a case.
+- An ngspice `if` on a vector counter inside `foreach` took only its first branch. Fix: explicit alters a case.
+- Open: electrical idle draws 25.5 % more V_s current than the data-mode mean (limit 25 %); holding the
+  lower trim at -2 during idle would give 24.5 % (not done).
+- Open: the largest group's pull-down gate rises in 20.3 ps at tt (budget ~20 ps at ss); 3 PMOS fins
+  instead of 2 in its final inverter is the planned fix (not simulated).
+- Open: simulation cost. The driver's 18 predriver groups hold 1,440 of the lane's ~3,300 devices, and
+  every group's operating point needs source stepping; the lane costs ~25 CPU-minutes at tt for 256
+  bits against the plan's 14. Sharing the static select logic between groups (it does not switch) is
+  the planned cut.
+
+## Lane (benches/lane.py, circuits/tx_lane.sp)
+
+- The lane's own operating point (with .ic on the regulators) had not converged after 15 minutes. Fix:
+  no operating point of the whole lane: the transient starts with uic from the regulators' data-mode
+  operating point, every other node at 0, settled during reset and warm-up.
+- 16 kit flops launching the data into mux84 added ~400 devices and ~10 % of the run time. Fix: the
+  logic's data come from PWL sources through 100 Ohm into kit inverters, changing 2 UI after a ck0 rise
+  (100 ps after sclk's rise at tt: mid-way in mux84's capture window at every corner's sclk delay).
+- The default 1 ps largest step gave 342 points in 300 ps; 2 ps gives 195 with the same accuracy target
+  (reltol 1e-3, abstol 100 pA). Run time 0.25 s a point (load 70 %, factor 20 %).
+- Open at tt: the middle eye is 28.4 mV against 30 mV with de-emphasis off (the outer two are 31.5 and
+  36.3 mV); de-emphasis at 1/24 is the first thing to try.
+- Open at tt: the lane's measured VDD current over the counted bits (2.1 mA, 0.059 pJ/b) is below the
+  sum of the block figures (the regulators' DC run draws 2.6 mA from VDD with their data-mode loads, the
+  clocks 0.26 mA), and V_s still drifts down 0.6 mV/ns while counting. The difference is not explained
+  yet; a lane run with each block on its own probed supply is the next check of the energy figure.
+
+## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
+
+- At ss_cold and ff_cold, decks with kit cells had no transient operating point (gmin and source
+  stepping failed at the kit buffers' input nodes); abstol 100 pA and KLU did not cure it at ff_cold.
+  Fix: block benches start from zero (uic) with abstol 100 pA and measure after 1.1 ns.
+- mux41's output had a 3.7 % duty error at tt: p_k stays high ~6 ps into the next window, and a 2-fin
+  PMOS stack pulled the shared node up against the overlapping lane slower than the NMOS pulled it
+  down. Fix: 3-fin PMOS stacks and 3 PMOS fins in the phase splitter: -0.44 % at tt, within 1.24 % at
+  every corner.
+- The block benches' set-up criterion (a 10 % push-out of clock-to-q) was below one time step for a
+  10 ps clock-to-q, and measuring against the mean of both edges failed every rising-data test at
+  ss_hot. Fix: each data polarity against its own clock-to-q, push-out 10 % and at least 3 ps.
+- Open: the retime flops' worst set-up margin is 0.20 UI at ss_hot (the 1-UI re-launches); a 2-fin
+  master stage would widen it.
