@@ -1,4 +1,4 @@
-* sreg start-up: en falls at 100 ns and rises again at 1.2 us (a 20 ps-edge source, a kit inverter pair, 1 kOhm, 1 pF);
+* sreg start-up: en falls at 100 ns and rises again at 1.2 us (through a kit inverter pair from a 20 ps-edge source);
 * time from en to rdy, V_s overshoot. The run starts enabled because the operating point with en low (bias off,
 * floating nodes) is not found at ss_cold; 1.1 us disabled discharges V_s fully (198 Ohm x 200 pF = 40 ns).
 * Code 8, bench iref 60 uA (100 MOhm) and R_ext 5.00 kOhm, ib_r into a 16-fin diode NMOS, rdy into a kit inverter.
@@ -6,6 +6,7 @@
 * raises en_sreg. Step 50 ps maximum (a coarser step loses the solution at the en and rdy edges).
 * Prints the time from en to rdy high (50 % of VDD), the time for V_s to come within 1 % of its final value,
 * the overshoot, the final V_s and whether rdy stayed low before en.
+* Runs at tt and ss_hot; at ss_cold and ff_cold the transient aborts at an en edge (timestep too small, node iref).
 .include header.spice
 .include cells.spice
 .param wscale=1
@@ -24,9 +25,7 @@ rs3 hi s3 1k
 ven ena 0 pwl(0 {vdd} 100n {vdd} 100.02n 0 1200n 0 1200.02n {vdd})
 rena ena enb 100
 xe1 vss vdd enb enc INVx2_ASAP7_75t_L
-xe2 vss vdd enc en0 INVx2_ASAP7_75t_L
-ren0 en0 en 1k                 ; en's route: 1 kOhm, 1 pF (1 ns edges); with the bare inverter edge the solver loses the
-cen0 en vss 1p                 ; solution at the en edges at ss_cold (timestep too small)
+xe2 vss vdd enc en INVx2_ASAP7_75t_L
 xs iref rext s0 s1 s2 s3 en vref vs ibr rdy vdd vss sreg
 cref vref vss 2f
 nrr ibr ibr vss vss nmos_lvt l=20n nfin=4 m=4

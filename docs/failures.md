@@ -141,3 +141,25 @@ block; figures are from the schematic runs named.
   ss_hot. Fix: each data polarity against its own clock-to-q, push-out 10 % and at least 3 ps.
 - Open: the retime flops' worst set-up margin is 0.20 UI at ss_hot (the 1-UI re-launches); a 2-fin
   master stage would widen it.
+
+## Swing regulator (circuits/sreg.sp)
+
+- V_ref read 2.3 % high at tt and 6 % at ss_hot. Cause: the diode-connected PMOS master sat at a lower
+  drain voltage than its copies, and drain-voltage sensitivity in weak inversion skewed the mirror.
+  Fix: a common-gate device holds the master's drain at V_ref, from a replica on rext.
+- No DC operating point at ss_cold with a 4608-fin pass device (mis-pivoting). Fix: 2304 fins, and
+  `.option pivrel=0.1 gmin=1e-13` in the block decks; convergence is still fragile.
+- V_s 12 % low and rdy low at ss_hot: the amplifier's 2304-fin second-stage NMOS leaked more at 125 C
+  than its 2.9 uA load. Fix: a current-mirror amplifier with a source follower, every device at a
+  current density above the leakage.
+- 40 deg phase margin at 98 MHz: the common-gate device's gate node was not quiet. Fix: 1 pF on it and
+  a stronger follower: 77 deg at 232 MHz; the load-step deviation fell from -3.6 % to -1.55 %.
+- V_s overshot to 0.43 V at start-up and rdy glitched as en rose: the amplifier's output held stale
+  charge while disabled and the comparator outputs floated. Fix: both pulled to a known state while en is low.
+- V_ref and start-up took over 1 us (5 pF on the PMOS bias line). Fix: 0.5 pF.
+- Code-dependent amplifier offset (+2 % at code 0, tt): the output-side copies see other drain voltages
+  than their diodes. Mitigated only.
+- Open: V_s +7.2 % and rdy low at ss_hot code 0 (the PMOS input pair has no headroom at 125 C with inputs
+  at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
+  (budget 1 %); start-up at ss_cold and ff_cold aborts in the block bench ("timestep too small" at iref);
+  the nominal V_s assumes a channel DC gain of 0.97 where the channel's is 0.9565 (V_s should be 261.4 mV).
