@@ -11,7 +11,7 @@ signoff/pending), or wrong (the finding does not hold, with the reason).
 | D2 | one pull-down replica left the pull-up's impedance to mobility and V_s | circuits/rreg.sp: two replica loops (V_rn, V_rp), each at V_s/2 by a code-scaled current copy; benches/blocks/rreg_* print V/I and dV/dI at codes 0, 8, 15 | first cut: benches/blocks/rreg_dc.sp gives 48.9-51.4 Ohm at tt, ss_hot, ss_cold, codes 0/8/15, but 44.8-46.1 Ohm pull-up at ff_cold codes 8 and 15; the `zout` row waits for the `model` bench (pending) |
 | D3 | the trim search moved the driver's code, so a comparator offset clipped the search | vrefdac and sacmp with a binary search on a fine DAC, straight and swapped | open: vrefdac, sacmp and the logic are not built (signoff/pending) |
 | D4 | fixed trim taps were right only at 50 Ohm and no loss; de-emphasis left on during training | driver trim legs move each inner level alone (circuits/drv.sp); targets at 1/3 and 2/3 of the measured outer levels and post group forced to the main cursor belong to the logic | open: the logic and the `model` bench are not built |
-| D5 | codes spanning 150..300 mV made code 8 miss 250 mVppd | circuits/sreg.sp: code 8 gives the nominal V_s = 250 mV / channel DC gain; the `lane` bench states `swing_code = 8` and prints `swing_rx_mvppd` | first cut: static swing 243.2 mVppd at code 8, tt (benches/blocks/txdrv_levels.sp); sreg's nominal V_s still assumes a DC gain of 0.97 where the channel's is 0.9565; the `swing` row waits for the `model` bench |
+| D5 | codes spanning 150..300 mV made code 8 miss 250 mVppd | circuits/sreg.sp: code 8 gives the nominal V_s = 250 mV / channel DC gain; the `lane` bench states `swing_code = 8` and prints `level_span_rx_mvppd` (the PRBS run's level span, not the static swing) | first cut: static swing 243.2 mVppd at code 8, tt (benches/blocks/txdrv_levels.sp); sreg's nominal V_s still assumes a DC gain of 0.97 where the channel's is 0.9565; the `swing` row waits for the `model` bench |
 | D6 | the divider's reset came from the logic that it clocks | circuits/clkdiv.sp synchronises rst_n on ck0 inside; the `lane` bench starts from rst_n; benches/blocks/clkdiv_* run it from reset at the four corners | handled: the lane starts from rst_n at tt; benches/blocks/clkdiv_reset.sp gives sclk's first rise on the 3rd ck0 edge at all four corners |
 | D7 | replicas of about one fin and small mirrors gave zout sigma ~6.5 %, sreg offset moved the swing | replicas >= 100 unit fins, mirrors and pairs sized in circuits/rreg.sp and circuits/sreg.sp (hand sigma in their headers) | open: rreg's replicas are 30 and 72 fins (not >= 100) and its hand sigma is 2.2 % pull-down; no seeded run; the `mismatch` bench is not built (pending) |
 | D8 | the lane started at one static symbol's operating point and V_s took ~640 bits to settle | benches/lane.py starts the regulators at their data-mode operating point (mean of two DC runs), warms up 40 symbols, prints `vs_error_mv` before counting | handled at tt: the lane prints vs_error_mv = 2.5 before counting (V_s still settling 0.6 mV/ns) |
