@@ -166,6 +166,41 @@ def op_nodes(text, prefixes):
     return nodes
 
 
+def run_beside(folder, name, deck, what):
+    """Run a deck in a sub-folder of the bench's run folder, with the same header and cells."""
+    sub = folder / name
+    sub.mkdir(exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    try:
+        text, _ = ngrun.run(deck, sub)
+    except ngrun.SpiceError as error:
+        fail(f"{what}: {error}")
+    return text
+
+
+def regulator_op(folder, wscale):
+    """The regulators' data-mode operating point: the driver's V_s current at an outer and an inner
+    symbol (the four levels are equally likely: the data-mode mean is their mean), then the regulators
+    at that load and the predrivers' mean rail currents. Returns (mean V_s current, {node: volts})."""
+    currents = []
+    for symbol in (0, 1):
+        text = run_beside(folder, f"drv{symbol}", driver_dc_deck(symbol, wscale), "driver operating point")
+        found = re.search(r"(?m)^i\(vrail_vs\)\s*=\s*(\S+)", text)
+        if not found:
+            fail(f"driver operating point at symbol {symbol}: no V_s current printed")
+        currents.append(-float(found[1]))
+    i_vs = sum(currents) / 2
+    if not 0.2e-3 < i_vs < 10e-3:
+        fail(f"the driver's mean V_s current {i_vs*1e3:.3f} mA is not a driver's")
+    text = run_beside(folder, "reg", reg_dc_deck(i_vs, wscale), "regulator operating point")
+    nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS))
+    ics = {"xlane." + n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS}
+    if not all("xlane." + n in ics for n in REG_NETS):
+        fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS))
+    return i_vs, ics
+
+
 def data_pwl(bits_per_sclk, n_periods, t0):
     """PWL sources of the 16 flop inputs: the value for sclk period j is set at t0 + j*T_SCLK."""
     pwl = {}
@@ -257,38 +292,8 @@ def main():
     except (ngrun.SpiceError, OSError) as error:
         fail(str(error))
 
-    # 1. the regulators' data-mode operating point: the driver's V_s current at an outer and an inner
-    # symbol (the four levels are equally likely: the data-mode mean is their mean), then the regulators
-    # at that load and the predrivers' mean rail currents
-    currents = []
-    for symbol in (0, 1):
-        sub = folder / f"drv{symbol}"
-        sub.mkdir(exist_ok=True)
-        for f in ("header.spice", "cells.spice"):
-            (sub / f).write_text((folder / f).read_text())
-        try:
-            text, _ = ngrun.run(driver_dc_deck(symbol, args.wscale), sub)
-        except ngrun.SpiceError as error:
-            fail(f"driver operating point: {error}")
-        found = re.search(r"(?m)^i\(vrail_vs\)\s*=\s*(\S+)", text)
-        if not found:
-            fail(f"driver operating point at symbol {symbol}: no V_s current printed")
-        currents.append(-float(found[1]))
-    i_vs = sum(currents) / 2
-    if not 0.2e-3 < i_vs < 10e-3:
-        fail(f"the driver's mean V_s current {i_vs*1e3:.3f} mA is not a driver's")
-    sub = folder / "reg"
-    sub.mkdir(exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
-    try:
-        text, _ = ngrun.run(reg_dc_deck(i_vs, args.wscale), sub)
-    except ngrun.SpiceError as error:
-        fail(f"regulator operating point: {error}")
-    nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS))
-    ics = {"xlane." + n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS}
-    if not all("xlane." + n in ics for n in REG_NETS):
-        fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS))
+    # 1. the regulators' data-mode operating point
+    i_vs, ics = regulator_op(folder, args.wscale)
     print(f"vs_load_ma = {i_vs*1e3:.4f}")
     vs_dc = ics["xlane.vs"]
     print(f"vs_op_mv = {vs_dc*1e3:.2f}")
