@@ -24,29 +24,29 @@ All figures are from the schematic (hand-written subcircuits, estimated wire loa
 the kit's BSIM-CMG models); none is from an extracted layout, and the model is not built yet. The lane
 figures come from the `lane` bench (benches/lane.py) at tt, the run that `make lane` makes: PRBS7 from
 rst_n through the transistor lane, pads, channel and receiver, 36 symbols of warm-up, then 128 symbols
-(256 bits) compared. 256 bits prove no error rate: ngspice's devices are silent in transient.
+(256 bits) compared, de-emphasis 1/24, swing code 8, trims at 0. 256 bits prove no error rate: ngspice's devices are silent in transient.
 
 | row | limit | tt | run | status |
 |---|---|---|---|---|
 | PRBS7 bit errors (prbs_errors_tt) | 0 | 0 of 256 bits | lane, tt | met |
 | bits compared (prbs_bits_tt) | >= 254 | 256 | lane, tt | met |
-| upper eye at its centre phase | >= 30 mV | 31.5 mV | lane, tt | met at tt and ss_hot; no figure yet at ss_cold, ff_cold |
-| middle eye | >= 30 mV | 28.4 mV | lane, tt | **unmet** at tt (de-emphasis off); 35.4 mV at ss_hot |
-| lower eye | >= 30 mV | 36.3 mV | lane, tt | met at tt and ss_hot; no figure yet at ss_cold, ff_cold |
-| energy of the analog path (energy) | <= 0.6 pJ/b | 0.059 pJ/b (1.51 mW at 25.6 Gb/s; below the sum of block figures, to be checked: docs/failures.md) | lane, tt | met |
-| energy, stretch (energy_stretch) | <= 0.35 pJ/b | 0.059 pJ/b | lane, tt | met (stretch) |
-| hand-off margin, main and post lanes and retime flop inputs | >= 0.25 UI | 0.83 UI (a post-lane flop input) | lane, tt | met at tt and ss_hot; no figure yet at ss_cold, ff_cold |
+| upper eye at its centre phase | >= 30 mV | 37.9 mV | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
+| middle eye | >= 30 mV | 34.6 mV (28.4 with de-emphasis off) | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
+| lower eye | >= 30 mV | 41.3 mV | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
+| energy of the analog path (energy) | <= 0.6 pJ/b | 0.061 pJ/b (1.55 mW at 25.6 Gb/s; below the sum of block figures, to be checked: docs/failures.md) | lane, tt | met |
+| energy, stretch (energy_stretch) | <= 0.35 pJ/b | 0.061 pJ/b | lane, tt | met (stretch) |
+| hand-off margin, main and post lanes and retime flop inputs | >= 0.25 UI | 0.83 UI (a post-lane flop input) | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
 | mux84 input margin to sclk (no row) | | 1.22 UI | lane, tt | printed |
-| V_s at counting, its error before counting, ripple (no row) | | 262.2 mV, 2.5 mV, 1.5 % pk-pk | lane, tt | printed |
+| V_s at counting, its error before counting, ripple (no row) | | 262.3 mV, 2.4 mV, 1.4 % pk-pk | lane, tt | printed |
 | channel loss at 6.4 GHz (channel_loss) | 2.85..3.15 dB | 3.00 dB | channel bench (.ac, no corner) | met |
 | model agreement, swing, zout, RLM, eye width, train time | | not built | model bench | pending |
 | mismatch, logic, flow rows | | not built | | pending |
 
-Cost: the lane at tt took 25.4 CPU-minutes (plan: 14; see docs/failures.md, driver). CI's whole run,
+Cost: the lane at tt took 23.9 CPU-minutes (plan: 14; see docs/failures.md, driver). CI's whole run,
 with the lane at the four corners side by side: `make check` took 1416 s (23.6 minutes) on 8 cores.
-The same run carried the lane at ss_hot: 0 errors in 256 bits, eyes 45.8 / 35.4 / 35.2 mV (lower / middle /
-upper), hand-off 0.74 UI, 0.066 pJ/b. At ss_cold and ff_cold the driver's DC operating point is not found
-yet (-40 C), so those corners print no figure (signoff/pending).
+At ss_cold and ff_cold the driver's DC operating point is not found yet (-40 C), so those corners print no
+figure (signoff/pending); at ss_hot, an earlier CI run
+with de-emphasis off gave 0 errors in 256 bits, eyes 45.8 / 35.4 / 35.2 mV and hand-off 0.74 UI.
 
 The eye at tt: docs/plots/eye_tt.png; the channel's loss: docs/plots/channel_loss.png; the datasheet:
 docs/datasheet.md.

@@ -21,20 +21,20 @@ count of bits simulated is given with each lane figure. No compliance with a sta
 
 ## Lane at the typical corner (transistors, schematic)
 
-Run: the `lane` bench (benches/lane.py) at tt (0.70 V, 25 C) and, in CI's signoff run, at ss_hot (0.665 V, 125 C): swing code 8, trims at 0, de-emphasis off;
+Run: the `lane` bench (benches/lane.py) at tt (0.70 V, 25 C) and, in CI's signoff run, at ss_hot (0.665 V, 125 C): swing code 8, trims at 0, de-emphasis 1/24 (the ss_hot column: de-emphasis off, an earlier CI run);
 36 symbols of warm-up, then 128 symbols (256 bits) of PRBS7 compared. Schematic; 256 bits prove no
 error rate.
 
-| figure | tt | ss_hot (CI's run) |
+| figure | tt | ss_hot (CI's run, de-emphasis off) |
 |---|---|---|
 | bit errors | 0 of 256 | 0 of 256 |
-| eye heights at each eye's centre phase, lower / middle / upper | 36.3 / 28.4 / 31.5 mV | 45.8 / 35.4 / 35.2 mV |
-| mean levels at the slicing phase, span (PRBS run; not the static swing) | 183.8 mVppd | 203.7 mVppd |
+| eye heights at each eye's centre phase, lower / middle / upper | 41.3 / 34.6 / 37.9 mV (de-emphasis off: 36.3 / 28.4 / 31.5) | 45.8 / 35.4 / 35.2 mV |
+| mean levels at the slicing phase, span (PRBS run; not the static swing) | 175.1 mVppd | 203.7 mVppd |
 | static swing at the receiver, code 8 (txdrv_levels, DC into the channel) | 243.2 mVppd | not run |
-| energy of the analog path (lane VDD and iref) | 0.059 pJ/b, 1.51 mW | 0.066 pJ/b, 1.68 mW |
+| energy of the analog path (lane VDD and iref) | 0.061 pJ/b, 1.55 mW | 0.066 pJ/b, 1.68 mW |
 | worst hand-off margin (main and post lanes at the 4:1, retime flop inputs) | 0.83 UI | 0.74 UI |
 | worst mux84 input margin to the rising edge of sclk | 1.22 UI | 1.08 UI |
-| V_s: mean while counting, error before counting, ripple pk-pk | 262.2 mV, 2.5 mV, 1.5 % | 264.2 mV, 1.9 mV, 1.4 % |
+| V_s: mean while counting, error before counting, ripple pk-pk | 262.3 mV, 2.4 mV, 1.4 % | 264.2 mV, 1.9 mV, 1.4 % |
 | V_s, V_rp, V_rn at the regulators' data-mode operating point (DC) | 258.0, 460.0, 404.0 mV | 261.9, 497.7, 572.6 mV |
 
 ## Blocks (schematic, block benches under benches/blocks/)

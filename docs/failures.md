@@ -120,8 +120,8 @@ block; figures are from the schematic runs named.
   (100 ps after sclk's rise at tt: mid-way in mux84's capture window at every corner's sclk delay).
 - The default 1 ps largest step gave 342 points in 300 ps; 2 ps gives 195 with the same accuracy target
   (reltol 1e-3, abstol 100 pA). Run time 0.25 s a point (load 70 %, factor 20 %).
-- Open at tt: the middle eye is 28.4 mV against 30 mV with de-emphasis off (the outer two are 31.5 and
-  36.3 mV); de-emphasis at 1/24 is the first thing to try.
+- The middle eye was 28.4 mV at tt against 30 mV with de-emphasis off (the outer two 31.5 and 36.3 mV):
+  the channel's post-cursor closes it. Fix: the lane runs de-emphasis 1/24: 41.3 / 34.6 / 37.9 mV, 0 errors.
 - Open at tt: the lane's measured VDD current over the counted bits (2.1 mA, 0.059 pJ/b) is below the
   sum of the block figures (the regulators' DC run draws 2.6 mA from VDD with their data-mode loads, the
   clocks 0.26 mA), and V_s still drifts down 0.6 mV/ns while counting. The difference is not explained
