@@ -43,10 +43,10 @@ rst_n through the transistor lane, pads, channel and receiver, 36 symbols of war
 | mismatch, logic, flow rows | | not built | | pending |
 
 Cost: the lane at tt took 23.9 CPU-minutes (plan: 14; see docs/failures.md, driver). CI's whole run,
-with the lane at the four corners side by side: `make check` took 1416 s (23.6 minutes) on 8 cores.
+with the lane at the four corners side by side: `make check` took 1497 s (25 minutes) on 8 cores.
 At ss_cold and ff_cold the driver's DC operating point is not found yet (-40 C), so those corners print no
-figure (signoff/pending); at ss_hot, an earlier CI run
-with de-emphasis off gave 0 errors in 256 bits, eyes 45.8 / 35.4 / 35.2 mV and hand-off 0.74 UI.
+figure (signoff/pending); CI's run also carried ss_hot:
+0 errors in 256 bits, eyes 48.2 / 40.3 / 39.0 mV (lower / middle / upper), hand-off 0.74 UI, 0.067 pJ/b.
 
 The eye at tt: docs/plots/eye_tt.png; the channel's loss: docs/plots/channel_loss.png; the datasheet:
 docs/datasheet.md.
