@@ -12,8 +12,8 @@ help:
 	@echo "make test     the project's tests only"
 	@echo "make signoff  signoff run on signoff/pam4tx.toml only"
 	@echo "make channel  regenerate circuits/channel.sp and its loss plot from model/channel.py"
-	@echo "make tables   regenerate the gm/ID and delay tables in docs/tables/ (four corners)"
-	@echo "make plots    the eye at tt (docs/plots/eye_tt.png) from a fresh lane run"
+	@echo "make tables   regenerate the gm/ID and delay tables in doc/tables/ (four corners)"
+	@echo "make plots    the eye at tt (doc/plots/eye_tt.png) from a fresh lane run"
 	@echo "make setup    install the Python packages the project imports (requirements.txt)"
 
 setup: build/.setup
@@ -36,13 +36,13 @@ signoff: setup
 check: test signoff
 
 channel: setup
-	$(PYTHON) -m model.channel --write circuits/channel.sp --plot docs/plots/channel_loss.png
+	$(PYTHON) -m model.channel --write circuits/channel.sp --plot doc/plots/channel_loss.png
 
 tables: setup
 	$(PYTHON) benches/tables.py --all
 
 plots: setup
-	$(PYTHON) benches/lane.py --corner tt --plot docs/plots/eye_tt.png
+	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 """The lane bench: PRBS7 through the transistor lane, pads, channel and bench receiver at one corner.
 
 Signoff runs it as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works
-in $SIGNOFF_DIR); by hand, `python3 benches/lane.py --corner tt [--plot docs/plots/eye_tt.png]`.
+in $SIGNOFF_DIR); by hand, `python3 benches/lane.py --corner tt [--plot doc/plots/eye_tt.png]`.
 
 Steps:
 1. Regulators' operating point (D8): two DC runs of the regulators with the driver, pads, channel and

@@ -1,6 +1,6 @@
 """Sizing tables of the ASAP7 LVT FinFETs at one corner: gm/ID, triode resistance, inverter delay.
 
-Writes into docs/tables/ (CORNER = tt, ss_hot, ss_cold, ff_cold):
+Writes into doc/tables/ (CORNER = tt, ss_hot, ss_cold, ff_cold):
   gmid_nmos_CORNER.csv, gmid_pmos_CORNER.csv  per fin (nfin=1, l=20n), Vgs 0..VDD in 10 mV steps at
       Vds = VDD/2 and VDD: ID, gm, gm/ID, gds, Cgg, gm/gds, fT.  ID from an operating point; gm and Cgg
       from a 1 MHz AC source on the gate (gm = Re(dId/dVg), Cgg = Im(dIg/dVg)/omega), gds from a
@@ -15,7 +15,7 @@ Writes into docs/tables/ (CORNER = tt, ss_hot, ss_cold, ff_cold):
       Each inverter is the middle stage of a chain tapered by the fan-out (multiplier m = 1, F, F^2..),
       so its input edge and its load are exactly those of fan-out F; one chain a deck.
   summary_CORNER.csv   the key numbers a designer reads off (threshold, ID, Cgg, R, FO4 delay).
-  docs/plots/gmid.png (tt only): gm/ID and ID per fin against Vgs, N and P.
+  doc/plots/gmid.png (tt only): gm/ID and ID per fin against Vgs, N and P.
 
 Threshold: constant-current, Vgs where ID = 1 uA per fin (log-linear interpolation), at Vds = VDD.
 
@@ -31,8 +31,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
 
 ROOT = ngrun.ROOT
-TABLES = ROOT / "docs" / "tables"
-PLOTS = ROOT / "docs" / "plots"
+TABLES = ROOT / "doc" / "tables"
+PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 F_AC = 1e6              # AC probe frequency: far below fT, so Im(Ig)/omega is the quasi-static Cgg

@@ -36,7 +36,7 @@
 *   power from VDD, uW             150     144     139     161   (loads included; 5.9 fJ/b at tt)
 * Wire loads doubled (wscale = 2, tt): ck->p 31.1 ps, gap -1.0..+1.2 ps, crossing 1.5 ps.
 *
-* Sizing: fins from docs/tables/delay_inv_tt.csv and summary_tt.csv (P/N = 1.17 for equal edges, input
+* Sizing: fins from doc/tables/delay_inv_tt.csv and summary_tt.csv (P/N = 1.17 for equal edges, input
 * capacitance 0.058 fF a fin, 20-80 % edge about 13.7 ps x C[fF] / N at tt) and from the corner table
 * of benches/blocks/clkbuf_char.sp (edge about 20 ps x C[fF] / N at ss_hot, the slowest corner); the
 * window gate and t/c ratios were balanced with benches/blocks/clkbuf_timing.sp at all four corners.

@@ -46,7 +46,7 @@
 *   clkbuf + clkdiv, uW (plan: 2500 at tt)       182    173     168     195   (7.1 fJ/b at tt)
 * Wire loads doubled (wscale = 2, tt): ck0 pin -> sclk rise 41.2 ps, crossing 0.5 ps.
 *
-* Sizing: docs/tables/delay_inv_tt.csv and summary_tt.csv (P/N = 1.17, 0.058 fF a gate fin, 20-80 %
+* Sizing: doc/tables/delay_inv_tt.csv and summary_tt.csv (P/N = 1.17, 0.058 fF a gate fin, 20-80 %
 * edge about 13.7 ps x C[fF] / N at tt) and benches/blocks/clkbuf_char.sp (20 ps x C[fF] / N at ss_hot).
 * The flops run at 3.2 GHz: a period of 312.5 ps against a clock-to-output of 17-18 ps at tt (a draft of
 * clkdiv_timing probing s and sb; other corners not probed) and a D path (AOI22, ring partner) settling in

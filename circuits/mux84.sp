@@ -42,7 +42,7 @@
 * 0.009 / 0.009 / 0.008 / 0.010 mW at tt / ss_hot / ss_cold / ff_cold (the clock pins' gate charge is
 * clkdiv's).
 *
-* Sizing (docs/tables/delay_inv_*.csv for inverters; benches/blocks/datapath_gates.sp for clocked
+* Sizing (doc/tables/delay_inv_*.csv for inverters; benches/blocks/datapath_gates.sp for clocked
 * inverters, whose 1-fin stage into 1 fF takes 20 ps at tt and 31 ps at ss_hot): each stage drives
 * 0.3-0.5 fF, so 1 fin everywhere gives 8-15 ps a stage at tt, 4 stages in the slowest path, far inside
 * the 312.5 ps half period; more fins would only add clock and data energy. Clock devices sit next to

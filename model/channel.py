@@ -22,7 +22,7 @@ elements, the dielectric a few series G-C branches on every capacitance, both fi
 the ladder's own response is computed here from the same element values as the netlist.
 
     python3 -m model.channel --write [SP]      regenerate circuits/channel.sp
-    python3 -m model.channel --plot docs/plots/channel_loss.png
+    python3 -m model.channel --plot doc/plots/channel_loss.png
     python3 -m model.channel --tune            the board length that puts the ladder at 3.00 dB
     python3 -m model.channel                   figures of the exact line and the ladder
 """

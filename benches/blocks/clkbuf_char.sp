@@ -1,5 +1,5 @@
 * clkbuf_char: delay and edge table of hand-written LVT inverters (N = P fins, l = 20 nm) against load, at
-* any corner, for sizing the clock blocks (clkbuf, clkdiv) where docs/tables/ has the typical corner only.
+* any corner, for sizing the clock blocks (clkbuf, clkdiv) where doc/tables/ has the typical corner only.
 * Each inverter of n = 1, 2, 3, 4, 6 fins drives c = 1, 2, 4, 8, 12 fF; its input edge comes from a kit
 * INVx2 fed by a 15 ps PULSE through 100 Ohm. Prints tpd_ps_nNcC (mean of the two 50 % delays),
 * slew_ps_nNcC (mean of the two 20-80 % edges), the per-edge tr_/tf_/sr_/sf_ in seconds, and

@@ -10,7 +10,7 @@
 *   2i (m), 2i+1 (l)); symbols 8c..8c+7 are the logic's word of sclk cycle c: slice k takes symbol 8c+k
 *   on d0 and 8c+4+k on d1, as tx_lane wires them (dm(k), dm(k+4)).
 * Start from zero (uic: the operating point of kit-cell decks fails at the cold corners,
-*   docs/failures.md); every figure is taken after 1.4 ns.
+*   doc/failures.md); every figure is taken after 1.4 ns.
 * Prints (UI = 78.125 ps):
 *   hm_<lane>_ui        worst margin of each main (mm_k, ml_k) and post (om_k, ol_k) lane around its
 *                       select window (p_k high at the mux41 pins, 50 % crossings): distance from each lane

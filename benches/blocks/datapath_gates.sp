@@ -7,7 +7,7 @@
 .include header.spice
 .include cells.spice
 .param wscale=1
-* SPARSE fails the operating point of small kit-cell decks at ss_cold (docs/failures.md); abstol 100 pA solves it
+* SPARSE fails the operating point of small kit-cell decks at ss_cold (doc/failures.md); abstol 100 pA solves it
 .option abstol=1e-10
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -11,7 +11,7 @@
 .include cells.spice
 .param wscale=1
 .param ui=78.125p tck=312.5p tr=15p
-* the operating point of kit-cell decks fails at the cold corners (docs/failures.md): start from zero
+* the operating point of kit-cell decks fails at the cold corners (doc/failures.md): start from zero
 * (uic) and measure after 1.2 ns of settling
 .option abstol=1e-10
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 * the time from en until each rail stays within 2 mV of its final value (t_set_vrn_us, t_set_vrp_us, read as
 * the last time |rail - final| falls through 2 mV), and the rails at the end (vrn_end, vrp_end; compare rreg_dc.sp).
 * Rails loaded by the idle predrivers (no load); rdy into a 1-fin inverter.
-* gmin, gear and reltol 1e-4: with the defaults the run stalls when rdy switches (docs/failures.md)
+* gmin, gear and reltol 1e-4: with the defaults the run stalls when rdy switches (doc/failures.md)
 .include header.spice
 .include cells.spice
 .param wscale=1

@@ -12,7 +12,7 @@
 .include cells.spice
 .param wscale=1
 * gmin 1e-11 S (10 pA at 1 V, far under the nA..uA bias), gear, reltol 1e-4: with the defaults the run stalls
-* where a switch gated by enb sees its drain move (docs/failures.md)
+* where a switch gated by enb sees its drain move (doc/failures.md)
 .option abstol=1e-10 gmin=1e-11 method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -33,7 +33,7 @@ rst_n through the transistor lane, pads, channel and receiver, 36 symbols of war
 | upper eye at its centre phase | >= 30 mV | 37.9 mV | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
 | middle eye | >= 30 mV | 34.6 mV (28.4 with de-emphasis off) | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
 | lower eye | >= 30 mV | 41.3 mV | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
-| energy of the analog path (energy) | <= 0.6 pJ/b | 0.061 pJ/b (1.55 mW at 25.6 Gb/s; below the sum of block figures, to be checked: docs/failures.md) | lane, tt | met |
+| energy of the analog path (energy) | <= 0.6 pJ/b | 0.061 pJ/b (1.55 mW at 25.6 Gb/s; below the sum of block figures, to be checked: doc/failures.md) | lane, tt | met |
 | energy, stretch (energy_stretch) | <= 0.35 pJ/b | 0.061 pJ/b | lane, tt | met (stretch) |
 | hand-off margin, main and post lanes and retime flop inputs | >= 0.25 UI | 0.83 UI (a post-lane flop input) | lane, tt | met at tt; no figure yet at ss_cold, ff_cold |
 | mux84 input margin to sclk (no row) | | 1.22 UI | lane, tt | printed |
@@ -42,14 +42,14 @@ rst_n through the transistor lane, pads, channel and receiver, 36 symbols of war
 | model agreement, swing, zout, RLM, eye width, train time | | not built | model bench | pending |
 | mismatch, logic, flow rows | | not built | | pending |
 
-Cost: the lane at tt took 23.9 CPU-minutes (plan: 14; see docs/failures.md, driver). CI's whole run,
+Cost: the lane at tt took 23.9 CPU-minutes (plan: 14; see doc/failures.md, driver). CI's whole run,
 with the lane at the four corners side by side: `make check` took 1497 s (25 minutes) on 8 cores.
 At ss_cold and ff_cold the driver's DC operating point is not found yet (-40 C), so those corners print no
 figure (signoff/pending); CI's run also carried ss_hot:
 0 errors in 256 bits, eyes 48.2 / 40.3 / 39.0 mV (lower / middle / upper), hand-off 0.74 UI, 0.067 pJ/b.
 
-The eye at tt: docs/plots/eye_tt.png; the channel's loss: docs/plots/channel_loss.png; the datasheet:
-docs/datasheet.md.
+The eye at tt: doc/plots/eye_tt.png; the channel's loss: doc/plots/channel_loss.png; the datasheet:
+doc/datasheet.md.
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. Today the run
 ends `SIGNOFF OPEN`: every item that fails is listed, with its reason, in signoff/pending (the logic,
@@ -76,5 +76,5 @@ On a fresh machine either command does all set-up (pip install of requirements.t
 | benches/ | lane.py (the `lane` bench), channel.py (the `channel` bench), rx.py (the bench receiver's measurements), ngrun.py (runs a deck at a corner), tables.py (gm/ID and delay tables), blocks/ (one deck per block quantity) |
 | model/ | channel.py: the coupled RLGC channel, its S-parameters and its ladder |
 | signoff/ | pam4tx.toml (blocks and benches), pam4tx.limits.toml (an equal copy of the locked limits), pending (what is not met or not built) |
-| docs/ | datasheet.md, review.md (each review finding, its run, its status), failures.md (design failures, cause and fix), tables/, plots/ |
+| doc/ | datasheet.md, review.md (each review finding, its run, its status), failures.md (design failures, cause and fix), tables/, plots/ |
 | tests/ | pytest: the receiver's measurements, the channel, the tables |

@@ -15,7 +15,7 @@ signoff/pending), or wrong (the finding does not hold, with the reason).
 | D6 | the divider's reset came from the logic that it clocks | circuits/clkdiv.sp synchronises rst_n on ck0 inside; the `lane` bench starts from rst_n; benches/blocks/clkdiv_* run it from reset at the four corners | handled: the lane starts from rst_n at tt; benches/blocks/clkdiv_reset.sp gives sclk's first rise on the 3rd ck0 edge at all four corners |
 | D7 | replicas of about one fin and small mirrors gave zout sigma ~6.5 %, sreg offset moved the swing | replicas >= 100 unit fins, mirrors and pairs sized in circuits/rreg.sp and circuits/sreg.sp (hand sigma in their headers) | open: rreg's replicas are 30 and 72 fins (not >= 100) and its hand sigma is 2.2 % pull-down; no seeded run; the `mismatch` bench is not built (pending) |
 | D8 | the lane started at one static symbol's operating point and V_s took ~640 bits to settle | benches/lane.py starts the regulators at their data-mode operating point (mean of two DC runs), warms up 40 symbols, prints `vs_error_mv` before counting | handled at tt: the lane prints vs_error_mv = 2.4 before counting (V_s still settling 0.6 mV/ns) |
-| D9 | the energy split added up over the stretch goal | energy of the analog path measured by the `lane` bench (row energy, stretch row energy_stretch) | handled at tt: 0.061 pJ/b, 1.55 mW (de-emphasis 1/24; below the sum of block figures, to be checked: docs/failures.md) |
+| D9 | the energy split added up over the stretch goal | energy of the analog path measured by the `lane` bench (row energy, stretch row energy_stretch) | handled at tt: 0.061 pJ/b, 1.55 mW (de-emphasis 1/24; below the sum of block figures, to be checked: doc/failures.md) |
 | D10 | sreg and rreg shared the bench's iref | sreg alone takes iref and passes the code-scaled copy ib_r to rreg (circuits/sreg.sp, circuits/tx_lane.sp); the `lane` bench prints V_s at its operating point | handled |
 | S1 | replica loops set V/I, but output impedance is dV/dI, 20-30 % off for a bare triode leg | legs linearised by series resistors on the pad side (circuits/drv.sp); rreg's replicas sit on chords whose V/I equals the slope at V_s/2 (circuits/rreg.sp); benches/blocks/drv_zout.sp and rreg_dc.sp give dV/dI | first cut: within 10 % at tt, ss_hot, ss_cold; pull-up 44.8 Ohm at ff_cold code 15; the `zout` row (as dV/dI) waits for the `model` bench (pending) |
 | S2 | V_rp and V_rn lose their load in static data or idle; nothing covers the step into data | the data-mode rail currents measured 149 uA (V_rp) and 71 uA (V_rn) (benches/blocks/txdrv_tran.sp, tt), not 1 mA; benches/blocks/rreg_step.sp steps 1 mA: 16 mV at tt, 11.6 mV at ss_cold; a lane run from settled static symbols and idle into data is not built | open: lane_idle_to_data on signoff/pending |
