@@ -495,6 +495,11 @@ def netlist_text(cells=None):
     for line in "pn":
         chain_elements(i, f"b{line}{i}", port(line, 1), line, pending)
     out.append(".ends channel")
+    r_line = sum(c.r_dc * c.cells for c in cells)
+    out += ["* channel_dc: the ladder's DC equivalent, each line's whole R_dc (its dielectric branches are open at DC),",
+            "*   for static solves, which settle in tens of picoseconds where the ladder rings for nanoseconds.",
+            ".subckt channel_dc inp inn outp outn",
+            f"Rdcp inp outp {_v(r_line)}", f"Rdcn inn outn {_v(r_line)}", ".ends channel_dc"]
     return "\n".join(out) + "\n"
 
 
