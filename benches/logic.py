@@ -1,0 +1,159 @@
+"""The `logic` bench: tx_digital in Icarus under cocotb, its loops closed around the trim plant.
+
+    python3 benches/logic.py [--table model/blocks_tt.toml] [--folder build/runs/logic/bench]
+    python3 benches/logic.py --train TABLE --json OUT
+
+The first form runs every case of benches/logic/test_tx_digital.py and prints failures (failed
+checks), unknown_outputs, cases and cpu_s; it exits non-zero when it can't run (a missing tool,
+package or table, a build error, a case that crashed or wrote no result). The second runs the
+nominal training once on TABLE and writes trim_up, trim_dn, train_us, trained, trim_oor, reg_timeout.
+"""
+import argparse
+import json
+import os
+import resource
+import shutil
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# benches/ holds a model.py: the package model/ must come first
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
+TESTS = ROOT / "benches" / "logic"
+RTL = ("tx_rst_sync", "gray2bin", "prbs7", "ser16to8", "tx_regs", "tx_seq", "tx_digital")
+CASES = ("nominal", "offset_pos", "offset_neg", "unreachable", "regulator_never_ready",
+         "late_regulators_four_passes", "deemph_forced", "swing_writes_offset_pos", "swing_writes_offset_neg",
+         "idle_entry_exit", "reset_mid_training", "data_mapping")
+TRAIN_KEYS = ("trim_up", "trim_dn", "train_us", "trained", "trim_oor", "reg_timeout")
+
+
+class BenchError(RuntimeError):
+    """The bench could not run."""
+
+
+def cpu_s():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def read_results(path, cases, xml_path):
+    """One result line a case; every case must have run to its end."""
+    try:
+        lines = [json.loads(line) for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"can't read the cases' results {path}: {error}") from error
+    by_case = {}
+    for line in lines:
+        if not isinstance(line, dict) or not isinstance(line.get("case"), str) or \
+                not isinstance(line.get("failures"), list) or not isinstance(line.get("unknown_outputs"), int) or \
+                not isinstance(line.get("checks"), int) or line["checks"] < 1:
+            raise BenchError(f"{path}: a garbled result line: {line!r}")
+        if line["case"] in by_case:
+            raise BenchError(f"{path}: case {line['case']} reported twice")
+        by_case[line["case"]] = line
+    missing = [c for c in cases if c not in by_case]
+    crashed = crashed_tests(xml_path)
+    if missing or crashed:
+        raise BenchError(f"cases not run to their end: {', '.join(sorted(set(missing) | set(crashed)))}")
+    extra = set(by_case) - set(cases)
+    if extra:
+        raise BenchError(f"{path}: results of cases not asked for: {', '.join(sorted(extra))}")
+    return [by_case[c] for c in cases]
+
+
+def crashed_tests(xml_path):
+    try:
+        root = ET.parse(xml_path).getroot()
+    except (OSError, ET.ParseError) as error:
+        raise BenchError(f"can't read cocotb's results {xml_path}: {error}") from error
+    return [tc.get("name", "?") for tc in root.iter("testcase")
+            if tc.find("failure") is not None or tc.find("error") is not None]
+
+
+def run_cases(table, folder, cases, seed=1):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog is missing (Icarus Verilog is a needed tool)")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is missing (pip install -r requirements.txt): {error}") from error
+    from model.trim_plant import TableError, load_table
+    try:
+        load_table(table)
+    except TableError as error:
+        raise BenchError(str(error)) from error
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    results = folder / "cases.jsonl"
+    results.write_text("")
+    xml = folder / "results.xml"
+    # the runner hands the simulator's Python this process's sys.path
+    for path in (str(ROOT), str(TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[ROOT / "rtl" / f"{m}.sv" for m in RTL], hdl_toplevel="tx_digital",
+                     build_args=["-g2012"], timescale=("1ps", "1fs"), build_dir=folder / "sim_build",
+                     log_file=folder / "build.log")
+        runner.test(test_module="test_tx_digital", hdl_toplevel="tx_digital", testcase=list(cases),
+                    build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
+                    extra_env={"LOGIC_TABLE": str(Path(table).resolve()), "LOGIC_RESULTS": str(results),
+                               "LOGIC_SEED": str(seed)},
+                    log_file=folder / "sim.log")
+    except SystemExit as error:
+        raise BenchError(f"the Icarus build or run failed ({error}): see {folder}") from error
+    except Exception as error:                  # the runner raises plain exceptions on tool failures
+        raise BenchError(f"the Icarus build or run failed: {error!r}: see {folder}") from error
+    return read_results(results, cases, xml)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--table", default=str(ROOT / "model" / "blocks_tt.toml"))
+    ap.add_argument("--folder", default=None)
+    ap.add_argument("--train", metavar="TABLE", help="run the nominal training once on TABLE")
+    ap.add_argument("--json", metavar="OUT", help="with --train: where the codes and flags go")
+    ap.add_argument("--cases", nargs="+", choices=CASES, help="a subset of the cases")
+    args = ap.parse_args(argv)
+    try:
+        if args.train:
+            if not args.json:
+                raise BenchError("--train needs --json OUT")
+            folder = args.folder or ROOT / "build" / "runs" / "logic" / "train"
+            (line,) = run_cases(args.train, folder, ("nominal",))
+            missing = [k for k in TRAIN_KEYS if k not in line]
+            if missing:
+                raise BenchError(f"the training run gave no {', '.join(missing)}")
+            out = {k: line[k] for k in TRAIN_KEYS}
+            Path(args.json).write_text(json.dumps(out, indent=1) + "\n")
+            for k, v in out.items():
+                print(f"{k} = {int(v) if isinstance(v, bool) else v}")
+        else:
+            folder = args.folder or ROOT / "build" / "runs" / "logic" / "bench"
+            cases = tuple(args.cases) if args.cases else CASES
+            lines = run_cases(args.table, folder, cases)
+            for line in lines:
+                status = "pass" if not line["failures"] and not line["unknown_outputs"] else "FAIL"
+                figures = ", ".join(f"{k} {v}" for k, v in line.items()
+                                    if k not in ("case", "checks", "failures", "unknown_outputs"))
+                print(f"case {line['case']}: {status}, {line['checks']} checks, {len(line['failures'])} failed; {figures}")
+                for what in line["failures"]:
+                    print(f"  failed: {what}")
+            print(f"failures = {sum(len(line['failures']) for line in lines)}")
+            print(f"unknown_outputs = {sum(line['unknown_outputs'] for line in lines)}")
+            print(f"cases = {len(lines)}")
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_s():.1f}")
+        return 1
+    print(f"cpu_s = {cpu_s():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

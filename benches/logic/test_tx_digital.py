@@ -1,0 +1,483 @@
+"""tx_digital in Icarus, its loops closed around the trim plant (model/trim_plant.py).
+
+Environment: LOGIC_TABLE (block table), LOGIC_RESULTS (JSON lines, one a case, appended),
+LOGIC_SEED (noise seed). Each case counts its failed checks; a case that raises writes no line,
+and benches/logic.py counts it as not run.
+"""
+import copy
+import importlib.util
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model.trim_plant import TrimPlant, load_table, rlm  # noqa: E402
+
+# the lane's own prbs7 and Gray mapping (benches/rx.py), by path: benches/ also holds a model.py
+_spec = importlib.util.spec_from_file_location("lane_rx", ROOT / "benches" / "rx.py")
+rx = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rx)
+
+HALF_SCLK_PS = 312.5                 # ck0 period: sclk = ck0 / 2, wclk = ck0 / 4
+DIVIDER_START_PS = 3 * 2 * HALF_SCLK_PS   # clkdiv's first sclk edge: the third ck0 edge after release
+TRAIN_LIMIT_US = 20.0
+TIMEOUT_US = 8.0
+RLM_MIN = 0.95
+
+OUTPUTS = ("reg_rdata", "d_m", "d_l", "swing", "deemph", "idle", "trim_up", "trim_dn", "en_sreg",
+           "en_rreg", "cmp_clk", "cmp_swap", "cmp_pad", "dac", "trained", "trim_oor", "reg_timeout")
+
+REG_CTRL, REG_SWING, REG_DEEMPH, REG_UP_OVR, REG_DN_OVR, REG_TRIM_UP, REG_TRIM_DN, REG_STATUS = range(8)
+
+
+def table():
+    return load_table(os.environ["LOGIC_TABLE"])
+
+
+def seed():
+    return int(os.environ.get("LOGIC_SEED", "1"))
+
+
+def now_us():
+    return cocotb.utils.get_sim_time("ns") / 1000.0
+
+
+def known(sig):
+    s = str(sig.value)
+    return not any(c in s for c in "xXzZuUwW-")
+
+
+def uint(sig):
+    return int(sig.value) if known(sig) else None
+
+
+def sint5(value):
+    return value - 32 if value is not None and value >= 16 else value
+
+
+class Case:
+    """Checks of one case: each failed check is counted and logged."""
+
+    def __init__(self, dut, name):
+        self.dut, self.name = dut, name
+        self.checks, self.failures, self.unknown = 0, [], 0
+        self.figures = {}
+        self.t0_us = None
+
+    def check(self, ok, what):
+        self.checks += 1
+        if not ok:
+            self.failures.append(what)
+            self.dut._log.error(f"{self.name}: {what}")
+        return ok
+
+    def check_known(self, when):
+        bad = [name for name in OUTPUTS if not known(getattr(self.dut, name))]
+        self.unknown += len(bad)
+        self.check(not bad, f"unknown outputs {when}: {', '.join(bad)}")
+
+    def write(self):
+        line = {"case": self.name, "checks": self.checks, "failures": self.failures,
+                "unknown_outputs": self.unknown, **self.figures}
+        with open(os.environ["LOGIC_RESULTS"], "a") as f:
+            f.write(json.dumps(line) + "\n")
+
+
+class Bench:
+    """Clocks (stopped in reset, as clkdiv's), regulators and comparator around the logic."""
+
+    def __init__(self, dut, plant, case):
+        self.dut, self.plant, self.case = dut, plant, case
+        self.cmp_clocks = 0
+        self.sent_deemph = set()
+
+    async def clocks(self):
+        dut = self.dut
+        s = w = 0
+        while True:
+            if dut.rst_n.value != 1:
+                dut.sclk.value = 0
+                dut.wclk.value = 0
+                await RisingEdge(dut.rst_n)
+                await Timer(DIVIDER_START_PS, "ps")
+                s = w = 0
+                if dut.rst_n.value != 1:
+                    continue
+            s ^= 1
+            if s:
+                w ^= 1
+            dut.sclk.value = s
+            dut.wclk.value = w
+            await Timer(HALF_SCLK_PS, "ps")
+
+    async def reset_watch(self):
+        # clkdiv's flops clear at once when rst_n falls
+        while True:
+            await FallingEdge(self.dut.rst_n)
+            self.dut.sclk.value = 0
+            self.dut.wclk.value = 0
+
+    async def regulator(self, en, rdy, which):
+        rdy.value = 0
+        while True:
+            if en.value != 1:
+                await RisingEdge(en)
+            t_rdy = self.plant.t_vs_rdy_s if which == "vs" else self.plant.t_vr_rdy_s
+            if not math.isfinite(t_rdy):
+                await FallingEdge(en)
+                continue
+            await First(Timer(t_rdy * 1e12, "ps", round_mode="round"), FallingEdge(en))
+            if en.value == 1:
+                rdy.value = 1
+                await FallingEdge(en)
+            rdy.value = 0
+
+    async def comparator(self):
+        dut, plant, case = self.dut, self.plant, self.case
+        t_decide_ps = plant.t_decide_s * 1e12
+        while True:
+            await RisingEdge(dut.cmp_clk)
+            self.cmp_clocks += 1
+            d_m, d_l = uint(dut.d_m), uint(dut.d_l)
+            codes = [uint(dut.swing), uint(dut.trim_up), uint(dut.trim_dn), uint(dut.deemph), uint(dut.dac),
+                     uint(dut.cmp_pad), uint(dut.cmp_swap), uint(dut.idle)]
+            if None in codes or d_m is None or d_l is None:
+                case.check(False, f"unknown analog code at a comparator clock, {now_us():.3f} us")
+                continue
+            swing, tu, td, deemph, dac, pad, swap, idle = codes
+            self.sent_deemph.add(deemph)
+            static = d_m in (0, 0xFF) and d_l in (0, 0xFF)
+            if not static or idle:
+                case.check(False, f"comparator clocked while the pads carry no static symbol, {now_us():.3f} us")
+                continue
+            symbol = 2 * (d_m & 1) + (d_l & 1)
+            decision = plant.decide(symbol, pad, swap, dac, swing, sint5(tu), sint5(td), deemph)
+            await Timer(t_decide_ps, "ps", round_mode="round")
+            dut.cmp_out.value = int(decision)
+
+    def start(self):
+        cocotb.start_soon(self.clocks())
+        cocotb.start_soon(self.reset_watch())
+        cocotb.start_soon(self.regulator(self.dut.en_sreg, self.dut.vs_rdy, "vs"))
+        cocotb.start_soon(self.regulator(self.dut.en_rreg, self.dut.vr_rdy, "vr"))
+        cocotb.start_soon(self.comparator())
+
+
+async def reset(dut, case, hold_ns=20):
+    """rst_n low with the clocks stopped, outputs checked, then released."""
+    dut.rst_n.value = 0
+    await Timer(hold_ns, "ns")
+    case.check_known("in reset")
+    case.check(uint(dut.en_sreg) == 0 and uint(dut.trained) == 0 and uint(dut.d_m) == 0,
+               "reset values: en_sreg, trained and d_m not 0 in reset")
+    dut.rst_n.value = 1
+    case.t0_us = now_us()
+
+
+async def begin(dut, name, plant):
+    case = Case(dut, name)
+    dut.rst_n.value = 0
+    for sig in ("din", "reg_we", "reg_addr", "reg_wdata", "cmp_out", "vs_rdy", "vr_rdy"):
+        getattr(dut, sig).value = 0
+    bench = Bench(dut, plant, case)
+    bench.start()
+    await reset(dut, case)
+    return case, bench
+
+
+async def wclk_fall(dut, n=1):
+    for _ in range(n):
+        await FallingEdge(dut.wclk)
+
+
+async def write(dut, addr, data):
+    await wclk_fall(dut)
+    dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, addr, data
+    await wclk_fall(dut)
+    dut.reg_we.value = 0
+
+
+async def read(dut, addr):
+    await wclk_fall(dut)
+    dut.reg_addr.value = addr
+    await Timer(100, "ps")
+    return uint(dut.reg_rdata)
+
+
+async def wait_done(dut, limit_us):
+    """Until trained, trim_oor or reg_timeout rises, or limit_us from now; returns the flags."""
+    flags = ("trained", "trim_oor", "reg_timeout")
+    if not any(uint(getattr(dut, f)) for f in flags):
+        await First(*(RisingEdge(getattr(dut, f)) for f in flags), Timer(limit_us, "us"))
+    await Timer(1, "ns")
+    return {f: uint(getattr(dut, f)) for f in flags}
+
+
+async def trained_levels(dut, case, plant, expect_reach=True, label=""):
+    """Status, read-back and RLM from the plant's levels at the codes on the pins."""
+    status = await read(dut, REG_STATUS)
+    tu_reg, td_reg = await read(dut, REG_TRIM_UP), await read(dut, REG_TRIM_DN)
+    tu, td, code = sint5(uint(dut.trim_up)), sint5(uint(dut.trim_dn)), uint(dut.swing)
+    case.check(status is not None and tu_reg is not None and td_reg is not None, f"{label}register read unknown")
+    if status is None or tu is None or td is None:
+        return None
+    case.check(sint5(tu_reg) == tu and sint5(td_reg) == td, f"{label}trim read-back {tu_reg}, {td_reg} against pins {tu}, {td}")
+    case.check((status >> 3) & 1 == 0, f"{label}sequencer still busy when done (status 0x{status:02x})")
+    case.figures[f"{label}passes"] = (status >> 4) & 7
+    case.figures[f"{label}trim_up"], case.figures[f"{label}trim_dn"] = tu, td
+    pre = rlm(plant.rx_levels(code))
+    post = rlm(plant.rx_levels(code, tu, td))
+    case.figures[f"{label}rlm_pretrim"], case.figures[f"{label}rlm"] = round(pre, 4), round(post, 4)
+    if expect_reach:
+        case.check(uint(dut.trained) == 1 and uint(dut.trim_oor) == 0 and uint(dut.reg_timeout) == 0,
+                   f"{label}flags trained/trim_oor/reg_timeout = {uint(dut.trained)}/{uint(dut.trim_oor)}/{uint(dut.reg_timeout)}, expected 1/0/0")
+        case.check(post >= RLM_MIN, f"{label}RLM after trim {post:.4f} < {RLM_MIN} (before {pre:.4f}; codes {tu}, {td})")
+    return post
+
+
+async def train_case(dut, name, plant, limit_us=TRAIN_LIMIT_US):
+    case, bench = await begin(dut, name, plant)
+    flags = await wait_done(dut, limit_us + 5)
+    case.figures["train_us"] = round(now_us() - case.t0_us, 3)
+    case.figures.update({k: bool(v) for k, v in flags.items()})
+    case.check(flags["trained"] == 1, f"not trained: flags {flags}")
+    case.check(now_us() - case.t0_us <= limit_us, f"reset to trained {now_us() - case.t0_us:.2f} us > {limit_us} us")
+    case.check(bench.sent_deemph <= {0}, f"de-emphasis codes {sorted(bench.sent_deemph)} at the comparator while training")
+    await trained_levels(dut, case, plant)
+    return case, bench
+
+
+def plant_of(tbl=None, **kw):
+    return TrimPlant(tbl or table(), seed=seed(), **kw)
+
+
+def shifted_table(units_up, units_dn, trim_gain=1.0):
+    """The table with the inner levels moved by so many of the table's trim units, and the trims'
+    effect scaled by trim_gain."""
+    t = copy.deepcopy(table())
+    for side in ("p", "n"):
+        t[f"{side}_v"][:, 2] += units_up * t[f"d{side}_dtu"][:, 2]
+        t[f"{side}_v"][:, 1] += units_dn * t[f"d{side}_dtd"][:, 1]
+        t[f"d{side}_dtu"] *= trim_gain
+        t[f"d{side}_dtd"] *= trim_gain
+    rx_gain = (t["rx_v"][:, 3] - t["rx_v"][:, 0]) / ((t["p_v"][:, 3] - t["n_v"][:, 3]) - (t["p_v"][:, 0] - t["n_v"][:, 0]))
+    for k in (1, 2):
+        t["rx_v"][:, k] = rx_gain * (t["p_v"][:, k] - t["n_v"][:, k])
+    return t
+
+
+@cocotb.test()
+async def nominal(dut):
+    case, _ = await train_case(dut, "nominal", plant_of())
+    case.write()
+
+
+@cocotb.test()
+async def offset_pos(dut):
+    case, _ = await train_case(dut, "offset_pos", plant_of(offset_v=+0.025))
+    case.write()
+
+
+@cocotb.test()
+async def offset_neg(dut):
+    case, _ = await train_case(dut, "offset_neg", plant_of(offset_v=-0.025))
+    case.write()
+
+
+@cocotb.test()
+async def unreachable(dut):
+    plant = plant_of(shifted_table(-24, +22))
+    case, bench = await begin(dut, "unreachable", plant)
+    flags = await wait_done(dut, TRAIN_LIMIT_US + 5)
+    case.figures["end_us"] = round(now_us() - case.t0_us, 3)
+    case.check(flags == {"trained": 0, "trim_oor": 1, "reg_timeout": 0}, f"flags {flags}, expected trim_oor alone")
+    clocks = bench.cmp_clocks
+    await Timer(2, "us")
+    status = await read(dut, REG_STATUS)
+    case.check(status is not None and (status >> 3) & 1 == 0, "sequencer still busy after trim_oor")
+    case.check(bench.cmp_clocks == clocks, "comparator still clocked after trim_oor")
+    case.write()
+
+
+@cocotb.test()
+async def regulator_never_ready(dut):
+    plant = plant_of(t_vr_rdy_s=math.inf)
+    case, bench = await begin(dut, "regulator_never_ready", plant)
+    flags = await wait_done(dut, TRAIN_LIMIT_US + 5)
+    t = now_us() - case.t0_us
+    case.figures["timeout_us"] = round(t, 3)
+    case.check(flags == {"trained": 0, "trim_oor": 0, "reg_timeout": 1}, f"flags {flags}, expected reg_timeout alone")
+    case.check(TIMEOUT_US - 0.1 <= t <= TIMEOUT_US + 0.1, f"reg_timeout at {t:.3f} us after release, expected 8 us")
+    case.check(bench.cmp_clocks == 0, "the comparator was clocked although a regulator never reported ready")
+    case.write()
+
+
+@cocotb.test()
+async def late_regulators_four_passes(dut):
+    # ready 7.9 us after enable; trim steps 0.45 of the legs' weight, so each pass leaves about half the error
+    plant = plant_of(shifted_table(-5, +5, trim_gain=0.45), t_vs_rdy_s=7.9e-6, t_vr_rdy_s=7.9e-6)
+    case, _ = await train_case(dut, "late_regulators_four_passes", plant)
+    case.check(case.figures.get("passes") == 4, f"{case.figures.get('passes')} passes, the case needs 4")
+    case.write()
+
+
+@cocotb.test()
+async def deemph_forced(dut):
+    plant = plant_of()
+    case, bench = await begin(dut, "deemph_forced", plant)
+    await wait_done(dut, TRAIN_LIMIT_US + 5)
+    await write(dut, REG_DEEMPH, 3)
+    await write(dut, REG_CTRL, 0x04)
+    await Timer(50, "ns")
+    case.check(uint(dut.trained) == 0, "trained still set after a calibration start")
+    before = bench.cmp_clocks
+    bench.sent_deemph.clear()
+    flags = await wait_done(dut, TRAIN_LIMIT_US)
+    case.check(flags["trained"] == 1, f"retraining: flags {flags}")
+    case.check(bench.cmp_clocks > before, "no comparator clock while retraining")
+    case.check(bench.sent_deemph == {0}, f"de-emphasis codes {sorted(bench.sent_deemph)} while training, expected 0")
+    case.check(uint(dut.deemph) == 3, f"de-emphasis {uint(dut.deemph)} after training, expected 3 (restored)")
+    await trained_levels(dut, case, plant)
+    case.write()
+
+
+async def swing_writes(dut, name, offset_v):
+    plant = plant_of(offset_v=offset_v)
+    case, bench = await begin(dut, name, plant)
+    await wait_done(dut, TRAIN_LIMIT_US + 5)
+    await trained_levels(dut, case, plant, label="code8_")
+    for code in (15, 0):
+        await write(dut, REG_SWING, code)
+        await Timer(20, "ns")
+        case.check(uint(dut.trained) == 0 and uint(dut.swing) == code, f"code {code}: no retrain, or swing pin not {code}")
+        bench.sent_deemph.clear()
+        flags = await wait_done(dut, TRAIN_LIMIT_US)
+        case.check(bench.sent_deemph <= {0}, f"code {code}: de-emphasis on while training")
+        reach = plant.in_dac_span(code, abs(offset_v) + 3 * plant.noise_v)
+        case.figures[f"code{code}_reach"] = reach
+        if reach:
+            await trained_levels(dut, case, plant, label=f"code{code}_")
+        else:
+            # a level plus the offset lies past a DAC end: the search flags the part
+            case.check(flags == {"trained": 0, "trim_oor": 1, "reg_timeout": 0},
+                       f"code {code}: flags {flags}, expected trim_oor (a level +- offset outside the DAC span)")
+    case.write()
+
+
+@cocotb.test()
+async def swing_writes_offset_pos(dut):
+    await swing_writes(dut, "swing_writes_offset_pos", +0.025)
+
+
+@cocotb.test()
+async def swing_writes_offset_neg(dut):
+    await swing_writes(dut, "swing_writes_offset_neg", -0.025)
+
+
+async def collect_symbols(dut, n_periods):
+    """Symbols on d_m/d_l, 8 a sclk period, sampled at sclk's falling edge."""
+    symbols = []
+    for _ in range(n_periods):
+        await FallingEdge(dut.sclk)
+        m, l = uint(dut.d_m), uint(dut.d_l)
+        if m is None or l is None:
+            symbols += [-1] * 8
+            continue
+        symbols += [2 * ((m >> k) & 1) + ((l >> k) & 1) for k in range(8)]
+    return symbols
+
+
+def find(sub, seq):
+    n = len(sub)
+    for i in range(len(seq) - n + 1):
+        if seq[i:i + n] == sub:
+            return i
+    return -1
+
+
+@cocotb.test()
+async def idle_entry_exit(dut):
+    plant = plant_of()
+    case, _ = await begin(dut, "idle_entry_exit", plant)
+    await wait_done(dut, TRAIN_LIMIT_US + 5)
+    await write(dut, REG_CTRL, 0x01)
+    await Timer(20, "ns")
+    case.check(uint(dut.idle) == 1, "idle pin not set by CTRL.idle")
+    symbols = await collect_symbols(dut, 32)
+    case.check(set(symbols) == {0}, f"pads not static in idle: symbols {sorted(set(symbols))}")
+    case.check(uint(dut.trained) == 1, "trained lost in idle")
+    await write(dut, REG_CTRL, 0x00)
+    await Timer(20, "ns")
+    case.check(uint(dut.idle) == 0, "idle pin still set after exit")
+    await drive_words(dut, case, 48)
+    case.write()
+
+
+async def drive_words(dut, case, n_words, label="din"):
+    """Random Gray words on din, one a wclk, and the symbols on d_m/d_l compared with them."""
+    import random
+    rng = random.Random(seed())
+    words = [rng.getrandbits(32) for _ in range(n_words)]
+    got = cocotb.start_soon(collect_symbols(dut, 2 * n_words + 16))
+    for w in words:
+        await FallingEdge(dut.wclk)
+        dut.din.value = w
+    await FallingEdge(dut.wclk)
+    dut.din.value = 0
+    symbols = await got
+    sent = []
+    for w in words:
+        bits = [(w >> (2 * k + j)) & 1 for k in range(16) for j in (1, 0)]
+        sent += [int(v) for v in rx.gray_levels(bits)]
+    at = find(sent[:64], symbols)
+    case.check(at >= 0, f"{label}: the first 64 symbols sent not found on d_m/d_l")
+    if at >= 0:
+        tail = symbols[at:at + len(sent)]
+        errors = sum(a != b for a, b in zip(tail, sent)) + len(sent) - len(tail)
+        case.check(errors == 0, f"{label}: {errors} of {len(sent)} symbols differ on d_m/d_l")
+        case.figures[f"{label}_latency_symbols"] = at
+    return sent
+
+
+@cocotb.test()
+async def reset_mid_training(dut):
+    plant = plant_of()
+    case, bench = await begin(dut, "reset_mid_training", plant)
+    await Timer(3, "us")
+    case.check(bench.cmp_clocks > 0 and uint(dut.trained) == 0, "not training 3 us after release")
+    await reset(dut, case, hold_ns=50)
+    flags = await wait_done(dut, TRAIN_LIMIT_US + 5)
+    case.figures["train_us"] = round(now_us() - case.t0_us, 3)
+    case.check(flags["trained"] == 1, f"not trained after the second reset: flags {flags}")
+    case.check(now_us() - case.t0_us <= TRAIN_LIMIT_US, "reset to trained over 20 us after the second reset")
+    await trained_levels(dut, case, plant)
+    case.check_known("after training")
+    case.write()
+
+
+@cocotb.test()
+async def data_mapping(dut):
+    plant = plant_of()
+    case, _ = await begin(dut, "data_mapping", plant)
+    await wait_done(dut, TRAIN_LIMIT_US + 5)
+    await drive_words(dut, case, 64)
+    # prbs7 from its seed against the lane's reference stream
+    got = cocotb.start_soon(collect_symbols(dut, 96))
+    await write(dut, REG_CTRL, 0x02)
+    symbols = await got
+    ref = [int(v) for v in rx.gray_levels(rx.prbs7(2 * 512))]
+    at = find(ref[:64], symbols)
+    case.check(at >= 0, "prbs7: its first 64 symbols not found on d_m/d_l")
+    if at >= 0:
+        tail = symbols[at:]
+        errors = sum(a != b for a, b in zip(tail, ref))
+        case.check(len(tail) >= 500 and errors == 0, f"prbs7: {errors} of {len(tail)} symbols differ")
+        case.check(set(symbols[:at]) <= {0}, "prbs7: data before the first prbs symbol")
+    case.write()

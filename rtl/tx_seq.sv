@@ -1,0 +1,459 @@
+// tx_seq: regulator start-up and inner level trim
+module tx_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       vs_rdy,
+  input  logic       vr_rdy,
+  input  logic       cmp_out,
+  output logic       en_sreg,
+  output logic       en_rreg,
+  output logic       cmp_clk,
+  output logic       cmp_swap,
+  output logic       cmp_pad,
+  output logic [7:0] dac,
+  output logic       hold,
+  output logic [1:0] hold_sym,
+  output logic [4:0] trim_up,
+  output logic [4:0] trim_dn,
+  output logic       trained,
+  output logic       trim_oor,
+  output logic       reg_timeout,
+  output logic       busy,
+  output logic [2:0] passes
+);
+
+  // wclk 800 MHz: 8 us time-out, 80 ns settle of a held symbol, 320 ns before a retrain trusts rdy
+  localparam logic [12:0] TimeoutCycles = 13'd6399;
+  localparam logic [12:0] SettleCycles  = 13'd63;
+  localparam logic [12:0] RetrainCycles = 13'd255;
+  localparam logic [2:0]  Samples       = 3'd5;
+  localparam logic [2:0]  Majority      = 3'd3;
+  localparam logic [2:0]  MaxPasses     = 3'd4;
+  // a trim unit moves its level by 1/216 of the differential swing (the legs' weights); the errors
+  // below are 3x the level error, so the step in units is 72 x error / swing
+  localparam logic [6:0]  UnitGain      = 7'd72;
+
+  typedef enum logic [2:0] {
+    StOff, StWait, StSym, StSearch, StCalc, StDiv, StStep, StDone
+  } state_e;
+
+  state_e      state_q, state_d;
+  logic [12:0] timer_q, timer_d;
+  logic        retrain_q, retrain_d;
+  logic        en_q, en_d;
+  logic [1:0]  ph_q;
+  logic        cmp_clk_q;
+  logic [1:0]  vs_s_q, vr_s_q, cmp_s_q;
+  logic [2:0]  pass_q, pass_d;
+  logic [1:0]  sidx_q, sidx_d;
+  logic [1:0]  sel_q, sel_d;
+  logic        narrow_q, narrow_d;
+  logic [7:0]  lo_q, lo_d;
+  logic [2:0]  bit_q, bit_d;
+  logic [7:0]  acc_q, acc_d;
+  logic [2:0]  smp_q, smp_d;
+  logic [2:0]  ones_q, ones_d;
+  logic        armed_q, armed_d;
+  logic [7:0]  dac_q, dac_d;
+  logic        pad_q, pad_d;
+  logic        swap_q, swap_d;
+  logic [7:0]  res_q [16];
+  logic        res_we;
+  logic [3:0]  res_idx;
+  logic [7:0]  res_val;
+  logic [19:0] num_q, num_d;
+  logic [5:0]  quo_q, quo_d;
+  logic [2:0]  dstep_q, dstep_d;
+  logic        dsel_q, dsel_d;
+  logic signed [7:0] dup_q, dup_d, ddn_q, ddn_d;
+  logic signed [4:0] tu_q, tu_d, td_q, td_d;
+  logic        trained_q, trained_d;
+  logic        oor_q, oor_d;
+  logic        tmo_q, tmo_d;
+
+  // symbol order: outer levels first, measured in the first pass only
+  logic [1:0]  sym;
+  logic [1:0]  last_idx;
+  always_comb begin
+    sym      = sidx_q[0] ? 2'd2 : 2'd1;
+    last_idx = 2'd1;
+    if (pass_q == 3'd1) begin
+      last_idx = 2'd3;
+      unique case (sidx_q)
+        2'd0:    sym = 2'd0;
+        2'd1:    sym = 2'd3;
+        2'd2:    sym = 2'd1;
+        default: sym = 2'd2;
+      endcase
+    end
+  end
+
+  // differential levels in half dac codes: each pad level is the sum of its straight and
+  // swapped search, so the comparator offset cancels; res index {symbol, pad, swap}
+  logic signed [10:0] vd [4];
+  logic signed [12:0] e_up, e_dn;
+  logic signed [10:0] swing_hc;
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      vd[k] = $signed({3'd0, res_q[4*k]}) + $signed({3'd0, res_q[4*k+1]})
+            - $signed({3'd0, res_q[4*k+2]}) - $signed({3'd0, res_q[4*k+3]});
+    end
+    // targets at 1/3 and 2/3 from vd(0) to vd(3), times 3
+    e_dn     = 13'sd3 * 13'(vd[1]) - 13'sd2 * 13'(vd[0]) - 13'(vd[3]);
+    e_up     = 13'sd3 * 13'(vd[2]) - 13'(vd[0]) - 13'sd2 * 13'(vd[3]);
+    swing_hc = vd[3] - vd[0];
+  end
+
+  // fixed-point step: n = floor(72 |e| / swing + 1/4), by restoring division, one quotient bit a
+  // cycle; a level moves only when it is 3/4 of a unit off, so noise of a code does not dither it
+  logic        up_neg, dn_neg;
+  logic [12:0] up_abs, dn_abs;
+  logic [19:0] den_sh;
+  always_comb begin
+    up_neg = e_up[12];
+    dn_neg = e_dn[12];
+    up_abs = up_neg ? 13'(-e_up) : 13'(e_up);
+    dn_abs = dn_neg ? 13'(-e_dn) : 13'(e_dn);
+    den_sh = 20'({9'd0, swing_hc}) << dstep_q;
+  end
+
+  // narrow search window: 32 codes around the last result of the same search
+  function automatic logic [7:0] window_lo(logic [7:0] last);
+    if (last < 8'd16) begin
+      return 8'd0;
+    end else if (last > 8'd239) begin
+      return 8'd224;
+    end
+    return last - 8'd16;
+  endfunction
+
+  // comparator samples: inputs set while cmp_clk is low, cmp_clk high in phases 2 and 3,
+  // its output through two flops, read in phase 0
+  logic [2:0] ones_n;
+  logic [7:0] acc_n;
+  logic [7:0] result;
+  logic       keep;
+  logic signed [7:0] tu_sum, td_sum;
+  logic       clip;
+
+  always_comb begin
+    state_d   = state_q;
+    timer_d   = timer_q;
+    retrain_d = retrain_q;
+    en_d      = en_q;
+    pass_d    = pass_q;
+    sidx_d    = sidx_q;
+    sel_d     = sel_q;
+    narrow_d  = narrow_q;
+    lo_d      = lo_q;
+    bit_d     = bit_q;
+    acc_d     = acc_q;
+    smp_d     = smp_q;
+    ones_d    = ones_q;
+    armed_d   = armed_q;
+    dac_d     = dac_q;
+    pad_d     = pad_q;
+    swap_d    = swap_q;
+    num_d     = num_q;
+    quo_d     = quo_q;
+    dstep_d   = dstep_q;
+    dsel_d    = dsel_q;
+    dup_d     = dup_q;
+    ddn_d     = ddn_q;
+    tu_d      = tu_q;
+    td_d      = td_q;
+    trained_d = trained_q;
+    oor_d     = oor_q;
+    tmo_d     = tmo_q;
+    res_we    = 1'b0;
+    res_idx   = {sym, sel_q};
+    res_val   = '0;
+    ones_n    = ones_q + {2'd0, cmp_s_q[1]};
+    acc_n     = acc_q;
+    result    = '0;
+    keep      = 1'b0;
+    tu_sum    = 8'(tu_q) + dup_q;
+    td_sum    = 8'(td_q) + ddn_q;
+    clip      = 1'b0;
+
+    unique case (state_q)
+      StOff: begin
+        state_d = StWait;
+        en_d    = 1'b1;
+        timer_d = '0;
+      end
+
+      // both regulators ready, or the time-out
+      StWait: begin
+        en_d    = 1'b1;
+        timer_d = timer_q + 13'd1;
+        if (vs_s_q[1] && vr_s_q[1] && (!retrain_q || timer_q >= RetrainCycles)) begin
+          state_d = StSym;
+          timer_d = '0;
+        end else if (timer_q == TimeoutCycles) begin
+          state_d = StDone;
+          tmo_d   = 1'b1;
+        end
+      end
+
+      // hold the symbol, then search pad p straight, swapped, pad n straight, swapped
+      StSym: begin
+        timer_d = timer_q + 13'd1;
+        if (timer_q == SettleCycles) begin
+          state_d  = StSearch;
+          sel_d    = 2'd0;
+          narrow_d = (pass_q != 3'd1);
+          lo_d     = (pass_q != 3'd1) ? window_lo(res_q[{sym, 2'd0}]) : 8'd0;
+          bit_d    = (pass_q != 3'd1) ? 3'd4 : 3'd7;
+          acc_d    = '0;
+          smp_d    = '0;
+          ones_d   = '0;
+          armed_d  = 1'b0;
+        end
+      end
+
+      StSearch: begin
+        if (ph_q == 2'd0) begin
+          if (!armed_q) begin
+            armed_d = 1'b1;
+            dac_d   = lo_q + (acc_q | (8'd1 << bit_q));
+            pad_d   = sel_q[1];
+            swap_d  = sel_q[0];
+          end else if (smp_q != Samples - 3'd1) begin
+            smp_d  = smp_q + 3'd1;
+            ones_d = ones_n;
+          end else begin
+            // a decision: straight, 1 means the pad is above the dac; swapped, 0 does
+            smp_d  = '0;
+            ones_d = '0;
+            keep   = (ones_n >= Majority) ^ swap_q;
+            acc_n  = keep ? (acc_q | (8'd1 << bit_q)) : acc_q;
+            acc_d  = acc_n;
+            if (bit_q != 3'd0) begin
+              bit_d = bit_q - 3'd1;
+              dac_d = lo_q + (acc_n | (8'd1 << (bit_q - 3'd1)));
+            end else begin
+              result = lo_q + acc_n;
+              if (result == 8'd0 || result == 8'd255) begin
+                // the level is outside the dac's span
+                state_d = StDone;
+                oor_d   = 1'b1;
+              end else if (narrow_q && (acc_n == 8'd0 || acc_n == 8'd31)) begin
+                // the level left the window: search the whole span again
+                narrow_d = 1'b0;
+                lo_d     = '0;
+                bit_d    = 3'd7;
+                acc_d    = '0;
+                armed_d  = 1'b0;
+              end else begin
+                res_we  = 1'b1;
+                res_val = result;
+                armed_d = 1'b0;
+                if (sel_q != 2'd3) begin
+                  sel_d    = sel_q + 2'd1;
+                  narrow_d = (pass_q != 3'd1);
+                  lo_d     = (pass_q != 3'd1) ? window_lo(res_q[{sym, sel_q + 2'd1}]) : 8'd0;
+                  bit_d    = (pass_q != 3'd1) ? 3'd4 : 3'd7;
+                  acc_d    = '0;
+                end else if (sidx_q != last_idx) begin
+                  sidx_d  = sidx_q + 2'd1;
+                  state_d = StSym;
+                  timer_d = '0;
+                end else begin
+                  state_d = StCalc;
+                end
+              end
+            end
+          end
+        end
+      end
+
+      StCalc: begin
+        if (swing_hc <= 11'sd0) begin
+          state_d = StDone;
+          oor_d   = 1'b1;
+        end else begin
+          state_d = StDiv;
+          dsel_d  = 1'b0;
+          dstep_d = 3'd5;
+          quo_d   = '0;
+          num_d   = 20'(up_abs) * 20'(UnitGain) + 20'({11'd0, swing_hc[10:2]});
+        end
+      end
+
+      StDiv: begin
+        if (num_q >= den_sh) begin
+          num_d        = num_q - den_sh;
+          quo_d        = quo_q | (6'd1 << dstep_q);
+        end
+        dstep_d = dstep_q - 3'd1;
+        if (dstep_q == 3'd0) begin
+          // positive codes raise their level
+          if (!dsel_q) begin
+            dup_d   = up_neg ? $signed({2'd0, quo_d}) : -$signed({2'd0, quo_d});
+            dsel_d  = 1'b1;
+            dstep_d = 3'd5;
+            quo_d   = '0;
+            num_d   = 20'(dn_abs) * 20'(UnitGain) + 20'({11'd0, swing_hc[10:2]});
+          end else begin
+            ddn_d   = dn_neg ? $signed({2'd0, quo_d}) : -$signed({2'd0, quo_d});
+            state_d = StStep;
+          end
+        end
+      end
+
+      // step both codes; a code past its limit ends training
+      StStep: begin
+        if (tu_sum > 8'sd15) begin
+          tu_d = 5'sd15;
+          clip = 1'b1;
+        end else if (tu_sum < -8'sd16) begin
+          tu_d = 5'sb10000;
+          clip = 1'b1;
+        end else begin
+          tu_d = tu_sum[4:0];
+        end
+        if (td_sum > 8'sd15) begin
+          td_d = 5'sd15;
+          clip = 1'b1;
+        end else if (td_sum < -8'sd16) begin
+          td_d = 5'sb10000;
+          clip = 1'b1;
+        end else begin
+          td_d = td_sum[4:0];
+        end
+        if (clip) begin
+          state_d = StDone;
+          oor_d   = 1'b1;
+        end else if ((dup_q == 8'sd0 && ddn_q == 8'sd0) || pass_q == MaxPasses) begin
+          state_d   = StDone;
+          trained_d = 1'b1;
+        end else begin
+          pass_d  = pass_q + 3'd1;
+          sidx_d  = '0;
+          state_d = StSym;
+          timer_d = '0;
+        end
+      end
+
+      StDone: ;
+
+      default: state_d = StOff;
+    endcase
+
+    // calibration start or swing write: train again from the regulators' check
+    if (start) begin
+      state_d   = StWait;
+      en_d      = 1'b1;
+      timer_d   = '0;
+      retrain_d = 1'b1;
+      pass_d    = 3'd1;
+      sidx_d    = '0;
+      armed_d   = 1'b0;
+      trained_d = 1'b0;
+      oor_d     = 1'b0;
+      tmo_d     = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q   <= StOff;
+      timer_q   <= '0;
+      retrain_q <= 1'b0;
+      en_q      <= 1'b0;
+      ph_q      <= '0;
+      cmp_clk_q <= 1'b0;
+      vs_s_q    <= '0;
+      vr_s_q    <= '0;
+      cmp_s_q   <= '0;
+      pass_q    <= 3'd1;
+      sidx_q    <= '0;
+      sel_q     <= '0;
+      narrow_q  <= 1'b0;
+      lo_q      <= '0;
+      bit_q     <= 3'd7;
+      acc_q     <= '0;
+      smp_q     <= '0;
+      ones_q    <= '0;
+      armed_q   <= 1'b0;
+      dac_q     <= '0;
+      pad_q     <= 1'b0;
+      swap_q    <= 1'b0;
+      num_q     <= '0;
+      quo_q     <= '0;
+      dstep_q   <= '0;
+      dsel_q    <= 1'b0;
+      dup_q     <= '0;
+      ddn_q     <= '0;
+      tu_q      <= '0;
+      td_q      <= '0;
+      trained_q <= 1'b0;
+      oor_q     <= 1'b0;
+      tmo_q     <= 1'b0;
+    end else begin
+      state_q   <= state_d;
+      timer_q   <= timer_d;
+      retrain_q <= retrain_d;
+      en_q      <= en_d;
+      ph_q      <= ph_q + 2'd1;
+      cmp_clk_q <= (state_q == StSearch) && (ph_q == 2'd1 || ph_q == 2'd2);
+      vs_s_q    <= {vs_s_q[0], vs_rdy};
+      vr_s_q    <= {vr_s_q[0], vr_rdy};
+      cmp_s_q   <= {cmp_s_q[0], cmp_out};
+      pass_q    <= pass_d;
+      sidx_q    <= sidx_d;
+      sel_q     <= sel_d;
+      narrow_q  <= narrow_d;
+      lo_q      <= lo_d;
+      bit_q     <= bit_d;
+      acc_q     <= acc_d;
+      smp_q     <= smp_d;
+      ones_q    <= ones_d;
+      armed_q   <= armed_d;
+      dac_q     <= dac_d;
+      pad_q     <= pad_d;
+      swap_q    <= swap_d;
+      num_q     <= num_d;
+      quo_q     <= quo_d;
+      dstep_q   <= dstep_d;
+      dsel_q    <= dsel_d;
+      dup_q     <= dup_d;
+      ddn_q     <= ddn_d;
+      tu_q      <= tu_d;
+      td_q      <= td_d;
+      trained_q <= trained_d;
+      oor_q     <= oor_d;
+      tmo_q     <= tmo_d;
+    end
+  end
+
+  // level results
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 16; i++) begin
+        res_q[i] <= '0;
+      end
+    end else if (res_we) begin
+      res_q[res_idx] <= res_val;
+    end
+  end
+
+  assign en_sreg     = en_q;
+  assign en_rreg     = en_q;
+  assign cmp_clk     = cmp_clk_q;
+  assign cmp_swap    = swap_q;
+  assign cmp_pad     = pad_q;
+  assign dac         = dac_q;
+  assign busy        = (state_q != StDone);
+  assign hold        = busy;
+  assign hold_sym    = sym;
+  assign trim_up     = tu_q;
+  assign trim_dn     = td_q;
+  assign trained     = trained_q;
+  assign trim_oor    = oor_q;
+  assign reg_timeout = tmo_q;
+  assign passes      = pass_q;
+
+endmodule
