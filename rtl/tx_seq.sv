@@ -34,8 +34,8 @@ module tx_seq (
   // below are 3x the level error, so the step in units is 72 x error / swing
   localparam logic [6:0]  UnitGain      = 7'd72;
 
-  typedef enum logic [2:0] {
-    StOff, StWait, StSym, StSearch, StCalc, StDiv, StStep, StDone
+  typedef enum logic [3:0] {
+    StOff, StWait, StSym, StSearch, StCalc, StLoad, StDiv, StStep, StDone
   } state_e;
 
   state_e      state_q, state_d;
@@ -68,6 +68,8 @@ module tx_seq (
   logic        dsel_q, dsel_d;
   logic signed [7:0] dup_q, dup_d, ddn_q, ddn_d;
   logic signed [4:0] tu_q, tu_d, td_q, td_d;
+  logic signed [12:0] e_up_q, e_up_d, e_dn_q, e_dn_d;
+  logic signed [10:0] sw_q, sw_d;
   logic        trained_q, trained_d;
   logic        oor_q, oor_d;
   logic        tmo_q, tmo_d;
@@ -111,11 +113,11 @@ module tx_seq (
   logic [12:0] up_abs, dn_abs;
   logic [19:0] den_sh;
   always_comb begin
-    up_neg = e_up[12];
-    dn_neg = e_dn[12];
-    up_abs = up_neg ? 13'(-e_up) : 13'(e_up);
-    dn_abs = dn_neg ? 13'(-e_dn) : 13'(e_dn);
-    den_sh = 20'({9'd0, swing_hc}) << dstep_q;
+    up_neg = e_up_q[12];
+    dn_neg = e_dn_q[12];
+    up_abs = up_neg ? 13'(-e_up_q) : 13'(e_up_q);
+    dn_abs = dn_neg ? 13'(-e_dn_q) : 13'(e_dn_q);
+    den_sh = 20'({9'd0, sw_q}) << dstep_q;
   end
 
   // narrow search window: 32 codes around the last result of the same search
@@ -163,6 +165,9 @@ module tx_seq (
     ddn_d     = ddn_q;
     tu_d      = tu_q;
     td_d      = td_q;
+    e_up_d    = e_up_q;
+    e_dn_d    = e_dn_q;
+    sw_d      = sw_q;
     trained_d = trained_q;
     oor_d     = oor_q;
     tmo_d     = tmo_q;
@@ -269,8 +274,16 @@ module tx_seq (
         end
       end
 
+      // errors and swing registered, then the division
       StCalc: begin
-        if (swing_hc <= 11'sd0) begin
+        e_up_d  = e_up;
+        e_dn_d  = e_dn;
+        sw_d    = swing_hc;
+        state_d = StLoad;
+      end
+
+      StLoad: begin
+        if (sw_q <= 11'sd0) begin
           state_d = StDone;
           oor_d   = 1'b1;
         end else begin
@@ -278,7 +291,7 @@ module tx_seq (
           dsel_d  = 1'b0;
           dstep_d = 3'd5;
           quo_d   = '0;
-          num_d   = 20'(up_abs) * 20'(UnitGain) + 20'({11'd0, swing_hc[10:2]});
+          num_d   = 20'(up_abs) * 20'(UnitGain) + 20'({11'd0, sw_q[10:2]});
         end
       end
 
@@ -295,7 +308,7 @@ module tx_seq (
             dsel_d  = 1'b1;
             dstep_d = 3'd5;
             quo_d   = '0;
-            num_d   = 20'(dn_abs) * 20'(UnitGain) + 20'({11'd0, swing_hc[10:2]});
+            num_d   = 20'(dn_abs) * 20'(UnitGain) + 20'({11'd0, sw_q[10:2]});
           end else begin
             ddn_d   = dn_neg ? $signed({2'd0, quo_d}) : -$signed({2'd0, quo_d});
             state_d = StStep;
@@ -389,6 +402,9 @@ module tx_seq (
       ddn_q     <= '0;
       tu_q      <= '0;
       td_q      <= '0;
+      e_up_q    <= '0;
+      e_dn_q    <= '0;
+      sw_q      <= '0;
       trained_q <= 1'b0;
       oor_q     <= 1'b0;
       tmo_q     <= 1'b0;
@@ -423,6 +439,9 @@ module tx_seq (
       ddn_q     <= ddn_d;
       tu_q      <= tu_d;
       td_q      <= td_d;
+      e_up_q    <= e_up_d;
+      e_dn_q    <= e_dn_d;
+      sw_q      <= sw_d;
       trained_q <= trained_d;
       oor_q     <= oor_d;
       tmo_q     <= tmo_d;

@@ -97,6 +97,7 @@ class Bench:
         self.dut, self.plant, self.case = dut, plant, case
         self.cmp_clocks = 0
         self.sent_deemph = set()
+        self.seen = set()
 
     async def clocks(self):
         dut = self.dut
@@ -158,6 +159,7 @@ class Bench:
                 case.check(False, f"comparator clocked while the pads carry no static symbol, {now_us():.3f} us")
                 continue
             symbol = 2 * (d_m & 1) + (d_l & 1)
+            self.seen.add((symbol, pad, swap))
             decision = plant.decide(symbol, pad, swap, dac, swing, sint5(tu), sint5(td), deemph)
             await Timer(t_decide_ps, "ps", round_mode="round")
             dut.cmp_out.value = int(decision)
@@ -250,8 +252,15 @@ async def train_case(dut, name, plant, limit_us=TRAIN_LIMIT_US):
     case.check(flags["trained"] == 1, f"not trained: flags {flags}")
     case.check(now_us() - case.t0_us <= limit_us, f"reset to trained {now_us() - case.t0_us:.2f} us > {limit_us} us")
     case.check(bench.sent_deemph <= {0}, f"de-emphasis codes {sorted(bench.sent_deemph)} at the comparator while training")
+    check_searches(case, bench)
     await trained_levels(dut, case, plant)
     return case, bench
+
+
+def check_searches(case, bench):
+    """Every pad at every symbol compared straight and swapped."""
+    missing = [(k, pad, swap) for k in range(4) for pad in (0, 1) for swap in (0, 1) if (k, pad, swap) not in bench.seen]
+    case.check(not missing, f"levels never compared (symbol, pad, swap): {missing}")
 
 
 def plant_of(tbl=None, **kw):
@@ -339,8 +348,10 @@ async def deemph_forced(dut):
     case.check(uint(dut.trained) == 0, "trained still set after a calibration start")
     before = bench.cmp_clocks
     bench.sent_deemph.clear()
+    bench.seen.clear()
     flags = await wait_done(dut, TRAIN_LIMIT_US)
     case.check(flags["trained"] == 1, f"retraining: flags {flags}")
+    check_searches(case, bench)
     case.check(bench.cmp_clocks > before, "no comparator clock while retraining")
     case.check(bench.sent_deemph == {0}, f"de-emphasis codes {sorted(bench.sent_deemph)} while training, expected 0")
     case.check(uint(dut.deemph) == 3, f"de-emphasis {uint(dut.deemph)} after training, expected 3 (restored)")
