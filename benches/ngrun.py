@@ -52,8 +52,16 @@ def corner(name):
 
 
 def header_text(name):
-    """Models, temperature and parameters of one corner, as signoff writes them."""
-    c = corner(name)
+    """Models, temperature and parameters of one corner, as signoff writes them.
+
+    name is a corner of the limits by name, or a corner table of the same keys (name, process, vdd,
+    temp, params), such as a crossed corner of benches/crossings.toml."""
+    c = name if isinstance(name, dict) else corner(name)
+    if isinstance(name, dict):
+        missing = [k for k in ("name", "process", "vdd", "temp") if k not in c]
+        if missing:
+            raise SpiceError(f"corner table without {', '.join(missing)}")
+        name = c["name"]
     lines = [f"* corner {name}", f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
              ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
@@ -100,7 +108,8 @@ def spiceinit_dir():
 
 
 def prepare(folder, corner_name, cells):
-    """Write header.spice and cells.spice into the run folder: signoff's, or this runner's."""
+    """Write header.spice and cells.spice into the run folder: signoff's, or this runner's.
+    corner_name is a corner's name or a corner table (header_text)."""
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER"):
         for source, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):

@@ -1,0 +1,3 @@
+[[crossing]]
+name = "ff_hot_lv
+process = "ff"
