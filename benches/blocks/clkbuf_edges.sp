@@ -1,15 +1,8 @@
-* clkbuf_edges: 20-80 % edges of the select windows p_k, pb_k and of the buffered phases q_k
-*
-* Prints er_SIG and ef_SIG (rise and fall of each output, in seconds), edge_p_max_ps (worst of all p_k and pb_k edges, in ps: <= 15 ps at the ss corners by the plan)
-* and edge_q_max_ps (worst q_k edge, in ps).
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps = 4 UI), each a PULSE with 15 ps edges and
-* 50 % duty through 100 Ohm into a kit BUFx4 (its output is the block's input, with 0.15 fF of wire);
-* q_k loaded with 8 fF, p_k and pb_k with 4 fF (the plan's loads, wire included, spread by cscale).
-* Supplies ramp up over the first 20 ps: at -40 C the DC operating point of four kit BUFx4 with the
-* block does not converge in ngspice (NaN at the first Newton iterations); from 0 V it is trivial.
-* abstol = 100 pA (default 1 pA): with the default, Newton needs ~15 iterations a step on the supply
-* currents (10x the run time) and the transient aborts at -40 C; currents here are tens of uA. The
-* figures are taken in the third clock cycle, after two cycles of warm-up.
+* clkbuf_edges: 20-80 % edges of p_k, pb_k and q_k
+* prints er_SIG, ef_SIG (s), edge_p_max_ps (budget: 15 ps at the ss corners), edge_q_max_ps; third cycle
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4; q_k 8 fF, p_k and
+* pb_k 4 fF, wire included. Supplies ramp from 0 in 20 ps: at -40 C the kit buffers have no DC solution.
+* abstol 100 pA: at 1 pA Newton needs ~15 iterations a step and the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice

@@ -1,15 +1,8 @@
-* clkbuf_power: power from VDD of clkbuf at 3.2 GHz with the plan's loads
-*
-* Prints p_clkbuf_uw: the block's mean power from VDD over four periods, the charge of its loads
-* (4 x 8 fF + 8 x 4 fF) included; e_per_bit_fj: that power divided by the 25.6 Gb/s line rate.
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps = 4 UI), each a PULSE with 15 ps edges and
-* 50 % duty through 100 Ohm into a kit BUFx4 (its output is the block's input, with 0.15 fF of wire);
-* q_k loaded with 8 fF, p_k and pb_k with 4 fF (the plan's loads, wire included, spread by cscale).
-* Supplies ramp up over the first 20 ps: at -40 C the DC operating point of four kit BUFx4 with the
-* block does not converge in ngspice (NaN at the first Newton iterations); from 0 V it is trivial.
-* abstol = 100 pA (default 1 pA): with the default, Newton needs ~15 iterations a step on the supply
-* currents (10x the run time) and the transient aborts at -40 C; currents here are tens of uA. The
-* figures are taken in the third clock cycle, after two cycles of warm-up.
+* clkbuf_power: power of clkbuf from VDD at 3.2 GHz
+* prints p_clkbuf_uw (its loads' charge included) and e_per_bit_fj (over 25.6 Gb/s)
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4; q_k 8 fF, p_k and
+* pb_k 4 fF, wire included. Supplies ramp from 0 in 20 ps: at -40 C the kit buffers have no DC solution.
+* abstol 100 pA: at 1 pA Newton needs ~15 iterations a step and the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice
@@ -48,7 +41,7 @@ cpb2 pb2 vss {(3.85f+0.15f*wscale)*cscale}
 cq3 q3 vss {(7.85f+0.15f*wscale)*cscale}
 cp3 p3 vss {(3.85f+0.15f*wscale)*cscale}
 cpb3 pb3 vss {(3.85f+0.15f*wscale)*cscale}
-.tran 0.5p 1400p
+.tran 0.5p 1950p
 * mean current from vddb over four whole periods after two of warm-up (every node of the block and
 * its loads makes one rise and one fall a period)
 .meas tran i_vddb avg i(vddb) from={50p+2*tper} to={50p+6*tper}

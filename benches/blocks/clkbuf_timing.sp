@@ -1,18 +1,10 @@
-* clkbuf_timing: phase skew, select-window widths, gaps and overlaps between windows, p/pb crossing
-*
-* Prints, per phase k (third cycle, 50 % points): d_qK_ps, d_pK_ps (delay from ck_k rising at the block's
-* pin to q_k and p_k rising), w_pK_ui and w_pbK_ui (window widths), gap_pK_ps and gap_pbK_ps (end of
-* window k to start of window k+1: positive a gap, negative an overlap), x_startK_ps and x_endK_ps (p_k
-* minus pb_k at the window's start and end), duty_ckK; and the summary skew_q_ps, skew_p_ps, gap_max_ps,
-* gap_min_ps, cross_max_ps, w_min_ui, w_max_ui.
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps = 4 UI), each a PULSE with 15 ps edges and
-* 50 % duty through 100 Ohm into a kit BUFx4 (its output is the block's input, with 0.15 fF of wire);
-* q_k loaded with 8 fF, p_k and pb_k with 4 fF (the plan's loads, wire included, spread by cscale).
-* Supplies ramp up over the first 20 ps: at -40 C the DC operating point of four kit BUFx4 with the
-* block does not converge in ngspice (NaN at the first Newton iterations); from 0 V it is trivial.
-* abstol = 100 pA (default 1 pA): with the default, Newton needs ~15 iterations a step on the supply
-* currents (10x the run time) and the transient aborts at -40 C; currents here are tens of uA. The
-* figures are taken in the third clock cycle, after two cycles of warm-up.
+* clkbuf_timing: phase skew, select windows, their gaps and overlaps, p/pb crossing
+* prints per phase k, third cycle, 50 % points: d_qK_ps, d_pK_ps (from ck_k at the pin), w_pK_ui, w_pbK_ui,
+* gap_pK_ps, gap_pbK_ps (end of window k to start of k+1; negative an overlap), x_startK_ps, x_endK_ps
+* (p_k minus pb_k), duty_ckK; and skew_q_ps, skew_p_ps, gap_max_ps, gap_min_ps, cross_max_ps, w_min_ui, w_max_ui
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4; q_k 8 fF, p_k and
+* pb_k 4 fF, wire included. Supplies ramp from 0 in 20 ps: at -40 C the kit buffers have no DC solution.
+* abstol 100 pA: at 1 pA Newton needs ~15 iterations a step and the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice

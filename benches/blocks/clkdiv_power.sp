@@ -1,16 +1,10 @@
-* clkdiv_power: power from VDD of clkdiv, and of clkbuf and clkdiv together, running at 3.2 GHz
-*
-* rst_n is released at 200 ps. Prints p_clkdiv_uw (the divider, the charge of sclk, sclkb and wclk's
-* loads included), p_clkbuf_uw (the buffer with its loads, clkdiv's clock inputs among them), p_clocks_uw
-* (both: the plan's budget line, 2.5 mW) and e_clocks_per_bit_fj (that over 25.6 Gb/s).
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps), each a PULSE with 15 ps edges through
-* 100 Ohm into a kit BUFx4, into clkbuf (the lane's clock buffer), whose q0 and q2 clock the divider as
-* in the lane. Loads as the plan: q_k 8 fF in all (clkdiv's input included), p_k and pb_k 4 fF, sclk and
-* sclkb 12 fF, wclk 2 fF (wire included, spread by cscale). rst_n: a PWL source through 100 Ohm into a
-* kit BUFx2. Supplies ramp up over the first 20 ps (ngspice finds no DC operating point of this bench
-* at -40 C); rst_n is low from the start, so the divider powers up in reset. abstol = 100 pA (default
-* 1 pA): with the default, Newton needs ~15 iterations a step on the supply currents (10x the run time)
-* and the transient aborts at -40 C; the currents measured here are tens of uA.
+* clkdiv_power: power of clkdiv, and of clkbuf and clkdiv together, at 3.2 GHz
+* prints p_clkdiv_uw and p_clkbuf_uw (each with its loads' charge), p_clocks_uw (budget: 2.5 mW, doc/architecture.md)
+* and e_clocks_per_bit_fj; rst_n released at 200 ps
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4, into clkbuf, whose q0
+* and q2 clock the divider; q_k 8 fF in all, p_k and pb_k 4 fF, sclk and sclkb 12 fF, wclk 2 fF, wire
+* included; rst_n from a kit BUFx2. Supplies ramp from 0 in 20 ps with rst_n low: at -40 C the kit
+* buffers have no DC solution. abstol 100 pA: at 1 pA the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice

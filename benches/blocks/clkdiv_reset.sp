@@ -1,21 +1,12 @@
-* clkdiv_reset: the divider from reset (D6): first sclk and wclk edges and their phase
-*
-* Two dividers share clkbuf's q0 and q2 (the caps on q0 and q2 are cut by both clock inputs, so q0 and q2
-* still carry 8 fF); divider 1's rst_n is released while ck0 is low (about 135 ps before E1), divider
-* 2's while ck0 is high (about 225 ps before E1). Prints, for each (no suffix: divider 1, suffix 2:
-* divider 2): sclk_first_edge_cycles (ck0 rising edges at the divider's pin from the release of rst_n to
-* the first rise of sclk, that edge counted; 3 by design), wclk_phase_ok (1: wclk first rises with
-* sclk's first rise and next with sclk's third, 4 periods later, and sclkb falls with sclk's first rise),
-* held_ok (1: sclk and wclk below 10 % of VDD and sclkb above 90 % while in reset), rel_to_e1_ps (release
-* to E1), w_after_s_ps (wclk's first rise after sclk's).
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps), each a PULSE with 15 ps edges through
-* 100 Ohm into a kit BUFx4, into clkbuf (the lane's clock buffer), whose q0 and q2 clock the divider as
-* in the lane. Loads as the plan: q_k 8 fF in all (clkdiv's input included), p_k and pb_k 4 fF, sclk and
-* sclkb 12 fF, wclk 2 fF (wire included, spread by cscale). rst_n: a PWL source through 100 Ohm into a
-* kit BUFx2. Supplies ramp up over the first 20 ps (ngspice finds no DC operating point of this bench
-* at -40 C); rst_n is low from the start, so the divider powers up in reset. abstol = 100 pA (default
-* 1 pA): with the default, Newton needs ~15 iterations a step on the supply currents (10x the run time)
-* and the transient aborts at -40 C; the currents measured here are tens of uA.
+* clkdiv_reset: the divider from reset: first sclk and wclk edges and their phase
+* two dividers on one clkbuf (q0 and q2 caps cut by their inputs): rst_n released ~135 ps before the
+* first ck0 edge E1 (ck0 low) and ~225 ps before it (ck0 high, suffix 2). Prints sclk_first_edge_cycles
+* (ck0 edges from release to sclk's first rise, that edge counted; 3 by design), wclk_phase_ok, held_ok,
+* rel_to_e1_ps, w_after_s_ps
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4, into clkbuf, whose q0
+* and q2 clock the divider; q_k 8 fF in all, p_k and pb_k 4 fF, sclk and sclkb 12 fF, wclk 2 fF, wire
+* included; rst_n from a kit BUFx2. Supplies ramp from 0 in 20 ps with rst_n low: at -40 C the kit
+* buffers have no DC solution. abstol 100 pA: at 1 pA the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice

@@ -1,19 +1,11 @@
-* clkdiv_timing: delays of sclk, sclkb and wclk from ck0, the sclk/sclkb crossing, edges
-*
-* rst_n is released at 200 ps; figures are taken after the sixth ck0 period. Prints d_sclk_rise_ps,
-* d_sclk_fall_ps, d_sclkb_rise_ps, d_sclkb_fall_ps, d_wclk_rise_ps, d_wclk_fall_ps (each from the ck0
-* rising edge at the divider's pin, q0, that it follows), d_ck_to_q0_ps (clkbuf's delay from its ck0
-* input, so sclk follows the bench's ck0 by d_ck_to_q0_ps + d_sclk_*), x_sclk_rise_ps and x_sclk_fall_ps
-* (sclk's 50 % crossing minus sclkb's, for each edge of sclk), w_sclk_skew_ps (wclk's rise after sclk's
-* on the same edge), sclk_period_ps, edge_sclk_max_ps and edge_wclk_max_ps (worst 20-80 % edge).
-* Bench: the plan's quarter phases at 3.2 GHz (period 312.5 ps), each a PULSE with 15 ps edges through
-* 100 Ohm into a kit BUFx4, into clkbuf (the lane's clock buffer), whose q0 and q2 clock the divider as
-* in the lane. Loads as the plan: q_k 8 fF in all (clkdiv's input included), p_k and pb_k 4 fF, sclk and
-* sclkb 12 fF, wclk 2 fF (wire included, spread by cscale). rst_n: a PWL source through 100 Ohm into a
-* kit BUFx2. Supplies ramp up over the first 20 ps (ngspice finds no DC operating point of this bench
-* at -40 C); rst_n is low from the start, so the divider powers up in reset. abstol = 100 pA (default
-* 1 pA): with the default, Newton needs ~15 iterations a step on the supply currents (10x the run time)
-* and the transient aborts at -40 C; the currents measured here are tens of uA.
+* clkdiv_timing: delays of sclk, sclkb and wclk from ck0, sclk/sclkb crossing, edges
+* prints d_sclk_rise_ps, d_sclk_fall_ps, d_sclkb_rise_ps, d_sclkb_fall_ps, d_wclk_rise_ps, d_wclk_fall_ps
+* (from q0 at the divider's pin), d_ck_to_q0_ps, x_sclk_rise_ps, x_sclk_fall_ps, w_sclk_skew_ps,
+* sclk_period_ps, edge_sclk_max_ps, edge_wclk_max_ps; rst_n released at 200 ps, read after six periods
+* bench: quarter phases at 3.2 GHz, 15 ps edges, through 100 Ohm into kit BUFx4, into clkbuf, whose q0
+* and q2 clock the divider; q_k 8 fF in all, p_k and pb_k 4 fF, sclk and sclkb 12 fF, wclk 2 fF, wire
+* included; rst_n from a kit BUFx2. Supplies ramp from 0 in 20 ps with rst_n low: at -40 C the kit
+* buffers have no DC solution. abstol 100 pA: at 1 pA the run aborts at -40 C.
 .include header.spice
 .option abstol=1e-10
 .include cells.spice

@@ -1,28 +1,16 @@
-* datapath_chain: the data path from the logic's pins to the final mux outputs, at one corner:
-*   16 data pins (PWL through 100 Ohm into kit BUFx2 cells: the logic's launch, 60 ps + a buffer after
-*   each rising edge of sclk) -> 8 mux84 -> 2 retime (m, l) -> 4 mux41 (main m, main l, post m, post l),
-*   each mux41 output loaded with 5 fF x cscale (predriver input and wire), every port net with its wire.
-* Clocks: bench quarter phases (PULSE, 15 ps edges, through 100 Ohm into kit BUFx4) -> clkbuf (q0..q3,
-*   p0..p3, pb0..pb3). sclk and sclkb: PULSE through 100 Ohm into kit BUFx4 (clkdiv's stand-in), rising
-*   on every other rising edge of q0, sclk_lag after it: 40 ps at the ss corners, 25 ps at tt, 15 ps at
-*   ff_cold (the plan's 15-40 ps; the lag at the pins is printed).
-* Pattern: 80 symbols (160 bits of PRBS7, x^7 + x^6 + 1, register seeded with all ones; symbol i = bits
-*   2i (m), 2i+1 (l)); symbols 8c..8c+7 are the logic's word of sclk cycle c: slice k takes symbol 8c+k
-*   on d0 and 8c+4+k on d1, as tx_lane wires them (dm(k), dm(k+4)).
-* Start from zero (uic: the operating point of kit-cell decks fails at the cold corners,
-*   doc/failures.md); every figure is taken after 1.4 ns.
-* Prints (UI = 78.125 ps):
-*   hm_<lane>_ui        worst margin of each main (mm_k, ml_k) and post (om_k, ol_k) lane around its
-*                       select window (p_k high at the mux41 pins, 50 % crossings): distance from each lane
-*                       transition to the window, negative inside; handoff_margin_ui: the worst of all
-*   su_<flop>_ui, ho_<flop>_ui  data-to-clock distance at each retime flop input (last transition before,
-*                       first after each capturing edge of q_j at its pin) minus the flop's set-up and hold
-*                       time (retime_dff.sp, the worst corner's, at every corner: tsu_ff, th_ff below);
-*                       retime_setup_ui and retime_hold_ui: the worst of all 22 flops
-*   order_errors        symbols at the four mux41 outputs that differ from those sent (main m and l at the
-*                       best latency, post m and l one UI later), over 64 UI (first_symbol_index: the symbol in the first window checked)
-*   p_mux84_mw, p_retime_mw, p_mux41_mw  power from each block's supply over 8 sclk cycles (5 ns) of this
-*                       random pattern, 25.6 Gb/s
+* datapath_chain: the data path from the logic's pins to the final mux outputs
+* 16 data pins (PWL through 100 Ohm into kit BUFx2, 60 ps after each rising edge of sclk) -> 8 mux84 ->
+* 2 retime -> 4 mux41, each output 5 fF. Clocks: quarter phases through kit BUFx4 into clkbuf; sclk and
+* sclkb through kit BUFx4, sclk_lag after every other q0 rise (40 ps at ss, 25 ps at tt, 15 ps at ff_cold:
+* clkdiv's range). Pattern: 80 PRBS7 symbols (x^7 + x^6 + 1, seed all ones; symbol i = bits 2i (m),
+* 2i+1 (l)); slice k takes symbol 8c+k on d0 and 8c+4+k on d1 in sclk cycle c, as tx_lane wires them.
+* uic: the operating point of kit-cell decks fails at the cold corners; figures after 1.4 ns.
+* prints (UI = 78.125 ps):
+*   hm_<lane>_ui  margin of each main and post lane to its select window; handoff_margin_ui the worst
+*   su_<flop>_ui, ho_<flop>_ui  data-to-clock distance at each retime flop input less the flop's worst-corner
+*                 set-up and hold (retime_dff); retime_setup_ui, retime_hold_ui the worst of 22
+*   order_errors  symbols at the four outputs that differ from those sent, over 64 UI
+*   p_mux84_mw, p_retime_mw, p_mux41_mw  power from each block's supply over 8 sclk cycles
 .include header.spice
 .include cells.spice
 .param wscale=1

@@ -1,12 +1,8 @@
-* mux41_edge: the final 4:1 mux alone: edge, delay, duty and q/qb skew at 12.8 GBd.
-* Lanes held at 1, 0, 1, 0 (static levels through 100 Ohm into kit buffers), so q toggles every UI.
-* Clocks: bench quarter phases (PULSE, 15 ps edges, through 100 Ohm into kit BUFx4) -> clkbuf
-* (q0..q3, p0..p3, pb0..pb3), the block that drives mux41 in the lane. q and qb each load 5 fF x cscale
-* (predriver input and wire, as the plan states). Measured in the fifth clock period, after start-up.
-* Prints: mux41_edge_ps (worst 20-80 % of q and qb, rise and fall), mux41_delay_ps (p_k rise to q
-* crossing, mean of lanes 0..3), mux41_delay_spread_ps (largest minus smallest of the four),
-* mux41_ui_err_ps (worst |UI width - 78.125 ps| on q), mux41_duty_err_pct (high time / period - 50 %),
-* mux41_skew_ps (worst |crossing of q - crossing of qb| at the same edge).
+* mux41_edge: edge, delay, duty and q/qb skew of the final mux at 12.8 GBd
+* lanes held at 1, 0, 1, 0 through 100 Ohm into kit buffers; clocks through kit BUFx4 into clkbuf; q and
+* qb 5 fF each; read in the fifth period
+* prints mux41_edge_ps, mux41_delay_ps (p_k to q, mean of four lanes), mux41_delay_spread_ps,
+* mux41_ui_err_ps, mux41_duty_err_pct, mux41_skew_ps (q against qb)
 .include header.spice
 .include cells.spice
 .param wscale=1

@@ -1,20 +1,12 @@
-* mux84_window: the slice's timing contract with the logic: set-up and hold of d0 and d1 to the rising
-* edge of sclk at the slice's pins, and sclk-to-q.
-* sclk, sclkb: PULSE (1.6 GHz, 15 ps edges, complementary) through 100 Ohm into kit BUFx4 (clkdiv's
-* stand-in). Data: PWL through 100 Ohm into kit BUFx2 at the pins. q loads one retime flop input and
-* the port wire, as in the lane.
-* Eight slices, one run: d0 and d1, set-up and hold, rising and falling data. The test edge E is the
-* third rising edge of sclk (~1.3 ns).
-*   set-up: the data edge moves towards E; pass: q reaches 50 % of the new value no later than
-*           the settled sclk-to-q plus 10 % of it (at least 3 ps) after the edge that sends it (E for d0, the falling edge of sclk
-*           312.5 ps later for d1)
-*   hold:   the data take the new value 150 ps before E and go back at E + h; pass: from 20 ps after
-*           the set-up test's instant to the end of its slot, q never comes back across 50 % of VDD
-* Bisection over the source time, 6 steps (2.5 ps); the figures are 50 % to 50 % offsets at the pins,
-* the worse of d0 and d1 and of rising and falling data. Start from zero (uic: the operating point of
-* kit-cell decks fails at the cold corners).
-* Prints: mux84_tcq_ps (sclk-to-q, mean of the rising-edge and falling-edge slots and of both q edges),
-* mux84_setup_ps, mux84_hold_ps (negative: the data may change before the edge).
+* mux84_window: set-up and hold of d0 and d1 to the rising edge of sclk at the slice's pins, sclk-to-q
+* sclk, sclkb: 1.6 GHz, 15 ps edges, through 100 Ohm into kit BUFx4; data: PWL through 100 Ohm into kit
+* BUFx2; q loads one retime flop input and its wire. Eight slices in one run: d0 and d1, set-up and hold,
+* rising and falling data, against E, the third rising edge of sclk (~1.3 ns).
+* set-up passes when q crosses 50 % no later than its settled sclk-to-q plus 10 % (at least 3 ps) after
+* the edge that sends it (E for d0, sclk's fall 312.5 ps later for d1); hold passes when q never comes
+* back across 50 % from 20 ps after that instant to the end of its slot. Bisection, 6 steps (2.5 ps).
+* uic: the operating point of kit-cell decks fails at the cold corners.
+* prints mux84_tcq_ps, mux84_setup_ps, mux84_hold_ps (worse of d0 and d1, rising and falling data)
 .include header.spice
 .include cells.spice
 .param wscale=1

@@ -1,15 +1,10 @@
-* retime_dff: set-up, hold and clock-to-q of the retime flop on q2 (inverted clock q0), as in the lane.
-* Clocks: bench quarter phases (PULSE, 15 ps edges, through 100 Ohm into kit BUFx4) -> clkbuf.
-* Data: PWL through 100 Ohm into kit BUFx2 at the flop's d pin. Each flop drives its lane load: one
-* mux41 data input (2 N + 3 P gate fins, 0.3 fF), one retime flop input and the port wire.
-* Four copies, one run: set-up with rising and with falling data (the data edge moves towards the clock
-* edge; pass: q crosses 50 % no later than its settled clock-to-q plus 10 % of it, at least 3 ps), hold
-* with rising and falling data (data goes to the new value 150 ps before the edge and back at the edge
-* + h; pass: from 10 ps after that time until q2 falls, q never comes back across 50 % of VDD). The test edge is q2's rise in the fourth period (~1.1 ns). Bisection over the
-* source time, 6 steps (1.6 ps); the figures are offsets measured at the pins (50 % of d to 50 % of q2).
-* Start from zero (uic: the operating point of kit-cell decks fails at the cold corners).
-* Prints: retime_dff_tcq_ps (clock-to-q, mean of both edges, settled), retime_dff_setup_ps,
-* retime_dff_hold_ps (the worse of rising and falling data; negative: data may move before the edge).
+* retime_dff: set-up, hold and clock-to-q of the retime flop on q2 (inverted clock q0)
+* clocks: quarter phases, 15 ps edges, through 100 Ohm into kit BUFx4, into clkbuf; data: PWL through
+* 100 Ohm into kit BUFx2. Each flop drives a mux41 input, a flop input and its wire. Four copies: set-up
+* passes when q crosses 50 % within its settled clock-to-q plus 10 % (at least 3 ps); hold passes when q
+* never comes back across 50 % from 10 ps after that instant until q2 falls. Test edge: q2's fourth rise
+* (~1.1 ns); bisection, 6 steps (1.6 ps); uic: the operating point of kit-cell decks fails at the cold corners.
+* prints retime_dff_tcq_ps, retime_dff_setup_ps, retime_dff_hold_ps (worse of rising and falling data)
 .include header.spice
 .include cells.spice
 .param wscale=1

@@ -1,0 +1,594 @@
+# pam4tx architecture
+
+pam4tx is a PAM4 transmitter lane for the host link of an accelerator SoC: 12.8 GBd, 25.6 Gb/s, on
+ASAP7 LVT FinFETs at 0.70 V. Its output stage is a regulated-swing, replica-calibrated N-over-N
+voltage-mode driver. A swing regulator sets the driver supply V_s from a reference current in a
+precision resistor; two replica loops set the predriver rails V_rp and V_rn so that each side presents
+50 Ohm; the driver is segmented 2:1 between MSB and LSB, with a trim group that moves each inner level
+alone and a post-cursor de-emphasis group. A trim loop (a fine DAC on V_s, a StrongARM comparator and
+the logic's sequencer) measures the four static levels at the pads and trims the inner two.
+
+The design is pre-layout, on the kit's predictive models; nothing analog is drawn. The requirements are
+the project's specification; the locked limits are in signoff/pam4tx.limits.toml. Measured figures are
+in doc/datasheet.md with the run that made each; design failures in doc/failures.md; the findings of the
+design reviews (ids D, R, C, S) in doc/design_review.rst.
+
+## Conditions
+
+| item | value |
+|---|---|
+| symbol rate, unit interval | 12.8 GBd, UI = 78.125 ps |
+| supply | VDD = 0.70 V +-5 % |
+| temperature | -40..125 C |
+| devices | nmos_lvt, pmos_lvt, l = 20 nm, sized by nfin (and nf, m) |
+| passives | ideal R and C with the corner's spread: rscale, cscale (+-10 %, ratios exact) |
+| wire load | every local net 0.15 fF x cscale x wscale (wscale = 1; 2 in the wire-load study) |
+| mismatch | delvtrand with sigma = 30 mV / sqrt(nfin x nf x m), fixed seeds, typical corner |
+
+| corner | process | VDD | temperature | rscale, cscale |
+|---|---|---|---|---|
+| tt | typical | 0.700 V | 25 C | 1.0 |
+| ss_hot | slow | 0.665 V | 125 C | 1.1 |
+| ss_cold | slow | 0.665 V | -40 C | 1.1 |
+| ff_cold | fast | 0.735 V | -40 C | 0.9 |
+
+ss_cold is a corner of its own because FinFETs at low supply can be slowest cold. The bench's parts
+(R_ext, iref, channel, receiver) do not spread.
+
+## Block diagram
+
+```
+ din[31:0] @ wclk 800 MHz
+   -> tx_digital: gray2bin, prbs7, ser16to8 @ sclk 1.6 GHz -> d_m[7:0], d_l[7:0]
+      tx_regs, tx_seq -> swing, deemph, idle, trim_up, trim_dn, en_sreg, en_rreg, cmp_*, dac[7:0]
+                      <- cmp_out, vs_rdy, vr_rdy
+
+ ck0 ck90 ck180 ck270 (3.2 GHz, bench) -> clkbuf -> q0..q3, p0..p3, pb0..pb3
+ rst_n -> clkdiv (synchronised on ck0) -> sclk, sclkb, wclk
+
+ d_m, d_l -> mux84 x8 -> 4 lanes m, 4 lanes l @ 3.2 Gb/s
+          -> retime x2 (m, l) -> main lanes, post lanes
+          -> mux41 x4 (main m, main l, post m, post l) @ 12.8 GBd
+          -> txdrv: drvsel (static selects), drvin (P and N copies), predrv x18 (on V_rp, V_rn),
+                    drv (N-over-N legs from V_s)
+          -> pad x2 (150 fF) -> channel (coupled RLGC) -> receiver pads 150 fF, 100 Ohm
+
+ iref 60 uA, R_ext 5.00 kOhm -> sreg -> V_ref, V_s (200 pF), ib_r -> rreg -> V_rn, V_rp (400 pF each)
+ V_s -> vrefdac (dac[7:0]) -> sacmp (pads, sel, swap, cmp_clk) -> cmp_out
+```
+
+circuits/tx_lane.sp wires the analog blocks and circuits/txdrv.sp the driver's; neither holds a
+device. tx_lane has one VDD pin a supply group (vdd_sreg, vdd_rreg, vdd_clk, vdd_data), so that a bench
+can measure each group's current.
+
+## Symbols and levels
+
+Symbols are Gray-coded at din, symbol 0 in din[1:0] and sent first. The logic turns each into binary
+m, l with m = g1 and l = g1 XOR g0. A side's Thevenin level is V_s x (2m + l)/3; pad P carries the
+symbol and pad N its complement. Into the 100 Ohm receiver the differential levels are +-V_s/2 and
++-V_s/6 times the channel's DC gain (0.9565), so the swing is V_s x 0.9565 peak to peak.
+
+| Gray g1 g0 | m l | level k | P side (x V_s) | N side (x V_s) |
+|---|---|---|---|---|
+| 00 | 00 | 0 | 0 | 1 |
+| 01 | 01 | 1 | 1/3 | 2/3 |
+| 11 | 10 | 2 | 2/3 | 1/3 |
+| 10 | 11 | 3 | 1 | 0 |
+
+## Clocks and data path
+
+The bench supplies four quarter phases ck0..ck270 at 3.2 GHz, ck_k rising 1 UI after ck_(k-1).
+clkbuf buffers them (q_k) and makes the select windows p_k, high for 1 UI from the rise of ck_k to the
+rise of ck_(k+1), with complements pb_k. clkdiv divides q0 by 2 (sclk, sclkb) and by 4 (wclk).
+
+The logic launches d_m[k], d_l[k] after a rising edge of sclk; mux84 slice k captures d(k) and d(k+4)
+at the next rising edge and sends d(k) while sclk is high, d(k+4) while it is low. All eight slices'
+outputs therefore change together, once every 4 UI. A direct 4:1 of those lanes would put some lane's
+change inside its own select window whatever the divider's phase (D1), so retime sits between:
+
+- rank 1: all four lanes are captured on one phase, q2, 2 UI after the q0 edge that moves them, mid-way
+  in their 4-UI window (the lanes change 0.4-0.9 UI after q0: sclk's lag of 15-40 ps plus sclk-to-q);
+- stagger: main lane k is re-launched on q(k+2) (lane 0 is the rank-1 flop itself), so it changes
+  about 1 UI after the end of its window [q_k, q_(k+1)] and 2 UI before its next start;
+- post lanes: post lane k, the previous symbol, is captured from main lane k-1 on main lane k's phase
+  (post lane 0 from main lane 3 on q2), so it changes with main lane k and holds lane k-1's symbol of
+  the same frame (for lane 0, lane 3 of the previous frame) through window k.
+
+A frame captured on q2 at t = 2 UI leaves in the windows 4..8 UI, lanes 0..3 in consecutive UIs; the
+next frame, captured at 6 UI, follows in 8..12 UI. Every re-launch captures a lane that its source flop
+moved 1 UI earlier (1 UI less clock-to-q and set-up of slack, the tightest hop) and holds it 3 UI;
+rank 1 has 1.1-1.6 UI before and 2.3-2.7 UI after its capture edge. Each main and post lane is stable at
+least 0.4 UI before and after its select window at every corner (budget), and the hand-off row holds it
+to 0.25 UI; S4 extends the row to every retime flop input.
+
+mux41 then passes lane k to its output while p_k is high, and drvin copies the four full-rate bits to
+the P and N sides of the predrivers.
+
+Timing contract of the logic at mux84's pins (S3): d0 and d1 are launched after a rising edge of sclk
+and must be valid from the hold time to 625 ps less the set-up time after that edge; with the block
+figures of doc/datasheet.md this is anywhere from the launching edge itself to 590 ps after it at every
+corner (the hold time is negative).
+
+## Blocks
+
+Ports are listed in the subcircuit's order; supplies last. Domains: VDD (CMOS levels), V_s, V_rp,
+V_rn, analog. SPICE has no buses: a bus s[3:0] is the ports s0..s3, bit 0 first.
+
+### clkbuf
+
+Each input ck_j is split into a true copy t_j (two inverters) and a weaker complement c_j (one
+inverter) that cross together; p_k = t_k AND c_(k+1) and pb_k = c_k OR t_(k+1). A window therefore
+starts and ends on rising input edges only, and the inputs' duty cycle does not move it. The end of
+window k and the start of window k+1 come from one edge through the two halves of one gate pair, sized
+so the four windows tile time. All four phases use identical devices, so phase skew is set by the
+inputs alone.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| ck0 ck90 ck180 ck270 | in | VDD | quarter phases, 3.2 GHz |
+| q0 q1 q2 q3 | out | VDD | buffered ck_k: retime flops' clocks; q0, q2 also clock clkdiv |
+| p0 p1 p2 p3 | out | VDD | select windows, high from ck_k rising to ck_(k+1) rising (mux41 NMOS) |
+| pb0 pb1 pb2 pb3 | out | VDD | complements of p_k, crossing with them (mux41 PMOS) |
+| vdd vss | | | supply |
+
+Sized for q_k 8 fF and p_k, pb_k 4 fF each (wire included) from kit BUFx4 inputs. The lane's loads are
+lighter: by gate count, q0 and q2 carry 70 retime fins and 20 clkdiv fins (about 5.3 fF), q1 and q3 40
+fins (2.3 fF), p_k 8 and pb_k 12 mux41 fins (0.5 and 0.7 fF), each with its wire. Input load: 10 gate
+fins a phase (the q stage 5, t 3, c 2).
+
+### clkdiv
+
+sclk = ck0/2 with its complement sclkb, wclk = ck0/4; every flop is clocked by q0 and its complement
+q2, so no flop needs a local clock inverter. rst_n (asynchronous, active low) clears a two-flop
+synchroniser on ck0, whose output releases the divider, so the divider's reset never comes from the
+logic it clocks (D6):
+
+- while rst_n is low: sclk = 0, sclkb = 1, wclk = 0;
+- release: rst_n rising before ck0 edge E1 (r1's set-up) is taken by r1 at E1 and by r2 at E2; sclk
+  and wclk rise together on E3. A release inside r1's set-up window resolves to E1 or E2, and the
+  phase of sclk to wclk is fixed whatever happens;
+- running: sclk toggles on every ck0 edge; wclk toggles where s rises (w takes XNOR(w, s) through an
+  AOI22), so every wclk edge is a sclk rising edge;
+- rst_n falling clears all flops at once, so sclk may end in a short pulse.
+
+The divide-by-2 is a ring of two flops (s cleared, x set by reset), so sclk and sclkb come out of
+identical flop paths and buffers. The flops are static master-slave with transmission gates and clocked
+keepers (no dynamic node: safe with LVT leakage at 125 C and at any clock stop), reset through NAND or
+NOR gates in the master's forward path and the slave's keeper, so reset holds in either clock phase.
+At 3.2 GHz a flop has a 312.5 ps period against a clock-to-output of about 20 ps at tt, so its devices
+are minimum size but for the output inverter.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| ck0 | in | VDD | clkbuf's q0, clock of every flop (rising edge) |
+| ck180 | in | VDD | clkbuf's q2, its complement |
+| rst_n | in | VDD | chip reset, active low, asynchronous |
+| sclk | out | VDD | ck0/2, 1.6 GHz, to the 8 mux84 slices (sized for 12 fF) |
+| sclkb | out | VDD | complement of sclk, crossing with it (12 fF) |
+| wclk | out | VDD | ck0/4, 800 MHz, the logic's word clock (2 fF) |
+| vdd vss | | | supply |
+
+Input load: ck0 and ck180 20 gate fins each (5 flops x 4 devices); rst_n 10.
+
+### mux84
+
+One 2:1 latch-mux slice; eight make the 8:4. d0 goes through latch l0 (open while sclk is low) to
+select s0 (on while sclk is high); d1 goes through latches la (open while sclk is low) and lb (open
+while sclk is high) to select s1 (on while sclk is low); s0 and s1 are clocked inverters into one node,
+and an output inverter makes q = the bit sent. Every latch is static (clocked-inverter input, inverter,
+clocked-inverter keeper), so no node floats at 125 C whatever sclk does. The clock device sits next to
+the held node of each clocked inverter, so a data edge after the latch closes only moves an inner
+stack node (hold). Each stage drives 0.3-0.5 fF, so 1 fin everywhere gives 8-15 ps a stage at tt, four
+stages in the slowest path, far inside the 312.5 ps half period; more fins would add clock and data
+energy only.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| d0 | in | VDD | bit of the first half of the sclk cycle (lane k: d(k)) |
+| d1 | in | VDD | bit of the second half (lane k: d(k+4)) |
+| sclk | in | VDD | 1.6 GHz from clkdiv |
+| sclkb | in | VDD | its complement |
+| q | out | VDD | lane k to retime, 3.2 Gb/s, changes one sclk-to-q after each sclk edge |
+| vdd vss | | | supply |
+
+Loads: q one retime flop input (2 gate fins) and wire, about 0.3 fF; d0 and d1 2 gate fins each; sclk
+and sclkb 8 gate fins a slice each (64 for the eight slices).
+
+### retime
+
+Two instances, m bits and l bits; each holds 11 flops (4 rank-1, 3 main re-launch, 4 post). The flop
+is a static master-slave of clocked inverters with clocked keepers and no local clock inverter: a flop
+on q_j takes q_(j+2) as its inverted clock, which the quarter phases' 50 % duty allows. Its output is
+the slave's node, one clocked inverter after the edge.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| d0..d3 | in | VDD | mux84 lanes 0..3, changing together |
+| q0..q3 | in | VDD | quarter phases from clkbuf |
+| m0..m3 | out | VDD | main lanes to the main mux41 (lane k read while p_k is high) |
+| o0..o3 | out | VDD | post lanes to the post mux41 (the previous symbol of main lane k) |
+| vdd vss | | | supply |
+
+Loads: m_k a mux41 data input (5 gate fins), a post flop input (2) and wire, about 0.6 fF; o_k a mux41
+input and wire, 0.45 fF. Clock load: 5 gate fins on q_j and 5 on q_(j+2) a flop; an instance puts 35
+fins on q0 and q2 and 20 on q1 and q3.
+
+### mux41
+
+Four clocked inverters (data on the rail devices, p_k on the NMOS and pb_k on the PMOS next to the
+shared node z) select lane k while p_k is high. A phase splitter makes q and qb that cross together:
+three inversions to q, two plus an always-on transmission gate (standing for the third inverter's
+delay) to qb, and a minimum cross-coupled pair that pulls the crossings together. Because each lane is
+stable 0.4 UI around its window, z moves only at window edges.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| d0..d3 | in | VDD | lanes 0..3 from retime (main m_k or post o_k) |
+| p0..p3 | in | VDD | select windows from clkbuf |
+| pb0..pb3 | in | VDD | their complements |
+| q | out | VDD | selected lane, true, to drvin |
+| qb | out | VDD | its complement |
+| vdd vss | | | supply |
+
+Sized for 5 fF on q and qb; clock load 2 gate fins on each p_k and 3 on each pb_k an instance. Budget
+of the final mux edge: 20-80 % <= 25 ps at the ss corners.
+
+### drvsel, drvin, predrv (the predrivers)
+
+A leg of a group pulls up when U = x.(s + y) + t.y, with x, y full-rate bits and s, t static selects:
+
+| group | x | y | s | t | U |
+|---|---|---|---|---|---|
+| main m | m | l | 1 | 0 | m |
+| main l | m | l | 0 | 1 | l |
+| m AND l | m | l | 0 | 0 | m.l |
+| m OR l | m | l | 1 | 1 | m + l |
+| upper trim bit i | m | l | tu_i (sign: NOT tu4) | 0 | tu_i ? m : m.l |
+| lower trim bit i | m | l | 1 | td_i (sign: NOT td4) | td_i ? m + l : m |
+| post step | main bit | NOT previous bit | NOT de_k | de_k | de_k ? NOT previous : main |
+
+NOT U = xb.yb + xb.tb + sb.yb has the same form, so each polarity is one AOI222 and the pair has equal
+delay. The N side in data mode is NOT U, the same form with x, y complemented and (s, t) -> (NOT t,
+NOT s); in electrical idle it is U itself. drvin therefore makes the N side's full-rate copies
+(complemented in data mode, true in idle), and drvsel makes every group's static selects for both
+sides, sN = idle ? s : NOT t and tN = idle ? t : NOT s, once for all groups: they never switch. Path of
+every group alike: drvin (VDD) -> AOI222 (VDD) -> final inverter on V_rp (pull-up gate, 0..V_rp) or on
+V_rn (pull-down gate, 0..V_rn).
+
+drvin:
+
+| port | dir | domain | function |
+|---|---|---|---|
+| mm mmb ml mlb pm pmb pl plb | in | VDD, 12.8 GBd | q, qb of the four mux41: main m, main l, post m, post l |
+| idle_s idleb_s | in | VDD, static | electrical idle and its complement, from drvsel |
+| m_p mb_p l_p lb_p pm_p pmb_p pl_p plb_p | out | VDD | P side copies of the four bits and complements |
+| m_n mb_n l_n lb_n pm_n pmb_n pl_n plb_n | out | VDD | N side copies (complemented in data mode) |
+| vdd vss | | | supply |
+
+predrv (one a group; parameters mu, md, ms multiply the final pull-up inverter, pull-down inverter and
+AOI222 for a group of k units: ceil(k/4), ceil(k/8), ceil(k/16)):
+
+| port | dir | domain | function |
+|---|---|---|---|
+| x xb y yb | in | VDD, 12.8 GBd | P side full-rate bits and complements |
+| xn xnb yn ynb | in | VDD, 12.8 GBd | N side full-rate bits |
+| s sb t tb | in | VDD, static | P side selects and complements |
+| sn snb tn tnb | in | VDD, static | N side selects and complements |
+| pu pd | out | V_rp, V_rn | P side pull-up and pull-down gate nets of the group's legs |
+| nu nd | out | V_rp, V_rn | N side gate nets |
+| vrp vrn | in | V_rp, V_rn | predriver rails from rreg |
+| vdd vss | | | supply |
+
+drvsel:
+
+| port | dir | domain | function |
+|---|---|---|---|
+| idle tu0..tu4 td0..td4 de0 de1 | in | VDD, static | idle, trim codes, de-emphasis from the logic |
+| idle_s idleb_s de0b de1b tu4b td4b | out | VDD, static | idle and complements of the control bits |
+| tub0..3, tusn0..4, tusnb0..4, tutn0..4, tutnb0..4 | out | VDD, static | upper trim groups' selects, N side and complements |
+| tdb0..3, tdsn0..4, tdsnb0..4, tdtn0..4, tdtnb0..4 | out | VDD, static | lower trim groups' selects, N side and complements |
+| vdd vss | | | supply |
+
+### drv and txdrv
+
+drv holds the N-over-N legs of both sides (see Driver below); txdrv wires drvsel, drvin, 18 predrv
+groups and drv.
+
+| port (txdrv) | dir | domain | function |
+|---|---|---|---|
+| mm mmb ml mlb pm pmb pl plb | in | VDD, 12.8 GBd | q, qb of the four mux41 |
+| tu0..tu4 | in | VDD, static | trim code of the upper inner level (symbol 2), two's complement, bit 4 the sign; +1 raises |
+| td0..td4 | in | VDD, static | trim code of the lower inner level (symbol 1) |
+| de0 de1 | in | VDD, static | de-emphasis n = de0 + 2 de1: n/24 of the driver on the inverted previous symbol |
+| idle | in | VDD, static | electrical idle: the N side's legs follow the P side's |
+| outp outn | out | 0..V_s | core side of the pads |
+| vs | in | V_s | driver supply from sreg |
+| vrp vrn | in | V_rp, V_rn | predriver rails from rreg |
+| vdd vss | | | supply |
+
+drv's ports are the four gate nets of each of the 18 groups, <g>_pu <g>_pd <g>_nu <g>_nd (groups mm ml
+pm0 pm1 pl0 pl1 and or tu0..tu4 td0..td4), then outp outn vs vss.
+
+### pad
+
+| port | dir | domain | function |
+|---|---|---|---|
+| pad | out | 0..V_s | the pad, to the channel |
+| core | in | 0..V_s | driver side (txdrv outp or outn) |
+| vss | | | ground |
+
+150 fF x cscale of pad and ESD capacitance a side. Pad and core are one node pre-layout; 10 mOhm joins
+the two ports. The core net's wire load is in tx_lane.
+
+### sreg, rreg, vrefdac, sacmp
+
+Ports below; design in Regulators and Trim loop.
+
+| block | port | dir | domain | function |
+|---|---|---|---|---|
+| sreg | iref | in | analog | bench reference current, 60 uA into the pin; sreg alone takes it (D10) |
+| | rext | out | analog | pin of the bench's R_ext = 5.00 kOhm to vss; sreg forces iref into it |
+| | s0..s3 | in | VDD | swing[3:0], static; code 8 nominal |
+| | en | in | VDD | enable; low: bias, pass device and ib_r off, rdy low |
+| | vref | out | analog | V_ref = iref x R_ext, through 10 kOhm, to rreg |
+| | vs | out | V_s | regulated driver supply; 200 pF bypass inside |
+| | ib_r | out | analog | current V_s / R_ext sourced into rreg |
+| | rdy | out | VDD | high while en and V_s within +-6 % of its target |
+| rreg | ib_r | in | analog | sreg's current copy, sunk by a cascoded NMOS diode |
+| | vref | in | analog | V_ref; unused by the loops |
+| | vs | in | V_s | driver supply, compared with the replicas |
+| | en | in | VDD | enable; low: rails pulled to vss, rdy low; high: soft start |
+| | vrn | out | V_rn | pull-down predriver rail; 400 pF bypass inside |
+| | vrp | out | V_rp | pull-up predriver rail; 400 pF bypass inside |
+| | rdy | out | VDD | high while both replica nodes sit within about +-23 mV of their targets |
+| vrefdac | vs | in | V_s | the ladder's top |
+| | code0..code7 | in | VDD | dac[7:0] from the logic |
+| | out | out | analog | to sacmp's ref |
+| sacmp | padp padn | in | 0..V_s | the live pads |
+| | ref | in | analog | vrefdac's output |
+| | sel | in | VDD | 0: pad P, 1: pad N |
+| | swap | in | VDD | 0: out = 1 when the pad is above ref; 1: the pair's inputs exchanged |
+| | clk | in | VDD | cmp_clk, <= 200 MHz |
+| | out | out | VDD | decision, held by an SR latch |
+| all | vdd vss | | | supply |
+
+### tx_lane
+
+| port | dir | domain | function |
+|---|---|---|---|
+| dm0..dm7, dl0..dl7 | in | VDD | m and l bits of 8 symbols a sclk cycle; bit k+4 follows bit k |
+| ck0 ck90 ck180 ck270 | in | VDD | bench quarter phases, 3.2 GHz |
+| rst_n | in | VDD | chip reset, active low, asynchronous |
+| s0..s3 | in | VDD | swing code, nominal 8 |
+| tu0..tu4, td0..td4 | in | VDD | trim codes of the upper and lower inner levels |
+| de0 de1 | in | VDD | de-emphasis code |
+| idle | in | VDD | electrical idle |
+| en_sreg en_rreg | in | VDD | regulator enables |
+| iref | in | analog | bench reference current, 60 uA |
+| rext | io | analog | bench precision resistor, 5.00 kOhm to vss |
+| padp padn | out | 0..V_s | output pads |
+| sclk sclkb wclk | out | VDD | clocks for the logic |
+| vs_rdy vr_rdy | out | VDD | regulators in regulation |
+| vdd_sreg vdd_rreg vdd_clk vdd_data vss | | | supply groups: sreg, rreg, clocks, data path |
+
+## Driver
+
+Each side has 216 unit legs in parallel, 50 Ohm at mid-level: a unit's V/I at V_s/2 is 216 x 50 Ohm =
+10.8 kOhm. A unit leg is a pull-up nmos_lvt of 9 fins from V_s to node x with 7 kOhm x rscale from x to
+the pad, and a pull-down of 7 kOhm x rscale from the pad to node y with an nmos_lvt of 3 fins from y to
+vss. The resistor takes about 65 % of the leg's resistance, which linearises it (output impedance is
+dV/dI, S1) and leaves the FET a share large enough to absorb rscale. The pull-up's resistor is on the
+pad side: on the V_s side the FET, acting as a source follower, hid it. 9 pull-up fins are the fewest
+that keep V_rp <= VDD - 60 mV at code 15 at ss_cold; 3 pull-down fins put V_rn at about 0.39 V at tt.
+Every leg always pulls up or down: there is no tri-state.
+
+Segmentation (units of a side; a group of k units is k unit legs in parallel):
+
+| group | units | drive |
+|---|---|---|
+| mm (main m) | 64 | m |
+| ml (main l) | 32 | l |
+| and | 16 | m AND l |
+| or | 15 | m OR l |
+| tu0..tu4 | 1, 2, 4, 8, 16 | upper trim: m or m AND l by bit |
+| td0..td4 | 1, 2, 4, 8, 16 | lower trim: m OR l or m by bit |
+| pm0, pm1 | 6, 12 | post m: de0, de1 steps |
+| pl0, pl1 | 3, 6 | post l: de0, de1 steps |
+| total | 216 | |
+
+With the trim codes at 0 and de-emphasis off, m carries 144 units and l 72 (2:1), and the m AND l and
+m OR l legs number 31 each (16 + 15 trim units on AND, 15 + 16 on OR), so a side's levels are 0, 72,
+144, 216 / 216 = 0, 1/3, 2/3, 1 of V_s. Moving a trim unit from m AND l to m raises level 2 only; moving
+one from m to m OR l raises level 1 only; the outer levels never move. One unit is 1/216 = 0.46 % of the
+full swing, so the codes -16..+15 span -7.4 %..+6.9 %, shared by P and N. The post group is 27 units,
+1/8 of the driver, split 2:1 between m and l; each step follows the inverted previous symbol when its
+de-emphasis bit is set and the main cursor when not: de0 gives 1/24 of the driver, de1 2/24.
+
+Electrical idle: P and N carry the same static symbol, so |Vdiff| < 10 mV at the receiver, and the V_s
+load stays within 25 % of its data-mode mean.
+
+## Regulators
+
+R_ext (bench, precision) = 5.00 kOhm; iref (bench) = 60 uA into sreg only; V_ref = iref x R_ext =
+300 mV.
+
+### sreg
+
+- bias: iref into a diode-connected NMOS, copied to PMOS units, each a fixed unit with its own source
+  resistor, so the ratios are unit counts and resistor ratios; a common-gate device holds the master's
+  drain at V_ref so that DIBL does not skew the mirror.
+- V_ref: a PMOS copy forces iref into R_ext; a ladder from rext gives the taps t0..t15.
+- loop: a fast inner loop (a common-gate NMOS with its source on V_s driving the PMOS pass gate; the
+  dominant pole on the 200 pF bypass) and a slow outer loop (a current-mirror OTA with a source follower
+  onto the inner loop's gate) that integrates tap - V_s, so the DC error is the OTA's offset, budget
+  <= 2.5 mV (D7).
+- codes: u(c) = 84 + 7c for c <= 8 and 108 + 4c above; V_s(c) = V_s(8) x u/140, so code 0 gives 0.6 x,
+  code 15 1.2 x the nominal (D5). Nominal V_s = 250 mVppd / channel DC gain, quantised by the unit
+  count of R_ext's copy; the DC gain is the channel's own, 0.9565 (R4).
+- ib_r: a DAC of the same PMOS units gives I_ext x u(c)/m_ext = V_s / R_ext, so rreg's replicas sit at
+  the same fraction of V_s at every code.
+- rdy: two comparators on a V_s divider, high while V_s is within -6 %..+6 % of its target; held low
+  while en is low, so it does not glitch when en rises.
+
+### rreg
+
+Two loops (D2): V_rn for the pull-down gates and V_rp for the pull-up gates, each from a replica of the
+driver's unit leg carrying a copy of ib_r, so the driver's impedance follows R_ext at every swing code.
+
+What the loops regulate is the slope dV/dI at V_s/2, not V/I. For a leg whose current is quadratic in
+its voltage, I = aV - bV^2, the chord V/I over [0, V] equals the tangent dV/dI at V/2. The unit leg, a
+FET with 65 % of its resistance in a series resistor, is close to quadratic, so:
+
+- the pull-down replica's top is held at 7/8 V_s (a divider tap), where its V/I is 0.997..1.013 x the
+  slope at V_s/2 (benches/blocks/rreg_chord.sp); target 1.005 x;
+- the pull-up replica, pad end at vss and V_s end at V_s, is the chord over the whole swing; target
+  1.05 x. At ff_cold the pull-up FET runs near threshold at mid-level and the chord reads high.
+
+Structure: a cascoded NMOS diode sinks ib_r; PMOS copies with source resistors (ratio exact),
+cascoded so that their drain voltage matches the master's, feed the two replicas. Each loop has an outer amplifier that integrates replica - target onto a set point,
+and an inner amplifier that holds rail/2 at that set point through a PMOS pass device onto the 400 pF
+bypass; the outer loop removes the inner one's offset and load regulation. rdy: four comparators with a
+built-in offset of nU_T ln 2. V_rp and V_rn are budgeted <= VDD - 60 mV at ss_hot and ss_cold.
+
+Mismatch: replicas >= 100 unit fins, mirrors and amplifier pairs sized or degenerated so that zout
+sigma <= 2 % (D7). A replica at the leg's own operating point draws its share of the leg's current
+(100 pull-down fins about 0.8 mA), and stacking units in series moves each FET's source and breaks the
+replica; where the replicas stand against D7 is in doc/design_review.rst.
+
+## Trim loop
+
+vrefdac is an ideal-R ladder on V_s, 8 bits, span 0.1..0.9 V_s, step <= 1 mV at the pad at every swing
+code; its output settles to 1/4 LSB within one cmp_clk period. sacmp is a PMOS-input StrongARM for
+inputs at 30..250 mV (the single-ended pad levels, 0.24..0.76 V_s, at codes 0..15, C5), with pad select
+and swap switches on its inputs and an SR latch on its output; input offset sigma <= 4 mV, so each
+level +-5 sigma stays inside the DAC's span.
+
+The sequencer (tx_seq):
+
+1. raises en_sreg and en_rreg and waits for vs_rdy and vr_rdy; a time-out of 8 us sets reg_timeout and
+   stops;
+2. forces the post group to follow the main cursor (deemph output 0, whatever the register holds) for
+   the whole training (D4), and restores it after;
+3. holds each symbol k = 0..3 static with the channel and receiver attached, and finds pad P's and pad
+   N's levels by a binary search of dac, once straight and once with cmp_swap set; each level is the
+   mean of the two searches, so the comparator's offset cancels whatever its size within the DAC's span
+   (D3); each decision is the majority of >= 4 samples at cmp_clk <= 200 MHz;
+4. forms Vdiff(k) = P(k) - N(k) and puts the targets of Vdiff(1) and Vdiff(2) at 1/3 and 2/3 between
+   the measured Vdiff(0) and Vdiff(3) (D4);
+5. steps the two inner trim codes from the measured errors and repeats until neither moves, at most 4
+   passes; the outer levels are measured once, and later passes search only the inner levels, narrowly
+   around their last result (C4);
+6. sets trim_oor when a code reaches its limit or a search ends at a DAC end (C5), and trained when done;
+   a swing write retrains.
+
+Time: a full pass is 4 symbols x 2 pads x 2 searches x 8 decisions x 4 samples = 512 comparator clocks,
+2.56 us at 200 MHz; later passes are narrower. With the regulators ready at their 8 us time-out and four
+passes the worst case fits in 20 us (C4).
+
+## Logic
+
+rtl/ holds the synthesisable SystemVerilog, one module a file: tx_digital (top), gray2bin, prbs7
+(x^7 + x^6 + 1), ser16to8 (on sclk), tx_regs, tx_seq and a reset synchroniser on wclk. The logic
+releases its own reset from a wclk-synchronised copy of rst_n once the divider runs.
+
+| port of tx_digital | dir | function |
+|---|---|---|
+| wclk | in | 800 MHz word clock from clkdiv |
+| sclk | in | 1.6 GHz from clkdiv |
+| rst_n | in | chip reset, active low |
+| din[31:0] | in | 16 Gray-coded symbols a wclk, symbol 0 in din[1:0] |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port |
+| reg_rdata[7:0] | out | register read-back |
+| d_m[7:0], d_l[7:0] | out | to mux84: symbol k of 8 a sclk period |
+| swing[3:0], deemph[1:0], idle | out | to sreg and txdrv |
+| trim_up[4:0], trim_dn[4:0] | out | to txdrv |
+| en_sreg, en_rreg | out | regulator enables |
+| cmp_clk, cmp_swap, cmp_pad, dac[7:0] | out | to sacmp and vrefdac |
+| cmp_out, vs_rdy, vr_rdy | in | from sacmp, sreg, rreg |
+| trained, trim_oor, reg_timeout | out | status |
+
+| register | bits | reset | function |
+|---|---|---|---|
+| swing code | 4 | 8 | sreg's code; a write retrains |
+| de-emphasis | 2 | see rtl/tx_regs.sv | off, 1/24, 2/24, 3/24 of the driver |
+| control | | 0 | electrical idle, PRBS enable, calibration start, trim override |
+| trim overrides and read-back | 5 + 5 | 0 | trim_up, trim_dn |
+| status | | | trained, trim_oor, reg_timeout, passes |
+| addresses and bit fields | | | see rtl/tx_regs.sv |
+
+## Model
+
+model/ is Python (numpy, scipy, scikit-rf), read top to bottom like the signal path:
+
+| module | holds |
+|---|---|
+| model/channel.py | the coupled RLGC channel, its S-parameters, its pulse response and the ladder circuits/channel.sp |
+| model/levels.py | static levels, RLM, swing and zout from the static runs |
+| model/pulse.py | pulse responses and the superposition of the lane's own PRBS7 |
+| model/eye.py | peak-distortion worst eyes; the statistical eye with 0.5 ps rms RJ and 1 mV rms noise, width at 1e-12 (an estimate) |
+| model/budget.py | the voltage and timing budget |
+| model/trim_plant.py | the analog as the sequencer sees it, from a table of block figures |
+
+The model takes its parameters from block simulations at the same corner, made by the `model` bench
+through signoff's header and netlist: the static level table against codes (by the one static solve,
+benches/static.py, a ramped transient that works at -40 C), output impedance, one pulse response of the
+transistor txdrv, pads and channel (the quarter phases share one driver, so one pulse run serves all;
+their skew and duty come from mux41's block run), regulator settling, comparator offset and noise.
+Training runs the RTL sequencer in cocotb (Icarus) around model/trim_plant.py. The logic's own bench
+uses model/blocks_tt.toml, a committed table of typical block figures generated by benches/model.py
+--table, instead of block runs. `make wireload` records eye heights and RLM at wscale 1 and 2.
+
+## Sign-off
+
+signoff/pam4tx.toml includes the locked limits and lists the leaf blocks and benches. Only a last line
+`SIGNOFF PASS` of `signoff run signoff/pam4tx.toml` is signed off; what is not met or not built stands in
+signoff/pending.
+
+| bench | corners | what it runs | rows |
+|---|---|---|---|
+| model | all four | block runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model, training | swing, zout (codes 0, 8, 15, pull-up and pull-down), rlm, rlm_pretrim, eye_width, train_time |
+| lane | all four | the model bench's steps, then the corner's whole transistor lane with the trained codes, from its data-mode operating point, >= 32 symbols of warm-up, PRBS7 >= 254 bits (D8) | prbs_errors(_tt), prbs_bits(_tt), eye_upper, eye_middle, eye_lower, energy, energy_stretch, handoff_margin, model_agreement |
+| mismatch | tt, 8 fixed seeds | delvtrand on every device with sigma = 30 mV / sqrt(nfin x nf x m) | rlm_mismatch, zout_mismatch, swing_mismatch, mismatch_samples |
+| channel | none (bench model) | .ac of the ladder | channel_loss |
+| logic | none | cocotb and Icarus around the model; reset test | logic_failures, logic_unknown_outputs |
+| flow | none | the kit's stock OpenROAD flow, one short script | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
+
+A command bench uses one core; signoff runs the corners side by side. Every bench prints its CPU
+seconds. Faults, each a slip a designer could make, none aimed at a lane row: a circuit slip caught by
+a DC row of the model bench, sized to fail where its row passes; a circuit slip that moves a model row
+the trim cannot remove (eye_width or train_time, C3); a logic slip caught by the logic bench; a flow
+slip caught by a slack or violation row.
+
+Block decks under benches/blocks/ are plain ngspice decks printing `name = number`, run by
+`python3 benches/ngrun.py DECK --corner C --cells BLOCK ...`; they start from ramped supplies or from
+zero (uic) where an operating point fails at -40 C.
+
+## Budgets
+
+| budget | limit | split |
+|---|---|---|
+| energy at tt, 25.6 Gb/s | 15.4 mW (0.6 pJ/b); stretch 0.35 pJ/b | 8.9 mW (0.348 pJ/b): V_s path 1.3, sreg 0.1, predrivers and rreg 1.8, retime and mux41 1.5, mux84 0.8, clkbuf and clkdiv 2.5, vrefdac and sacmp 0.1, spare 0.8 (D9) |
+| eye height, each, at the receiver | >= 30 mV | ideal step ~80 mV; channel, mux and predriver ISI <= 35 mV; V_s ripple <= 2 % pk-pk |
+| eye width at 1e-12 | >= 0.2 UI | RJ 0.5 ps rms costs 7 ps; deterministic width >= 0.3 UI at the noise-reduced threshold |
+| reset to trained | <= 20 us | regulators <= 5 us (time-out 8 us); trim <= 5 us typical; worst case (time-out and four passes) < 20 us |
+| swing at code 8 | 250 mVppd +-10 % | V_s +-2 %, impedance +-5 %, channel DC gain known |
+| RLM after trim | >= 0.95 | pre-trim >= 0.85; level measured to 1 mV; trim step 0.46 % |
+| zout | 50 Ohm +-10 % | each replica loop +-3 %; mismatch sigma <= 2 % |
+| hand-off margin | >= 0.25 UI | >= 0.4 UI at every corner |
+| final mux edge | | 20-80 % <= 25 ps at the ss corners; clkbuf's p, pb <= 15 ps |
+| logic | slack >= 0, slow and fast, 5 % derate | 1.6 GHz serialiser, 800 MHz word |
+
+CPU time (one core):
+
+| bench | a corner | runs | CPU-min |
+|---|---|---|---|
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 |
+| mismatch | <= 16 min in all | 1 | 16 |
+| channel | <= 2 min | 1 | 2 |
+| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 |
+| flow | <= 8 min | 1 | 8 |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 |
+| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 |
+
+A 2-core machine then finishes well inside CI's 120-minute limit.
