@@ -9,6 +9,7 @@ package or table, a build error, a case that crashed or wrote no result). The se
 nominal training once on TABLE and writes trim_up, trim_dn, train_us, trained, trim_oor, reg_timeout.
 """
 import argparse
+import importlib.util
 import json
 import os
 import resource
@@ -18,12 +19,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# benches/ holds a model.py: the package model/ must come first
-sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
-sys.path.insert(0, str(ROOT))
 TESTS = ROOT / "benches" / "logic"
 RTL = ("tx_rst_sync", "gray2bin", "prbs7", "ser16to8", "tx_regs", "tx_seq", "tx_digital")
-CASES = ("nominal", "offset_pos", "offset_neg", "unreachable", "regulator_never_ready",
+CASES = ("nominal", "trim_override", "offset_pos", "offset_neg", "unreachable", "regulator_never_ready",
          "late_regulators_four_passes", "deemph_forced", "swing_writes_offset_pos", "swing_writes_offset_neg",
          "idle_entry_exit", "reset_mid_training", "data_mapping")
 TRAIN_KEYS = ("trim_up", "trim_dn", "train_us", "trained", "trim_oor", "reg_timeout")
@@ -31,6 +29,15 @@ TRAIN_KEYS = ("trim_up", "trim_dn", "train_us", "trained", "trim_oor", "reg_time
 
 class BenchError(RuntimeError):
     """The bench could not run."""
+
+
+def load_trim_plant():
+    """model/trim_plant.py by path: benches/model.py shadows the package model/ where benches/ is first."""
+    spec = importlib.util.spec_from_file_location("trim_plant", ROOT / "model" / "trim_plant.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["trim_plant"] = module
+    spec.loader.exec_module(module)
+    return module
 
 
 def cpu_s():
@@ -79,10 +86,10 @@ def run_cases(table, folder, cases, seed=1):
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is missing (pip install -r requirements.txt): {error}") from error
-    from model.trim_plant import TableError, load_table
+    trim_plant = load_trim_plant()
     try:
-        load_table(table)
-    except TableError as error:
+        trim_plant.load_table(table)
+    except trim_plant.TableError as error:
         raise BenchError(str(error)) from error
     folder = Path(folder).resolve()
     if folder.exists():
@@ -92,9 +99,8 @@ def run_cases(table, folder, cases, seed=1):
     results.write_text("")
     xml = folder / "results.xml"
     # the runner hands the simulator's Python this process's sys.path
-    for path in (str(ROOT), str(TESTS)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+    if str(TESTS) not in sys.path:
+        sys.path.insert(0, str(TESTS))
     runner = get_runner("icarus")
     try:
         runner.build(sources=[ROOT / "rtl" / f"{m}.sv" for m in RTL], hdl_toplevel="tx_digital",

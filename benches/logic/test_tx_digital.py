@@ -16,14 +16,20 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-from model.trim_plant import TrimPlant, load_table, rlm  # noqa: E402
 
-# the lane's own prbs7 and Gray mapping (benches/rx.py), by path: benches/ also holds a model.py
-_spec = importlib.util.spec_from_file_location("lane_rx", ROOT / "benches" / "rx.py")
-rx = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(rx)
+
+def _load(name, path):
+    # by path: benches/model.py would shadow the package model/ wherever benches/ comes first
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+trim_plant = _load("trim_plant", ROOT / "model" / "trim_plant.py")
+rx = _load("lane_rx", ROOT / "benches" / "rx.py")      # the lane's own prbs7 and Gray mapping
+TrimPlant, load_table, rlm = trim_plant.TrimPlant, trim_plant.load_table, trim_plant.rlm
 
 HALF_SCLK_PS = 312.5                 # ck0 period: sclk = ck0 / 2, wclk = ck0 / 4
 DIVIDER_START_PS = 3 * 2 * HALF_SCLK_PS   # clkdiv's first sclk edge: the third ck0 edge after release
@@ -244,8 +250,9 @@ async def trained_levels(dut, case, plant, expect_reach=True, label=""):
     return post
 
 
-async def train_case(dut, name, plant, limit_us=TRAIN_LIMIT_US):
-    case, bench = await begin(dut, name, plant)
+async def train_case(dut, name, plant, limit_us=TRAIN_LIMIT_US, case=None, bench=None):
+    if case is None:
+        case, bench = await begin(dut, name, plant)
     flags = await wait_done(dut, limit_us + 5)
     case.figures["train_us"] = round(now_us() - case.t0_us, 3)
     case.figures.update({k: bool(v) for k, v in flags.items()})
@@ -284,7 +291,34 @@ def shifted_table(units_up, units_dn, trim_gain=1.0):
 
 @cocotb.test()
 async def nominal(dut):
-    case, _ = await train_case(dut, "nominal", plant_of())
+    plant = plant_of()
+    case, bench = await begin(dut, "nominal", plant)
+    await Timer(100, "ns")
+    case.check(uint(dut.en_sreg) == 1 and uint(dut.en_rreg) == 1, "regulators not enabled 100 ns after release")
+    resets = [await read(dut, a) for a in (REG_CTRL, REG_SWING, REG_DEEMPH, REG_UP_OVR, REG_DN_OVR)]
+    case.check(resets == [0, 8, 1, 0, 0], f"reset values of CTRL, SWING, DEEMPH, TRIM_UP_OVR, TRIM_DN_OVR: {resets}")
+    case, _ = await train_case(dut, "nominal", plant, case=case, bench=bench)
+    case.write()
+
+
+@cocotb.test()
+async def trim_override(dut):
+    plant = plant_of()
+    case, _ = await train_case(dut, "trim_override", plant)
+    tu, td = sint5(uint(dut.trim_up)), sint5(uint(dut.trim_dn))
+    await write(dut, REG_UP_OVR, 5)
+    await write(dut, REG_DN_OVR, 0x1C)
+    case.check((sint5(uint(dut.trim_up)), sint5(uint(dut.trim_dn))) == (tu, td), "override values used before CTRL.trim_ovr")
+    await write(dut, REG_CTRL, 0x08)
+    await Timer(5, "ns")
+    case.check((sint5(uint(dut.trim_up)), sint5(uint(dut.trim_dn))) == (5, -4),
+               f"override: pins {sint5(uint(dut.trim_up))}, {sint5(uint(dut.trim_dn))}, expected 5, -4")
+    rb = (sint5(await read(dut, REG_TRIM_UP)), sint5(await read(dut, REG_TRIM_DN)))
+    case.check(rb == (5, -4), f"override read-back {rb}, expected (5, -4)")
+    case.check(await read(dut, REG_CTRL) == 0x08, "CTRL read-back")
+    await write(dut, REG_CTRL, 0x00)
+    await Timer(5, "ns")
+    case.check((sint5(uint(dut.trim_up)), sint5(uint(dut.trim_dn))) == (tu, td), "trained codes not back after the override")
     case.write()
 
 

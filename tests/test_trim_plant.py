@@ -1,0 +1,162 @@
+"""Trim plant: levels, DAC, comparator, regulators and RLM on known answers."""
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+# by path: benches/model.py shadows the package model/ once another test puts benches/ first
+_spec = importlib.util.spec_from_file_location("trim_plant", ROOT / "model" / "trim_plant.py")
+trim_plant = importlib.util.module_from_spec(_spec)
+sys.modules["trim_plant"] = trim_plant
+_spec.loader.exec_module(trim_plant)
+TableError, TrimPlant, load_table, rlm = trim_plant.TableError, trim_plant.TrimPlant, trim_plant.load_table, trim_plant.rlm
+EXAMPLE = CASES / "blocks_example.toml"
+
+
+@pytest.fixture
+def table():
+    return load_table(EXAMPLE)
+
+
+def test_levels_at_table_codes_and_between(table):
+    p = TrimPlant(table)
+    assert p.pad_level(3, 0, 8) == pytest.approx(table["p_v"][1][3])
+    assert p.pad_level(0, 1, 15) == pytest.approx(table["n_v"][2][0])
+    # linear in swing code between the table's codes 0 and 8, and 8 and 15
+    assert p.pad_level(2, 0, 4) == pytest.approx((table["p_v"][0][2] + table["p_v"][1][2]) / 2)
+    assert p.vs(12) == pytest.approx(table["vs_v"][1] + 4 / 7 * (table["vs_v"][2] - table["vs_v"][1]))
+
+
+def test_trims_add_their_sensitivity(table):
+    p = TrimPlant(table)
+    base = p.pad_level(2, 0, 8)
+    assert p.pad_level(2, 0, 8, trim_up=5) - base == pytest.approx(5 * table["dp_dtu"][1][2])
+    assert p.pad_level(1, 1, 8, trim_dn=-7) - p.pad_level(1, 1, 8) == pytest.approx(-7 * table["dn_dtd"][1][1])
+    with pytest.raises(ValueError):
+        p.pad_level(2, 0, 8, trim_up=16)
+    with pytest.raises(ValueError):
+        p.pad_level(2, 0, 8, trim_dn=-17)
+
+
+def test_deemphasis_compresses_toward_the_mean(table):
+    p = TrimPlant(table)
+    plain = p.pad_levels(0, 8)
+    mid = plain.mean()
+    for n in (1, 3):
+        squeezed = p.pad_levels(0, 8, deemph=n)
+        assert squeezed == pytest.approx(mid + (1 - 2 * n / 24) * (plain - mid), rel=1e-6)
+    # outer levels move inward, never outward
+    assert p.pad_levels(0, 8, deemph=3)[3] < plain[3] and p.pad_levels(0, 8, deemph=3)[0] > plain[0]
+
+
+def test_dac_span_and_step(table):
+    p = TrimPlant(table)
+    vs = table["vs_v"][1]
+    assert p.dac_v(8, 0) == pytest.approx(0.1 * vs)
+    assert p.dac_v(8, 255) == pytest.approx(0.9 * vs, rel=1e-6)
+    assert p.dac_v(8, 101) - p.dac_v(8, 100) == pytest.approx(0.8 / 255 * vs, rel=1e-6)
+    assert p.dac_v(0, 255) == pytest.approx(0.9 * table["vs_v"][0], rel=1e-6)
+    with pytest.raises(ValueError):
+        p.dac_v(8, 256)
+
+
+def code_near(p, v, code=8):
+    return int(round((v / p.vs(code) - p.t["frac0"]) / p.t["frac_step"]))
+
+
+def test_comparator_straight_swapped_and_offset(table):
+    p = TrimPlant(table, noise_v=0.0)
+    level = p.pad_level(1, 0, 8)
+    above = code_near(p, level + 0.010)
+    below = code_near(p, level - 0.010)
+    assert p.decide(1, 0, 0, below, 8) is True       # pad above the DAC
+    assert p.decide(1, 0, 0, above, 8) is False
+    assert p.decide(1, 0, 1, below, 8) is False      # swapped: the DAC is v_plus
+    assert p.decide(1, 0, 1, above, 8) is True
+    # the offset adds on whichever input is v_plus: +25 mV flips the straight decision 10 mV below
+    q = TrimPlant(table, offset_v=0.025, noise_v=0.0)
+    assert q.decide(1, 0, 0, above, 8) is True
+    assert q.decide(1, 0, 1, above, 8) is True
+    assert q.decide(1, 0, 1, below, 8) is True
+    r = TrimPlant(table, offset_v=-0.025, noise_v=0.0)
+    assert r.decide(1, 0, 0, below, 8) is False
+    assert r.decide(1, 0, 1, above, 8) is False
+
+
+def test_comparator_noise_is_seeded_and_sized(table):
+    # with the pad one sigma above the DAC level, P(1) = Phi(1) = 0.841 (0.69 at 2 sigma, 0.98 at half)
+    p = TrimPlant(table, noise_v=0.002, seed=7)
+    dac = 120
+    sym = 2
+    # shift the plant's level so that it sits exactly 1 sigma above the DAC at this code
+    shift = p.dac_v(8, dac) + 0.002 - p.pad_level(sym, 0, 8)
+    p.t = dict(p.t, p_v=p.t["p_v"] + shift)
+    ones = sum(p.decide(sym, 0, 0, dac, 8) for _ in range(4000))
+    assert ones / 4000 == pytest.approx(0.841, abs=0.03)
+    a, b = TrimPlant(table, seed=3), TrimPlant(table, seed=3)
+    seq_a = [a.decide(0, 1, 0, code_near(a, a.pad_level(0, 1, 8)), 8) for _ in range(200)]
+    seq_b = [b.decide(0, 1, 0, code_near(b, b.pad_level(0, 1, 8)), 8) for _ in range(200)]
+    assert seq_a == seq_b and 0 < sum(seq_a) < 200
+
+
+def test_regulators_ready_times(table):
+    p = TrimPlant(table, t_vs_rdy_s=1e-6, t_vr_rdy_s=3e-6)
+    assert not p.ready(0.99e-6, "vs") and p.ready(1.0e-6, "vs")
+    assert not p.ready(2.9e-6, "vr") and p.ready(3.1e-6, "vr")
+    never = TrimPlant(table, t_vr_rdy_s=math.inf)
+    assert not never.ready(1.0, "vr")
+    assert TrimPlant(table).ready(2.0e-6, "vs") and not TrimPlant(table).ready(1.9e-6, "vs")
+
+
+def test_rx_levels_follow_the_trims(table):
+    p = TrimPlant(table)
+    assert p.rx_levels(8) == pytest.approx(table["rx_v"][1])
+    gain = (table["rx_v"][1][3] - table["rx_v"][1][0]) / (
+        (table["p_v"][1][3] - table["n_v"][1][3]) - (table["p_v"][1][0] - table["n_v"][1][0]))
+    moved = p.rx_levels(8, trim_up=4)[2] - p.rx_levels(8)[2]
+    assert moved == pytest.approx(gain * 4 * (table["dp_dtu"][1][2] - table["dn_dtu"][1][2]))
+    assert moved > 0
+
+
+def test_rlm_known_answers():
+    assert rlm([-3, -1, 1, 3]) == pytest.approx(1.0)
+    # V_avg = -0.125: ES1 = 1.375/2.875, 2 - 3 ES1 = 0.5652
+    assert rlm([-3, -1.5, 1, 3]) == pytest.approx(0.565217, abs=1e-5)
+    assert rlm([-3, -1, 1.5, 3]) == pytest.approx(0.565217, abs=1e-5)
+    # V_avg = 1.475: ES1 = 0.575/1.475, 2 - 3 ES1 = 0.8305 is the least of the four
+    assert rlm([0.0, 0.9, 2.0, 3.0]) == pytest.approx(0.830508, abs=1e-5)
+    with pytest.raises(ValueError):
+        rlm([1, 2, 3])
+    with pytest.raises(ValueError):
+        rlm([3, 1, -1, -3])
+
+
+def test_example_table_trims_to_rlm(table):
+    p = TrimPlant(table)
+    assert rlm(p.rx_levels(8)) < 0.95
+    assert rlm(p.rx_levels(8, -3, 3)) > 0.98
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda s: s.replace("[comparator]", "[comparators]"), "comparator"),
+    (lambda s: s.replace("p_v = [[", "p_v = [[0.1, "), "p_v"),
+    (lambda s: s.replace("frac_step = 0.0031372549", "frac_step = -0.003"), "frac_step"),
+    (lambda s: s.replace("offset_v = 0.0", 'offset_v = "none"'), "offset_v"),
+    (lambda s: s.replace("codes = [0, 8, 15]", "codes = [0, 15, 8]"), "codes"),
+    (lambda s: s.replace("[deemph]\nstep = 0.041666667", ""), "step"),
+    (lambda s: s + "\n[levels\n", "not TOML"),
+])
+def test_garbled_tables_fail(tmp_path, edit, message):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(edit(EXAMPLE.read_text()))
+    with pytest.raises(TableError, match=message):
+        load_table(bad)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="can't read"):
+        load_table(tmp_path / "none.toml")
