@@ -163,3 +163,21 @@ block; figures are from the schematic runs named.
   at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
   (budget 1 %); start-up at ss_cold and ff_cold aborts in the block bench ("timestep too small" at iref);
   the nominal V_s assumes a channel DC gain of 0.97 where the channel's is 0.9565 (V_s should be 261.4 mV).
+
+## Logic (rtl/, model/trim_plant.py, benches/logic.py)
+
+- The trim codes dithered by one unit from pass to pass, so a part already trimmed used all four passes
+  (logic bench, example table: -2/3, -3/2, -3/3). Cause: the step was the error rounded to the nearest
+  trim unit, and a unit is only about three half DAC codes of the measured differential; the DAC's
+  quantisation and the comparator's noise moved the error across the half-unit threshold. Fix: a level
+  moves only when it is 3/4 of a unit off (step = floor(72 |e| / swing + 1/4)); the nominal case ends
+  after three passes.
+- The first bench crashed in six of twelve cases: cocotb applies a write after the current step, so a case
+  that drove rst_n low still read the previous case's 1 and started its clock model uninitialised. Fix:
+  the clock model sets its state before it first reads rst_n.
+- The case of a regulator that never reports ready passed None as its ready time, which the plant read
+  as "the table's"; the logic trained instead of timing out, and the case's checks failed. Fix: math.inf
+  is the ready time of a regulator that never reports ready.
+- benches/model.py shadows the package model/ wherever benches/ comes first on sys.path (several tests
+  put it there), and cocotb hands that path to the simulator's Python. Fix: the bench, its cases and the
+  plant's tests load model/trim_plant.py and benches/rx.py by path.
