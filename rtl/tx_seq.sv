@@ -27,6 +27,7 @@ module tx_seq (
   localparam logic [12:0] TimeoutCycles = 13'd6399;
   localparam logic [12:0] SettleCycles  = 13'd63;
   localparam logic [12:0] RetrainCycles = 13'd255;
+  // a decision is the majority of five comparator samples at 200 MHz
   localparam logic [2:0]  Samples       = 3'd5;
   localparam logic [2:0]  Majority      = 3'd3;
   localparam logic [2:0]  MaxPasses     = 3'd4;
@@ -107,8 +108,10 @@ module tx_seq (
     swing_hc = vd[3] - vd[0];
   end
 
-  // fixed-point step: n = floor(72 |e| / swing + 1/4), by restoring division, one quotient bit a
-  // cycle; a level moves only when it is 3/4 of a unit off, so noise of a code does not dither it
+  // fixed-point step from the measured levels: the volts a unit moves are not known here, so the
+  // error is scaled by the measured swing and the legs' weight, n = floor(72 |e| / swing + 1/4);
+  // this converges for any true step between 0 and twice that weight, and a level moves only when
+  // it is 3/4 of a unit off, so a code of noise does not dither it. restoring division, a bit a cycle
   logic        up_neg, dn_neg;
   logic [12:0] up_abs, dn_abs;
   logic [19:0] den_sh;
