@@ -2,11 +2,13 @@
 
     python3 benches/logic.py [--table model/blocks_tt.toml] [--folder build/runs/logic/bench]
     python3 benches/logic.py --train TABLE --json OUT
+    python3 benches/logic.py --table TABLE --plot doc/plots/training_trace.png
 
 The first form runs every case of benches/logic/test_tx_digital.py and prints failures (failed
 checks), unknown_outputs, cases and cpu_s; it exits non-zero when it can't run (a missing tool,
 package or table, a build error, a case that crashed or wrote no result). The second runs the
 nominal training once on TABLE and writes trim_up, trim_dn, train_us, trained, trim_oor, reg_timeout.
+The third plots the nominal training: the DAC level of every comparison and the two trim codes.
 """
 import argparse
 import importlib.util
@@ -79,7 +81,7 @@ def crashed_tests(xml_path):
             if tc.find("failure") is not None or tc.find("error") is not None]
 
 
-def run_cases(table, folder, cases, seed=1):
+def run_cases(table, folder, cases, seed=1, trace=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog is missing (Icarus Verilog is a needed tool)")
     try:
@@ -109,13 +111,46 @@ def run_cases(table, folder, cases, seed=1):
         runner.test(test_module="test_tx_digital", hdl_toplevel="tx_digital", testcase=list(cases),
                     build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
                     extra_env={"LOGIC_TABLE": str(Path(table).resolve()), "LOGIC_RESULTS": str(results),
-                               "LOGIC_SEED": str(seed)},
+                               "LOGIC_SEED": str(seed), "LOGIC_TRACE": str(trace or "")},
                     log_file=folder / "sim.log")
     except SystemExit as error:
         raise BenchError(f"the Icarus build or run failed ({error}): see {folder}") from error
     except Exception as error:                  # the runner raises plain exceptions on tool failures
         raise BenchError(f"the Icarus build or run failed: {error!r}: see {folder}") from error
     return read_results(results, cases, xml)
+
+
+def plot_trace(trace_path, png, table):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    try:
+        trace = json.loads(Path(trace_path).read_text())
+        rows = trace["rows"]
+        t0 = float(trace["t0_us"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"can't read the training trace {trace_path}: {error}") from error
+    if not rows:
+        raise BenchError("the training trace holds no comparison")
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, height_ratios=(2, 1))
+    for pad, colour, name in ((0, "tab:red", "pad P"), (1, "tab:blue", "pad N")):
+        pts = [(r[0] - t0, 1e3 * r[4]) for r in rows if r[2] == pad]
+        top.plot([p[0] for p in pts], [p[1] for p in pts], ".", ms=1.5, color=colour, label=name)
+    top.set_ylabel("DAC level (mV)")
+    top.legend(loc="upper right", markerscale=6, fontsize=8)
+    top.set_title(f"Training, nominal case, {Path(table).name} (RTL in Icarus around the model)", fontsize=9)
+    times = [r[0] - t0 for r in rows]
+    bottom.step(times, [r[5] for r in rows], where="post", label="trim_up")
+    bottom.step(times, [r[6] for r in rows], where="post", label="trim_dn")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time from reset release (us)")
+    bottom.legend(loc="center right", fontsize=8)
+    for ax in (top, bottom):
+        ax.axvline(float(trace["done_us"]) - t0, color="k", lw=0.6, ls="--")
+        ax.grid(alpha=0.3)
+    bottom.set_xlim(left=0)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
 
 
 def main(argv=None):
@@ -125,9 +160,16 @@ def main(argv=None):
     ap.add_argument("--train", metavar="TABLE", help="run the nominal training once on TABLE")
     ap.add_argument("--json", metavar="OUT", help="with --train: where the codes and flags go")
     ap.add_argument("--cases", nargs="+", choices=CASES, help="a subset of the cases")
+    ap.add_argument("--plot", metavar="PNG", help="plot the nominal training on --table")
     args = ap.parse_args(argv)
     try:
-        if args.train:
+        if args.plot:
+            folder = Path(args.folder or ROOT / "build" / "runs" / "logic" / "plot")
+            trace = folder.parent / f"{folder.name}_trace.json"
+            (line,) = run_cases(args.table, folder, ("nominal",), trace=trace)
+            plot_trace(trace, args.plot, args.table)
+            print(f"train_us = {line.get('train_us')}")
+        elif args.train:
             if not args.json:
                 raise BenchError("--train needs --json OUT")
             folder = args.folder or ROOT / "build" / "runs" / "logic" / "train"

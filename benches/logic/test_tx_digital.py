@@ -104,6 +104,7 @@ class Bench:
         self.cmp_clocks = 0
         self.sent_deemph = set()
         self.seen = set()
+        self.trace = []
 
     async def clocks(self):
         dut = self.dut
@@ -167,6 +168,8 @@ class Bench:
             symbol = 2 * (d_m & 1) + (d_l & 1)
             self.seen.add((symbol, pad, swap))
             decision = plant.decide(symbol, pad, swap, dac, swing, sint5(tu), sint5(td), deemph)
+            self.trace.append((round(now_us(), 4), symbol, pad, swap, round(plant.dac_v(swing, dac), 6),
+                               sint5(tu), sint5(td), int(decision)))
             await Timer(t_decide_ps, "ps", round_mode="round")
             dut.cmp_out.value = int(decision)
 
@@ -298,6 +301,11 @@ async def nominal(dut):
     resets = [await read(dut, a) for a in (REG_CTRL, REG_SWING, REG_DEEMPH, REG_UP_OVR, REG_DN_OVR)]
     case.check(resets == [0, 8, 1, 0, 0], f"reset values of CTRL, SWING, DEEMPH, TRIM_UP_OVR, TRIM_DN_OVR: {resets}")
     case, _ = await train_case(dut, "nominal", plant, case=case, bench=bench)
+    if os.environ.get("LOGIC_TRACE"):
+        Path(os.environ["LOGIC_TRACE"]).write_text(json.dumps(
+            {"t0_us": case.t0_us, "done_us": case.t0_us + case.figures["train_us"],
+             "columns": ["t_us", "symbol", "pad", "swap", "dac_v", "trim_up", "trim_dn", "decision"],
+             "rows": bench.trace}) + "\n")
     case.write()
 
 
