@@ -1,0 +1,676 @@
+"""The model bench: block runs on transistors at one corner, the block-figures table, the model and training.
+
+Signoff runs it as the command bench `model` ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR); by hand,
+`python3 benches/model.py --corner tt --folder build/runs/model/tt [--table model/blocks_tt.toml]`.
+
+Steps at the corner:
+ a. regulators: the data-mode operating point of sreg and rreg at swing codes 0, 8, 15 (benches/lane.py's
+    regulator DC deck, the driver's V_s load as a resistor taken from the static run of b, iterated once);
+ b. static levels: the driver (txdrv), pads, channel at DC and the 100 Ohm receiver on those rails, symbols
+    0..3 at trims 0, symbols 1 and 2 with trim_up and trim_dn moved; all three codes in one static solve;
+ c. zout: pad P forced at V_s/2 +- 5 mV, the side pulling up (symbol 3) and down (symbol 0), each code;
+ d. the step response: txdrv, pads, channel ladder and receiver, inputs from kit buffers, code 8, a step
+    from symbol 0 to symbol 3 (de-emphasis off); the quarter phases' UI widths from mux41's block run;
+ e. the comparator, the DAC and the regulators' settling from their block decks;
+ f. the block-figures table (model/blocks_tt.toml's format) into the run folder;
+ g. the model (model.eye) on the step response and levels, and the training (benches/logic.py --train);
+ h. the static levels at code 8 with the trim codes found: rlm.
+
+Prints `name = number` figures; exits non-zero, with every reason, on a failed run or a missing piece.
+"""
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent))      # ahead of benches/: `model` is the project's package, not this file
+from model import levels   # noqa: E402  (before lane, which puts benches/ first again)
+import ngrun           # noqa: E402
+import static          # noqa: E402
+import lane            # noqa: E402
+
+ROOT = ngrun.ROOT
+UI_S = 78.125e-12
+CODES = (0, 8, 15)
+NOMINAL = 8
+TRIM_MOVE = 8                      # code units of the sensitivity states
+TRIM_MIN, TRIM_MAX = -16, 15
+ZOUT_DELTA_V = 5e-3
+RAIL_MOVE_V = 1e-3                 # a rail that moves more than this after the load is measured reruns b
+RX_TERM_OHM = 100.0
+RX_PAD_F = 150e-15
+DEEMPH_STEP = 1 / 24
+DAC_BITS = 8
+WIRING = ("circuits/txdrv.sp", "circuits/channel.sp")
+TX_WIRING = ("txdrv", "tx_lane", "channel")          # circuits/ files that wire blocks, not leaf blocks
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
+             "INVx2_ASAP7_75t_L"]
+BLOCK_DECKS = {                    # deck: figures it must print
+    "mux41_edge": ("ui0_s", "ui1_s", "ui2_s", "ui3_s", "mux41_edge_ps", "mux41_skew_ps"),
+    "reg_settle": ("t_vs_rdy_s", "t_vr_rdy_s"),
+    "sacmp_offset": ("offset_v",),
+    "sacmp_decide": ("t_decide_s", "noise_v"),
+    "vrefdac_static": ("frac0", "frac_step"),
+}
+TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" for k in range(5)),
+                *(f"td{k}" for k in range(5)), "de0", "de1", "idle")
+STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
+STEP_POST_S = 1.6e-9               # the channel's tail after the step
+STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
+
+
+class BenchError(RuntimeError):
+    """A step of the bench that failed or lacks a piece."""
+
+
+def cpu_children_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def cpu_self_s():
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
+def say(name, value, fmt=".6g"):
+    print(f"{name} = {value:{fmt}}", flush=True)
+
+
+# ---- the circuit pieces
+
+def bench_cells():
+    """The bench's cells: the model bench's list in signoff/pam4tx.toml, else every leaf block under
+    circuits/ and the kit cells that the lane and the block decks use."""
+    config = ROOT / "signoff" / "pam4tx.toml"
+    for bench in tomllib.loads(config.read_text()).get("bench", []):
+        if bench.get("name") == "model" and bench.get("cell"):
+            return list(bench["cell"])
+    blocks = sorted(p.stem for p in (ROOT / "circuits").glob("*.sp") if p.stem not in TX_WIRING)
+    return blocks + KIT_CELLS
+
+
+def txdrv_ports():
+    """txdrv's port list, read from circuits/txdrv.sp."""
+    path = ROOT / WIRING[0]
+    if not path.exists():
+        raise BenchError(f"no {WIRING[0]}")
+    text = path.read_text()
+    m = re.search(r"(?ims)^\.subckt\s+txdrv\s+(.*?)\n(?!\+)", text)
+    if not m:
+        raise BenchError(f"{WIRING[0]} has no .subckt txdrv")
+    return m[1].replace("\n+", " ").split()
+
+
+def txdrv_instance(out_p="corep", out_n="coren"):
+    """The driver's instance line: inputs on nets of their own names, outputs on the pads' core nets."""
+    known = set(TXDRV_INPUTS) | {"outp", "outn", "vs", "vrp", "vrn", "vdd", "vss"}
+    ports = txdrv_ports()
+    if set(ports) != known:
+        raise BenchError(f"txdrv's ports changed: {sorted(set(ports) ^ known)} (bench knows {sorted(known)})")
+    nets = {"outp": out_p, "outn": out_n, "vss": "0"}
+    return "xtx " + " ".join(nets.get(p, p) for p in ports) + " txdrv"
+
+
+def channel_has(name):
+    return re.search(rf"(?im)^\.subckt\s+{name}\s", (ROOT / WIRING[1]).read_text()) is not None
+
+
+def wire(net):
+    return f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}"
+
+
+def receiver(channel):
+    """Pads, the channel (ladder, or its DC equivalent) and the bench receiver: 150 fF pads, 100 Ohm."""
+    return ["xpadp padp corep 0 pad", "xpadn padn coren 0 pad", f"xch padp padn rxp rxn {channel}",
+            f"crxp rxp 0 {RX_PAD_F}", f"crxn rxn 0 {RX_PAD_F}", f"rterm rxp rxn {RX_TERM_OHM}",
+            *(wire(n) for n in ("corep", "coren", "padp", "padn"))]
+
+
+def rails_sources():
+    """The regulators' outputs as bench sources, stepped with the states: V_s through 0.1 Ohm (the
+    regulator's DC output with its bypass), the predriver rails through 20 Ohm (they carry no static current)."""
+    return ["v_vs s_vs 0 0", "r_vs s_vs vs 0.1", "v_vrp s_vrp 0 0", "r_vrp s_vrp vrp 20",
+            "v_vrn s_vrn 0 0", "r_vrn s_vrn vrn 20", wire("vs"), wire("vrp"), wire("vrn")]
+
+
+def input_sources():
+    """Every driver input from a bench source through 1 kOhm (static inputs into CMOS gates)."""
+    lines = []
+    for n in TXDRV_INPUTS:
+        lines += [f"v_{n} s_{n} 0 0", f"r_{n} s_{n} {n} 1k", wire(n)]
+    return lines
+
+
+def input_values(symbol, trim_up=0, trim_dn=0, deemph=0, idle=0):
+    """Source values for a static symbol (P carries it, N its complement); the post lanes carry the same
+    symbol (a long run), de-emphasis and idle as given."""
+    hi = "{vdd}"
+    m, l = symbol >> 1, symbol & 1
+    bits = {"mm": m, "mmb": 1 - m, "ml": l, "mlb": 1 - l, "pm": m, "pmb": 1 - m, "pl": l, "plb": 1 - l,
+            "de0": deemph & 1, "de1": deemph >> 1 & 1, "idle": idle}
+    bits.update({f"tu{k}": b for k, b in enumerate(levels.trim_bits(trim_up))})
+    bits.update({f"td{k}": b for k, b in enumerate(levels.trim_bits(trim_dn))})
+    return {f"v_{n}": (hi if b else 0) for n, b in bits.items()}
+
+
+def rail_values(rails):
+    return {"v_vs": rails["vs"], "v_vrp": rails["vrp"], "v_vrn": rails["vrn"]}
+
+
+# ---- a. regulators
+
+def regulator_op(folder, code, loads):
+    """sreg and rreg at one code, each rail loaded by a resistor drawing loads[rail] at lane.RAILS_V[rail]:
+    benches/lane.py's regulator DC deck. Returns {'vs', 'vrp', 'vrn'} in volts."""
+    saved = lane.SWING_CODE
+    lane.SWING_CODE = code
+    try:
+        deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
+    finally:
+        lane.SWING_CODE = saved
+    sub = folder / f"reg_c{code}"
+    sub.mkdir(parents=True, exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    try:
+        text, _ = ngrun.run(deck, sub)
+    except ngrun.SpiceError as error:
+        raise BenchError(f"regulators at code {code}: {error}") from None
+    nodes = lane.op_nodes(text, lane.REG_RAILS)
+    missing = [n for n in lane.REG_RAILS if n not in nodes]
+    if missing:
+        raise BenchError(f"regulators at code {code}: the run printed no {', '.join(missing)}")
+    return {n: nodes[n] for n in lane.REG_RAILS}
+
+
+def measured_loads(rails, i_vs):
+    """Loads for the regulators' second run: the driver's mean static V_s current at rails['vs'] as the same
+    resistor at lane.RAILS_V['vs']; the predrivers' data-mode rail loads as lane's first guess."""
+    return {"vs": i_vs * lane.RAILS_V["vs"] / rails["vs"], "vrp": lane.FIRST_LOADS_A["vrp"],
+            "vrn": lane.FIRST_LOADS_A["vrn"]}
+
+
+# ---- b. and h. static levels
+
+def level_states(rails_by_code, cases):
+    """States of the static solve: for each code its rails, for each case (symbol, trim_up, trim_dn)."""
+    states = []
+    for code, rails in rails_by_code.items():
+        for k, (symbol, tu, td) in enumerate(cases):
+            values = {**rail_values(rails), **input_values(symbol, tu, td)}
+            first = not states
+            states.append((0.8e-9 if first else (0.4e-9 if k == 0 else 0.3e-9), values))
+    return states
+
+
+LEVEL_CASES = [(0, 0, 0), (1, 0, 0), (2, 0, 0), (3, 0, 0),
+               (1, TRIM_MOVE, 0), (1, 0, TRIM_MOVE), (2, TRIM_MOVE, 0), (2, 0, TRIM_MOVE)]
+LEVEL_PROBES = ["v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "i(v_vs)"]
+
+
+def static_levels(folder, name, rails_by_code, cases):
+    """One static solve of the driver with pads, the channel at DC and the receiver; returns
+    {code: [ {padp, padn, rx, i_vs} for each case ]}."""
+    if not channel_has("channel_dc"):
+        raise BenchError(f"{WIRING[1]} has no channel_dc (the ladder's DC equivalent)")
+    body = [".param wscale=1", ".option klu", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(), *input_sources(),
+            f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}", txdrv_instance(), *receiver("channel_dc")]
+    states = level_states(rails_by_code, cases)
+    try:
+        result = static.solve(folder, name, body, LEVEL_PROBES, states)
+    except ngrun.SpiceError as error:
+        raise BenchError(f"static levels ({name}): {error}") from None
+    out, k = {}, 0
+    for code in rails_by_code:
+        rows = []
+        for _ in cases:
+            s = result[k]
+            k += 1
+            rows.append({"p": s["v(padp)"], "n": s["v(padn)"], "rx": s["v(rxp)"] - s["v(rxn)"], "i_vs": -s["i(v_vs)"]})
+        out[code] = rows
+    return out
+
+
+# ---- c. zout
+
+ZOUT_PROBES = ["i(v_force)"]
+
+
+def zout(folder, rails_by_code):
+    """dV/dI of pad P forced at V_s/2 +- ZOUT_DELTA_V, pulling up (symbol 3) and down (symbol 0), each code.
+    Returns {(code, 'pu'|'pd'): ohm}."""
+    body = [".param wscale=1", ".option klu reltol=1e-4", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(),
+            *input_sources(), f".include {ROOT / WIRING[0]}", txdrv_instance(),
+            "xpadp padp corep 0 pad", "xpadn padn coren 0 pad", "v_force padp 0 0",
+            *(wire(n) for n in ("corep", "coren", "padn"))]
+    states, keys = [], []
+    for code, rails in rails_by_code.items():
+        for side, symbol in (("pu", 3), ("pd", 0)):
+            for sign in (+1, -1):
+                v = rails["vs"] / 2 + sign * ZOUT_DELTA_V
+                values = {**rail_values(rails), **input_values(symbol), "v_force": v}
+                states.append((0.9e-9 if not states else 0.2e-9, values))
+                keys.append((code, side, v))
+    try:
+        result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6})
+    except ngrun.SpiceError as error:
+        raise BenchError(f"zout: {error}") from None
+    out = {}
+    for k in range(0, len(keys), 2):
+        code, side, v_hi = keys[k]
+        v_lo = keys[k + 1][2]
+        i_hi, i_lo = -result[k]["i(v_force)"], -result[k + 1]["i(v_force)"]   # into the pad
+        out[(code, side)] = levels.dv_di(v_hi, v_lo, i_hi, i_lo, f"zout {side} code {code}")
+    return out
+
+
+# ---- d. the step response
+
+def step_deck(rails, t_end):
+    """txdrv, pads, channel ladder and receiver at code 8 rails; every data input from a kit buffer (real
+    edges) fed through 100 Ohm by a PWL that steps from symbol 0 to symbol 3 at STEP_PRE_S (post lanes one
+    UI later); static codes from kit tie cells."""
+    t0, t1 = STEP_PRE_S, STEP_PRE_S + 15e-12
+    lines = ["step response: txdrv, pads, channel and receiver", ".include header.spice", ".include cells.spice",
+             ".param wscale=1", f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}",
+             static.ramp("vdd", "vdd", "{vdd}"), static.ramp("vddb", "vddb", "{vdd}"),
+             static.ramp("v_vs", "s_vs", f"{rails['vs']:.6f}"), "r_vs s_vs vs 0.1",
+             static.ramp("v_vrp", "s_vrp", f"{rails['vrp']:.6f}"), "r_vrp s_vrp vrp 20",
+             static.ramp("v_vrn", "s_vrn", f"{rails['vrn']:.6f}"), "r_vrn s_vrn vrn 20",
+             wire("vs"), wire("vrp"), wire("vrn")]
+    for net in ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb"):
+        rising = not net.endswith("b")
+        delay = UI_S if net.startswith("p") else 0.0
+        a, b = ("0", "{vdd}") if rising else ("{vdd}", "0")
+        ramp_end = static.T_RAMP_S * 1e12
+        if rising:
+            pwl = f"0 0 {(t0 + delay) * 1e12:.3f}p 0 {(t1 + delay) * 1e12:.3f}p {b}"
+        else:
+            pwl = f"0 0 {ramp_end:g}p {a} {(t0 + delay) * 1e12:.3f}p {a} {(t1 + delay) * 1e12:.3f}p {b}"
+        lines += [f"v_{net} s_{net} 0 pwl({pwl})", f"r_{net} s_{net} in_{net} 100",
+                  f"xb_{net} 0 vddb in_{net} {net} BUFx2_ASAP7_75t_L", wire(net), wire(f"in_{net}")]
+    for net in ("tu0", "tu1", "tu2", "tu3", "tu4", "td0", "td1", "td2", "td3", "td4", "de0", "de1", "idle"):
+        lines += [lane.tie(net, 0), wire(net)]
+    lines += [txdrv_instance(), *receiver("channel"), static.OPTIONS, ".option klu",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+              f"tran 0.5p {t_end * 1e12:.1f}p 0 {STEP_MAX_S * 1e12:g}p uic",
+              "wrdata step.dat v(rxp) v(rxn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
+    """The receiver's step response with the start-up ramp's tail taken out.
+
+    The run ramps from 0 into symbol 0 (a differential step of L0) and steps at t_step to symbol 3 (a step of
+    L3 - L0). Where the channel is linear, v(t) = r S(t) + S(t - t_step), with S the 0-to-3 step response and
+    r = L0 / (L3 - L0) from the static levels; so, from the end backwards,
+        S(tau) = v(t_step + tau) - r S(t_step + tau),
+    with S beyond the record taken as its last value moving to settled_v (L3 - L0) as 1/sqrt(t).
+    Returns S on t_s - t_step from 0.1 ns before the step."""
+    t_s = np.asarray(t_s, dtype=float)
+    v = np.asarray(v, dtype=float)
+    dt = 0.5e-12
+    tau = np.arange(0.0, t_s[-1] - t_step_s + dt / 2, dt)
+    raw = np.interp(t_step_s + tau, t_s, v)
+    s = np.zeros_like(tau)
+    end = tau[-1]
+    a = np.sqrt(end / (t_step_s + end))
+    s[-1] = (raw[-1] - ratio * settled_v * (1 - a)) / (1 + ratio * a)      # S(end) holds its own extrapolation
+    for k in range(tau.size - 2, -1, -1):
+        u = t_step_s + tau[k]
+        if u <= end:
+            later = np.interp(u, tau[k + 1:], s[k + 1:])
+        else:
+            later = settled_v + (s[-1] - settled_v) * np.sqrt(end / u)
+        s[k] = raw[k] - ratio * later
+    before = np.arange(-0.1e-9, 0.0, dt)
+    pre = np.interp(t_step_s + before, t_s, v) - ratio * np.interp(t_step_s + before, tau, s)
+    return np.concatenate([before, tau]), np.concatenate([pre, s])
+
+
+def step_response(folder, rails, rx_levels):
+    """The 0-to-3 step at the receiver, code 8 rails: (t_s from the inputs' step, S_v); rx_levels: the
+    static differential levels at the receiver (symbols 0..3) on the same rails."""
+    sub = folder / "step"
+    sub.mkdir(parents=True, exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    t_end = STEP_PRE_S + STEP_POST_S
+    try:
+        ngrun.run(step_deck(rails, t_end), sub)
+        t, col = static.read_table(sub / "step.dat", ["v(rxp)", "v(rxn)"])
+    except ngrun.SpiceError as error:
+        raise BenchError(f"step response: {error}") from None
+    if t[-1] < t_end * 0.999:
+        raise BenchError(f"step response: the run ended at {t[-1] * 1e9:.3f} ns")
+    v = col["v(rxp)"] - col["v(rxn)"]
+    l0, l3 = rx_levels[0], rx_levels[3]
+    return ramp_free_step(t, v, STEP_PRE_S, l0 / (l3 - l0), l3 - l0)
+
+
+def channel_dc_error_pct(folder):
+    """The DC channel against the ladder: both between 50 Ohm Thevenin sources (+-0.1 V) and the receiver,
+    at DC (.op of linear parts only: it converges at every temperature); |difference| of the receiver's
+    level in per cent."""
+    rx = {}
+    for name in ("channel", "channel_dc"):
+        deck = "\n".join([f"channel at DC: {name}", f".include {ROOT / WIRING[1]}", "vp sp 0 0.1", "vn sn 0 -0.1",
+                          "rsp sp padp 50", "rsn sn padn 50", f"xch padp padn rxp rxn {name}",
+                          f"crxp rxp 0 {RX_PAD_F}", f"crxn rxn 0 {RX_PAD_F}", f"rterm rxp rxn {RX_TERM_OHM}",
+                          ".control", "op", "let d = v(rxp) - v(rxn)", 'echo "rx_v = $&d"', ".endc", ".end"]) + "\n"
+        sub = folder / f"dc_{name}"
+        sub.mkdir(parents=True, exist_ok=True)
+        try:
+            _, figures = ngrun.run(deck, sub)
+        except ngrun.SpiceError as error:
+            raise BenchError(f"channel at DC: {error}") from None
+        if "rx_v" not in figures:
+            raise BenchError(f"channel at DC ({name}): no receiver level printed")
+        rx[name] = figures["rx_v"]
+    return levels.agreement_pct(rx["channel_dc"], rx["channel"], "channel at DC")
+
+
+# ---- e. block decks of the other cells
+
+def adapted_deck(name):
+    """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw)."""
+    path = ROOT / "benches" / "blocks" / f"{name}.sp"
+    if not path.exists():
+        raise BenchError(f"no block deck {path.relative_to(ROOT)}")
+    text = path.read_text()
+    if name == "mux41_edge":
+        if "let uiw = vector(4)" not in text or not re.search(r"(?m)^print mux41_edge_ps", text):
+            raise BenchError("mux41_edge.sp no longer measures its UI widths as uiw")
+        widths = "".join(f"let ui{k}_s = uiw[{k}]\n" for k in range(4))
+        text = re.sub(r"(?m)^print mux41_edge_ps", widths.replace("\\", "\\\\") + "print ui0_s ui1_s ui2_s ui3_s mux41_edge_ps", text)
+    return text
+
+
+def block_figures(folder, name, cells):
+    """Run one block deck in its own sub-folder; the figures it must print (BLOCK_DECKS)."""
+    text = adapted_deck(name)
+    used = set(re.findall(r"\b(\w+_ASAP7_75t_\w+)\b", text))
+    lacking = sorted(used - set(cells))
+    if lacking:
+        raise BenchError(f"{name}.sp uses kit cells that the bench's cell list lacks: {', '.join(lacking)}")
+    sub = folder / name
+    sub.mkdir(parents=True, exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    (sub / f"{name}.sp").write_text(text)
+    try:
+        _, figures = ngrun.run(sub / f"{name}.sp", sub)
+    except ngrun.SpiceError as error:
+        raise BenchError(f"{name}: {error}") from None
+    missing = [k for k in BLOCK_DECKS[name] if k not in figures]
+    if missing:
+        raise BenchError(f"{name}: the deck printed no {', '.join(missing)}")
+    return {k: figures[k] for k in BLOCK_DECKS[name]}
+
+
+# ---- f. the block-figures table
+
+def level_table(rails_by_code, rows_by_code):
+    """[levels] of the table from the static rows (LEVEL_CASES order) at each code."""
+    out = {"codes": list(rails_by_code), "vs_v": [rails_by_code[c]["vs"] for c in rails_by_code]}
+    for key in ("p_v", "n_v", "rx_v", "dp_dtu", "dn_dtu", "dp_dtd", "dn_dtd"):
+        out[key] = []
+    for code, rows in rows_by_code.items():
+        base = rows[:4]
+        out["p_v"].append([r["p"] for r in base])
+        out["n_v"].append([r["n"] for r in base])
+        out["rx_v"].append([r["rx"] for r in base])
+        moved = {(sym, "tu" if tu else "td"): rows[4 + k] for k, (sym, tu, td) in enumerate(LEVEL_CASES[4:])}
+        for trim in ("tu", "td"):
+            for pad in ("p", "n"):
+                row = [0.0, 0.0, 0.0, 0.0]   # symbols 0 and 3: every trim leg equals the main legs there
+                for sym in (1, 2):
+                    row[sym] = levels.per_unit(moved[(sym, trim)][pad], base[sym][pad], TRIM_MOVE,
+                                               f"d{pad}/d{trim} symbol {sym} code {code}")
+                out[f"d{pad}_dt{trim[1]}"].append(row)
+    out["trim_min"], out["trim_max"] = TRIM_MIN, TRIM_MAX
+    return out
+
+
+def toml_value(x):
+    if isinstance(x, (list, tuple)):
+        return "[" + ", ".join(toml_value(v) for v in x) + "]"
+    if isinstance(x, int):
+        return str(x)
+    if isinstance(x, str):
+        return f'"{x}"'
+    return f"{x:.7g}" if "e" in f"{x:.7g}" or "." in f"{x:.7g}" else f"{x:.7g}.0"
+
+
+def table_text(corner, level_tab, dac, comparator, regulators, head):
+    lines = [*(f"# {h}" for h in head), f'corner = "{corner}"', "", "[levels]"]
+    lines += [f"{k} = {toml_value(v)}" for k, v in level_tab.items()]
+    lines += ["", "[dac]", *(f"{k} = {toml_value(v)}" for k, v in dac.items())]
+    lines += ["", "[comparator]", *(f"{k} = {toml_value(v)}" for k, v in comparator.items())]
+    lines += ["", "[regulators]", *(f"{k} = {toml_value(v)}" for k, v in regulators.items())]
+    lines += ["", "[deemph]", f"step = {toml_value(DEEMPH_STEP)}"]
+    text = "\n".join(lines) + "\n"
+    tomllib.loads(text)                       # the table must read back
+    return text
+
+
+# ---- g. training
+
+def train(folder, table_path):
+    """benches/logic.py --train on the table: {'trim_up', 'trim_dn', 'train_us', 'trained', ...}."""
+    logic = ROOT / "benches" / "logic.py"
+    if not logic.exists():
+        raise BenchError("no benches/logic.py (the logic's training bench)")
+    out = folder / "train.json"
+    out.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, str(logic), "--train", str(table_path), "--json", str(out),
+                           "--folder", str(folder / "train")], capture_output=True, text=True, cwd=ROOT)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"training: benches/logic.py exited {done.returncode}: "
+                         f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    try:
+        result = json.loads(out.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"training: can't read {out}: {error}") from None
+    for key in ("trim_up", "trim_dn", "train_us", "trained", "trim_oor", "reg_timeout"):
+        if key not in result:
+            raise BenchError(f"training: {out.name} has no {key}")
+    if not result["trained"]:
+        raise BenchError(f"training did not finish: {result}")
+    return result
+
+
+# ---- the bench
+
+class Steps:
+    """Runs the bench's steps in order, each timed in CPU seconds (this process and its ngspice and
+    logic subprocesses); a step that fails is recorded and the steps that need it are not run."""
+
+    def __init__(self):
+        self.cpu = {}
+        self.problems = []
+
+    def __call__(self, name, fn, *args, needs=()):
+        lacking = [n for n in needs if n is None]
+        if lacking:
+            self.problems.append(f"{name}: not run, a step it needs failed")
+            return None
+        start = cpu_children_s() + cpu_self_s()
+        try:
+            return fn(*args)
+        except (BenchError, levels.LevelError, ngrun.SpiceError, OSError, ValueError) as error:
+            self.problems.append(f"{name}: {error}")
+            return None
+        finally:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu_children_s() + cpu_self_s() - start
+
+
+def regulators_all(folder):
+    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A) for code in CODES}
+
+
+def comparator_figures(folder, cells):
+    offset = block_figures(folder, "sacmp_offset", cells)
+    decide = block_figures(folder, "sacmp_decide", cells)
+    return {"offset_v": offset["offset_v"], "noise_v": decide["noise_v"], "t_decide_s": decide["t_decide_s"]}
+
+
+def dac_figures(folder, cells):
+    f = block_figures(folder, "vrefdac_static", cells)
+    return {"frac0": f["frac0"], "frac_step": f["frac_step"], "bits": DAC_BITS}
+
+
+def regulator_times(folder, cells):
+    return block_figures(folder, "reg_settle", cells)
+
+
+def ui_widths(folder, cells):
+    f = block_figures(folder, "mux41_edge", cells)
+    widths = [f[f"ui{k}_s"] for k in range(4)]
+    if not all(0.5 * UI_S < w < 1.5 * UI_S for w in widths):
+        raise BenchError(f"mux41_edge: UI widths {widths} are not near {UI_S * 1e12:.3f} ps")
+    return widths
+
+
+def link_model(t_s, step_v, widths, rx_levels):
+    from model import eye
+    try:
+        return eye.link(t_s, step_v, widths, rx_levels, 0, kind="step")
+    except Exception as error:         # the model's own input checks (MeasureError) and any slip in it
+        raise BenchError(f"model: {type(error).__name__}: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder")
+    parser.add_argument("--table", help="also write the block-figures table here (typical corner only)")
+    args = parser.parse_args()
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "model" / args.corner)
+    if args.table and args.corner != "tt":
+        sys.exit("model: --table writes the typical table: run it at --corner tt")
+    cells = bench_cells()
+    try:
+        ngrun.prepare(folder, args.corner, cells)
+    except (ngrun.SpiceError, OSError) as error:
+        sys.exit(f"model: {error}")
+    run = Steps()
+    print(f"# model bench at {args.corner}: transistor block runs, then the model and training", flush=True)
+
+    # a. regulators at codes 0, 8, 15
+    rails = run("regulators", regulators_all, folder)
+    if rails:
+        for code, r in rails.items():
+            for n, v in r.items():
+                say(f"{n}_c{code}_mv", v * 1e3, ".2f")
+
+    # b. static levels, swing, rlm before trim
+    rows = run("static levels", static_levels, folder, "levels", rails, LEVEL_CASES, needs=(rails,))
+    rx8 = None
+    if rows:
+        rx8 = [rows[NOMINAL][k]["rx"] for k in range(4)]
+        for code in CODES:
+            print(f"# code {code}: receiver levels " + ", ".join(f"{r['rx'] * 1e3:.2f}" for r in rows[code][:4]) +
+                  f" mV; V_s current, static mean {np.mean([r['i_vs'] for r in rows[code][:4]]) * 1e3:.3f} mA")
+        swing_v = run("swing", levels.swing, rx8)
+        if swing_v is not None:
+            say("swing_mvppd", swing_v * 1e3, ".2f")
+        pre = run("rlm before trim", levels.rlm, rx8)
+        if pre is not None:
+            say("rlm_pretrim", pre, ".4f")
+    dc_err = run("channel at DC", channel_dc_error_pct, folder)
+    if dc_err is not None:
+        say("channel_dc_error_pct", dc_err, ".4f")
+        if dc_err > 0.5:
+            run.problems.append(f"channel at DC: the DC channel differs from the ladder by {dc_err:.3f} % (> 0.5 %)")
+
+    # c. zout at codes 0, 8, 15, pull-up and pull-down
+    z = run("zout", zout, folder, rails, needs=(rails,))
+    if z:
+        for (code, side), ohm in z.items():
+            say("zout_ohm", ohm, ".3f")
+        for (code, side), ohm in z.items():
+            say(f"zout_{side}_c{code}_ohm", ohm, ".3f")
+
+    # d. the step response at code 8
+    step = run("step response", step_response, folder, rails[NOMINAL] if rails else None, rx8, needs=(rails, rx8))
+    if step:
+        t_step, s_step = step
+        say("step_final_mv", s_step[-1] * 1e3, ".2f")
+
+    # e. block decks
+    widths = run("mux41_edge", ui_widths, folder, cells)
+    if widths:
+        print("# quarter-phase UI widths (mux41_edge): " + ", ".join(f"{w * 1e12:.2f}" for w in widths) + " ps")
+    regs = run("reg_settle", regulator_times, folder, cells)
+    comp = run("sacmp", comparator_figures, folder, cells)
+    dac = run("vrefdac_static", dac_figures, folder, cells)
+
+    # f. the block-figures table
+    table_path = None
+    tab = run("level table", level_table, rails, rows, needs=(rails, rows))
+    if tab and regs and comp and dac:
+        head = [f"Block figures at {args.corner}: generated by benches/model.py from transistor block runs "
+                f"(schematic); do not edit."]
+        text = run("table", table_text, args.corner, tab, dac, comp, regs, head)
+        if text:
+            table_path = folder / f"blocks_{args.corner}.toml"
+            table_path.write_text(text)
+            if args.table:
+                committed = ["Generated by `make blocktable` (benches/model.py --table) from the model bench's "
+                             "block runs at tt; do not edit."]
+                Path(args.table).write_text(table_text(args.corner, tab, dac, comp, regs, committed))
+    else:
+        run.problems.append("table: not written, a block figure it needs is missing")
+
+    # g. the model and training
+    if step and widths and rx8:
+        result = run("model", link_model, t_step, s_step, widths, rx8)
+        if result:
+            for k, name in enumerate(("lower", "middle", "upper")):
+                say(f"eye_model_{name}_mv", result["eye_v"][k] * 1e3, ".2f")
+                say(f"eye_pd_{name}_mv", result["eye_pd_v"][k] * 1e3, ".2f")
+            say("eye_width_ui", result["eye_width_ui"], ".4f")
+            print(f"# worst eye at 1e-12: {result['eye_width_worst']} (model, an estimate)")
+    else:
+        run.problems.append("model: not run, the step response, the UI widths or the levels are missing")
+    trained = run("training", train, folder, table_path, needs=(table_path,))
+    if trained:
+        say("train_us", trained["train_us"], ".3f")
+        say("trim_up", trained["trim_up"], "d")
+        say("trim_dn", trained["trim_dn"], "d")
+
+    # h. static levels with the codes found
+    if trained and rails:
+        cases = [(k, int(trained["trim_up"]), int(trained["trim_dn"])) for k in range(4)]
+        after = run("static levels, trimmed", static_levels, folder, "trimmed", {NOMINAL: rails[NOMINAL]}, cases)
+        if after:
+            value = run("rlm", levels.rlm, [r["rx"] for r in after[NOMINAL]])
+            if value is not None:
+                say("rlm", value, ".4f")
+    else:
+        run.problems.append("rlm: not run, the training or the regulators failed")
+
+    for name, seconds in run.cpu.items():
+        print(f"# cpu {name}: {seconds:.1f} s")
+    say("cpu_s", sum(run.cpu.values()), ".1f")
+    if run.problems:
+        for p in run.problems:
+            print(f"model: {p}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,163 @@
+"""Tests of the model bench's own arithmetic and failure paths (benches/model.py): no simulation."""
+import importlib.util
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+
+from model import trim_plant   # noqa: E402
+
+
+def unit_step(t, delay=0.35e-9):
+    """A channel-like unit step: a fast part and a slow 1/sqrt tail."""
+    x = np.clip(t - delay, 0, None)
+    g = 1 - 0.8 * np.exp(-x / 30e-12) - 0.2 * np.sqrt(50e-12 / (x + 50e-12))
+    return np.where(t > delay, g, 0.0)
+
+
+def record(l0, l3, t_step=0.8e-9, t_end=2.4e-9):
+    t = np.arange(0, t_end, 1e-12)
+    return t, l0 * unit_step(t) + (l3 - l0) * unit_step(t - t_step)
+
+
+def test_ramp_free_step_recovers_the_step():
+    l0, l3 = -0.11, 0.11
+    t, v = record(l0, l3)
+    tau, s = mb.ramp_free_step(t, v, 0.8e-9, l0 / (l3 - l0), l3 - l0)
+    want = (l3 - l0) * unit_step(tau)
+    assert np.max(np.abs(s - want)) < 0.5e-3
+    assert s[0] == pytest.approx(0.0, abs=0.1e-3)
+    # the level at the step taken as the rest level instead: off by several times more
+    naive = np.interp(0.8e-9 + tau, t, v) - np.interp(0.8e-9, t, v)
+    assert np.max(np.abs(naive - want)) > 5 * np.max(np.abs(s - want))
+
+
+def test_ramp_free_step_scales_and_keeps_its_sign():
+    t, v = record(-0.22, 0.22)
+    tau, s = mb.ramp_free_step(t, v, 0.8e-9, -0.5, 0.44)
+    assert s[-1] == pytest.approx(0.44 * unit_step(tau)[-1], rel=2e-3)
+    t, v = record(0.11, -0.11)                       # swapped pads: the step falls
+    _, s = mb.ramp_free_step(t, v, 0.8e-9, -0.5, -0.22)
+    assert s[-1] < -0.2
+
+
+def rows_for(code_scale=1.0):
+    p = np.array([0.05, 0.09, 0.13, 0.17]) * code_scale
+    n = p[::-1].copy()
+    base = [{"p": p[k], "n": n[k], "rx": 0.9 * (p[k] - n[k]), "i_vs": 1e-3} for k in range(4)]
+    step = 8e-4 * code_scale          # per unit
+    moved = []
+    for sym, tu, td in mb.LEVEL_CASES[4:]:
+        r = dict(base[sym])
+        if sym == 2 and tu:
+            r["p"] += mb.TRIM_MOVE * step                 # trim_up raises level 2 on P
+            r["n"] -= mb.TRIM_MOVE * step / 4             # and the receiver couples it to N
+        if sym == 1 and td:
+            r["p"] += mb.TRIM_MOVE * step
+        moved.append(r)
+    return base + moved
+
+
+def test_level_table_sensitivities():
+    rails = {0: {"vs": 0.155}, 8: {"vs": 0.258}, 15: {"vs": 0.31}}
+    rows = {0: rows_for(0.6), 8: rows_for(1.0), 15: rows_for(1.2)}
+    tab = mb.level_table(rails, rows)
+    assert tab["codes"] == [0, 8, 15]
+    assert tab["dp_dtu"][1] == pytest.approx([0, 0, 8e-4, 0])
+    assert tab["dn_dtu"][1] == pytest.approx([0, 0, -2e-4, 0])
+    assert tab["dp_dtd"][1] == pytest.approx([0, 8e-4, 0, 0])
+    assert tab["dn_dtd"][2] == pytest.approx([0, 0, 0, 0])
+    assert tab["dp_dtu"][2][2] == pytest.approx(9.6e-4)
+    assert tab["p_v"][1] == pytest.approx([0.05, 0.09, 0.13, 0.17])
+    assert tab["n_v"][1] == pytest.approx([0.17, 0.13, 0.09, 0.05])
+
+
+def test_table_reads_back_in_the_plant(tmp_path):
+    rails = {0: {"vs": 0.155}, 8: {"vs": 0.258}, 15: {"vs": 0.31}}
+    rows = {0: rows_for(0.6), 8: rows_for(1.0), 15: rows_for(1.2)}
+    text = mb.table_text("tt", mb.level_table(rails, rows), {"frac0": 0.1, "frac_step": 0.8 / 255, "bits": 8},
+                         {"offset_v": 2e-3, "noise_v": 1e-3, "t_decide_s": 1e-10},
+                         {"t_vs_rdy_s": 2e-6, "t_vr_rdy_s": 3e-6}, ["test table"])
+    assert text.startswith("# test table\n")
+    table = tomllib.loads(text)
+    assert table["deemph"]["step"] == pytest.approx(1 / 24)
+    assert table["dac"]["bits"] == 8
+    path = tmp_path / "t.toml"
+    path.write_text(text)
+    trim_plant.load_table(path)                       # the logic's plant accepts it
+
+
+def test_txdrv_instance_maps_ports_and_fails_on_a_new_port(monkeypatch):
+    line = mb.txdrv_instance()
+    assert line.startswith("xtx ") and line.endswith(" txdrv")
+    assert " corep coren vs vrp vrn vdd 0 txdrv" in line
+    monkeypatch.setattr(mb, "txdrv_ports", lambda: ["mm", "mmb", "newport", "outp", "outn"])
+    with pytest.raises(mb.BenchError):
+        mb.txdrv_instance()
+
+
+def test_input_values_carry_the_symbol_and_trims():
+    v = mb.input_values(2, trim_up=8, trim_dn=-1)
+    assert v["v_mm"] == "{vdd}" and v["v_mmb"] == 0 and v["v_ml"] == 0 and v["v_mlb"] == "{vdd}"
+    assert [v[f"v_tu{k}"] for k in range(5)] == [0, 0, 0, "{vdd}", 0]
+    assert all(v[f"v_td{k}"] == "{vdd}" for k in range(5))
+    assert v["v_de0"] == v["v_de1"] == v["v_idle"] == 0
+    v = mb.input_values(1)
+    assert v["v_mm"] == 0 and v["v_ml"] == "{vdd}"
+
+
+def test_mux41_deck_prints_its_ui_widths():
+    text = mb.adapted_deck("mux41_edge")
+    assert "let ui3_s = uiw[3]" in text and "print ui0_s ui1_s ui2_s ui3_s" in text
+
+
+def test_block_figures_fail_on_a_missing_figure(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setattr(mb, "adapted_deck", lambda name: "deck\n.end\n")
+    monkeypatch.setattr(mb.ngrun, "run", lambda deck, folder: ("log", {"frac0": 0.1}))
+    with pytest.raises(mb.BenchError, match="frac_step"):
+        mb.block_figures(tmp_path, "vrefdac_static", [])
+    monkeypatch.setattr(mb, "adapted_deck", lambda name: "xb a b c d BUFx12_ASAP7_75t_L\n")
+    with pytest.raises(mb.BenchError, match="BUFx12"):
+        mb.block_figures(tmp_path, "vrefdac_static", ["BUFx2_ASAP7_75t_L"])
+
+
+def test_missing_block_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    with pytest.raises(mb.BenchError, match="no block deck"):
+        mb.adapted_deck("sacmp_decide")
+
+
+def fake_logic(tmp_path, body):
+    (tmp_path / "benches").mkdir(exist_ok=True)
+    (tmp_path / "benches" / "logic.py").write_text(body)
+
+
+def test_training_reads_its_json_and_fails_on_garbage(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+    good = ('import json, sys\nout = sys.argv[sys.argv.index("--json") + 1]\n'
+            'json.dump({"trim_up": 3, "trim_dn": -2, "train_us": 7.5, "trained": True, "trim_oor": False, '
+            '"reg_timeout": False}, open(out, "w"))\n')
+    fake_logic(tmp_path, good)
+    assert mb.train(run, tmp_path / "t.toml")["trim_dn"] == -2
+    fake_logic(tmp_path, good.replace("json.dump(", "open(out, 'w').write('{garbled'); (").replace(', open(out, "w"))', ")"))
+    with pytest.raises(mb.BenchError):
+        mb.train(run, tmp_path / "t.toml")
+    fake_logic(tmp_path, "import sys\nsys.exit('no iverilog')\n")
+    with pytest.raises(mb.BenchError, match="exited"):
+        mb.train(run, tmp_path / "t.toml")
+    fake_logic(tmp_path, good.replace('"trained": True', '"trained": False'))
+    with pytest.raises(mb.BenchError, match="did not finish"):
+        mb.train(run, tmp_path / "t.toml")
