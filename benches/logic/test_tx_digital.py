@@ -200,6 +200,8 @@ async def begin(dut, name, plant):
     bench = Bench(dut, plant, case)
     bench.start()
     await reset(dut, case)
+    await Timer(50, "ns")
+    case.check_known("50 ns after release")
     return case, bench
 
 
@@ -470,6 +472,7 @@ async def idle_entry_exit(dut):
     await Timer(20, "ns")
     case.check(uint(dut.idle) == 0, "idle pin still set after exit")
     await drive_words(dut, case, 48)
+    await trained_levels(dut, case, plant)
     case.write()
 
 
@@ -533,4 +536,5 @@ async def data_mapping(dut):
         errors = sum(a != b for a, b in zip(tail, ref))
         case.check(len(tail) >= 500 and errors == 0, f"prbs7: {errors} of {len(tail)} symbols differ")
         case.check(set(symbols[:at]) <= {0}, "prbs7: data before the first prbs symbol")
+    await trained_levels(dut, case, plant)
     case.write()
