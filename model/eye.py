@@ -1,0 +1,282 @@
+"""Eyes of the lane from one pulse response: superposition, peak distortion, statistical eye and width.
+
+Three eyes, lower (levels 0/1), middle (1/2), upper (2/3), each at its own centre phase.
+
+Superposition: the lane's own PRBS7 through the pulse (model/pulse.py), folded and measured by the lane
+bench's receiver (benches/rx.py: fold, eye heights, centre phase), so the model's eyes and the transistor
+lane's are the same quantity.
+
+Peak distortion, the worst case over every symbol pattern, with h_j the cursors of a unit symbol:
+
+    eye_i(phi) = (y_(i+1) - y_i) h_0(phi) - (y_3 - y_0) sum_(j != 0) |h_j(phi)|      worst of the 4 classes
+
+Statistical eye: the sample at phase phi is y h_0 + X + n, X = sum_(j != 0) y_j h_j with the y_j
+independent and uniform over the four levels (the distribution of each cursor convolved in turn), n
+Gaussian input noise. For eye i, threshold theta_i at the mid-point of the mean levels at the pulse's peak:
+
+    BER_i(phi) = [P(y_(i+1) h_0 + X + n < theta_i) + P(y_i h_0 + X + n > theta_i)] / 2
+
+averaged over the 4 classes (symbol n mod 4), after sampling-phase random jitter: BER_i(phi) mixed over
+phi + delta, delta Gaussian. The eye width at BER 1e-12 is an estimate: it holds only as far as the
+noise and jitter are Gaussian with the rms values assumed (1 mV, 0.5 ps), the symbols are independent,
+and the tails of X are as the pulse's cursors make them.
+"""
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import ndtri
+
+from model import budget
+from model.pulse import (MeasureError, UI_S, cursors_v, deemph_taps, edge_offsets_s, lane_symbols, rx,
+                         step_from_pulse, step_from_record, superposed, symbol_levels)
+
+EYES = ("lower", "middle", "upper")
+PHASES_FOLD = 64                # as the lane bench folds
+PHASES_STAT = 256               # statistical eye: 0.31 ps a phase
+BER_TARGET = 1e-12
+NOISE_RMS_V = 1e-3
+RJ_RMS_S = 0.5e-12
+SIGMAS_KEPT = 8                 # Gaussians kept to 8 sigma (6e-16)
+
+
+def q_of_ber(ber=BER_TARGET):
+    """Q with P(n > Q sigma) = ber: 7.03 at 1e-12."""
+    return float(-ndtri(ber))
+
+
+def superposition_eyes_v(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128):
+    """Each eye's height at its centre phase, and that phase (UI), from the superposed symbols, as rx measures."""
+    t, v, sent, t_first = superposed(step, symbols, ui_widths_s, taps, levels_v, count, PHASES_FOLD)
+    samples = rx.fold(t, v, t_first, count, UI_S, PHASES_FOLD)
+    heights, phases = rx.eyes_at_centre(samples, sent)
+    return heights, np.array(phases) / PHASES_FOLD
+
+
+def main_and_isi(h, j):
+    """Split cursors [.., j] into the main cursor h_0 and the others."""
+    main = np.nonzero(j == 0)[0]
+    if main.size != 1:
+        raise MeasureError("cursors: no main cursor")
+    return h[..., main[0]], np.delete(h, main[0], axis=-1)
+
+
+def peak_distortion_v(h, j, y):
+    """eye_i(phi) = (y_(i+1) - y_i) h_0 - (y_3 - y_0) sum |h_j|, worst of the classes: [3, phases]."""
+    h0, isi = main_and_isi(h, j)
+    closure = (y[3] - y[0]) * np.abs(isi).sum(axis=-1)
+    return np.stack([((y[i + 1] - y[i]) * h0 - closure).min(axis=0) for i in range(3)])
+
+
+def at_centre(heights):
+    """Each row's value at its centre phase (rx.centre_phase) and that phase index."""
+    phases = [rx.centre_phase(row) for row in heights]
+    return np.array([row[p] for row, p in zip(heights, phases)]), np.array(phases)
+
+
+def isi_pdf(isi_v, y, dv_v):
+    """Distribution of X = sum_j y_j h_j on bins v_b = (b - half) dv, one row per phase: (pdf, half).
+
+    Each cursor's four-point distribution is convolved in, smallest first so the bins grow with the
+    reach, its values split linearly between the two nearest bins."""
+    isi = np.asarray(isi_v, dtype=float)
+    pdf, half = np.ones((isi.shape[0], 1)), 0
+    for h in isi.T[np.argsort(np.abs(isi).max(axis=0))]:
+        shift = y[None, :] * h[:, None] / dv_v
+        low = np.floor(shift).astype(int)
+        frac = shift - low
+        grown = half + int(np.abs(low).max()) + 1
+        new = np.zeros((pdf.shape[0], 2 * grown + 1))
+        for r, row in enumerate(pdf / y.size):
+            for q in range(y.size):
+                at = grown - half + low[r, q]
+                new[r, at:at + row.size] += (1 - frac[r, q]) * row
+                new[r, at + 1:at + 1 + row.size] += frac[r, q] * row
+        pdf, half = new, grown
+    return pdf, half
+
+
+def with_noise(pdf, half, dv_v, noise_rms_v):
+    """The distribution of X + n, n Gaussian of noise_rms_v kept to 8 sigma: (pdf, half), same bin width.
+
+    The convolution is by FFT; its round-off (about 1e-17 a bin) lies far below the 1e-12 tails."""
+    if noise_rms_v == 0:
+        return pdf, half
+    reach = int(np.ceil(SIGMAS_KEPT * noise_rms_v / dv_v))
+    kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) * dv_v / noise_rms_v) ** 2)
+    noisy = fftconvolve(pdf, kernel[None, :] / kernel.sum(), mode="full", axes=1)
+    return np.maximum(noisy, 0.0), half + reach
+
+
+def log_tails(pdf):
+    """log10 P(v < edge) and log10 P(v > edge) at the B + 1 bin edges, each summed from its own end."""
+    zero = np.zeros((pdf.shape[0], 1))
+    below = np.concatenate([zero, np.cumsum(pdf, axis=1)], axis=1)
+    above = np.concatenate([np.cumsum(pdf[:, ::-1], axis=1)[:, ::-1], zero], axis=1)
+    return np.log10(np.maximum(below, 1e-300)), np.log10(np.maximum(above, 1e-300))
+
+
+def tail_at(log_tail, half, dv_v, a_v):
+    """A tail at voltages a_v [rows, m], log-linear between bin edges (edge e at (e - half - 1/2) dv)."""
+    x = np.clip(np.asarray(a_v) / dv_v + half + 0.5, 0, log_tail.shape[1] - 1)
+    low = np.minimum(np.floor(x).astype(int), log_tail.shape[1] - 2)
+    frac = x - low
+    value = (1 - frac) * np.take_along_axis(log_tail, low, 1) + frac * np.take_along_axis(log_tail, low + 1, 1)
+    return 10.0 ** value
+
+
+def pair_ber(tails, half, dv_v, h0, y, eye, thresholds_v):
+    """BER of eye i at thresholds [rows, m]: [P(y_(i+1) h_0 + X + n < theta) + P(y_i h_0 + X + n > theta)] / 2."""
+    below, above = tails
+    h0 = h0[:, None]
+    return (tail_at(below, half, dv_v, thresholds_v - y[eye + 1] * h0)
+            + tail_at(above, half, dv_v, thresholds_v - y[eye] * h0)) / 2
+
+
+def jitter_mix(ber, reach, dphase_s, rj_rms_s):
+    """sum_m g_m BER(phi + m dphi), g Gaussian of rj_rms_s: rows [.., phases + 2 reach] -> [.., phases]."""
+    if rj_rms_s == 0:
+        return ber[..., reach:ber.shape[-1] - reach]
+    g = np.exp(-0.5 * (np.arange(-reach, reach + 1) * dphase_s / rj_rms_s) ** 2)
+    g /= g.sum()
+    return np.apply_along_axis(lambda row: np.convolve(row, g, mode="valid"), -1, ber)
+
+
+def open_width_ui(ber, points_per_ui, target=BER_TARGET):
+    """Width (UI) of the run of phases round the lowest BER where BER <= target; log-linear at both ends.
+
+    ber holds points_per_ui + 1 phases over [0, UI]; a run that reaches either end can't be measured and fails."""
+    ber = rx._finite("eye width: BER", ber, 4)
+    best = int(np.argmin(ber))
+    if ber[best] > target:
+        return 0.0
+    shut = np.nonzero(ber > target)[0]
+    left, right = shut[shut < best], shut[shut > best]
+    if left.size == 0 or right.size == 0:
+        raise MeasureError("eye width: the eye is open at an end of the UI (a pulse off centre)")
+    lt = np.log10(target)
+
+    def edge(closed, opened):
+        a, b = np.log10(ber[closed]), np.log10(max(ber[opened], 1e-300))
+        return closed + (opened - closed) * (a - lt) / (a - b)
+    return (edge(right[0], right[0] - 1) - edge(left[-1], left[-1] + 1)) / points_per_ui
+
+
+def statistical_eye(step, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, noise_rms_v=NOISE_RMS_V,
+                    rj_rms_s=RJ_RMS_S, phases=PHASES_STAT, dv_v=1e-4, map_points=0):
+    """BER against phase for each eye (a bathtub), each eye's width at 1e-12 (estimate) and thresholds.
+
+    map_points > 0 adds the BER over phase x voltage (the statistical eye) on that many voltages."""
+    if noise_rms_v < 0 or rj_rms_s < 0:
+        raise MeasureError("statistical eye: a negative rms")
+    y = symbol_levels(levels_v)
+    dphase = UI_S / phases
+    reach = int(np.ceil(SIGMAS_KEPT * rj_rms_s / dphase))
+    phi = (np.arange(phases + 1 + 2 * reach) - reach) * dphase
+    h, j = cursors_v(step, phi, ui_widths_s, taps)
+    if not np.any(edge_offsets_s(ui_widths_s)):
+        h = h[:1]                                              # equal widths: one class serves
+    h0, isi = main_and_isi(h, j)
+    isi = isi[..., np.abs(isi).max(axis=(0, 1)) > 1e-9]
+    classes, rows = h0.shape
+    pdf, half = with_noise(*isi_pdf(isi.reshape(classes * rows, -1), y, dv_v), dv_v, noise_rms_v)
+    tails = log_tails(pdf)
+    centre = int(np.argmax(h0[:, reach:rows - reach].mean(axis=0))) + reach
+    means = y * h0[:, centre].mean() + y.mean() * isi[:, centre].sum(axis=-1).mean()
+    thresholds = (means[:-1] + means[1:]) / 2
+    flat_h0 = h0.reshape(-1)
+    ber = np.stack([pair_ber(tails, half, dv_v, flat_h0, y, i, np.full((flat_h0.size, 1), thresholds[i]))[:, 0]
+                    for i in range(3)]).reshape(3, classes, rows)
+    ber = jitter_mix(ber, reach, dphase, rj_rms_s).mean(axis=1)
+    result = {"ber": ber, "phases_ui": np.arange(phases + 1) / phases, "thresholds_v": thresholds,
+              "widths_ui": np.array([open_width_ui(row, phases) for row in ber]), "means_v": means}
+    if map_points:
+        result.update(ber_map(tails, half, dv_v, flat_h0, y, means, map_points, (classes, rows), reach, dphase,
+                              rj_rms_s))
+    return result
+
+
+def ber_map(tails, half, dv_v, h0, y, means, points, shape, reach, dphase_s, rj_rms_s):
+    """BER over voltage x phase: at v, the eye whose mean levels bracket v (outer eyes beyond the levels)."""
+    span = means[3] - means[0]
+    volts = np.linspace(means[0] - 0.25 * span, means[3] + 0.25 * span, points)
+    eye = np.clip(np.searchsorted(means, volts) - 1, 0, 2)
+    grid = np.broadcast_to(volts, (h0.size, points))
+    ber = np.empty((h0.size, points))
+    for i in range(3):
+        chosen = eye == i
+        ber[:, chosen] = pair_ber(tails, half, dv_v, h0, y, i, grid[:, chosen])
+    ber = ber.T.reshape(points, *shape)
+    return {"map_v": volts, "map_ber": jitter_mix(ber, reach, dphase_s, rj_rms_s).mean(axis=1)}
+
+
+def response(t_s, v, kind, width_s):
+    """The step response from the model bench's record: a pulse of width_s, or a step."""
+    if kind == "pulse":
+        return step_from_pulse(t_s, v, width_s)
+    if kind == "step":
+        return step_from_record(t_s, v)
+    raise MeasureError(f"response: {kind!r} is neither 'pulse' nor 'step'")
+
+
+def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=None, *, kind="pulse",
+         width_s=UI_S, noise_rms_v=NOISE_RMS_V, rj_rms_s=RJ_RMS_S, vs_ripple_pkpk=None, count=128, map_points=0):
+    """The model of the lane from one response record: eyes, eye width and the budgets.
+
+    t_s, pulse_v: the differential receiver voltage for one symbol 3 in 0s (kind 'pulse', of width_s) or a
+    0-to-3 step (kind 'step'), de-emphasis off; ui_widths_s: the four quarter-phase unit intervals (None:
+    equal); levels_v: the four static differential levels at the receiver (None: uniform); deemph_code
+    0..3 (n/24); symbols: levels 0..3, repeated (None: the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a
+    fraction (None: not given). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
+    middle, upper]), eye_pd_v and eye_pd_phase_ui (peak distortion), eye_widths_ui, eye_width_ui and
+    eye_width_worst (the worst eye at BER 1e-12, an estimate), ber and phases_ui (bathtubs),
+    thresholds_v, voltage_budget and timing_budget (rows), step_final_v, and map_v, map_ber if map_points."""
+    step = response(t_s, pulse_v, kind, width_s)
+    taps = deemph_taps(deemph_code)
+    symbols = lane_symbols() if symbols is None else symbols
+    y = symbol_levels(levels_v)
+    heights, phases = superposition_eyes_v(step, symbols, ui_widths_s, taps, levels_v, count)
+    h, j = cursors_v(step, np.arange(PHASES_FOLD) * UI_S / PHASES_FOLD, ui_widths_s, taps)
+    pd, pd_phase = at_centre(peak_distortion_v(h, j, y))
+    h0 = main_and_isi(h, j)[0].min(axis=0)
+    main = np.array([(y[i + 1] - y[i]) * h0[p] for i, p in enumerate(pd_phase)])
+    stat = statistical_eye(step, ui_widths_s, taps, levels_v, noise_rms_v, rj_rms_s, map_points=map_points)
+    ideal_edges = statistical_eye(step, None, taps, levels_v, noise_rms_v, 0.0)
+    worst = int(np.argmin(stat["widths_ui"]))
+    spacing = np.diff(levels_v) if levels_v is not None else np.diff(y) * step.final_v / 2
+    levels = np.asarray(levels_v, dtype=float) if levels_v is not None else y * step.final_v / 2
+    result = {
+        "eye_v": heights, "eye_phase_ui": phases, "eye_pd_v": pd, "eye_pd_phase_ui": pd_phase / PHASES_FOLD,
+        "eye_widths_ui": stat["widths_ui"], "eye_width_ui": float(stat["widths_ui"][worst]),
+        "eye_width_worst": EYES[worst], "step_final_v": step.final_v,
+        "voltage_budget": budget.voltage_rows(spacing, main, pd, noise_rms_v, q_of_ber(), levels, vs_ripple_pkpk),
+        "timing_budget": budget.timing_rows(rj_rms_s, q_of_ber(), edge_offsets_s(ui_widths_s),
+                                            ideal_edges["widths_ui"], stat["widths_ui"]),
+    }
+    result.update({k: stat[k] for k in ("ber", "phases_ui", "thresholds_v", "map_v", "map_ber") if k in stat})
+    return result
+
+
+def plot(result, path, title):
+    """The statistical eye (BER contours over phase and voltage) beside the bathtubs, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    if "map_ber" not in result:
+        raise MeasureError("plot: the result holds no statistical eye (link(..., map_points=...))")
+    fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=80)
+    contours = left.contour(result["phases_ui"], result["map_v"] * 1e3, np.log10(result["map_ber"]),
+                            levels=[-12, -9, -6, -3], colors=["k", "tab:blue", "tab:green", "tab:orange"],
+                            linewidths=0.8)
+    left.clabel(contours, fmt=lambda v: f"1e{v:.0f}", fontsize=6)
+    left.set_xlabel("phase (UI)")
+    left.set_ylabel("differential voltage (mV)")
+    for name, row in zip(EYES, result["ber"]):
+        right.semilogy(result["phases_ui"], np.maximum(row, 1e-18), label=name, lw=0.9)
+    right.axhline(BER_TARGET, color="k", lw=0.6, ls="--")
+    right.set_ylim(1e-18, 1)
+    right.set_xlabel("phase (UI)")
+    right.set_ylabel("BER")
+    right.legend(fontsize=7)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

@@ -1,0 +1,201 @@
+"""Pulse arithmetic of the lane: step and pulse, cursors, de-emphasis, superposition of symbols.
+
+The driver's differential Thevenin level is y V_s with y in {-1, -1/3, 1/3, 1} (P carries the symbol,
+N its complement), and the receiver sees a linear response to it. The model bench records that response
+once, de-emphasis off: the differential receiver voltage for one symbol 3 in a run of 0s (a pulse of
+width W), or for a run of 0s turned to 3s (a step). With s(t) the step, 0 before it:
+
+    s(t) = sum_m p(t - m W)                  the step from a pulse of width W
+    p(t) = s(t) - s(t - UI)                  the pulse of one symbol
+    v(t) = sum_n (d[n] - d[n-1]) s(t - T_n) / 2 + const
+
+The post group, w = code/24 of the driver, follows NOT(previous symbol): a side's Thevenin level is
+(1 - w) x[n] + w (1 - x[n-1]) with x = (y + 1)/2, so the differential level P - N is the FIR
+
+    d[n] = (1 - w) y[n] - w y[n-1]
+
+Symbol n lasts UI_k, k = n mod 4 (the quarter phases; the four sum to the clock period 4 UI), so it starts
+at T_n = n UI + e_k with e_k = sum_{i<k} UI_i - k UI. Sampled at t_0 + n UI + phi (t_0 puts the pulse's
+centre, between its 50 % crossings, at phi = UI/2), symbol n - j sends y h_kj(phi) into symbol n:
+
+    h_kj(phi) = [s(t_0 + phi + j UI - e_(k-j)) - s(t_0 + phi + (j-1) UI - e_(k-j+1))] / 2
+
+j = 0 is the main cursor, j > 0 post-cursors; with de-emphasis h_kj -> (1 - w) h_kj - w h_k(j-1).
+Times in seconds, voltages in volts. Every function raises rx.MeasureError on an input it can't use.
+"""
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import rx  # noqa: E402
+
+MeasureError = rx.MeasureError
+UI_S = rx.UI_S
+POINTS_PER_UI = 256             # the response's grid: 0.31 ps
+REST_FRACTION = 0.02            # a record must end within 2 % of its peak of rest
+CODES_DEEMPH = range(4)         # n/24 of the driver
+
+
+def lane_symbols():
+    """The lane's own PRBS7 (x^7 + x^6 + 1) as PAM4 levels 0..3, Gray-coded two bits a symbol: 127 symbols."""
+    return rx.gray_levels(rx.prbs7(254))
+
+
+def record(t_s, v):
+    """A time record checked for use: finite, equal lengths, time strictly increasing."""
+    t = rx._finite("record: time", t_s, 16)
+    v = rx._finite("record: voltage", v, 16)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"record: time ({t.size}) and voltage ({v.size}) differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("record: time does not increase")
+    return t, v
+
+
+def resampled(t_s, v, dt_s):
+    """v on a uniform grid from the record's start, step dt_s, less its first value (the rest level)."""
+    t, v = record(t_s, v)
+    if t[-1] - t[0] < 4 * dt_s * POINTS_PER_UI:
+        raise MeasureError(f"record: {(t[-1] - t[0]) * 1e12:.1f} ps is shorter than 4 UI")
+    grid = t[0] + dt_s * np.arange(int((t[-1] - t[0]) / dt_s) + 1)
+    return grid, np.interp(grid, t, v) - v[0]
+
+
+@dataclass(frozen=True)
+class Step:
+    """The step response s(t) on a uniform grid: 0 before the grid, its last value after it."""
+    t_s: np.ndarray
+    v: np.ndarray
+
+    @property
+    def final_v(self):
+        return float(self.v[-1])
+
+    def at(self, t_s):
+        return np.interp(t_s, self.t_s, self.v, left=0.0, right=self.final_v)
+
+    def pulse(self, t_s, width_s=UI_S):
+        """p(t) = s(t) - s(t - width)."""
+        return self.at(t_s) - self.at(np.asarray(t_s) - width_s)
+
+    def centre_s(self):
+        """The pulse's centre: mid-point of its 50 % crossings (first rise, last fall)."""
+        p = self.pulse(self.t_s)
+        above = np.nonzero(p >= p.max() / 2)[0]
+        first, last = above[0], above[-1]
+        if first == 0 or last == p.size - 1:
+            raise MeasureError("step: the pulse is not inside the record")
+        rise = np.interp(p.max() / 2, p[first - 1:first + 1], self.t_s[first - 1:first + 1])
+        fall = np.interp(-p.max() / 2, -p[last:last + 2], self.t_s[last:last + 2])
+        return (rise + fall) / 2
+
+
+def step_from_pulse(t_s, pulse_v, width_s=UI_S):
+    """s(t) = sum_{m >= 0} p(t - m W) from a pulse record of width W (its first value is the rest level)."""
+    dt = width_s / POINTS_PER_UI
+    grid, p = resampled(t_s, pulse_v, dt)
+    peak = p.max()
+    if peak <= 0 or -p.min() > peak:
+        raise MeasureError("pulse: it goes negative first (P and N swapped, or not a 0-3-0 pulse)")
+    if np.abs(p[-POINTS_PER_UI:]).max() > REST_FRACTION * peak:
+        raise MeasureError("pulse: the record ends before the pulse is back at rest")
+    blocks = np.zeros(-(-p.size // POINTS_PER_UI) * POINTS_PER_UI)
+    blocks[:p.size] = p
+    s = np.cumsum(blocks.reshape(-1, POINTS_PER_UI), axis=0).ravel()[:p.size]
+    return Step(grid, s)
+
+
+def step_from_record(t_s, step_v):
+    """A step record as the step response: its first value is the rest level; over its last UI it moves by
+    less than 2 % of its largest move in one UI (the pulse's peak), as a pulse record must end."""
+    grid, s = resampled(t_s, step_v, UI_S / POINTS_PER_UI)
+    final = s[-1]
+    if final <= 0:
+        raise MeasureError("step: it falls (P and N swapped, or not a 0-to-3 step)")
+    p = s[POINTS_PER_UI:] - s[:-POINTS_PER_UI]
+    if np.abs(p[-POINTS_PER_UI:]).max() > REST_FRACTION * p.max():
+        raise MeasureError("step: the record ends before the step has settled")
+    return Step(grid, s)
+
+
+def deemph_taps(code):
+    """FIR of the differential level: [1 - w, -w], w = code/24."""
+    if code not in CODES_DEEMPH:
+        raise MeasureError(f"de-emphasis code {code!r}: 0..3 expected")
+    w = code / 24
+    return np.array([1 - w, -w])
+
+
+def symbol_levels(levels_v=None):
+    """Normalised differential levels y_k = 2 (L_k - L_0)/(L_3 - L_0) - 1 of four static levels; uniform if None."""
+    if levels_v is None:
+        return np.array([-1, -1 / 3, 1 / 3, 1])
+    levels = rx._finite("levels", levels_v, 4)
+    if levels.size != 4 or not np.all(np.diff(levels) > 0):
+        raise MeasureError("levels: four rising static levels expected (symbols 0..3)")
+    return 2 * (levels - levels[0]) / (levels[3] - levels[0]) - 1
+
+
+def edge_offsets_s(ui_widths_s=None):
+    """e_k = sum_{i<k} UI_i - k UI of the four quarter-phase widths, scaled to sum to 4 UI; zeros if None."""
+    if ui_widths_s is None:
+        return np.zeros(4)
+    widths = rx._finite("UI widths", ui_widths_s, 4)
+    if widths.size != 4 or np.any(widths <= 0):
+        raise MeasureError("UI widths: four positive widths expected")
+    if abs(widths.sum() / (4 * UI_S) - 1) > 0.01:
+        raise MeasureError(f"UI widths: they sum to {widths.sum() * 1e12:.2f} ps, not the clock's 312.5 ps")
+    widths = widths * 4 * UI_S / widths.sum()
+    return np.concatenate([[0.0], np.cumsum(widths[:3])]) - np.arange(4) * UI_S
+
+
+def cursor_span(step, t0_s):
+    """Indices j of every cursor the step can reach from a sample at t_0 + phi, phi in [0, UI)."""
+    first = int(np.floor((step.t_s[0] - t0_s) / UI_S)) - 1
+    last = int(np.ceil((step.t_s[-1] - t0_s) / UI_S)) + 2
+    return np.arange(first, last + 1)
+
+
+def cursors_v(step, phases_s, ui_widths_s=None, taps=(1.0, 0.0)):
+    """h[k, phi, j] per class k = n mod 4, phase and cursor index j (equation above), de-emphasis applied.
+
+    Returns (h, j): h of shape [4, phases, cursors]; j the cursor indices (j = 0 the main cursor)."""
+    t0 = step.centre_s() - UI_S / 2
+    e = edge_offsets_s(ui_widths_s)
+    j = cursor_span(step, t0)
+    jj = np.concatenate([[j[0] - 1], j])                        # one earlier for the post tap
+    k = np.arange(4)[:, None, None]
+    phi = np.asarray(phases_s, dtype=float)[None, :, None]
+    at = t0 + phi + jj * UI_S
+    h = (step.at(at - e[(k - jj) % 4]) - step.at(at - UI_S - e[(k - jj + 1) % 4])) / 2
+    return taps[0] * h[..., 1:] + taps[1] * h[..., :-1], j
+
+
+def superposed(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128, points_per_ui=64):
+    """v(t) = sum_n (d[n] - d[n-1]) s(t - T_n)/2 for the periodic symbol pattern, about the levels' mid-point.
+
+    Runs a warm-up longer than the step's record, then `count` symbols sampled points_per_ui a UI from
+    t_0 + n UI (the pulse's centre at mid-UI). Returns (t, v, sent, t_first): sent are the counted symbols,
+    and the fold from t_first puts symbol i of sent in row i."""
+    symbols = np.asarray(symbols)
+    if symbols.size == 0 or symbols.ndim != 1 or np.any((symbols < 0) | (symbols > 3)) \
+            or not np.all(symbols == np.round(symbols)):
+        raise MeasureError("symbols: levels 0..3 expected")
+    symbols = symbols.astype(int)
+    y = symbol_levels(levels_v)
+    e = edge_offsets_s(ui_widths_s)
+    t0 = step.centre_s() - UI_S / 2
+    warm = int(np.ceil((step.t_s[-1] - step.t_s[0]) / UI_S)) + 4
+    n = np.arange(warm + count + 2)
+    yn = y[symbols[n % symbols.size]]
+    d = taps[0] * yn + taps[1] * y[symbols[(n - 1) % symbols.size]]
+    t_first = t0 + warm * UI_S
+    t = t_first + np.arange((count + 1) * points_per_ui) * UI_S / points_per_ui
+    v = np.full_like(t, d[0] * step.final_v / 2)
+    for m in np.nonzero(np.diff(d))[0] + 1:
+        v += (d[m] - d[m - 1]) * step.at(t - m * UI_S - e[m % 4]) / 2
+    sent = symbols[(warm + np.arange(count)) % symbols.size]
+    return t, v, sent, t_first

@@ -1,0 +1,146 @@
+"""Tests of the eyes (model/eye.py): superposition, peak distortion, statistical eye and width, on known pulses."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import eye, pulse  # noqa: E402
+from model.pulse import UI_S, MeasureError  # noqa: E402
+
+DT = UI_S / 256                            # edges on the grid: the pulse is exactly 1 UI wide
+T_EDGE = 6.4 * UI_S
+A = 0.24                                   # 0-to-3 pulse: level spacing 80 mV
+
+
+def rect(cursors_v, t_end=2e-9):
+    """cursors_v[m] held over UI m from T_EDGE: an ideal pulse with known cursors (0-to-3 amplitude)."""
+    t = np.arange(0, t_end, DT)
+    v = np.zeros_like(t)
+    for m, c in enumerate(cursors_v):
+        v[(t >= T_EDGE + m * UI_S) & (t < T_EDGE + (m + 1) * UI_S)] = c
+    return t, v
+
+
+def rc_pulse(tau_s=25e-12, amplitude=A, t_end=2e-9):
+    """A one-UI pulse through a single pole: ISI on both edges, a smooth bathtub."""
+    t = np.arange(0, t_end, DT)
+
+    def s(x):
+        return np.where(x > 0, 1 - np.exp(-np.maximum(x, 0) / tau_s), 0.0)
+    return t, amplitude * (s(t - T_EDGE) - s(t - T_EDGE - UI_S))
+
+
+def rj_width_ui(out_of_eye_ber=0.375):
+    """Width of an ideal eye closed only by RJ: 1 UI less 2 x the phase where g-tail x BER reaches 1e-12."""
+    from scipy.special import ndtri
+    return 1 - 2 * -ndtri(1e-12 / out_of_eye_ber) * eye.RJ_RMS_S / UI_S
+
+
+def test_ideal_pulse_eyes_width_and_budget():
+    r = eye.link(*rect([A]))
+    assert r["eye_v"] == pytest.approx([A / 3] * 3, abs=1e-6)
+    assert r["eye_pd_v"] == pytest.approx([A / 3] * 3, abs=1e-6)
+    assert r["eye_phase_ui"] == pytest.approx([0.5] * 3, abs=0.02)
+    assert r["eye_width_ui"] == pytest.approx(1 - 14.07 * 0.5e-12 / UI_S, abs=0.01)
+    assert r["eye_widths_ui"] == pytest.approx([rj_width_ui()] * 3, abs=0.006)
+    rows = dict((item.split(" (")[0], value) for item, value, _ in r["voltage_budget"])
+    assert rows["ISI, peak distortion"] == pytest.approx([0] * 3, abs=1e-6)
+    assert rows["left: eye"] == pytest.approx([A / 3 - 2 * 7.034e-3] * 3, abs=1e-5)
+
+
+def test_post_cursor_closes_each_eye_by_twice_the_cursor():
+    """A unit symbol's post-cursor h_1 = c/2 (c on the 0-to-3 pulse): each eye closes by 2 h_1."""
+    for c in (0.03, -0.03):
+        r = eye.link(*rect([A, c]))
+        assert r["eye_pd_v"] == pytest.approx([A / 3 - abs(c)] * 3, abs=1e-6)
+        assert r["eye_v"] == pytest.approx([A / 3 - abs(c)] * 3, abs=1e-6)   # PRBS7 holds every pair
+
+
+def test_deemphasis_cancels_a_matching_post_cursor():
+    """h_1/h_0 = w/(1 - w) and de-emphasis w: h_1 goes, -w h_1 moves to h_2; the opposite sign doubles h_1."""
+    w = 2 / 24
+    c = A * w / (1 - w)
+    r = eye.link(*rect([A, c]), deemph_code=2)
+    assert r["eye_pd_v"] == pytest.approx([(1 - w) * A / 3 - w * c] * 3, abs=1e-6)
+    r = eye.link(*rect([A, -c]), deemph_code=2)
+    assert r["eye_pd_v"] == pytest.approx([(1 - w) * A / 3 - 2 * w * A - w * c] * 3, abs=1e-6)
+
+
+def test_half_the_pulse_halves_the_eyes():
+    full, half = eye.link(*rc_pulse()), eye.link(*rc_pulse(amplitude=A / 2))
+    assert half["eye_v"] == pytest.approx(full["eye_v"] / 2, rel=1e-6)
+    assert half["eye_pd_v"] == pytest.approx(full["eye_pd_v"] / 2, rel=1e-6)
+    assert np.all(half["eye_widths_ui"] < full["eye_widths_ui"])          # same noise, smaller eye
+
+
+def test_statistical_tail_against_the_normal_integral():
+    """Flat main cursor, one post-cursor a, noise sigma, no jitter: the middle eye's BER at threshold 0
+    is mean over y' of Phi(-(h_0/3 + y' a)/sigma)."""
+    h0, a, sigma = 0.024, 0.001, 1e-3
+    stat = eye.statistical_eye(pulse.step_from_pulse(*rect([2 * h0, 2 * a])), rj_rms_s=0.0, noise_rms_v=sigma)
+    expected = np.mean([ndtr(-(h0 / 3 + y * a) / sigma) for y in pulse.symbol_levels()])
+    assert stat["thresholds_v"][1] == pytest.approx(0, abs=1e-9)
+    assert stat["ber"][1, 128] == pytest.approx(expected, rel=0.05)      # ~2e-12
+    assert stat["ber"][0, 128] == pytest.approx(expected, rel=0.05)      # uniform levels: equal eyes
+
+
+def test_width_of_unequal_eyes_worst_in_both_orders():
+    small_upper = [-0.12, -0.04, 0.04, 0.09]
+    small_lower = [-0.09, -0.04, 0.04, 0.12]
+    up, low = eye.link(*rc_pulse(), levels_v=small_upper), eye.link(*rc_pulse(), levels_v=small_lower)
+    assert up["eye_width_worst"] == "upper" and low["eye_width_worst"] == "lower"
+    assert up["eye_width_ui"] == pytest.approx(low["eye_width_ui"], abs=1e-6)
+    assert up["eye_width_ui"] == pytest.approx(up["eye_widths_ui"].min())
+    assert up["eye_v"][2] < up["eye_v"][0] and low["eye_v"][0] < low["eye_v"][2]
+    assert up["eye_pd_v"] == pytest.approx(low["eye_pd_v"][::-1], abs=1e-9)    # PRBS7 is not its own mirror
+
+
+def test_duty_distortion_costs_its_edge_offset_either_way():
+    d = 4e-12
+    ideal = eye.link(*rect([A]))["eye_width_ui"]
+    for widths in ([UI_S + d, UI_S - d] * 2, [UI_S - d, UI_S + d] * 2):
+        r = eye.link(*rect([A]), ui_widths_s=widths)
+        assert r["eye_width_ui"] == pytest.approx(ideal - d / UI_S, abs=0.006)
+        rows = dict((item, value) for item, value, _ in r["timing_budget"])
+        assert rows["DJ, quarter-phase skew and duty"] == pytest.approx([d / UI_S] * 3)
+
+
+def test_a_shut_eye_has_no_width():
+    r = eye.link(*rect([A, 0.09]))                                       # the post-cursor shuts every eye
+    assert r["eye_width_ui"] == 0.0 and np.all(r["eye_pd_v"] < 0)
+
+
+def test_open_width_reads_and_refuses():
+    ber = np.full(100, 1e-3)
+    ber[30:70] = 1e-20
+    assert eye.open_width_ui(ber, 100) == pytest.approx(0.40, abs=0.011)
+    for garbled in (np.full(100, 1e-20), np.array([]), np.where(ber > 0.5, ber, np.nan)):
+        with pytest.raises(MeasureError):
+            eye.open_width_ui(garbled, 100)
+
+
+def test_plot_writes_a_small_png(tmp_path):
+    r = eye.link(*rc_pulse(), map_points=60)
+    path = tmp_path / "eye.png"
+    eye.plot(r, path, "test")
+    assert 5_000 < path.stat().st_size < 150_000
+
+
+@pytest.mark.parametrize("call", [
+    lambda: eye.link([], []),
+    lambda: eye.link(rect([A])[0], np.full(rect([A])[0].size, np.nan)),
+    lambda: eye.link(rect([A])[0][:-3], rect([A])[1]),
+    lambda: eye.link(np.sort(rect([A])[0])[::-1], rect([A])[1]),
+    lambda: eye.link(*rect([A]), kind="impulse"),
+    lambda: eye.link(*rect([A]), deemph_code=-1),
+    lambda: eye.link(*rect([A]), levels_v=[0.1, 0.2, np.nan, 0.3]),
+    lambda: eye.link(*rect([A]), ui_widths_s=[UI_S, UI_S]),
+    lambda: eye.link(*rect([A]), noise_rms_v=-1e-3),
+    lambda: eye.plot(eye.link(*rect([A])), "/tmp/never.png", "no map"),
+])
+def test_garbled_inputs_fail(call):
+    with pytest.raises(MeasureError):
+        call()

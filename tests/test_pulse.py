@@ -1,0 +1,142 @@
+"""Tests of the pulse arithmetic (model/pulse.py) on responses with known cursors."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import pulse  # noqa: E402
+from model.pulse import UI_S, MeasureError, rx  # noqa: E402
+
+DT = UI_S / 256                            # edges on the grid: the pulse is exactly 1 UI wide
+T_EDGE = 6.4 * UI_S
+
+
+def rect(cursors_v, t_end=2e-9):
+    """A record of one symbol's response: cursors_v[m] held over UI m from T_EDGE (0 before and after)."""
+    t = np.arange(0, t_end, DT)
+    v = np.zeros_like(t)
+    for m, c in enumerate(cursors_v):
+        v[(t >= T_EDGE + m * UI_S) & (t < T_EDGE + (m + 1) * UI_S)] = c
+    return t, v
+
+
+def rc_step(tau_s=15e-12, t_end=3e-9, final_v=0.25):
+    t = np.arange(0, t_end, DT)
+    return t, final_v * np.where(t > T_EDGE, 1 - np.exp(-(t - T_EDGE) / tau_s), 0.0)
+
+
+def main_cursors(step, phase_ui=0.5, widths=None, taps=(1.0, 0.0)):
+    h, j = pulse.cursors_v(step, [phase_ui * UI_S], widths, taps)
+    return {int(k): h[:, 0, i] for i, k in enumerate(j)}
+
+
+def test_lane_symbols_are_rx_prbs7():
+    s = pulse.lane_symbols()
+    assert s.size == 127 and np.array_equal(s, rx.gray_levels(rx.prbs7(254)))
+
+
+def test_step_from_pulse_recovers_a_known_step():
+    t, s = rc_step()
+    p = s - np.interp(t - UI_S, t, s, left=0)
+    step = pulse.step_from_pulse(t, p)
+    assert step.final_v == pytest.approx(0.25, rel=1e-4)
+    assert step.at(T_EDGE + 30e-12) == pytest.approx(0.25 * (1 - np.exp(-2)), rel=2e-3)
+    assert step.pulse(np.array([T_EDGE + UI_S + 30e-12]))[0] == pytest.approx(
+        0.25 * (np.exp(-(UI_S + 30e-12) / 15e-12) * (np.exp(UI_S / 15e-12) - 1)), rel=2e-3)
+
+
+def test_step_record_and_pulse_record_agree():
+    t, s = rc_step()
+    p = s - np.interp(t - UI_S, t, s, left=0)
+    a, b = pulse.step_from_record(t, s), pulse.step_from_pulse(t, p)
+    probe = np.linspace(0.4e-9, 1.5e-9, 50)
+    assert np.abs(a.at(probe) - b.at(probe)).max() < 1e-4
+
+
+def test_ideal_pulse_cursors():
+    step = pulse.step_from_pulse(*rect([0.24]))
+    h = main_cursors(step)
+    assert h[0] == pytest.approx([0.12] * 4, abs=1e-9)            # a unit symbol: half the 0-to-3 pulse
+    assert all(np.allclose(v, 0, atol=1e-9) for k, v in h.items() if k != 0)
+
+
+def test_post_cursor_and_its_sign():
+    for post in (0.02, -0.02):
+        h = main_cursors(pulse.step_from_pulse(*rect([0.24, post])))
+        assert h[1] == pytest.approx([post / 2] * 4, abs=1e-9)
+        assert h[-1] == pytest.approx([0] * 4, abs=1e-9)
+
+
+def test_deemphasis_moves_the_post_cursor_by_w():
+    step = pulse.step_from_pulse(*rect([0.24]))
+    for code in range(4):
+        w = code / 24
+        h = main_cursors(step, taps=pulse.deemph_taps(code))
+        assert h[0] == pytest.approx([0.12 * (1 - w)] * 4, abs=1e-9)
+        assert h[1] == pytest.approx([-0.12 * w] * 4, abs=1e-9)
+    with pytest.raises(MeasureError):
+        pulse.deemph_taps(4)
+
+
+def test_superposition_is_the_cursor_sum():
+    """At mid-UI each sample is y[n] h_0 + y[n-1] h_1, with the post-cursor's sign."""
+    for post in (0.03, -0.03):
+        step = pulse.step_from_pulse(*rect([0.24, post]))
+        symbols = pulse.lane_symbols()
+        t, v, sent, t_first = pulse.superposed(step, symbols, count=40)
+        samples = rx.fold(t, v, t_first, 40, UI_S, 64)[:, 32]
+        y = pulse.symbol_levels()
+        shift, errors = rx.align(sent, symbols)
+        previous = y[symbols[(shift + np.arange(40) - 1) % 127]]
+        assert errors == 0 and samples == pytest.approx(y[sent] * 0.12 + previous * post / 2, abs=1e-9)
+
+
+def test_superposition_with_deemphasis():
+    step = pulse.step_from_pulse(*rect([0.24]))
+    t, v, sent, t_first = pulse.superposed(step, [0, 3, 3, 0, 1, 2], taps=pulse.deemph_taps(3), count=12)
+    samples = rx.fold(t, v, t_first, 12, UI_S, 64)[:, 32]
+    y = pulse.symbol_levels()
+    d = (1 - 1 / 8) * y[sent] - 1 / 8 * y[np.roll(sent, 1)]        # the pattern repeats every 6
+    assert samples == pytest.approx(d * 0.12, abs=1e-9)
+
+
+def test_edge_offsets_of_duty_and_their_sign():
+    d = 4e-12
+    assert pulse.edge_offsets_s([UI_S + d, UI_S - d] * 2) == pytest.approx([0, d, 0, d], abs=1e-18)
+    assert pulse.edge_offsets_s([UI_S - d, UI_S + d] * 2) == pytest.approx([0, -d, 0, -d], abs=1e-18)
+    # class 1 starts d late: just after the nominal edge it still holds the symbol before
+    step = pulse.step_from_pulse(*rect([0.24]))
+    h, j = pulse.cursors_v(step, [d / 2], [UI_S + d, UI_S - d] * 2)
+    main, before = h[:, 0, j == 0][:, 0], h[:, 0, j == 1][:, 0]
+    assert main == pytest.approx([0.12, 0, 0.12, 0], abs=1e-6)
+    assert before == pytest.approx([0, 0.12, 0, 0.12], abs=1e-6)
+
+
+def test_symbol_levels():
+    assert pulse.symbol_levels() == pytest.approx([-1, -1 / 3, 1 / 3, 1])
+    assert pulse.symbol_levels([-0.12, -0.05, 0.04, 0.12]) == pytest.approx([-1, -0.05 / 0.12, 0.04 / 0.12, 1])
+
+
+@pytest.mark.parametrize("call", [
+    lambda: pulse.step_from_pulse([], []),
+    lambda: pulse.step_from_pulse(rect([0.24])[0], np.where(rect([0.24])[0] > 1e-9, np.nan, rect([0.24])[1])),
+    lambda: pulse.step_from_pulse(rect([0.24])[0][:-1], rect([0.24])[1]),              # wrong length
+    lambda: pulse.step_from_pulse(rect([0.24])[0][::-1], rect([0.24])[1]),             # time falls
+    lambda: pulse.step_from_pulse(*rect([0.24], t_end=0.6e-9)),                        # cut short
+    lambda: pulse.step_from_pulse(rect([-0.24])[0], rect([-0.24])[1]),                 # swapped sign
+    lambda: pulse.step_from_pulse(*rect([0.24, 0.24, 0.24], t_end=0.74e-9)),           # not back at rest
+    lambda: pulse.step_from_record(rc_step()[0], -rc_step()[1]),                       # a falling step
+    lambda: pulse.step_from_record(*rc_step(tau_s=1e-9)),                              # not settled
+    lambda: pulse.edge_offsets_s([UI_S] * 3),
+    lambda: pulse.edge_offsets_s([UI_S, UI_S, UI_S, 1.1 * UI_S]),                      # not 4 UI
+    lambda: pulse.edge_offsets_s([UI_S, np.nan, UI_S, UI_S]),
+    lambda: pulse.symbol_levels([0.1, 0.05, 0.2, 0.3]),
+    lambda: pulse.symbol_levels([0.1, 0.2, 0.3]),
+    lambda: pulse.superposed(pulse.step_from_pulse(*rect([0.24])), []),
+    lambda: pulse.superposed(pulse.step_from_pulse(*rect([0.24])), [0, 1, 4]),
+])
+def test_garbled_inputs_fail(call):
+    with pytest.raises(MeasureError):
+        call()
