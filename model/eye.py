@@ -263,16 +263,17 @@ def plot(result, path, title):
     if "map_ber" not in result:
         raise MeasureError("plot: the result holds no statistical eye (link(..., map_points=...))")
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=80)
-    contours = left.contour(result["phases_ui"], result["map_v"] * 1e3, np.log10(result["map_ber"]),
-                            levels=[-12, -9, -6, -3], colors=["k", "tab:blue", "tab:green", "tab:orange"],
-                            linewidths=0.8)
-    left.clabel(contours, fmt=lambda v: f"1e{v:.0f}", fontsize=6)
+    log_ber = np.log10(np.maximum(result["map_ber"], 1e-15))
+    filled = left.contourf(result["phases_ui"], result["map_v"] * 1e3, log_ber, levels=[-15, -12, -9, -6, -3, 0],
+                           cmap="viridis")
+    left.contour(result["phases_ui"], result["map_v"] * 1e3, log_ber, levels=[-12], colors="w", linewidths=0.8)
+    fig.colorbar(filled, ax=left, label="log10 BER")
     left.set_xlabel("phase (UI)")
     left.set_ylabel("differential voltage (mV)")
     for name, row in zip(EYES, result["ber"]):
-        right.semilogy(result["phases_ui"], np.maximum(row, 1e-18), label=name, lw=0.9)
+        right.semilogy(result["phases_ui"], np.maximum(row, 1e-15), label=name, lw=0.9)
     right.axhline(BER_TARGET, color="k", lw=0.6, ls="--")
-    right.set_ylim(1e-18, 1)
+    right.set_ylim(1e-15, 1)
     right.set_xlabel("phase (UI)")
     right.set_ylabel("BER")
     right.legend(fontsize=7)
@@ -280,3 +281,32 @@ def plot(result, path, title):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def channel_only(deemph_code=0):
+    """The channel's own eye: an ideal driver (20 ps edges, 250 mVppd at the receiver) into the exact line."""
+    from model import channel
+    t = np.arange(0, 3e-9, 0.5e-12)
+    dc = abs(channel.sdd21_exact(np.array([1.0]))[0])
+    return link(t, channel.pulse_response(t, amplitude_v=2 * 0.125 / dc * 2), deemph_code=deemph_code, map_points=160)
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="the channel's own eye with an ideal driver (model)")
+    parser.add_argument("--deemph", type=int, default=0)
+    parser.add_argument("--plot", help="write the statistical eye and bathtubs here (PNG)")
+    args = parser.parse_args(argv)
+    r = channel_only(args.deemph)
+    for k, name in enumerate(EYES):
+        print(f"eye_{name}_mv = {r['eye_v'][k] * 1e3:.2f}")
+        print(f"eye_pd_{name}_mv = {r['eye_pd_v'][k] * 1e3:.2f}")
+        print(f"eye_width_{name}_ui = {r['eye_widths_ui'][k]:.4f}")
+    print(budget.markdown(r["voltage_budget"], 1e3, "mV", 1))
+    print(budget.markdown(r["timing_budget"]))
+    if args.plot:
+        plot(r, args.plot, f"channel only, ideal driver, de-emphasis {args.deemph}/24 (model)")
+
+
+if __name__ == "__main__":
+    main()
