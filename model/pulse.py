@@ -23,15 +23,30 @@ centre, between its 50 % crossings, at phi = UI/2), symbol n - j sends y h_kj(ph
 j = 0 is the main cursor, j > 0 post-cursors; with de-emphasis h_kj -> (1 - w) h_kj - w h_k(j-1).
 Times in seconds, voltages in volts. Every function raises rx.MeasureError on an input it can't use.
 """
+import importlib.util
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import rx  # noqa: E402
+RX_PATH = Path(__file__).resolve().parent.parent / "benches" / "rx.py"
 
+
+def lane_receiver():
+    """benches/rx.py, the lane bench's receiver, loaded by path: benches/ on sys.path would hide this package
+    behind benches/model.py. One module object, so its MeasureError is the bench's own."""
+    module = sys.modules.get("rx")
+    if module is not None and Path(getattr(module, "__file__", "")).resolve() == RX_PATH:
+        return module
+    spec = importlib.util.spec_from_file_location("rx", RX_PATH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    sys.modules.setdefault("rx", module)
+    return module
+
+
+rx = lane_receiver()
 MeasureError = rx.MeasureError
 UI_S = rx.UI_S
 POINTS_PER_UI = 256             # the response's grid: 0.31 ps
