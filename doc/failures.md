@@ -181,3 +181,17 @@ block; figures are from the schematic runs named.
 - benches/model.py shadows the package model/ wherever benches/ comes first on sys.path (several tests
   put it there), and cocotb hands that path to the simulator's Python. Fix: the bench, its cases and the
   plant's tests load model/trim_plant.py and benches/rx.py by path.
+
+## Link model (model/pulse.py, model/eye.py, model/budget.py)
+
+- The eye width, read over phases [0, UI), failed on an ideal one-UI pulse: its eye stays open up to the
+  closing edge at exactly 1 UI, which that grid leaves out. Fix: the bathtub spans [0, UI] inclusive, the
+  jitter's rows reach 8 sigma past both ends, and an eye still open at an end fails rather than reading short.
+- A 78.125 ps test pulse drawn on a 0.25 ps grid is 78.0 or 78.25 ps wide; summed into a step it left
+  glitches of 0.05 V at each UI multiple, and the statistical eye took 20 cursors that are not there.
+  Fix: the step is summed on a grid of width/256, and a pulse record must be the width it is declared.
+- The noise, convolved bin by bin (8 sigma, 0.1 mV bins), took most of a 4 s statistical eye. Fix: the
+  convolution by FFT; its round-off (about 1e-17 a bin) sits far below the 1e-12 tails, checked against
+  the normal integral on a pulse with one known post-cursor.
+- With de-emphasis, a post-cursor that w cancels exactly still leaves -w h_1 as a second post-cursor;
+  the first test's expected eye left it out. Fix: the test holds the FIR's whole output.
