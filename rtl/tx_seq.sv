@@ -31,12 +31,9 @@ module tx_seq (
   localparam logic [2:0]  Samples       = 3'd5;
   localparam logic [2:0]  Majority      = 3'd3;
   localparam logic [2:0]  MaxPasses     = 3'd4;
-  // a trim unit moves its level by 1/216 of the differential swing (the legs' weights); the errors
-  // below are 3x the level error, so the step in units is 72 x error / swing
-  localparam logic [6:0]  UnitGain      = 7'd72;
 
   typedef enum logic [3:0] {
-    StOff, StWait, StSym, StSearch, StCalc, StLoad, StDiv, StStep, StDone
+    StOff, StWait, StSym, StSearch, StCalc, StErr, StAbs, StLoad, StDiv, StStep, StDone
   } state_e;
 
   state_e      state_q, state_d;
@@ -56,6 +53,7 @@ module tx_seq (
   logic [2:0]  smp_q, smp_d;
   logic [2:0]  ones_q, ones_d;
   logic        armed_q, armed_d;
+  logic        fin_q, fin_d;
   logic [7:0]  dac_q, dac_d;
   logic        pad_q, pad_d;
   logic        swap_q, swap_d;
@@ -63,12 +61,18 @@ module tx_seq (
   logic        res_we;
   logic [3:0]  res_idx;
   logic [7:0]  res_val;
-  logic [19:0] num_q, num_d;
+  logic [19:0] num_q, num_d, den_q, den_d;
+  logic [20:0] diff_q, diff_d;
+  logic        half_q, half_d;
+  logic [12:0] mag_q, mag_d;
+  logic        neg_q, neg_d;
   logic [5:0]  quo_q, quo_d;
   logic [2:0]  dstep_q, dstep_d;
   logic        dsel_q, dsel_d;
   logic signed [7:0] dup_q, dup_d, ddn_q, ddn_d;
   logic signed [4:0] tu_q, tu_d, td_q, td_d;
+  logic signed [10:0] vd_q [4];
+  logic        vd_we;
   logic signed [12:0] e_up_q, e_up_d, e_dn_q, e_dn_d;
   logic signed [10:0] sw_q, sw_d;
   logic        trained_q, trained_d;
@@ -94,6 +98,7 @@ module tx_seq (
 
   // differential levels in half dac codes: each pad level is the sum of its straight and
   // swapped search, so the comparator offset cancels; res index {symbol, pad, swap}
+  // one adder level a cycle or two from here to the trim step
   logic signed [10:0] vd [4];
   logic signed [12:0] e_up, e_dn;
   logic signed [10:0] swing_hc;
@@ -103,24 +108,23 @@ module tx_seq (
             - $signed({3'd0, res_q[4*k+2]}) - $signed({3'd0, res_q[4*k+3]});
     end
     // targets at 1/3 and 2/3 from vd(0) to vd(3), times 3
-    e_dn     = 13'sd3 * 13'(vd[1]) - 13'sd2 * 13'(vd[0]) - 13'(vd[3]);
-    e_up     = 13'sd3 * 13'(vd[2]) - 13'(vd[0]) - 13'sd2 * 13'(vd[3]);
-    swing_hc = vd[3] - vd[0];
+    e_dn     = 13'sd3 * 13'(vd_q[1]) - 13'sd2 * 13'(vd_q[0]) - 13'(vd_q[3]);
+    e_up     = 13'sd3 * 13'(vd_q[2]) - 13'(vd_q[0]) - 13'sd2 * 13'(vd_q[3]);
+    swing_hc = vd_q[3] - vd_q[0];
   end
 
   // fixed-point step from the measured levels: the volts a unit moves are not known here, so the
   // error is scaled by the measured swing and the legs' weight, n = floor(72 |e| / swing + 1/4);
   // this converges for any true step between 0 and twice that weight, and a level moves only when
-  // it is 3/4 of a unit off, so a code of noise does not dither it. restoring division, a bit a cycle
-  logic        up_neg, dn_neg;
-  logic [12:0] up_abs, dn_abs;
-  logic [19:0] den_sh;
+  // it is 3/4 of a unit off, so a code of noise does not dither it. restoring division, a bit in
+  // two cycles
+  logic signed [12:0] e_sel;
+  logic [5:0]         quo_end;
+  logic signed [7:0]  delta;
   always_comb begin
-    up_neg = e_up_q[12];
-    dn_neg = e_dn_q[12];
-    up_abs = up_neg ? 13'(-e_up_q) : 13'(e_up_q);
-    dn_abs = dn_neg ? 13'(-e_dn_q) : 13'(e_dn_q);
-    den_sh = 20'({9'd0, sw_q}) << dstep_q;
+    e_sel   = dsel_q ? e_dn_q : e_up_q;
+    quo_end = {quo_q[4:0], ~diff_q[20]};
+    delta   = neg_q ? $signed({2'd0, quo_end}) : -$signed({2'd0, quo_end});
   end
 
   // narrow search window: 32 codes around the last result of the same search
@@ -157,11 +161,18 @@ module tx_seq (
     smp_d     = smp_q;
     ones_d    = ones_q;
     armed_d   = armed_q;
+    fin_d     = fin_q;
     dac_d     = dac_q;
     pad_d     = pad_q;
     swap_d    = swap_q;
     num_d     = num_q;
+    den_d     = den_q;
+    diff_d    = diff_q;
+    half_d    = half_q;
+    mag_d     = mag_q;
+    neg_d     = neg_q;
     quo_d     = quo_q;
+    vd_we     = 1'b0;
     dstep_d   = dstep_q;
     dsel_d    = dsel_q;
     dup_d     = dup_q;
@@ -222,7 +233,38 @@ module tx_seq (
       end
 
       StSearch: begin
-        if (ph_q == 2'd0) begin
+        if (fin_q) begin
+          // the search's result, a cycle after its last decision
+          fin_d  = 1'b0;
+          result = lo_q + acc_q;
+          if (result == 8'd0 || result == 8'd255) begin
+            // the level is outside the dac's span
+            state_d = StDone;
+            oor_d   = 1'b1;
+          end else if (narrow_q && (acc_q == 8'd0 || acc_q == 8'd31)) begin
+            // the level left the window: search the whole span again
+            narrow_d = 1'b0;
+            lo_d     = '0;
+            bit_d    = 3'd7;
+            acc_d    = '0;
+          end else begin
+            res_we  = 1'b1;
+            res_val = result;
+            if (sel_q != 2'd3) begin
+              sel_d    = sel_q + 2'd1;
+              narrow_d = (pass_q != 3'd1);
+              lo_d     = (pass_q != 3'd1) ? window_lo(res_q[{sym, sel_q + 2'd1}]) : 8'd0;
+              bit_d    = (pass_q != 3'd1) ? 3'd4 : 3'd7;
+              acc_d    = '0;
+            end else if (sidx_q != last_idx) begin
+              sidx_d  = sidx_q + 2'd1;
+              state_d = StSym;
+              timer_d = '0;
+            end else begin
+              state_d = StCalc;
+            end
+          end
+        end else if (ph_q == 2'd0) begin
           if (!armed_q) begin
             armed_d = 1'b1;
             dac_d   = lo_q + (acc_q | (8'd1 << bit_q));
@@ -242,79 +284,70 @@ module tx_seq (
               bit_d = bit_q - 3'd1;
               dac_d = lo_q + (acc_n | (8'd1 << (bit_q - 3'd1)));
             end else begin
-              result = lo_q + acc_n;
-              if (result == 8'd0 || result == 8'd255) begin
-                // the level is outside the dac's span
-                state_d = StDone;
-                oor_d   = 1'b1;
-              end else if (narrow_q && (acc_n == 8'd0 || acc_n == 8'd31)) begin
-                // the level left the window: search the whole span again
-                narrow_d = 1'b0;
-                lo_d     = '0;
-                bit_d    = 3'd7;
-                acc_d    = '0;
-                armed_d  = 1'b0;
-              end else begin
-                res_we  = 1'b1;
-                res_val = result;
-                armed_d = 1'b0;
-                if (sel_q != 2'd3) begin
-                  sel_d    = sel_q + 2'd1;
-                  narrow_d = (pass_q != 3'd1);
-                  lo_d     = (pass_q != 3'd1) ? window_lo(res_q[{sym, sel_q + 2'd1}]) : 8'd0;
-                  bit_d    = (pass_q != 3'd1) ? 3'd4 : 3'd7;
-                  acc_d    = '0;
-                end else if (sidx_q != last_idx) begin
-                  sidx_d  = sidx_q + 2'd1;
-                  state_d = StSym;
-                  timer_d = '0;
-                end else begin
-                  state_d = StCalc;
-                end
-              end
+              fin_d   = 1'b1;
+              armed_d = 1'b0;
             end
           end
         end
       end
 
-      // errors and swing registered, then the division
+      // differential levels, then errors and swing, then each error's magnitude
       StCalc: begin
+        vd_we   = 1'b1;
+        dsel_d  = 1'b0;
+        state_d = StErr;
+      end
+
+      StErr: begin
         e_up_d  = e_up;
         e_dn_d  = e_dn;
         sw_d    = swing_hc;
-        state_d = StLoad;
+        state_d = StAbs;
       end
 
-      StLoad: begin
+      StAbs: begin
         if (sw_q <= 11'sd0) begin
           state_d = StDone;
           oor_d   = 1'b1;
         end else begin
-          state_d = StDiv;
-          dsel_d  = 1'b0;
-          dstep_d = 3'd5;
-          quo_d   = '0;
-          num_d   = 20'(up_abs) * 20'(UnitGain) + 20'({11'd0, sw_q[10:2]});
+          neg_d   = e_sel[12];
+          mag_d   = e_sel[12] ? 13'(-e_sel) : 13'(e_sel);
+          state_d = StLoad;
         end
       end
 
+      // a trim unit moves its level by 1/216 of the differential swing (the legs' weights), and
+      // the errors are 3x the level error: 72 |e| = 64 |e| + 8 |e|
+      StLoad: begin
+        num_d   = {1'b0, mag_q, 6'd0} + {4'd0, mag_q, 3'd0} + {11'd0, sw_q[10:2]};
+        den_d   = {4'd0, sw_q[10:0], 5'd0};
+        quo_d   = '0;
+        dstep_d = 3'd5;
+        half_d  = 1'b0;
+        state_d = StDiv;
+      end
+
+      // a quotient bit in two cycles: subtract, then keep or restore
       StDiv: begin
-        if (num_q >= den_sh) begin
-          num_d        = num_q - den_sh;
-          quo_d        = quo_q | (6'd1 << dstep_q);
-        end
-        dstep_d = dstep_q - 3'd1;
-        if (dstep_q == 3'd0) begin
-          // positive codes raise their level
-          if (!dsel_q) begin
-            dup_d   = up_neg ? $signed({2'd0, quo_d}) : -$signed({2'd0, quo_d});
-            dsel_d  = 1'b1;
-            dstep_d = 3'd5;
-            quo_d   = '0;
-            num_d   = 20'(dn_abs) * 20'(UnitGain) + 20'({11'd0, sw_q[10:2]});
-          end else begin
-            ddn_d   = dn_neg ? $signed({2'd0, quo_d}) : -$signed({2'd0, quo_d});
-            state_d = StStep;
+        if (!half_q) begin
+          diff_d = {1'b0, num_q} - {1'b0, den_q};
+          half_d = 1'b1;
+        end else begin
+          half_d  = 1'b0;
+          quo_d   = quo_end;
+          num_d   = diff_q[20] ? num_q : diff_q[19:0];
+          den_d   = {1'b0, den_q[19:1]};
+          dstep_d = dstep_q - 3'd1;
+          if (dstep_q == 3'd0) begin
+            // positive codes raise their level
+            if (!dsel_q) begin
+              dup_d   = delta;
+              dsel_d  = 1'b1;
+              state_d = StAbs;
+            end else begin
+              ddn_d   = delta;
+              state_d = StStep;
+            end
           end
         end
       end
@@ -367,6 +400,7 @@ module tx_seq (
       pass_d    = 3'd1;
       sidx_d    = '0;
       armed_d   = 1'b0;
+      fin_d     = 1'b0;
       trained_d = 1'b0;
       oor_d     = 1'b0;
       tmo_d     = 1'b0;
@@ -394,10 +428,16 @@ module tx_seq (
       smp_q     <= '0;
       ones_q    <= '0;
       armed_q   <= 1'b0;
+      fin_q     <= 1'b0;
       dac_q     <= '0;
       pad_q     <= 1'b0;
       swap_q    <= 1'b0;
       num_q     <= '0;
+      den_q     <= '0;
+      diff_q    <= '0;
+      half_q    <= 1'b0;
+      mag_q     <= '0;
+      neg_q     <= 1'b0;
       quo_q     <= '0;
       dstep_q   <= '0;
       dsel_q    <= 1'b0;
@@ -431,10 +471,16 @@ module tx_seq (
       smp_q     <= smp_d;
       ones_q    <= ones_d;
       armed_q   <= armed_d;
+      fin_q     <= fin_d;
       dac_q     <= dac_d;
       pad_q     <= pad_d;
       swap_q    <= swap_d;
       num_q     <= num_d;
+      den_q     <= den_d;
+      diff_q    <= diff_d;
+      half_q    <= half_d;
+      mag_q     <= mag_d;
+      neg_q     <= neg_d;
       quo_q     <= quo_d;
       dstep_q   <= dstep_d;
       dsel_q    <= dsel_d;
@@ -451,14 +497,24 @@ module tx_seq (
     end
   end
 
-  // level results
+  // level results and differential levels
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 16; i++) begin
         res_q[i] <= '0;
       end
-    end else if (res_we) begin
-      res_q[res_idx] <= res_val;
+      for (int k = 0; k < 4; k++) begin
+        vd_q[k] <= '0;
+      end
+    end else begin
+      if (res_we) begin
+        res_q[res_idx] <= res_val;
+      end
+      if (vd_we) begin
+        for (int k = 0; k < 4; k++) begin
+          vd_q[k] <= vd[k];
+        end
+      end
     end
   end
 
