@@ -76,7 +76,8 @@ def isi_pdf(isi_v, y, dv_v):
     """Distribution of X = sum_j y_j h_j on bins v_b = (b - half) dv, one row per phase: (pdf, half).
 
     Each cursor's four-point distribution is convolved in, smallest first so the bins grow with the
-    reach, its values split linearly between the two nearest bins."""
+    reach, its values split linearly between the two nearest bins. A split adds at most dv^2/4 of
+    variance: at 0.1 mV bins a width reads about 0.001 UI below its value at 0.05 mV bins."""
     isi = np.asarray(isi_v, dtype=float)
     pdf, half = np.ones((isi.shape[0], 1)), 0
     for h in isi.T[np.argsort(np.abs(isi).max(axis=0))]:
@@ -223,9 +224,9 @@ def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=N
 
     t_s, pulse_v: the differential receiver voltage for one symbol 3 in 0s (kind 'pulse', of width_s) or a
     0-to-3 step (kind 'step'), de-emphasis off; ui_widths_s: the four quarter-phase unit intervals (None:
-    equal); levels_v: the four static differential levels at the receiver (None: uniform); deemph_code
-    0..3 (n/24); symbols: levels 0..3, repeated (None: the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a
-    fraction (None: not given). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
+    equal; symbol n of the pattern lasts ui_widths_s[n mod 4]); levels_v: the four static differential
+    levels at the receiver (None: uniform); deemph_code 0..3 (n/24); symbols: levels 0..3, repeated (None:
+    the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a fraction (None: not given). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
     middle, upper]), eye_pd_v and eye_pd_phase_ui (peak distortion), eye_widths_ui, eye_width_ui and
     eye_width_worst (the worst eye at BER 1e-12, an estimate), ber and phases_ui (bathtubs),
     thresholds_v, voltage_budget and timing_budget (rows), step_final_v, and map_v, map_ber if map_points."""
