@@ -21,6 +21,8 @@ centre, between its 50 % crossings, at phi = UI/2), symbol n - j sends y h_kj(ph
     h_kj(phi) = [s(t_0 + phi + j UI - e_(k-j)) - s(t_0 + phi + (j-1) UI - e_(k-j+1))] / 2
 
 j = 0 is the main cursor, j > 0 post-cursors; with de-emphasis h_kj -> (1 - w) h_kj - w h_k(j-1).
+y of each symbol is its static level at the receiver, normalised so that levels 0 and 3 are -1 and 1
+(the trims' inner levels carry through; the post group is taken to follow the same levels).
 Times in seconds, voltages in volts. Every function raises rx.MeasureError on an input it can't use.
 """
 import importlib.util

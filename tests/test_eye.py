@@ -131,6 +131,7 @@ def test_plot_writes_a_small_png(tmp_path):
 
 @pytest.mark.parametrize("call", [
     lambda: eye.link([], []),
+    lambda: eye.link(None, None),
     lambda: eye.link(rect([A])[0], np.full(rect([A])[0].size, np.nan)),
     lambda: eye.link(rect([A])[0][:-3], rect([A])[1]),
     lambda: eye.link(np.sort(rect([A])[0])[::-1], rect([A])[1]),
