@@ -140,3 +140,30 @@ def test_symbol_levels():
 def test_garbled_inputs_fail(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def test_superposition_equals_a_filtered_symbol_train():
+    """Skewed widths and de-emphasis: the superposed wave against the Thevenin level d(t), built edge by edge,
+    through the same single pole by its own recursion."""
+    tau, amp, widths, code = 20e-12, 0.25, [80e-12, 76e-12, 79e-12, 77.5e-12], 3
+    t, s = rc_step(tau_s=tau, final_v=amp)
+    step = pulse.step_from_record(t, s)
+    symbols = pulse.lane_symbols()
+    tw, v, sent, t_first = pulse.superposed(step, symbols, widths, pulse.deemph_taps(code), count=24)
+    # the train: d[n] over [T_n, T_n+1), edges from the widths, held at d[0] before symbol 0
+    scale = 4 * UI_S / sum(widths)
+    n = np.arange(int((tw[-1] - step.t_s[0]) / UI_S) + 8)
+    edges = T_EDGE + np.concatenate([[0], np.cumsum(np.array(widths)[n % 4] * scale)])[:-1]
+    y = pulse.symbol_levels()[symbols[n % symbols.size]]
+    d = (1 - code / 24) * y - code / 24 * y[np.r_[-1, 0:y.size - 1]]
+    d[0] = (1 - code / 24) * y[0] - code / 24 * y[0]
+    dt = 0.05e-12
+    grid = np.arange(0, tw[-1] - step.t_s[0] + T_EDGE + 1e-12, dt)
+    source = d[np.clip(np.searchsorted(edges, grid, side="right") - 1, 0, None)] * amp / 2
+    out = np.empty_like(grid)
+    out[0] = source[0]
+    decay = np.exp(-dt / tau)
+    for i in range(1, grid.size):
+        out[i] = out[i - 1] * decay + source[i] * (1 - decay)
+    direct = np.interp(tw - step.t_s[0], grid, out)
+    assert np.abs(v - direct).max() < 2e-4 * amp
