@@ -32,7 +32,7 @@ rx = _load("lane_rx", ROOT / "benches" / "rx.py")      # the lane's own prbs7 an
 TrimPlant, load_table, rlm = trim_plant.TrimPlant, trim_plant.load_table, trim_plant.rlm
 
 HALF_SCLK_PS = 312.5                 # ck0 period: sclk = ck0 / 2, wclk = ck0 / 4
-DIVIDER_START_PS = 3 * 2 * HALF_SCLK_PS   # clkdiv's first sclk edge: the third ck0 edge after release
+DIVIDER_START_PS = 3 * HALF_SCLK_PS   # clkdiv's first sclk edge: the third ck0 edge after release
 TRAIN_LIMIT_US = 20.0
 TIMEOUT_US = 8.0
 RLM_MIN = 0.95
