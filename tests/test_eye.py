@@ -145,3 +145,30 @@ def test_plot_writes_a_small_png(tmp_path):
 def test_garbled_inputs_fail(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def test_statistical_eye_against_monte_carlo():
+    """Skewed widths, de-emphasis, noise and jitter large enough for BER 1e-3..1e-1: the statistical eye's
+    bathtubs against random symbols sampled one by one (seeded; 80 000 symbols, >= 300 errors a point)."""
+    widths, taps, noise, rj = [80e-12, 76e-12, 79e-12, 77.5e-12], pulse.deemph_taps(2), 6e-3, 3e-12
+    step = pulse.step_from_pulse(*rc_pulse())
+    stat = eye.statistical_eye(step, widths, taps, None, noise, rj, phases=64)
+    rng = np.random.default_rng(7)
+    n = 80_000
+    y = pulse.symbol_levels()
+    sym = rng.integers(0, 4, n + 64)
+    d = taps[0] * y[sym] + taps[1] * y[np.roll(sym, 1)]
+    e = pulse.edge_offsets_s(widths)
+    t0 = step.centre_s() - UI_S / 2
+    idx = np.arange(32, n + 32)
+    for p, eyes in ((16, (0, 1, 2)), (18, (1,)), (22, (0, 2))):      # on the left slope of each eye
+        t = t0 + idx * UI_S + p * UI_S / 64 + rng.normal(0, rj, n)
+        v = rng.normal(0, noise, n)
+        for j in range(-8, 26):
+            m = idx - j
+            start, end = m * UI_S + e[m % 4], (m + 1) * UI_S + e[(m + 1) % 4]
+            v += d[m] * (step.at(t - start) - step.at(t - end)) / 2
+        for i in eyes:
+            theta = stat["thresholds_v"][i]
+            wrong = np.where(sym[idx] == i + 1, v < theta, v > theta)[np.isin(sym[idx], (i, i + 1))]
+            assert wrong.mean() == pytest.approx(stat["ber"][i, p], rel=0.15), (p, i)
