@@ -11,8 +11,8 @@ left is the peak-distortion eye less noise and ripple. Timing, per eye (UI):
     left = 1 - 2 Q sigma_RJ - DJ - ISI and noise
     DJ = max e_k - min e_k (the quarter phases' edge offsets)    ISI and noise = 1 - width(ideal edges, no RJ)
 
-beside the statistical eye's own width with all of them at once (the rows don't add exactly: RJ and DJ
-close an eye that ISI has already sloped). Q = 7.03 at 1e-12.
+beside the statistical eye's own width with all of them at once, which is wider than left: on the
+sloped edges that ISI leaves, RJ and DJ cost less than their full size. Q = 7.03 at 1e-12.
 """
 import numpy as np
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.special import ndtr
+from scipy.special import ndtr, ndtri
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import eye, pulse  # noqa: E402
@@ -35,7 +35,6 @@ def rc_pulse(tau_s=25e-12, amplitude=A, t_end=2e-9):
 
 def rj_width_ui(out_of_eye_ber=0.375):
     """Width of an ideal eye closed only by RJ: 1 UI less 2 x the phase where g-tail x BER reaches 1e-12."""
-    from scipy.special import ndtri
     return 1 - 2 * -ndtri(1e-12 / out_of_eye_ber) * eye.RJ_RMS_S / UI_S
 
 
