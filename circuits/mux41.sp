@@ -4,20 +4,20 @@
 * lane selects into z
 Nc0p1 c0p d0 vdd vdd pmos_lvt l=20n nfin=3      ; 3 fins: pulls z up against an overlapping lane (duty, mux41_edge)
 Nc0p2 z pb0 c0p vdd pmos_lvt l=20n nfin=3       ; select next to z
-Nc0n2 z p0 c0n vss nmos_lvt l=20n nfin=2        ; 2 fins into 0.9 fF: ~15 ps at tt (datapath_gates)
-Nc0n1 c0n d0 vss vss nmos_lvt l=20n nfin=2
+Nc0n2 z p0 c0n vss nmos_lvt l=20n nfin=4        ; 4 fins: pulls z down against the overlapping lane's P stack (duty, mux41_edge)
+Nc0n1 c0n d0 vss vss nmos_lvt l=20n nfin=4
 Nc1p1 c1p d1 vdd vdd pmos_lvt l=20n nfin=3      ; lane 1, as lane 0
 Nc1p2 z pb1 c1p vdd pmos_lvt l=20n nfin=3
-Nc1n2 z p1 c1n vss nmos_lvt l=20n nfin=2
-Nc1n1 c1n d1 vss vss nmos_lvt l=20n nfin=2
+Nc1n2 z p1 c1n vss nmos_lvt l=20n nfin=4
+Nc1n1 c1n d1 vss vss nmos_lvt l=20n nfin=4
 Nc2p1 c2p d2 vdd vdd pmos_lvt l=20n nfin=3      ; lane 2, as lane 0
 Nc2p2 z pb2 c2p vdd pmos_lvt l=20n nfin=3
-Nc2n2 z p2 c2n vss nmos_lvt l=20n nfin=2
-Nc2n1 c2n d2 vss vss nmos_lvt l=20n nfin=2
+Nc2n2 z p2 c2n vss nmos_lvt l=20n nfin=4
+Nc2n1 c2n d2 vss vss nmos_lvt l=20n nfin=4
 Nc3p1 c3p d3 vdd vdd pmos_lvt l=20n nfin=3      ; lane 3, as lane 0
 Nc3p2 z pb3 c3p vdd pmos_lvt l=20n nfin=3
-Nc3n2 z p3 c3n vss nmos_lvt l=20n nfin=2
-Nc3n1 c3n d3 vss vss nmos_lvt l=20n nfin=2
+Nc3n2 z p3 c3n vss nmos_lvt l=20n nfin=4
+Nc3n1 c3n d3 vss vss nmos_lvt l=20n nfin=4
 
 * phase splitter: q and qb cross together
 Nap n1 z vdd vdd pmos_lvt l=20n nfin=2          ; 2/2 into 1.1 fF (delay_inv_tt)

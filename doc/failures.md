@@ -141,6 +141,13 @@ block; figures are from the schematic runs named.
   ss_hot. Fix: each data polarity against its own clock-to-q, push-out 10 % and at least 3 ps.
 - Open: the retime flops' worst set-up margin is 0.20 UI at ss_hot (the 1-UI re-launches); a 2-fin
   master stage would widen it.
+- The crossed-corner runs (benches/crossed.py) found mux41's duty error at -1.7 to -3.9 % at the six
+  crossings, and a rerun of the locked corners gave -2.5 % at tt and -4.5 % at ss_hot (UI width error
+  3.9 and 7.0 ps), not the -0.44 % recorded above. Cause: q rises through the 2-fin NMOS select stack,
+  which pulls z down against the previous lane's 3-fin PMOS stack while their windows overlap, so q
+  rose 3.9 ps later than it fell at tt. Fix: NMOS select stacks 2 -> 4 fins: duty -0.89..+0.43 % and
+  UI width error <= 1.39 ps at the four locked corners and the six crossings, edges unchanged (14.9 ps
+  at tt, 23.9 ps at ss_hot); p_k carries 4 gate fins an instance instead of 2 (mux41_edge, schematic).
 
 ## Swing regulator (circuits/sreg.sp)
 
