@@ -160,3 +160,12 @@ def test_garbled_tables_fail(tmp_path, edit, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError, match="can't read"):
         load_table(tmp_path / "none.toml")
+
+
+def test_dac_span_check(table):
+    p = TrimPlant(table)
+    # code 0: the top level (0.1189 V) + 25 mV passes the DAC's top, 0.9 x 0.1568 V = 0.1412 V
+    assert p.in_dac_span(0) and not p.in_dac_span(0, 0.025)
+    assert p.in_dac_span(8, 0.025) and p.in_dac_span(15, 0.025)
+    # code 8: the lowest level 62.7 mV sits 36.6 mV above the DAC's floor of 26.1 mV
+    assert p.in_dac_span(8, 0.036) and not p.in_dac_span(8, 0.037)
