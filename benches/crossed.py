@@ -17,7 +17,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -37,7 +37,8 @@ class CrossedError(RuntimeError):
 
 @dataclass(frozen=True)
 class Check:
-    """One figure a deck prints, held to [low, high]; reference: no written budget, the locked corners' span."""
+    """One figure a deck prints, held to [low, high]. A reference row has no written budget: it is held to
+    the locked corners' own runs, by their largest value (upper), their span (span) or largest magnitude (abs)."""
     block: str
     deck: str
     figure: str
@@ -45,18 +46,20 @@ class Check:
     low: float = -math.inf
     high: float = math.inf
     source: str = ""
-    reference: bool = False
+    reference: str = ""
 
     def budget(self):
+        if self.reference and self.low == -math.inf and self.high == math.inf:
+            return "locked corners (not all run)"
         if self.low == self.high:
-            text = f"= {self.low:g}"
+            text = f"= {fmt(self.low)}"
         elif self.low == -math.inf:
-            text = f"<= {self.high:g}"
+            text = f"<= {fmt(self.high)}"
         elif self.high == math.inf:
-            text = f">= {self.low:g}"
+            text = f">= {fmt(self.low)}"
         else:
-            text = f"{self.low:g} .. {self.high:g}"
-        return ("locked span " if self.reference else "") + text
+            text = f"{fmt(self.low)} .. {fmt(self.high)}"
+        return ("locked corners: " if self.reference else "") + text
 
 
 ARCH = "doc/architecture.md"
@@ -68,8 +71,7 @@ CHECKS = [
           source="clkbuf: windows tile, gap or overlap a few ps at most"),
     Check("clkbuf", "clkbuf_timing", "gap_min_ps", "window overlap, worst (ps)", low=-3.0,
           source="clkbuf: windows tile, gap or overlap a few ps at most"),
-    Check("clkbuf", "clkbuf_timing", "cross_max_ps", "p against pb crossing, worst |ps|", high=1.6,
-          source="tt, ss_hot, ss_cold, ff_cold", reference=True),
+    Check("clkbuf", "clkbuf_timing", "cross_max_ps", "p against pb crossing, worst |ps|", reference="upper"),
     Check("clkdiv", "clkdiv_reset", "sclk_first_edge_cycles", "first sclk rise, ck0 edges (release at ck0 low)",
           low=3, high=3, source=f"{ARCH}, clkdiv"),
     Check("clkdiv", "clkdiv_reset", "sclk_first_edge_cycles2", "first sclk rise, ck0 edges (release at ck0 high)",
@@ -91,16 +93,42 @@ CHECKS = [
           source="datapath_chain's margins take 43.4 ps"),
     Check("retime", "retime_dff", "retime_dff_hold_ps", "flop hold (ps)", high=-13.4,
           source="datapath_chain's margins take -13.4 ps"),
-    Check("retime", "retime_dff", "retime_dff_tcq_ps", "clock-to-q (ps)", low=6.3, high=15.7,
-          source="tt, ss_hot, ss_cold, ff_cold", reference=True),
+    Check("retime", "retime_dff", "retime_dff_tcq_ps", "clock-to-q (ps)", reference="span"),
     Check("mux41", "mux41_edge", "mux41_edge_ps", "q, qb 20-80 % edge, worst (ps)", high=25.0,
           source=f"{ARCH}, budgets: final mux edge"),
-    Check("mux41", "mux41_edge", "mux41_duty_err_pct", "duty error of q (%)", low=-1.24, high=1.24,
-          source="tt, ss_hot, ss_cold, ff_cold", reference=True),
-    Check("mux41", "mux41_edge", "mux41_ui_err_ps", "UI width error on q, worst (ps)", high=1.9,
-          source="tt, ss_hot, ss_cold, ff_cold", reference=True),
-    Check("mux41", "mux41_edge", "mux41_skew_ps", "q against qb crossing, worst (ps)", high=0.68,
-          source="tt, ss_hot, ss_cold, ff_cold", reference=True),
+    Check("mux41", "mux41_edge", "mux41_duty_err_pct", "duty error of q (%)", reference="abs"),
+    Check("mux41", "mux41_edge", "mux41_ui_err_ps", "UI width error on q, worst (ps)", reference="upper"),
+    Check("mux41", "mux41_edge", "mux41_skew_ps", "q against qb crossing, worst (ps)", reference="upper"),
+    # regulators
+    *[Check("sreg", "sreg_dc", f"vs_err_pct_c{c}", f"V_s error, code {c} (%)", low=-2.0, high=2.0,
+            source=f"{ARCH}, budgets: swing, V_s +-2 %") for c in (0, 8, 15)],
+    Check("sreg", "sreg_dc", "ibr_err_pct_c8", "ib_r against V_s / R_ext, code 8 (%)", low=-1.0, high=1.0,
+          source="doc/failures.md, swing regulator: budget 1 %"),
+    *[Check("sreg", "sreg_dc", f"rdy_c{c}", f"rdy, code {c} (V)", low=0.6,
+            source="high: 90 % of the lowest VDD") for c in (0, 8, 15)],
+    *[Check("rreg", "rreg_dc", f"zout_{s}_c{c}", f"{name} dV/dI at V_s/2 with rreg's rail, code {c} (Ohm)",
+            low=48.5, high=51.5, source=f"{ARCH}, budgets: zout, each replica loop +-3 %")
+      for s, name in (("pu", "pull-up"), ("pd", "pull-down")) for c in (0, 8, 15)],
+    *[Check("rreg", "rreg_dc", f"hr_{r}_c15", f"VDD - {label}, code 15 (V)", low=0.06,
+            source=f"{ARCH}, rreg: <= VDD - 60 mV") for r, label in (("vrp", "V_rp"), ("vrn", "V_rn"))],
+    Check("rreg", "rreg_dc", "rdy_c8", "rdy, code 8 (V)", low=0.6, source="high: 90 % of the lowest VDD"),
+    # driver
+    Check("txdrv", "txdrv_levels", "rlm", "RLM before trim", low=0.85, source=f"{ARCH}, budgets: RLM, pre-trim"),
+    Check("txdrv", "txdrv_levels", "step_up_pct", "upper trim step (% of swing)", low=-0.5, high=0.5,
+          source=f"{ARCH}, driver: steps <= 0.5 %"),
+    Check("txdrv", "txdrv_levels", "step_dn_pct", "lower trim step (% of swing)", low=-0.5, high=0.5,
+          source=f"{ARCH}, driver: steps <= 0.5 %"),
+    Check("txdrv", "txdrv_levels", "range_up_plus_pct", "upper trim range, up (%)", low=6.0,
+          source=f"{ARCH}, driver: range >= +-6 %"),
+    Check("txdrv", "txdrv_levels", "range_up_minus_pct", "upper trim range, down (%)", high=-6.0,
+          source=f"{ARCH}, driver: range >= +-6 %"),
+]
+
+
+NOTES = [
+    "mux41 was mended after its first crossed runs: with 2-fin NMOS select stacks its duty error was -1.7 "
+    "to -3.9 % at the crossings (-3.9 % and a 6.1 ps UI width error at ss_hot_rc09) and -2.5 % at tt; the "
+    "columns above are of the 4-fin stacks (doc/failures.md, data path).",
 ]
 
 
@@ -150,6 +178,12 @@ def crossings(path=CROSSINGS):
             raise CrossedError(f"{path}: crossing {c['name']} is the locked corner {locked[key]}")
         out[c["name"]] = c
     return out
+
+
+def locked():
+    """The locked corners of the limits, as corner tables, for comparison runs."""
+    return {n: dict(c, vdd=float(c["vdd"]), why="locked corner (signoff/pam4tx.limits.toml)")
+            for n, c in ngrun.corners().items()}
 
 
 def subckt_files():
@@ -268,6 +302,22 @@ def load(deck, name, runs=RUNS):
     return result
 
 
+def referenced(check, values):
+    """A reference row with its limits taken from the locked corners' values (all four needed), or None."""
+    if not check.reference:
+        return check
+    if len(values) < 4 or any(v is None for v in values):
+        return None
+    if check.reference == "upper":
+        return replace(check, high=max(values))
+    if check.reference == "span":
+        return replace(check, low=min(values), high=max(values))
+    if check.reference == "abs":
+        m = max(abs(v) for v in values)
+        return replace(check, low=-m, high=m)
+    raise CrossedError(f"{check.figure}: unknown reference {check.reference!r}")
+
+
 def judge(check, result):
     """pass, fail, or (reference) within, beyond; a missing run, figure or number is never a pass."""
     if result is None:
@@ -305,60 +355,86 @@ def fmt(value):
     return f"{value:.3g}" if abs(value) >= 100 else f"{value:.2f}".rstrip("0").rstrip(".")
 
 
-def table_text(names, corner_tables, runs=RUNS, checks=CHECKS):
-    """The document: crossings, results against budgets, runs and their versions, failed runs."""
+def row_of(check, locked_names, names, runs):
+    """One check across the columns: (cells, worst text, status, check as held), crossings judged, locked shown."""
+    results = {n: load(check.deck, n, runs) for n in locked_names + names}
+    held = referenced(check, [judge(check, results[n])[1] for n in locked_names])
+    cells, values, bad, unrun, bad_locked = [], {}, [], [], []
+    for n in locked_names + names:
+        verdict, value = judge(held or check, results[n])
+        if held is None and value is not None:
+            verdict = "no reference"
+        if n in names:
+            values[n] = value
+        good = verdict in ("pass", "within", "no reference")
+        cells.append(((fmt(value) if value is not None else "") + ("" if good else f" ({verdict})")).strip())
+        if verdict == "not run":
+            if n in names:
+                unrun.append(n)
+        elif not good:
+            (bad if n in names else bad_locked).append(n)
+    w = worst(held or check, values)
+    wtext = f"{fmt(w[1])} ({w[0]})" if w else "-"
+    parts = []
+    if held is None:
+        parts.append("no reference (the locked corners not all run)")
+    elif bad:
+        parts.append(("beyond" if check.reference else "fail") + " at " + ", ".join(bad))
+    if unrun:
+        parts.append("not run at " + ", ".join(unrun))
+    if not parts:
+        parts.append("within" if check.reference else "pass")
+    if bad_locked:
+        parts.append("locked corners: " + ("beyond" if check.reference else "fail") + " at " + ", ".join(bad_locked))
+    return cells, wtext, "; ".join(parts), held
+
+
+def table_text(locked_names, names, corner_tables, runs=RUNS, checks=CHECKS, notes=()):
+    """The document: crossings, figures against budgets, notes, runs with their versions, failed runs."""
+    columns = locked_names + names
     out = ["# Crossed corners of the blocks (generated by `python3 benches/crossed.py --write "
            "doc/crossed_corners.md`)", "",
-           "Each block's shortest deck under benches/blocks/ run once at the crossed corners of "
-           "benches/crossings.toml, outside CI. Schematic (hand-written subcircuits, wire loads 0.15 fF, "
-           "ngspice 45, the kit's BSIM-CMG models); the run of each column is `crossed.py --run` at that "
-           "crossing, in build/runs/crossed/.", "",
-           "## Crossings", "", "| crossing | process | VDD (V) | temp (C) | rscale, cscale | why |",
+           "Each block's shortest deck under benches/blocks/ run at the crossed corners of benches/crossings.toml "
+           "(and, for comparison, at the locked corners), outside CI, by `python3 benches/crossed.py --run`; each "
+           "run in build/runs/crossed/<corner>/<deck>/. Schematic: hand-written subcircuits, wire loads 0.15 fF, "
+           "ngspice 45 with the kit's BSIM-CMG models.", "",
+           "## Corners", "", "| corner | process | VDD (V) | temp (C) | rscale, cscale | why |",
            "|---|---|---|---|---|---|"]
-    for n in names:
+    for n in columns:
         c = corner_tables[n]
         out.append(f"| {n} | {c['process']} | {c['vdd']:.3f} | {c['temp']} | {c['params']['rscale']:g}, "
                    f"{c['params']['cscale']:g} | {c['why']} |")
     out += ["", "## Figures against budgets", "",
-            "A reference row has no written budget: its span is the worst of the four locked corners "
-            "(the block's own runs), and a value beyond it is reported, not failed.", "",
-            "| block | deck | figure | budget | " + " | ".join(names) + " | worst | status |",
-            "|---|---|---|---|" + "---|" * len(names) + "---|---|"]
-    failures = []
+            "Worst and status are over the crossings; a locked corner that misses is named after them. A row "
+            "marked `locked corners:` has no written budget and is held to the locked corners' own runs; a "
+            "value beyond them is reported, not failed.", "",
+            "| block | deck | figure | budget | " + " | ".join(columns) + " | worst | status |",
+            "|---|---|---|---|" + "---|" * len(columns) + "---|---|"]
     for check in checks:
-        cells, values, bad = [], {}, []
-        for n in names:
-            verdict, value = judge(check, load(check.deck, n, runs))
-            values[n] = value
-            mark = "" if verdict in ("pass", "within") else f" ({verdict})"
-            cells.append(fmt(value) + mark if value is not None else verdict)
-            if verdict not in ("pass", "within"):
-                bad.append(n)
-        w = worst(check, values)
-        wtext = f"{fmt(w[1])} ({w[0]})" if w else "-"
-        if check.reference:
-            status = "within" if not bad else "beyond at " + ", ".join(bad)
-        else:
-            status = "pass" if not bad else "fail at " + ", ".join(bad)
-            failures += [(check, n) for n in bad]
-        out.append(f"| {check.block} | {check.deck} | {check.label} | {check.budget()} ({check.source}) | "
-                   + " | ".join(cells) + f" | {wtext} | {status} |")
+        cells, wtext, status, held = row_of(check, locked_names, names, runs)
+        budget = (held or check).budget() + (f" ({check.source})" if check.source else "")
+        out.append(f"| {check.block} | {check.deck} | {check.label} | {budget} | " + " | ".join(cells)
+                   + f" | {wtext} | {status} |")
+    if notes:
+        out += ["", "## Notes", ""] + [f"- {n}" for n in notes]
     out += ["", "## Runs", "", "CPU seconds of each run (one ngspice thread) and the version of its deck and "
-            "circuits (last commit; `(c)`: the working copy differs from it in comments only, `+`: in its netlist).",
-            "", "| deck | " + " | ".join(names) + " | versions |", "|---|" + "---|" * len(names) + "---|"]
+            "circuits: the last commit of each file; `(c)`: the working copy differed from it in comments only; "
+            "`+`: in its netlist.", "", "| deck | " + " | ".join(columns) + " | versions |",
+            "|---|" + "---|" * len(columns) + "---|"]
     errors = []
     for deck in dict.fromkeys(c.deck for c in checks):
         row, versions = [], {}
-        for n in names:
+        for n in columns:
             r = load(deck, n, runs)
             if r is None:
                 row.append("not run")
                 continue
             row.append(fmt(r["cpu_s"]) if r["ok"] else "failed")
-            versions.update({k: v for k, v in r.get("versions", {}).items()})
+            for k, v in r.get("versions", {}).items():
+                versions.setdefault(k, set()).add(v)
             if not r["ok"]:
                 errors.append(f"- {deck} at {n}: {r['error']}")
-        vtext = ", ".join(f"{Path(k).stem} {v}" for k, v in sorted(versions.items()))
+        vtext = ", ".join(f"{Path(k).stem} {' '.join(sorted(v))}" for k, v in sorted(versions.items()))
         out.append(f"| {deck} | " + " | ".join(row) + f" | {vtext} |")
     if errors:
         out += ["", "## Failed runs", ""] + errors
@@ -369,7 +445,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", action="store_true", help="run the decks at the crossings")
     parser.add_argument("--decks", nargs="*", help="decks to run (default: every deck of the checks)")
-    parser.add_argument("--crossings", nargs="*", help="crossings to run (default: all)")
+    parser.add_argument("--crossings", nargs="*", help="crossings to run (default: all); a locked corner's name "
+                        "runs it for comparison")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--write", help="write the document from the stored results")
     args = parser.parse_args(argv)
@@ -377,8 +454,9 @@ def main(argv=None):
         sys.exit("crossed: runs outside signoff only (under signoff ngrun takes signoff's corner)")
     try:
         table = crossings()
+        every = {**locked(), **table}
         names = args.crossings or list(table)
-        unknown = [n for n in names if n not in table]
+        unknown = [n for n in names if n not in every]
         if unknown:
             raise CrossedError(f"no crossing {', '.join(unknown)} in {CROSSINGS.name}")
         decks = args.decks or list(dict.fromkeys(c.deck for c in CHECKS))
@@ -387,7 +465,7 @@ def main(argv=None):
             raise CrossedError(f"no deck {', '.join(missing)} under benches/blocks/")
         failed = 0
         if args.run:
-            jobs = [(d, table[n]) for d in decks for n in names]
+            jobs = [(d, every[n]) for d in decks for n in names]
             with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
                 for r in pool.map(run_one, *zip(*jobs)):
                     figures = " ".join(f"{k} = {v:.6g}" for k, v in r["figures"].items()
@@ -396,7 +474,8 @@ def main(argv=None):
                           (figures if r["ok"] else f"FAILED: {r['error']}"), flush=True)
                     failed += not r["ok"]
         if args.write:
-            Path(args.write).write_text(table_text(list(table), table))
+            ran = [n for n in locked() if (RUNS / n).is_dir()]
+            Path(args.write).write_text(table_text(ran, list(table), every, notes=NOTES))
     except CrossedError as error:
         sys.exit(f"crossed: {error}")
     if failed:
