@@ -161,19 +161,20 @@ def main(argv=None):
     ap.add_argument("--json", metavar="OUT", help="with --train: where the codes and flags go")
     ap.add_argument("--cases", nargs="+", choices=CASES, help="a subset of the cases")
     ap.add_argument("--plot", metavar="PNG", help="plot the nominal training on --table")
+    ap.add_argument("--seed", type=int, default=1, help="the comparator noise's seed")
     args = ap.parse_args(argv)
     try:
         if args.plot:
             folder = Path(args.folder or ROOT / "build" / "runs" / "logic" / "plot")
             trace = folder.parent / f"{folder.name}_trace.json"
-            (line,) = run_cases(args.table, folder, ("nominal",), trace=trace)
+            (line,) = run_cases(args.table, folder, ("nominal",), seed=args.seed, trace=trace)
             plot_trace(trace, args.plot, args.table)
             print(f"train_us = {line.get('train_us')}")
         elif args.train:
             if not args.json:
                 raise BenchError("--train needs --json OUT")
             folder = args.folder or ROOT / "build" / "runs" / "logic" / "train"
-            (line,) = run_cases(args.train, folder, ("nominal",))
+            (line,) = run_cases(args.train, folder, ("nominal",), seed=args.seed)
             missing = [k for k in TRAIN_KEYS if k not in line]
             if missing:
                 raise BenchError(f"the training run gave no {', '.join(missing)}")
@@ -184,7 +185,7 @@ def main(argv=None):
         else:
             folder = args.folder or ROOT / "build" / "runs" / "logic" / "bench"
             cases = tuple(args.cases) if args.cases else CASES
-            lines = run_cases(args.table, folder, cases)
+            lines = run_cases(args.table, folder, cases, seed=args.seed)
             for line in lines:
                 status = "pass" if not line["failures"] and not line["unknown_outputs"] else "FAIL"
                 figures = ", ".join(f"{k} {v}" for k, v in line.items()
