@@ -53,7 +53,7 @@ DEEMPH_STEP = 1 / 24
 DAC_BITS = 8
 WIRING = ("circuits/txdrv.sp", "circuits/channel.sp")
 TX_WIRING = ("txdrv", "tx_lane", "channel")          # circuits/ files that wire blocks, not leaf blocks
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L", "INVx1_ASAP7_75t_L",
              "INVx2_ASAP7_75t_L"]
 BLOCK_DECKS = {                    # deck: figures it must print
     "mux41_edge": ("ui0_s", "ui1_s", "ui2_s", "ui3_s", "mux41_edge_ps", "mux41_skew_ps"),
@@ -66,6 +66,7 @@ TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" f
                 *(f"td{k}" for k in range(5)), "de0", "de1", "idle")
 STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
 STEP_POST_S = 1.6e-9               # the channel's tail after the step
+STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
 
 
@@ -260,7 +261,7 @@ def zout(folder, rails_by_code):
             for sign in (+1, -1):
                 v = rails["vs"] / 2 + sign * ZOUT_DELTA_V
                 values = {**rail_values(rails), **input_values(symbol), "v_force": v}
-                states.append((0.9e-9 if not states else 0.2e-9, values))
+                states.append((0.8e-9 if not states else (0.3e-9 if sign > 0 else 0.15e-9), values))
                 keys.append((code, side, v))
     try:
         result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6})
@@ -277,7 +278,37 @@ def zout(folder, rails_by_code):
 
 # ---- d. the step response
 
-def step_deck(rails, t_end):
+def channel_rest(v_cm):
+    """Node voltages of the channel ladder at rest with both lines at v_cm (R and L conduct, C open): the
+    step run starts from them, so its start-up excites no common-mode wave (the receiver leaves it
+    unterminated and it rings for nanoseconds)."""
+    text = (ROOT / WIRING[1]).read_text()
+    body = re.search(r"(?ms)^\.subckt\s+channel\s+inp\s+inn\s+outp\s+outn\s*\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{WIRING[1]}: no .subckt channel inp inn outp outn")
+    ports = {"inp", "inn", "outp", "outn"}
+    branches = []
+    for line in body[1].splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][0].upper() in "RL":
+            g = 1e6 if t[0][0].upper() == "L" else 1 / float(t[3])
+            branches.append((t[1].lower(), t[2].lower(), g))
+    nodes = sorted({n for a, b, _ in branches for n in (a, b)} - ports - {"0"})
+    index = {n: k for k, n in enumerate(nodes)}
+    g_mat = np.eye(len(nodes)) * 1e-12
+    rhs = np.zeros(len(nodes))
+    for a, b, g in branches:
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                g_mat[index[x], index[x]] += g
+                if y in index:
+                    g_mat[index[x], index[y]] -= g
+                elif y in ports:
+                    rhs[index[x]] += g * v_cm
+    return dict(zip(nodes, np.linalg.solve(g_mat, rhs)))
+
+
+def step_deck(rails, t_end, v_cm):
     """txdrv, pads, channel ladder and receiver at code 8 rails; every data input from a kit buffer (real
     edges) fed through 100 Ohm by a PWL that steps from symbol 0 to symbol 3 at STEP_PRE_S (post lanes one
     UI later); static codes from kit tie cells."""
@@ -302,6 +333,9 @@ def step_deck(rails, t_end):
                   f"xb_{net} 0 vddb in_{net} {net} BUFx2_ASAP7_75t_L", wire(net), wire(f"in_{net}")]
     for net in ("tu0", "tu1", "tu2", "tu3", "tu4", "td0", "td1", "td2", "td3", "td4", "de0", "de1", "idle"):
         lines += [lane.tie(net, 0), wire(net)]
+    rest = channel_rest(v_cm)
+    lines += [f".ic v(xch.{n})={v:.6f}" for n, v in rest.items()]
+    lines += [f".ic v({n})={v_cm:.6f}" for n in ("padp", "padn", "rxp", "rxn", "corep", "coren")]
     lines += [txdrv_instance(), *receiver("channel"), static.OPTIONS, ".option klu",
               ".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
               f"tran 0.5p {t_end * 1e12:.1f}p 0 {STEP_MAX_S * 1e12:g}p uic",
@@ -339,7 +373,7 @@ def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
     return np.concatenate([before, tau]), np.concatenate([pre, s])
 
 
-def step_response(folder, rails, rx_levels):
+def step_response(folder, rails, rx_levels, v_cm):
     """The 0-to-3 step at the receiver, code 8 rails: (t_s from the inputs' step, S_v); rx_levels: the
     static differential levels at the receiver (symbols 0..3) on the same rails."""
     sub = folder / "step"
@@ -348,7 +382,7 @@ def step_response(folder, rails, rx_levels):
         (sub / f).write_text((folder / f).read_text())
     t_end = STEP_PRE_S + STEP_POST_S
     try:
-        ngrun.run(step_deck(rails, t_end), sub)
+        ngrun.run(step_deck(rails, t_end, v_cm), sub)
         t, col = static.read_table(sub / "step.dat", ["v(rxp)", "v(rxn)"])
     except ngrun.SpiceError as error:
         raise BenchError(f"step response: {error}") from None
@@ -605,10 +639,16 @@ def main():
             say(f"zout_{side}_c{code}_ohm", ohm, ".3f")
 
     # d. the step response at code 8
-    step = run("step response", step_response, folder, rails[NOMINAL] if rails else None, rx8, needs=(rails, rx8))
+    v_cm = (rows[NOMINAL][0]["p"] + rows[NOMINAL][0]["n"]) / 2 if rows else None
+    step = run("step response", step_response, folder, rails[NOMINAL] if rails else None, rx8, v_cm,
+               needs=(rails, rx8))
     if step:
         t_step, s_step = step
+        rest = float(np.max(np.abs(s_step[t_step < 0.2e-9])))
+        say("step_rest_mv", rest * 1e3, ".3f")         # before the step reaches the receiver: the start-up's residue
         say("step_final_mv", s_step[-1] * 1e3, ".2f")
+        if rest > STEP_REST_MAX_V:
+            run.problems.append(f"step response: {rest * 1e3:.2f} mV before the step arrives (start-up not removed)")
 
     # e. block decks
     widths = run("mux41_edge", ui_widths, folder, cells)
