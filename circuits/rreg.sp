@@ -1,73 +1,11 @@
-* rreg: replica regulator. Two loops (D2) set the predriver rails: V_rn (pull-down gates swing 0..V_rn) and
-* V_rp (pull-up gates swing 0..V_rp), each from a replica of the driver's unit leg (circuits/drv.sp, UNIT LEG)
-* carrying a copy of ib_r = V_s/R_ext, so the driver's output impedance follows R_ext at every swing code.
-*
-* Ports (in order):
-*   ib_r   in   analog  current V_s/R_ext sourced by sreg into this pin (51.5 uA at code 8, 0.6..1.2 x over the
-*                       codes); sunk by a self-biased cascoded NMOS diode; pin at 0.20..0.43 V (ss_hot code 0 ..
-*                       ss_cold code 15; sreg allows <= 0.44 V)
-*   vref   in   analog  V_ref = 0.3 V from sreg; not used by this cut (kept for the plan's port list)
-*   vs     in   V_s     driver supply (0.155..0.309 V); compared with the replicas; 1.3 uA divider load
-*   en     in   VDD     enable; low: bias off, vset and rails pulled to vss, rdy low; high: soft start from 0
-*   vrn    out  V_rn    pull-down predriver rail, 0.35..0.59 V over corners and codes; 400 pF bypass inside
-*   vrp    out  V_rp    pull-up predriver rail, 0.38..0.55 V; 400 pF bypass inside
-*   rdy    out  VDD     high while en and both replica nodes sit inside a window of about +-23 mV
-*                       (nU_T ln 2, 18..33 mV over temperature) around their targets
-*   vdd vss
-*
-* Load sized for: each rail feeds the predrivers' final inverters (circuits/predrv.sp): ~1 mA average in data
-* mode at 12.8 GBd, ~0 with static symbols or idle; the step between them is the design case (benches/blocks/
-* rreg_step.sp). The driver's side is 216 unit legs = 50 Ohm.
-* Budget (plan): predrivers and rreg 1.8 mW at tt together; zout: each loop +-3 %, mismatch sigma <= 2 % (D7);
-* regulators settled <= 5 us; V_rp, V_rn <= VDD - 60 mV at ss corners.
-* Measured (schematic, rreg_dc.sp): 655 uA from VDD at tt code 8 (0.46 mW), 419 uA at code 0, 773 uA at code 15.
-*
-* What the loops regulate: the slope dV/dI at V_s/2, not V/I. For a leg whose current is quadratic in its
-* voltage, I = aV - bV^2, the chord V/I at V equals the tangent dV/dI at V/2 (mean-value theorem). The unit
-* leg is a FET with 65 % of its resistance in a series resistor, close to quadratic; where V/I equals dV/dI at
-* V_s/2 was read off the leg's own I-V at the four corners and codes 0, 8, 15 (benches/blocks/rreg_chord.sp):
-*   pull-down: V/I at 7/8 V_s is 0.997..1.013 x dV/dI at V_s/2 (the real curve's tangent at V_s/2 sits a little
-*     under the quadratic's). So the pull-down replica's top is held at 7/8 V_s (a divider tap), target 1.005 x.
-*   pull-up: with its pad end at vss and its V_s end held at V_s it is the chord over the whole swing; V/I there
-*     is 1.006..1.077 x dV/dI at tt codes 0/8 and at ss, 1.12 at tt code 15, 1.07..1.23 x at ff_cold, where the
-*     leg's FET runs near threshold at mid-level. Target 1.05 x: dV/dI within -6..+4 % at tt and ss, but
-*     -8 %/-10 % at ff_cold codes 8/15 (not met at ff_cold code 15; see the report of this cut).
-*   The plan's first form, V/I at V_s/2, is 0.89..0.99 x dV/dI (pull-down) and 1.04..2.4 x (pull-up) there.
-*
-* Structure
-*   bias     ib_r -> N_bi (2048 fins, 1.2 kOhm, self-biased cascode via R_bx) -> N_bo -> P_d (512 fins, 2 kOhm,
-*            self-biased cascode via R_pbc) -> bias line pb, cascode line vbc. Replica sources are P copies of
-*            ratio k with source resistors 2k/k (ratio exact), cascoded by vbc so their Vsd equals P_d's whatever
-*            the replica voltage: k within +2.0/+0.6/+0.3 % at tt codes 0/8/15 (rreg_dc.sp kerr_*).
-*   replicas pull-down: 10 units (30 fins) at 7/8 V_s: k_n = 0.875 x 5 kOhm x 10 / (10.8 kOhm x 1.005) = 4.031,
-*            set 2 % low for the copies' measured excess: 3.953 (506/128). Pull-up: 8 units (72 fins) at V_s:
-*            k_p = 5 kOhm x 8 / (10.8 kOhm x 1.05) = 3.527, set to 3.461 (443/128).
-*   loops    (each rail) outer: amplifier A (PMOS-input symmetrical OTA, 1024-fin pair, cascoded mirrors, 16 uA
-*            tail) integrates replica - target on C_c into vset; DC error = A's offset (-0.3..-1.3 mV measured,
-*            systematic). Inner: amplifier B (PMOS-input symmetrical OTA, 20 uA tail, full-swing output) holds
-*            rail/2 = vset through the PMOS pass device (480 fins) on the 400 pF bypass; the outer loop removes
-*            B's offset and the load regulation (rail shift at 1 mA: < 0.1 mV at DC, 0.7 mV at ss_hot).
-*            rreg_loop.sp at tt: inner 55 MHz / 54 deg at 1 mA; outer 2.5 MHz / 58 deg (N), 3.4 MHz / 46 deg (P)
-*            at idle; ff_cold idle only 36 / 27 deg (4..7 dB peaking): the outer crossover rises there.
-*   rdy      four PMOS-input comparators with a 2:1 pair (built-in offset nU_T ln 2) on a wired NOR (no stacked
-*            devices), a 20 fF filter and two inverters.
-*
-* Mismatch (sigma_Vt = 30 mV/sqrt(fins), by hand, code 8, tt):
-*   replica FETs: d ln R / dVt ~ 2.7 /V (the FET's 35 % share at Vov ~0.15 V): pull-down 30 fins 1.5 %, pull-up
-*   72 fins 0.95 %. Mirrors: N 2048/2048 fins at 0.062 + 0.034 V: 1.0 %; P 512/2024 at 0.103 + 0.034 V: 1.1 %.
-*   Amplifier A: pair 1024 fins 1.33 mV, N copies 0.76 mV, P mirror 0.67 mV: 1.7 mV = 0.74 % of 7/8 V_s.
-*   zout sigma: pull-down 2.2 %, pull-up 1.8 % (D7 asks <= 2 %; the pull-down misses it by this estimate).
-*   The replicas have 30 and 72 fins, not the >= 100 of D7: at the leg's own operating point 100 pull-down fins
-*   draw 0.8 mA (0.56 mW) and 100 pull-up fins 0.29 mA; series units would move each FET's source and break the
-*   replica. Not simulated with delvtrand seeds in this cut.
-*
+* rreg: replica regulator
 .subckt rreg ib_r vref vs en vrn vrp rdy vdd vss
 
-* ---- enable ----
+* enable
 Nie_p enb en vdd vdd pmos_lvt l=20n nfin=2                 ; enb for the switches below (static, 2 fins)
 Nie_n enb en vss vss nmos_lvt l=20n nfin=1
 
-* ---- bias: ib_r -> N diode (self-biased cascode) -> N copy -> P diode pb ----
+* bias from ib_r
 Rbx ib_r gbn {2.0k*rscale}                                 ; self-biased cascode: N_bi's Vds ~ I R (62..124 mV), N_bic keeps Vgs - I R
 Nbic gbn ib_r xbi vss nmos_lvt l=20n nfin=4 m=512          ; input cascode, same density as N_bi (at 125 C, code 0 both near triode: +8 %)
 Nbi xbi gbn sbi vss nmos_lvt l=20n nfin=4 m=512            ; input diode, 2048 fins at 25 nA/fin (gmid_nmos_tt gm/ID ~ 36); 1.0 % with N_bo
@@ -82,7 +20,7 @@ Npdc pb vbc xpd vdd pmos_lvt l=20n nfin=4 m=128            ; self-biased cascode
 Rpbc pb vbc {2.0k*rscale}                                  ; P_d's Vsd ~ I R (62..124 mV) in P_d and every copy alike
 Npu pb en vdd vdd pmos_lvt l=20n nfin=2                    ; en low: pb to VDD, every P copy off
 
-* ---- replica sources: k x ib_r, cascoded ----
+* replica sources, k x ib_r
 Nsrn xsrn pb ssrn vdd pmos_lvt l=20n nfin=4 m=506          ; k_n = 506/128 = 3.953: 4.031 less 2 % (the copies run 1..4 % high at tt, rreg_dc)
 Rsrn vdd ssrn {2k*128/506*rscale}
 Nsrnc dn vbc xsrn vdd pmos_lvt l=20n nfin=4 m=506          ; cascode: the copy's Vsd = P_d's whatever dn is
@@ -90,18 +28,18 @@ Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=443          ; k_p = 443/128 = 3.4
 Rsrp vdd ssrp {2k*128/443*rscale}
 Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=443
 
-* ---- replicas: the driver's unit leg (circuits/drv.sp UNIT LEG), units in parallel ----
+* replicas of the driver's unit leg
 Rrn dn yrn {7k/10*rscale}                                  ; pull-down replica: 10 units: R_dn/10 from the pad side
 Nrn yrn vrn vss vss nmos_lvt l=20n nfin=3 m=10             ; 10 x 3 fins, gate on the rail it regulates
 Nrp dp vrp xrp vss nmos_lvt l=20n nfin=9 m=8               ; pull-up replica: 8 units: FET from the V_s side (dp = V_s)
 Rrp xrp vss {7k/8*rscale}                                  ; R_up/8 to the pad side, here vss (the chord's far end)
 
-* ---- targets: 7/8 V_s for the pull-down replica, V_s itself for the pull-up ----
+* targets: 7/8 V_s and V_s
 Rt1 vs tn {25k*rscale}                                     ; 7/8 tap, 200 kOhm: 1.3 uA from V_s; ratio exact
 Rt2 tn vss {175k*rscale}
 
-* ==== loop N (pull-down rail vrn) ====
-* amplifier A_n: vset rises when dn > tn
+* loop N, pull-down rail
+* amplifier A_n
 Nan_t at_n pb sat_n vdd pmos_lvt l=20n nfin=4 m=40         ; tail 40/128 ib_r = 16 uA: >= 8 nA/fin in the pair, above the 1.5 nA/fin floor at 125 C
 Rn_at vdd sat_n {9.6k*rscale}
 Nan_a aa_n tn at_n vdd pmos_lvt l=20n nfin=4 m=256         ; input pair 2 x 1024 fins: 1.33 mV sigma; 8 nA/fin, weak inversion
@@ -129,10 +67,10 @@ Rn_cb vdd san_cb {128k*rscale}
 Nan_cn vcn_n vcn_n vss vss nmos_lvt l=20n nfin=1           ; vcn = Vgs of 1 fin at 1.2 uA ~0.28 V
 Nan_cn2 vcp_n vcn_n vss vss nmos_lvt l=20n nfin=1
 Nan_cp vcp_n vcp_n vdd vdd pmos_lvt l=20n nfin=1           ; vcp = VDD - ~0.3 V
-* rail divider: h = V_rn / 2 for B (PMOS inputs need <= ~0.3 V); 20 uA bleed keeps P_pass alive
+* rail divider for B
 Rn_d1 vrn hn {10k*rscale}
 Rn_d2 hn vss {10k*rscale}
-* amplifier B_n: symmetrical OTA, gp falls when hn < vset
+* amplifier B_n
 Nbn_t bt_n pb sbt_n vdd pmos_lvt l=20n nfin=4 m=50         ; tail 50/128 ib_r = 20 uA
 Rn_bt vdd sbt_n {7.68k*rscale}
 Nbn_a ba_n vset_n bt_n vdd pmos_lvt l=20n nfin=4 m=4       ; 16 fins at 0.6 uA/fin: gm/ID ~ 25, small gate load on vset
@@ -149,7 +87,7 @@ Npass_n vrn gp_n vdd vdd pmos_lvt l=20n nfin=4 m=120       ; 480 fins: 1 mA at V
 Cn_out vrn vss {400p*cscale}                               ; bypass: the inner loop takes ~5..6 ns to pick up a 1 mA step: 1 mA x 6 ns / 400 pF = 15 mV (rreg_step.sp)
 Nn_dis vrn enb vss vss nmos_lvt l=20n nfin=2               ; en low: rail to vss
 
-* ==== loop P (pull-up rail vrp): the same, target V_s itself ====
+* loop P, pull-up rail
 Nap_t at_p pb sat_p vdd pmos_lvt l=20n nfin=4 m=40
 Rp_at vdd sat_p {9.6k*rscale}
 Nap_a aa_p vs at_p vdd pmos_lvt l=20n nfin=4 m=256
@@ -194,9 +132,8 @@ Npass_p vrp gp_p vdd vdd pmos_lvt l=20n nfin=4 m=120       ; 1 mA at Vsd 60 mV: 
 Cp_out vrp vss {400p*cscale}
 Np_dis vrp enb vss vss nmos_lvt l=20n nfin=2
 
-* ---- rdy: window comparators on (dn, tn) and (dp, vs); 3.2 uA tails ----
-* A comparator's output cw_c is high when its "2x" input is above its "1x" input by more than nU_T ln 2
-* (that edge of the window crossed).
+* rdy window comparators
+* a comparator's output is high when its 2x input leads its 1x input by more than nU_T ln 2
 Ncw1_t cw1_t pb scw1 vdd pmos_lvt l=20n nfin=4 m=8         ; comparator 1: dn > tn + w (dn on the 2x device)
 Rcw1 vdd scw1 {48k*rscale}
 Ncw1_a cw1_a dn cw1_t vdd pmos_lvt l=20n nfin=4 m=16       ; 64 fins vs 32: offset sigma 6.5 mV against the 23 mV window; 50 nA/fin
@@ -221,8 +158,7 @@ Ncw4_a cw4_a vs cw4_t vdd pmos_lvt l=20n nfin=4 m=16
 Ncw4_b cw4_c dp cw4_t vdd pmos_lvt l=20n nfin=4 m=8
 Ncw4_la cw4_a cw4_a vss vss nmos_lvt l=20n nfin=2 m=8
 Ncw4_lb cw4_c cw4_a vss vss nmos_lvt l=20n nfin=2 m=8
-* allok: pulled up by 0.8 uA, pulled down by any comparator that sees its node outside the window, or by enb.
-* A wired NOR with no stacked devices; the filter cap keeps rdy from chattering on fast rail glitches.
+* wired NOR of the comparators
 Nok1 allok cw1_c vss vss nmos_lvt l=20n nfin=1             ; comparator 1: dn above tn + w
 Nok2 allok cw2_c vss vss nmos_lvt l=20n nfin=1             ; comparator 2: dn below tn - w
 Nok3 allok cw3_c vss vss nmos_lvt l=20n nfin=1             ; comparator 3: dp above vs + w
@@ -236,7 +172,7 @@ Nri1_n rdyn allok vss vss nmos_lvt l=20n nfin=1
 Nri2_p rdy rdyn vdd vdd pmos_lvt l=20n nfin=2              ; drives one logic input
 Nri2_n rdy rdyn vss vss nmos_lvt l=20n nfin=1
 
-* ---- wire loads of the local nets (0.15 fF x cscale x wscale each) ----
+* wire loads
 Cw_enb enb vss {0.15f*cscale*wscale}
 Cw_gbn gbn vss {0.15f*cscale*wscale}
 Cw_xbi xbi vss {0.15f*cscale*wscale}

@@ -1,76 +1,20 @@
-* sreg: swing regulator. Owns the bench's reference current iref; V_ref = iref x R_ext; V_s = tap(swing) x V_ref
-* through a PMOS pass device; a code-scaled current copy ib_r for rreg; rdy when V_s is in regulation.
-*
-* Ports (in order):
-*   iref          in    analog  bench reference current, 60 uA flowing into the pin (sreg alone takes it, D10)
-*   rext          out   analog  pin of the bench's precision R_ext = 5.00 kOhm to vss; sreg forces I_ext = iref into it
-*   s0 s1 s2 s3   in    VDD     swing[3:0], static; code 8 = nominal V_s (D5): 0.6 x at 0 (steps 0.05), 1.2 x at 15 (steps 0.2/7)
-*   en            in    VDD     enable; low: bias, pass device and ib_r off, V_s left to the load, rdy low
-*   vref          out   analog  V_ref (0.2997 V ideal: R_ext less the ladder's 0.11 % shunt), through 10 kOhm, for rreg (gate load)
-*   vs            out   V_s     regulated driver supply, 0.1546..0.3092 V; 200 pF bypass inside
-*   ib_r          out   analog  current sourced into rreg's diode-connected NMOS: V_s/R_ext = I_ext x u(code)/m_ext (51.5 uA at code 8)
-*   rdy           out   VDD     high while en and V_s within -6 %..+6 % of its target (two comparators on a V_s divider)
-*   vdd vss
-*
-* Sized for: the driver's V_s load, 1.3 mA (outer symbols) .. 2.45 mA (inner), mean ~1.9 mA in data mode at 12.8 GBd,
-* 2.3 mA in electrical idle, up to 2.9 mA (inner symbol, code 15); ib_r into a diode-connected NMOS at <= 0.35 V
-* (ss_cold; the DAC keeps ~0.1 V above that); vref into a gate; rdy into one logic input.
-* Budget (plan): sreg 0.1 mW besides the driver's V_s current; regulators settled <= 5 us; V_s +-2 % (D7: amplifier
-* offset <= 2.5 mV); ib_r ratio to V_s/R_ext within 1 %.
-* Measured (benches/blocks/sreg_*.sp): own VDD current 145 uA at tt, code 8 (101 uW, of which ib_r 51 uA = 36 uW
-* belongs to rreg's replicas and I_ext 60 uA to V_ref); A draws ~13 uA.
-*
-* Structure
-*   bias      iref -> N_ref (diode, 163 units) -> N_c (42 units) -> P_d (41 units) + P_u (1 unit, diode) -> pb. Every
-*             PMOS copy is a unit (24 fins at I_u = 60 uA/163 = 0.368 uA) with its own source resistor (0.15 V): ratios
-*             are unit counts and resistor ratios (exact); fin mismatch is divided by (V_R + n U_T). N_a (common gate)
-*             holds P_d's drain at V_ref, as P_ext's (N_rep, its replica, sits on rext), so DIBL does not skew the
-*             mirror (a diode-connected P_d made V_ref 2.3 % high at tt, 6 % at ss_hot).
-*   V_ref     P_ext (162 units) + N_rep's unit -> rext: I_ext = iref. Ladder (4.5 MOhm) from rext: taps t0..t15.
-*   loop      fast inner loop: N_m1, a common-gate NMOS with its source on V_s and its drain x loaded by R_x, drives the
-*             pass gate: G_m = gm1 R_x gm_pass ~ 0.3 S; dominant pole on the 200 pF bypass (unity gain 110..400 MHz,
-*             phase margin 70..85 deg over the corners: sreg_loop). Cvset holds N_m1's gate still.
-*             slow outer loop: amplifier A, a current-mirror OTA (PMOS pair of 2048 fins, symmetric N mirrors, P mirror;
-*             dominant pole Ca on its output oa), lifted by a PMOS source follower onto vset = gate of N_m1: it
-*             integrates beta V_s - V_t, so the DC error is A's offset (plus its DIBL imbalance, below).
-*   ib_r      DAC of the same PMOS units: base 84 + (s3) 56 + s_i x (s3 ? 4 : 7) x 2^i units; u(8) = 140.
-*   rdy       two PMOS-input comparators: fbh = V_s beta/0.94 > V_t and fbl = V_s beta/1.06 < V_t; NOR3 with enb;
-*             cl, ch held high while en is low so rdy does not glitch when en rises.
-*
-* Codes: u(c) = 84 + 7c (c <= 8), 108 + 4c (c > 8); V_s(c) = vs_eff x u/140, ib_r(c) = I_ext x u/m_ext = V_s/R_ext.
-* vs_nom (the one named value): V_s at code 8 = 250 mVppd / g_dc; m_ext = nint(140 V_ref / vs_nom) quantises it to
-* vs_eff = 140 x 0.3 / m_ext (0.25767 V for g_dc = 0.97, 0.02 % below vs_nom). If vs_nom changes, m_ext follows and
-* P_ext, R_pext and the ladder's top resistor n_top follow it (N_ref's m too: the unit current stays 60 uA / m_ext).
-* vs_nom <= V_ref / (1.2 beta) = 0.2778 V (g_dc >= 0.90) keeps tap 15 under V_ref.
-*
-* Mismatch (sigma_Vt = 30 mV / sqrt(fins), by hand; V_s = 257.7 mV, beta = 0.9):
-*   A: input pair 2 x 2048 fins 0.94 mV; two N mirrors, 1024 fins each, 16 kOhm (41 mV): 1.33 mV x 0.45 each, 0.85 mV
-*   together; P mirror 256 fins each, 0.15 V: 2.65 mV x 0.18 = 0.48 mV.  A = 1.35 mV at its input = 1.50 mV at V_s.
-*   V_ref: N_ref 3912 / N_c 1008 fins, 0.2 V: 1.06 mV / 0.233 V = 0.45 %; P_d 984 / P_ext 3888 fins, 0.15 V:
-*   1.07 mV / 0.183 V = 0.58 %; N_rep's 0.37 uA (4 fins from pb2's 8): ~50 % of it = 0.3 %; V_ref 0.79 % = 2.0 mV.
-*   sigma(V_s) = sqrt(1.50^2 + 2.0^2) = 2.5 mV (0.97 %): the swing's 3 sigma is 2.9 %.
-*   ib_r / (V_s/R_ext): DAC 3360 fins (code 8) vs P_ext 3888: 0.71 mV / 0.183 V = 0.39 %; A 0.58 %; N_rep 0.3 %:
-*   0.76 % (the N mirror's error is common to V_ref and ib_r and cancels).
-* Systematic (sreg_dc): A balances only when its output-side N and P copies see their diodes' drain voltages; they do
-* not (oa follows vset), and the FinFETs' DIBL in weak inversion turns that into an offset that grows at low codes and
-* at ss_hot, where the PMOS pair has little headroom (its Vsg is ~0 at 1.3 nA/fin, 125 C).
-*
+* sreg: swing regulator
 .subckt sreg iref rext s0 s1 s2 s3 en vref vs ib_r rdy vdd vss
-.param vs_nom = {0.25/0.97}                  ; V_s at code 8: 250 mVppd at the receiver / channel DC gain 0.97
+.param vs_nom = {0.25/0.9565}                ; V_s at code 8: 250 mVppd at the receiver / the channel's DC gain (its .ac run)
 .param vref_nom = 0.3                        ; iref x R_ext = 60 uA x 5.00 kOhm
-.param m_ext = {nint(140*vref_nom/vs_nom)}   ; P_ext units per 140 DAC units: 163 for g_dc = 0.97
-.param beta = 0.9                            ; V_s divider ratio seen by A (tap 15 = 0.278 V < V_ref)
+.param m_ext = {nint(140*vref_nom/vs_nom)}   ; P_ext units per 140 DAC units: 161
+.param beta = 0.9                            ; V_s divider ratio seen by A (tap 15 = 0.282 V < V_ref)
 .param wwin = 0.06                           ; rdy window, +-6 % of V_s
-.param rlad = 25k                            ; ladder unit: N_L = 181 units, 4.5 MOhm, 0.11 % shunt on R_ext
-.param n_top = {m_ext/beta - 5k/rlad - 168}  ; ladder top, units (12.9)
-.param rpu = {0.15*m_ext/60u}                ; PMOS unit source resistor: 0.15 V at I_u (407.5 kOhm)
-.param rnu = {0.2*m_ext/60u}                 ; NMOS unit source resistor: 0.2 V at I_u (543 kOhm)
+.param rlad = 25k                            ; ladder unit: 179 units, 4.5 MOhm, 0.11 % shunt on R_ext
+.param n_top = {m_ext/beta - 5k/rlad - 168}  ; ladder top, units (10.7): tap u = beta vs_eff u/140 with R_ext's shunt
+.param rpu = {0.15*m_ext/60u}                ; PMOS unit source resistor: 0.15 V at I_u (402.5 kOhm)
+.param rnu = {0.2*m_ext/60u}                 ; NMOS unit source resistor: 0.2 V at I_u (537 kOhm)
 .param rdiv = 200k                           ; V_s divider, 1.3 uA
 .param rx = 2.5k                             ; pass-gate load of N_m1
 
-* ---- bias: iref -> N mirror -> P bias line pb (units: 24 fins at 0.368 uA = 15 nA/fin) ----
-Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; 163 units = 3912 fins: 15 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 30), 8x ss_hot's leakage; 0.45 % with N_c
-Nc nc_d iref nc_s vss nmos_lvt l=20n nfin=4 nf=6 m=42          ; 42 units: I_c = iref x 42/163 = 15.5 uA = P_d (41) + P_u (1), same density as N_ref
+* bias: unit 24 fins at iref/m_ext
+Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; m_ext units, 3864 fins: 15 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 30), 8x ss_hot's leakage; 0.45 % with N_c
+Nc nc_d iref nc_s vss nmos_lvt l=20n nfin=4 nf=6 m=42          ; 42 units: I_c = iref x 42/m_ext = 15.7 uA = P_d (41) + P_u (1), same density as N_ref
 Nsw1 pd_d en nc_d vss nmos_lvt l=20n nfin=4 m=2                ; enable switch: cuts I_c when en is low; 8 fins, < 5 mV drop at 15 uA
 Npd pd_d pb pd_s vdd pmos_lvt l=20n nfin=4 nf=6 m=41           ; P master, 41 units, 15 nA/fin; its drain held at ~V_ref by N_a (no DIBL error against P_ext)
 Npu pb pb pus vdd pmos_lvt l=20n nfin=4 nf=6                   ; 1 unit, diode: N_a's current; closes the master loop
@@ -83,11 +27,11 @@ Nsw2 pb2 en nc2_d vss nmos_lvt l=20n nfin=2                    ; enable switch
 Npd2 pb2 pb2 vdd vdd pmos_lvt l=20n nfin=4 m=2                 ; 8 fins at 92 nA/fin; copies 8 fins = 0.74 uA (no source resistor: headroom for vset)
 Npen2 pb2 en vdd vdd pmos_lvt l=20n nfin=2                     ; en low: pb2 to VDD
 
-* ---- V_ref: I_ext = 163 units = iref into R_ext ----
-Npext rext pb pext_s vdd pmos_lvt l=20n nfin=4 nf=6 m={m_ext-1} ; 162 units + N_rep's unit = iref; drain at 0.3 V leaves 0.2 V above its 0.15 V resistor
+* reference current into R_ext
+Npext rext pb pext_s vdd pmos_lvt l=20n nfin=4 nf=6 m={m_ext-1} ; m_ext - 1 units + N_rep's unit = iref; drain at 0.3 V leaves 0.2 V above its 0.15 V resistor
 Rvref rext vref {10k*rscale}                                   ; V_ref out to rreg's gate input
 
-* ---- tap ladder on V_ref: u(code) units from vss, 25 kOhm unit ----
+* tap ladder on V_ref
 Rlad0 t0 vss {84*rlad*rscale}                                  ; 84 units: tap 0 = 0.6 x nominal
 Rlad1 t1 t0 {7*rlad*rscale}                                    ; codes 1..8: 7 units (0.05 x nominal)
 Rlad2 t2 t1 {7*rlad*rscale}
@@ -106,7 +50,7 @@ Rlad14 t14 t13 {4*rlad*rscale}
 Rlad15 t15 t14 {4*rlad*rscale}                                 ; tap 15 = 168 units = 1.2 x nominal
 Rladt rext t15 {n_top*rlad*rscale}                             ; top: tap u = beta x vs_eff x u/140 with the R_ext shunt
 
-* ---- code inverters and tap mux (binary tree of NMOS pass gates: taps <= 0.28 V, no DC current) ----
+* code inverters and tap mux
 Ni0p s0b s0 vdd vdd pmos_lvt l=20n nfin=2                      ; static code inverters, minimum size
 Ni0n s0b s0 vss vss nmos_lvt l=20n nfin=2
 Ni1p s1b s1 vdd vdd pmos_lvt l=20n nfin=2
@@ -146,14 +90,13 @@ Nmx2b1 m2_1 s2 m1_3 vss nmos_lvt l=20n nfin=2
 Nmx3a vt s3b m2_0 vss nmos_lvt l=20n nfin=2
 Nmx3b vt s3 m2_1 vss nmos_lvt l=20n nfin=2
 
-* ---- V_s divider for A (fb = beta V_s) and the rdy window (fbh = beta/0.94 V_s, fbl = beta/1.06 V_s) ----
+* V_s divider and rdy window
 Rdv1 vs fbh {rdiv*(1-beta/(1-wwin))*rscale}                    ; 200 kOhm in all: 1.3 uA from V_s
 Rdv2 fbh fb {rdiv*(beta/(1-wwin)-beta)*rscale}
 Rdv3 fb fbl {rdiv*(beta-beta/(1+wwin))*rscale}
 Rdv4 fbl vss {rdiv*beta/(1+wwin)*rscale}
 
-* ---- amplifier A: precise, slow (outer loop); current-mirror OTA (symmetric: no systematic offset at any
-*      density), output oa carries the dominant pole (Ca); a PMOS source follower lifts oa to vset = gate of N_m1 ----
+* amplifier A, outer loop
 Npta tail pb pta_s vdd pmos_lvt l=20n nfin=4 nf=6 m=14         ; tail 14 units = 5.15 uA
 Np1 oa1 fb tail vdd pmos_lvt l=20n nfin=4 nf=8 m=64            ; 2048 fins: sigma_Vt 0.66 mV each (pair 0.94 mV); 1.3 nA/fin, gm/ID ~ 30 (gmid_pmos_tt)
 Np2 ob1 vt tail vdd pmos_lvt l=20n nfin=4 nf=8 m=64            ; fb side feeds the P mirror: oa falls when V_s rises
@@ -168,11 +111,11 @@ Npsb vset pb2 vdd vdd pmos_lvt l=20n nfin=4 m=8                ; 2.9 uA follower
 Nens vset enb vss vss nmos_lvt l=20n nfin=2                    ; en low: vset to 0, N_m1 off, R_x pulls the pass gate to VDD
 Neoa oa enb vss vss nmos_lvt l=20n nfin=2                      ; en low: oa to 0, so A ramps vset up from 0 at start-up (V_s rose to 0.43 V without it)
 
-* ---- inner loop and pass device ----
+* inner loop and pass device
 Nm1 x vset vs vss nmos_lvt l=20n nfin=4 m=256                  ; common gate, 1024 fins at ~0.1 mA (Vsg_pass / R_x, 0.1 uA/fin): vset <= 0.55 V at ss_cold, code 15 (sreg_dc)
 Npass vs x vdd vdd pmos_lvt l=20n nfin=4 m=576                 ; 2304 fins: 2.9 mA at ss_cold, code 15, with x = V_s + 0.05 V (sreg_dc); ~1 uA/fin, gm/ID ~ 20 at tt (gmid_pmos_tt); 4608 fins: no ss_cold operating point
 
-* ---- ib_r DAC: same units as P_ext, drain switches from the code ----
+* ib_r DAC
 Ndb ib_r pb dbs vdd pmos_lvt l=20n nfin=4 nf=6 m=84            ; base 84 units (code 0 = 0.6 x)
 Nd3 d3d pb d3s vdd pmos_lvt l=20n nfin=4 nf=6 m=56             ; s3: +56 units (code 8 = 140 units)
 Nw3 ib_r s3b d3d vdd pmos_lvt l=20n nfin=4 m=4                 ; switch, 16 fins: < 15 mV at 20.6 uA
@@ -188,7 +131,7 @@ Ndb1 db1d pb db1s vdd pmos_lvt l=20n nfin=4 nf=6 m=8           ; s1 and s3: 8 un
 Nwb1 ib_r gb1 db1d vdd pmos_lvt l=20n nfin=2
 Ndb2 db2d pb db2s vdd pmos_lvt l=20n nfin=4 nf=6 m=16          ; s2 and s3: 16 units
 Nwb2 ib_r gb2 db2d vdd pmos_lvt l=20n nfin=4
-* switch gates: ga_i = NAND(s_i, s3b), gb_i = NAND(s_i, s3): minimum-size static NAND2s
+* DAC switch gates
 Nga0p ga0 s0 vdd vdd pmos_lvt l=20n nfin=2
 Nga0q ga0 s3b vdd vdd pmos_lvt l=20n nfin=2
 Nga0n ga0 s0 ga0x vss nmos_lvt l=20n nfin=2
@@ -214,7 +157,7 @@ Ngb2q gb2 s3 vdd vdd pmos_lvt l=20n nfin=2
 Ngb2n gb2 s2 gb2x vss nmos_lvt l=20n nfin=2
 Ngb2m gb2x s3 vss vss nmos_lvt l=20n nfin=2
 
-* ---- rdy: comparators lo (fbh > vt) and hi (fbl < vt), NOR3 with enb ----
+* rdy comparators
 Nptl tl pb ptl_s vdd pmos_lvt l=20n nfin=4 nf=6 m=3            ; tail 3 units = 1.1 uA
 Ncl1 ola fbh tl vdd pmos_lvt l=20n nfin=4 nf=8 m=8             ; 256 fins: sigma 2.65 mV for the pair, window 6 % = 14 mV at fbh
 Ncl2 ol vt tl vdd pmos_lvt l=20n nfin=4 nf=8 m=8               ; ol high when fbh > vt (V_s above 94 %)
@@ -240,7 +183,7 @@ Nrd1n rdy cl vss vss nmos_lvt l=20n nfin=2
 Nrd2n rdy ch vss vss nmos_lvt l=20n nfin=2
 Nrd3n rdy enb vss vss nmos_lvt l=20n nfin=2
 
-* ---- passives ----
+* passives
 Rnref nref_s vss {rnu/m_ext*rscale}                            ; 3.33 kOhm: 0.2 V at 60 uA
 Rnc nc_s vss {rnu/42*rscale}
 Rnc2 nc2_s vss {rnu/2*rscale}
@@ -271,7 +214,7 @@ Rx vdd x {rx*rscale}                                           ; gm1 R_x = (gm/I
 Crext rext vss {5p*cscale}                                     ; filters I_ext noise on V_ref: 25 ns with R_ext
 Cvs vs vss {200p*cscale}                                       ; bypass (>= 100 pF): closes the termination path; 0.2 mV per UI of 0.55 mA; 200 pF keeps the loop's unity gain <= 400 MHz
 
-* ---- wire loads of local nets ----
+* wire loads
 Cw_nref_s nref_s vss {0.15f*cscale*wscale}
 Cw_nc_d nc_d vss {0.15f*cscale*wscale}
 Cw_nc_s nc_s vss {0.15f*cscale*wscale}

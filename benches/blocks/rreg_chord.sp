@@ -3,7 +3,7 @@
 * x 216), it prints the replica's operating-point resistance over that slope:
 *   ratio_pd_cN: V/I of the pull-down leg with its pad end at 7/8 V_s (the pull-down replica's point);
 *   ratio_pu_cN: V/I of the pull-up leg with its V_s end at V_s and its pad end at vss (the pull-up replica);
-*   vi_pd_cN, vi_pu_cN: the plan's first form, V/I at V_s/2, over the same slope;
+*   vi_pd_cN, vi_pu_cN: the first form, V/I at V_s/2, over the same slope;
 *   vg_pd_cN, vg_pu_cN: the gate voltage (the rail) there.
 * rreg regulates the replicas to 1.005 x (pull-down) and 1.05 x (pull-up) of the unit's 10.8 kOhm, so dV/dI at
 * V_s/2 comes out at 1.005/ratio_pd and 1.05/ratio_pu of 50 Ohm. Codes N = 0, 8, 15: V_s = 0.1546, 0.2577, 0.3092 V.

@@ -1,6 +1,6 @@
 * rreg_settle: start-up from en, swing code 8 (V_s = 0.2577 V and ib_r = 51.5 uA already there, as sreg gives
 * them once its own rdy is up). en rises at 200 ns (20 ps edge, through 1 kOhm); the run lasts 6 us at a coarse
-* time step (<= 1 ns). Prints the time from en to rdy (t_rdy_us; the plan budgets <= 5 us for the regulators),
+* time step (<= 1 ns). Prints the time from en to rdy (t_rdy_us; the budget is <= 5 us for the regulators, doc/architecture.md),
 * the time from en until each rail stays within 2 mV of its final value (t_set_vrn_us, t_set_vrp_us, read as
 * the last time |rail - final| falls through 2 mV), and the rails at the end (vrn_end, vrp_end; compare rreg_dc.sp).
 * Rails loaded by the idle predrivers (no load); rdy into a 1-fin inverter.
