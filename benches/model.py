@@ -5,7 +5,7 @@ Signoff runs it as the command bench `model` ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 
 Steps at the corner:
  a. regulators: the data-mode operating point of sreg and rreg at swing codes 0, 8, 15 (benches/lane.py's
-    regulator DC deck, the driver's V_s load as a resistor taken from the static run of b, iterated once);
+    regulator DC deck at its data-mode loads, each code started from the last one's solution);
  b. static levels: the driver (txdrv), pads, channel at DC and the 100 Ohm receiver on those rails, symbols
     0..3 at trims 0, symbols 1 and 2 with trim_up and trim_dn moved; all three codes in one static solve;
  c. zout: pad P forced at V_s/2 +- 5 mV, the side pulling up (symbol 3) and down (symbol 0), each code;
@@ -66,6 +66,7 @@ TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" f
                 *(f"td{k}" for k in range(5)), "de0", "de1", "idle")
 STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
 STEP_POST_S = 1.6e-9               # the channel's tail after the step
+STATIC_MAX_STEP_S = static.MAX_STEP_S   # 10 and 15 ps end "timestep too small" at vs after the first symbol change
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
 
@@ -171,15 +172,18 @@ def rail_values(rails):
 
 # ---- a. regulators
 
-def regulator_op(folder, code, loads):
+def regulator_op(folder, code, loads, guess=None):
     """sreg and rreg at one code, each rail loaded by a resistor drawing loads[rail] at lane.RAILS_V[rail]:
-    benches/lane.py's regulator DC deck. Returns {'vs', 'vrp', 'vrn'} in volts."""
+    benches/lane.py's regulator DC deck, with guess ({node: volts}, another code's solution) as .nodeset.
+    Returns ({'vs', 'vrp', 'vrn'} in volts, {node: volts} of sreg and rreg)."""
     saved = lane.SWING_CODE
     lane.SWING_CODE = code
     try:
         deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
     finally:
         lane.SWING_CODE = saved
+    if guess:
+        deck = deck.replace(".control", "".join(f".nodeset v({n})={v:.6g}\n" for n, v in guess.items()) + ".control", 1)
     sub = folder / f"reg_c{code}"
     sub.mkdir(parents=True, exist_ok=True)
     for f in ("header.spice", "cells.spice"):
@@ -188,18 +192,11 @@ def regulator_op(folder, code, loads):
         text, _ = ngrun.run(deck, sub)
     except ngrun.SpiceError as error:
         raise BenchError(f"regulators at code {code}: {error}") from None
-    nodes = lane.op_nodes(text, lane.REG_RAILS)
+    nodes = lane.op_nodes(text, ("xsreg.", "xrreg.", *lane.REG_RAILS))
     missing = [n for n in lane.REG_RAILS if n not in nodes]
     if missing:
         raise BenchError(f"regulators at code {code}: the run printed no {', '.join(missing)}")
-    return {n: nodes[n] for n in lane.REG_RAILS}
-
-
-def measured_loads(rails, i_vs):
-    """Loads for the regulators' second run: the driver's mean static V_s current at rails['vs'] as the same
-    resistor at lane.RAILS_V['vs']; the predrivers' data-mode rail loads as lane's first guess."""
-    return {"vs": i_vs * lane.RAILS_V["vs"] / rails["vs"], "vrp": lane.FIRST_LOADS_A["vrp"],
-            "vrn": lane.FIRST_LOADS_A["vrn"]}
+    return {n: nodes[n] for n in lane.REG_RAILS}, nodes
 
 
 # ---- b. and h. static levels
@@ -229,7 +226,7 @@ def static_levels(folder, name, rails_by_code, cases):
             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}", txdrv_instance(), *receiver("channel_dc")]
     states = level_states(rails_by_code, cases)
     try:
-        result = static.solve(folder, name, body, LEVEL_PROBES, states)
+        result = static.solve(folder, name, body, LEVEL_PROBES, states, max_step=STATIC_MAX_STEP_S)
     except ngrun.SpiceError as error:
         raise BenchError(f"static levels ({name}): {error}") from None
     out, k = {}, 0
@@ -264,7 +261,8 @@ def zout(folder, rails_by_code):
                 states.append((0.8e-9 if not states else (0.3e-9 if sign > 0 else 0.15e-9), values))
                 keys.append((code, side, v))
     try:
-        result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6})
+        result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6},
+                              max_step=STATIC_MAX_STEP_S)
     except ngrun.SpiceError as error:
         raise BenchError(f"zout: {error}") from None
     out = {}
@@ -552,7 +550,12 @@ class Steps:
 
 
 def regulators_all(folder):
-    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A) for code in CODES}
+    """The three codes in order, each started from the last one's solution: at -40 C the regulators'
+    operating point at code 8 is found only from such a start."""
+    rails, guess = {}, None
+    for code in CODES:
+        rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, guess)
+    return rails
 
 
 def comparator_figures(folder, cells):
@@ -657,6 +660,16 @@ def main():
     regs = run("reg_settle", regulator_times, folder, cells)
     comp = run("sacmp", comparator_figures, folder, cells)
     dac = run("vrefdac_static", dac_figures, folder, cells)
+    if regs:
+        say("t_vs_rdy_us", regs["t_vs_rdy_s"] * 1e6, ".3f")
+        say("t_vr_rdy_us", regs["t_vr_rdy_s"] * 1e6, ".3f")
+    if comp:
+        say("cmp_offset_mv", comp["offset_v"] * 1e3, ".3f")
+        say("cmp_noise_mv", comp["noise_v"] * 1e3, ".3f")
+        say("cmp_decide_ps", comp["t_decide_s"] * 1e12, ".1f")
+    if dac:
+        say("dac_frac0", dac["frac0"], ".5f")
+        say("dac_frac_step", dac["frac_step"], ".6g")
 
     # f. the block-figures table
     table_path = None
