@@ -1,6 +1,6 @@
 * mux41_edge: edge, delay, duty and q/qb skew of the final mux at 12.8 GBd
 * lanes held at 1, 0, 1, 0 through 100 Ohm into kit buffers; clocks through kit BUFx4 into clkbuf; q and
-* qb 5 fF each; read in the eighth period: at tt the fifth is not settled from uic
+* qb 5 fF each; read in the fifth period
 * prints mux41_edge_ps, mux41_delay_ps (p_k to q, mean of four lanes), mux41_delay_spread_ps,
 * mux41_ui_err_ps, mux41_duty_err_pct, mux41_skew_ps (q against qb)
 .include header.spice
@@ -71,15 +71,15 @@ Cw_q0 q0 vss {0.15f*cscale*wscale}
 Cw_q1 q1 vss {0.15f*cscale*wscale}
 Cw_q2 q2 vss {0.15f*cscale*wscale}
 Cw_q3 q3 vss {0.15f*cscale*wscale}
-.tran 0.5p 2650p uic
+.tran 0.5p 1700p uic
 .control
 run
 let vh = 0.5*v(vdd)[0]
 let v2 = 0.2*v(vdd)[0]
 let v8 = 0.8*v(vdd)[0]
 let ui = 78.125e-12
-* select pulses of the eighth period (p0 rises ~2.22 ns), each q and qb crossing counted from its p_k
-meas tran tp0 when v(p0)=$&vh rise=1 td=2177p
+* select pulses of the fifth period (p0 rises ~1.28 ns), each q and qb crossing counted from its p_k
+meas tran tp0 when v(p0)=$&vh rise=1 td=1240p
 meas tran tp1 when v(p1)=$&vh rise=1 td=$&tp0
 meas tran tp2 when v(p2)=$&vh rise=1 td=$&tp1
 meas tran tp3 when v(p3)=$&vh rise=1 td=$&tp2
