@@ -3,6 +3,7 @@
     python3 benches/logic.py [--table model/blocks_tt.toml] [--folder build/runs/logic/bench]
     python3 benches/logic.py --train TABLE --json OUT
     python3 benches/logic.py --table TABLE --plot doc/plots/training_trace.png
+    python3 benches/logic.py --netlist build/synth/tx_digital_syn.v    (the cases on Yosys's netlist)
 
 The first form runs every case of benches/logic/test_tx_digital.py and prints failures (failed
 checks), unknown_outputs, cases and cpu_s; it exits non-zero when it can't run (a missing tool,
@@ -81,7 +82,7 @@ def crashed_tests(xml_path):
             if tc.find("failure") is not None or tc.find("error") is not None]
 
 
-def run_cases(table, folder, cases, seed=1, trace=None):
+def run_cases(table, folder, cases, seed=1, trace=None, netlist=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog is missing (Icarus Verilog is a needed tool)")
     try:
@@ -103,9 +104,13 @@ def run_cases(table, folder, cases, seed=1, trace=None):
     # the runner hands the simulator's Python this process's sys.path
     if str(TESTS) not in sys.path:
         sys.path.insert(0, str(TESTS))
+    sources = [Path(netlist).resolve()] if netlist else [ROOT / "rtl" / f"{m}.sv" for m in RTL]
+    missing = [str(p) for p in sources if not p.is_file()]
+    if missing:
+        raise BenchError(f"missing sources: {', '.join(missing)}")
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / f"{m}.sv" for m in RTL], hdl_toplevel="tx_digital",
+        runner.build(sources=sources, hdl_toplevel="tx_digital",
                      build_args=["-g2012"], timescale=("1ps", "1fs"), build_dir=folder / "sim_build",
                      log_file=folder / "build.log")
         runner.test(test_module="test_tx_digital", hdl_toplevel="tx_digital", testcase=list(cases),
@@ -162,6 +167,7 @@ def main(argv=None):
     ap.add_argument("--cases", nargs="+", choices=CASES, help="a subset of the cases")
     ap.add_argument("--plot", metavar="PNG", help="plot the nominal training on --table")
     ap.add_argument("--seed", type=int, default=1, help="the comparator noise's seed")
+    ap.add_argument("--netlist", help="a Verilog netlist of tx_digital in place of rtl/")
     args = ap.parse_args(argv)
     try:
         if args.plot:
@@ -185,7 +191,7 @@ def main(argv=None):
         else:
             folder = args.folder or ROOT / "build" / "runs" / "logic" / "bench"
             cases = tuple(args.cases) if args.cases else CASES
-            lines = run_cases(args.table, folder, cases, seed=args.seed)
+            lines = run_cases(args.table, folder, cases, seed=args.seed, netlist=args.netlist)
             for line in lines:
                 status = "pass" if not line["failures"] and not line["unknown_outputs"] else "FAIL"
                 figures = ", ".join(f"{k} {v}" for k, v in line.items()

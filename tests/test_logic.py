@@ -66,6 +66,11 @@ def test_missing_tool_or_table_fails(tmp_path, monkeypatch, capsys):
         logic.run_cases(CASES / "blocks_example.toml", tmp_path / "run", ("nominal",))
 
 
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="missing sources"):
+        logic.run_cases(CASES / "blocks_example.toml", tmp_path / "run", ("nominal",), netlist=tmp_path / "none.v")
+
+
 def test_train_needs_json(tmp_path):
     assert logic.main(["--train", str(CASES / "blocks_example.toml"), "--folder", str(tmp_path / "run")]) == 1
 
