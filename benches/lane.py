@@ -4,19 +4,20 @@ Signoff runs it as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNO
 in $SIGNOFF_DIR); by hand, `python3 benches/lane.py --corner tt [--plot doc/plots/eye_tt.png]`.
 
 Steps:
-1. Regulators' operating point (D8): two DC runs of the regulators with the driver, pads, channel and
-   receiver, the driver held at an outer and at an inner symbol; the data-mode operating point of every
-   node of sreg and rreg is the mean of the two (the four PAM4 levels are equally likely, and the
-   V_s load of the outer and inner symbols brackets the data-mode mean).
+1. Data-mode operating point of the regulators: the regulators alone at first-guess loads give the
+   rails; the driver alone (drvsel, drvin, predrivers, legs, pads, channel, receiver) then carries PRBS7
+   at 12.8 GBd on bench rails held at those values, started from ramped supplies, and its mean currents
+   from V_s, V_rp and V_rn are the data-mode loads; the regulators' DC run at those loads gives the
+   operating point of every node of sreg and rreg.
 2. The transient: bench quarter-phase clocks (3.2 GHz) and the PRBS7 pattern, both through kit cells
-   (real source impedance and edges), rst_n released by the bench so clkdiv starts sclk (D6); the data
-   are launched into mux84 by kit flops clocked from the lane's own sclk, as the logic would. The run
-   starts at the data-mode operating point of the regulators (.ic), warms up, then counts.
-3. The receiver (benches/rx.py): finds each symbol's centre phase, slices at the mid-points between
-   the four levels, aligns with PRBS7 and counts bit errors; eye heights at each eye's centre phase;
-   energy of the analog path (the lane's VDD, with iref's 42 uW) over the counted bits; hand-off
-   margins of every main and post lane around its 4:1 select window, and of the retime and mux84
-   inputs around their capture edges.
+   (real source impedance and edges), rst_n released by the bench so clkdiv starts sclk; the data are
+   launched into mux84 from PWL sources through kit inverters, as the logic would. The run starts at
+   the data-mode operating point of the regulators (.ic), warms up, then counts.
+3. The receiver (benches/rx.py): each symbol's centre phase, slicing, PRBS7 alignment, bit errors, eye
+   heights; energy per bit of the lane from one bench VDD source and of each supply group (sreg with
+   iref, rreg, clocks, data path) from its own source, and the charge each regulated rail's bypass gave
+   up over the counted window; hand-off margins of the main and post lanes, retime and mux84 inputs.
+   `cpu_s` is the CPU time of all ngspice runs of the bench.
 
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
 aborted ngspice run, or a result it can't read.
@@ -24,6 +25,7 @@ aborted ngspice run, or a result it can't read.
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -32,15 +34,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
 import rx     # noqa: E402
+import static  # noqa: E402
 
 ROOT = ngrun.ROOT
 UI = rx.UI_S
 T_CK = 4 * UI                      # 3.2 GHz quarter-phase clocks
 T_SCLK = 8 * UI                    # 1.6 GHz
-LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
+LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvsel", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
 KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
              "INVx2_ASAP7_75t_L"]
 REG_NETS = ("vs", "vrp", "vrn", "vref", "ib_r")   # nets between the regulators and the driver, inside tx_lane
+REG_PINS = ("iref", "rext", "en_sreg", "en_rreg", "s0", "s1", "s2", "s3", "vs_rdy", "vr_rdy")   # the bench's nets at the
+                                   # regulators' pins: set too, or the regulators start from a reference at 0 V
 WIRING = ["circuits/txdrv.sp", "circuits/tx_lane.sp", "circuits/channel.sp"]
 
 # The bench's settings, stated: codes, reference, receiver, run length.
@@ -54,11 +59,14 @@ RX_PAD_F = 150e-15                 # matching pad capacitance, bench side, no sp
 CLOCK_EDGE_S = 15e-12
 T_RESET_S = 0.15e-9                # rst_n released here: clkdiv raises sclk on the 3rd ck0 edge after (~1.0 ns)
 FIRST_DATA_S = 2.0e-9              # data launched at sclk's first rise reach the pads ~1 ns later
-WARMUP_SYMBOLS = 36                # >= 32 after data first reach the pads, plus the channel's 0.30 ns (3.9 UI)
-COUNT_SYMBOLS = 128                # >= 127: one whole PRBS7 period of symbols (254 bits) and one more
+CHANNEL_UI = 4                     # the channel's 0.30 ns (3.9 UI)
+WARMUP_SYMBOLS = 32                # at the receiver, after the first data arrive there
+COUNT_SYMBOLS = 127                # one whole PRBS7 period of symbols: 254 bits
+TAIL_UI = 2                        # run on past the counted window: the fold and eye plot's next UI
 LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after a bench ck0 rise: 100 ps after sclk's
                                    # rise at tt (sclk follows ck0 by 56 ps), mid-way in mux84's capture window
 T_MAX_STEP_S = 2e-12               # the transient's largest step
+SPICE_OPTIONS = ["abstol=1e-10"]   # abstol 100 pA (default 1 pA): ~15 Newton iterations a step on ASAP7 otherwise
 PHASES = 64
 
 
@@ -72,6 +80,8 @@ def bench_corner():
     parser.add_argument("--folder")
     parser.add_argument("--plot", help="write a PNG of the eye here")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale (2 in the wire-load study)")
+    parser.add_argument("--max-step", type=float, default=T_MAX_STEP_S, help="the transient's largest step (s)")
+    parser.add_argument("--option", action="append", help="a .option of the transients in place of the bench's own")
     return parser.parse_args()
 
 
@@ -100,14 +110,22 @@ def static_codes():
 
 
 def supplies(wscale):
-    """Supplies and the bench reference: the lane's VDD (measured), the bench's own VDD, iref, R_ext."""
+    """The bench's own VDD (tie cells, bench buffers), iref and R_ext."""
     return [
         f".param wscale={wscale}",
-        "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+        "vddb vddb 0 {vdd}",
         "* bench reference: iref into sreg (an ideal source with 10 MOhm beside it), R_ext to ground, no spread",
         f"iiref vddb iref {IREF_A}", "riref vddb iref 10meg",
         f"rrext rext 0 {REXT_OHM}",
         "Cw_iref iref 0 {0.15f*cscale*wscale}", "Cw_rext rext 0 {0.15f*cscale*wscale}"]
+
+
+GROUPS = ("sreg", "rreg", "clk", "data")       # the lane's VDD pins, one a supply group
+
+
+def group_supplies():
+    """One bench VDD source (the total) feeding a 0 V source a supply group (each group's current)."""
+    return ["vdd vdd 0 {vdd}", *(f"vg_{g} vdd vdd_{g} 0" for g in GROUPS)]
 
 
 def receiver(wscale):
@@ -118,43 +136,102 @@ def receiver(wscale):
         *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("padp", "padn"))]
 
 
-# Rails at which the driver's own DC runs hold V_s, V_rp and V_rn (typical values; the regulators then
-# set their own), and the predrivers' mean rail currents in data mode (random symbols at 12.8 GBd,
-# benches/blocks/txdrv_tran.sp at tt), which load the regulators' DC run as resistors.
-RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}
-PREDRIVER_RAIL_A = {"vrp": 149e-6, "vrn": 70.5e-6}
+def spice_options(options):
+    return [f".option {o}" for o in options]
 
 
-def driver_dc_deck(symbol, wscale):
-    """A DC deck of the driver held at one symbol (0..3) on bench rails: its V_s current at that symbol."""
-    m, l = symbol >> 1, symbol & 1
-    data = {"smm": m, "smmb": 1 - m, "sml": l, "smlb": 1 - l, "spm": m, "spmb": 1 - m, "spl": l, "spla": 1 - l}
-    lines = [f"driver at symbol {symbol}", ".include header.spice", ".include cells.spice",
-             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[2]}", *supplies(wscale)[:3],
-             *receiver(wscale), *static_codes()]
-    lines += [tie(net, bit) for net, bit in data.items()]
-    lines += [f"vrail_{n} {n} 0 {v}" for n, v in RAILS_V.items()]
-    lines += [".option klu"]            # the op of the driver with the channel's ladder is ~4x faster on KLU
-    lines += [
-        "xtxdrv smm smmb sml smlb spm spmb spl spla tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
-        "+ corep coren vs vrp vrn vdd 0 txdrv",
-        "xpadp padp corep 0 pad", "xpadn padn coren 0 pad",
-        ".control", "op", "print i(vrail_vs) v(rxp) v(rxn)", ".endc", ".end"]
+# First-guess loads of the regulators (they set the rails only; the regulators hold their rails over
+# load): the driver's V_s current and the predrivers' rail currents in data mode at tt.
+FIRST_LOADS_A = {"vs": 1.7e-3, "vrp": 150e-6, "vrn": 70e-6}
+DRIVER_SYMBOLS = 32                # the driver's data-mode run: PRBS7 symbols, the last DRIVER_COUNT averaged
+DRIVER_COUNT = 24
+DRIVER_T0_S = 0.3e-9               # first symbol, after the ramped supplies settle
+
+
+def symbol_pwl(values, t0, edge=10e-12):
+    """PWL of a bit per UI from t0 (0 before), at VDD levels."""
+    points = ["0 0"]
+    level = 0
+    for n, bit in enumerate(values):
+        t = t0 + n * UI
+        v = "{vdd}" if bit else "0"
+        if bit != level:
+            points.append(f"{t*1e12:.3f}p {'0' if bit else '{vdd}'} {(t + edge)*1e12:.3f}p {v}")
+            level = bit
+    return " ".join(points)
+
+
+def driver_tran_deck(rails, wscale, options):
+    """The driver alone in data mode: PRBS7 symbols through kit buffers (as the 4:1 muxes drive it) on
+    bench rails held at the regulators' values, from ramped supplies; mean currents from V_s, V_rp, V_rn."""
+    levels = rx.gray_levels(rx.prbs7(2 * DRIVER_SYMBOLS))
+    m = [int(x >> 1) for x in levels]
+    l = [int(x & 1) for x in levels]
+    bits = {"mm": m, "ml": l, "pm": [0] + m[:-1], "pl": [0] + l[:-1]}
+    lines = ["driver in data mode", ".include header.spice", ".include cells.spice",
+             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[2]}", supplies(wscale)[0],
+             static.ramp("vddb", "vddb", "{vdd}"), static.ramp("vdd", "vdd", "{vdd}"), *receiver(wscale), *static_codes()]
+    lines += [static.ramp(f"vrail_{n}", n, f"{v:.6f}") for n, v in rails.items()]
+    for name, values in bits.items():
+        for suffix, vals in (("", values), ("b", [1 - v for v in values])):
+            net = name + suffix
+            lines += [f"vsrc_{net} src_{net} 0 pwl({symbol_pwl(vals, DRIVER_T0_S)})", f"rsrc_{net} src_{net} in_{net} 100",
+                      f"xbuf_{net} 0 vddb in_{net} {net} BUFx4_ASAP7_75t_L", f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}"]
+    lines += ["xtxdrv mm mmb ml mlb pm pmb pl plb tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
+              "+ corep coren vs vrp vrn vdd 0 txdrv", "xpadp padp corep 0 pad", "xpadn padn coren 0 pad",
+              "Cw_corep corep 0 {0.15f*cscale*wscale}", "Cw_coren coren 0 {0.15f*cscale*wscale}"]
+    t1 = DRIVER_T0_S + DRIVER_SYMBOLS * UI
+    t0 = t1 - DRIVER_COUNT * UI
+    lines += spice_options(options)
+    lines += [f".meas tran i_{n} avg i(vrail_{n}) from={t0*1e12:.1f}p to={t1*1e12:.1f}p" for n in rails]
+    lines += [f".tran 0.5p {t1*1e12:.1f}p 0 {T_MAX_STEP_S*1e12:g}p uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def reg_dc_deck(i_vs, wscale):
-    """A DC deck of the regulators at their data-mode loads: the driver's mean V_s current and the
-    predrivers' mean rail currents, each as a resistor at its rail's typical voltage."""
+def reg_body(rails, loads, wscale, ramped):
+    """The regulators at their data-mode loads, each a resistor at its rail's voltage."""
+    if ramped:
+        head = [supplies(wscale)[0], static.ramp("vddb", "vddb", "{vdd}"), *supplies(wscale)[2:],
+                static.ramp("vdd", "vdd", "{vdd}"), *group_supplies()[1:]]
+    else:
+        head = [*supplies(wscale), *group_supplies()]
+    return [*head, *static_codes(),
+            "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg 0 sreg",
+            "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
+            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS),
+            "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
+
+
+def reg_dc_deck(rails, loads, wscale):
+    """A DC deck (op) of the regulators at their data-mode loads."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
-             *supplies(wscale), *static_codes(),
-             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd 0 sreg",
-             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd 0 rreg",
-             f"rload_vs vs 0 {RAILS_V['vs'] / i_vs:.4f}",
-             *(f"rload_{n} {n} 0 {RAILS_V[n] / i:.4f}" for n, i in PREDRIVER_RAIL_A.items()),
-             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f",
-             ".control", "op", "print all", ".endc", ".end"]
+             *reg_body(rails, loads, wscale, False), ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def subckt_nodes(cells, subckt):
+    """The local nodes of a subcircuit (every node of its devices and instances that is not a port)."""
+    block = re.search(rf"(?ms)^\.subckt\s+{subckt}\s(.*?)^\.ends", cells)
+    if not block:
+        fail(f"the netlist has no subcircuit {subckt}")
+    lines = re.sub(r"\n\+", " ", block[0]).splitlines()
+    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
+    nodes = set()
+    for line in lines[1:]:
+        words = [w for w in line.split(";")[0].split() if "=" not in w]
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind in "rcl":
+            nodes.update(words[1:3])
+        elif kind in "nm":
+            nodes.update(words[1:5])
+        elif kind == "x":
+            nodes.update(words[1:-1])
+        elif kind in "vi":
+            nodes.update(words[1:3])
+    return sorted(n.lower() for n in nodes if n.lower() not in ports | {"0", "vss", "vdd"})
+REG_RAILS = ("vs", "vrp", "vrn")
 
 
 def op_nodes(text, prefixes):
@@ -173,32 +250,66 @@ def run_beside(folder, name, deck, what):
     for f in ("header.spice", "cells.spice"):
         (sub / f).write_text((folder / f).read_text())
     try:
-        text, _ = ngrun.run(deck, sub)
+        return ngrun.run(deck, sub)
     except ngrun.SpiceError as error:
         fail(f"{what}: {error}")
-    return text
 
 
-def regulator_op(folder, wscale):
-    """The regulators' data-mode operating point: the driver's V_s current at an outer and an inner
-    symbol (the four levels are equally likely: the data-mode mean is their mean), then the regulators
-    at that load and the predrivers' mean rail currents. Returns (mean V_s current, {node: volts})."""
-    currents = []
-    for symbol in (0, 1):
-        text = run_beside(folder, f"drv{symbol}", driver_dc_deck(symbol, wscale), "driver operating point")
-        found = re.search(r"(?m)^i\(vrail_vs\)\s*=\s*(\S+)", text)
-        if not found:
-            fail(f"driver operating point at symbol {symbol}: no V_s current printed")
-        currents.append(-float(found[1]))
-    i_vs = sum(currents) / 2
-    if not 0.2e-3 < i_vs < 10e-3:
-        fail(f"the driver's mean V_s current {i_vs*1e3:.3f} mA is not a driver's")
-    text = run_beside(folder, "reg", reg_dc_deck(i_vs, wscale), "regulator operating point")
-    nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS))
+REG_SETTLE_S = 3e-6               # the regulators' static solve: their slow loops settle within it
+REG_MAX_STEP_S = 100e-12
+
+
+def regulators(folder, name, rails, loads, wscale):
+    """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg.
+    ngspice's op where it converges; else the project's static solve (a ramped transient)."""
+    sub = folder / name
+    sub.mkdir(exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        (sub / f).write_text((folder / f).read_text())
+    try:
+        text, _ = ngrun.run(reg_dc_deck(rails, loads, wscale), sub)
+        nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS, *REG_PINS))
+    except ngrun.SpiceError as error:
+        print(f"# {name}: op failed ({str(error).splitlines()[0][-80:]}); static solve instead")
+        cells = (folder / "cells.spice").read_text()
+        names = [*REG_NETS, *REG_PINS, *(f"{x}.{n}" for sub_name, x in (("sreg", "xsreg"), ("rreg", "xrreg"))
+                              for n in subckt_nodes(cells, sub_name))]
+        try:
+            [state] = static.solve(folder, name + "_static", reg_body(rails, loads, wscale, True),
+                                   [f"v({n})" for n in names], states=[(REG_SETTLE_S, {})], max_step=REG_MAX_STEP_S)
+        except ngrun.SpiceError as error2:
+            fail(f"regulator operating point: {error2}")
+        nodes = {n: state[f"v({n})"] for n in names}
     ics = {"xlane." + n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS}
-    if not all("xlane." + n in ics for n in REG_NETS):
-        fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS))
-    return i_vs, ics
+    ics.update({n: v for n, v in nodes.items() if n in REG_PINS})
+    if not all("xlane." + n in ics for n in REG_NETS) or not all(n in ics for n in REG_PINS):
+        fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS + REG_PINS))
+    return ics
+
+
+def driver_loads(folder, rails, wscale, options):
+    """The driver's mean currents from V_s, V_rp and V_rn in data mode, on rails held at rails."""
+    _, figures = run_beside(folder, "drv", driver_tran_deck(rails, wscale, options), "driver in data mode")
+    loads = {}
+    for n in REG_RAILS:
+        if f"i_{n}" not in figures:
+            fail(f"driver in data mode: no mean current from {n}")
+        loads[n] = -figures[f"i_{n}"]
+    if not 0.2e-3 < loads["vs"] < 10e-3 or not all(1e-6 < loads[n] < 5e-3 for n in ("vrp", "vrn")):
+        fail(f"the driver's data-mode loads {loads} are not a driver's")
+    return loads
+
+
+def regulator_op(folder, wscale, options):
+    """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
+    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts})."""
+    first = regulators(folder, "reg0", {n: RAILS_V[n] for n in REG_RAILS}, FIRST_LOADS_A, wscale)
+    rails = {n: first["xlane." + n] for n in REG_RAILS}
+    loads = driver_loads(folder, rails, wscale, options)
+    return loads, regulators(folder, "reg", rails, loads, wscale)
+
+
+RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors
 
 
 def data_pwl(bits_per_sclk, n_periods, t0):
@@ -224,9 +335,10 @@ def pattern(n_symbols):
     return levels, frames
 
 
-def lane_deck(ics, t_end, wscale, frames):
+def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S):
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
-             ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *receiver(wscale), *static_codes()]
+             ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *group_supplies(),
+             *receiver(wscale), *static_codes()]
     # quarter-phase clocks: PULSE through 100 Ohm into kit buffers (real edges and source impedance)
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = k * UI
@@ -247,21 +359,99 @@ def lane_deck(ics, t_end, wscale, frames):
                   f"Cw_{name} {name} 0 {{0.15f*cscale*wscale}}"]
     lines += ["xlane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7",
               "+ ck0 ck90 ck180 ck270 rst_n s0 s1 s2 s3 tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
-              "+ en_sreg en_rreg iref rext padp padn sclk sclkb wclk vs_rdy vr_rdy vdd 0 tx_lane",
+              "+ en_sreg en_rreg iref rext padp padn sclk sclkb wclk vs_rdy vr_rdy vdd_sreg vdd_rreg vdd_clk vdd_data 0 tx_lane",
               *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("sclk", "sclkb", "wclk")),
               "xwclk 0 vddb wclk wclk_b INVx2_ASAP7_75t_L", "xsclkb 0 vddb sclkb sclkb_b INVx2_ASAP7_75t_L", "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
     # the regulators start at their data-mode operating point (uic: no operating point of the whole lane,
     # whose DC solution ngspice does not find at -40 C); every other node starts at 0 and settles in warm-up
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(ics.items())]
-    probes = ["v(rxp)", "v(rxn)", "v(xlane.vs)", "v(xlane.vrp)", "v(xlane.vrn)", "i(vdd)", "v(sclk)",
+    probes = ["v(rxp)", "v(rxn)", "v(xlane.vs)", "v(xlane.vrp)", "v(xlane.vrn)", "i(vdd)",
+              *(f"i(vg_{g})" for g in GROUPS), "v(sclk)",
               *(f"v(xlane.{n}{k})" for n in ("mm", "ml", "om", "ol", "lm", "ll", "p", "q") for k in range(4)),
               *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
               *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
-    # abstol 100 pA (default 1 pA): the default needs ~15 Newton iterations a step on ASAP7, 10x the run time
-    lines += [".option abstol=1e-10"]
+    lines += spice_options(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran 0.5p {t_end*1e12:.1f}p 0 {T_MAX_STEP_S*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
+              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def header_param(path, name):
+    """A .param of the corner's header (cscale, rscale)."""
+    try:
+        found = re.search(rf"(?mi)^\.param\s+{name}\s*=\s*([-+\d.eE]+)\s*$", Path(path).read_text())
+    except OSError as error:
+        fail(f"can't read {path}: {error}")
+    if not found:
+        fail(f"{path} sets no {name}")
+    return float(found[1])
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a number: {text!r}")
+    return float(found[1]) * SUFFIX.get(found[2], 1.0)
+
+
+def bypass_farads(cells, subckt, net, cscale):
+    """The capacitance from net to vss inside subckt (its bypass; wire loads Cw_* excluded), at cscale."""
+    block = re.search(rf"(?ms)^\.subckt\s+{subckt}\s.*?^\.ends", cells)
+    if not block:
+        fail(f"the netlist has no subcircuit {subckt}")
+    total = 0.0
+    for line in block[0].splitlines():
+        words = line.split(";")[0].split()
+        if len(words) < 4 or not words[0].lower().startswith("c") or words[0].lower().startswith("cw_"):
+            continue
+        if {words[1].lower(), words[2].lower()} != {net, "vss"}:
+            continue
+        value = 1.0
+        try:
+            for factor in words[3].strip("{}").split("*"):
+                value *= cscale if factor.strip() == "cscale" else spice_number(factor)
+        except ValueError as error:
+            fail(f"{subckt}: can't read the capacitor {words[0]}: {error}")
+        total += value
+    if total <= 0:
+        fail(f"{subckt} has no bypass capacitor on {net}")
+    return total
+
+
+def rail_mean(t, v, t_mid, half):
+    inside = (t >= t_mid - half) & (t <= t_mid + half)
+    if np.count_nonzero(inside) < 2:
+        raise rx.MeasureError(f"no samples around {t_mid*1e9:.3f} ns")
+    return float(np.mean(v[inside]))
+
+
+def rail_drift(t, v, t0, t1):
+    """A rail's change over [t0, t1]: its means over 4 UI around each end (ripple averaged out)."""
+    return rail_mean(t, v, t1, 2 * UI) - rail_mean(t, v, t0, 2 * UI)
+
+
+def bypass_energy(t, v, farads, volts, t0, t1, bits):
+    """The charge a rail's bypass gave up over [t0, t1], as energy from a supply at volts, per bit (J):
+    positive when the rail fell (the regulator drew less from VDD than its load took)."""
+    if bits <= 0:
+        raise rx.MeasureError("bypass: no bits counted")
+    return -farads * rail_drift(t, v, t0, t1) * volts / bits
+
+
+def groups_error_pct(groups, total):
+    """How far the supply groups' sum is from the total, in % of the total."""
+    if not total > 0:
+        raise rx.MeasureError("energy: the total is not positive")
+    return (sum(groups.values()) - total) / total * 100
+
+
+def cpu_seconds():
+    """CPU seconds of all finished child processes (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_columns(path, probes):
@@ -292,21 +482,25 @@ def main():
     except (ngrun.SpiceError, OSError) as error:
         fail(str(error))
 
+    options = args.option or SPICE_OPTIONS
+    cscale = header_param(folder / "header.spice", "cscale")
+    bypass = {n: bypass_farads((folder / "cells.spice").read_text(), sub, n, cscale)
+              for sub, n in (("sreg", "vs"), ("rreg", "vrp"), ("rreg", "vrn"))}
+
     # 1. the regulators' data-mode operating point
-    i_vs, ics = regulator_op(folder, args.wscale)
-    print(f"vs_load_ma = {i_vs*1e3:.4f}")
-    vs_dc = ics["xlane.vs"]
-    print(f"vs_op_mv = {vs_dc*1e3:.2f}")
-    print(f"vrp_op_mv = {ics['xlane.vrp']*1e3:.2f}")
-    print(f"vrn_op_mv = {ics['xlane.vrn']*1e3:.2f}")
+    loads, ics = regulator_op(folder, args.wscale, options)
+    print(f"vs_load_ma = {loads['vs']*1e3:.4f}")
+    print(f"vrp_load_ua = {loads['vrp']*1e6:.2f}")
+    print(f"vrn_load_ua = {loads['vrn']*1e6:.2f}")
+    for n in REG_RAILS:
+        print(f"{n}_op_mv = {ics['xlane.' + n]*1e3:.2f}")
 
     # 2. the transient
-    n_symbols = ((FIRST_DATA_S // UI + WARMUP_SYMBOLS + COUNT_SYMBOLS + 40) // 8 + 1) * 8
-    levels, frames = pattern(int(n_symbols))
-    t_count0 = FIRST_DATA_S + WARMUP_SYMBOLS * UI
+    t_count0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
     t_count1 = t_count0 + COUNT_SYMBOLS * UI
-    t_end = t_count1 + 12 * UI
-    deck, probes = lane_deck(ics, t_end, args.wscale, frames)
+    t_end = t_count1 + TAIL_UI * UI
+    levels, frames = pattern(int((t_end // T_SCLK + 2) * 8))
+    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step)
     try:
         ngrun.run(deck, folder)
     except ngrun.SpiceError as error:
@@ -331,8 +525,16 @@ def main():
         thresholds = (means[:-1] + means[1:]) / 2
         decided = rx.slice_levels(samples[:, p_slice], thresholds)
         errors, bits = rx.bit_errors(decided, sent)
-        e_bit = rx.energy_per_bit(t, -col["i(vdd)"], vdd, t_count0, t_count1, 2 * COUNT_SYMBOLS)
-        e_bit += vdd * IREF_A * (t_count1 - t_count0) / (2 * COUNT_SYMBOLS)
+        n_bits = 2 * COUNT_SYMBOLS
+        e_iref = vdd * IREF_A * (t_count1 - t_count0) / n_bits
+        e_total = rx.energy_per_bit(t, -col["i(vdd)"], vdd, t_count0, t_count1, n_bits) + e_iref
+        e_group = {g: rx.energy_per_bit(t, col[f"i(vg_{g})"], vdd, t_count0, t_count1, n_bits) for g in GROUPS}
+        e_group["sreg"] += e_iref                                   # iref feeds sreg
+        e_bypass = {n: bypass_energy(t, col[f"v(xlane.{n})"], bypass[n], vdd, t_count0, t_count1, n_bits)
+                    for n in REG_RAILS}
+        drift = {n: rail_drift(t, col[f"v(xlane.{n})"], t_count0, t_count1) for n in REG_RAILS}
+        e_bit = e_total + sum(e_bypass.values())
+        points = int(np.count_nonzero((t >= t_count0) & (t <= t_count1)))
         # hand-off: every main and post lane around its select window p_k at the 4:1 mux
         half = vdd / 2
         inside = (t > t_count0 - 8 * UI) & (t < t_count1)
@@ -393,12 +595,22 @@ def main():
     print(f"eye_middle_mv = {heights[1]*1e3:.2f}")
     print(f"eye_upper_mv = {heights[2]*1e3:.2f}")
     print(f"level_span_rx_mvppd = {(means[3] - means[0])*1e3:.2f}")   # mean levels at the slicing phase, PRBS run (not the static swing)
+    for n in REG_RAILS:
+        print(f"{n}_drift_mv = {drift[n]*1e3:.3f}")
+    print(f"energy_total_pj_per_bit = {e_total*1e12:.4f}")
+    for g in GROUPS:
+        print(f"energy_{'clock' if g == 'clk' else g}_pj_per_bit = {e_group[g]*1e12:.4f}")
+    print(f"energy_groups_error_pct = {groups_error_pct(e_group, e_total):.3f}")
+    for n in REG_RAILS:
+        print(f"bypass_{n}_pj_per_bit = {e_bypass[n]*1e12:.4f}")
     print(f"energy_pj_per_bit = {e_bit*1e12:.4f}")
     print(f"power_mw = {e_bit * 25.6e9 * 1e3:.3f}")
     print(f"handoff_margin_ui = {handoff:.3f}")
     print(f"# worst hand-off: {lane_name}; worst retime flop input: {flop_name}; worst mux84 input: {mux_name}")
     print(f"mux84_input_margin_ui = {mux_margin:.3f}")
     print(f"retime_input_margin_ui = {flop_margin:.3f}")
+    print(f"points_per_ui = {points / COUNT_SYMBOLS:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if args.plot:
         plot_eye(samples, p_slice, args.plot, args.corner, errors, bits)
 

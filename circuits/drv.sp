@@ -1,49 +1,4 @@
-* UNIT LEG: note (added after the first issue; the leg itself is unchanged): whole-side figures from
-* UNIT LEG:   benches/blocks/drv_zout.sp at V_s = 0.2577 V (sreg's code 8), rails set by a unit replica at V_s/2:
-* UNIT LEG:   tt code 8: V_rp 0.503 V, V_rn 0.392 V; pull-up V/I 50.0, dV/dI 44.9 Ohm; pull-down V/I 50.0, dV/dI 53.7 Ohm.
-* UNIT LEG: fixed for the replica regulator (rreg); the driver and the replicas use exactly these lines.
-* UNIT LEG: one unit = 1/216 of a side's conductance: V/I = 216 x 50 Ohm = 10.8 kOhm at mid-level (V_s/2).
-* UNIT LEG: pull-up   = nmos_lvt l=20n nfin=9, drain on V_s, source on node x; R_up = {7k*rscale} from x to the pad.
-* UNIT LEG:             gate 0..V_rp. (R on the pad side: on the drain side the source-follower hides it, dV/dI -25 %.)
-* UNIT LEG: pull-down = R_dn = {7k*rscale} from the pad to node y; nmos_lvt l=20n nfin=3, drain y, source vss.
-* UNIT LEG:             gate 0..V_rn.
-* UNIT LEG: nominal rails at tt, code 8 (V_s = 0.260 V), unit V/I = 10.8 kOhm at the pad at V_s/2:
-* UNIT LEG:   V_rp = 0.505 V: pull-up   V/I = 10.80 kOhm, dV/dI =  9.69 kOhm (-10.3 %)
-* UNIT LEG:   V_rn = 0.392 V: pull-down V/I = 10.80 kOhm, dV/dI = 11.60 kOhm (+7.4 %)
-* UNIT LEG: V_r at code 15 (V_s 0.312 V) with V/I right at V_s/2: V_rp 0.577 (ss_hot), 0.599 (ss_cold); V_rn 0.538, 0.465.
-* UNIT LEG: dV/dI error with V/I right at V_s/2, codes 0/8/15: pull-up tt -7/-10/-12 %, ss -3..-7 %, ff_cold -13/-19/-21 %;
-* UNIT LEG:   pull-down tt +4/+7/+10 %, ss +1..+4 %, ff_cold +12/+24/+32 % (rscale 0.9 there leaves the FET a larger, low-Vov share).
-* UNIT LEG: pull-down replica biased at 3/4 V_s instead (current 0.75 V_s / R, V/I = 10.8 kOhm per unit there):
-* UNIT LEG:   V_rn tt 0.407 V; dV/dI at V_s/2 within +0.4..+5.5 % at all four corners and codes 0, 8, 15 (V/I at V_s/2 -9..-1 %).
-* UNIT LEG: source: unit-leg I-V sweeps at the four corners (a scratch script, not kept); the whole side is measured by
-* UNIT LEG:   benches/blocks/drv_zout.sp (codes 0, 8, 15, V/I and dV/dI at V_s/2, both replica biases).
-*
-* drv: the N-over-N output legs of both sides of the lane: main group (m, l at 2:1), trim group, post group.
-* A leg group of k units is k unit legs in parallel (m=k on the FETs, R/k for the resistor; nodes shared).
-* Each group has four gate nets, driven by its predrv instance: <g>_pu, <g>_pd (P side pull-up on 0..V_rp,
-* pull-down on 0..V_rn), <g>_nu, <g>_nd (N side). In data mode the N side's gates are the complement of the
-* P side's, leg by leg; in electrical idle they equal them. Every leg always pulls up or down (no tri-state).
-*
-* Thevenin level of a side = V_s x (units pulling up)/216. With the static codes at 0 and de-emphasis off,
-* m has 144 units, l 72, and the m AND l / m OR l legs 31 each, so the levels are 0, 72, 144, 216 /216
-* = 0, 1/3, 2/3, 1 of V_s. Moving a trim unit from m AND l to m raises only level 2 (symbol 2); moving one
-* from m to m OR l raises only level 1. Code +15..-16 x 0.46 % of the full swing: +6.9 % / -7.4 %.
-* De-emphasis: post legs (1/8 of the driver, 2:1 m:l) follow the inverted previous symbol when selected
-* (de0: 1/24, de1: 2/24 of the driver), else the main cursor.
-*
-* Ports (direction, domain):
-*   <g>_pu <g>_pd <g>_nu <g>_nd  in   V_rp / V_rn   gate nets of the 18 groups, from predrv
-*     (groups in order: mm ml pm0 pm1 pl0 pl1 and or tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4)
-*   outp outn                    out  0..V_s       core side of the pads (pad block: 150 fF each)
-*   vs                           in   V_s          regulated driver supply from sreg (~0.26 V at code 8)
-*   vss                               ground
-* Load sized for: 150 fF pad per side, channel of 100 Ohm differential to a 100 Ohm receiver.
-* Plan budget: V_s path 1.3 mW (the driver's current from V_s times VDD) at tt.
-* Sizes: unit leg from I-V sweeps of one leg at the four corners (see UNIT LEG); checked by benches/blocks/drv_zout.sp;
-*   9 pull-up fins: smallest count that keeps V_rp <= VDD - 60 mV at code 15 at ss_cold (0.599 V) with R 7k;
-*   3 pull-down fins: V_rn 0.39 V at tt, 0.54 V at ss_hot code 15, leaving 65 mV to the ceiling;
-*   R 7k of 10.8k: the FET keeps a 35 % share, enough to absorb rscale 1.1 at ss, small enough for dV/dI.
-*
+* drv: N-over-N output legs of both sides: main group (m, l at 2:1), trim group, post group
 .subckt drv mm_pu mm_pd mm_nu mm_nd ml_pu ml_pd ml_nu ml_nd pm0_pu pm0_pd pm0_nu pm0_nd
 + pm1_pu pm1_pd pm1_nu pm1_nd pl0_pu pl0_pd pl0_nu pl0_nd pl1_pu pl1_pd pl1_nu pl1_nd
 + and_pu and_pd and_nu and_nd or_pu or_pd or_nu or_nd tu0_pu tu0_pd tu0_nu tu0_nd
@@ -51,6 +6,14 @@
 + tu4_pu tu4_pd tu4_nu tu4_nd td0_pu td0_pd td0_nu td0_nd td1_pu td1_pd td1_nu td1_nd
 + td2_pu td2_pd td2_nu td2_nd td3_pu td3_pd td3_nu td3_nd td4_pu td4_pd td4_nu td4_nd
 + outp outn vs vss
+* unit leg, 1/216 of a side: V/I = 216 x 50 Ohm = 10.8 kOhm at V_s/2 (rreg's replicas use the same lines)
+*   pull-up: nmos_lvt nfin=9, drain on V_s, gate 0..V_rp; R {7k*rscale} on the pad side
+*   (on the drain side the source follower hides the resistor: dV/dI -25 %)
+*   pull-down: R {7k*rscale} from the pad; nmos_lvt nfin=3 to vss, gate 0..V_rn
+* 9 pull-up fins: fewest that keep V_rp <= VDD - 60 mV at code 15, ss_cold
+* 3 pull-down fins: V_rn keeps 65 mV below its ceiling at ss_hot, code 15
+* R 7k of 10.8k: the FET's 35 % share absorbs rscale 1.1, and dV/dI stays near V/I
+* a group of k units: m=k on the FETs, R/k; levels = V_s x (units pulling up)/216
 * mm: 64 units; main m: 64/216 of the side, so that m's total weight (with the trim and post legs on m) is 144/216 = 2/3
 Nup_mm vs mm_pu xup_mm vss nmos_lvt l=20n nfin=9 m=64
 Rup_mm xup_mm outp {7k*rscale/64}
@@ -123,7 +86,7 @@ Nun_or vs or_nu xun_or vss nmos_lvt l=20n nfin=9 m=15
 Run_or xun_or outn {7k*rscale/15}
 Rdn_or outn xdn_or {7k*rscale/15}
 Ndn_or xdn_or or_nd vss vss nmos_lvt l=20n nfin=3 m=15
-* tu0: 1 units; upper inner trim bit 0: m (tu0 = 1) or m AND l; 1 unit = 1/216 = 0.46 % of the full swing
+* tu0: 1 unit; upper inner trim bit 0: m (tu0 = 1) or m AND l; 1 unit = 1/216 = 0.46 % of the full swing
 Nup_tu0 vs tu0_pu xup_tu0 vss nmos_lvt l=20n nfin=9 m=1
 Rup_tu0 xup_tu0 outp {7k*rscale/1}
 Rdp_tu0 outp xdp_tu0 {7k*rscale/1}
@@ -168,7 +131,7 @@ Nun_tu4 vs tu4_nu xun_tu4 vss nmos_lvt l=20n nfin=9 m=16
 Run_tu4 xun_tu4 outn {7k*rscale/16}
 Rdn_tu4 outn xdn_tu4 {7k*rscale/16}
 Ndn_tu4 xdn_tu4 tu4_nd vss vss nmos_lvt l=20n nfin=3 m=16
-* td0: 1 units; lower inner trim bit 0: m OR l (td0 = 1) or m
+* td0: 1 unit; lower inner trim bit 0: m OR l (td0 = 1) or m
 Nup_td0 vs td0_pu xup_td0 vss nmos_lvt l=20n nfin=9 m=1
 Rup_td0 xup_td0 outp {7k*rscale/1}
 Rdp_td0 outp xdp_td0 {7k*rscale/1}

@@ -1,47 +1,11 @@
-* drvin: input stage of the driver's predrivers. Takes the four 12.8 GBd 4:1 mux outputs (q and qb each) and
-* makes two copies of each bit in the VDD domain: the P side's (the bit itself) and the N side's (the complement
-* in data mode, the bit itself in electrical idle), through one matched AOI22 and one inverter each, so both
-* sides and all leg groups see the same delay. Also buffers the static controls: idle and its complement, and the
-* complements of the codes' sign bits and of the de-emphasis bits, which predrv takes as static selects.
-*
-* Ports (direction, domain):
-*   mm mmb ml mlb pm pmb pl plb  in   VDD, 12.8 GBd  main m, main l, post m (previous symbol), post l: q, qb
-*   idle                         in   VDD, static    electrical idle (1: N side follows the P side)
-*   tu4 td4 de0 de1              in   VDD, static    trim sign bits and de-emphasis bits (from the logic)
-*   m_p mb_p l_p lb_p            out  VDD, 12.8 GBd  P side copies of main m, main l and complements
-*   pm_p pmb_p pl_p plb_p        out  VDD            P side copies of post m, post l and complements
-*   m_n mb_n l_n lb_n            out  VDD            N side copies (complemented in data mode)
-*   pm_n pmb_n pl_n plb_n        out  VDD            N side copies of the post bits
-*   idle_s idleb_s               out  VDD, static    idle and its complement, to every predrv
-*   tu4b td4b de0b de1b          out  VDD, static    complements of tu4, td4, de0, de1
-*   vdd vss
-* Load sized for: m_*, l_* each drive the AOI222 inputs of 16 predrv groups (x or y, 2 to 4 gates a group,
-*   ~10 gate fins x ms); pm_*, pl_* those of 2 post groups. Inputs present 4 AOI22 gates (about 2 fF) to each
-*   mux41 output.
-* Plan budget: part of the predrivers' 1.8 mW (with rreg) at tt.
-*
-.subckt drvin mm mmb ml mlb pm pmb pl plb idle tu4 td4 de0 de1
-+ m_p mb_p l_p lb_p pm_p pmb_p pl_p plb_p m_n mb_n l_n lb_n pm_n pmb_n pl_n plb_n
-+ idle_s idleb_s tu4b td4b de0b de1b vdd vss
-* -- static: idle buffer (two inverters, 2 fins: it fans out to 18 predrv) and code complements (1 fin) --
-Nib_p idleb_s idle vdd vdd pmos_lvt l=20n nfin=2
-Nib_n idleb_s idle vss vss nmos_lvt l=20n nfin=2
-Nis_p idle_s idleb_s vdd vdd pmos_lvt l=20n nfin=2
-Nis_n idle_s idleb_s vss vss nmos_lvt l=20n nfin=2
-Ntu4_p tu4b tu4 vdd vdd pmos_lvt l=20n nfin=1
-Ntu4_n tu4b tu4 vss vss nmos_lvt l=20n nfin=1
-Ntd4_p td4b td4 vdd vdd pmos_lvt l=20n nfin=1
-Ntd4_n td4b td4 vss vss nmos_lvt l=20n nfin=1
-Nde0_p de0b de0 vdd vdd pmos_lvt l=20n nfin=1
-Nde0_n de0b de0 vss vss nmos_lvt l=20n nfin=1
-Nde1_p de1b de1 vdd vdd pmos_lvt l=20n nfin=1
-Nde1_n de1b de1 vss vss nmos_lvt l=20n nfin=1
-* -- full rate: for each bit q (complement qb): z = AOI22 = NOT(a1.a2 + b1.b2), out = INV(z).
-*    P copy: z = NOT(q.vdd + qb.vss) = qb, out = q.  N copy: z = NOT(q.idle + qb.idleb), out = idle ? q : qb.
-*    AOI22: 2 N fins (2-stack), 3 P fins (2-stack), full-rate inputs next to the output; each mux41 output
-*    sees 4 AOI22 inputs (20 fins, ~1.2 fF; tables/summary_tt.csv: cin 0.058 fF a fin).
-*    Output inverter of m, l: 8 N / 10 P fins (P/N 1.17, tables/summary_tt.csv) for ~20 fF of AOI222 inputs
-*    (16 groups); post m, post l: 3 N / 4 P fins (2 groups).
+* drvin: input stage of the predrivers, P and N copies of the four full-rate bits
+.subckt drvin mm mmb ml mlb pm pmb pl plb idle_s idleb_s
++ m_p mb_p l_p lb_p pm_p pmb_p pl_p plb_p m_n mb_n l_n lb_n pm_n pmb_n pl_n plb_n vdd vss
+* the N copy is the complement in data mode and the bit itself in electrical idle; every copy has one
+* matched aoi22 and inverter, so both sides and all groups see the same delay
+* each copy: z = aoi22, out = inv(z); P copy z = NOT(q.vdd + qb.vss) = qb, N copy z = NOT(q.idle + qb.idleb)
+* aoi22 2 N / 3 P fins: each mux41 output sees 4 aoi22 inputs, 20 fins, ~1.2 fF (tables/summary_tt.csv)
+* inverters of m, l 8 N / 10 P fins (P/N 1.17) for ~20 fF of aoi222 inputs in 16 groups; post m, l 3 N / 4 P (2 groups)
 * mm: P side
 Namp_n1 zmp mm amp_m1 vss nmos_lvt l=20n nfin=2
 Namp_n2 amp_m1 vdd vss vss nmos_lvt l=20n nfin=2
@@ -210,7 +174,7 @@ Naplbn_p3 zplbn pl aplbn_p1 vdd pmos_lvt l=20n nfin=3
 Naplbn_p4 zplbn idleb_s aplbn_p1 vdd pmos_lvt l=20n nfin=3
 Noplbn_p plb_n zplbn vdd vdd pmos_lvt l=20n nfin=4
 Noplbn_n plb_n zplbn vss vss nmos_lvt l=20n nfin=3
-* -- wire loads of the local nets --
+* wire loads of the local nets
 Cw_amp_m1 amp_m1 vss {0.15f*cscale*wscale}
 Cw_amp_m2 amp_m2 vss {0.15f*cscale*wscale}
 Cw_amp_p1 amp_p1 vss {0.15f*cscale*wscale}

@@ -1,67 +1,46 @@
-* tx_lane: the pam4tx lane, wiring only (every device sits in a leaf block under circuits/).
-*
-* Data path: d_m[7:0], d_l[7:0] (1.6 Gb/s, launched by the logic on sclk) -> 8 mux84 slices (4 lanes m,
-* 4 lanes l at 3.2 Gb/s) -> retime (m and l: main lanes and post lanes, staggered) -> 4 mux41 (main m,
-* main l, post m, post l at 12.8 GBd) -> txdrv (predrivers and the N-over-N legs) -> pads.
-* Clocks: bench quarter phases ck0..ck270 (3.2 GHz) -> clkbuf (q0..q3, p0..p3, pb0..pb3) -> clkdiv (sclk, wclk).
-* Regulators: sreg (owns iref, V_ref on R_ext, V_s, current copy ib_r) -> rreg (V_rn, V_rp by replica loops).
-*
-* Ports (direction, domain):
-*   dm0..dm7, dl0..dl7   in   VDD   m and l bits of 8 symbols a sclk cycle; bit k+4 follows bit k (mux84 d1)
-*   ck0 ck90 ck180 ck270 in   VDD   bench quarter-phase clocks, 3.2 GHz
-*   rst_n                in   VDD   chip reset, active low, asynchronous (synchronised on ck0 in clkdiv)
-*   s0..s3               in   VDD   swing code (s3 MSB), nominal 8
-*   tu0..tu4, td0..td4   in   VDD   trim codes of the upper and lower inner levels, two's complement (bit 4 sign)
-*   de0 de1              in   VDD   de-emphasis: 0 off, n = n/24 of the driver on the inverted previous symbol
-*   idle                 in   VDD   electrical idle
-*   en_sreg en_rreg      in   VDD   regulator enables
-*   iref                 in         bench reference current, 60 uA, into sreg only
-*   rext                 io         bench precision resistor R_ext = 5.00 kOhm to vss
-*   padp padn            out        output pads (150 fF each inside the pad blocks)
-*   sclk sclkb wclk      out  VDD   clocks for the logic (1.6 GHz, 800 MHz)
-*   vs_rdy vr_rdy        out  VDD   regulators in regulation
-*   vdd vss                         supply of the whole analog path
+* tx_lane: the pam4tx lane, wiring only
 .subckt tx_lane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + ck0 ck90 ck180 ck270 rst_n s0 s1 s2 s3 tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle
-+ en_sreg en_rreg iref rext padp padn sclk sclkb wclk vs_rdy vr_rdy vdd vss
++ en_sreg en_rreg iref rext padp padn sclk sclkb wclk vs_rdy vr_rdy vdd_sreg vdd_rreg vdd_clk vdd_data vss
+* one VDD pin a supply group: sreg, rreg, clocks, data path (mux84 to the predrivers)
 
 * clocks
-xclkbuf ck0 ck90 ck180 ck270 q0 q1 q2 q3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd vss clkbuf
-xclkdiv q0 q2 rst_n sclk sclkb wclk vdd vss clkdiv
+xclkbuf ck0 ck90 ck180 ck270 q0 q1 q2 q3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd_clk vss clkbuf
+xclkdiv q0 q2 rst_n sclk sclkb wclk vdd_clk vss clkdiv
 
 * 8:4 latch mux: lane k of m takes dm(k) then dm(k+4); likewise l
-xmxm0 dm0 dm4 sclk sclkb lm0 vdd vss mux84
-xmxm1 dm1 dm5 sclk sclkb lm1 vdd vss mux84
-xmxm2 dm2 dm6 sclk sclkb lm2 vdd vss mux84
-xmxm3 dm3 dm7 sclk sclkb lm3 vdd vss mux84
-xmxl0 dl0 dl4 sclk sclkb ll0 vdd vss mux84
-xmxl1 dl1 dl5 sclk sclkb ll1 vdd vss mux84
-xmxl2 dl2 dl6 sclk sclkb ll2 vdd vss mux84
-xmxl3 dl3 dl7 sclk sclkb ll3 vdd vss mux84
+xmxm0 dm0 dm4 sclk sclkb lm0 vdd_data vss mux84
+xmxm1 dm1 dm5 sclk sclkb lm1 vdd_data vss mux84
+xmxm2 dm2 dm6 sclk sclkb lm2 vdd_data vss mux84
+xmxm3 dm3 dm7 sclk sclkb lm3 vdd_data vss mux84
+xmxl0 dl0 dl4 sclk sclkb ll0 vdd_data vss mux84
+xmxl1 dl1 dl5 sclk sclkb ll1 vdd_data vss mux84
+xmxl2 dl2 dl6 sclk sclkb ll2 vdd_data vss mux84
+xmxl3 dl3 dl7 sclk sclkb ll3 vdd_data vss mux84
 
 * retime: main lanes (mm*, ml*) and post lanes (om*, ol*), staggered by lane
-xrtm lm0 lm1 lm2 lm3 q0 q1 q2 q3 mm0 mm1 mm2 mm3 om0 om1 om2 om3 vdd vss retime
-xrtl ll0 ll1 ll2 ll3 q0 q1 q2 q3 ml0 ml1 ml2 ml3 ol0 ol1 ol2 ol3 vdd vss retime
+xrtm lm0 lm1 lm2 lm3 q0 q1 q2 q3 mm0 mm1 mm2 mm3 om0 om1 om2 om3 vdd_data vss retime
+xrtl ll0 ll1 ll2 ll3 q0 q1 q2 q3 ml0 ml1 ml2 ml3 ol0 ol1 ol2 ol3 vdd_data vss retime
 
 * quarter-rate 4:1: main m, main l, post m, post l
-xm4mm mm0 mm1 mm2 mm3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 smm smmb vdd vss mux41
-xm4ml ml0 ml1 ml2 ml3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 sml smlb vdd vss mux41
-xm4pm om0 om1 om2 om3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 spm spmb vdd vss mux41
-xm4pl ol0 ol1 ol2 ol3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 spl spla vdd vss mux41
+xm4mm mm0 mm1 mm2 mm3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 smm smmb vdd_data vss mux41
+xm4ml ml0 ml1 ml2 ml3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 sml smlb vdd_data vss mux41
+xm4pm om0 om1 om2 om3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 spm spmb vdd_data vss mux41
+xm4pl ol0 ol1 ol2 ol3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 spl spla vdd_data vss mux41
 
 * predrivers and the N-over-N legs
 xtxdrv smm smmb sml smlb spm spmb spl spla tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle
-+ corep coren vs vrp vrn vdd vss txdrv
++ corep coren vs vrp vrn vdd_data vss txdrv
 
 * pads
 xpadp padp corep vss pad
 xpadn padn coren vss pad
 
 * regulators
-xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd vss sreg
-xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd vss rreg
+xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg vss sreg
+xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg vss rreg
 
-* wire loads of the nets between blocks (0.15 fF x cscale x wscale each)
+* wire loads of the nets between blocks
 Cw_q0 q0 vss {0.15f*cscale*wscale}
 Cw_q1 q1 vss {0.15f*cscale*wscale}
 Cw_q2 q2 vss {0.15f*cscale*wscale}

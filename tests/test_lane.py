@@ -73,3 +73,85 @@ def test_missing_wiring_fails(monkeypatch, tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(ngrun.SpiceError):
         ngrun.corner("nokit_corner")
+
+
+def test_bypass_farads_reads_the_rail_capacitor():
+    cells = (".subckt sreg a vs vdd vss\nCvs vs vss {200p*cscale} ; bypass\nCw_vs vs vss {0.15f*cscale*wscale}\n"
+             "Ca oa vss {4p*cscale}\n.ends sreg\n.subckt rreg vrp vrn vss\nCp_out vrp vss {400p*cscale}\n"
+             "Cn_out vss vrn {300p*cscale}\n.ends rreg\n")
+    assert lane.bypass_farads(cells, "sreg", "vs", 1.1) == pytest.approx(220e-12)
+    assert lane.bypass_farads(cells, "rreg", "vrp", 0.9) == pytest.approx(360e-12)
+    assert lane.bypass_farads(cells, "rreg", "vrn", 1.0) == pytest.approx(300e-12)     # either node order
+    with pytest.raises(SystemExit):
+        lane.bypass_farads(cells, "sreg", "vrp", 1.0)                                 # no bypass on that net
+    with pytest.raises(SystemExit):
+        lane.bypass_farads(cells, "nosuch", "vs", 1.0)
+    with pytest.raises(SystemExit):
+        lane.bypass_farads(".subckt sreg vs vss\nCvs vs vss {2xx*cscale}\n.ends\n", "sreg", "vs", 1.0)
+
+
+def test_header_param(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.7\n.param rscale=1.1\n.param cscale=0.9\n")
+    assert lane.header_param(header, "cscale") == pytest.approx(0.9)
+    assert lane.header_param(header, "rscale") == pytest.approx(1.1)
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(SystemExit):
+        lane.header_param(header, "cscale")
+
+
+def test_bypass_energy_sign_and_size():
+    ui = lane.UI
+    t = np.linspace(0, 200 * ui, 20001)
+    falling = 0.26 - 5e-3 * t / t[-1]                   # a rail falling 5 mV over the run
+    t0, t1 = 20 * ui, 180 * ui
+    drop = 5e-3 * (t1 - t0) / t[-1]
+    e = lane.bypass_energy(t, falling, 200e-12, 0.7, t0, t1, 254)
+    assert e == pytest.approx(200e-12 * drop * 0.7 / 254, rel=1e-3)
+    assert lane.bypass_energy(t, 2 * 0.26 - falling, 200e-12, 0.7, t0, t1, 254) == pytest.approx(-e, rel=1e-3)
+    assert lane.bypass_energy(t, np.full_like(t, 0.26), 200e-12, 0.7, t0, t1, 254) == pytest.approx(0, abs=1e-20)
+    with pytest.raises(Exception):
+        lane.bypass_energy(t, falling, 200e-12, 0.7, t0, t1, 0)
+
+
+def test_rail_drift_ignores_ripple():
+    ui = lane.UI
+    t = np.linspace(0, 100 * ui, 100001)
+    v = 0.4 + 2e-3 * np.sin(2 * np.pi * t / ui)          # ripple of one UI only
+    assert lane.rail_drift(t, v, 10 * ui, 90 * ui) == pytest.approx(0, abs=2e-5)
+    with pytest.raises(Exception):
+        lane.rail_drift(t, v, 10 * ui, 200 * ui)          # outside the run
+
+
+def test_groups_error_pct():
+    groups = {"sreg": 0.05e-12, "rreg": 0.02e-12, "clk": 0.01e-12, "data": 0.02e-12}
+    assert lane.groups_error_pct(groups, 0.1e-12) == pytest.approx(0, abs=1e-9)
+    assert lane.groups_error_pct(groups, 0.2e-12) == pytest.approx(-50)
+    assert lane.groups_error_pct(groups, 0.05e-12) == pytest.approx(100)
+    with pytest.raises(Exception):
+        lane.groups_error_pct(groups, 0.0)
+
+
+def test_cpu_seconds_counts_children():
+    import subprocess
+    before = lane.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "x = sum(i * i for i in range(3_000_000))"], check=True)
+    assert lane.cpu_seconds() > before + 0.05
+
+
+def test_symbol_pwl_edges():
+    pwl = lane.symbol_pwl([1, 1, 0, 1], 100e-12).split()
+    # rises at t0, falls at t0 + 2 UI, rises at t0 + 3 UI; nothing at t0 + UI
+    times = [float(x[:-1]) * 1e-12 for x in pwl[2::2]]
+    assert times[0] == pytest.approx(100e-12)
+    assert times[2] == pytest.approx(100e-12 + 2 * lane.UI)
+    assert times[4] == pytest.approx(100e-12 + 3 * lane.UI)
+    assert len(times) == 6
+
+
+def test_lane_deck_has_one_total_and_group_sources():
+    deck, probes = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
+    assert "vdd vdd 0 {vdd}" in deck
+    for g in lane.GROUPS:
+        assert f"vg_{g} vdd vdd_{g} 0" in deck and f"i(vg_{g})" in probes
+    assert "vdd_sreg vdd_rreg vdd_clk vdd_data 0 tx_lane" in deck

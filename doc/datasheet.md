@@ -37,6 +37,25 @@ error rate.
 | V_s: mean while counting, error before counting, ripple pk-pk | 262.3 mV, 2.4 mV, 1.4 % | 264.2 mV, 1.9 mV, 1.4 % |
 | V_s, V_rp, V_rn at the regulators' data-mode operating point (DC) | 258.0, 460.0, 404.0 mV | 261.9, 497.7, 572.6 mV |
 
+## Driver
+
+The unit leg of circuits/drv.sp (1/216 of a side, pull-up 9 fins and 7 kOhm on the pad side, pull-down
+7 kOhm and 3 fins). Schematic. Runs: unit-leg I-V sweeps at the four corners (a scratch script, not
+kept; its figures are not reproduced by a committed bench) and benches/blocks/drv_zout.sp (whole side,
+V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2).
+
+| figure | value | run |
+|---|---|---|
+| rails at tt, code 8, unit V/I = 10.8 kOhm at V_s/2 | V_rp 0.503 V, V_rn 0.392 V | drv_zout |
+| whole side at tt, code 8: pull-up V/I, dV/dI | 50.0, 44.9 Ohm | drv_zout |
+| whole side at tt, code 8: pull-down V/I, dV/dI | 50.0, 53.7 Ohm | drv_zout |
+| unit leg at tt, V_s = 0.260 V: pull-up at V_rp 0.505 V, V/I and dV/dI | 10.80, 9.69 kOhm (-10.3 %) | unit-leg sweep |
+| unit leg at tt: pull-down at V_rn 0.392 V, V/I and dV/dI | 10.80, 11.60 kOhm (+7.4 %) | unit-leg sweep |
+| V_r at code 15 (V_s 0.312 V), V/I at V_s/2: V_rp ss_hot, ss_cold; V_rn ss_hot, ss_cold | 0.577, 0.599 V; 0.538, 0.465 V | unit-leg sweep |
+| dV/dI error with V/I at V_s/2, codes 0 / 8 / 15, pull-up | tt -7 / -10 / -12 %, ss -3..-7 %, ff_cold -13 / -19 / -21 % | unit-leg sweep |
+| same, pull-down | tt +4 / +7 / +10 %, ss +1..+4 %, ff_cold +12 / +24 / +32 % | unit-leg sweep |
+| pull-down replica at 3/4 V_s: V_rn at tt; dV/dI at V_s/2, four corners, codes 0, 8, 15 | 0.407 V; +0.4..+5.5 % (V/I -9..-1 %) | unit-leg sweep |
+
 ## Blocks (schematic, block benches under benches/blocks/)
 
 | block | figure | tt | ss_hot | ss_cold | ff_cold | run |
@@ -57,3 +76,29 @@ error rate.
 | channel | differential loss at 6.4 / 12.8 GHz (dB); DC gain | 3.00 / 4.68; 0.9565 | | | | channel bench (no corner) |
 
 Figures left blank were not run at that corner.
+
+## Regulators (schematic)
+
+Run A: the regulators' data-mode DC run (the deck of benches/lane.py's reg_dc_deck: sreg and rreg, codes
+through kit tie cells, V_s loaded by 1.74 mA and V_rp, V_rn by 149 and 70.5 uA as resistors), one
+operating point a corner and code (build/runs/reg/dc_*). Run B: benches/blocks/sreg_dc.sp (sreg alone,
+V_s loaded by the inner symbol's 105 Ohm x 261/258, ib_r into a 16-fin diode). Run C: a static run of the
+committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver at the rails of run A, tt,
+symbols 0 and 3, de-emphasis off, trims 0. Schematic; no run at ss_cold (run A has no operating point
+there; doc/failures.md).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| V_s at codes 0 / 8 / 15 (mV; design 156.5 / 260.9 / 313.0) | 159.6 / 261.1 / 312.0 | 167.5 / 264.7 / 314.5 | no figure | no figure (code 8 fails) | A |
+| V_ref (mV) | 298.0 | 301.1 | | | A, code 8 |
+| rdy of sreg / rreg, codes 0, 8, 15 | high / high | low at code 0 (V_s +7.0 %), high / high | | | A |
+| V_rp / V_rn at codes 0 / 8 / 15 (mV) | 386 / 388, 462 / 405, 499 / 414 | 421 / 589, 500 / 573, 538 / 564 | | | A |
+| rreg replica error dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.70, -0.60 | -1.98, -2.12 | | | A |
+| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -2.32 / -1.19 / -1.02 | | | | B |
+| V_s at codes 0 / 8 / 15, inner-symbol load (mV) | 159.5 / 260.9 / 311.8 | | | | B |
+| sreg's own VDD current, code 8 (uA; of it ib_r 51.6) | 145.7 | | | | B |
+| static swing at the receiver, code 8 (mVppd; row 225..275) | 223.9 | | | | C |
+| pull-up / pull-down V/I at the outer symbol (Ohm) | 76.6 / 47.4 | | | | C |
+
+Settling from en (benches/blocks/reg_settle.sp) has no figure yet: the run stops at rdy's rise at a
+coarse step (doc/failures.md).
