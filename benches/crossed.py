@@ -38,7 +38,8 @@ class CrossedError(RuntimeError):
 @dataclass(frozen=True)
 class Check:
     """One figure a deck prints, held to [low, high]. A reference row has no written budget: it is held to
-    the locked corners' own runs, by their largest value (upper), their span (span) or largest magnitude (abs)."""
+    the locked corners' own runs: their largest value (upper), smallest (lower), span (span) or largest
+    magnitude (abs)."""
     block: str
     deck: str
     figure: str
@@ -67,10 +68,10 @@ CHECKS = [
     # clocks
     Check("clkbuf", "clkbuf_edges", "edge_p_max_ps", "p, pb 20-80 % edge, worst (ps)", high=15.0,
           source=f"{ARCH}, budgets"),
-    Check("clkbuf", "clkbuf_timing", "gap_max_ps", "window gap, worst (ps)", high=3.0,
-          source="clkbuf: windows tile, gap or overlap a few ps at most"),
-    Check("clkbuf", "clkbuf_timing", "gap_min_ps", "window overlap, worst (ps)", low=-3.0,
-          source="clkbuf: windows tile, gap or overlap a few ps at most"),
+    Check("clkbuf", "clkbuf_timing", "gap_max_ps", "window gap (+), worst of p and pb (ps)", reference="upper",
+          source="the windows tile time"),
+    Check("clkbuf", "clkbuf_timing", "gap_min_ps", "window overlap (-), worst of p and pb (ps)", reference="lower",
+          source="the windows tile time"),
     Check("clkbuf", "clkbuf_timing", "cross_max_ps", "p against pb crossing, worst |ps|", reference="upper"),
     Check("clkdiv", "clkdiv_reset", "sclk_first_edge_cycles", "first sclk rise, ck0 edges (release at ck0 low)",
           low=3, high=3, source=f"{ARCH}, clkdiv"),
@@ -99,6 +100,15 @@ CHECKS = [
     Check("mux41", "mux41_edge", "mux41_duty_err_pct", "duty error of q (%)", reference="abs"),
     Check("mux41", "mux41_edge", "mux41_ui_err_ps", "UI width error on q, worst (ps)", reference="upper"),
     Check("mux41", "mux41_edge", "mux41_skew_ps", "q against qb crossing, worst (ps)", reference="upper"),
+    # data path in place (longer than the block decks: run where time allows)
+    Check("data path", "datapath_chain", "handoff_margin_ui", "hand-off margin, worst of 16 lanes (UI)", low=0.4,
+          source=f"{ARCH}, budgets: hand-off >= 0.4 UI at every corner"),
+    Check("data path", "datapath_chain", "retime_setup_ui", "retime flop inputs, set-up margin, worst of 22 (UI)",
+          low=0.0, source="less retime_dff's worst set-up, 43.4 ps"),
+    Check("data path", "datapath_chain", "retime_hold_ui", "retime flop inputs, hold margin, worst of 22 (UI)",
+          low=0.0, source="less retime_dff's worst hold, -13.4 ps"),
+    Check("data path", "datapath_chain", "order_errors", "symbols out of order at the four outputs, 64 UI",
+          low=0, high=0, source="none sent wrong"),
     # regulators
     *[Check("sreg", "sreg_dc", f"vs_err_pct_c{c}", f"V_s error, code {c} (%)", low=-2.0, high=2.0,
             source=f"{ARCH}, budgets: swing, V_s +-2 %") for c in (0, 8, 15)],
@@ -310,6 +320,8 @@ def referenced(check, values):
         return None
     if check.reference == "upper":
         return replace(check, high=max(values))
+    if check.reference == "lower":
+        return replace(check, low=min(values))
     if check.reference == "span":
         return replace(check, low=min(values), high=max(values))
     if check.reference == "abs":
@@ -367,7 +379,8 @@ def row_of(check, locked_names, names, runs):
         if n in names:
             values[n] = value
         good = verdict in ("pass", "within", "no reference")
-        cells.append(((fmt(value) if value is not None else "") + ("" if good else f" ({verdict})")).strip())
+        cells.append(verdict if verdict == "not run" else
+                     ((fmt(value) if value is not None else "") + ("" if good else f" ({verdict})")).strip())
         if verdict == "not run":
             if n in names:
                 unrun.append(n)

@@ -90,6 +90,8 @@ def test_reference_rows_take_the_locked_corners_and_report_but_do_not_fail():
     assert crossed.judge(held, ok(duty=-1.8))[0] == "beyond"
     upper = crossed.referenced(crossed.Check("b", "d", "f", "f", reference="upper"), [1.0, 2.0, 0.5, 1.5])
     assert (upper.low, upper.high) == (-math.inf, 2.0)
+    lower = crossed.referenced(crossed.Check("b", "d", "f", "f", reference="lower"), [-0.5, 0.2, -1.5, 0.4])
+    assert (lower.low, lower.high) == (-1.5, math.inf)
     span = crossed.referenced(crossed.Check("b", "d", "f", "f", reference="span"), [12.0, 6.0, 9.0, 15.0])
     assert (span.low, span.high) == (6.0, 15.0)
     assert crossed.referenced(DUTY, [0.1, 0.2, 0.3]) is None
