@@ -90,7 +90,8 @@ row says model.
        clock model stops during reset.
      - first cut: clkdiv_reset gives sclk's first rise on the 3rd ck0 edge for both release phases at
        all four corners (rerun at tt: build/runs/docs/clkdiv_reset_tt); the lane at tt starts from rst_n;
-       the logic bench stands in signoff/pending.
+       the logic bench's clock model starts three ck0 periods after release, as clkdiv; its rows
+       stand in signoff/pending.
    * - D7
      - A replica of about one fin, small mirrors and an unsized amplifier gave zout sigma ~6.5 % and
        more; one of 8 seeds outside +-10 % is likely; sreg's offset moved the swing 1:1 and no row held
@@ -132,7 +133,8 @@ row says model.
        VDD; groups add up to the total within 2 %; the regulators' bias cut where the loops don't need
        it.
      - `lane` prints each group's energy and the bypass charge, every corner; `energy` row.
-     - open: the lane with one VDD pin a supply group is being built; no run yet.
+     - first cut: the lane has one VDD pin a supply group and prints each group's energy and the
+       bypass charge (benches/lane.py); no recorded lane run has printed them yet.
    * - R2
      - At -40 C the driver's DC deck ends "no simulations run", so the ss_cold and ff_cold lanes print
        no figure and seven lane rows stay open whatever the design does.
@@ -148,14 +150,17 @@ row says model.
      - Devices that never switch leave the lane (the 18 groups' static select logic, now one drvsel);
        points per UI measured; the bench prints its CPU seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: the lane at tt took 23.9 CPU-min (README); drvsel is being built; no run yet.
+     - first cut: drvsel shares the static selects and the lane counts 127 symbols; the last recorded
+       lane at tt took 23.9 CPU-min (README), before those changes.
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
      - medium
      - Nominal V_s from the channel's own DC gain.
      - `swing` row at code 8.
-     - open: circuits/sreg.sp still holds vs_nom = 0.25/0.97.
+     - first cut: sreg's nominal V_s from 0.9565 (261.1 mV at code 8, tt, the regulators' data-mode DC
+       run); a static run of the driver at that V_s gives 223.9 mVppd at the receiver, so the swing is
+       still short (doc/failures.md, swing regulator).
    * - R5
      - About thirty comments cited an outside design document by name, and one an outside ticket:
        the project did not stand alone.
@@ -174,8 +179,9 @@ row says model.
      - Title line and subcircuit first; ports and derivations in doc/architecture.md; measured tables in
        doc/datasheet.md with their decks; the reason beside each device stays.
      - reading.
-     - first cut: clkbuf, clkdiv, mux84, retime, mux41 and pad open with their title line (netlists
-       unchanged, checked line by line); the other circuit files are their owners'.
+     - handled: clkbuf, clkdiv, mux84, retime, mux41 and pad (netlists unchanged by the clean-up,
+       checked line by line), sreg, rreg, drvsel, drvin, predrv, drv, txdrv and tx_lane open with their
+       title line; their measured tables are in doc/datasheet.md.
    * - C1
      - With the model's block runs before every lane, two circuit faults rerunning the model bench at
        four corners, mismatch and the flow, a whole CI run sums to 233-257 CPU-min, past CI's limit on

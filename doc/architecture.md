@@ -133,7 +133,7 @@ inputs alone.
 
 Sized for q_k 8 fF and p_k, pb_k 4 fF each (wire included) from kit BUFx4 inputs. The lane's loads are
 lighter: by gate count, q0 and q2 carry 70 retime fins and 20 clkdiv fins (about 5.3 fF), q1 and q3 40
-fins (2.3 fF), p_k 8 and pb_k 12 mux41 fins (0.5 and 0.7 fF), each with its wire. Input load: 10 gate
+fins (2.3 fF), p_k 16 and pb_k 12 mux41 fins (0.9 and 0.7 fF), each with its wire. Input load: 10 gate
 fins a phase (the q stage 5, t 3, c 2).
 
 ### clkdiv
@@ -209,8 +209,8 @@ the slave's node, one clocked inverter after the edge.
 | o0..o3 | out | VDD | post lanes to the post mux41 (the previous symbol of main lane k) |
 | vdd vss | | | supply |
 
-Loads: m_k a mux41 data input (5 gate fins), a post flop input (2) and wire, about 0.6 fF; o_k a mux41
-input and wire, 0.45 fF. Clock load: 5 gate fins on q_j and 5 on q_(j+2) a flop; an instance puts 35
+Loads: m_k a mux41 data input (7 gate fins), a post flop input (2) and wire, about 0.7 fF; o_k a mux41
+input and wire, 0.55 fF. Clock load: 5 gate fins on q_j and 5 on q_(j+2) a flop; an instance puts 35
 fins on q0 and q2 and 20 on q1 and q3.
 
 ### mux41
@@ -230,7 +230,9 @@ stable 0.4 UI around its window, z moves only at window edges.
 | qb | out | VDD | its complement |
 | vdd vss | | | supply |
 
-Sized for 5 fF on q and qb; clock load 2 gate fins on each p_k and 3 on each pb_k an instance. Budget
+Sized for 5 fF on q and qb; clock load 4 gate fins on each p_k and 3 on each pb_k an instance. The
+NMOS select stacks have 4 fins against the PMOS stacks' 3, so that q's rise, which pulls z down against
+the overlapping lane's PMOS stack, keeps pace with its fall (duty). Budget
 of the final mux edge: 20-80 % <= 25 ps at the ss corners.
 
 ### drvsel, drvin, predrv (the predrivers)
