@@ -47,6 +47,7 @@ TRIM_MOVE = 8                      # code units of the sensitivity states
 TRIM_MIN, TRIM_MAX = -16, 15
 ZOUT_DELTA_V = 5e-3
 RAIL_MOVE_V = 1e-3                 # a rail that moves more than this after the load is measured reruns b
+INPUT_R_OHM = 1e3
 RX_TERM_OHM = 100.0
 RX_PAD_F = 150e-15
 DEEMPH_STEP = 1 / 24
@@ -66,6 +67,7 @@ TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" f
                 *(f"td{k}" for k in range(5)), "de0", "de1", "idle")
 STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
 STEP_POST_S = 1.6e-9               # the channel's tail after the step
+STATE_S = 0.35e-9                  # a static state after a symbol change: the predrivers take ~0.25 ns to settle at ss_cold
 STATIC_MAX_STEP_S = static.MAX_STEP_S   # 10 and 15 ps end "timestep too small" at vs after the first symbol change
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
@@ -140,17 +142,18 @@ def receiver(channel):
 
 
 def rails_sources():
-    """The regulators' outputs as bench sources, stepped with the states: V_s through 0.1 Ohm (the
-    regulator's DC output with its bypass), the predriver rails through 20 Ohm (they carry no static current)."""
-    return ["v_vs s_vs 0 0", "r_vs s_vs vs 0.1", "v_vrp s_vrp 0 0", "r_vrp s_vrp vrp 20",
+    """The regulators' outputs as bench sources, stepped with the states: V_s through 0.1 Ohm with sreg's
+    200 pF bypass (without it the V_s node has no time constant and the solve stalls there at -40 C), the
+    predriver rails through 20 Ohm (they carry no static current)."""
+    return ["v_vs s_vs 0 0", "r_vs s_vs vs 0.1", "c_vs vs 0 {200p*cscale}", "v_vrp s_vrp 0 0", "r_vrp s_vrp vrp 20",
             "v_vrn s_vrn 0 0", "r_vrn s_vrn vrn 20", wire("vs"), wire("vrp"), wire("vrn")]
 
 
 def input_sources():
-    """Every driver input from a bench source through 1 kOhm (static inputs into CMOS gates)."""
+    """Every driver input from a bench source through INPUT_R_OHM (static inputs into CMOS gates)."""
     lines = []
     for n in TXDRV_INPUTS:
-        lines += [f"v_{n} s_{n} 0 0", f"r_{n} s_{n} {n} 1k", wire(n)]
+        lines += [f"v_{n} s_{n} 0 0", f"r_{n} s_{n} {n} {INPUT_R_OHM:g}", wire(n)]
     return lines
 
 
@@ -192,7 +195,7 @@ def regulator_op(folder, code, loads, guess=None):
         text, _ = ngrun.run(deck, sub)
     except ngrun.SpiceError as error:
         raise BenchError(f"regulators at code {code}: {error}") from None
-    nodes = lane.op_nodes(text, ("xsreg.", "xrreg.", *lane.REG_RAILS))
+    nodes = lane.op_nodes(text, ("xsreg.", "xrreg.", *lane.REG_NETS))
     missing = [n for n in lane.REG_RAILS if n not in nodes]
     if missing:
         raise BenchError(f"regulators at code {code}: the run printed no {', '.join(missing)}")
@@ -208,12 +211,15 @@ def level_states(rails_by_code, cases):
         for k, (symbol, tu, td) in enumerate(cases):
             values = {**rail_values(rails), **input_values(symbol, tu, td)}
             first = not states
-            states.append((0.8e-9 if first else (0.4e-9 if k == 0 else 0.3e-9), values))
+            states.append((0.8e-9 if first else (0.45e-9 if k == 0 else STATE_S), values))
     return states
 
 
-LEVEL_CASES = [(0, 0, 0), (1, 0, 0), (2, 0, 0), (3, 0, 0),
-               (1, TRIM_MOVE, 0), (1, 0, TRIM_MOVE), (2, TRIM_MOVE, 0), (2, 0, TRIM_MOVE)]
+# (symbol, trim_up, trim_dn) in the order run: one data bit changes at a time (symbols 0, 1, 3, 2), as
+# two bits changing at once stalled the solve at -40 C
+LEVEL_CASES = [(0, 0, 0), (1, 0, 0), (1, TRIM_MOVE, 0), (1, 0, TRIM_MOVE), (3, 0, 0), (2, 0, 0),
+               (2, TRIM_MOVE, 0), (2, 0, TRIM_MOVE)]
+SYMBOL_CASES = [(0, 0, 0), (1, 0, 0), (3, 0, 0), (2, 0, 0)]
 LEVEL_PROBES = ["v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "i(v_vs)"]
 
 
@@ -258,7 +264,7 @@ def zout(folder, rails_by_code):
             for sign in (+1, -1):
                 v = rails["vs"] / 2 + sign * ZOUT_DELTA_V
                 values = {**rail_values(rails), **input_values(symbol), "v_force": v}
-                states.append((0.8e-9 if not states else (0.3e-9 if sign > 0 else 0.15e-9), values))
+                states.append((0.8e-9 if not states else (STATE_S if sign > 0 else 0.15e-9), values))
                 keys.append((code, side, v))
     try:
         result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6},
@@ -314,7 +320,7 @@ def step_deck(rails, t_end, v_cm):
     lines = ["step response: txdrv, pads, channel and receiver", ".include header.spice", ".include cells.spice",
              ".param wscale=1", f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}",
              static.ramp("vdd", "vdd", "{vdd}"), static.ramp("vddb", "vddb", "{vdd}"),
-             static.ramp("v_vs", "s_vs", f"{rails['vs']:.6f}"), "r_vs s_vs vs 0.1",
+             static.ramp("v_vs", "s_vs", f"{rails['vs']:.6f}"), "r_vs s_vs vs 0.1", "c_vs vs 0 {200p*cscale}",
              static.ramp("v_vrp", "s_vrp", f"{rails['vrp']:.6f}"), "r_vrp s_vrp vrp 20",
              static.ramp("v_vrn", "s_vrn", f"{rails['vrn']:.6f}"), "r_vrn s_vrn vrn 20",
              wire("vs"), wire("vrp"), wire("vrn")]
@@ -453,22 +459,31 @@ def block_figures(folder, name, cells):
 
 # ---- f. the block-figures table
 
+def by_symbol(rows, cases, trim_up, trim_dn):
+    """The rows of symbols 0..3 at the trims given, from rows run in the order of cases."""
+    by_case = dict(zip(cases, rows))
+    try:
+        return [by_case[(k, trim_up, trim_dn)] for k in range(4)]
+    except KeyError as error:
+        raise BenchError(f"no static state {error} among those run") from None
+
+
 def level_table(rails_by_code, rows_by_code):
     """[levels] of the table from the static rows (LEVEL_CASES order) at each code."""
     out = {"codes": list(rails_by_code), "vs_v": [rails_by_code[c]["vs"] for c in rails_by_code]}
     for key in ("p_v", "n_v", "rx_v", "dp_dtu", "dn_dtu", "dp_dtd", "dn_dtd"):
         out[key] = []
     for code, rows in rows_by_code.items():
-        base = rows[:4]
+        by_case = dict(zip(LEVEL_CASES, rows))
+        base = [by_case[(k, 0, 0)] for k in range(4)]
         out["p_v"].append([r["p"] for r in base])
         out["n_v"].append([r["n"] for r in base])
         out["rx_v"].append([r["rx"] for r in base])
-        moved = {(sym, "tu" if tu else "td"): rows[4 + k] for k, (sym, tu, td) in enumerate(LEVEL_CASES[4:])}
-        for trim in ("tu", "td"):
+        for trim, case in (("tu", lambda k: (k, TRIM_MOVE, 0)), ("td", lambda k: (k, 0, TRIM_MOVE))):
             for pad in ("p", "n"):
                 row = [0.0, 0.0, 0.0, 0.0]   # symbols 0 and 3: every trim leg equals the main legs there
                 for sym in (1, 2):
-                    row[sym] = levels.per_unit(moved[(sym, trim)][pad], base[sym][pad], TRIM_MOVE,
+                    row[sym] = levels.per_unit(by_case[case(sym)][pad], base[sym][pad], TRIM_MOVE,
                                                f"d{pad}/d{trim} symbol {sym} code {code}")
                 out[f"d{pad}_dt{trim[1]}"].append(row)
     out["trim_min"], out["trim_max"] = TRIM_MIN, TRIM_MAX
@@ -617,10 +632,11 @@ def main():
     rows = run("static levels", static_levels, folder, "levels", rails, LEVEL_CASES, needs=(rails,))
     rx8 = None
     if rows:
-        rx8 = [rows[NOMINAL][k]["rx"] for k in range(4)]
+        sym = {code: by_symbol(rows[code], LEVEL_CASES, 0, 0) for code in CODES}
+        rx8 = [r["rx"] for r in sym[NOMINAL]]
         for code in CODES:
-            print(f"# code {code}: receiver levels " + ", ".join(f"{r['rx'] * 1e3:.2f}" for r in rows[code][:4]) +
-                  f" mV; V_s current, static mean {np.mean([r['i_vs'] for r in rows[code][:4]]) * 1e3:.3f} mA")
+            print(f"# code {code}: receiver levels " + ", ".join(f"{r['rx'] * 1e3:.2f}" for r in sym[code]) +
+                  f" mV; V_s current, static mean {np.mean([r['i_vs'] for r in sym[code]]) * 1e3:.3f} mA")
         swing_v = run("swing", levels.swing, rx8)
         if swing_v is not None:
             say("swing_mvppd", swing_v * 1e3, ".2f")
@@ -642,7 +658,7 @@ def main():
             say(f"zout_{side}_c{code}_ohm", ohm, ".3f")
 
     # d. the step response at code 8
-    v_cm = (rows[NOMINAL][0]["p"] + rows[NOMINAL][0]["n"]) / 2 if rows else None
+    v_cm = (sym[NOMINAL][0]["p"] + sym[NOMINAL][0]["n"]) / 2 if rows else None
     step = run("step response", step_response, folder, rails[NOMINAL] if rails else None, rx8, v_cm,
                needs=(rails, rx8))
     if step:
@@ -707,10 +723,11 @@ def main():
 
     # h. static levels with the codes found
     if trained and rails:
-        cases = [(k, int(trained["trim_up"]), int(trained["trim_dn"])) for k in range(4)]
+        tu, td = int(trained["trim_up"]), int(trained["trim_dn"])
+        cases = [(k, tu, td) for k, _, _ in SYMBOL_CASES]
         after = run("static levels, trimmed", static_levels, folder, "trimmed", {NOMINAL: rails[NOMINAL]}, cases)
         if after:
-            value = run("rlm", levels.rlm, [r["rx"] for r in after[NOMINAL]])
+            value = run("rlm", levels.rlm, [r["rx"] for r in by_symbol(after[NOMINAL], cases, tu, td)])
             if value is not None:
                 say("rlm", value, ".4f")
     else:

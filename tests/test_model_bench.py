@@ -51,20 +51,27 @@ def test_ramp_free_step_scales_and_keeps_its_sign():
 
 
 def rows_for(code_scale=1.0):
+    """Static rows in the bench's run order (LEVEL_CASES), with known trim sensitivities."""
     p = np.array([0.05, 0.09, 0.13, 0.17]) * code_scale
     n = p[::-1].copy()
-    base = [{"p": p[k], "n": n[k], "rx": 0.9 * (p[k] - n[k]), "i_vs": 1e-3} for k in range(4)]
     step = 8e-4 * code_scale          # per unit
-    moved = []
-    for sym, tu, td in mb.LEVEL_CASES[4:]:
-        r = dict(base[sym])
+    rows = []
+    for sym, tu, td in mb.LEVEL_CASES:
+        r = {"p": p[sym], "n": n[sym], "rx": 0.9 * (p[sym] - n[sym]), "i_vs": 1e-3}
         if sym == 2 and tu:
-            r["p"] += mb.TRIM_MOVE * step                 # trim_up raises level 2 on P
-            r["n"] -= mb.TRIM_MOVE * step / 4             # and the receiver couples it to N
+            r["p"] += tu * step                  # trim_up raises level 2 on P
+            r["n"] -= tu * step / 4              # and the receiver couples it to N
         if sym == 1 and td:
-            r["p"] += mb.TRIM_MOVE * step
-        moved.append(r)
-    return base + moved
+            r["p"] += td * step
+        rows.append(r)
+    return rows
+
+
+def test_by_symbol_orders_the_run_and_fails_on_a_missing_state():
+    rows = rows_for()
+    assert [r["p"] for r in mb.by_symbol(rows, mb.LEVEL_CASES, 0, 0)] == pytest.approx([0.05, 0.09, 0.13, 0.17])
+    with pytest.raises(mb.BenchError):
+        mb.by_symbol(rows, mb.LEVEL_CASES, 3, 0)
 
 
 def test_level_table_sensitivities():
