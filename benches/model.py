@@ -29,7 +29,11 @@ import time
 import tomllib
 from pathlib import Path
 
-import numpy as np
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")          # a command bench has one core; threaded BLAS only contends
+import numpy as np  # noqa: E402
+from scipy import sparse  # noqa: E402
+from scipy.sparse.linalg import spsolve  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
@@ -299,7 +303,8 @@ def channel_rest(v_cm):
             branches.append((t[1].lower(), t[2].lower(), g))
     nodes = sorted({n for a, b, _ in branches for n in (a, b)} - ports - {"0"})
     index = {n: k for k, n in enumerate(nodes)}
-    g_mat = np.eye(len(nodes)) * 1e-12
+    g_mat = sparse.lil_matrix((len(nodes), len(nodes)))
+    g_mat.setdiag(1e-12)
     rhs = np.zeros(len(nodes))
     for a, b, g in branches:
         for x, y in ((a, b), (b, a)):
@@ -309,7 +314,7 @@ def channel_rest(v_cm):
                     g_mat[index[x], index[y]] -= g
                 elif y in ports:
                     rhs[index[x]] += g * v_cm
-    return dict(zip(nodes, np.linalg.solve(g_mat, rhs)))
+    return dict(zip(nodes, spsolve(g_mat.tocsc(), rhs)))
 
 
 def step_deck(rails, t_end, v_cm):

@@ -168,3 +168,16 @@ def test_training_reads_its_json_and_fails_on_garbage(monkeypatch, tmp_path):
     fake_logic(tmp_path, good.replace('"trained": True', '"trained": False'))
     with pytest.raises(mb.BenchError, match="did not finish"):
         mb.train(run, tmp_path / "t.toml")
+
+
+def test_channel_rest_is_the_common_mode_level():
+    rest = mb.channel_rest(0.113)
+    assert len(rest) > 100
+    assert min(rest.values()) == pytest.approx(0.113, abs=1e-6)
+    assert max(rest.values()) == pytest.approx(0.113, abs=1e-6)
+    assert mb.channel_rest(0.0)[next(iter(rest))] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_say_prints_a_figure_signoff_reads(capsys):
+    mb.say("zout_ohm", 50.1234, ".3f")
+    assert mb.ngrun.values(capsys.readouterr().out) == {"zout_ohm": pytest.approx(50.123)}
