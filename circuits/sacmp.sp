@@ -1,0 +1,88 @@
+* sacmp: comparator of the trim loop: pad select and swap, static pmos preamplifier, pmos-input strongarm, sr latch
+.subckt sacmp padp padn ref sel swap clk out vdd vss mc=0
+* mismatch: each device's threshold offset, sigma 30 mV / sqrt(fins); mc = 1 in mismatch runs
+
+* control inverters
+Nselb_p selb sel vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; static controls: minimum size
+Nselb_n selb sel vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nswpb_p swapb swap vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nswpb_n swapb swap vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nclkb_p clkb clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.03/sqrt(3),1)}  ; drives the tail and four resets, ~3 fF
+Nclkb_n clkb clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+
+* pad select
+Nselp pad selb padp vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; 1 fin: ~0.1 fF on the live pad; its ~10 kOhm hides the preamplifier's gates from the line
+Nseln pad sel padn vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nrefd refs vdd ref vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; always on: the ref path carries the same series device as the pad path
+
+* swap
+Nswa0 ga swapb pad vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; 2 fins: ~5 kOhm into ~10 fF of preamplifier gate
+Nswb0 gb swapb refs vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nswa1 ga swap refs vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nswb1 gb swap pad vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+
+* bias
+Nbias bp bp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; diode: 5 uA, 1.2 uA a fin as the tail
+Rbias bp vss {84k*rscale}                          ; (vdd - 0.28 V) / 5 uA
+
+* preamplifier: static, so the pads and the dac see no kickback
+Nptail ptail bp vdd vdd pmos_lvt l=20n nfin=4 m=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 20 uA: four diode copies
+Npa ya ga ptail vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}  ; 384 fins: 30 mV x sqrt(2/384) = 2.2 mV; 26 nA a fin, weak inversion, gm/ID 35 (gmid_pmos_tt)
+Npb yb gb ptail vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}
+Rya ya vss {10k*rscale}                            ; 0.1 V at 10 uA: the pair keeps 0.1 V of Vsd at a 30 mV input; gain 35 x 0.1 V = 3.5
+Ryb yb vss {10k*rscale}
+Cya ya vss {40f*cscale}                            ; holds ya, yb against the strongarm's kickback; 0.5 ns with the loads
+Cyb yb vss {40f*cscale}
+
+* strongarm: ya low (pad above ref) makes oa rise
+Ntail tail clkb vdd vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins, a quarter of the pair's: more only adds kickback on ya, yb
+Nia xa ya tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}  ; 64 fins: 30 mV x sqrt(2/64) = 5.3 mV, 1.5 mV at the pads
+Nib xb yb tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}
+Nla oa ob xa vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins: its mismatch reaches the pads divided by both gains
+Nlb ob oa xb vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}
+Nna oa ob vss vss nmos_lvt l=20n nfin=4 nf=2 delvtrand={mc*agauss(0,0.03/sqrt(8),1)}  ; 8 fins: turns on only after the pmos pair has gained
+Nnb ob oa vss vss nmos_lvt l=20n nfin=4 nf=2 delvtrand={mc*agauss(0,0.03/sqrt(8),1)}
+
+* reset while clk is low
+Nrxa xa clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nrxb xb clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nroa oa clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nrob ob clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+
+* sr latch: oa high sets, ob high resets
+Nq_p1 q_m oa vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; qb = nor(oa, q): one nor input on each of oa, ob keeps their loads equal
+Nq_p2 qb q q_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nq_n1 qb oa vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nq_n2 qb q vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nqb_p1 qb_m ob vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; q = nor(ob, qb)
+Nqb_p2 q qb qb_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nqb_n1 q ob vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nqb_n2 q qb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nout_p out qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; out = q, buffered for the logic's input
+Nout_n out qb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nqd_p qd q vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; dummy: q loaded as qb
+Nqd_n qd q vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+
+* wire loads
+Cw_selb selb vss {0.15f*cscale*wscale}
+Cw_swapb swapb vss {0.15f*cscale*wscale}
+Cw_clkb clkb vss {0.15f*cscale*wscale}
+Cw_pad pad vss {0.15f*cscale*wscale}
+Cw_refs refs vss {0.15f*cscale*wscale}
+Cw_ga ga vss {0.15f*cscale*wscale}
+Cw_gb gb vss {0.15f*cscale*wscale}
+Cw_bp bp vss {0.15f*cscale*wscale}
+Cw_ptail ptail vss {0.15f*cscale*wscale}
+Cw_ya ya vss {0.15f*cscale*wscale}
+Cw_yb yb vss {0.15f*cscale*wscale}
+Cw_tail tail vss {0.15f*cscale*wscale}
+Cw_xa xa vss {0.15f*cscale*wscale}
+Cw_xb xb vss {0.15f*cscale*wscale}
+Cw_oa oa vss {0.15f*cscale*wscale}
+Cw_ob ob vss {0.15f*cscale*wscale}
+Cw_q_m q_m vss {0.15f*cscale*wscale}
+Cw_qb_m qb_m vss {0.15f*cscale*wscale}
+Cw_q q vss {0.15f*cscale*wscale}
+Cw_qb qb vss {0.15f*cscale*wscale}
+Cw_qd qd vss {0.15f*cscale*wscale}
+.ends sacmp
