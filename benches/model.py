@@ -25,7 +25,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -72,6 +71,7 @@ TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" f
 STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
 STEP_POST_S = 1.6e-9               # the channel's tail after the step
 STATE_S = 0.35e-9                  # a static state after a symbol change: the predrivers take ~0.25 ns to settle at ss_cold
+I_VS_TOL_A = 10e-6                 # the V_s current, printed only, keeps a 50 ps tail at ss_hot; levels hold 0.3 mV
 STATIC_MAX_STEP_S = static.MAX_STEP_S   # 10 and 15 ps end "timestep too small" at vs after the first symbol change
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
@@ -236,7 +236,8 @@ def static_levels(folder, name, rails_by_code, cases):
             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}", txdrv_instance(), *receiver("channel_dc")]
     states = level_states(rails_by_code, cases)
     try:
-        result = static.solve(folder, name, body, LEVEL_PROBES, states, max_step=STATIC_MAX_STEP_S)
+        result = static.solve(folder, name, body, LEVEL_PROBES, states, tol={"i(v_vs)": I_VS_TOL_A},
+                              max_step=STATIC_MAX_STEP_S)
     except ngrun.SpiceError as error:
         raise BenchError(f"static levels ({name}): {error}") from None
     out, k = {}, 0
