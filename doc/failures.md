@@ -66,7 +66,9 @@ block; figures are from the schematic runs named.
   series-resistor zero made the 1 mA inner loop unstable and was removed. ff_cold idle margin is low (27 deg).
 - Transients stalled ("timestep too small") when rdy or enable-gated switches toggled, also with the
   kit's BUFx2/INVx1 on en and rdy. The same runs finish with the gate-current model off, which the kit's
-  model does not allow here. Partly open: block benches use a 1-fin hand inverter on en and rdy.
+  model does not allow here. Partly open: block benches use a 1-fin hand inverter on en and rdy. The
+  same stop is met with sreg's rdy and with two hand inverters alone at a coarse step (Swing regulator,
+  below): it follows the time step through a switching gate, not rreg's circuit; open.
 - Open (D7): replicas are 30 and 72 fins, not >= 100: 100 pull-down fins at the leg's own operating point
   draw 0.8 mA, and stacking units in series moves each FET's source and breaks the replica.
 
@@ -168,8 +170,30 @@ block; figures are from the schematic runs named.
   than their diodes. Mitigated only.
 - Open: V_s +7.2 % and rdy low at ss_hot code 0 (the PMOS input pair has no headroom at 125 C with inputs
   at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
-  (budget 1 %); start-up at ss_cold and ff_cold aborts in the block bench ("timestep too small" at iref);
-  the nominal V_s assumes a channel DC gain of 0.97 where the channel's is 0.9565 (V_s should be 261.4 mV).
+  (budget 1 %); start-up at ss_cold and ff_cold aborts in the block bench ("timestep too small" at iref).
+- The nominal V_s assumed a channel DC gain of 0.97 where the channel's own .ac run gives 0.9565. Fix:
+  vs_nom = 250 mV / 0.9565; m_ext 163 -> 161 units (V_s 261.1 mV at code 8, tt, regulators' data-mode DC
+  run). Open: the Thevenin estimate behind it does not hold. A static run of the committed driver, pads,
+  channel and receiver at that V_s and rreg's rails (V_rp 462 mV, V_rn 405 mV, tt) gives 223.9 mVppd at the
+  receiver: at the outer symbol the pull-up's V/I is 76.6 Ohm (Vsd 86 mV, its source at the pad) and the
+  pull-down's 47.4 Ohm, so the levels are compressed against a 50 Ohm source. 250 mVppd needs V_s about
+  291 mV at code 8, which puts tap 15 above V_ref with beta = 0.9; the pull-up's large-signal resistance
+  is the driver's to fix, or beta and the ladder's top change with the nominal.
+- The regulators' data-mode DC run (sreg and rreg with their loads as resistors) has no operating point at
+  ss_cold: gmin stepping, source stepping and the transient operating point end with every node NaN
+  ("timestep too small", trouble with iref, the first node of the deck). Each regulator alone converges
+  (dynamic gmin stepping, 2 CPU-s), and so do both with rreg's V_s input fed from a bench source; with V_s
+  shared the run fails, and moving rreg's outer amplifier and divider off V_s cures it while moving either
+  one alone does not. `.option pivrel=0.1 gmin=1e-13`, `abstol=1e-10`, `nodedamping` and a clamp on iref
+  did not cure it reliably (the clamp converged one deck and not its neighbour). Open.
+- Transients of the regulators at a coarse step stop ("timestep too small", every node NaN) when a CMOS
+  gate switches from a slowly moving input: rdy rising at the end of start-up stops the run at 0.25 and
+  0.2 ns largest step, at tt and ss_cold, at different times. Cause, as far as runs show: the kit's
+  BSIM-CMG (OSDI) has no voltage limiting, a Newton step through a switching gate inside one long time
+  step diverges, and the retries at shorter steps do not recover. Two hand inverters fed by a 100 ns ramp
+  fail the same way at 2 and 0.5 ns largest step and pass at 1 and 0.3 ns; itl4, trtol, reltol, gmin,
+  rshunt, KLU and trap do not change it; `cshunt` cured the two inverters but not the regulators. Open:
+  reg_settle.sp (start-up from en at the data-mode loads) does not run to its end at any corner yet.
 
 ## Logic (rtl/, model/trim_plant.py, benches/logic.py)
 
@@ -202,3 +226,51 @@ block; figures are from the schematic runs named.
   the normal integral on a pulse with one known post-cursor.
 - With de-emphasis, a post-cursor that w cancels exactly still leaves -w h_1 as a second post-cursor;
   the first test's expected eye left it out. Fix: the test holds the FIR's whole output.
+
+## Model bench (benches/model.py, model/levels.py)
+
+- The step response's rest level at symbol 0 still crept by 1.2 mV in 0.2 ns a nanosecond after the
+  supplies' ramp, and 2.4 mV of start-up stayed in the step after taking out the ramp's differential
+  tail. Cause: the ramp from 0 V launches a common-mode wave of about V_s/2 that the receiver leaves
+  unterminated (it rings for nanoseconds, and the driver's unequal pull-up and pull-down impedances turn
+  it into a differential one), and the channel's skin-effect tail lasts tens of nanoseconds. Fix: the
+  ladder starts at rest at the pads' common-mode level (.ic on every channel node), and the ramp's
+  differential tail is taken out by superposition (ramp_free_step: S(tau) = v(t_step + tau) - r S(t_step
+  + tau), r = L0 / (L3 - L0)); 0.74 mV of start-up remains before the step at tt (step_rest_mv).
+- The step run cost 142 CPU-s at tt (ladder channel, 1 ps largest step). Fix: 2 ps and KLU, 48 CPU-s; the
+  2 ps run moves the edge by about 1 ps against the 1 ps run and the rest of the record by < 0.5 mV.
+- Static states of 0.25 ns failed the settling check on the V_s current, and zout's states of 0.2 ns after
+  a change from pull-up to pull-down (the leg gates take about 0.15 ns). Fix: 0.3 ns after a symbol
+  change, 0.15 ns after a +-5 mV step of the forced pad.
+- The static levels' CPU time: 24 states at three codes in one ramped run, 68-89 CPU-s at tt, most of it
+  in settled stretches at the 5 ps largest step; zout, 12 states, 29-41 CPU-s. A largest step of 10 or
+  15 ps ended "timestep too small" at vs after the first symbol change: kept at 5 ps. Open: with the block decks of the comparator, the DAC and the regulators the bench
+  does not fit 3 CPU-minutes a corner (datasheet, 'Model bench').
+
+## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
+
+- The first sacmp put a 256-fin StrongARM pair straight behind the swap switches. Each clock edge the
+  tail's rise pulled both gates up by about 0.45 V through Cgs; the pad side (50 Ohm, one switch)
+  recovered faster than the ref side (the DAC's tens of kOhm), so the decisions followed the kickback,
+  not the +-1 mV input (scratch transient at tt, 4 clocks, 3 wrong). Fix: a static PMOS preamplifier
+  (384 fins, 10 kOhm loads, gain 3.5 at tt) between the switches and a 64-fin StrongARM, with 40 fF on
+  its outputs against the StrongARM's own kickback. Left: a residual of 0.2-0.5 mV that the straight and
+  swapped searches do not cancel (offset_mean_v), from the two sides' different source resistances.
+- The switches were first written with gate and source exchanged; the first operating point showed the
+  preamplifier's gate at 0 V with the pad at 131 mV. The SR latch was first set from the wrong side (out
+  inverted); the first transient with alternating +-1 mV showed it.
+- Searches near the trip point aborted "timestep too small" (reported at node clk). Cause: ngspice's
+  default charge tolerance (10 fC, against node charges under 1 fC) and truncation factor 7 let one 5 ps
+  step take the latch's whole regeneration, and Newton then fails at every smaller step. Fix in the
+  comparator decks: chgtol=1e-18, trtol=1 (with chgtol=1e-17 alone, seed 3 still aborted at tt).
+- The first search restarted a transient for every decision; it now reads the decisions of one transient
+  with the clock running at 200 MHz (stop and resume between clocks), as the logic clocks it.
+- In ngspice's control language `v(out)[n] gt 0.5*v(vdd)[n]` is a vector, not a number: the first
+  searches read garbage. Fix: the values are read one at a time.
+- The first decision, 3 ns after the supplies' ramp, saw the ref node still settling from start-up through
+  the DAC's 30 kOhm (1.6 mV high); with the offset search starting there, seed 4 ended at 0 mV straight and
+  +3.2 mV swapped. Fix: the first decision at 6 ns (decide) and 7 ns (offset).
+- vrefdac: every operating point of the 560-device switch tree needs gmin stepping (plain Newton does not
+  converge in 1000 iterations), 0.3-0.5 CPU-s a code, so all 256 codes cost about 100 CPU-s a corner,
+  over the 60 s aimed at. Open. The settling run after the operating points aborted at a code pin with a
+  20 ps largest step: 5 ps kept.
