@@ -88,6 +88,9 @@ block; figures are from the schematic runs named.
 - Simulator: the runner's shared ngspice start-up file was rewritten by every run, and one run started
   while it was half written loaded no model. Fix (benches/ngrun.py): written only when it changes, by an
   atomic rename.
+- benches/blocks/clkbuf_power.sp ran to 1400 ps but averaged the block's current over four whole periods
+  ending at 1925 ps; ngspice clipped the window to 675-1400 ps (2.3 periods) with no error, and the
+  block read 150 uW at tt. Fix: the run lasts 1950 ps: 154.8 uW at tt (schematic, clkbuf_power).
 
 ## Driver (circuits/drv.sp, predrv.sp, drvin.sp, txdrv.sp)
 
