@@ -510,14 +510,18 @@ releases its own reset from a wclk-synchronised copy of rst_n once the divider r
 | cmp_out, vs_rdy, vr_rdy | in | from sacmp, sreg, rreg |
 | trained, trim_oor, reg_timeout | out | status |
 
-| register | bits | reset | function |
-|---|---|---|---|
-| swing code | 4 | 8 | sreg's code; a write retrains |
-| de-emphasis | 2 | see rtl/tx_regs.sv | off, 1/24, 2/24, 3/24 of the driver |
-| control | | 0 | electrical idle, PRBS enable, calibration start, trim override |
-| trim overrides and read-back | 5 + 5 | 0 | trim_up, trim_dn |
-| status | | | trained, trim_oor, reg_timeout, passes |
-| addresses and bit fields | | | see rtl/tx_regs.sv |
+Registers (rtl/tx_regs.sv; 8-bit data, unused bits read 0):
+
+| address | register | bits | reset | function |
+|---|---|---|---|---|
+| 0x0 | control | [0] idle, [1] prbs_en, [2] cal_start, [3] trim_ovr | 0 | electrical idle; PRBS7 in place of din; a 1 written to cal_start starts a calibration (reads 0); trim codes from the override registers while not training |
+| 0x1 | swing | [3:0] | 8 | sreg's swing code; a write retrains |
+| 0x2 | de-emphasis | [1:0] | 1 | n/24 of the driver on the inverted previous symbol, 0 off; forced to 0 while training |
+| 0x3 | trim_up override | [4:0] | 0 | two's complement |
+| 0x4 | trim_dn override | [4:0] | 0 | two's complement |
+| 0x5 | trim_up | [4:0] | | read only: the code on the pins |
+| 0x6 | trim_dn | [4:0] | | read only: the code on the pins |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes | | read only |
 
 ## Model
 
