@@ -245,10 +245,22 @@ block; figures are from the schematic runs named.
 - Static states of 0.25 ns failed the settling check on the V_s current, and zout's states of 0.2 ns after
   a change from pull-up to pull-down (the leg gates take about 0.15 ns). Fix: 0.3 ns after a symbol
   change, 0.15 ns after a +-5 mV step of the forced pad.
+- At -40 C the regulators' operating point (benches/lane.py's DC deck) failed at code 8 ("timestep too
+  small" at iref, then "no simulations run") where code 0 solved. Fix: each code starts from the last
+  code's solution (.nodeset on every node of sreg and rreg): code 8 solves at ss_cold and ff_cold. Open:
+  at ss_cold code 15 fails from code 8's solution, from code 0's, from no start and from a start
+  extrapolated from codes 0 and 8.
+- Open: at ff_cold the static solve stops ("timestep too small", node vs) on the first change into
+  symbol 2 at code 0, whatever the order of the states (symbols 1 to 2 or 3 to 2), with 1 or 10 kOhm
+  or kit buffers on the inputs, Gear or trapezoidal integration, gmin 1e-10, rshunt 1e10 or abstol 1 nA.
+- A static state of 0.3 ns after a symbol change left the V_s current moving at ss_cold and ss_hot (the
+  predrivers take about 0.25 ns to settle cold; the V_s current keeps a 50 ps tail hot). Fix: 0.35 ns,
+  and the V_s current (printed only) settles to 10 uA; the levels still settle to 0.3 mV.
 - The static levels' CPU time: 24 states at three codes in one ramped run, 68-89 CPU-s at tt, most of it
   in settled stretches at the 5 ps largest step; zout, 12 states, 29-41 CPU-s. A largest step of 10 or
-  15 ps ended "timestep too small" at vs after the first symbol change: kept at 5 ps. Open: with the block decks of the comparator, the DAC and the regulators the bench
-  does not fit 3 CPU-minutes a corner (datasheet, 'Model bench').
+  15 ps ended "timestep too small" at vs after the first symbol change: kept at 5 ps. Open: with the
+  block decks of the comparator, the DAC and the regulators the bench takes about 400 CPU-s a corner,
+  not 180 (datasheet, 'Model bench').
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
