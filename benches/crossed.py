@@ -122,6 +122,12 @@ CHECKS = [
     *[Check("rreg", "rreg_dc", f"hr_{r}_c15", f"VDD - {label}, code 15 (V)", low=0.06,
             source=f"{ARCH}, rreg: <= VDD - 60 mV") for r, label in (("vrp", "V_rp"), ("vrn", "V_rn"))],
     Check("rreg", "rreg_dc", "rdy_c8", "rdy, code 8 (V)", low=0.6, source="high: 90 % of the lowest VDD"),
+    # trim loop cells
+    Check("sacmp", "sacmp_decide", "wrong", "wrong decisions at +-1 mV, of 24", low=0, high=0,
+          source="resolves the DAC's step"),
+    Check("sacmp", "sacmp_decide", "t_decide_s", "decision time, clock to out, worst (s)", reference="upper"),
+    Check("vrefdac", "vrefdac_static", "step_v_max", "largest step at swing code 15 (V)", high=1e-3,
+          source=f"{ARCH}, trim loop: step <= 1 mV at the pad"),
     # driver
     Check("txdrv", "txdrv_levels", "rlm", "RLM before trim", low=0.85, source=f"{ARCH}, budgets: RLM, pre-trim"),
     Check("txdrv", "txdrv_levels", "step_up_pct", "upper trim step (% of swing)", low=-0.5, high=0.5,
