@@ -26,7 +26,7 @@ xsc irefc rextc s0c s1c s2c s3c enc vrefc vsc ibrc rdyc vdd vss sreg
 crefc vrefc vss 2f
 nrrc ibrc ibrc vss vss nmos_lvt l=20n nfin=4 m=4
 xrc vss vdd rdyc rdybc INVx1_ASAP7_75t_L
-rlc vsc vss {0.25/0.97/1.3m}           ; static outer symbol, 1.3 mA
+rlc vsc vss {0.25/0.9565/1.3m}           ; static outer symbol, 1.3 mA
 gdat vsc vss dat vss 1                        ; data-mode load current = V(dat) x 1 S
 vdat dat vss pwl(
 + 0.000p 0.000m 10.000p 0.000m 78.125p 0.000m 88.125p 0.000m 156.250p 0.000m 166.250p 0.000m 234.375p 0.000m

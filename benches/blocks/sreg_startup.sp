@@ -30,7 +30,7 @@ xs iref rext s0 s1 s2 s3 en vref vs ibr rdy vdd vss sreg
 cref vref vss 2f
 nrr ibr ibr vss vss nmos_lvt l=20n nfin=4 m=4
 xr vss vdd rdy rdyb INVx1_ASAP7_75t_L
-rload vs vss {0.25/0.97/1.3m}
+rload vs vss {0.25/0.9565/1.3m}
 .tran 50p 3.2u 0 50p          ; 50 ps maximum step: with 1 ns steps the solver loses the operating point at the en
 *                               and rdy edges (timestep too small); 2 us after en covers the settling
 .control

@@ -27,7 +27,7 @@ xsb irefb rextb s0b s1b s2b s3b enb vrefb vsb ibrb rdyb vdd vss sreg
 crefb vrefb vss 2f
 nrrb ibrb ibrb vss vss nmos_lvt l=20n nfin=4 m=4
 xrb vss vdd rdyb rdybb INVx1_ASAP7_75t_L
-rlb vsb vss {0.25/0.97/1.3m}           ; static outer symbol: 1.3 mA at the nominal V_s (the driver is resistive)
+rlb vsb vss {0.25/0.9565/1.3m}           ; static outer symbol: 1.3 mA at the nominal V_s (the driver is resistive)
 ilb vsb vss pwl(0 0 200n 0 200.01n 1.15m)   ; step to the inner symbol's 2.45 mA, as a current (no self-regulation)
 
 .tran 5p 700n 0 2n
