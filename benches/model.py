@@ -73,6 +73,8 @@ STEP_POST_S = 1.6e-9               # the channel's tail after the step
 STATE_S = 0.35e-9                  # a static state after a symbol change: the predrivers take ~0.25 ns to settle at ss_cold
 I_VS_TOL_A = 10e-6                 # the V_s current, printed only, keeps a 50 ps tail at ss_hot; levels hold 0.3 mV
 STATIC_MAX_STEP_S = static.MAX_STEP_S   # 10 and 15 ps end "timestep too small" at vs after the first symbol change
+COLD_MAX_STEP_S = 2e-12            # at -40 C (ff) 5 ps ends "timestep too small" at vs on a symbol change
+COLD_C = 0.0
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
 
@@ -208,6 +210,14 @@ def regulator_op(folder, code, loads, guess=None):
 
 # ---- b. and h. static levels
 
+def static_max_step(folder):
+    """The static solve's largest step: COLD_MAX_STEP_S below COLD_C (the corner's .temp in header.spice)."""
+    found = re.search(r"(?im)^\.temp\s+([-+\d.eE]+)", (Path(folder) / "header.spice").read_text())
+    if not found:
+        raise BenchError(f"{folder}/header.spice sets no .temp")
+    return COLD_MAX_STEP_S if float(found[1]) < COLD_C else STATIC_MAX_STEP_S
+
+
 def level_states(rails_by_code, cases):
     """States of the static solve: for each code its rails, for each case (symbol, trim_up, trim_dn)."""
     states = []
@@ -237,7 +247,7 @@ def static_levels(folder, name, rails_by_code, cases):
     states = level_states(rails_by_code, cases)
     try:
         result = static.solve(folder, name, body, LEVEL_PROBES, states, tol={"i(v_vs)": I_VS_TOL_A},
-                              max_step=STATIC_MAX_STEP_S)
+                              max_step=static_max_step(folder))
     except ngrun.SpiceError as error:
         raise BenchError(f"static levels ({name}): {error}") from None
     out, k = {}, 0
@@ -273,7 +283,7 @@ def zout(folder, rails_by_code):
                 keys.append((code, side, v))
     try:
         result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6},
-                              max_step=STATIC_MAX_STEP_S)
+                              max_step=static_max_step(folder))
     except ngrun.SpiceError as error:
         raise BenchError(f"zout: {error}") from None
     out = {}

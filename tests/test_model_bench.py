@@ -181,3 +181,13 @@ def test_channel_rest_is_the_common_mode_level():
 def test_say_prints_a_figure_signoff_reads(capsys):
     mb.say("zout_ohm", 50.1234, ".3f")
     assert mb.ngrun.values(capsys.readouterr().out) == {"zout_ohm": pytest.approx(50.123)}
+
+
+def test_static_step_follows_the_corner_temperature(tmp_path):
+    (tmp_path / "header.spice").write_text("* corner ff_cold\n.temp -40\n.param vdd=0.735\n")
+    assert mb.static_max_step(tmp_path) == mb.COLD_MAX_STEP_S
+    (tmp_path / "header.spice").write_text("* corner ss_hot\n.temp 125\n")
+    assert mb.static_max_step(tmp_path) == mb.STATIC_MAX_STEP_S
+    (tmp_path / "header.spice").write_text("* no temperature\n")
+    with pytest.raises(mb.BenchError):
+        mb.static_max_step(tmp_path)
