@@ -22,23 +22,30 @@ Nswa1 ga swap refs vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2)
 Nswb1 gb swap pad vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
 
 * bias
-Nbias bp bp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; diode: 5 uA, 1.2 uA a fin as the tail
+Nbias bp bp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; diode: 5 uA, 1.2 uA a fin as the tails
 Rbias bp vss {84k*rscale}                          ; (vdd - 0.28 V) / 5 uA
 
-* preamplifier: static, so the pads and the dac see no kickback
+* preamplifier, two static stages: the pads and the dac see no kickback
 Nptail ptail bp vdd vdd pmos_lvt l=20n nfin=4 m=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 20 uA: four diode copies
 Npa ya ga ptail vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}  ; 384 fins: 30 mV x sqrt(2/384) = 2.2 mV; 26 nA a fin, weak inversion, gm/ID 35 (gmid_pmos_tt)
 Npb yb gb ptail vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}
 Rya ya vss {10k*rscale}                            ; 0.1 V at 10 uA: the pair keeps 0.1 V of Vsd at a 30 mV input; gain 35 x 0.1 V = 3.5
 Ryb yb vss {10k*rscale}
-Cya ya vss {40f*cscale}                            ; holds ya, yb against the strongarm's kickback; 0.5 ns with the loads
-Cyb yb vss {40f*cscale}
 
-* strongarm: ya low (pad above ref) makes oa rise
-Ntail tail clkb vdd vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins, a quarter of the pair's: more only adds kickback on ya, yb
-Nia xa ya tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}  ; 64 fins: 30 mV x sqrt(2/64) = 5.3 mV, 1.5 mV at the pads
-Nib xb yb tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}
-Nla oa ob xa vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins: its mismatch reaches the pads divided by both gains
+* second stage: the first's gain of 3.5 alone left the strongarm's mismatch at 4 mV (failures)
+Nptail2 ptail2 bp vdd vdd pmos_lvt l=20n nfin=4 m=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 20 uA
+Npa2 za ya ptail2 vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}  ; 384 fins: 2.2 mV, 0.6 mV at the pads; inputs at ~0.1 V as the first's
+Npb2 zb yb ptail2 vdd pmos_lvt l=20n nfin=4 nf=96 delvtrand={mc*agauss(0,0.03/sqrt(384),1)}
+Rza za vss {10k*rscale}                            ; as the first stage: gain 3.5, zb low when yb high
+Rzb zb vss {10k*rscale}
+Cza za vss {40f*cscale}                            ; holds za, zb against the strongarm's kickback; 0.5 ns with the loads
+Czb zb vss {40f*cscale}
+
+* strongarm: zb low (pad above ref) makes oa rise
+Ntail tail clkb vdd vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins, a quarter of the pair's: more only adds kickback on za, zb
+Nia xa zb tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}  ; 64 fins: 30 mV x sqrt(2/64) = 5.3 mV, 0.4 mV at the pads
+Nib xb za tail vdd pmos_lvt l=20n nfin=4 nf=16 delvtrand={mc*agauss(0,0.03/sqrt(64),1)}
+Nla oa ob xa vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 16 fins: reaches the pads divided by both stages' gain and the pair's
 Nlb ob oa xb vdd pmos_lvt l=20n nfin=4 nf=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}
 Nna oa ob vss vss nmos_lvt l=20n nfin=4 nf=2 delvtrand={mc*agauss(0,0.03/sqrt(8),1)}  ; 8 fins: turns on only after the pmos pair has gained
 Nnb ob oa vss vss nmos_lvt l=20n nfin=4 nf=2 delvtrand={mc*agauss(0,0.03/sqrt(8),1)}
@@ -75,6 +82,9 @@ Cw_bp bp vss {0.15f*cscale*wscale}
 Cw_ptail ptail vss {0.15f*cscale*wscale}
 Cw_ya ya vss {0.15f*cscale*wscale}
 Cw_yb yb vss {0.15f*cscale*wscale}
+Cw_ptail2 ptail2 vss {0.15f*cscale*wscale}
+Cw_za za vss {0.15f*cscale*wscale}
+Cw_zb zb vss {0.15f*cscale*wscale}
 Cw_tail tail vss {0.15f*cscale*wscale}
 Cw_xa xa vss {0.15f*cscale*wscale}
 Cw_xb xb vss {0.15f*cscale*wscale}

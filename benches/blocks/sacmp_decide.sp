@@ -4,8 +4,8 @@
 .include cells.spice
 .param wscale=1
 .param rdac=30k
-* the default 10 fC charge tolerance lets the latch regenerate within one 5 ps step, and that step fails
-.option abstol=1e-10 chgtol=1e-17
+* the default 10 fC charge tolerance (and truncation factor 7) let the latch regenerate within one 5 ps step, and that step fails
+.option abstol=1e-10 chgtol=1e-18 trtol=1
 
 * bench: pads on 50 ohm, ref on the dac's output resistance, controls through 1 kohm
 .subckt fix a b r s w clk out vdd vss
@@ -101,9 +101,9 @@ print decisions wrong resolution_ok t_decide_s p_w
 * the straight and swapped searches of one level (a few us apart) cancel it as an offset
 op
 ac lin 1 100k 100k
-let gain = abs(v(x1.xc.yb) - v(x1.xc.ya))
+let gain = abs(v(x1.xc.za) - v(x1.xc.zb))
 set sg = "$&gain"
-noise v(x1.xc.yb, x1.xc.ya) vdp1 dec 10 100k 100g
+noise v(x1.xc.za, x1.xc.zb) vdp1 dec 10 100k 100g
 setplot noise2
 let noise_v = onoise_total/$sg
 let preamp_gain = $sg

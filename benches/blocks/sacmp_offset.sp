@@ -3,8 +3,8 @@
 .include cells.spice
 .param wscale=1
 .param rdac=30k
-* the default 10 fC charge tolerance lets the latch regenerate within one 5 ps step, and that step fails
-.option abstol=1e-10 chgtol=1e-17
+* the default 10 fC charge tolerance (and truncation factor 7) let the latch regenerate within one 5 ps step, and that step fails
+.option abstol=1e-10 chgtol=1e-18 trtol=1
 
 * bench: pads on 50 ohm, ref on the dac's output resistance, controls through 1 kohm
 .subckt fix a b r s w clk out vdd vss
@@ -26,7 +26,7 @@ vdd vdd 0 pwl(0 0 20p {vdd})
 vss vss 0 0
 vhi hi 0 pwl(0 0 20p {vdd})
 vlo lo 0 0
-vclk clks 0 pulse(0 {vdd} 3n 20p 20p 2.48n 5n)
+vclk clks 0 pulse(0 {vdd} 7n 20p 20p 2.48n 5n)
 rclk clks clk 200
 cwclk clk 0 {0.5f*cscale}
 
@@ -44,16 +44,16 @@ set noaskquit
 setplot const
 * the mismatch sample is drawn at parse time from the header's .option seed (agauss on each device line, mc=1)
 
-* two bisections of pad minus ref, +-30 mV in 11 halvings each, one decision a clock (rising edges at 3 + 5k ns):
-* straight, then swapped
+* two bisections of pad minus ref, +-30 mV in 11 halvings each, one decision a clock (rising edges at 7 + 5k ns,
+* after the ref node has settled from start-up; the next input 0.5 ns after each edge): straight, then swapped
 let lo = -0.03
 let hi = 0.03
 let sw = 0
 let mid = 0
 let trip = vector(2)
 let it = 0
-stop when time > 6n
-tran 2p 113n 0 5p uic
+stop when time > 7.5n
+tran 2p 117n 0 5p uic
 set tp = $curplot
 while it lt 22
   setplot $tp
@@ -77,7 +77,7 @@ while it lt 22
   end
   let mid = (lo + hi)/2
   alter vd dc = $&mid
-  let tnext = 6e-9 + 5e-9*it
+  let tnext = 7.5e-9 + 5e-9*it
   set ts = "$&tnext"
   if it lt 22
     delete all

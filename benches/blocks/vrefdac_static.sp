@@ -105,15 +105,15 @@ let ivs_a = $sivs
 foreach b 0 1 2 3 4 5 6 7
   alter vc$b dc = 0
 end
-tran 1p 8n 0 20p
+tran 1p 7n 0 5p
 let up = (time gt 1.01n)*(abs(v(out) - vout[255]) gt lsb/4)
 let t_last = vecmax(up*time)
 set tp = $curplot
 set sup = "$&t_last"
 setplot const
 let settle_s = $sup - 1.01n
-if $sup gt 7.5n
-  echo error: the dac output has not settled 6.5 ns after the code step
+if $sup gt 6.5n
+  echo error: the dac output has not settled 5.5 ns after the code step
 end
 print vs_v ivs_a frac0 frac_step step_v_max step_v_min inl_lsb dnl_lsb settle_s
 .endc
