@@ -269,8 +269,17 @@ block; figures are from the schematic runs named.
   recovered faster than the ref side (the DAC's tens of kOhm), so the decisions followed the kickback,
   not the +-1 mV input (scratch transient at tt, 4 clocks, 3 wrong). Fix: a static PMOS preamplifier
   (384 fins, 10 kOhm loads, gain 3.5 at tt) between the switches and a 64-fin StrongARM, with 40 fF on
-  its outputs against the StrongARM's own kickback. Left: a residual of 0.2-0.5 mV that the straight and
-  swapped searches do not cancel (offset_mean_v), from the two sides' different source resistances.
+  its outputs against the StrongARM's own kickback. With one stage the straight and swapped searches left
+  a residual of 0.2-0.5 mV (offset_mean_v; the two sides' different source resistances), and the offset
+  over seeds 1-7 at tt had a sample sigma of 4.7 mV, over the 4 mV aimed at: the StrongARM's latch
+  reached the pads divided by a gain of 3.5 only (the preamplifier's loads keep 0.1 V for a 30 mV input).
+  Enlarging the StrongARM (128-fin pair, 64/32-fin latch) gave larger offsets and searches that ended next
+  to an earlier test point. Fix: a second, equal stage (gain 12 in all): sigma 3.0 mV over seeds 1-8 at
+  tt, residual under 0.03 mV (benches/sacmp_seeds.py).
+- The offset search first changed its input 3 ns after a decision, 2 ns before the next: the two
+  preamplifier stages (0.2 and 0.5 ns) had not settled from a 15 mV step, and a search could lock onto a
+  bound it had tested before (seeds 2 and 4 both ended at -3.735 mV). Fix: the input changes 0.5 ns after
+  each decision, as the logic changes the DAC code on the comparator's clock.
 - The switches were first written with gate and source exchanged; the first operating point showed the
   preamplifier's gate at 0 V with the pad at 131 mV. The SR latch was first set from the wrong side (out
   inverted); the first transient with alternating +-1 mV showed it.
