@@ -121,6 +121,87 @@ ff_cold (the static solve stops at the first change into symbol 2 at code 0); do
 
 Figures left blank were not run at that corner.
 
+### Clocks and data path
+
+Schematic; block decks under benches/blocks/, run by benches/ngrun.py at each corner with the decks'
+own loads: clkbuf's q_k 8 fF, p_k and pb_k 4 fF; clkdiv's sclk and sclkb 12 fF, wclk 2 fF; mux41's q and
+qb 5 fF; the mux84 and retime flops their lane loads. datapath_chain drives sclk from kit buffers
+(clkdiv's stand-in) and carries 80 PRBS7 symbols through 8 mux84, 2 retime and 4 mux41. clkbuf_power,
+mux41_edge (mux41 with 4-fin NMOS select stacks) and datapath_chain were run at the four corners on this
+version, every other deck at tt (its tt figures agree with its first run to the digits shown); the other
+corners of clkbuf_timing, clkbuf_edges, the clkdiv decks, mux84_window and retime_dff are from their
+first runs, on the same netlists and decks.
+
+clkbuf:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| ck_k to q_k rise (ps) | 19.7 | 28.9 | 24.5 | 13.9 | clkbuf_timing |
+| ck_k to p_k rise (ps) | 27.3 | 38.0 | 32.7 | 20.5 | clkbuf_timing |
+| gap (+) or overlap (-) between windows, p and pb, 50 % (ps) | +0.2..+0.8 | -0.5..+1.6 | +0.1..+1.1 | +0.4..+0.5 | clkbuf_timing |
+| p_k against pb_k crossing, worst (ps) | 0.7 | 1.6 | 0.9 | 0.4 | clkbuf_timing |
+| phase skew of q and p (ps; identical phases, no mismatch) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | clkbuf_timing |
+| p, pb 20-80 % edge, worst (ps; budget 15 at ss) | 8.3 | 13.4 | 10.4 | 5.4 | clkbuf_edges |
+| q 20-80 % edge, worst (ps) | 14.6 | 24.0 | 18.8 | 9.2 | clkbuf_edges |
+| power from VDD, its loads' charge included (uW) | 154.8 | 147.0 | 143.2 | 166.0 | clkbuf_power |
+
+Wire loads doubled (wscale = 2, tt, clkbuf_timing): ck_k to p_k 31.1 ps, gap -1.0..+1.2 ps, crossing
+1.5 ps.
+
+clkdiv:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| ck0 edges from rst_n's release to sclk's first rise, both release phases | 3 | 3 | 3 | 3 | clkdiv_reset |
+| wclk on sclk's rises, outputs held in reset (1 = yes) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | clkdiv_reset |
+| q0 at the pin to sclk rise / fall (ps) | 37.0 / 37.9 | 53.4 / 55.2 | 46.6 / 47.9 | 26.5 / 26.8 | clkdiv_timing |
+| bench ck0 to q0 through clkbuf (ps) | 18.9 | 27.4 | 23.2 | 13.6 | clkdiv_timing |
+| sclk against sclkb crossing, worst (ps) | 0.6 | 1.6 | 1.0 | 0.2 | clkdiv_timing |
+| wclk rise less sclk rise (ps) | -1.1 | -0.9 | -0.8 | -1.2 | clkdiv_timing |
+| sclk, sclkb 20-80 % edge, worst (ps) | 16.1 | 26.6 | 20.8 | 10.1 | clkdiv_timing |
+| power from VDD with its loads (uW) | 29.2 | 28.3 | 27.3 | 30.8 | clkdiv_power |
+| clkbuf and clkdiv together (uW; budget 2500 at tt) | 182 | 173 | 168 | 195 | clkdiv_power |
+
+Wire loads doubled (wscale = 2, tt, clkdiv_timing): q0 to sclk rise 41.2 ps, crossing 0.5 ps.
+
+mux84 (set-up and hold of d0 and d1 to sclk's rising edge at the slice's pins, 50 % points, worst of d0
+and d1 and of rising and falling data):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| set-up (ps) | 24.5 | 34.9 | 29.6 | 17.4 | mux84_window |
+| hold (ps) | -12.8 | -17.0 | -15.6 | -10.2 | mux84_window |
+| sclk to q, mean of both slots and edges (ps) | 16.9 | 24.5 | 21.3 | 12.1 | mux84_window |
+| power, 8 slices, PRBS7 at 25.6 Gb/s (mW; clock pins' charge is clkdiv's) | 0.009 | 0.009 | 0.008 | 0.010 | datapath_chain |
+
+The logic's data may therefore change anywhere from the launching sclk edge to 590 ps after it at every
+corner.
+
+retime:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| flop clock-to-q (ps) | 9.8 | 15.7 | 12.6 | 6.3 | retime_dff |
+| flop set-up (ps) | 27.6 | 43.4 | 33.1 | 18.1 | retime_dff |
+| flop hold (ps) | -16.6 | -18.9 | -19.9 | -13.4 | retime_dff |
+| hand-off margin, worst of 16 main and post lanes (UI; budget 0.4) | 0.96 | 0.95 | 0.96 | 0.97 | datapath_chain |
+| set-up margin, worst of 22 flop inputs, less 43.4 ps (UI) | 0.28 | 0.19 | 0.26 | 0.33 | datapath_chain |
+| hold margin, worst of 22 flop inputs, less -13.4 ps (UI) | 1.27 | 1.30 | 1.28 | 1.25 | datapath_chain |
+| symbol order errors at the four mux41 outputs, 64 UI | 0 | 0 | 0 | 0 | datapath_chain |
+| power, both instances, PRBS7 (mW; quarter phases' charge is clkbuf's) | 0.027 | 0.026 | 0.022 | 0.029 | datapath_chain |
+
+mux41 (lanes 1, 0, 1, 0, so q toggles every UI):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| 20-80 % edge, worst of q and qb (ps; budget 25 at ss) | 14.9 | 23.9 | 18.8 | 9.9 | mux41_edge |
+| p_k rise to q, mean of four lanes (ps) | 31.6 | 44.9 | 38.6 | 23.2 | mux41_edge |
+| spread of that delay over the four lanes (ps) | 0.07 | 1.39 | 0.33 | 0.65 | mux41_edge |
+| worst UI width error on q (ps) | 0.08 | 1.39 | 0.34 | 0.67 | mux41_edge |
+| duty error, high time / period - 50 % (%) | +0.05 | -0.89 | +0.22 | +0.43 | mux41_edge |
+| q against qb crossing, worst (ps) | 0.15 | 0.68 | 0.22 | 0.25 | mux41_edge |
+| power, four instances, PRBS7 (mW) | 0.098 | 0.094 | 0.090 | 0.104 | datapath_chain |
+
 ## Regulators (schematic)
 
 Run A: the regulators' data-mode DC run (the deck of benches/lane.py's reg_dc_deck: sreg and rreg, codes
