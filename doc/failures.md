@@ -144,7 +144,8 @@ block; figures are from the schematic runs named.
 - The block benches' set-up criterion (a 10 % push-out of clock-to-q) was below one time step for a
   10 ps clock-to-q, and measuring against the mean of both edges failed every rising-data test at
   ss_hot. Fix: each data polarity against its own clock-to-q, push-out 10 % and at least 3 ps.
-- Open: the retime flops' worst set-up margin is 0.20 UI at ss_hot (the 1-UI re-launches); a 2-fin
+- Open: the retime flops' worst set-up margin is 0.19 UI at ss_hot (the 1-UI re-launches; datapath_chain
+  with mux41's 4-fin select stacks); a 2-fin
   master stage would widen it.
 - The crossed-corner runs (benches/crossed.py) found mux41's duty error at -1.7 to -3.9 % at the six
   crossings, and a rerun of the locked corners gave -2.5 % at tt and -4.5 % at ss_hot (UI width error
