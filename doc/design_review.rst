@@ -36,8 +36,9 @@ row says model.
      - `lane` prints handoff_margin_ui over every main and post lane and retime input (row
        handoff_margin) and the PRBS rows; benches/blocks/datapath_chain.sp at the four corners.
      - first cut: lane at tt 0 errors in 256 bits, hand-off 0.83 UI; CI's lane at ss_hot 0 errors,
-       0.74 UI; datapath_chain 0.95-1.04 UI and 0 order errors at all four corners; the lane at ss_cold
-       and ff_cold prints no figure yet (R2).
+       0.74 UI; datapath_chain 0.95-0.97 UI and 0 order errors at all four corners (rerun with mux41's
+       4-fin select stacks, doc/datasheet.md); the lane at ss_cold and ff_cold prints no figure yet
+       (R2).
    * - D2
      - One pull-down replica set a single V_r: the pull-up, with ~125 mV less gate drive, moves with
        mobility and V_s (estimated 38-67 Ohm over corners and codes); the replica sat at 150 mV, not

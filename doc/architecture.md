@@ -352,6 +352,7 @@ Ports below; design in Regulators and Trim loop.
 | | swap | in | VDD | 0: out = 1 when the pad is above ref; 1: the pair's inputs exchanged |
 | | clk | in | VDD | cmp_clk, <= 200 MHz |
 | | out | out | VDD | decision, held by an SR latch |
+| | mc | parameter | | 1 in mismatch runs: each device's delvtrand drawn, else 0 |
 | all | vdd vss | | | supply |
 
 ### tx_lane
@@ -569,6 +570,9 @@ signoff/pending.
 | channel | none (bench model) | .ac of the ladder | channel_loss |
 | logic | none | cocotb and Icarus around the model; reset test | logic_failures, logic_unknown_outputs |
 | flow | none | the kit's stock OpenROAD flow, one short script | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
+
+Mismatch is a threshold offset on each device, delvtrand = mc x agauss(0, 30 mV / sqrt(nfin x nf x m), 1)
+(circuits/sacmp.sp), with mc = 1 in mismatch runs and the deck's `.option seed` fixing the draw.
 
 A command bench uses one core; signoff runs the corners side by side. Every bench prints its CPU
 seconds. Faults, each a slip a designer could make, none aimed at a lane row: a circuit slip caught by
