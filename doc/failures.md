@@ -145,8 +145,7 @@ block; figures are from the schematic runs named.
   10 ps clock-to-q, and measuring against the mean of both edges failed every rising-data test at
   ss_hot. Fix: each data polarity against its own clock-to-q, push-out 10 % and at least 3 ps.
 - Open: the retime flops' worst set-up margin is 0.19 UI at ss_hot (the 1-UI re-launches; datapath_chain
-  with mux41's 4-fin select stacks); a 2-fin
-  master stage would widen it.
+  with mux41's 4-fin select stacks); a 2-fin master stage would widen it.
 - The crossed-corner runs (benches/crossed.py) found mux41's duty error at -1.7 to -3.9 % at the six
   crossings, and a rerun of the locked corners gave -2.5 % at tt and -4.5 % at ss_hot (UI width error
   3.9 and 7.0 ps), not the -0.44 % recorded above. Cause: q rises through the 2-fin NMOS select stack,
