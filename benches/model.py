@@ -585,7 +585,15 @@ def regulators_all(folder):
     operating point at code 8 is found only from such a start."""
     rails, guess = {}, None
     for code in CODES:
-        rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, guess)
+        try:
+            rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, guess)
+        except BenchError as first:
+            if guess is None:
+                raise
+            try:
+                rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, None)
+            except BenchError as second:
+                raise BenchError(f"{first}; and with no start: {second}") from None
     return rails
 
 
