@@ -191,3 +191,25 @@ def test_static_step_follows_the_corner_temperature(tmp_path):
     (tmp_path / "header.spice").write_text("* no temperature\n")
     with pytest.raises(mb.BenchError):
         mb.static_max_step(tmp_path)
+
+
+def test_regulators_retry_a_code_with_no_start(monkeypatch, tmp_path):
+    calls = []
+
+    def op(folder, code, loads, guess=None):
+        calls.append((code, guess is not None))
+        if code == 8 and guess is not None:
+            raise mb.BenchError("timestep too small")
+        return {"vs": 0.1 + code / 100, "vrp": 0.4, "vrn": 0.4}, {"vs": 0.1 + code / 100}
+
+    monkeypatch.setattr(mb, "regulator_op", op)
+    rails = mb.regulators_all(tmp_path)
+    assert rails[15]["vs"] == pytest.approx(0.25)
+    assert calls == [(0, False), (8, True), (8, False), (15, True)]
+
+    def never(folder, code, loads, guess=None):
+        raise mb.BenchError(f"code {code} fails")
+
+    monkeypatch.setattr(mb, "regulator_op", never)
+    with pytest.raises(mb.BenchError, match="code 0"):
+        mb.regulators_all(tmp_path)
