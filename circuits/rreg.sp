@@ -24,9 +24,9 @@ Npu pb en vdd vdd pmos_lvt l=20n nfin=2                    ; en low: pb to VDD, 
 Nsrn xsrn pb ssrn vdd pmos_lvt l=20n nfin=4 m=506          ; k_n = 506/128 = 3.953: 4.031 less 2 % (the copies run 1..4 % high at tt, rreg_dc)
 Rsrn vdd ssrn {2k*128/506*rscale}
 Nsrnc dn vbc xsrn vdd pmos_lvt l=20n nfin=4 m=506          ; cascode: the copy's Vsd = P_d's whatever dn is
-Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=443          ; k_p = 443/128 = 3.461: 3.531 less 2 %
-Rsrp vdd ssrp {2k*128/443*rscale}
-Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=443
+Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=434          ; k_p = 434/128 = 3.391: 3.531 less 4 %, centres the pull-up's spread over corners and codes
+Rsrp vdd ssrp {2k*128/434*rscale}
+Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=434
 
 * replicas of the driver's unit leg
 Rrn dn yrn {7k/10*rscale}                                  ; pull-down replica: 10 units: R_dn/10 from the pad side

@@ -3,7 +3,7 @@
 * output impedance at mid-level as the slope dV/dI of the unit leg at V_s/2 +- 5 mV over 216 units
 * (zout_pd_cN, zout_pu_cN, with the rail from rreg on the gate) and its V/I there (zvi_pd_cN, zvi_pu_cN);
 * the replicas' error to their targets (err_dn_mv_cN = dn - 7/8 V_s, err_dp_mv_cN = dp - V_s), the replica
-* current ratios' error to their design values 3.953 and 3.461 (kerr_n_pct_cN, kerr_p_pct_cN), rdy (rdy_cN), the ib_r pin voltage, and the
+* current ratios' error to their design values 3.953 and 3.391 (kerr_n_pct_cN, kerr_p_pct_cN), rdy (rdy_cN), the ib_r pin voltage, and the
 * block's current from VDD (idd_ua_cN, rails idle). At code 8 it also loads each rail with 1 mA (the
 * predrivers' data-mode mean) and prints the rail shift (dvrn_1ma_mv, dvrp_1ma_mv: the outer loop removes it).
 * Sources: ib_r from a bench current source with 10 MOhm in parallel (sreg's output); V_s from a bench source
@@ -66,7 +66,7 @@ let hr_vrp_c0 = v(vdd)-v(vrp)
 let err_dn_mv_c0 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c0 = 1000*(v(x1.dp)-v(vs))
 let kerr_n_pct_c0 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*3.130e-05)-1)
-let kerr_p_pct_c0 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/443*rsc)/(3.461*3.130e-05)-1)
+let kerr_p_pct_c0 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*3.130e-05)-1)
 let rdy_c0 = v(rdy)
 let vibr_c0 = v(ib_r)
 let idd_ua_c0 = -1e6*i(vdd)
@@ -92,7 +92,7 @@ let hr_vrp_c8 = v(vdd)-v(vrp)
 let err_dn_mv_c8 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c8 = 1000*(v(x1.dp)-v(vs))
 let kerr_n_pct_c8 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*5.217e-05)-1)
-let kerr_p_pct_c8 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/443*rsc)/(3.461*5.217e-05)-1)
+let kerr_p_pct_c8 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*5.217e-05)-1)
 let rdy_c8 = v(rdy)
 let vibr_c8 = v(ib_r)
 let idd_ua_c8 = -1e6*i(vdd)
@@ -120,7 +120,7 @@ let hr_vrp_c15 = v(vdd)-v(vrp)
 let err_dn_mv_c15 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c15 = 1000*(v(x1.dp)-v(vs))
 let kerr_n_pct_c15 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*6.261e-05)-1)
-let kerr_p_pct_c15 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/443*rsc)/(3.461*6.261e-05)-1)
+let kerr_p_pct_c15 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*6.261e-05)-1)
 let rdy_c15 = v(rdy)
 let vibr_c15 = v(ib_r)
 let idd_ua_c15 = -1e6*i(vdd)
