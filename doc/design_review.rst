@@ -48,8 +48,9 @@ row says model.
        replica biased by a current copy scaled with the swing code.
      - `zout` row at codes 0, 8, 15, pull-up and pull-down, every corner (model bench);
        benches/blocks/rreg_dc.sp meanwhile.
-     - first cut: rreg_dc gives 48.9-51.4 Ohm at tt, ss_hot and ss_cold, but 46.1 / 44.8 Ohm pull-up at
-       ff_cold codes 8 / 15; the zout row waits for the model bench.
+     - first cut: the model bench by hand gives zout 49.0-51.7 Ohm at tt and 48.6-51.1 Ohm at ss_hot,
+       pull-up and pull-down, codes 0, 8, 15 (doc/datasheet.md); the model bench has no figure at ss_cold
+       and ff_cold yet (C2).
    * - D3
      - The trim search moved the driver's trim code, so a comparator offset of ~10 mV clipped one of
        the two searches: a wrong mean, trim_oor on a good part, RLM left near its pre-trim value.
@@ -58,7 +59,9 @@ row says model.
        0.1..0.9 V_s), straight and swapped, mean taken; offset sigma <= 4 mV keeps +-5 sigma in span.
      - logic bench cases with comparator offset +-25 mV; `rlm_mismatch` over 8 seeds; sacmp and
        vrefdac block decks.
-     - open: vrefdac, sacmp, the logic and the mismatch bench stand in signoff/pending.
+     - first cut: vrefdac, sacmp and the sequencer are built; the model bench by hand trained at ss_hot
+       with the swapped searches (RLM after trim 0.993); sacmp's offset over 8 seeds at tt has sigma
+       3.0 mV (sacmp decks); the mismatch bench stands in signoff/pending.
    * - D4
      - Trimming pad P against fixed taps is right only at exactly 50 Ohm and no DC loss (RLM 0.95 on a
        perfect part at 45 Ohm); one pass leaves 4/9 of level 2's error; de-emphasis left on during
@@ -69,9 +72,10 @@ row says model.
        cursor while training; retrain after a swing write.
      - logic bench cases (de-emphasis on at training, swing write, coupled levels); `rlm` at every
        corner.
-     - open: the sequencer and the model bench stand in signoff/pending; the driver's trim groups that
-       move each inner level alone are built (benches/blocks/txdrv_levels.sp at tt: step 0.462 % of the
-       swing, range +6.9 / -7.4 %).
+     - first cut: the sequencer forces the post group to the main cursor while training (rtl/tx_digital.sv)
+       and sets inner targets from the measured outer levels; the model bench by hand at ss_hot trained
+       to RLM 0.993 (trims 0, 0); no training figure at tt yet (doc/datasheet.md, model bench); the logic
+       bench's cases have no recorded run.
    * - D5
      - Codes 0..15 spanning 150..300 mV put code 8 at about 226 mVppd at the receiver: the swing row
        (>= 225) fails with any error.
@@ -79,8 +83,9 @@ row says model.
      - Code 8 gives 250 mVppd at the receiver after the channel's DC gain; the codes span 0.6..1.2 x
        nominal; the register resets to 8; benches state the code.
      - `swing` row at code 8, every corner (model bench); benches/blocks/txdrv_levels.sp meanwhile.
-     - first cut: txdrv_levels gives 243.2 mVppd static at tt, code 8 (V_s still set for a DC gain of
-       0.97, R4); the swing row waits for the model bench.
+     - open: the model bench by hand gives 223.9 mVppd at tt (under 225) and 244.7 mVppd at ss_hot,
+       code 8, static: the driver's large-signal V/I at the outer levels is above 50 Ohm
+       (doc/datasheet.md, regulators, run C).
    * - D6
      - The divider's reset came from the logic it clocks: held in reset, wclk stops and nothing
        releases it; reg_timeout never fires. Benches that drive wclk themselves hide this.
@@ -193,8 +198,9 @@ row says model.
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - open: CI's last whole run took 1497 s on 8 cores (README); the model, mismatch, logic and flow
-       benches are not in it yet.
+     - open: the model bench by hand took 401 CPU-s at tt (without regulator settling) and 787 CPU-s at
+       ss_hot against 180 (doc/datasheet.md); CI's last whole run took 1497 s on 8 cores (README),
+       before the model, logic and flow benches.
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -203,8 +209,9 @@ row says model.
      - One static solve (a ramped transient) for every static figure of the model, lane and mismatch
        benches; sreg's cold start-up and rreg's en/rdy stall fixed with the model.
      - every model and lane row prints a figure at all four corners.
-     - open: benches/static.py is committed; the model bench and the regulators' cold start-up stand
-       in signoff/pending.
+     - open: the model bench uses benches/static.py, but at ss_cold the regulators' operating point at
+       code 15 is not found and at ff_cold the static solve stops at code 0 (doc/datasheet.md, model
+       bench); regulator settling at tt ends "timestep too small".
    * - C3
      - A fault of one main-l unit too many moves levels by 0.67 of a trim step; the trim removes it, so
        `rlm` after trim never fails and the fault is not caught.
@@ -220,7 +227,8 @@ row says model.
      - Outer levels measured once; later passes search the inner levels narrowly; regulator time-out
        <= 8 us; the worst case fits in 20 us by design.
      - logic bench case: regulators ready just before the time-out, then four passes; `train_time`.
-     - open: the sequencer and its bench stand in signoff/pending.
+     - first cut: the model bench by hand trained in 6.91 us at ss_hot (regulators ready at 0.57 and
+       3.27 us); the logic bench's late-regulator case has no recorded run.
    * - C5
      - Single-ended pad levels are about 0.24..0.76 V_s: 238 mV at code 15, over a 50-200 mV
        comparator; at code 0 the lowest level has 22 mV to the DAC's floor, so a 25 mV offset clips a
@@ -230,15 +238,18 @@ row says model.
        <= 4 mV, or a search ending at a DAC end flags the part; swing writes to codes 0 and 15 with
        +-25 mV offset in the logic bench.
      - logic bench cases; sacmp block decks at the three codes' levels.
-     - open: sacmp and vrefdac stand in signoff/pending.
+     - first cut: sacmp and vrefdac are built; one seed gives 4.47 mV offset at tt and 6.49 mV at
+       ss_hot, vrefdac's code 0 sits at 0.100 V_s (model bench by hand); the swing-write cases at codes
+       0 and 15 have no recorded run.
    * - S1
      - The replica loops set V/I, but output impedance is dV/dI, 20-30 % off for a bare triode leg.
      - high
      - Legs linearised by series resistors on the pad side; rreg's replicas sit on chords whose V/I
        equals the slope at V_s/2.
      - benches/blocks/drv_zout.sp and rreg_dc.sp print dV/dI; `zout` row (model bench).
-     - first cut: within 10 % at tt, ss_hot and ss_cold (rreg_dc); pull-up 44.8 Ohm at ff_cold code 15;
-       the zout row waits for the model bench.
+     - first cut: dV/dI within 45..55 Ohm at tt and ss_hot, codes 0, 8, 15 (model bench by hand); rreg's
+       pull-up replica sources cut from 443 to 434 units for ff_cold, where rreg's block run gives 45.3 Ohm
+       at code 15; no model-bench figure at ss_cold and ff_cold.
    * - S2
      - V_rp and V_rn lose their load with static data or in idle; nothing covered the step into data.
      - medium
