@@ -5,7 +5,7 @@ driver's wiring level `txdrv.sp`) only wire blocks together; every device sits i
 
 ## Conventions
 
-- Subcircuit name = file name = block name of the plan. Ports in the plan's order, supplies last
+- Subcircuit name = file name = block name of doc/architecture.md. Ports in that document's order, supplies last
   (`... vdd vss`). SPICE has no buses: a bus `swing[3:0]` is the ports `s0 s1 s2 s3` (bit 0 first).
 - Devices: `N<name> d g s b nmos_lvt l=20n nfin=K [nf=..] [m=..]` (instance names start with N for the
   OSDI BSIM-CMG model; no `w=`). NMOS bulk on `vss`, PMOS bulk on `vdd` (the FinFET model ignores it).
@@ -34,7 +34,7 @@ driver's wiring level `txdrv.sp`) only wire blocks together; every device sits i
 - `clkdiv`: sclk = ck0 / 2 (1.6 GHz), wclk = ck0 / 4 (800 MHz), phase fixed by rst_n synchronised on ck0.
 - `mux84` contract: d0 and d1 are launched by the logic after a rising edge of sclk and captured at the
   next rising edge; a slice sends d0 while sclk is high, then d1 while sclk is low. Its valid window at
-  the pins is given in the block's header (set-up and hold to the rising edge of sclk at its pin).
+  the pins is in doc/architecture.md (set-up and hold to the rising edge of sclk at its pin).
 - `retime`: all mux84 lanes are first captured on one quarter phase placed mid-way in their 4-UI window,
   then staggered: main lane k and post lane k (the previous symbol, from main lane k-1) each change
   away from the select window of lane k (p_k high), with >= 0.4 UI either side at every corner.
