@@ -214,16 +214,88 @@ there; doc/failures.md).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| V_s at codes 0 / 8 / 15 (mV; design 156.5 / 260.9 / 313.0) | 159.6 / 261.1 / 312.0 | 167.5 / 264.7 / 314.5 | no figure | no figure (code 8 fails) | A |
-| V_ref (mV) | 298.0 | 301.1 | | | A, code 8 |
-| rdy of sreg / rreg, codes 0, 8, 15 | high / high | low at code 0 (V_s +7.0 %), high / high | | | A |
-| V_rp / V_rn at codes 0 / 8 / 15 (mV) | 386 / 388, 462 / 405, 499 / 414 | 421 / 589, 500 / 573, 538 / 564 | | | A |
-| rreg replica error dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.70, -0.60 | -1.98, -2.12 | | | A |
-| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -2.32 / -1.19 / -1.02 | | | | B |
-| V_s at codes 0 / 8 / 15, inner-symbol load (mV) | 159.5 / 260.9 / 311.8 | | | | B |
-| sreg's own VDD current, code 8 (uA; of it ib_r 51.6) | 145.7 | | | | B |
-| static swing at the receiver, code 8 (mVppd; row 225..275) | 223.9 | | | | C |
-| pull-up / pull-down V/I at the outer symbol (Ohm) | 76.6 / 47.4 | | | | C |
+| V_s at codes 0 / 8 / 15 (mV; design 156.5 / 260.9 / 313.0) | 159.6 / 261.1 / 312.0 | 167.5 / 264.7 / 314.5 | 154.5 / 255.2 / 305.5 | 159.4 / 261.5 / 312.6 | A |
+| V_ref (mV; design 300) | 298.0 | 301.1 | 292.9 | 298.3 | A |
+| sreg rdy at codes 0, 8, 15 | high | low at code 0 (V_s +7.0 %), high | high | high | A |
+| rreg rdy at codes 0, 8, 15 | high | high | high | high | A |
+| V_rp at codes 0 / 8 / 15 (mV) | 382 / 458 / 494 | 414 / 493 / 530 | 420 / 499 / 533 | 371 / 439 / 471 | A |
+| V_rn at codes 0 / 8 / 15 (mV) | 388 / 405 / 414 | 589 / 573 / 564 | 440 / 454 / 454 | 345 / 364 / 374 | A |
+| replica errors dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.70, -0.60 | -1.98, -2.14 | -0.37, -0.31 | -0.73, -0.62 | A |
+| en to sreg rdy / rreg rdy (us) | 0.52 / 3.06 | 0.57 / 3.22 | 0.77 / 4.92 | 0.47 / 2.90 | B |
+| error at rdy's rise: V_s; V_rp, V_rn (mV) | 7.3; 1.2, 0.4 | 6.3; 10.1, 4.1 | 9.1; 1.5, 0.5 | 12.2; 0.7, 0.3 | B |
+| CPU time of run B (s) | 34 | 31 | 39 | 40 | B |
+| pull-up zout at codes 0 / 8 / 15 (Ohm) | 51.9 / 50.2 / 49.1 | 49.5 / 51.4 / 51.6 | 52.9 / 51.4 / 51.0 | 50.0 / 46.7 / 45.3 | C |
+| pull-down zout at codes 0 / 8 / 15 (Ohm) | 50.2 / 50.9 / 50.9 | 47.3 / 49.0 / 49.7 | 51.0 / 51.4 / 52.6 | 50.4 / 50.6 / 50.4 | C |
+| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -2.32 / -1.19 / -1.02 | | | | D |
+| sreg's own VDD current, code 8 (uA; of it ib_r 51.6) | 145.7 | | | | D |
+| static swing at the receiver, code 8 (mVppd) | 223.9 | | | | E |
+| pull-up / pull-down V/I at the outer symbol (Ohm) | 76.6 / 47.4 | | | | E |
 
-Settling from en (benches/blocks/reg_settle.sp) has no figure yet: the run stops at rdy's rise at a
-coarse step (doc/failures.md).
+Blank: not run. Run E was not repeated at the other corners; at -40 C the driver's static run needs the
+ramped solve.
+
+## Trim loop cells (schematic)
+
+**sacmp** (circuits/sacmp.sp). Pad select: a 1-fin NMOS from each pad to the comparator (sel 0: pad P,
+1: pad N); the ref path carries an always-on device of the same size. Swap: four 2-fin NMOS exchange the
+selected pad and ref between the two inputs. Two static PMOS preamplifier stages (384-fin pairs at
+10 uA a side, 10 kOhm loads to vss, gain 3.5 each at tt) hold the StrongARM's kickback away from the
+pads and the DAC; a PMOS-input StrongARM (64-fin pair, 16-fin PMOS and 8-fin NMOS latch) decides on
+clk's rising edge and resets while clk is low; a NOR SR latch holds out between decisions. Bias: a
+diode and 84 kOhm from VDD, 5 uA, copied to 20 uA a stage. out = 1 when the selected pad is above ref
+(swap 0) or ref above the pad (swap 1). The instance parameter mc (default 0) turns on every device's
+threshold offset, delvtrand = mc x gauss(0, 30 mV / sqrt(nfin x nf x m)), drawn at parse time from
+ngspice's `.option seed`.
+
+**vrefdac** (circuits/vrefdac.sp). A string of 255 units of 100 Ohm x rscale between codes 0 and 255,
+31.875 units below and 30.875 above (0.1..0.9 V_s, ratios exact), 32 kOhm in all; an 8-level binary
+tree of NMOS switches (2 fins at the 256 leaves up to 16 at the root), bit k picking a half at level
+k + 1; each code bit buffered twice in the VDD domain for the two sides of its level.
+
+| port | direction, domain | |
+|---|---|---|
+| sacmp padp, padn | in, 30..250 mV | the driver's pads; 1-fin switch on each, always attached |
+| sacmp ref | in, 0.1..0.9 V_s | vrefdac's out |
+| sacmp sel, swap, clk | in, VDD | from the logic; clk <= 200 MHz, decides on the rise |
+| sacmp out | out, VDD | to the logic's cmp_out |
+| vrefdac vs | in, V_s | a static load of 32 kOhm x rscale |
+| vrefdac code0..code7 | in, VDD | dac[7:0]; code k = k x 0.8 V_s / 255 + 0.1 V_s |
+| vrefdac out | out | into sacmp's ref |
+
+Runs: `python3 benches/ngrun.py benches/blocks/DECK.sp --corner C --cells sacmp` (vrefdac_static: `--cells
+vrefdac sacmp`); the seeds by `python3 benches/sacmp_seeds.py --corner tt`. Benches: pads on 50 Ohm and
+150 fF, ref on 30 kOhm (the DAC's output resistance at mid-scale) and 2 fF, controls through 1 kOhm,
+clk through 200 Ohm, 200 MHz; the DAC's V_s on 0.5 Ohm and sreg's 200 pF, codes through 1 kOhm, out into
+a sacmp. Offset: two bisections of pad minus ref (+-30 mV, 11 halvings, 0.03 mV), straight then swapped,
+one decision a clock, at 130 mV. Decisions: eight clocks at each of 38, 130 and 238 mV (the pad levels of
+swing codes 0, 8 and 15), the selected pad 1 mV above or below ref, through pad P and pad N, straight
+and swapped. Noise: the two stages' output noise (ngspice .noise, 100 kHz..100 GHz, flicker included)
+over their gain, at 130 mV; the StrongARM's own noise, divided by that gain, is left out.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| offset, seed 1: straight / swapped (mV) | +1.10 / -1.10 | -1.07 / +1.01 | +1.16 / -1.16 | +1.45 / -1.48 | sacmp_offset |
+| residual after the swap mean, seed 1 (mV) | 0.00 | -0.03 | 0.00 | -0.01 | sacmp_offset |
+| right decisions at +-1 mV | 24 of 24 | 24 of 24 | 24 of 24 | 24 of 24 | sacmp_decide |
+| decision time, clk to out, worst (ps) | 54.0 | 78.1 | 64.7 | 40.8 | sacmp_decide |
+| preamplifier gain, two stages | 12.5 | 5.07 | 13.4 | 19.5 | sacmp_decide |
+| input-referred noise, rms (mV) | 0.42 | 0.59 | 0.36 | 0.35 | sacmp_decide |
+| power from VDD, one comparator, 200 MHz (uW) | 35.7 | 32.0 | 24.7 | 42.4 | sacmp_decide |
+| DAC output at code 0 / V_s | 0.10004 | 0.10123 | 0.100002 | 0.100003 | vrefdac_static |
+| DAC step / V_s (ideal 0.0031373) | 0.0031371 | 0.0031322 | 0.0031372 | 0.0031372 | vrefdac_static |
+| DAC step at V_s = 313.6 mV, largest / smallest (mV) | 0.985 / 0.975 | 0.992 / 0.700 | 0.985 / 0.983 | 0.984 / 0.983 | vrefdac_static |
+| DAC INL / DNL, endpoint line (LSB) | 0.014 / 0.009 | 0.50 / 0.29 | 0.0007 / 0.0011 | 0.0006 / 0.0010 | vrefdac_static |
+| DAC settling, code 0 to 255, to 1/4 LSB (ns) | 3.63 | 4.59 | 4.27 | 2.55 | vrefdac_static |
+| DAC current from V_s at 313.6 mV (uA) | 9.84 | 8.95 | 8.95 | 10.93 | vrefdac_static |
+| CPU seconds: sacmp_offset, sacmp_decide, vrefdac_static | 22, 31, 125 | 20, 34, 349 | 31, 33, 327 | 24, 36, 141 | |
+
+Offset over seeds 1-8 at tt (sacmp_seeds, 172 CPU-s), straight (mV): +1.10, -3.94, -2.65, -4.06, -3.12,
++3.41, +2.77, -0.81; each swapped search gives the same value with the other sign within 0.03 mV. Sample
+sigma 3.01 mV (limit 4 mV), largest 4.06 mV. Each level +- 5 sigma (15 mV) stays inside the DAC's span:
+the tightest are the outer levels at swing code 0, 22 mV inside 0.1 and 0.9 V_s.
+
+The DAC's INL at ss_hot (0.5 LSB, smallest step 0.70 mV) is the off switches' leakage at 125 C into the
+tree's nodes; at the other corners the string's exact ratios show. vrefdac and sacmp together at tt,
+swing code 8: 35.7 uW from VDD and 8.2 uA x 261 mV = 2.1 uW from V_s (budget 100 uW). The 1-fin pad
+switch puts about 0.1 fF of junction on each pad and, on the selected pad, the preamplifier's ~15 fF behind
+about 10 kOhm (by hand: under 1 % of the 50 Ohm termination's conductance at 6.4 GHz); no run measures it.
