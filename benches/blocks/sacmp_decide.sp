@@ -7,7 +7,7 @@
 * the default 10 fC charge tolerance (and truncation factor 7) let the latch regenerate within one 5 ps step, and that step fails
 .option abstol=1e-10 chgtol=1e-18 trtol=1
 
-* bench: pads on 50 ohm, ref on the dac's output resistance, controls through 1 kohm
+* bench: pads on 50 ohm, ref on the dac's output resistance (string and tree at mid-scale), controls through 1 kohm
 .subckt fix a b r s w clk out vdd vss
 rpa a padp 50
 cpa padp vss {150f*cscale}

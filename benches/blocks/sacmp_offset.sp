@@ -6,7 +6,7 @@
 * the default 10 fC charge tolerance (and truncation factor 7) let the latch regenerate within one 5 ps step, and that step fails
 .option abstol=1e-10 chgtol=1e-18 trtol=1
 
-* bench: pads on 50 ohm, ref on the dac's output resistance, controls through 1 kohm
+* bench: pads on 50 ohm, ref on the dac's output resistance (string and tree at mid-scale), controls through 1 kohm
 .subckt fix a b r s w clk out vdd vss
 rpa a padp 50
 cpa padp vss {150f*cscale}
@@ -24,7 +24,6 @@ cout out vss {1f*cscale}
 
 vdd vdd 0 pwl(0 0 20p {vdd})
 vss vss 0 0
-vhi hi 0 pwl(0 0 20p {vdd})
 vlo lo 0 0
 vclk clks 0 pulse(0 {vdd} 7n 20p 20p 2.48n 5n)
 rclk clks clk 200
