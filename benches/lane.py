@@ -202,10 +202,11 @@ def reg_body(rails, loads, wscale, ramped):
             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
 
 
-def reg_dc_deck(rails, loads, wscale):
-    """A DC deck (op) of the regulators at their data-mode loads."""
+def reg_dc_deck(rails, loads, wscale, guess=None):
+    """A DC deck (op) of the regulators at their data-mode loads; guess ({node: volts}) as .nodeset."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
-             *reg_body(rails, loads, wscale, False), ".control", "op", "print all", ".endc", ".end"]
+             *reg_body(rails, loads, wscale, False), *(f".nodeset v({n})={v:.6g}" for n, v in (guess or {}).items()),
+             ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -259,15 +260,16 @@ REG_SETTLE_S = 3e-6               # the regulators' static solve: their slow loo
 REG_MAX_STEP_S = 100e-12
 
 
-def regulators(folder, name, rails, loads, wscale):
-    """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg.
-    ngspice's op where it converges; else the project's static solve (a ramped transient)."""
+def regulators(folder, name, rails, loads, wscale, guess=None):
+    """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg (and
+    of the bench's nets at their pins). ngspice's op where it converges, from guess (.nodeset, another
+    solution) if given; else the project's static solve (a ramped transient)."""
     sub = folder / name
     sub.mkdir(exist_ok=True)
     for f in ("header.spice", "cells.spice"):
         (sub / f).write_text((folder / f).read_text())
     try:
-        text, _ = ngrun.run(reg_dc_deck(rails, loads, wscale), sub)
+        text, _ = ngrun.run(reg_dc_deck(rails, loads, wscale, guess), sub)
         nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS, *REG_PINS))
     except ngrun.SpiceError as error:
         print(f"# {name}: op failed ({str(error).splitlines()[0][-80:]}); static solve instead")
@@ -280,10 +282,20 @@ def regulators(folder, name, rails, loads, wscale):
         except ngrun.SpiceError as error2:
             fail(f"regulator operating point: {error2}")
         nodes = {n: state[f"v({n})"] for n in names}
-    ics = {"xlane." + n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS}
-    ics.update({n: v for n, v in nodes.items() if n in REG_PINS})
-    if not all("xlane." + n in ics for n in REG_NETS) or not all(n in ics for n in REG_PINS):
+    nodes = {n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS + REG_PINS}
+    if not all(n in nodes for n in REG_NETS + REG_PINS):
         fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS + REG_PINS))
+    return nodes
+
+
+SUPPLY_NETS = ("vdd", "vddb", *(f"vdd_{g}" for g in GROUPS))
+
+
+def lane_ics(nodes, vdd):
+    """The regulators' nodes as the lane names them (the bench's nets at their pins stay top level), and
+    the supply nets: uic takes an unlisted node as 0 V for the capacitors on it (those to VDD too)."""
+    ics = {(n if n in REG_PINS else "xlane." + n): v for n, v in nodes.items()}
+    ics.update({n: vdd for n in SUPPLY_NETS})
     return ics
 
 
@@ -300,13 +312,20 @@ def driver_loads(folder, rails, wscale, options):
     return loads
 
 
-def regulator_op(folder, wscale, options):
-    """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
-    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts})."""
-    first = regulators(folder, "reg0", {n: RAILS_V[n] for n in REG_RAILS}, FIRST_LOADS_A, wscale)
-    rails = {n: first["xlane." + n] for n in REG_RAILS}
+def regulator_op(folder, wscale, options, vdd):
+    """The regulators' data-mode operating point: rails from first-guess loads (started from code 0's
+    solution, which ngspice's op finds at -40 C where code 8's alone it does not), the driver's data-mode
+    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane)."""
+    global SWING_CODE
+    code, SWING_CODE = SWING_CODE, 0
+    try:
+        start = regulators(folder, "reg_c0", RAILS_V, FIRST_LOADS_A, wscale)
+    finally:
+        SWING_CODE = code
+    first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale, start)
+    rails = {n: first[n] for n in REG_RAILS}
     loads = driver_loads(folder, rails, wscale, options)
-    return loads, regulators(folder, "reg", rails, loads, wscale)
+    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, first), vdd)
 
 
 RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors
@@ -372,7 +391,8 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
     lines += spice_options(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
+              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}",
+              "rusage traniter tranpoints accept rejected trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
@@ -488,7 +508,7 @@ def main():
               for sub, n in (("sreg", "vs"), ("rreg", "vrp"), ("rreg", "vrn"))}
 
     # 1. the regulators' data-mode operating point
-    loads, ics = regulator_op(folder, args.wscale, options)
+    loads, ics = regulator_op(folder, args.wscale, options, vdd)
     print(f"vs_load_ma = {loads['vs']*1e3:.4f}")
     print(f"vrp_load_ua = {loads['vrp']*1e6:.2f}")
     print(f"vrn_load_ua = {loads['vrn']*1e6:.2f}")

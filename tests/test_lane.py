@@ -155,3 +155,11 @@ def test_lane_deck_has_one_total_and_group_sources():
     for g in lane.GROUPS:
         assert f"vg_{g} vdd vdd_{g} 0" in deck and f"i(vg_{g})" in probes
     assert "vdd_sreg vdd_rreg vdd_clk vdd_data 0 tx_lane" in deck
+
+
+def test_lane_ics_names_and_supplies():
+    ics = lane.lane_ics({"xsreg.pb": 0.41, "vs": 0.26, "iref": 0.3, "en_rreg": 0.7}, 0.665)
+    assert ics["xlane.xsreg.pb"] == pytest.approx(0.41) and ics["xlane.vs"] == pytest.approx(0.26)
+    assert ics["iref"] == pytest.approx(0.3) and ics["en_rreg"] == pytest.approx(0.7)     # bench nets stay top level
+    for n in ("vdd", "vddb", "vdd_sreg", "vdd_rreg", "vdd_clk", "vdd_data"):
+        assert ics[n] == pytest.approx(0.665)

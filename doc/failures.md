@@ -43,6 +43,16 @@ block; figures are from the schematic runs named.
   Fix: KLU in the driver's DC decks only.
 - The parser of op's `print all` read `vs = ...` as node `s` (an optional `v` prefix was taken greedily).
   Fix: the prefix is matched only as `v(`.
+- At -40 C the driver's DC deck (an op at two symbols) ended "no simulations run". Fix: no op of the
+  driver remains; its data-mode loads come from a transient from ramped supplies (static.ramp), 32
+  symbols of PRBS7 on bench rails, the last 24 averaged.
+- The regulators' DC run at code 8 stalled at ss_cold and ff_cold (over 3 min in gmin stepping). Fix: code
+  0 first (op converges), then code 8 with code 0's solution as .nodeset; the static solve
+  (benches/static.py) is kept as the fallback where an op fails.
+- Solver options against the eye heights (lane at tt, 127 symbols): a 2 ps largest step gives 45.4
+  points a UI and 24.5 CPU-min (tt_a); 3 ps gives 32.7 points, 19.7 CPU-min, but eyes +0.2 / +1.9 / +1.6 %
+  (lower / middle / upper) against 2 ps: more than 1 %, not kept. KLU stopped at 0.27 ns ("timestep too
+  small" at a kit tie cell's internal node): not kept.
 
 ## Replica regulator (circuits/rreg.sp)
 
@@ -110,10 +120,13 @@ block; figures are from the schematic runs named.
   lower trim at -2 during idle would give 24.5 % (not done).
 - Open: the largest group's pull-down gate rises in 20.3 ps at tt (budget ~20 ps at ss); 3 PMOS fins
   instead of 2 in its final inverter is the planned fix (not simulated).
-- Open: simulation cost. The driver's 18 predriver groups hold 1,440 of the lane's ~3,300 devices, and
-  every group's operating point needs source stepping; the lane costs ~25 CPU-minutes at tt for 256
-  bits against the plan's 14. Sharing the static select logic between groups (it does not switch) is
-  the planned cut.
+- Simulation cost: the 18 predriver groups each carried their own static select logic (sb, tb and the
+  idle muxes sn, tn: 20 devices a group, 360 in all) that never switches. Fix: one shared decoder,
+  drvsel (148 devices: an inverter, a NAND or NOR and two inverters a trim bit; the main, post, AND and OR
+  groups take constants, de_k / NOT de_k, or idle / NOT idle); each group's AOI222s and final inverters
+  are unchanged, so every group keeps its delay. With the shorter count (below) the lane at tt costs 24.5
+  CPU-min (lane run tt_a, 2 ps largest step) against 24-30 before: the selects were ~7 % of the devices.
+  Open: the budget of 14 CPU-min is not met (Lane bench, below).
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
@@ -127,10 +140,27 @@ block; figures are from the schematic runs named.
   (reltol 1e-3, abstol 100 pA). Run time 0.25 s a point (load 70 %, factor 20 %).
 - The middle eye was 28.4 mV at tt against 30 mV with de-emphasis off (the outer two 31.5 and 36.3 mV):
   the channel's post-cursor closes it. Fix: the lane runs de-emphasis 1/24: 41.3 / 34.6 / 37.9 mV, 0 errors.
-- Open at tt: the lane's measured VDD current over the counted bits (2.1 mA, 0.059 pJ/b) is below the
-  sum of the block figures (the regulators' DC run draws 2.6 mA from VDD with their data-mode loads, the
-  clocks 0.26 mA), and V_s still drifts down 0.6 mV/ns while counting. The difference is not explained
-  yet; a lane run with each block on its own probed supply is the next check of the energy figure.
+- The lane's VDD current over the counted bits (2.1 mA) was below the sum of the block figures. Each
+  supply group now has its own VDD pin and bench source (lane run tt_b): sreg 0.0403, rreg 0.0013, clocks
+  0.0035, data path 0.0155 pJ/b, summing to the total 0.0606 pJ/b. Cause: rreg draws 0.05-0.12 mA from
+  VDD while counting, against 0.82 mA in its data-mode DC run, and its rails drain at their loads' rate
+  (V_rp -3.5, V_rn -2.1 mV over the counted window, 400 pF each); V_s drifts -4.6 mV. The transient starts
+  with uic and .ic on every node of sreg and rreg, but a node held only by device capacitance does not
+  keep its .ic at t = 0 with the kit's OSDI BSIM-CMG: in the regulators alone, started the same way,
+  rreg's ib_r is 0.06 V at t = 0 (.ic 0.318 V), its bias line pb 0.69 V (0.41 V), vbc 0.67 V (0.30 V),
+  while the nets with explicit capacitors (the rails) keep theirs. rreg's bias restarts from there: its
+  current falls to 0.08 mA and is back to 0.6 mA only after 15 ns. Also fixed: the V_s load of the DC run
+  was the mean of two static symbols (1.74 mA), where the driver draws 1.43-1.50 mA in data mode; the
+  loads now come from a data-mode run of the driver on the regulators' rails, and the bench's nets at the
+  regulators' pins (iref, R_ext, enables, code) are set too. The energy row is the total plus the charge
+  the three bypasses give up (C x dV at VDD: 0.0086 pJ/b at tt, 0.0692 pJ/b in all). Open: the
+  regulators are not at their operating point while the lane counts, so rreg's bias (~0.5 mW) is missing
+  from the figure; a start that keeps device-held nodes (an operating point of the lane with the
+  regulators' nodes held, which ngspice did not find in 15 min before, or a longer settling) is needed.
+- The middle eye at ff_cold is 27.4 mV (lower 35.5, upper 32.6 mV; 0 errors in 254 bits; lane run
+  ff_cold_b): the levels span 159 mVppd at the slicing phase against 177 at tt. Cause, as far as the
+  block runs show: at ff_cold the pull-up leg runs near threshold at mid-level (46 Ohm with rreg's chord,
+  Driver above) and the swing is compressed. Open: a driver or rreg fix (more pull-up overdrive).
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
