@@ -324,7 +324,9 @@ block; figures are from the schematic runs named.
 - The first decision, 3 ns after the supplies' ramp, saw the ref node still settling from start-up through
   the DAC's 30 kOhm (1.6 mV high); with the offset search starting there, seed 4 ended at 0 mV straight and
   +3.2 mV swapped. Fix: the first decision at 6 ns (decide) and 7 ns (offset).
-- vrefdac: every operating point of the 560-device switch tree needs gmin stepping (plain Newton does not
-  converge in 1000 iterations), 0.3-0.5 CPU-s a code, so all 256 codes cost about 100 CPU-s a corner,
-  over the 60 s aimed at. Open. The settling run after the operating points aborted at a code pin with a
+- vrefdac: every operating point of the DAC with its code buffers needs gmin stepping (plain Newton does
+  not converge in 1000 iterations; two kit-model inverters in a row alone need it, while the 510-switch
+  tree with ideal bit drivers converges directly in 0.09 CPU-s). With sacmp as the load all 256 codes
+  cost 125-355 CPU-s a corner (the two-stage sacmp's own nodes slow each gmin stepping), far over the
+  60 s aimed at. Open. The settling run after the operating points aborted at a code pin with a
   20 ps largest step: 5 ps kept.
