@@ -21,12 +21,12 @@ Rpbc pb vbc {2.0k*rscale}                                  ; P_d's Vsd ~ I R (62
 Npu pb en vdd vdd pmos_lvt l=20n nfin=2                    ; en low: pb to VDD, every P copy off
 
 * replica sources, k x ib_r
-Nsrn xsrn pb ssrn vdd pmos_lvt l=20n nfin=4 m=506          ; k_n = 506/128 = 3.953: 4.031 less 2 % (the copies run 1..4 % high at tt, rreg_dc)
-Rsrn vdd ssrn {2k*128/506*rscale}
-Nsrnc dn vbc xsrn vdd pmos_lvt l=20n nfin=4 m=506          ; cascode: the copy's Vsd = P_d's whatever dn is
-Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=434          ; k_p = 434/128 = 3.391: 3.531 less 4 %, centres the pull-up's spread over corners and codes
-Rsrp vdd ssrp {2k*128/434*rscale}
-Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=434
+Nsrn xsrn pb ssrn vdd pmos_lvt l=20n nfin=4 m=512          ; k_n = 512/128 = 4.000: between the pull-down's zout at ss_cold code 15 and V_rn's headroom at ss_hot (rreg_dc)
+Rsrn vdd ssrn {2k*128/512*rscale}
+Nsrnc dn vbc xsrn vdd pmos_lvt l=20n nfin=4 m=512          ; cascode: the copy's Vsd = P_d's whatever dn is
+Nsrp xsrp pb ssrp vdd pmos_lvt l=20n nfin=4 m=421          ; k_p = 421/128 = 3.289: centres the pull-up's spread over corners and codes (rreg_dc)
+Rsrp vdd ssrp {2k*128/421*rscale}
+Nsrpc dp vbc xsrp vdd pmos_lvt l=20n nfin=4 m=421
 
 * replicas of the driver's unit leg
 Rrn dn yrn {7k/10*rscale}                                  ; pull-down replica: 10 units: R_dn/10 from the pad side

@@ -1,20 +1,20 @@
 * sreg: swing regulator
 .subckt sreg iref rext s0 s1 s2 s3 en vref vs ib_r rdy vdd vss
-.param vs_nom = {0.25/0.9565}                ; V_s at code 8: 250 mVppd at the receiver / the channel's DC gain (its .ac run)
+.param vs_nom = {0.25/0.845}                 ; V_s at code 8: 250 mVppd at the receiver / 0.845, the static gain of driver, channel and receiver
 .param vref_nom = 0.3                        ; iref x R_ext = 60 uA x 5.00 kOhm
-.param m_ext = {nint(140*vref_nom/vs_nom)}   ; P_ext units per 140 DAC units: 161
-.param beta = 0.9                            ; V_s divider ratio seen by A (tap 15 = 0.282 V < V_ref)
+.param m_ext = {nint(140*vref_nom/vs_nom)}   ; P_ext units per 140 DAC units: 142
+.param beta = 0.8                            ; V_s divider ratio seen by A (tap 15 = 0.284 V < V_ref)
 .param wwin = 0.06                           ; rdy window, +-6 % of V_s
-.param rlad = 25k                            ; ladder unit: 179 units, 4.5 MOhm, 0.11 % shunt on R_ext
-.param n_top = {m_ext/beta - 5k/rlad - 168}  ; ladder top, units (10.7): tap u = beta vs_eff u/140 with R_ext's shunt
-.param rpu = {0.15*m_ext/60u}                ; PMOS unit source resistor: 0.15 V at I_u (402.5 kOhm)
-.param rnu = {0.2*m_ext/60u}                 ; NMOS unit source resistor: 0.2 V at I_u (537 kOhm)
+.param rlad = 25k                            ; ladder unit: 177 units, 4.4 MOhm, 0.11 % shunt on R_ext
+.param n_top = {m_ext/beta - 5k/rlad - 168}  ; ladder top, units (9.3): tap u = beta vs_eff u/140 with R_ext's shunt
+.param rpu = {0.15*m_ext/60u}                ; PMOS unit source resistor: 0.15 V at I_u (355 kOhm)
+.param rnu = {0.2*m_ext/60u}                 ; NMOS unit source resistor: 0.2 V at I_u (473 kOhm)
 .param rdiv = 200k                           ; V_s divider, 1.3 uA
 .param rx = 2.5k                             ; pass-gate load of N_m1
 
 * bias: unit 24 fins at iref/m_ext
-Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; m_ext units, 3864 fins: 15 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 30), 8x ss_hot's leakage; 0.45 % with N_c
-Nc nc_d iref nc_s vss nmos_lvt l=20n nfin=4 nf=6 m=42          ; 42 units: I_c = iref x 42/m_ext = 15.7 uA = P_d (41) + P_u (1), same density as N_ref
+Nref iref iref nref_s vss nmos_lvt l=20n nfin=4 nf=6 m={m_ext}   ; m_ext units, 3408 fins: 18 nA/fin, weak inversion (gmid_nmos_tt gm/ID ~ 30), 8x ss_hot's leakage; 0.45 % with N_c
+Nc nc_d iref nc_s vss nmos_lvt l=20n nfin=4 nf=6 m=42          ; 42 units: I_c = iref x 42/m_ext = 17.7 uA = P_d (41) + P_u (1), same density as N_ref
 Nsw1 pd_d en nc_d vss nmos_lvt l=20n nfin=4 m=2                ; enable switch: cuts I_c when en is low; 8 fins, < 5 mV drop at 15 uA
 Npd pd_d pb pd_s vdd pmos_lvt l=20n nfin=4 nf=6 m=41           ; P master, 41 units, 15 nA/fin; its drain held at ~V_ref by N_a (no DIBL error against P_ext)
 Npu pb pb pus vdd pmos_lvt l=20n nfin=4 nf=6                   ; 1 unit, diode: N_a's current; closes the master loop

@@ -3,7 +3,7 @@
 * output impedance at mid-level as the slope dV/dI of the unit leg at V_s/2 +- 5 mV over 216 units
 * (zout_pd_cN, zout_pu_cN, with the rail from rreg on the gate) and its V/I there (zvi_pd_cN, zvi_pu_cN);
 * the replicas' error to their targets (err_dn_mv_cN = dn - 7/8 V_s, err_dp_mv_cN = dp - V_s), the replica
-* current ratios' error to their design values 3.953 and 3.391 (kerr_n_pct_cN, kerr_p_pct_cN), rdy (rdy_cN), the ib_r pin voltage, and the
+* current ratios' error to their design values 4.000 and 3.289 (kerr_n_pct_cN, kerr_p_pct_cN), rdy (rdy_cN), the ib_r pin voltage, and the
 * block's current from VDD (idd_ua_cN, rails idle). At code 8 it also loads each rail with 1 mA (the
 * predrivers' data-mode mean) and prints the rail shift (dvrn_1ma_mv, dvrp_1ma_mv: the outer loop removes it).
 * Sources: ib_r from a bench current source with 10 MOhm in parallel (sreg's output); V_s from a bench source
@@ -16,9 +16,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven enx 0 {vdd}
 Ren enx en 1k
-Iib vdd ib_r dc 52.17u
+Iib vdd ib_r dc 59.15u
 Rib vdd ib_r 10Meg
-Vvs vsx 0 0.2609
+Vvs vsx 0 0.2958
 Rvs vsx vs 1
 Vref vref 0 0.3
 X1 ib_r vref vs en vrn vrp rdy vdd vss rreg
@@ -46,9 +46,9 @@ Rup2 x2 p2 {7k*rscale}
 Nup3 vs vrp x3 0 nmos_lvt l=20n nfin=9
 Rup3 x3 p3 {7k*rscale}
 .control
-* ---- code 0: V_s = 0.1565 V, ib_r = V_s / 5 kOhm ----
-alter vvs dc = 0.1565
-alter iib dc = 3.130e-05
+* ---- code 0: V_s = 0.1775 V, ib_r = V_s / 5 kOhm ----
+alter vvs dc = 0.1775
+alter iib dc = 3.549e-05
 op
 let rsc = @rdn2[resistance]/7000
 let idn1 = (v(p1)-v(y1))/(7000*rsc)
@@ -65,16 +65,16 @@ let hr_vrn_c0 = v(vdd)-v(vrn)
 let hr_vrp_c0 = v(vdd)-v(vrp)
 let err_dn_mv_c0 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c0 = 1000*(v(x1.dp)-v(vs))
-let kerr_n_pct_c0 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*3.130e-05)-1)
-let kerr_p_pct_c0 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*3.130e-05)-1)
+let kerr_n_pct_c0 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/512*rsc)/(4.000*3.549e-05)-1)
+let kerr_p_pct_c0 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/421*rsc)/(3.289*3.549e-05)-1)
 let rdy_c0 = v(rdy)
 let vibr_c0 = v(ib_r)
 let idd_ua_c0 = -1e6*i(vdd)
 print zout_pd_c0 zout_pu_c0 zvi_pd_c0 zvi_pu_c0 vrn_c0 vrp_c0 hr_vrn_c0 hr_vrp_c0
 print err_dn_mv_c0 err_dp_mv_c0 kerr_n_pct_c0 kerr_p_pct_c0 rdy_c0 vibr_c0 idd_ua_c0
-* ---- code 8: V_s = 0.2609 V, ib_r = V_s / 5 kOhm ----
-alter vvs dc = 0.2609
-alter iib dc = 5.217e-05
+* ---- code 8: V_s = 0.2958 V, ib_r = V_s / 5 kOhm ----
+alter vvs dc = 0.2958
+alter iib dc = 5.915e-05
 op
 let rsc = @rdn2[resistance]/7000
 let idn1 = (v(p1)-v(y1))/(7000*rsc)
@@ -91,8 +91,8 @@ let hr_vrn_c8 = v(vdd)-v(vrn)
 let hr_vrp_c8 = v(vdd)-v(vrp)
 let err_dn_mv_c8 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c8 = 1000*(v(x1.dp)-v(vs))
-let kerr_n_pct_c8 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*5.217e-05)-1)
-let kerr_p_pct_c8 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*5.217e-05)-1)
+let kerr_n_pct_c8 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/512*rsc)/(4.000*5.915e-05)-1)
+let kerr_p_pct_c8 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/421*rsc)/(3.289*5.915e-05)-1)
 let rdy_c8 = v(rdy)
 let vibr_c8 = v(ib_r)
 let idd_ua_c8 = -1e6*i(vdd)
@@ -100,9 +100,9 @@ print zout_pd_c8 zout_pu_c8 zvi_pd_c8 zvi_pu_c8 vrn_c8 vrp_c8 hr_vrn_c8 hr_vrp_c
 print err_dn_mv_c8 err_dp_mv_c8 kerr_n_pct_c8 kerr_p_pct_c8 rdy_c8 vibr_c8 idd_ua_c8
 set vrn8 = "$&vrn_c8"
 set vrp8 = "$&vrp_c8"
-* ---- code 15: V_s = 0.3130 V, ib_r = V_s / 5 kOhm ----
-alter vvs dc = 0.3130
-alter iib dc = 6.261e-05
+* ---- code 15: V_s = 0.3549 V, ib_r = V_s / 5 kOhm ----
+alter vvs dc = 0.3549
+alter iib dc = 7.099e-05
 op
 let rsc = @rdn2[resistance]/7000
 let idn1 = (v(p1)-v(y1))/(7000*rsc)
@@ -119,16 +119,16 @@ let hr_vrn_c15 = v(vdd)-v(vrn)
 let hr_vrp_c15 = v(vdd)-v(vrp)
 let err_dn_mv_c15 = 1000*(v(x1.dn)-0.875*v(vs))
 let err_dp_mv_c15 = 1000*(v(x1.dp)-v(vs))
-let kerr_n_pct_c15 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/506*rsc)/(3.953*6.261e-05)-1)
-let kerr_p_pct_c15 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/434*rsc)/(3.391*6.261e-05)-1)
+let kerr_n_pct_c15 = 100*((v(vdd)-v(x1.ssrn))/(2000*128/512*rsc)/(4.000*7.099e-05)-1)
+let kerr_p_pct_c15 = 100*((v(vdd)-v(x1.ssrp))/(2000*128/421*rsc)/(3.289*7.099e-05)-1)
 let rdy_c15 = v(rdy)
 let vibr_c15 = v(ib_r)
 let idd_ua_c15 = -1e6*i(vdd)
 print zout_pd_c15 zout_pu_c15 zvi_pd_c15 zvi_pu_c15 vrn_c15 vrp_c15 hr_vrn_c15 hr_vrp_c15
 print err_dn_mv_c15 err_dp_mv_c15 kerr_n_pct_c15 kerr_p_pct_c15 rdy_c15 vibr_c15 idd_ua_c15
 * ---- code 8 with the data-mode load, 1 mA from each rail ----
-alter vvs dc = 0.2609
-alter iib dc = 5.217e-05
+alter vvs dc = 0.2958
+alter iib dc = 5.915e-05
 alter iln dc = 1m
 alter ilp dc = 1m
 op

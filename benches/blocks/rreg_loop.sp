@@ -19,9 +19,9 @@ vss vss 0 0
 ven enx 0 {vdd}
 Ren enx en 1k
 Cw_en en vss {0.15f*cscale*wscale}
-Iib vdd ib_r dc 52.17u
+Iib vdd ib_r dc 59.15u
 Rib vdd ib_r 10Meg
-Vvs vsx 0 dc 0.2609 ac 0
+Vvs vsx 0 dc 0.2958 ac 0
 Rvs vsx vs 1
 Vref vref 0 0.3
 X1 ib_r vref vs en vrn vrp rdy vdd vss rreg

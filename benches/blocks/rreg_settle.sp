@@ -1,4 +1,4 @@
-* rreg_settle: start-up from en, swing code 8 (V_s = 0.2609 V and ib_r = 52.2 uA already there, as sreg gives
+* rreg_settle: start-up from en, swing code 8 (V_s = 0.2958 V and ib_r = 59.2 uA already there, as sreg gives
 * them once its own rdy is up). en rises at 200 ns (20 ps edge, through 1 kOhm); the run lasts 6 us at a coarse
 * time step (<= 1 ns). Prints the time from en to rdy (t_rdy_us; the budget is <= 5 us for the regulators, doc/architecture.md),
 * the time from en until each rail stays within 2 mV of its final value (t_set_vrn_us, t_set_vrp_us, read as
@@ -14,9 +14,9 @@ vss vss 0 0
 ven enx 0 pwl(0 0 200n 0 200.02n {vdd})
 Ren enx en 1k
 Cw_en en vss {0.15f*cscale*wscale}
-Iib vdd ib_r dc 52.17u
+Iib vdd ib_r dc 59.15u
 Rib vdd ib_r 10Meg
-Vvs vsx 0 0.2609
+Vvs vsx 0 0.2958
 Rvs vsx vs 1
 Vref vref 0 0.3
 X1 ib_r vref vs en vrn vrp rdy vdd vss rreg

@@ -1,4 +1,4 @@
-* rreg_step: load step on the predriver rails, swing code 8 (V_s = 0.2609 V, ib_r = 52.2 uA).
+* rreg_step: load step on the predriver rails, swing code 8 (V_s = 0.2958 V, ib_r = 59.2 uA).
 * The predrivers take ~1 mA from each rail in data mode and ~0 with static symbols or idle; this bench steps
 * each rail's load from 0 to 1 mA with 10 ps edges at 100 ns (data resumes), holds it 300 ns, and releases it at
 * 400 ns (data stops); the run ends 300 ns later. The rails start at the DC operating point with en high (loops settled).
@@ -19,9 +19,9 @@ vss vss 0 0
 ven enx 0 {vdd}
 Ren enx en 1k
 Cw_en en vss {0.15f*cscale*wscale}
-Iib vdd ib_r dc 52.17u
+Iib vdd ib_r dc 59.15u
 Rib vdd ib_r 10Meg
-Vvs vsx 0 0.2609
+Vvs vsx 0 0.2958
 Rvs vsx vs 1
 Vref vref 0 0.3
 X1 ib_r vref vs en vrn vrp rdy vdd vss rreg

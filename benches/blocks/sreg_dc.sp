@@ -3,7 +3,7 @@
 * (5.00 kOhm, no spread), codes and enable through 1 kOhm from static sources, ib_r into a diode-connected NMOS
 * (16 fins, as rreg's input), vref into 2 fF, rdy into a kit inverter, and V_s loaded by the driver's heaviest static
 * symbol: an inner level, 2.45 mA at code 8, i.e. 105 Ohm (2.94 mA at code 15, 1.47 mA at code 0).
-* Targets: V_s = 0.3 x u/161 (u = 84, 140, 168), ib_r = V_s / R_ext. The code-8 copy has its own VDD source:
+* Targets: V_s = 0.3 x u/142 (u = 84, 140, 168), ib_r = V_s / R_ext. The code-8 copy has its own VDD source:
 * isreg = its VDD current less the V_s load current (bias, V_ref's 60 uA, A, comparators, ib_r; with and without ib_r).
 .include header.spice
 .include cells.spice
@@ -69,9 +69,9 @@ xr15 vss vdd rdy15 rdyb15 INVx1_ASAP7_75t_L
 
 .control
 op
-let vtgt0 = 0.3*84/161
-let vtgt8 = 0.3*140/161
-let vtgt15 = 0.3*168/161
+let vtgt0 = 0.3*84/142
+let vtgt8 = 0.3*140/142
+let vtgt15 = 0.3*168/142
 let vref_c0 = v(vref0)
 let vref_c8 = v(vref8)
 let vref_c15 = v(vref15)
