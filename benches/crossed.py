@@ -202,12 +202,33 @@ def locked():
             for n, c in ngrun.corners().items()}
 
 
-def subckt_files():
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def committed(rel):
+    """A file's text as committed (HEAD)."""
+    done = git("show", f"HEAD:{rel}")
+    if done.returncode != 0:
+        raise CrossedError(f"{rel} is not committed")
+    return done.stdout
+
+
+def reader(head):
+    """Text of a project file: as committed (head) or as in the working tree."""
+    return committed if head else (lambda rel: (ROOT / rel).read_text())
+
+
+def subckt_files(read=None):
     """Each subcircuit defined under circuits/, by name: the file that holds it."""
+    read = read or reader(False)
     index = {}
-    for path in sorted((ROOT / "circuits").glob("*.sp")):
-        for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text()):
-            index[name.lower()] = path.stem
+    names = git("ls-tree", "--name-only", "HEAD", "circuits/").stdout.split() if read is committed else \
+        [f"circuits/{p.name}" for p in sorted((ROOT / "circuits").glob("*.sp"))]
+    for rel in names:
+        if rel.endswith(".sp"):
+            for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", read(rel)):
+                index[name.lower()] = Path(rel).stem
     return index
 
 
@@ -229,9 +250,10 @@ def instances(text):
     return names
 
 
-def deck_cells(text, index=None):
+def deck_cells(text, index=None, read=None):
     """The project's circuits and kit cells a deck needs (ngrun's --cells), its own subcircuits left out."""
-    index = subckt_files() if index is None else index
+    read = read or reader(False)
+    index = subckt_files(read) if index is None else index
     own = {n.lower() for n in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
     cells, todo = [], list(instances(text))
     while todo:
@@ -243,7 +265,7 @@ def deck_cells(text, index=None):
             cell = index[low]
             if cell not in cells:
                 cells.append(cell)
-                todo += instances((ROOT / "circuits" / f"{cell}.sp").read_text())
+                todo += instances(read(f"circuits/{cell}.sp"))
         elif "_ASAP7_75t_" in name:
             if name not in cells:
                 cells.append(name)
@@ -257,15 +279,16 @@ def strip_comments(text):
     return "\n".join(line for line in lines if line)
 
 
-def version(path):
-    """The last commit of a file; '+' marks a working copy whose netlist differs from it, '(c)' one whose comments do."""
+def version(path, head=False):
+    """The last commit of a file; in the working tree, '+' marks a copy whose netlist differs from it and
+    '(c)' one whose comments do."""
     rel = Path(path).resolve().relative_to(ROOT)
-    run = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
-    done = run("log", "-1", "--format=%h", "--", str(rel))
-    commit = done.stdout.strip()
+    commit = git("log", "-1", "--format=%h", "--", str(rel)).stdout.strip()
     if not commit:
         return "uncommitted"
-    shown = run("show", f"HEAD:{rel}")
+    if head:
+        return commit
+    shown = git("show", f"HEAD:{rel}")
     if shown.returncode != 0:
         return commit + "+"
     now = Path(path).read_text()
@@ -274,20 +297,26 @@ def version(path):
     return commit + ("(c)" if strip_comments(shown.stdout) == strip_comments(now) else "+")
 
 
-def run_one(deck, crossing):
-    """Run one deck at one crossing in its own folder; store and return its result."""
+def run_one(deck, crossing, head=True):
+    """Run one deck at one crossing in its own folder, the deck and circuits as committed (head) or as in
+    the working tree; store and return its result."""
     source = DECKS / f"{deck}.sp"
     folder = RUNS / crossing["name"] / deck
-    text = source.read_text()
+    read = reader(head)
     result = {"deck": deck, "crossing": crossing["name"], "corner": crossing, "ok": False, "error": "",
-              "figures": {}, "cpu_s": None}
+              "figures": {}, "cpu_s": None, "committed": head}
     try:
-        cells = deck_cells(text)
+        text = read(f"benches/blocks/{deck}.sp")
+        cells = deck_cells(text, read=read)
         result["cells"] = cells
-        result["versions"] = {f"benches/blocks/{deck}.sp": version(source)}
-        result["versions"].update({f"circuits/{c}.sp": version(ROOT / "circuits" / f"{c}.sp")
+        result["versions"] = {f"benches/blocks/{deck}.sp": version(source, head)}
+        result["versions"].update({f"circuits/{c}.sp": version(ROOT / "circuits" / f"{c}.sp", head)
                                    for c in cells if "_ASAP7_75t_" not in c})
         ngrun.prepare(folder, crossing, cells)
+        if head:
+            (folder / "cells.spice").write_text("\n".join(
+                ["* cells: " + " ".join(cells) + " (as committed)"] +
+                [ngrun.kit_cell(c) if "_ASAP7_75t_" in c else committed(f"circuits/{c}.sp") for c in cells]) + "\n")
         (folder / source.name).write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -467,6 +496,8 @@ def main(argv=None):
     parser.add_argument("--crossings", nargs="*", help="crossings to run (default: all); a locked corner's name "
                         "runs it for comparison")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--working-tree", action="store_true",
+                        help="run the decks and circuits as they are in the working tree, not as committed")
     parser.add_argument("--write", help="write the document from the stored results")
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_HEADER"):
@@ -479,14 +510,15 @@ def main(argv=None):
         if unknown:
             raise CrossedError(f"no crossing {', '.join(unknown)} in {CROSSINGS.name}")
         decks = args.decks or list(dict.fromkeys(c.deck for c in CHECKS))
-        missing = [d for d in decks if not (DECKS / f"{d}.sp").exists()]
+        missing = [d for d in decks if not (DECKS / f"{d}.sp").exists() if args.working_tree
+                   or git("cat-file", "-e", f"HEAD:benches/blocks/{d}.sp").returncode != 0]
         if missing:
             raise CrossedError(f"no deck {', '.join(missing)} under benches/blocks/")
         failed = 0
         if args.run:
             jobs = [(d, every[n]) for d in decks for n in names]
             with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-                for r in pool.map(run_one, *zip(*jobs)):
+                for r in pool.map(run_one, *zip(*jobs), [not args.working_tree] * len(jobs)):
                     figures = " ".join(f"{k} = {v:.6g}" for k, v in r["figures"].items()
                                        if any(c.deck == r["deck"] and c.figure.lower() == k for c in CHECKS))
                     print(f"{r['deck']} {r['crossing']} cpu_s = {r['cpu_s']} " +

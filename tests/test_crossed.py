@@ -164,3 +164,18 @@ def test_document_holds_a_reference_row_to_the_locked_runs(tmp_path):
     text = crossed.table_text(list(LOCKED), names, table, runs=tmp_path, checks=[DUTY])
     assert "no reference (the locked corners not all run)" in text
     assert "- d at ff_cold: aborted" in text
+
+
+def test_committed_files_are_read_from_git_and_an_uncommitted_one_fails():
+    read = crossed.reader(True)
+    assert read("benches/blocks/mux41_edge.sp").startswith("* mux41_edge")
+    assert "mux41" in crossed.deck_cells(read("benches/blocks/mux41_edge.sp"), read=read)
+    with pytest.raises(crossed.CrossedError, match="not committed"):
+        read("benches/blocks/no_such_deck.sp")
+
+
+def test_a_run_of_an_uncommitted_deck_is_a_failed_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path)
+    r = crossed.run_one("no_such_deck", crossed.crossings()["ff_hot_lv"], head=True)
+    assert not r["ok"] and "not committed" in r["error"]
+    assert crossed.load("no_such_deck", "ff_hot_lv", tmp_path)["ok"] is False
