@@ -205,34 +205,37 @@ mux41 (lanes 1, 0, 1, 0, so q toggles every UI):
 ## Regulators (schematic)
 
 Run A: the regulators' data-mode DC run (the deck of benches/lane.py's reg_dc_deck: sreg and rreg, codes
-through kit tie cells, V_s loaded by 1.74 mA and V_rp, V_rn by 149 and 70.5 uA as resistors), one
-operating point a corner and code (build/runs/reg/dc_*). Run B: benches/blocks/sreg_dc.sp (sreg alone,
-V_s loaded by the inner symbol's 105 Ohm x 261/258, ib_r into a 16-fin diode). Run C: a static run of the
-committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver at the rails of run A, tt,
-symbols 0 and 3, de-emphasis off, trims 0. Schematic; no run at ss_cold (run A has no operating point
-there; doc/failures.md).
+through kit tie cells, V_s loaded by 148 Ohm and V_rp, V_rn by 149 and 70.5 uA at 460 and 400 mV as
+resistors), solved as a temperature sweep from 25 C to the corner's temperature (doc/failures.md), 6-16
+CPU-s a run. Run B: benches/blocks/reg_settle.sp, code 8: both regulators from en (a kit BUFx2 each, from
+one source through 100 Ohm) at the loads of run A, rdy into kit INVx1, 8 us at a 2 ns largest step; times
+from en's rise to each rdy's last rise, rdy high to the end. Run C: benches/blocks/rreg_dc.sp (rreg alone,
+ideal V_s and ib_r = V_s / R_ext, rails idle): dV/dI of the driver's unit leg at V_s/2 with rreg's rails,
+over 216. Run D: benches/blocks/sreg_dc.sp (sreg alone, V_s loaded by the inner symbol). Run E: a static
+run of the committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver with V_s, V_rp, V_rn
+from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of them.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| V_s at codes 0 / 8 / 15 (mV; design 156.5 / 260.9 / 313.0) | 159.6 / 261.1 / 312.0 | 167.5 / 264.7 / 314.5 | 154.5 / 255.2 / 305.5 | 159.4 / 261.5 / 312.6 | A |
-| V_ref (mV; design 300) | 298.0 | 301.1 | 292.9 | 298.3 | A |
-| sreg rdy at codes 0, 8, 15 | high | low at code 0 (V_s +7.0 %), high | high | high | A |
+| V_s at codes 0 / 8 / 15 (mV; design 177.5 / 295.8 / 354.9) | 179.6 / 294.5 / 352.1 | 186.8 / 295.8 / 345.9 | 174.1 / 288.0 / 344.7 | 179.7 / 295.3 / 353.2 | A |
+| V_ref (mV; design 300) | 297.6 | 299.6 | 292.2 | 298.1 | A |
+| sreg rdy at codes 0, 8, 15 | high | 0.40 V at code 0 (V_s +5.2 %, at the window's edge); high | high | high | A |
 | rreg rdy at codes 0, 8, 15 | high | high | high | high | A |
-| V_rp at codes 0 / 8 / 15 (mV) | 382 / 458 / 494 | 414 / 493 / 530 | 420 / 499 / 533 | 371 / 439 / 471 | A |
-| V_rn at codes 0 / 8 / 15 (mV) | 388 / 405 / 414 | 589 / 573 / 564 | 440 / 454 / 454 | 345 / 364 / 374 | A |
-| replica errors dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.70, -0.60 | -1.98, -2.14 | -0.37, -0.31 | -0.73, -0.62 | A |
-| en to sreg rdy / rreg rdy (us) | 0.52 / 3.06 | 0.57 / 3.22 | 0.77 / 4.92 | 0.47 / 2.90 | B |
-| error at rdy's rise: V_s; V_rp, V_rn (mV) | 7.3; 1.2, 0.4 | 6.3; 10.1, 4.1 | 9.1; 1.5, 0.5 | 12.2; 0.7, 0.3 | B |
-| CPU time of run B (s) | 34 | 31 | 39 | 40 | B |
-| pull-up zout at codes 0 / 8 / 15 (Ohm) | 51.9 / 50.2 / 49.1 | 49.5 / 51.4 / 51.6 | 52.9 / 51.4 / 51.0 | 50.0 / 46.7 / 45.3 | C |
-| pull-down zout at codes 0 / 8 / 15 (Ohm) | 50.2 / 50.9 / 50.9 | 47.3 / 49.0 / 49.7 | 51.0 / 51.4 / 52.6 | 50.4 / 50.6 / 50.4 | C |
-| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -2.32 / -1.19 / -1.02 | | | | D |
-| sreg's own VDD current, code 8 (uA; of it ib_r 51.6) | 145.7 | | | | D |
-| static swing at the receiver, code 8 (mVppd) | 223.9 | | | | E |
-| pull-up / pull-down V/I at the outer symbol (Ohm) | 76.6 / 47.4 | | | | E |
+| V_rp at codes 0 / 8 / 15 (mV) | 392 / 474 / 513 | 419 / 507 / 544 | 430 / 514 / 544 | 381 / 454 / 489 | A |
+| V_rn at codes 0 / 8 / 15 (mV) | 395 / 415 / 424 | 598 / 595 / 590 | 451 / 461 / 452 | 350 / 372 / 383 | A |
+| replica errors dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.71, -0.61 | -1.68, -1.87 | -0.40, -0.31 | -0.80, -0.67 | A |
+| ib_r pin, code 15 (mV) | 381 | 357 | 447 | 389 | A |
+| en to sreg rdy / rreg rdy (us) | 0.52 / 3.08 | 0.61 / 3.23 | 0.74 / 4.90 | 0.45 / 2.91 | B |
+| error at rdy's rise: V_s; V_rp, V_rn (mV) | 9.1; 0.5, 0.4 | 6.1; 6.8, 3.1 | 11.2; 0.8, 0.5 | 15.2; 0.9, 0.3 | B |
+| CPU time of run B (s) | 32 | 35 | 39 | 37 | B |
+| pull-up zout at codes 0 / 8 / 15 (Ohm) | 53.1 / 50.4 / 49.3 | 51.7 / 52.7 / 53.2 | 53.9 / 51.9 / 52.1 | 50.6 / 46.8 / 45.4 | C |
+| pull-down zout at codes 0 / 8 / 15 (Ohm) | 49.9 / 50.3 / 50.6 | 47.4 / 48.8 / 50.2 | 50.5 / 51.5 / 54.4 | 50.0 / 49.9 / 49.7 | C |
+| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -1.84 / -0.97 / -0.84 | -4.37 / -0.54 / +1.92 | | | D |
+| sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | | | | D |
+| static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
 
-Blank: not run. Run E was not repeated at the other corners; at -40 C the driver's static run needs the
-ramped solve.
+Blank: not run. Run D's op and run E's static run were not repeated at -40 C (they need the temperature
+sweep or the ramped solve).
 
 ## Trim loop cells (schematic)
 

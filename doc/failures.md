@@ -69,6 +69,20 @@ block; figures are from the schematic runs named.
 - Systematic offset of 1-3 mV from copies and mirrors at different drain voltages. Fix: cascoded
   copies and a low-voltage cascode on the PMOS mirror diode; -0.3 to -1.3 mV remains.
 - Open: at ss_hot code 0 the mirrors run 8 % high and V_rn is pinned at VDD (pull-down 47.3 Ohm).
+- The pull-up's output impedance was 46.0 and 44.7 Ohm at ff_cold codes 8 and 15 (rreg_dc, ideal ib_r),
+  under the zout row's 45 Ohm. Attempt 1: pull-up replica sources 443 -> 434 units: 45.3..52.9 Ohm over
+  the corners and codes 0, 8, 15 at the old nominal V_s. With the nominal at 295.8 mV the legs' spread
+  grows (pull-up 44.4 at ff_cold code 15, pull-down 55.0 at ss_cold code 15). Attempt 2: pull-up 434 ->
+  421 units, pull-down 506 -> 518: pull-up 45.4..54.0, pull-down 47.4..53.8 Ohm, but V_rn rose to 619 and
+  627 mV at ss_hot codes 8 and 0 in the data-mode run (38 mV from VDD; the budget asks 60). Attempt 3:
+  pull-down 518 -> 512: pull-down 47.4..54.4 Ohm, V_rn 590..598 mV at ss_hot (67 mV from VDD). Open: the
+  chord-to-slope ratio moves with corner and V_s, so a fixed ratio leaves the pull-up +-8.5 % wide and
+  0.4 Ohm inside the row at ff_cold code 15; sreg's ib_r error (-1..-2.3 % at tt, -5.2 % at ss_hot code 0)
+  moves every figure up by as much.
+- V_rn pinned at VDD at ss_hot code 0 (rreg_dc, rails idle, ideal ib_r; 0.7 mV from VDD): the replica
+  copies run 7.8 % high there (kerr_n), the bias chain's devices sitting at 62 mV, under 4kT/q = 137 mV
+  at 125 C. With sreg's own ib_r and the data-mode rail loads (datasheet, run A) V_rn is 598 mV. Not
+  attempted: more Vds in the bias chain lifts the ib_r pin, already 0.447 V at ss_cold code 15.
 - Open: a 1 mA load step droops the rails 16 mV at tt (goal 10 mV); 27 mV with 50 pF, 19 mV with 200 pF.
   Cause: the inner amplifier's weak-inversion pair gives little current for small errors and sees half
   the rail through a divider.
@@ -78,7 +92,8 @@ block; figures are from the schematic runs named.
   kit's BUFx2/INVx1 on en and rdy. The same runs finish with the gate-current model off, which the kit's
   model does not allow here. Partly open: block benches use a 1-fin hand inverter on en and rdy. The
   same stop is met with sreg's rdy and with two hand inverters alone at a coarse step (Swing regulator,
-  below): it follows the time step through a switching gate, not rreg's circuit; open.
+  below): it follows the time step through a switching gate, not rreg's circuit. Fixed by the truncation
+  error options there; reg_settle.sp runs with the kit's BUFx2 on en and INVx1 on rdy.
 - Open (D7): replicas are 30 and 72 fins, not >= 100: 100 pull-down fins at the leg's own operating point
   draw 0.8 mA, and stacking units in series moves each FET's source and breaks the replica.
 
@@ -203,30 +218,36 @@ block; figures are from the schematic runs named.
   than their diodes. Mitigated only.
 - Open: V_s +7.2 % and rdy low at ss_hot code 0 (the PMOS input pair has no headroom at 125 C with inputs
   at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
-  (budget 1 %); start-up at ss_cold and ff_cold aborts in the block bench ("timestep too small" at iref).
-- The nominal V_s assumed a channel DC gain of 0.97 where the channel's own .ac run gives 0.9565. Fix:
-  vs_nom = 250 mV / 0.9565; m_ext 163 -> 161 units (V_s 261.1 mV at code 8, tt, regulators' data-mode DC
-  run). Open: the Thevenin estimate behind it does not hold. A static run of the committed driver, pads,
-  channel and receiver at that V_s and rreg's rails (V_rp 462 mV, V_rn 405 mV, tt) gives 223.9 mVppd at the
-  receiver: at the outer symbol the pull-up's V/I is 76.6 Ohm (Vsd 86 mV, its source at the pad) and the
-  pull-down's 47.4 Ohm, so the levels are compressed against a 50 Ohm source. 250 mVppd needs V_s about
-  291 mV at code 8, which puts tap 15 above V_ref with beta = 0.9; the pull-up's large-signal resistance
-  is the driver's to fix, or beta and the ladder's top change with the nominal.
-- The regulators' data-mode DC run (sreg and rreg with their loads as resistors) has no operating point at
-  ss_cold: gmin stepping, source stepping and the transient operating point end with every node NaN
-  ("timestep too small", trouble with iref, the first node of the deck). Each regulator alone converges
-  (dynamic gmin stepping, 2 CPU-s), and so do both with rreg's V_s input fed from a bench source; with V_s
-  shared the run fails, and moving rreg's outer amplifier and divider off V_s cures it while moving either
-  one alone does not. `.option pivrel=0.1 gmin=1e-13`, `abstol=1e-10`, `nodedamping` and a clamp on iref
-  did not cure it reliably (the clamp converged one deck and not its neighbour). Open.
-- Transients of the regulators at a coarse step stop ("timestep too small", every node NaN) when a CMOS
-  gate switches from a slowly moving input: rdy rising at the end of start-up stops the run at 0.25 and
-  0.2 ns largest step, at tt and ss_cold, at different times. Cause, as far as runs show: the kit's
-  BSIM-CMG (OSDI) has no voltage limiting, a Newton step through a switching gate inside one long time
-  step diverges, and the retries at shorter steps do not recover. Two hand inverters fed by a 100 ns ramp
-  fail the same way at 2 and 0.5 ns largest step and pass at 1 and 0.3 ns; itl4, trtol, reltol, gmin,
-  rshunt, KLU and trap do not change it; `cshunt` cured the two inverters but not the regulators. Open:
-  reg_settle.sp (start-up from en at the data-mode loads) does not run to its end at any corner yet.
+  (budget 1 %).
+- The nominal V_s assumed a channel DC gain of 0.97 (the channel's own .ac run gives 0.9565) and a 50 Ohm
+  Thevenin source, which does not hold: with V_s = 250 mV / 0.9565 = 261.1 mV (m_ext 161) a static run of
+  the committed driver, pads, channel and receiver at rreg's rails gave 223.9 mVppd at the receiver at tt
+  (220.5 with the pull-up replica change below). At the outer symbol the pull-up's V/I is 76.6 Ohm (Vsd
+  86 mV, its source at the pad) and the pull-down's 47.4 Ohm: the levels are compressed against a 50 Ohm
+  source. Fix: vs_nom = 250 mV / 0.845 (the static gain of that run), m_ext 142, and beta 0.9 -> 0.8 so
+  that tap 15 (1.2 x nominal) stays under V_ref with A's inputs where they were: 245.3 mVppd at tt, 239.8
+  after the replica changes below (datasheet, Regulators).
+  Cost: at ss_cold, code 15 with the inner symbol's load (3.2 mA) the pass device runs out of headroom
+  (N_m1's Vds 3.5 mV, V_s 1 % under its V_ref-defined value), and rreg's ib_r pin reaches 0.447 V there.
+- The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
+  ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
+  point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
+  from a bench source; no single part is to blame (moving rreg's outer amplifier and divider off V_s
+  cures it, either alone does not). `pivrel=0.1 gmin=1e-13`, `abstol=1e-10`, `nodedamping`, `noopiter`,
+  nodesets and a clamp on iref did not cure it at both cold corners. Fix: continuation in temperature,
+  `dc temp 25 T 5` (T the corner's temperature; the point at 25 C converges, each next one starts from
+  the last): all four corners at codes 0, 8 and 15, 6-21 CPU-s a run, the same figures as op where op
+  converges.
+- Transients of the regulators stopped ("timestep too small", every node NaN after a failed Newton step)
+  when a CMOS gate switched from a slowly moving input: rdy rising at the end of start-up, at largest
+  steps from 2 down to 0.1 ns. Cause: ngspice limits the step by charge truncation error with chgtol =
+  10 fC, a hundred times the charge on a 0.15 fF net, so the step stays at its largest while a gate's
+  output accelerates; one step then spans the transition, Newton diverges (the kit's BSIM-CMG has no
+  voltage limiting), and the retries at shorter steps restart from the diverged iterate. Two hand inverters
+  fed by a 100 ns ramp fail the same way. itl4, reltol, gmin, rshunt, cshunt, KLU and trap do not cure it;
+  50 ps steps do, at 6 ms a point. Fix (benches/blocks/reg_settle.sp): `abstol=1e-12 chgtol=1e-19
+  trtol=1`, so the error control follows the wire-loaded nets; sreg alone at 2 ns largest step from
+  3.2 to 4.9 CPU-s, both regulators 8 us in 24-37 CPU-s a corner.
 
 ## Logic (rtl/, model/trim_plant.py, benches/logic.py)
 
