@@ -58,47 +58,49 @@ V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2).
 
 ## Model bench: static levels, impedance, step response and block figures
 
-Run: the `model` bench (benches/model.py) by hand, `python3 benches/model.py --corner C --folder
-build/runs/model/C`, at tt and ss_hot (at ss_hot every step ran, the table, training and RLM after trim
-included). Transistor figures are from the schematic: the regulators'
+Runs: the `model` bench (benches/model.py) by hand. tt: `python3 benches/model.py --corner tt --folder
+build/runs/model/blocktable --table model/blocks_tt.toml` (the run that wrote the committed table);
+ss_hot: `--corner ss_hot --folder build/runs/model/ss_hot` (an earlier cut of rreg: V_rp 4-6 mV higher
+at tt than now). Every step ran at both. Transistor figures are from the schematic: the regulators'
 data-mode operating point at codes 0, 8, 15 (benches/lane.py's DC deck, .op); the driver (txdrv), pads,
 the channel at DC and the 100 Ohm receiver on those rails in one ramped static solve (benches/static.py),
-trims 0, de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5 mV; the 0-to-3 step through the
-channel ladder at code 8. Eye heights and width are from the model (model/eye.py) on that step, with
-the UI widths of mux41_edge and the static levels, de-emphasis off; the width at 1e-12 is an estimate
-(0.5 ps rms random jitter, 1 mV rms noise).
+de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5 mV; the 0-to-3 step through the channel
+ladder at code 8. Eye heights and width are from the model (model/eye.py) on that step, with the UI
+widths of mux41_edge and the static levels, de-emphasis off; the width at 1e-12 is an estimate (0.5 ps
+rms random jitter, 1 mV rms noise). Training is the logic's (benches/logic.py --train) on the corner's
+table.
 
 | figure | tt | ss_hot | row |
 |---|---|---|---|
-| V_s, V_rp, V_rn at code 8 (mV) | 261.1, 462.3, 404.6 | 264.7, 500.1, 572.9 | |
-| swing at the receiver, code 8, static (mVppd) | 223.9 | 244.7 | swing, 225..275: not met at tt |
-| receiver levels, code 8 (mV) | +-111.96, +-36.88 | +-122.33, +-40.49 | |
-| RLM before trim, code 8 | 0.988 | 0.993 | rlm_pretrim |
-| zout pull-up, codes 0 / 8 / 15 (Ohm) | 51.7 / 50.0 / 49.0 | 51.0 / 51.0 / 51.1 | zout, 45..55 |
+| V_s, V_rp, V_rn at code 8 (mV) | 261.1, 457.5, 404.6 | 264.7, 500.1, 572.9 | |
+| swing at the receiver, code 8, static (mVppd) | 220.5 | 244.7 | swing, 225..275: not met at tt |
+| receiver levels, code 8 (mV) | +-110.26, +-36.29 | +-122.33, +-40.49 | |
+| RLM before trim, code 8 | 0.987 | 0.993 | rlm_pretrim |
+| zout pull-up, codes 0 / 8 / 15 (Ohm) | 52.7 / 50.7 / 49.7 | 51.0 / 51.0 / 51.1 | zout, 45..55 |
 | zout pull-down, codes 0 / 8 / 15 (Ohm) | 51.1 / 51.6 / 51.7 | 48.6 / 49.5 / 50.1 | zout, 45..55 |
+| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.563 / 0.542 | | |
 | DC channel (R_dc a line) against the ladder at DC | 0.0000 % | 0.0000 % | |
-| step at the receiver 1.6 ns after the inputs' step; static swing | 218.4; 223.9 mV | 238.5; 244.7 mV | |
-| start-up residue in the step record before the step arrives | 0.77 mV | 0.61 mV | |
+| step at the receiver 1.6 ns after the inputs' step; static swing | 215.1; 220.5 mV | 238.5; 244.7 mV | |
+| start-up residue in the step record before the step arrives | 0.80 mV | 0.61 mV | |
 | quarter-phase UI widths, mux41_edge (ps) | 78.21, 78.04 | 76.74, 79.51 | |
-| eyes by superposition of PRBS7, lower / middle / upper (model) | 38.9 / 35.0 / 35.5 mV | 43.5 / 40.6 / 39.3 mV | |
-| peak-distortion eyes (model) | 25.5 / 24.4 / 25.5 mV | 27.7 / 27.0 / 27.7 mV | |
-| eye width at 1e-12, worst eye (model, an estimate) | 0.375 UI | 0.382 UI | eye_width, >= 0.2 |
-| comparator offset (one seed), noise, decision time (sacmp decks) | 4.47 mV, 0.47 mV, 56.2 ps | 6.49 mV, 0.62 mV, 81.2 ps | |
+| eyes by superposition of PRBS7, lower / middle / upper (model) | 38.3 / 34.4 / 35.0 mV | 43.5 / 40.6 / 39.3 mV | |
+| peak-distortion eyes (model) | 24.9 / 24.2 / 24.9 mV | 27.7 / 27.0 / 27.7 mV | |
+| eye width at 1e-12, worst eye (model, an estimate) | 0.366 UI | 0.382 UI | eye_width, >= 0.2 |
+| comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | 6.49 mV, 0.62 mV, 81.2 ps | |
 | DAC: output at code 0 / V_s, step / V_s (vrefdac_static) | 0.10004, 0.0031371 | 0.10123, 0.0031322 | |
-| regulators ready from en, V_s / rails (reg_settle) | deck ends "timestep too small" | 0.57 / 3.27 us | |
-| training, reset to trained (model with the logic); trim_up, trim_dn found | not run | 6.91 us; 0, 0 | train_time, <= 20 us |
-| RLM after trim, code 8, static (transistors) | not run | 0.993 | rlm, >= 0.95 |
-| CPU seconds in all | 401 (no reg_settle) | 787 | budget 180 |
-| of which the transistor steps of this bench: regulators, levels, zout, step, trimmed levels | 31, 77, 36, 43, - | 18, 66, 32, 47, 14 | |
-| of which block decks: mux41_edge, reg_settle, sacmp, vrefdac_static | 20, 22 (failed), 36, 133 | 26, 172, 50, 355 | |
+| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.06 us | 0.57 / 3.27 us | |
+| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.71 us; 0, 0 | 6.91 us; 0, 0 | train_time, <= 20 us |
+| RLM after trim, code 8, static (transistors) | 0.987 | 0.993 | rlm, >= 0.95 |
+| CPU seconds in all | 686 | 787 | budget 180 |
+| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 31, 79, 47, 58, 14 | 18, 66, 32, 47, 14 | |
+| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 25, 43, 61, 322 | 26, 172, 50, 355 | |
 
-The swing at tt is 10 % under the ideal 0.9565 V_s (250 mVppd): with the rails that rreg's loops set
+The swing at tt is 12 % under the ideal 0.9565 V_s (250 mVppd): with the rails that rreg's loops set
 for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher: at symbol 3 at tt, pad P's
-pull-up 77 Ohm (its source follower runs near threshold there) and pad N's pull-down 47 Ohm, so the
-outer levels close in. Not run yet at tt: training and the RLM after trim (the table needs reg_settle, which
-ends "timestep too small" at tt); ss_cold (the regulators' operating point at code 15 is not found) and
-ff_cold (the static solve stops at the first change into symbol 2 at code 0); doc/failures.md,
-'Model bench'.
+pull-up about 77 Ohm (its source follower runs near threshold there) and pad N's pull-down 47 Ohm, so
+the outer levels close in. The trim found nothing to move at tt and ss_hot: the inner levels sit 0.4-0.5
+mV inside their targets at the receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and
+ff_cold, where the regulators' operating point is not found at every code (doc/failures.md, 'Model bench').
 
 ## Blocks (schematic, block benches under benches/blocks/)
 

@@ -301,9 +301,13 @@ block; figures are from the schematic runs named.
   code's solution (.nodeset on every node of sreg and rreg): code 8 solves at ss_cold and ff_cold. Open:
   at ss_cold code 15 fails from code 8's solution, from code 0's, from no start and from a start
   extrapolated from codes 0 and 8.
-- Open: at ff_cold the static solve stops ("timestep too small", node vs) on the first change into
-  symbol 2 at code 0, whatever the order of the states (symbols 1 to 2 or 3 to 2), with 1 or 10 kOhm
-  or kit buffers on the inputs, Gear or trapezoidal integration, gmin 1e-10, rshunt 1e10 or abstol 1 nA.
+- At ff_cold the static solve stopped ("timestep too small", node vs) on the first change into symbol 2
+  at code 0, whatever the order of the states (symbols 1 to 2 or 3 to 2), with 1 or 10 kOhm or kit
+  buffers on the inputs, Gear or trapezoidal integration, gmin 1e-10, rshunt 1e10 or abstol 1 nA. Fix: a
+  2 ps largest step below 0 C (the levels at ff_cold on rails of an earlier regulator run: 152 CPU-s,
+  twice the 5 ps run's cost).
+- Open: after rreg's latest change the regulators' operating point fails at ff_cold at code 0 and, with
+  no start, at code 8 (98 CPU-s a failed attempt), so ss_cold and ff_cold print no transistor figure.
 - A static state of 0.3 ns after a symbol change left the V_s current moving at ss_cold and ss_hot (the
   predrivers take about 0.25 ns to settle cold; the V_s current keeps a 50 ps tail hot). Fix: 0.35 ns,
   and the V_s current (printed only) settles to 10 uA; the levels still settle to 0.3 mV.
