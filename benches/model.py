@@ -49,7 +49,6 @@ NOMINAL = 8
 TRIM_MOVE = 8                      # code units of the sensitivity states
 TRIM_MIN, TRIM_MAX = -16, 15
 ZOUT_DELTA_V = 5e-3
-RAIL_MOVE_V = 1e-3                 # a rail that moves more than this after the load is measured reruns b
 INPUT_R_OHM = 1e3
 RX_TERM_OHM = 100.0
 RX_PAD_F = 150e-15
@@ -97,7 +96,7 @@ def say(name, value, fmt=".6g"):
     print(f"{name} = {value:{fmt}}", flush=True)
 
 
-# ---- the circuit pieces
+# the circuit pieces
 
 def bench_cells():
     """The bench's cells: the model bench's list in signoff/pam4tx.toml, else every leaf block under
@@ -179,7 +178,7 @@ def rail_values(rails):
     return {"v_vs": rails["vs"], "v_vrp": rails["vrp"], "v_vrn": rails["vrn"]}
 
 
-# ---- a. regulators
+# a. regulators
 
 def regulator_op(folder, code, loads, guess=None):
     """sreg and rreg at one code, each rail loaded by a resistor drawing loads[rail] at lane.RAILS_V[rail]:
@@ -208,7 +207,7 @@ def regulator_op(folder, code, loads, guess=None):
     return {n: nodes[n] for n in lane.REG_RAILS}, nodes
 
 
-# ---- b. and h. static levels
+# b. and h. static levels
 
 def static_max_step(folder):
     """The static solve's largest step: COLD_MAX_STEP_S below COLD_C (the corner's .temp in header.spice)."""
@@ -261,7 +260,7 @@ def static_levels(folder, name, rails_by_code, cases):
     return out
 
 
-# ---- c. zout
+# c. zout
 
 ZOUT_PROBES = ["i(v_force)"]
 
@@ -295,7 +294,7 @@ def zout(folder, rails_by_code):
     return out
 
 
-# ---- d. the step response
+# d. the step response
 
 def channel_rest(v_cm):
     """Node voltages of the channel ladder at rest with both lines at v_cm (R and L conduct, C open): the
@@ -435,7 +434,7 @@ def channel_dc_error_pct(folder):
     return levels.agreement_pct(rx["channel_dc"], rx["channel"], "channel at DC")
 
 
-# ---- e. block decks of the other cells
+# e. block decks of the other cells
 
 def adapted_deck(name):
     """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw)."""
@@ -473,7 +472,7 @@ def block_figures(folder, name, cells):
     return {k: figures[k] for k in BLOCK_DECKS[name]}
 
 
-# ---- f. the block-figures table
+# f. the block-figures table
 
 def by_symbol(rows, cases, trim_up, trim_dn):
     """The rows of symbols 0..3 at the trims given, from rows run in the order of cases."""
@@ -528,7 +527,7 @@ def table_text(corner, level_tab, dac, comparator, regulators, head):
     return text
 
 
-# ---- g. training
+# g. training
 
 def train(folder, table_path):
     """benches/logic.py --train on the table: {'trim_up', 'trim_dn', 'train_us', 'trained', ...}."""
@@ -555,7 +554,7 @@ def train(folder, table_path):
     return result
 
 
-# ---- the bench
+# the bench
 
 class Steps:
     """Runs the bench's steps in order, each timed in CPU seconds (this process and its ngspice and
