@@ -228,8 +228,7 @@ def level_states(rails_by_code, cases):
     return states
 
 
-# (symbol, trim_up, trim_dn) in the order run: one data bit changes at a time (symbols 0, 1, 3, 2), as
-# two bits changing at once stalled the solve at -40 C
+# (symbol, trim_up, trim_dn) in the order run: one data bit changes at a time (symbols 0, 1, 3, 2)
 LEVEL_CASES = [(0, 0, 0), (1, 0, 0), (1, TRIM_MOVE, 0), (1, 0, TRIM_MOVE), (3, 0, 0), (2, 0, 0),
                (2, TRIM_MOVE, 0), (2, 0, TRIM_MOVE)]
 SYMBOL_CASES = [(0, 0, 0), (1, 0, 0), (3, 0, 0), (2, 0, 0)]
