@@ -213,7 +213,8 @@ CPU-s a run. Run B: benches/blocks/reg_settle.sp, code 8: both regulators from e
 one source through 100 Ohm) at the loads of run A, rdy into kit INVx1, 8 us at a 2 ns largest step; times
 from en's rise to each rdy's last rise, rdy high to the end. Run C: benches/blocks/rreg_dc.sp (rreg alone,
 ideal V_s and ib_r = V_s / R_ext, rails idle): dV/dI of the driver's unit leg at V_s/2 with rreg's rails,
-over 216. Run D: benches/blocks/sreg_dc.sp (sreg alone, V_s loaded by the inner symbol). Run E: a static
+over 216. Run D: benches/blocks/sreg_dc.sp (sreg alone, V_s loaded by the inner symbol). Run F:
+benches/blocks/sreg_loop.sp; run G: benches/blocks/rreg_loop.sp (rails idle and at 1 mA). Run E: a static
 run of the committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver with V_s, V_rp, V_rn
 from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of them.
 
@@ -235,6 +236,9 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -1.84 / -0.97 / -0.84 | -4.37 / -0.54 / +1.92 | | | D |
 | sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | | | | D |
 | static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
+| sreg loop: unity gain (MHz), phase margin (deg), code 8 | 121, 85 | 252, 76 | | | F |
+| rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 54 / 34, 0.9 / 4.7 | 77 / 34, 0 / 4.6 | 72 / 43, 0 / 2.4 | 31 / 17, 5.4 / 11.1 | G |
+| rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 54 | 75 / 68 | 50 / 48 | 48 / 51 | G |
 
 Blank: not run. Run D's op and run E's static run were not repeated at -40 C (they need the temperature
 sweep or the ramped solve).
