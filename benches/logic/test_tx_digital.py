@@ -506,8 +506,10 @@ async def drive_words(dut, case, n_words, label="din"):
 async def reset_mid_training(dut):
     plant = plant_of()
     case, bench = await begin(dut, "reset_mid_training", plant)
-    await Timer(3, "us")
-    case.check(bench.cmp_clocks > 0 and uint(dut.trained) == 0, "not training 3 us after release")
+    # reset 1 us into the first pass
+    await First(RisingEdge(dut.cmp_clk), Timer(TIMEOUT_US + 1, "us"))
+    await Timer(1, "us")
+    case.check(bench.cmp_clocks > 0 and uint(dut.trained) == 0, "not training 1 us after the first comparator clock")
     await reset(dut, case, hold_ns=50)
     flags = await wait_done(dut, TRAIN_LIMIT_US + 5)
     case.figures["train_us"] = round(now_us() - case.t0_us, 3)
