@@ -137,7 +137,7 @@ module tx_seq (
     return last - 8'd16;
   endfunction
 
-  // comparator samples: inputs set while cmp_clk is low, cmp_clk high in phases 2 and 3,
+  // comparator samples: inputs set while cmp_clk is low, cmp_clk high in phases 2 and 3 once armed,
   // its output through two flops, read in phase 0
   logic [2:0] ones_n;
   logic [7:0] acc_n;
@@ -457,7 +457,7 @@ module tx_seq (
       retrain_q <= retrain_d;
       en_q      <= en_d;
       ph_q      <= ph_q + 2'd1;
-      cmp_clk_q <= (state_q == StSearch) && (ph_q == 2'd1 || ph_q == 2'd2);
+      cmp_clk_q <= (state_q == StSearch) && armed_q && (ph_q == 2'd1 || ph_q == 2'd2);
       vs_s_q    <= {vs_s_q[0], vs_rdy};
       vr_s_q    <= {vr_s_q[0], vr_rdy};
       cmp_s_q   <= {cmp_s_q[0], cmp_out};
