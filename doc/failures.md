@@ -272,6 +272,12 @@ block; figures are from the schematic runs named.
 - benches/model.py shadows the package model/ wherever benches/ comes first on sys.path (several tests
   put it there), and cocotb hands that path to the simulator's Python. Fix: the bench, its cases and the
   plant's tests load model/trim_plant.py and benches/rx.py by path.
+- On the generated typical table (model/blocks_tt.toml, V_r ready 3.06 us after enable) the case of a
+  reset in the middle of training failed: it reset 3 us after release, before the first comparison.
+  Fix: the case resets 1 us after the first comparator clock, whatever the regulators' ready time.
+- The comparator was clocked once in the period before each search set its DAC, on the previous
+  search's inputs; the logic discarded that sample, but it cost a comparison (seen in the training
+  trace). Fix: cmp_clk runs only once a search has set its inputs.
 
 ## Link model (model/pulse.py, model/eye.py, model/budget.py)
 
