@@ -4,11 +4,17 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: help setup lane check test signoff channel tables plots clean
+.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable check test signoff channel tables plots clean
 
 help:
 	@echo "make lane     the lane at the typical corner through signoff (CORNER=tt), its figures printed"
 	@echo "make check    the project's tests, then signoff run on signoff/pam4tx.toml (what CI runs)"
+	@echo "make model    the model bench at the typical corner through signoff (CORNER=tt)"
+	@echo "make logic    the logic's cocotb bench in Icarus around the model (typical block table)"
+	@echo "make logic-gate  the same cases on the Yosys netlist of the logic"
+	@echo "make rtl-lint Verilator lint of rtl/"
+	@echo "make synth    Yosys synthesis of rtl/ (read_slang), no latches, cell count"
+	@echo "make blocktable  regenerate model/blocks_tt.toml from the model bench's block runs at tt"
 	@echo "make test     the project's tests only"
 	@echo "make signoff  signoff run on signoff/pam4tx.toml only"
 	@echo "make channel  regenerate circuits/channel.sp and its loss plot from model/channel.py"
@@ -27,6 +33,26 @@ build/.setup: requirements.txt
 lane: setup
 	signoff sim signoff/pam4tx.toml lane --corner $(CORNER)
 
+model: setup
+	signoff sim signoff/pam4tx.toml model --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+logic-gate: setup synth
+	$(PYTHON) benches/logic.py --netlist build/synth/tx_digital_syn.v --folder build/runs/logic/gate
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module tx_digital rtl/*.sv
+
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/synth.log -p "read_slang rtl/*.sv --top tx_digital; synth -top tx_digital -flatten; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH*; tee -o build/synth/stat.txt stat; write_verilog -noattr build/synth/tx_digital_syn.v"
+	@grep -E "cells$$" build/synth/stat.txt
+
+blocktable: setup
+	$(PYTHON) benches/model.py --corner tt --folder build/runs/model/blocktable --table model/blocks_tt.toml
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -43,6 +69,7 @@ tables: setup
 
 plots: setup
 	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
+	$(PYTHON) benches/logic.py --plot doc/plots/training_trace.png
 
 clean:
 	rm -rf build
