@@ -60,7 +60,10 @@ Rn_pm vdd san_pm {12.5k*rscale}
 Nan_po xpo_n am_n san_po vdd pmos_lvt l=20n nfin=4 m=64
 Rn_po vdd san_po {12.5k*rscale}
 Nan_poc vset_n vcp_n xpo_n vdd pmos_lvt l=20n nfin=4 m=64  ; output cascode
-Cn_c vset_n vss {30p*cscale}                               ; outer dominant pole: crossover ~2.5 MHz, under the inner loop at idle (rreg_loop.sp)
+Cn_c vset_n vss {50p*cscale}                               ; outer dominant pole, under the inner loop at idle (rreg_loop.sp)
+Nbst_n bst_n pb sbst_n vdd pmos_lvt l=20n nfin=4 m=128     ; start-up boost, ~ib_r: A_n alone slews C_c at 16 uA
+Rbst_n vdd sbst_n {2k*rscale}
+Nsbst_n bst_n cw1_c vset_n vss nmos_lvt l=20n nfin=4 m=2   ; on only while dn > tn + w (V_rn low)
 Nan_off vset_n enb vss vss nmos_lvt l=20n nfin=1           ; en low: vset to 0 (soft start from 0 at enable)
 Nan_cb vcn_n pb san_cb vdd pmos_lvt l=20n nfin=4 m=3       ; cascode biases, 1.2 uA
 Rn_cb vdd san_cb {128k*rscale}
@@ -108,7 +111,10 @@ Rp_pm vdd sap_pm {12.5k*rscale}
 Nap_po xpo_p am_p sap_po vdd pmos_lvt l=20n nfin=4 m=64
 Rp_po vdd sap_po {12.5k*rscale}
 Nap_poc vset_p vcp_p xpo_p vdd pmos_lvt l=20n nfin=4 m=64
-Cp_c vset_p vss {120p*cscale}                              ; 4 x loop N's: the pull-up replica near threshold has ~4 x the rail-to-replica gain
+Cp_c vset_p vss {200p*cscale}                              ; 4 x loop N's: the pull-up replica near threshold has ~4 x the rail-to-replica gain
+Nbst_p bst_p pb sbst_p vdd pmos_lvt l=20n nfin=4 m=128     ; start-up boost, as loop N's
+Rbst_p vdd sbst_p {2k*rscale}
+Nsbst_p bst_p cw3_c vset_p vss nmos_lvt l=20n nfin=4 m=2   ; on only while dp > vs + w (V_rp low)
 Nap_off vset_p enb vss vss nmos_lvt l=20n nfin=1
 Nap_cb vcn_p pb sap_cb vdd pmos_lvt l=20n nfin=4 m=3
 Rp_cb vdd sap_cb {128k*rscale}
@@ -264,4 +270,8 @@ Cw_cw4_c cw4_c vss {0.15f*cscale*wscale}
 Cw_allok allok vss {0.15f*cscale*wscale}
 Cw_sokl sokl vss {0.15f*cscale*wscale}
 Cw_rdyn rdyn vss {0.15f*cscale*wscale}
+Cw_bst_n bst_n vss {0.15f*cscale*wscale}
+Cw_sbst_n sbst_n vss {0.15f*cscale*wscale}
+Cw_bst_p bst_p vss {0.15f*cscale*wscale}
+Cw_sbst_p sbst_p vss {0.15f*cscale*wscale}
 .ends rreg

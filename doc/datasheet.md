@@ -228,17 +228,18 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | V_rn at codes 0 / 8 / 15 (mV) | 395 / 415 / 424 | 598 / 595 / 590 | 451 / 461 / 452 | 350 / 372 / 383 | A |
 | replica errors dn - 7/8 V_s, dp - V_s, code 8 (mV) | -0.71, -0.61 | -1.68, -1.87 | -0.40, -0.31 | -0.80, -0.67 | A |
 | ib_r pin, code 15 (mV) | 381 | 357 | 447 | 389 | A |
-| en to sreg rdy / rreg rdy (us) | 0.52 / 3.08 | 0.61 / 3.23 | 0.74 / 4.90 | 0.45 / 2.91 | B |
-| error at rdy's rise: V_s; V_rp, V_rn (mV) | 9.1; 0.5, 0.4 | 6.1; 6.8, 3.1 | 11.2; 0.8, 0.5 | 15.2; 0.9, 0.3 | B |
-| CPU time of run B (s) | 32 | 35 | 39 | 37 | B |
+| en to sreg rdy / rreg rdy (us) | 0.52 / 0.84 | 0.61 / 1.03 | 0.74 / 1.25 | 0.45 / 0.79 | B |
+| error at rdy's rise: V_s; V_rp, V_rn (mV) | 9.1; 0.1, 0.2 | 6.1; 7.2, 44.0 | 11.2; 1.0, 0.9 | 15.2; 0.2, 0.4 | B |
+| en to V_rp, V_rn within 2 mV of their end (us) | 0.82, 0.78 | 1.27, 4.81 | 1.23, 1.15 | 0.77, 0.60 | B |
+| CPU time of run B (s) | 39 | 30 | 31 | 42 | B |
 | pull-up zout at codes 0 / 8 / 15 (Ohm) | 53.1 / 50.4 / 49.3 | 51.7 / 52.7 / 53.2 | 53.9 / 51.9 / 52.1 | 50.6 / 46.8 / 45.4 | C |
 | pull-down zout at codes 0 / 8 / 15 (Ohm) | 49.9 / 50.3 / 50.6 | 47.4 / 48.8 / 50.2 | 50.5 / 51.5 / 54.4 | 50.0 / 49.9 / 49.7 | C |
 | ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -1.84 / -0.97 / -0.84 | -4.37 / -0.54 / +1.92 | | | D |
 | sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | | | | D |
 | static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
 | sreg loop: unity gain (MHz), phase margin (deg), code 8 | 121, 85 | 252, 76 | | | F |
-| rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 54 / 34, 0.9 / 4.7 | 77 / 34, 0 / 4.6 | 72 / 43, 0 / 2.4 | 31 / 17, 5.4 / 11.1 | G |
-| rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 54 | 75 / 68 | 50 / 48 | 48 / 51 | G |
+| rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 64 / 44, 0 / 2.5 | 83 / 43, 0 / 2.7 | 78 / 55, 0 / 0.6 | 41 / 29, 2.9 / 6.5 | G |
+| rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 55 | 75 / 68 | 51 / 49 | 50 / 52 | G |
 
 Blank: not run. Run D's op and run E's static run were not repeated at -40 C (they need the temperature
 sweep or the ramped solve).

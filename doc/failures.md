@@ -83,12 +83,15 @@ block; figures are from the schematic runs named.
   copies run 7.8 % high there (kerr_n), the bias chain's devices sitting at 62 mV, under 4kT/q = 137 mV
   at 125 C. With sreg's own ib_r and the data-mode rail loads (datasheet, run A) V_rn is 598 mV. Not
   attempted: more Vds in the bias chain lifts the ib_r pin, already 0.447 V at ss_cold code 15.
-- Open: the pull-up loop at idle lost phase margin with the higher nominal V_s and the replica ratios
+- The pull-up loop at idle lost phase margin with the higher nominal V_s and the replica ratios
   (rreg_loop, ff_cold: 16.9 deg and 11.1 dB of peaking, from 27 deg; 23.2 deg with the old V_s and the new
-  ratios; tt 33.5 deg). C_c of 200 pF (P) and 50 pF (N) gives 28.6 / 41.3 deg at ff_cold but rreg's rdy
-  then stays low past 8 us at ss_cold (A's start-up slews vset across C_c); 160 / 40 pF gives 23.4 deg.
-  Next: more slew for the same gm (a degenerated input pair on a larger tail), or vset precharged near
-  its final value while en is low, then the larger C_c.
+  ratios; tt 33.5 deg). C_c of 200 pF (P) and 50 pF (N) alone gives 28.6 / 41.3 deg at ff_cold, but rreg's
+  rdy then stays low past 8 us at ss_cold: A slews vset across C_c with its 16 uA tail (160 / 40 pF: 23.4
+  deg). Fix: C_c 200 / 50 pF and a start-up boost on each vset, an ib_r copy switched on by the rdy
+  comparator that sees the rail low (dn above tn + w, dp above vs + w), off inside the window: margins
+  29..55 deg (P) and 41..83 deg (N) at idle, rreg rdy 0.79..1.25 us after en (was 2.9..4.9 us), DC figures
+  unchanged. Open: at ss_hot V_rn creeps 44 mV after rdy (4.8 us to 2 mV): near VDD the pull-down
+  replica's gain to its gate is small and the outer loop is slow; the replica itself is within 5 mV.
 - Open: a 1 mA load step droops the rails 16 mV at tt (goal 10 mV); 27 mV with 50 pF, 19 mV with 200 pF.
   Cause: the inner amplifier's weak-inversion pair gives little current for small errors and sees half
   the rail through a divider.
