@@ -352,21 +352,21 @@ module tx_seq (
         end
       end
 
-      // step both codes; a code past its limit ends training
+      // step both codes; a code at its limit ends training (trim_oor)
       StStep: begin
-        if (tu_sum > 8'sd15) begin
+        if (tu_sum >= 8'sd15) begin
           tu_d = 5'sd15;
           clip = 1'b1;
-        end else if (tu_sum < -8'sd16) begin
+        end else if (tu_sum <= -8'sd16) begin
           tu_d = 5'sb10000;
           clip = 1'b1;
         end else begin
           tu_d = tu_sum[4:0];
         end
-        if (td_sum > 8'sd15) begin
+        if (td_sum >= 8'sd15) begin
           td_d = 5'sd15;
           clip = 1'b1;
-        end else if (td_sum < -8'sd16) begin
+        end else if (td_sum <= -8'sd16) begin
           td_d = 5'sb10000;
           clip = 1'b1;
         end else begin
