@@ -4,11 +4,12 @@
 * the time from en until each rail stays within 2 mV of its final value (t_set_vrn_us, t_set_vrp_us, read as
 * the last time |rail - final| falls through 2 mV), and the rails at the end (vrn_end, vrp_end; compare rreg_dc.sp).
 * Rails loaded by the idle predrivers (no load); rdy into a 1-fin inverter.
-* gmin, gear and reltol 1e-4: with the defaults the run stalls when rdy switches (doc/failures.md)
+* error control down to the 0.15 fF nets: with the default chgtol one step spans a switching gate
+* and Newton diverges (doc/failures.md)
 .include header.spice
 .include cells.spice
 .param wscale=1
-.option abstol=1e-10 gmin=1e-11 method=gear reltol=1e-4
+.option method=gear abstol=1e-12 chgtol=1e-19 trtol=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven enx 0 pwl(0 0 200n 0 200.02n {vdd})

@@ -11,9 +11,9 @@
 .include header.spice
 .include cells.spice
 .param wscale=1
-* gmin 1e-11 S (10 pA at 1 V, far under the nA..uA bias), gear, reltol 1e-4: with the defaults the run stalls
-* where a switch gated by enb sees its drain move (doc/failures.md)
-.option abstol=1e-10 gmin=1e-11 method=gear reltol=1e-4
+* error control down to the 0.15 fF nets: with the default chgtol one step spans a switching gate
+* and Newton diverges (doc/failures.md)
+.option method=gear abstol=1e-12 chgtol=1e-19 trtol=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven enx 0 {vdd}
