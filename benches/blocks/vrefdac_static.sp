@@ -101,6 +101,8 @@ let dnl_lsb = vecmax(abs(steps/lsb - 1))
 let vs_v = vsv
 let ivs_a = $sivs
 
+print vs_v ivs_a frac0 frac_step step_v_max step_v_min inl_lsb dnl_lsb
+
 * full-scale settling to 1/4 lsb, from the code's 50 % at the pins
 foreach b 0 1 2 3 4 5 6 7
   alter vc$b dc = 0
@@ -110,11 +112,15 @@ let up = (time gt 1.01n)*(abs(v(out) - vout[255]) gt lsb/4)
 let t_last = vecmax(up*time)
 set tp = $curplot
 set sup = "$&t_last"
+let vend = v(out)[length(time) - 1]
+set send = "$&vend"
 setplot const
 let settle_s = $sup - 1.01n
 if $sup gt 6.5n
+  let v_end = $send
+  print v_end
   echo error: the dac output has not settled 5.5 ns after the code step
 end
-print vs_v ivs_a frac0 frac_step step_v_max step_v_min inl_lsb dnl_lsb settle_s
+print settle_s
 .endc
 .end
