@@ -3,14 +3,16 @@
 * floating nodes) is not found at ss_cold; 1.1 us disabled discharges V_s fully (198 Ohm x 200 pF = 40 ns).
 * Code 8, bench iref 60 uA (100 MOhm) and R_ext 5.00 kOhm, ib_r into a 16-fin diode NMOS, rdy into a kit inverter.
 * V_s is loaded by the driver holding a static outer symbol (1.3 mA at code 8: 198 Ohm), as when the sequencer
-* raises en_sreg. Step 50 ps maximum (a coarser step loses the solution at the en and rdy edges).
+* raises en_sreg. Step 2 ns maximum.
 * Prints the time from en to rdy high (50 % of VDD), the time for V_s to come within 1 % of its final value,
 * the overshoot, the final V_s and whether rdy stayed low before en.
-* Runs at tt and ss_hot; at ss_cold and ff_cold the transient aborts at an en edge (timestep too small, node iref).
 .include header.spice
 .include cells.spice
 .param wscale=1
 .option pivrel=0.1 gmin=1e-13 ; the default pivoting and gmin fail to find the operating point at ss_cold with this block
+* error control down to the 0.15 fF nets: with the default chgtol one step spans a switching gate
+* and Newton diverges (doc/failures.md)
+.option method=gear abstol=1e-12 chgtol=1e-19 trtol=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vlo lo 0 0
@@ -31,8 +33,7 @@ cref vref vss 2f
 nrr ibr ibr vss vss nmos_lvt l=20n nfin=4 m=4
 xr vss vdd rdy rdyb INVx1_ASAP7_75t_L
 rload vs vss {0.25/0.9565/1.3m}
-.tran 50p 3.2u 0 50p          ; 50 ps maximum step: with 1 ns steps the solver loses the operating point at the en
-*                               and rdy edges (timestep too small); 2 us after en covers the settling
+.tran 1n 3.2u 0 2n
 .control
 run
 meas tran vs_off max v(vs) from=1.1u to=1.19u

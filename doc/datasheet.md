@@ -58,10 +58,9 @@ V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2).
 
 ## Model bench: static levels, impedance, step response and block figures
 
-Runs: the `model` bench (benches/model.py) by hand. tt: `python3 benches/model.py --corner tt --folder
-build/runs/model/blocktable --table model/blocks_tt.toml` (the run that wrote the committed table);
-ss_hot: `--corner ss_hot --folder build/runs/model/ss_hot` (an earlier cut of rreg: V_rp 4-6 mV higher
-at tt than now). Every step ran at both. Transistor figures are from the schematic: the regulators'
+Runs: tt, `signoff sim signoff/pam4tx.toml model --corner tt` (sreg at V_s 294.5 mV, code 8); ss_hot,
+`python3 benches/model.py --corner ss_hot` by hand on the earlier sreg and rreg (V_s 264.7 mV, code 8).
+Every step ran at both. Transistor figures are from the schematic: the regulators'
 data-mode operating point at codes 0, 8, 15 (benches/lane.py's DC deck, .op); the driver (txdrv), pads,
 the channel at DC and the 100 Ohm receiver on those rails in one ramped static solve (benches/static.py),
 de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5 mV; the 0-to-3 step through the channel
@@ -72,33 +71,33 @@ table.
 
 | figure | tt | ss_hot | row |
 |---|---|---|---|
-| V_s, V_rp, V_rn at code 8 (mV) | 261.1, 457.5, 404.6 | 264.7, 500.1, 572.9 | |
-| swing at the receiver, code 8, static (mVppd) | 220.5 | 244.7 | swing, 225..275: not met at tt |
-| receiver levels, code 8 (mV) | +-110.26, +-36.29 | +-122.33, +-40.49 | |
-| RLM before trim, code 8 | 0.987 | 0.993 | rlm_pretrim |
-| zout pull-up, codes 0 / 8 / 15 (Ohm) | 52.7 / 50.7 / 49.7 | 51.0 / 51.0 / 51.1 | zout, 45..55 |
-| zout pull-down, codes 0 / 8 / 15 (Ohm) | 51.1 / 51.6 / 51.7 | 48.6 / 49.5 / 50.1 | zout, 45..55 |
-| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.563 / 0.542 | | |
+| V_s, V_rp, V_rn at code 8 (mV) | 294.5, 474.4, 415.0 | 264.7, 500.1, 572.9 | |
+| swing at the receiver, code 8, static (mVppd) | 239.7 | 244.7 | swing, 225..275 |
+| receiver levels, code 8 (mV) | +-119.87, +-39.41 | +-122.33, +-40.49 | |
+| RLM before trim, code 8 | 0.986 | 0.993 | rlm_pretrim |
+| zout pull-up, codes 0 / 8 / 15 (Ohm) | 53.7 / 51.0 / 49.9 | 51.0 / 51.0 / 51.1 | zout, 45..55 |
+| zout pull-down, codes 0 / 8 / 15 (Ohm) | 50.6 / 51.0 / 51.4 | 48.6 / 49.5 / 50.1 | zout, 45..55 |
+| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.613 / 0.588 | | |
 | DC channel (R_dc a line) against the ladder at DC | 0.0000 % | 0.0000 % | |
-| step at the receiver 1.6 ns after the inputs' step; static swing | 215.1; 220.5 mV | 238.5; 244.7 mV | |
-| start-up residue in the step record before the step arrives | 0.80 mV | 0.61 mV | |
+| step at the receiver 1.6 ns after the inputs' step; static swing | 233.8; 239.7 mV | 238.5; 244.7 mV | |
+| start-up residue in the step record before the step arrives | 0.96 mV | 0.61 mV | |
 | quarter-phase UI widths, mux41_edge (ps) | 78.21, 78.04 | 76.74, 79.51 | |
-| eyes by superposition of PRBS7, lower / middle / upper (model) | 38.3 / 34.4 / 35.0 mV | 43.5 / 40.6 / 39.3 mV | |
-| peak-distortion eyes (model) | 24.9 / 24.2 / 24.9 mV | 27.7 / 27.0 / 27.7 mV | |
-| eye width at 1e-12, worst eye (model, an estimate) | 0.366 UI | 0.382 UI | eye_width, >= 0.2 |
+| eyes by superposition of PRBS7, lower / middle / upper (model) | 41.8 / 37.8 / 38.5 mV | 43.5 / 40.6 / 39.3 mV | |
+| peak-distortion eyes (model) | 27.5 / 26.2 / 27.5 mV | 27.7 / 27.0 / 27.7 mV | |
+| eye width at 1e-12, worst eye (model, an estimate) | 0.406 UI | 0.382 UI | eye_width, >= 0.2 |
 | comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | 6.49 mV, 0.62 mV, 81.2 ps | |
 | DAC: output at code 0 / V_s, step / V_s (vrefdac_static) | 0.10004, 0.0031371 | 0.10123, 0.0031322 | |
-| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.06 us | 0.57 / 3.27 us | |
-| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.71 us; 0, 0 | 6.91 us; 0, 0 | train_time, <= 20 us |
-| RLM after trim, code 8, static (transistors) | 0.987 | 0.993 | rlm, >= 0.95 |
-| CPU seconds in all | 686 | 787 | budget 180 |
-| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 31, 79, 47, 58, 14 | 18, 66, 32, 47, 14 | |
-| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 25, 43, 61, 322 | 26, 172, 50, 355 | |
+| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.08 us | 0.57 / 3.27 us | |
+| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.72 us; 0, 0 | 6.91 us; 0, 0 | train_time, <= 20 us |
+| RLM after trim, code 8, static (transistors) | 0.986 | 0.993 | rlm, >= 0.95 |
+| CPU seconds in all | 588 | 787 | budget 180 |
+| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 19, 66, 35, 41, 14 | 18, 66, 32, 47, 14 | |
+| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 19, 31, 53, 304 | 26, 172, 50, 355 | |
 
-The swing at tt is 12 % under the ideal 0.9565 V_s (250 mVppd): with the rails that rreg's loops set
-for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher: at symbol 3 at tt, pad P's
-pull-up about 77 Ohm (its source follower runs near threshold there) and pad N's pull-down 47 Ohm, so
-the outer levels close in. The trim found nothing to move at tt and ss_hot: the inner levels sit 0.4-0.5
+The driver's static gain to the receiver is under the channel's 0.9565: with the rails that rreg's
+loops set for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher (on the earlier
+sreg at tt, at symbol 3: pad P's pull-up about 77 Ohm, its source follower near threshold there, and
+pad N's pull-down 47 Ohm), so the outer levels close in; sreg's nominal V_s now allows for it. The trim found nothing to move at tt and ss_hot: the inner levels sit 0.4-0.5
 mV inside their targets at the receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and
 ff_cold, where the regulators' operating point is not found at every code (doc/failures.md, 'Model bench').
 
@@ -214,7 +213,7 @@ one source through 100 Ohm) at the loads of run A, rdy into kit INVx1, 8 us at a
 from en's rise to each rdy's last rise, rdy high to the end. Run C: benches/blocks/rreg_dc.sp (rreg alone,
 ideal V_s and ib_r = V_s / R_ext, rails idle): dV/dI of the driver's unit leg at V_s/2 with rreg's rails,
 over 216. Run D: benches/blocks/sreg_dc.sp (sreg alone, V_s loaded by the inner symbol). Run F:
-benches/blocks/sreg_loop.sp; run G: benches/blocks/rreg_loop.sp (rails idle and at 1 mA). Run E: a static
+benches/blocks/sreg_loop.sp; run G: benches/blocks/rreg_loop.sp (rails idle and at 1 mA). Run H: benches/blocks/sreg_startup.sp. Run E: a static
 run of the committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver with V_s, V_rp, V_rn
 from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of them.
 
@@ -238,6 +237,7 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | | | | D |
 | static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
 | sreg loop: unity gain (MHz), phase margin (deg), code 8 | 121, 85 | 252, 76 | | | F |
+| sreg alone from en, outer-symbol load: en to rdy (us), V_s overshoot (%) | | | 0.74, 8.0 | 0.45, 9.2 | H |
 | rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 64 / 44, 0 / 2.5 | 83 / 43, 0 / 2.7 | 78 / 55, 0 / 0.6 | 41 / 29, 2.9 / 6.5 | G |
 | rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 55 | 75 / 68 | 51 / 49 | 50 / 52 | G |
 
