@@ -97,9 +97,10 @@ table.
 The driver's static gain to the receiver is under the channel's 0.9565: with the rails that rreg's
 loops set for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher (on the earlier
 sreg at tt, at symbol 3: pad P's pull-up about 77 Ohm, its source follower near threshold there, and
-pad N's pull-down 47 Ohm), so the outer levels close in; sreg's nominal V_s now allows for it. The trim found nothing to move at tt and ss_hot: the inner levels sit 0.4-0.5
-mV inside their targets at the receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and
-ff_cold, where the regulators' operating point is not found at every code (doc/failures.md, 'Model bench').
+pad N's pull-down 47 Ohm), so the outer levels close in; sreg's nominal V_s now allows for it. The
+trim found nothing to move at tt and ss_hot: the inner levels sit 0.3-0.6 mV inside their targets at the
+receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and ff_cold, where the regulators'
+operating point is not found at every code (doc/failures.md, 'Model bench').
 
 ## Blocks (schematic, block benches under benches/blocks/)
 
