@@ -58,9 +58,8 @@ V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2).
 
 ## Model bench: static levels, impedance, step response and block figures
 
-Runs: tt, `signoff sim signoff/pam4tx.toml model --corner tt` (sreg at V_s 294.5 mV, code 8); ss_hot,
-`python3 benches/model.py --corner ss_hot` by hand on the earlier sreg and rreg (V_s 264.7 mV, code 8).
-Every step ran at both. Transistor figures are from the schematic: the regulators'
+Runs: `signoff sim signoff/pam4tx.toml model --corner tt` and `... --corner ss_hot`; every step ran at
+both. Transistor figures are from the schematic: the regulators'
 data-mode operating point at codes 0, 8, 15 (benches/lane.py's DC deck, .op); the driver (txdrv), pads,
 the channel at DC and the 100 Ohm receiver on those rails in one ramped static solve (benches/static.py),
 de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5 mV; the 0-to-3 step through the channel
@@ -71,34 +70,34 @@ table.
 
 | figure | tt | ss_hot | row |
 |---|---|---|---|
-| V_s, V_rp, V_rn at code 8 (mV) | 294.5, 474.4, 415.0 | 264.7, 500.1, 572.9 | |
-| swing at the receiver, code 8, static (mVppd) | 239.7 | 244.7 | swing, 225..275 |
-| receiver levels, code 8 (mV) | +-119.87, +-39.41 | +-122.33, +-40.49 | |
-| RLM before trim, code 8 | 0.986 | 0.993 | rlm_pretrim |
-| zout pull-up, codes 0 / 8 / 15 (Ohm) | 53.7 / 51.0 / 49.9 | 51.0 / 51.0 / 51.1 | zout, 45..55 |
-| zout pull-down, codes 0 / 8 / 15 (Ohm) | 50.6 / 51.0 / 51.4 | 48.6 / 49.5 / 50.1 | zout, 45..55 |
-| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.613 / 0.588 | | |
+| V_s, V_rp, V_rn at code 8 (mV) | 294.5, 474.4, 415.0 | 295.8, 506.6, 594.4 | |
+| swing at the receiver, code 8, static (mVppd) | 239.7 | 264.6 | swing, 225..275 |
+| receiver levels, code 8 (mV) | +-119.87, +-39.41 | +-132.32, +-43.62 | |
+| RLM before trim, code 8 | 0.986 | 0.989 | rlm_pretrim |
+| zout pull-up, codes 0 / 8 / 15 (Ohm) | 53.7 / 51.0 / 49.9 | 53.7 / 53.0 / 52.8 | zout, 45..55 |
+| zout pull-down, codes 0 / 8 / 15 (Ohm) | 50.6 / 51.0 / 51.4 | 48.5 / 49.1 / 49.6 | zout, 45..55 |
+| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.613 / 0.588 | 0.690 / 0.641 | |
 | DC channel (R_dc a line) against the ladder at DC | 0.0000 % | 0.0000 % | |
-| step at the receiver 1.6 ns after the inputs' step; static swing | 233.8; 239.7 mV | 238.5; 244.7 mV | |
-| start-up residue in the step record before the step arrives | 0.96 mV | 0.61 mV | |
+| step at the receiver 1.6 ns after the inputs' step; static swing | 233.8; 239.7 mV | 258.1; 264.6 mV | |
+| start-up residue in the step record before the step arrives | 0.96 mV | 1.13 mV | |
 | quarter-phase UI widths, mux41_edge (ps) | 78.21, 78.04 | 76.74, 79.51 | |
-| eyes by superposition of PRBS7, lower / middle / upper (model) | 41.8 / 37.8 / 38.5 mV | 43.5 / 40.6 / 39.3 mV | |
-| peak-distortion eyes (model) | 27.5 / 26.2 / 27.5 mV | 27.7 / 27.0 / 27.7 mV | |
-| eye width at 1e-12, worst eye (model, an estimate) | 0.406 UI | 0.382 UI | eye_width, >= 0.2 |
-| comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | 6.49 mV, 0.62 mV, 81.2 ps | |
+| eyes by superposition of PRBS7, lower / middle / upper (model) | 41.8 / 37.8 / 38.5 mV | 47.6 / 44.1 / 42.8 mV | |
+| peak-distortion eyes (model) | 27.5 / 26.2 / 27.5 mV | 28.7 / 27.5 / 28.7 mV | |
+| eye width at 1e-12, worst eye (model, an estimate) | 0.406 UI | 0.360 UI | eye_width, >= 0.2 |
+| comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | -1.07 mV, 0.59 mV, 78.1 ps | |
 | DAC: output at code 0 / V_s, step / V_s (vrefdac_static) | 0.10004, 0.0031371 | 0.10123, 0.0031322 | |
-| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.08 us | 0.57 / 3.27 us | |
-| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.72 us; 0, 0 | 6.91 us; 0, 0 | train_time, <= 20 us |
-| RLM after trim, code 8, static (transistors) | 0.986 | 0.993 | rlm, >= 0.95 |
-| CPU seconds in all | 588 | 787 | budget 180 |
-| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 19, 66, 35, 41, 14 | 18, 66, 32, 47, 14 | |
-| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 19, 31, 53, 304 | 26, 172, 50, 355 | |
+| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.08 us | 0.61 / 3.23 us | |
+| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.72 us; 0, 0 | 6.88 us; 0, 0 | train_time, <= 20 us |
+| RLM after trim, code 8, static (transistors) | 0.986 | 0.989 | rlm, >= 0.95 |
+| CPU seconds in all | 588 | 580 | budget 180 |
+| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 19, 66, 35, 41, 14 | 12, 64, 33, 42, 18 | |
+| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 19, 31, 53, 304 | 22, 30, 49, 303 | |
 
 The driver's static gain to the receiver is under the channel's 0.9565: with the rails that rreg's
 loops set for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher (on the earlier
 sreg at tt, at symbol 3: pad P's pull-up about 77 Ohm, its source follower near threshold there, and
 pad N's pull-down 47 Ohm), so the outer levels close in; sreg's nominal V_s now allows for it. The
-trim found nothing to move at tt and ss_hot: the inner levels sit 0.3-0.6 mV inside their targets at the
+trim found nothing to move at tt and ss_hot: the inner levels sit 0.5-0.6 mV inside their targets at the
 receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and ff_cold, where the regulators'
 operating point is not found at every code (doc/failures.md, 'Model bench').
 
