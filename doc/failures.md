@@ -51,8 +51,11 @@ block; figures are from the schematic runs named.
   (benches/static.py) is kept as the fallback where an op fails.
 - Solver options against the eye heights (lane at tt, 127 symbols): a 2 ps largest step gives 45.4
   points a UI and 24.5 CPU-min (tt_a); 3 ps gives 32.7 points, 19.7 CPU-min, but eyes +0.2 / +1.9 / +1.6 %
-  (lower / middle / upper) against 2 ps: more than 1 %, not kept. KLU stopped at 0.27 ns ("timestep too
-  small" at a kit tie cell's internal node): not kept.
+  (lower / middle / upper) against 2 ps: more than 1 %, not kept. 2.5 ps (tt_s25 against tt_b, one
+  netlist): 37.5 points, 20.7 against 25.5 CPU-min, eyes +2.5 / +1.3 / +1.7 %: not kept either. KLU stopped
+  at 0.27 ns ("timestep too small" at a kit tie cell's internal node): not kept. Open: the lane costs
+  22-27 CPU-min a corner at 2 ps against the budget of 14 (doc/architecture.md); that the eyes still move
+  1-2 % from 2 to 2.5 ps says 2 ps is not converged either.
 
 ## Replica regulator (circuits/rreg.sp)
 
@@ -166,21 +169,22 @@ block; figures are from the schematic runs named.
   the channel's post-cursor closes it. Fix: the lane runs de-emphasis 1/24: 41.3 / 34.6 / 37.9 mV, 0 errors.
 - The lane's VDD current over the counted bits (2.1 mA) was below the sum of the block figures. Each
   supply group now has its own VDD pin and bench source (lane run tt_b): sreg 0.0403, rreg 0.0013, clocks
-  0.0035, data path 0.0155 pJ/b, summing to the total 0.0606 pJ/b. Cause: rreg draws 0.05-0.12 mA from
-  VDD while counting, against 0.82 mA in its data-mode DC run, and its rails drain at their loads' rate
-  (V_rp -3.5, V_rn -2.1 mV over the counted window, 400 pF each); V_s drifts -4.6 mV. The transient starts
-  with uic and .ic on every node of sreg and rreg, but a node held only by device capacitance does not
-  keep its .ic at t = 0 with the kit's OSDI BSIM-CMG: in the regulators alone, started the same way,
-  rreg's ib_r is 0.06 V at t = 0 (.ic 0.318 V), its bias line pb 0.69 V (0.41 V), vbc 0.67 V (0.30 V),
-  while the nets with explicit capacitors (the rails) keep theirs. rreg's bias restarts from there: its
-  current falls to 0.08 mA and is back to 0.6 mA only after 15 ns. Also fixed: the V_s load of the DC run
-  was the mean of two static symbols (1.74 mA), where the driver draws 1.43-1.50 mA in data mode; the
-  loads now come from a data-mode run of the driver on the regulators' rails, and the bench's nets at the
-  regulators' pins (iref, R_ext, enables, code) are set too. The energy row is the total plus the charge
-  the three bypasses give up (C x dV at VDD: 0.0086 pJ/b at tt, 0.0692 pJ/b in all). Open: the
-  regulators are not at their operating point while the lane counts, so rreg's bias (~0.5 mW) is missing
-  from the figure; a start that keeps device-held nodes (an operating point of the lane with the
-  regulators' nodes held, which ngspice did not find in 15 min before, or a longer settling) is needed.
+  0.0035, data path 0.0155 pJ/b, summing to the total 0.0606 pJ/b. rreg drew 0.05-0.12 mA from VDD while
+  counting, against 0.82 mA in its data-mode DC run, and its rails drained at their loads' rate (V_rp
+  -3.5, V_rn -2.1 mV over the counted window, 400 pF each). Cause: the transient starts with uic and .ic
+  on every node of sreg and rreg, and uic takes every node not listed, the supplies too, as 0 V when it
+  sets the capacitors' initial charge, so the capacitors to VDD in the regulators started wrong; nodes
+  held only by device capacitance do not keep their .ic at t = 0 with the kit's OSDI BSIM-CMG either (in
+  the regulators alone, rreg's ib_r starts at 0.06 V for 0.318, its bias line pb at 0.69 V for 0.41).
+  Fix: the supply nets and the bench's nets at the regulators' pins (iref, R_ext, enables, code) are set
+  too. Regulators alone: rreg's current dips to 0.08 mA and is back to 0.6 mA after 15 ns (without the
+  supplies set it decays to 0.05 mA). Lane at tt (run tt_c, sreg with V_s nominal 0.25/0.845 V): rreg 0.0162
+  pJ/b (0.59 mA), V_rp and V_rn drift -0.6 and -1.4 mV, total 0.0834 pJ/b, energy row 0.0878 pJ/b. Also
+  fixed: the DC run's V_s load was the mean of two static symbols (1.74 mA) where the driver draws
+  1.43-1.50 mA in data mode at tt; the loads now come from a data-mode run of the driver on the
+  regulators' rails. The energy row is the total plus the charge the three bypasses give up (C x dV at
+  VDD). Open: V_s still falls 4.1 mV over the counted window (sreg's slow loop recovering from the start),
+  and rreg is still ~0.2 mA under its DC current; a start that keeps the device-held nodes is needed.
 - The middle eye at ff_cold is 27.4 mV (lower 35.5, upper 32.6 mV; 0 errors in 254 bits; lane run
   ff_cold_b): the levels span 159 mVppd at the slicing phase against 177 at tt. Cause, as far as the
   block runs show: at ff_cold the pull-up leg runs near threshold at mid-level (46 Ohm with rreg's chord,
