@@ -19,23 +19,36 @@ count of bits simulated is given with each lane figure. No compliance with a sta
 | codes | swing[3:0] (nominal 8), trim_up[4:0], trim_dn[4:0] (two's complement, 0.46 % of the swing a step), de-emphasis[1:0] (n/24), idle |
 | output | 100 Ohm differential pads, 150 fF a side, into the project's channel (3.0 dB at 6.4 GHz) and a 100 Ohm receiver |
 
-## Lane at the typical corner (transistors, schematic)
+## Lane at the four corners (transistors, schematic)
 
-Run: the `lane` bench (benches/lane.py) at tt (0.70 V, 25 C) and, in CI's signoff run, at ss_hot (0.665 V, 125 C): swing code 8, trims at 0, de-emphasis 1/24 (the ss_hot column: de-emphasis off, an earlier CI run);
-36 symbols of warm-up, then 128 symbols (256 bits) of PRBS7 compared. Schematic; 256 bits prove no
-error rate.
+Runs: the `lane` bench (benches/lane.py), runs tt_b, ss_hot_b, ss_cold_b and ff_cold_b: swing code 8,
+trims at 0, de-emphasis 1/24, 2 ps largest step; 32 symbols of warm-up at the receiver, then 127 symbols
+(254 bits, one PRBS7 period) compared. sreg with its V_s nominal at 0.25/0.9565 V; the regulators start
+from their data-mode operating point with the supply nets not yet set at the start (doc/failures.md,
+Lane), so rreg's bias is missing from these energy figures. Schematic; 254 bits prove no error rate.
 
-| figure | tt | ss_hot (CI's run, de-emphasis off) |
-|---|---|---|
-| bit errors | 0 of 256 | 0 of 256 |
-| eye heights at each eye's centre phase, lower / middle / upper | 41.3 / 34.6 / 37.9 mV (de-emphasis off: 36.3 / 28.4 / 31.5) | 45.8 / 35.4 / 35.2 mV |
-| mean levels at the slicing phase, span (PRBS run; not the static swing) | 175.1 mVppd | 203.7 mVppd |
-| static swing at the receiver, code 8 (txdrv_levels, DC into the channel) | 243.2 mVppd | not run |
-| energy of the analog path (lane VDD and iref) | 0.061 pJ/b, 1.55 mW | 0.066 pJ/b, 1.68 mW |
-| worst hand-off margin (main and post lanes at the 4:1, retime flop inputs) | 0.83 UI | 0.74 UI |
-| worst mux84 input margin to the rising edge of sclk | 1.22 UI | 1.08 UI |
-| V_s: mean while counting, error before counting, ripple pk-pk | 262.3 mV, 2.4 mV, 1.4 % | 264.2 mV, 1.9 mV, 1.4 % |
-| V_s, V_rp, V_rn at the regulators' data-mode operating point (DC) | 258.0, 460.0, 404.0 mV | 261.9, 497.7, 572.6 mV |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| eyes at each centre phase, lower / middle / upper (mV) | 40.9 / 35.5 / 39.1 | 49.0 / 40.0 / 40.8 | 35.4 / 33.7 / 36.8 | 35.5 / 27.4 / 32.6 |
+| mean levels at the slicing phase, span (mVppd) | 176.9 | 193.1 | 175.9 | 159.2 |
+| energy: total (one VDD source, with iref) (pJ/b) | 0.0606 | 0.0668 | 0.0547 | 0.0617 |
+| energy by group: sreg + iref / rreg / clocks / data path (pJ/b) | 0.0403 / 0.0013 / 0.0035 / 0.0155 | 0.0470 / 0.0029 / 0.0031 / 0.0138 | 0.0390 / 0.0006 / 0.0028 / 0.0123 | 0.0379 / 0.0009 / 0.0043 / 0.0186 |
+| groups against the total (%) | -0.000 | -0.000 | +0.000 | -0.000 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | 0.0025 / 0.0038 / 0.0023 | 0.0020 / 0.0032 / 0.0027 | 0.0023 / 0.0040 / 0.0024 | 0.0024 / 0.0043 / 0.0023 |
+| energy row: total + bypass (pJ/b; mW) | 0.0692; 1.77 | 0.0748; 1.91 | 0.0634; 1.62 | 0.0708; 1.81 |
+| rail drift over the counted window, V_s / V_rp / V_rn (mV) | -4.6 / -3.5 / -2.1 | -3.5 / -2.8 / -2.4 | -3.9 / -3.5 / -2.1 | -4.7 / -4.2 / -2.2 |
+| data-mode loads from the driver run: V_s (mA) / V_rp / V_rn (uA) | 1.478 / 138 / 75 | 1.832 / 145 / 114 | 1.504 / 144 / 80 | 1.311 / 139 / 68 |
+| V_s, V_rp, V_rn at the regulators' operating point (mV) | 261.1, 462.2, 404.6 | 264.7, 492.5, 573.0 | 255.2, 504.4, 453.5 | 261.5, 442.6, 364.1 |
+| V_s mean while counting (mV) | 265.0 | 269.3 | 258.2 | 264.6 |
+| worst hand-off margin (UI) | 0.820 | 0.724 | 0.798 | 0.873 |
+| worst mux84 input margin to sclk (UI) | 1.224 | 1.078 | 1.211 | 1.303 |
+| CPU time of the bench's ngspice runs (min) | 25.5 | 22.7 | 25.5 | 26.6 |
+
+Run tt_c (tt, sreg's V_s nominal at 0.25/0.845 V, supply nets set at the start): 0 errors in 254 bits,
+eyes 44.8 / 40.6 / 44.6 mV, span 195.3 mVppd, V_s 298.6 mV while counting; energy total 0.0834 pJ/b (sreg
+0.0482, rreg 0.0162, clocks 0.0035, data path 0.0155), bypass 0.0022 / 0.0007 / 0.0015, energy row
+0.0878 pJ/b (2.25 mW); rails drift -4.1 / -0.6 / -1.4 mV; hand-off 0.820 UI; 22.4 CPU-min.
 
 ## Driver
 
