@@ -179,3 +179,10 @@ def test_a_run_of_an_uncommitted_deck_is_a_failed_result(tmp_path, monkeypatch):
     r = crossed.run_one("no_such_deck", crossed.crossings()["ff_hot_lv"], head=True)
     assert not r["ok"] and "not committed" in r["error"]
     assert crossed.load("no_such_deck", "ff_hot_lv", tmp_path)["ok"] is False
+
+
+def test_a_scaled_row_shows_its_budget_in_display_units():
+    step = crossed.Check("vrefdac", "d", "step_v", "step (mV)", high=1e-3, scale=1e3)
+    assert step.budget() == "<= 1"
+    assert crossed.judge(step, ok(step_v=0.0009))[0] == "pass"
+    assert crossed.judge(step, ok(step_v=0.002))[0] == "fail"

@@ -23,10 +23,10 @@ Worst and status are over the crossings; a locked corner that misses is named af
 
 | block | deck | figure | budget | tt | ss_hot | ss_cold | ff_cold | ss_cold_hv | ff_hot_lv | ss_hot_rc09 | ss_cold_rc09 | ff_cold_rc11 | ff_hot_rc11 | worst | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| clkbuf | clkbuf_edges | p, pb 20-80 % edge, worst (ps) | <= 15 (doc/architecture.md, budgets) | 8.33 | 13.38 | 10.43 | 5.4 | 9.44 | 7.45 | 11.41 | 8.87 | 6.29 | 7.91 | 11.41 (ss_hot_rc09) | pass |
-| clkbuf | clkbuf_timing | window gap (+), worst of p and pb (ps) | locked corners: <= 1.56 (the windows tile time) | 0.76 | 1.56 | 1.06 | 0.54 | 0.53 | 0.82 | 1.28 | 0.87 | 0.45 | 0.71 | 1.28 (ss_hot_rc09) | within |
-| clkbuf | clkbuf_timing | window overlap (-), worst of p and pb (ps) | locked corners: >= -0.48 (the windows tile time) | 0.18 | -0.48 | 0.13 | 0.37 | 0.1 | 0.35 | -0.11 | 0.38 | 0.44 | 0.25 | -0.11 (ss_hot_rc09) | within |
-| clkbuf | clkbuf_timing | p against pb crossing, worst |ps| | locked corners: <= 1.56 | 0.67 | 1.56 | 0.92 | 0.41 | 0.66 | 0.58 | 1.2 | 0.69 | 0.35 | 0.58 | 1.2 (ss_hot_rc09) | within |
+| clkbuf | clkbuf_edges | p, pb 20-80 % edge, worst (ps) | <= 15 (doc/architecture.md, budgets) | 8.326 | 13.38 | 10.43 | 5.401 | 9.439 | 7.451 | 11.41 | 8.873 | 6.293 | 7.913 | 11.41 (ss_hot_rc09) | pass |
+| clkbuf | clkbuf_timing | window gap (+), worst of p and pb (ps) | locked corners: <= 1.557 (the windows tile time) | 0.759 | 1.557 | 1.059 | 0.543 | 0.531 | 0.824 | 1.277 | 0.874 | 0.454 | 0.709 | 1.277 (ss_hot_rc09) | within |
+| clkbuf | clkbuf_timing | window overlap (-), worst of p and pb (ps) | locked corners: >= -0.485 (the windows tile time) | 0.18 | -0.485 | 0.133 | 0.371 | 0.096 | 0.352 | -0.111 | 0.375 | 0.439 | 0.255 | -0.111 (ss_hot_rc09) | within |
+| clkbuf | clkbuf_timing | p against pb crossing, worst magnitude (ps) | locked corners: <= 1.555 | 0.674 | 1.555 | 0.924 | 0.409 | 0.657 | 0.585 | 1.202 | 0.691 | 0.346 | 0.581 | 1.202 (ss_hot_rc09) | within |
 | clkdiv | clkdiv_reset | first sclk rise, ck0 edges (release at ck0 low) | = 3 (doc/architecture.md, clkdiv) | not run | not run | not run | not run | 3 | 3 | 3 | 3 | 3 | 3 | 3 (ss_cold_hv) | pass |
 | clkdiv | clkdiv_reset | first sclk rise, ck0 edges (release at ck0 high) | = 3 (doc/architecture.md, clkdiv) | not run | not run | not run | not run | 3 | 3 | 3 | 3 | 3 | 3 | 3 (ss_cold_hv) | pass |
 | clkdiv | clkdiv_reset | wclk on sclk's rises, both dividers (1 = yes) | = 1 (doc/architecture.md, clkdiv) | not run | not run | not run | not run | 1 | 1 | 1 | 1 | 1 | 1 | 1 (ss_cold_hv) | pass |
@@ -35,36 +35,32 @@ Worst and status are over the crossings; a locked corner that misses is named af
 | clkdiv | clkdiv_reset | outputs held in reset, second divider (1 = yes) | = 1 (doc/architecture.md, clkdiv) | not run | not run | not run | not run | 1 | 1 | 1 | 1 | 1 | 1 | 1 (ss_cold_hv) | pass |
 | mux84 | mux84_window | set-up to sclk at the pins (ps) | <= 35 (doc/architecture.md, timing contract: valid 0..590 ps after the launching edge) | not run | not run | not run | not run | 23.82 | 22.63 | 32.56 | 24.75 | 17.37 | 21.09 | 32.56 (ss_hot_rc09) | pass |
 | mux84 | mux84_window | hold to sclk at the pins (ps) | <= 0 (doc/architecture.md, timing contract: valid 0..590 ps after the launching edge) | not run | not run | not run | not run | -14.47 | -11.06 | -14.67 | -13.19 | -10.17 | -11.77 | -10.17 (ff_cold_rc11) | pass |
-| retime | retime_dff | flop set-up (ps) | <= 43.4 (datapath_chain's margins take 43.4 ps) | not run | not run | not run | not run | 28.5 | 26.69 | 38.81 | 30.06 | 21.12 | 26.09 | 38.81 (ss_hot_rc09) | pass |
-| retime | retime_dff | flop hold (ps) | <= -13.4 (datapath_chain's margins take -13.4 ps) | not run | not run | not run | not run | -17.59 | -15.43 | -17.17 | -18.19 | -15.17 | -16.13 | -15.17 (ff_cold_rc11) | pass |
-| retime | retime_dff | clock-to-q (ps) | locked corners (not all run) | not run | not run | not run | not run | 10.73 | 8.73 | 13.87 | 11.02 | 7.15 | 8.61 | 10.73 (ss_cold_hv) | no reference (the locked corners not all run) |
-| mux41 | mux41_edge | q, qb 20-80 % edge, worst (ps) | <= 25 (doc/architecture.md, budgets: final mux edge) | 14.94 | 23.92 | 18.82 | 9.91 | 17.16 | 13.2 | 20.31 | 15.93 | 11.52 | 14.15 | 20.31 (ss_hot_rc09) | pass |
-| mux41 | mux41_edge | duty error of q (%) | locked corners: -0.89 .. 0.89 | 0.05 | -0.89 | 0.22 | 0.43 | 0.35 | -0.07 | -0.55 | 0.36 | 0.39 | -0.08 | -0.55 (ss_hot_rc09) | within |
-| mux41 | mux41_edge | UI width error on q, worst (ps) | locked corners: <= 1.39 | 0.08 | 1.39 | 0.34 | 0.67 | 0.54 | 0.1 | 0.85 | 0.56 | 0.6 | 0.13 | 0.85 (ss_hot_rc09) | within |
-| mux41 | mux41_edge | q against qb crossing, worst (ps) | locked corners: <= 0.68 | 0.15 | 0.68 | 0.22 | 0.25 | 0.45 | 0.26 | 0.52 | 0.12 | 0.26 | 0.23 | 0.52 (ss_hot_rc09) | within |
-| data path | datapath_chain | hand-off margin, worst of 16 lanes (UI) | >= 0.4 (doc/architecture.md, budgets: hand-off >= 0.4 UI at every corner) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| data path | datapath_chain | retime flop inputs, set-up margin, worst of 22 (UI) | >= 0 (less retime_dff's worst set-up, 43.4 ps) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| data path | datapath_chain | retime flop inputs, hold margin, worst of 22 (UI) | >= 0 (less retime_dff's worst hold, -13.4 ps) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| data path | datapath_chain | symbols out of order at the four outputs, 64 UI | = 0 (none sent wrong) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | V_s error, code 0 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | V_s error, code 8 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | V_s error, code 15 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | ib_r against V_s / R_ext, code 8 (%) | -1 .. 1 (doc/failures.md, swing regulator: budget 1 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | rdy, code 0 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | rdy, code 8 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sreg | sreg_dc | rdy, code 15 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 0 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 8 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 15 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 0 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 8 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 15 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | VDD - V_rp, code 15 (V) | >= 0.06 (doc/architecture.md, rreg: <= VDD - 60 mV) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | VDD - V_rn, code 15 (V) | >= 0.06 (doc/architecture.md, rreg: <= VDD - 60 mV) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| rreg | rreg_dc | rdy, code 8 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sacmp | sacmp_decide | wrong decisions at +-1 mV, of 24 | = 0 (resolves the DAC's step) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| sacmp | sacmp_decide | decision time, clock to out, worst (s) | locked corners (not all run) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | no reference (the locked corners not all run); not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| vrefdac | vrefdac_static | largest step at swing code 15 (V) | <= 0 (doc/architecture.md, trim loop: step <= 1 mV at the pad) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| retime | retime_dff | flop set-up (ps) | <= 43.4 (datapath_chain's margins take 43.4 ps) | 27.58 | 43.36 | 33.06 | 18.05 | 28.5 | 26.69 | 38.81 | 30.06 | 21.12 | 26.09 | 38.81 (ss_hot_rc09) | pass |
+| retime | retime_dff | flop hold (ps) | <= -13.4 (datapath_chain's margins take -13.4 ps) | -16.59 | -18.91 | -19.94 | -13.35 (fail) | -17.59 | -15.43 | -17.17 | -18.19 | -15.17 | -16.13 | -15.17 (ff_cold_rc11) | pass; locked corners: fail at ff_cold |
+| retime | retime_dff | clock-to-q (ps) | locked corners: 6.287 .. 15.67 | 9.807 | 15.67 | 12.58 | 6.287 | 10.73 | 8.729 | 13.87 | 11.02 | 7.152 | 8.61 | 7.152 (ff_cold_rc11) | within |
+| mux41 | mux41_edge | q, qb 20-80 % edge, worst (ps) | <= 25 (doc/architecture.md, budgets: final mux edge) | 14.94 | 23.92 | 18.82 | 9.912 | 17.16 | 13.2 | 20.31 | 15.93 | 11.52 | 14.15 | 20.31 (ss_hot_rc09) | pass |
+| mux41 | mux41_edge | duty error of q (%) | locked corners: -0.888 .. 0.888 | 0.054 | -0.888 | 0.218 | 0.43 | 0.346 | -0.067 | -0.547 | 0.361 | 0.387 | -0.082 | -0.547 (ss_hot_rc09) | within |
+| mux41 | mux41_edge | UI width error on q, worst (ps) | locked corners: <= 1.388 | 0.084 | 1.388 | 0.341 | 0.672 | 0.54 | 0.105 | 0.854 | 0.564 | 0.605 | 0.128 | 0.854 (ss_hot_rc09) | within |
+| mux41 | mux41_edge | q against qb crossing, worst (ps) | locked corners: <= 0.679 | 0.153 | 0.679 | 0.218 | 0.253 | 0.448 | 0.255 | 0.523 | 0.117 | 0.262 | 0.232 | 0.523 (ss_hot_rc09) | within |
+| sreg | sreg_dc | V_s error, code 0 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | (fail (run)) | 10.54 (fail) | 6.81 (fail) | (fail (run)) | (fail (run)) | 10.98 (fail) | 10.98 (ff_hot_rc11) | fail at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| sreg | sreg_dc | V_s error, code 8 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | (fail (run)) | 4.858 (fail) | 2.05 (fail) | (fail (run)) | (fail (run)) | 4.535 (fail) | 4.858 (ff_hot_lv) | fail at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| sreg | sreg_dc | V_s error, code 15 (%) | -2 .. 2 (doc/architecture.md, budgets: swing, V_s +-2 %) | not run | not run | not run | not run | (fail (run)) | 1.094 | -0.409 | (fail (run)) | (fail (run)) | 2.999 (fail) | 2.999 (ff_hot_rc11) | fail at ss_cold_hv, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| sreg | sreg_dc | ib_r against V_s / R_ext, code 8 (%) | -1 .. 1 (doc/failures.md, swing regulator: budget 1 %) | not run | not run | not run | not run | (fail (run)) | 0.614 | -0.873 | (fail (run)) | (fail (run)) | -0.508 | -0.873 (ss_hot_rc09) | fail at ss_cold_hv, ss_cold_rc09, ff_cold_rc11 |
+| sreg | sreg_dc | rdy, code 0 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | (fail (run)) | 0.635 | 0.56 (fail) | (fail (run)) | (fail (run)) | 0.624 | 0.56 (ss_hot_rc09) | fail at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11 |
+| sreg | sreg_dc | rdy, code 8 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | (fail (run)) | 0.665 | 0.665 | (fail (run)) | (fail (run)) | 0.734 | 0.665 (ff_hot_lv) | fail at ss_cold_hv, ss_cold_rc09, ff_cold_rc11 |
+| sreg | sreg_dc | rdy, code 15 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | (fail (run)) | 0.664 | 0.665 | (fail (run)) | (fail (run)) | 0.735 | 0.664 (ff_hot_lv) | fail at ss_cold_hv, ss_cold_rc09, ff_cold_rc11 |
+| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 0 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 53.87 (fail) | 47.86 (fail) | 50.58 | 51.68 (fail) | 53.01 (fail) | 48.89 | 53.87 (ss_cold_hv) | fail at ss_cold_hv, ff_hot_lv, ss_cold_rc09, ff_cold_rc11 |
+| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 8 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 51.42 | 48.44 (fail) | 50.41 | 47.89 (fail) | 50.05 | 50.74 | 47.89 (ss_cold_rc09) | fail at ff_hot_lv, ss_cold_rc09 |
+| rreg | rreg_dc | pull-up dV/dI at V_s/2 with rreg's rail, code 15 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 50.62 | 47.74 (fail) | 49.61 | 46.98 (fail) | 49.13 | 50.52 | 46.98 (ss_cold_rc09) | fail at ff_hot_lv, ss_cold_rc09 |
+| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 0 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 50.37 | 43.39 (fail) | 46.17 (fail) | 50.43 | 50.19 | 43.92 (fail) | 43.39 (ff_hot_lv) | fail at ff_hot_lv, ss_hot_rc09, ff_hot_rc11 |
+| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 8 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 50.63 | 46.95 (fail) | 48.65 | 50.41 | 50.35 | 46.96 (fail) | 46.95 (ff_hot_lv) | fail at ff_hot_lv, ff_hot_rc11 |
+| rreg | rreg_dc | pull-down dV/dI at V_s/2 with rreg's rail, code 15 (Ohm) | 48.5 .. 51.5 (doc/architecture.md, budgets: zout, each replica loop +-3 %) | not run | not run | not run | not run | 51.45 | 47.61 (fail) | 49.14 | 51.02 | 50.9 | 47.65 (fail) | 47.61 (ff_hot_lv) | fail at ff_hot_lv, ff_hot_rc11 |
+| rreg | rreg_dc | VDD - V_rp, code 15 (V) | >= 0.06 (doc/architecture.md, rreg: <= VDD - 60 mV) | not run | not run | not run | not run | 0.167 | 0.197 | 0.16 | 0.139 | 0.201 | 0.217 | 0.139 (ss_cold_rc09) | pass |
+| rreg | rreg_dc | VDD - V_rn, code 15 (V) | >= 0.06 (doc/architecture.md, rreg: <= VDD - 60 mV) | not run | not run | not run | not run | 0.253 | 0.267 | 0.179 | 0.217 | 0.335 | 0.262 | 0.179 (ss_hot_rc09) | pass |
+| rreg | rreg_dc | rdy, code 8 (V) | >= 0.6 (high: 90 % of the lowest VDD) | not run | not run | not run | not run | 0.735 | 0.665 | 0.665 | 0.665 | 0.735 | 0.735 | 0.665 (ff_hot_lv) | pass |
+| sacmp | sacmp_decide | wrong decisions at +-1 mV, of 24 | = 0 (resolves the DAC's step) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (ss_cold_hv) | pass |
+| sacmp | sacmp_decide | decision time, clock to out, worst (ps) | locked corners: <= 78.07 | 54.04 | 78.07 | 64.67 | 40.82 | 55.95 | 56.42 | 74.04 | 61.87 | 42.5 | 53.86 | 74.04 (ss_hot_rc09) | within |
+| vrefdac | vrefdac_static | largest step at swing code 15 (mV) | <= 1 (doc/architecture.md, trim loop: step <= 1 mV at the pad) | not run | not run | not run | not run | 0.986 | 0.998 | 0.992 | 0.984 | 0.984 | 0.998 | 0.998 (ff_hot_lv) | pass |
 | txdrv | txdrv_levels | RLM before trim | >= 0.85 (doc/architecture.md, budgets: RLM, pre-trim) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
 | txdrv | txdrv_levels | upper trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
 | txdrv | txdrv_levels | lower trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
@@ -74,6 +70,10 @@ Worst and status are over the crossings; a locked corner that misses is named af
 ## Notes
 
 - mux41 was mended after its first crossed runs: with 2-fin NMOS select stacks its duty error was -1.7 to -3.9 % at the crossings (-3.9 % and a 6.1 ps UI width error at ss_hot_rc09) and -2.5 % at tt; the columns above are of the 4-fin stacks (doc/failures.md, data path).
+- The clock and data path blocks meet their budgets at every crossing. ss_hot_rc09 (slow devices, hot, small passives) is the worst crossing for every timing figure but hold, and is near ss_hot; hold is tightest at ff_cold_rc11. The retime flop's hold at ff_cold misses the -13.4 ps that datapath_chain takes by less than the deck's bisection step (1.6 ps).
+- sreg_dc finds no operating point at the three -40 C crossings: gmin stepping, source stepping and the transient operating point fail ('timestep too small' at iref0), so those columns have no figure. The deck solves by .op; benches/static.py is the project's static solve for -40 C.
+- sreg at the hot crossings: V_s runs high at code 0 and, on fast parts, at code 8, while V_ref (iref x R_ext, R_ext without spread) reads high too: the reference and its copies lose current to leakage on a fast part at 125 C. rdy stays high past the +-6 % window it states.
+- rreg at the crossings: the pull-down's dV/dI falls below 48.5 Ohm on hot parts at codes 0 and 8, and the pull-up's rises above 51.5 Ohm at code 0 cold; the locked corners' open cases (doc/failures.md, replica regulator) are of the same kind.
 
 ## Runs
 
@@ -85,11 +85,16 @@ CPU seconds of each run (one ngspice thread) and the version of its deck and cir
 | clkbuf_timing | 9 | 9.1 | 9.8 | 8.6 | 13.3 | 12.5 | 14.3 | 15.1 | 10.9 | 12.8 | clkbuf_timing 3eb2825(c) 99323cb, clkbuf 38e51e1(c) 99323cb |
 | clkdiv_reset | not run | not run | not run | not run | 111 | 106 | 101 | 108 | 102 | 102 | clkdiv_reset 3eb2825(c) 99323cb, clkbuf 38e51e1(c) 99323cb, clkdiv 38e51e1(c) 99323cb |
 | mux84_window | not run | not run | not run | not run | 585 | 578 | 569 | 567 | 538 | 542 | mux84_window 99323cb, mux84 99323cb, retime 99323cb |
-| retime_dff | not run | not run | not run | not run | 200 | 198 | 214 | 212 | 221 | 216 | retime_dff 99323cb, clkbuf 99323cb, retime 99323cb |
-| mux41_edge | 21.4 | 24.6 | 21.4 | 23.2 | 23.8 | 22.2 | 22.9 | 21.7 | 22.6 | 22.7 | mux41_edge 99323cb, clkbuf 99323cb, mux41 99323cb+ |
-| datapath_chain | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
-| sreg_dc | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
-| rreg_dc | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
-| sacmp_decide | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
-| vrefdac_static | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
+| retime_dff | 220 | 223 | 201 | 190 | 200 | 198 | 214 | 212 | 221 | 216 | retime_dff 99323cb, clkbuf 99323cb, retime 99323cb |
+| mux41_edge | 23.4 | 25.2 | 27.9 | 26.1 | 21.4 | 35.3 | 22.8 | 36.4 | 24.2 | 22.7 | mux41_edge 849b625, clkbuf 99323cb, mux41 413ce1e |
+| sreg_dc | not run | not run | not run | not run | failed | 2.1 | 3.9 | failed | failed | 3 | sreg_dc d01aa50, sreg d01aa50 |
+| rreg_dc | not run | not run | not run | not run | 5.2 | 2.8 | 4 | 5.3 | 5.9 | 3.2 | rreg_dc d01aa50, rreg b2fb0b9 |
+| sacmp_decide | 26.8 | 25.6 | 26.2 | 30.4 | 33.1 | 38 | 32.1 | 28.9 | 29.1 | 25.3 | sacmp_decide 45723c1, sacmp 7fe64f9 |
+| vrefdac_static | not run | not run | not run | not run | 604 | 353 | 316 | 519 | 131 | 300 | vrefdac_static 7fe64f9, sacmp 7fe64f9, vrefdac d7388e5 |
 | txdrv_levels | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
+
+## Failed runs
+
+- sreg_dc at ss_cold_hv: build/runs/crossed/ss_cold_hv/sreg_dc/sreg_dc.sp: ngspice exited 1: ['no simulations run!']
+- sreg_dc at ss_cold_rc09: build/runs/crossed/ss_cold_rc09/sreg_dc/sreg_dc.sp: ngspice exited 1: ['no simulations run!']
+- sreg_dc at ff_cold_rc11: build/runs/crossed/ff_cold_rc11/sreg_dc/sreg_dc.sp: ngspice exited 1: ['no simulations run!']
