@@ -4,7 +4,7 @@ Each run goes in build/runs/crossed/<crossing>/<deck>/ and leaves result.json (f
 the committed version of the deck and of every circuit it holds). --write turns the stored results
 into doc/crossed_corners.md: each figure against its budget at every crossing.
 
-    python3 benches/crossed.py --run [--decks D ...] [--crossings C ...] [--jobs 2]
+    python3 benches/crossed.py --run [--with-locked] [--decks D ...] [--crossings C ...] [--jobs 2]
     python3 benches/crossed.py --write doc/crossed_corners.md
 """
 import argparse
@@ -504,6 +504,8 @@ def main(argv=None):
     parser.add_argument("--decks", nargs="*", help="decks to run (default: every deck of the checks)")
     parser.add_argument("--crossings", nargs="*", help="crossings to run (default: all); a locked corner's name "
                         "runs it for comparison")
+    parser.add_argument("--with-locked", action="store_true",
+                        help="run the locked corners too (the reference rows take their figures)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--working-tree", action="store_true",
                         help="run the decks and circuits as they are in the working tree, not as committed")
@@ -514,7 +516,7 @@ def main(argv=None):
     try:
         table = crossings()
         every = {**locked(), **table}
-        names = args.crossings or list(table)
+        names = args.crossings or ((list(locked()) if args.with_locked else []) + list(table))
         unknown = [n for n in names if n not in every]
         if unknown:
             raise CrossedError(f"no crossing {', '.join(unknown)} in {CROSSINGS.name}")
