@@ -308,18 +308,19 @@ over their gain, at 130 mV; the StrongARM's own noise, divided by that gain, is 
 | DAC step / V_s (ideal 0.0031373) | 0.0031371 | 0.0031322 | 0.0031372 | 0.0031372 | vrefdac_static |
 | DAC step at V_s = 313.6 mV, largest / smallest (mV) | 0.985 / 0.975 | 0.992 / 0.700 | 0.985 / 0.983 | 0.984 / 0.983 | vrefdac_static |
 | DAC INL / DNL, endpoint line (LSB) | 0.014 / 0.009 | 0.50 / 0.29 | 0.0007 / 0.0011 | 0.0006 / 0.0010 | vrefdac_static |
-| DAC settling, code 0 to 255, to 1/4 LSB (ns) | 3.30 | 4.59 | 4.27 | 2.55 | vrefdac_static |
+| DAC settling, code 0 to 255, to 1/4 LSB (ns) | 3.30 | 4.35 | 4.27 | 2.55 | vrefdac_static |
 | DAC current from V_s at 313.6 mV (uA) | 9.84 | 8.95 | 8.95 | 10.93 | vrefdac_static |
-| CPU seconds: sacmp_offset, sacmp_decide, vrefdac_static | 22, 31, 355 | 20, 34, 349 | 31, 33, 327 | 24, 36, 141 | |
+| CPU seconds: sacmp_offset, sacmp_decide, vrefdac_static | 22, 31, 355 | 20, 34, 292 | 31, 33, 327 | 24, 36, 141 | |
 
 Offset over seeds 1-8 at tt (sacmp_seeds, 172 CPU-s), straight (mV): +1.10, -3.94, -2.65, -4.06, -3.12,
 +3.41, +2.77, -0.81; each swapped search gives the same value with the other sign within 0.03 mV. Sample
 sigma 3.01 mV (limit 4 mV), largest 4.06 mV. Each level +- 5 sigma (15 mV) stays inside the DAC's span:
 the tightest are the outer levels at swing code 0, 22 mV inside 0.1 and 0.9 V_s.
 
-The DAC runs at ss_hot and ss_cold loaded the DAC with an earlier sacmp (one preamplifier stage; the
-same ref input: the first stage's gate behind the same switches). vrefdac_static spends most of its time
-in 256 operating points, each needing gmin stepping (doc/failures.md). The DAC's INL at ss_hot (0.5 LSB,
+The DAC's ss_cold column is from a run with an earlier sacmp as its load (one preamplifier stage, the
+same ref input); with the final sacmp the ss_cold run fails: one of its 256 operating points has no
+solution (doc/failures.md). vrefdac_static spends most of its time in those operating points, each
+needing gmin stepping. The DAC's INL at ss_hot (0.5 LSB,
 smallest step 0.70 mV) is the off switches' leakage at 125 C into the
 tree's nodes; at the other corners the string's exact ratios show. vrefdac and sacmp together at tt,
 swing code 8: 35.7 uW from VDD and 8.2 uA x 261 mV = 2.1 uW from V_s (budget 100 uW). The 1-fin pad

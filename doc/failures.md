@@ -372,5 +372,7 @@ block; figures are from the schematic runs named.
   not converge in 1000 iterations; two kit-model inverters in a row alone need it, while the 510-switch
   tree with ideal bit drivers converges directly in 0.09 CPU-s). With sacmp as the load all 256 codes
   cost 125-355 CPU-s a corner (the two-stage sacmp's own nodes slow each gmin stepping), far over the
-  60 s aimed at. Open. The settling run after the operating points aborted at a code pin with a
+  60 s aimed at. At ss_cold with the final sacmp one of the 256 operating points has no solution at all
+  (dynamic gmin, true gmin and source stepping fail; 716 CPU-s), and the run fails. Open: a static sweep
+  by one ramped transient, as benches/static.py does, is the fix not yet made. The settling run after the operating points aborted at a code pin with a
   20 ps largest step: 5 ps kept.
