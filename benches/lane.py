@@ -258,6 +258,7 @@ def run_beside(folder, name, deck, what):
 
 REG_SETTLE_S = 3e-6               # the regulators' static solve: their slow loops settle within it
 REG_MAX_STEP_S = 100e-12
+REG_INNER_TOL_V = 5e-3             # inner nodes (gates of off switches creep by leakage): a start value only
 
 
 def regulators(folder, name, rails, loads, wscale, guess=None):
@@ -277,8 +278,10 @@ def regulators(folder, name, rails, loads, wscale, guess=None):
         names = [*REG_NETS, *REG_PINS, *(f"{x}.{n}" for sub_name, x in (("sreg", "xsreg"), ("rreg", "xrreg"))
                               for n in subckt_nodes(cells, sub_name))]
         try:
+            tol = {f"v({n})": REG_INNER_TOL_V for n in names if n not in REG_NETS}
             [state] = static.solve(folder, name + "_static", reg_body(rails, loads, wscale, True),
-                                   [f"v({n})" for n in names], states=[(REG_SETTLE_S, {})], max_step=REG_MAX_STEP_S)
+                                   [f"v({n})" for n in names], states=[(REG_SETTLE_S, {})], tol=tol,
+                                   max_step=REG_MAX_STEP_S)
         except ngrun.SpiceError as error2:
             fail(f"regulator operating point: {error2}")
         nodes = {n: state[f"v({n})"] for n in names}
