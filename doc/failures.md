@@ -48,7 +48,10 @@ block; figures are from the schematic runs named.
   symbols of PRBS7 on bench rails, the last 24 averaged.
 - The regulators' DC run at code 8 stalled at ss_cold and ff_cold (over 3 min in gmin stepping). Fix: code
   0 first (op converges), then code 8 with code 0's solution as .nodeset; the static solve
-  (benches/static.py) is kept as the fallback where an op fails.
+  (benches/static.py) is kept as the fallback where an op fails. With sreg as of runs ss_cold_c and
+  ff_cold_c the op failed again ("no simulations run", code 8 at ss_cold, code 0 at ff_cold), and the
+  3 us static solve stopped on its settling check at an off switch's gate (xsreg.ga0x, 13 -> 16 mV). Fix:
+  inner nodes are held to 5 mV of settling (a start value only), the nets to the driver to the solve's own.
 - Solver options against the eye heights (lane at tt, 127 symbols): a 2 ps largest step gives 45.4
   points a UI and 24.5 CPU-min (tt_a); 3 ps gives 32.7 points, 19.7 CPU-min, but eyes +0.2 / +1.9 / +1.6 %
   (lower / middle / upper) against 2 ps: more than 1 %, not kept. 2.5 ps (tt_s25 against tt_b, one
