@@ -761,7 +761,7 @@ def main():
     if run.problems:
         for p in run.problems:
             print(f"model: {p}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"model: {len(run.problems)} steps failed or not run; the first: {run.problems[0]}")
 
 
 if __name__ == "__main__":
