@@ -618,10 +618,10 @@ def ui_widths(folder, cells):
     return widths
 
 
-def link_model(t_s, step_v, widths, rx_levels):
+def link_model(t_s, step_v, widths, rx_levels, deemph=0):
     from model import eye
     try:
-        return eye.link(t_s, step_v, widths, rx_levels, 0, kind="step")
+        return eye.link(t_s, step_v, widths, rx_levels, deemph, kind="step")
     except Exception as error:         # the model's own input checks (MeasureError) and any slip in it
         raise BenchError(f"model: {type(error).__name__}: {error}") from None
 
@@ -631,6 +631,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
     parser.add_argument("--table", help="also write the block-figures table here (typical corner only)")
+    parser.add_argument("--deemph", type=int, default=0, choices=range(4),
+                        help="de-emphasis code of the model's eyes (the lane's, when the lane runs this bench)")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "model" / args.corner)
     if args.table and args.corner != "tt":
@@ -728,7 +730,7 @@ def main():
 
     # g. the model and training
     if step and widths and rx8:
-        result = run("model", link_model, t_step, s_step, widths, rx8)
+        result = run("model", link_model, t_step, s_step, widths, rx8, args.deemph)
         if result:
             for k, name in enumerate(("lower", "middle", "upper")):
                 say(f"eye_model_{name}_mv", result["eye_v"][k] * 1e3, ".2f")
