@@ -5,7 +5,7 @@ Signoff runs it as the command bench `model` ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 
 Steps at the corner:
  a. regulators: the data-mode operating point of sreg and rreg at swing codes 0, 8, 15 (benches/lane.py's
-    regulator DC deck at its data-mode loads, each code started from the last one's solution);
+    regulator DC deck at its data-mode loads, solved by benches/regop.py's temperature sweep);
  b. static levels: the driver (txdrv), pads, channel at DC and the 100 Ohm receiver on those rails, symbols
     0..3 at trims 0, symbols 1 and 2 with trim_up and trim_dn moved; all three codes in one static solve;
  c. zout: pad P forced at V_s/2 +- 5 mV, the side pulling up (symbol 3) and down (symbol 0), each code;
@@ -40,6 +40,7 @@ sys.path.insert(0, str(BENCHES.parent))      # ahead of benches/: `model` is the
 from model import levels   # noqa: E402  (before lane, which puts benches/ first again)
 import ngrun           # noqa: E402
 import static          # noqa: E402
+import regop           # noqa: E402
 import lane            # noqa: E402
 
 ROOT = ngrun.ROOT
@@ -63,7 +64,6 @@ BLOCK_DECKS = {                    # deck: figures it must print
     "reg_settle": ("t_vs_rdy_s", "t_vr_rdy_s"),
     "sacmp_offset": ("offset_v",),
     "sacmp_decide": ("t_decide_s", "noise_v"),
-    "vrefdac_static": ("frac0", "frac_step"),
 }
 TXDRV_INPUTS = ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb", *(f"tu{k}" for k in range(5)),
                 *(f"td{k}" for k in range(5)), "de0", "de1", "idle")
@@ -180,30 +180,23 @@ def rail_values(rails):
 
 # a. regulators
 
-def regulator_op(folder, code, loads, guess=None):
+def regulator_op(folder, code, loads):
     """sreg and rreg at one code, each rail loaded by a resistor drawing loads[rail] at lane.RAILS_V[rail]:
-    benches/lane.py's regulator DC deck, with guess ({node: volts}, another code's solution) as .nodeset.
-    Returns ({'vs', 'vrp', 'vrn'} in volts, {node: volts} of sreg and rreg)."""
+    benches/lane.py's regulator DC deck, solved by a DC temperature sweep from 25 C to the corner's
+    (benches/regop.py). Returns ({'vs', 'vrp', 'vrn'} in volts, {node: volts} of sreg and rreg)."""
     saved = lane.SWING_CODE
     lane.SWING_CODE = code
     try:
         deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
     finally:
         lane.SWING_CODE = saved
-    if guess:
-        deck = deck.replace(".control", "".join(f".nodeset v({n})={v:.6g}\n" for n, v in guess.items()) + ".control", 1)
-    sub = folder / f"reg_c{code}"
-    sub.mkdir(parents=True, exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
     try:
-        text, _ = ngrun.run(deck, sub)
+        nodes = regop.solve(folder, f"reg_c{code}", deck, regop.temperature(folder))
     except ngrun.SpiceError as error:
         raise BenchError(f"regulators at code {code}: {error}") from None
-    nodes = lane.op_nodes(text, ("xsreg.", "xrreg.", *lane.REG_NETS))
     missing = [n for n in lane.REG_RAILS if n not in nodes]
     if missing:
-        raise BenchError(f"regulators at code {code}: the run printed no {', '.join(missing)}")
+        raise BenchError(f"regulators at code {code}: the sweep wrote no {', '.join(missing)}")
     return {n: nodes[n] for n in lane.REG_RAILS}, nodes
 
 
@@ -549,8 +542,23 @@ def train(folder, table_path):
         if key not in result:
             raise BenchError(f"training: {out.name} has no {key}")
     if not result["trained"]:
-        raise BenchError(f"training did not finish: {result}")
+        result["train_us"] = train_limit_us()
     return result
+
+
+def train_limit_us():
+    """The simulated time the logic's training bench waits for trained before it gives up: the time
+    reported for a training that did not finish (it fails the train_time row)."""
+    path = ROOT / "benches" / "logic" / "test_tx_digital.py"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"training: can't read {path}: {error}") from None
+    limit = re.search(r"(?m)^TRAIN_LIMIT_US\s*=\s*([\d.]+)\s*$", text)
+    wait = re.search(r"wait_done\(dut, limit_us \+ ([\d.]+)\)", text)
+    if not (limit and wait):
+        raise BenchError(f"training: {path.name} no longer shows TRAIN_LIMIT_US and its wait")
+    return float(limit[1]) + float(wait[1])
 
 
 # the bench
@@ -579,20 +587,7 @@ class Steps:
 
 
 def regulators_all(folder):
-    """The three codes in order, each started from the last one's solution: at -40 C the regulators'
-    operating point at code 8 is found only from such a start."""
-    rails, guess = {}, None
-    for code in CODES:
-        try:
-            rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, guess)
-        except BenchError as first:
-            if guess is None:
-                raise
-            try:
-                rails[code], guess = regulator_op(folder, code, lane.FIRST_LOADS_A, None)
-            except BenchError as second:
-                raise BenchError(f"{first}; and with no start: {second}") from None
-    return rails
+    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A)[0] for code in CODES}
 
 
 def comparator_figures(folder, cells):
@@ -601,9 +596,60 @@ def comparator_figures(folder, cells):
     return {"offset_v": offset["offset_v"], "noise_v": decide["noise_v"], "t_decide_s": decide["t_decide_s"]}
 
 
+DAC_CODES = (0, 127, 128, 255)
+DAC_VS_V = 1.2 * 0.25 / 0.9565     # V_s of code 15, as vrefdac_static
+
+
+def dac_deck(code):
+    """vrefdac at one code on V_s (sreg's output resistance), its code pins from kit buffers fed by bench
+    sources through 1 kOhm, its output into sacmp's reference input (comparator in reset), as
+    vrefdac_static loads it: an op deck for benches/regop.py's temperature sweep."""
+    lines = [f"vrefdac at code {code}", ".include header.spice", ".include cells.spice", ".param wscale=1",
+             "vdd vdd 0 {vdd}", f"vvs vsrc 0 {DAC_VS_V:.6f}", "rvs vsrc vs 0.5", "cvs vs 0 {200p*cscale}", wire("vs")]
+    for k in range(DAC_BITS):
+        level = "{vdd}" if code >> k & 1 else "0"
+        lines += [f"v_c{k} s_c{k} 0 {level}", f"r_c{k} s_c{k} in_c{k} 1k",
+                  f"xb_c{k} 0 vdd in_c{k} code{k} BUFx2_ASAP7_75t_L", wire(f"in_c{k}"), wire(f"code{k}")]
+    lines += ["xd vs " + " ".join(f"code{k}" for k in range(DAC_BITS)) + " out vdd 0 vrefdac", wire("out"),
+              "vpad pad 0 0.13", "rpp pad padp 50", "rpn pad padn 50",
+              "xc padp padn out 0 0 0 cmpout vdd 0 sacmp", wire("cmpout"), ".control", "op", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_fractions(codes, v_out, v_s):
+    """frac0 and frac_step (vrefdac_static's: the line through codes 0 and 2**bits - 1, over V_s) from
+    the outputs at codes run; every code's output off that line by less than one lsb."""
+    top = 2 ** DAC_BITS - 1
+    by_code = {c: (v / vs) for c, v, vs in zip(codes, v_out, v_s)}
+    if 0 not in by_code or top not in by_code:
+        raise BenchError(f"dac: codes 0 and {top} are both needed, ran {sorted(by_code)}")
+    frac0, frac_step = by_code[0], (by_code[top] - by_code[0]) / top
+    if not frac_step > 0:
+        raise BenchError(f"dac: the output falls from code 0 to {top}")
+    for c, f in by_code.items():
+        if abs(f - frac0 - c * frac_step) > frac_step:
+            raise BenchError(f"dac: code {c} lies {(f - frac0) / frac_step - c:+.2f} lsb off the line")
+    return frac0, frac_step
+
+
 def dac_figures(folder, cells):
-    f = block_figures(folder, "vrefdac_static", cells)
-    return {"frac0": f["frac0"], "frac_step": f["frac_step"], "bits": DAC_BITS}
+    """frac0 and frac_step from the operating points at DAC_CODES."""
+    lacking = sorted({"BUFx2_ASAP7_75t_L", "vrefdac", "sacmp"} - set(cells))
+    if lacking:
+        raise BenchError(f"dac: the bench's cell list lacks {', '.join(lacking)}")
+    temp = regop.temperature(folder)
+    out, vs = [], []
+    for code in DAC_CODES:
+        try:
+            nodes = regop.solve(folder, f"dac_c{code}", dac_deck(code), temp)
+        except ngrun.SpiceError as error:
+            raise BenchError(f"dac at code {code}: {error}") from None
+        if "out" not in nodes or "vs" not in nodes:
+            raise BenchError(f"dac at code {code}: the sweep wrote no out or vs")
+        out.append(nodes["out"])
+        vs.append(nodes["vs"])
+    frac0, frac_step = dac_fractions(DAC_CODES, out, vs)
+    return {"frac0": frac0, "frac_step": frac_step, "bits": DAC_BITS}
 
 
 def regulator_times(folder, cells):
@@ -699,7 +745,7 @@ def main():
         print("# quarter-phase UI widths (mux41_edge): " + ", ".join(f"{w * 1e12:.2f}" for w in widths) + " ps")
     regs = run("reg_settle", regulator_times, folder, cells)
     comp = run("sacmp", comparator_figures, folder, cells)
-    dac = run("vrefdac_static", dac_figures, folder, cells)
+    dac = run("dac", dac_figures, folder, cells)
     if regs:
         say("t_vs_rdy_us", regs["t_vs_rdy_s"] * 1e6, ".3f")
         say("t_vr_rdy_us", regs["t_vr_rdy_s"] * 1e6, ".3f")
@@ -744,12 +790,20 @@ def main():
         say("train_us", trained["train_us"], ".3f")
         say("trim_up", trained["trim_up"], "d")
         say("trim_dn", trained["trim_dn"], "d")
+        for flag in ("trained", "trim_oor", "reg_timeout"):
+            say(flag, int(bool(trained[flag])), "d")
+        if not trained["trained"]:
+            print("# training did not finish: train_us is the logic's time limit; rlm with the codes it ended with")
 
     # h. static levels with the codes found
     if trained and rails:
         tu, td = int(trained["trim_up"]), int(trained["trim_dn"])
         cases = [(k, tu, td) for k, _, _ in SYMBOL_CASES]
-        after = run("static levels, trimmed", static_levels, folder, "trimmed", {NOMINAL: rails[NOMINAL]}, cases)
+        if rows and set(cases) <= set(LEVEL_CASES):
+            print("# the trim codes found are among the static states run: rlm from those")   # the same solve
+            after = {NOMINAL: [dict(zip(LEVEL_CASES, rows[NOMINAL]))[c] for c in cases]}
+        else:
+            after = run("static levels, trimmed", static_levels, folder, "trimmed", {NOMINAL: rails[NOMINAL]}, cases)
         if after:
             value = run("rlm", levels.rlm, [r["rx"] for r in by_symbol(after[NOMINAL], cases, tu, td)])
             if value is not None:

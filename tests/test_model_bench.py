@@ -131,12 +131,12 @@ def test_block_figures_fail_on_a_missing_figure(monkeypatch, tmp_path):
     (tmp_path / "header.spice").write_text("")
     (tmp_path / "cells.spice").write_text("")
     monkeypatch.setattr(mb, "adapted_deck", lambda name: "deck\n.end\n")
-    monkeypatch.setattr(mb.ngrun, "run", lambda deck, folder: ("log", {"frac0": 0.1}))
-    with pytest.raises(mb.BenchError, match="frac_step"):
-        mb.block_figures(tmp_path, "vrefdac_static", [])
+    monkeypatch.setattr(mb.ngrun, "run", lambda deck, folder: ("log", {"t_decide_s": 50e-12}))
+    with pytest.raises(mb.BenchError, match="noise_v"):
+        mb.block_figures(tmp_path, "sacmp_decide", [])
     monkeypatch.setattr(mb, "adapted_deck", lambda name: "xb a b c d BUFx12_ASAP7_75t_L\n")
     with pytest.raises(mb.BenchError, match="BUFx12"):
-        mb.block_figures(tmp_path, "vrefdac_static", ["BUFx2_ASAP7_75t_L"])
+        mb.block_figures(tmp_path, "sacmp_decide", ["BUFx2_ASAP7_75t_L"])
 
 
 def test_missing_block_deck_fails(monkeypatch, tmp_path):
@@ -165,9 +165,27 @@ def test_training_reads_its_json_and_fails_on_garbage(monkeypatch, tmp_path):
     fake_logic(tmp_path, "import sys\nsys.exit('no iverilog')\n")
     with pytest.raises(mb.BenchError, match="exited"):
         mb.train(run, tmp_path / "t.toml")
-    fake_logic(tmp_path, good.replace('"trained": True', '"trained": False'))
-    with pytest.raises(mb.BenchError, match="did not finish"):
+
+
+def test_training_that_does_not_finish_reports_the_time_limit(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+    fake_logic(tmp_path, 'import json, sys\nout = sys.argv[sys.argv.index("--json") + 1]\n'
+               'json.dump({"trim_up": 15, "trim_dn": -4, "train_us": 9.1, "trained": False, "trim_oor": True, '
+               '"reg_timeout": False}, open(out, "w"))\n')
+    (tmp_path / "benches" / "logic").mkdir()
+    bench = tmp_path / "benches" / "logic" / "test_tx_digital.py"
+    bench.write_text("TRAIN_LIMIT_US = 20.0\n\n    flags = await wait_done(dut, limit_us + 5)\n")
+    result = mb.train(run, tmp_path / "t.toml")
+    assert result["train_us"] == pytest.approx(25.0) and result["trim_up"] == 15 and result["trim_oor"]
+    bench.write_text("TRAIN_LIMIT_US = 20.0\n")
+    with pytest.raises(mb.BenchError, match="TRAIN_LIMIT_US"):
         mb.train(run, tmp_path / "t.toml")
+
+
+def test_train_limit_is_the_logics():
+    assert mb.train_limit_us() > 20.0
 
 
 def test_channel_rest_is_the_common_mode_level():
@@ -193,23 +211,60 @@ def test_static_step_follows_the_corner_temperature(tmp_path):
         mb.static_max_step(tmp_path)
 
 
-def test_regulators_retry_a_code_with_no_start(monkeypatch, tmp_path):
+def test_regulators_run_every_code_and_fail_on_one(monkeypatch, tmp_path):
     calls = []
 
-    def op(folder, code, loads, guess=None):
-        calls.append((code, guess is not None))
-        if code == 8 and guess is not None:
-            raise mb.BenchError("timestep too small")
+    def op(folder, code, loads):
+        calls.append(code)
         return {"vs": 0.1 + code / 100, "vrp": 0.4, "vrn": 0.4}, {"vs": 0.1 + code / 100}
 
     monkeypatch.setattr(mb, "regulator_op", op)
     rails = mb.regulators_all(tmp_path)
-    assert rails[15]["vs"] == pytest.approx(0.25)
-    assert calls == [(0, False), (8, True), (8, False), (15, True)]
+    assert rails[15]["vs"] == pytest.approx(0.25) and rails[0]["vs"] == pytest.approx(0.1)
+    assert calls == [0, 8, 15]
 
-    def never(folder, code, loads, guess=None):
-        raise mb.BenchError(f"code {code} fails")
+    def cold(folder, code, loads):
+        if code == 8:
+            raise mb.BenchError(f"code {code} fails")
+        return op(folder, code, loads)
 
-    monkeypatch.setattr(mb, "regulator_op", never)
-    with pytest.raises(mb.BenchError, match="code 0"):
+    monkeypatch.setattr(mb, "regulator_op", cold)
+    with pytest.raises(mb.BenchError, match="code 8"):
         mb.regulators_all(tmp_path)
+
+
+def test_regulator_op_reads_the_sweep_and_needs_every_rail(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text(".temp -40\n")
+    seen = {}
+
+    def solve(folder, name, deck, temp):
+        seen.update(name=name, temp=temp, deck=deck)
+        return {"vs": 0.29, "vrp": 0.47, "vrn": 0.41, "xsreg.a": 0.5}
+
+    monkeypatch.setattr(mb.regop, "solve", solve)
+    rails, nodes = mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A)
+    assert rails == {"vs": 0.29, "vrp": 0.47, "vrn": 0.41} and nodes["xsreg.a"] == 0.5
+    assert seen["temp"] == -40.0 and seen["name"] == "reg_c8" and "xsreg" in seen["deck"]
+    monkeypatch.setattr(mb.regop, "solve", lambda *a: {"vs": 0.29, "vrp": 0.47})
+    with pytest.raises(mb.BenchError, match="vrn"):
+        mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A)
+
+
+def test_dac_fractions_from_a_few_codes():
+    vs = 0.3
+    line = {c: vs * (0.1 + 0.8 * c / 256) for c in (0, 1, 127, 128, 254, 255)}
+    codes = list(line)
+    frac0, step = mb.dac_fractions(codes, [line[c] for c in codes], [vs] * len(codes))
+    assert frac0 == pytest.approx(0.1) and step == pytest.approx(0.8 / 256)
+    # the order of the run does not matter
+    frac0, step = mb.dac_fractions(codes[::-1], [line[c] for c in codes[::-1]], [vs] * len(codes))
+    assert step == pytest.approx(0.8 / 256)
+    # swapped ends: a falling output fails
+    with pytest.raises(mb.BenchError, match="falls"):
+        mb.dac_fractions([0, 255], [line[255], line[0]], [vs, vs])
+    # a code two lsb off the line fails
+    bad = {**line, 128: line[128] + 2 * vs * 0.8 / 256}
+    with pytest.raises(mb.BenchError, match="code 128"):
+        mb.dac_fractions(codes, [bad[c] for c in codes], [vs] * len(codes))
+    with pytest.raises(mb.BenchError, match="both needed"):
+        mb.dac_fractions([0, 128], [line[0], line[128]], [vs, vs])

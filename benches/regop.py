@@ -1,0 +1,113 @@
+"""The regulators' operating point by a DC temperature sweep.
+
+ngspice's op of sreg and rreg at their data-mode loads ends "timestep too small" at -40 C. The same deck
+solves when the operating point is found at 25 C and carried along a DC sweep of temperature to the
+corner's (5 C steps, each point started from the last); where op converges both give the same figures.
+The solution is the sweep's last point, read from its ascii raw file.
+
+    nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
+"""
+import re
+import shutil
+from pathlib import Path
+
+import ngrun
+
+T_START_C = 25.0
+T_STEP_C = 5.0
+RAW = "reg.raw"
+
+
+class RegopError(ngrun.SpiceError):
+    """A sweep that failed, or a raw file that is missing or garbled."""
+
+
+def temperature(folder):
+    """The corner's temperature: the .temp line of folder/header.spice (signoff's header under signoff)."""
+    path = Path(folder) / "header.spice"
+    try:
+        found = re.search(r"(?im)^\.temp\s+([-+\d.eE]+)\s*$", path.read_text())
+    except OSError as error:
+        raise RegopError(f"regop: can't read {path}: {error}") from None
+    if not found:
+        raise RegopError(f"regop: {path} sets no .temp")
+    return float(found[1])
+
+
+def sweep_control(temp):
+    step = T_STEP_C if temp >= T_START_C else -T_STEP_C
+    return [".control", f"dc temp {T_START_C:g} {temp:g} {step:g}", "set filetype=ascii", f"write {RAW}", ".endc"]
+
+
+def sweep_deck(deck_text, temp):
+    """deck_text with its .control block (op) replaced by the temperature sweep."""
+    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck_text)
+    if len(blocks) != 1:
+        raise RegopError(f"regop: the deck has {len(blocks)} .control blocks, expected one")
+    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp)), 1)
+
+
+def node_name(name):
+    """'v(xsreg.a)' or 'xsreg.a' -> 'xsreg.a'; a current ('i(v1)', 'v1#branch') keeps its form."""
+    found = re.fullmatch(r"v\((.*)\)", name)
+    return found[1] if found else name
+
+
+def read_raw(path, temp=None):
+    """{node: volts} at the last point of an ascii raw file; currents ('#branch', 'i(...)') and the sweep
+    variable are dropped. Fails on a missing, short or garbled file, or (temp given) a last point
+    that is not at temp."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RegopError(f"regop: can't read {path}: {error}") from None
+    head, sep, values = text.partition("\nValues:\n")
+    found = re.search(r"(?ms)^Variables:\s*\n(.*)\Z", head)
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not (sep and found and count and points):
+        raise RegopError(f"regop: {path} is not an ascii raw file")
+    names = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
+            raise RegopError(f"regop: {path}: bad variable line {line!r}")
+        names.append(node_name(words[1].lower()))
+    n, m = int(count[1]), int(points[1])
+    if len(names) != n or n < 2 or m < 1:
+        raise RegopError(f"regop: {path}: {len(names)} names for {n} variables, {m} points")
+    tokens = values.split()
+    if len(tokens) != (n + 1) * m:
+        raise RegopError(f"regop: {path}: {len(tokens)} words, expected {m} points of an index and {n} values")
+    numbers = []
+    for point in range(m):
+        words = tokens[point * (n + 1):(point + 1) * (n + 1)]
+        if words[0] != str(point):              # each point opens with its index
+            raise RegopError(f"regop: {path}: point {point} is out of order")
+        try:
+            numbers += [float(w) for w in words[1:]]
+        except ValueError:
+            raise RegopError(f"regop: {path}: point {point} holds a word that is not a number") from None
+    if len(numbers) != n * m:
+        raise RegopError(f"regop: {path}: {len(numbers)} values, expected {n} x {m}")
+    last = dict(zip(names, numbers[-n:]))
+    sweep = names[0]
+    if temp is not None and abs(last[sweep] - temp) > 1e-6:
+        raise RegopError(f"regop: {path}: the sweep ended at {last[sweep]:g} C, not {temp:g} C")
+    return {name: v for name, v in last.items() if "#" not in name and not name.startswith("i(") and name != sweep}
+
+
+def solve(folder, name, deck_text, temp):
+    """Run deck_text (an op deck) as the temperature sweep in folder/name, with folder's header.spice and
+    cells.spice; returns {node: volts} at temp."""
+    sub = Path(folder) / name
+    sub.mkdir(parents=True, exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        source = Path(folder) / f
+        if not source.exists():
+            raise RegopError(f"regop {name}: no {source}")
+        if source.resolve() != (sub / f).resolve():
+            shutil.copyfile(source, sub / f)
+    (sub / RAW).unlink(missing_ok=True)
+    ngrun.run(sweep_deck(deck_text, temp), sub)
+    return read_raw(sub / RAW, temp)

@@ -1,0 +1,64 @@
+"""Tests of the regulators' operating point by a temperature sweep (benches/regop.py)."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import regop  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def divider(temp):
+    r2 = 1e3 * (1 + 0.01 * (temp - 25))
+    return r2 / (1e3 + r2)
+
+
+def folder_at(tmp_path, temp):
+    (tmp_path / "header.spice").write_text(f"* corner\n.temp {temp}\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return tmp_path
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("temp", [-40.0, 125.0, 25.0])
+def test_sweep_ends_at_the_corner(tmp_path, temp):
+    folder = folder_at(tmp_path, temp)
+    assert regop.temperature(folder) == temp
+    nodes = regop.solve(folder, "div", (CASES / "regop_divider.sp").read_text(), temp)
+    assert nodes["b"] == pytest.approx(divider(temp), rel=1e-6)
+    assert nodes["a"] == pytest.approx(1.0)
+    assert not any(n.startswith("i(") or "#" in n or "sweep" in n for n in nodes)
+
+
+def test_sweep_replaces_op_and_steps_toward_the_corner():
+    deck = (CASES / "regop_divider.sp").read_text()
+    cold = regop.sweep_deck(deck, -40)
+    assert "dc temp 25 -40 -5" in cold and "\nop\n" not in cold and "write reg.raw" in cold
+    assert "dc temp 25 125 5" in regop.sweep_deck(deck, 125)
+    with pytest.raises(regop.RegopError, match="control"):
+        regop.sweep_deck(deck.replace(".control", "").replace(".endc", ""), -40)
+
+
+def test_last_point_is_read(tmp_path):
+    text = (CASES / "regop_short.raw").read_text() + "\t4.800000000000000e-01\n"
+    (tmp_path / "ok.raw").write_text(text)
+    assert regop.read_raw(tmp_path / "ok.raw") == {"a": 1.0, "b": 0.48}
+    assert regop.read_raw(tmp_path / "ok.raw", 20.0)["b"] == 0.48
+    with pytest.raises(regop.RegopError, match="not 25"):
+        regop.read_raw(tmp_path / "ok.raw", 25.0)
+
+
+@pytest.mark.parametrize("name", ["regop_garbled.raw", "regop_short.raw", "absent.raw"])
+def test_bad_raw_fails(name):
+    with pytest.raises(regop.RegopError):
+        regop.read_raw(CASES / name)
+
+
+def test_missing_temperature_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* corner\n.param vdd=0.7\n")
+    with pytest.raises(regop.RegopError, match="no .temp"):
+        regop.temperature(tmp_path)
