@@ -4,6 +4,9 @@ Signoff runs it as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNO
 in $SIGNOFF_DIR); by hand, `python3 benches/lane.py --corner tt [--plot doc/plots/eye_tt.png]`.
 
 Steps:
+0. The model bench (benches/model.py) in a sub-folder at the same corner: the block runs, the model's eye
+   heights for this lane's pattern and de-emphasis, and the trim codes that the logic (tx_seq in Icarus)
+   finds on the model; the lane then runs with those codes.
 1. Data-mode operating point of the regulators: the regulators alone at first-guess loads give the
    rails; the driver alone (drvsel, drvin, predrivers, legs, pads, channel, receiver) then carries PRBS7
    at 12.8 GBd on bench rails held at those values, started from ramped supplies, and its mean currents
@@ -17,7 +20,8 @@ Steps:
    heights; energy per bit of the lane from one bench VDD source and of each supply group (sreg with
    iref, rreg, clocks, data path) from its own source, and the charge each regulated rail's bypass gave
    up over the counted window; hand-off margins of the main and post lanes, retime and mux84 inputs.
-   `cpu_s` is the CPU time of all ngspice runs of the bench.
+   `cpu_s` is the CPU time of all ngspice runs of the bench, the model bench's included;
+   `eye_error_pct` is the model's worst eye height against the transistors', in % of the transistors'.
 
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
 aborted ngspice run, or a result it can't read.
@@ -26,6 +30,7 @@ import argparse
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -50,7 +55,7 @@ WIRING = ["circuits/txdrv.sp", "circuits/tx_lane.sp", "circuits/channel.sp"]
 
 # The bench's settings, stated: codes, reference, receiver, run length.
 SWING_CODE = 8                     # nominal: 250 mVppd at the receiver (D5)
-TRIM_UP = TRIM_DN = 0              # mid-scale
+TRIM_UP = TRIM_DN = 0              # until the logic's codes are known (step 0)
 DEEMPH = 1                         # de-emphasis 1/24 of the driver: opens the middle eye from 28.4 to 34.6 mV at tt
 IREF_A = 60e-6
 REXT_OHM = 5.00e3
@@ -492,7 +497,40 @@ def read_columns(path, probes):
     return columns
 
 
+MODEL_BENCH = ROOT / "benches" / "model.py"
+MODEL_FIGURES = ("trim_up", "trim_dn", "train_us", "eye_model_lower_mv", "eye_model_middle_mv", "eye_model_upper_mv")
+
+
+def model_run(folder, corner, deemph):
+    """The model bench in folder/model at this corner, its model eyes at the lane's de-emphasis: its
+    figures {name: value}; fails if it fails or lacks a figure the lane uses."""
+    sub = folder / "model"
+    sub.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, str(MODEL_BENCH), "--corner", corner, "--folder", str(sub),
+                           "--deemph", str(deemph)], cwd=ROOT, capture_output=True, text=True)
+    (sub / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"model bench: exited {done.returncode}: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    figures = ngrun.values(done.stdout)
+    lacking = [n for n in MODEL_FIGURES if n not in figures]
+    if lacking:
+        fail(f"model bench: printed no {', '.join(lacking)}")
+    return figures
+
+
+def eye_error_pct(model_v, lane_v):
+    """Worst of the three eyes' |model - transistors| / transistors, in %."""
+    model_v, lane_v = np.asarray(model_v, float), np.asarray(lane_v, float)
+    if model_v.shape != (3,) or lane_v.shape != (3,) or not np.all(np.isfinite(model_v)) \
+            or not np.all(np.isfinite(lane_v)):
+        raise rx.MeasureError("eye error: three finite eye heights each are needed")
+    if np.any(lane_v <= 0):
+        raise rx.MeasureError("eye error: a transistor eye is closed; the model can't be compared with it")
+    return float(np.max(np.abs(model_v - lane_v) / lane_v) * 100)
+
+
 def main():
+    global TRIM_UP, TRIM_DN
     args = bench_corner()
     corner = ngrun.corner(args.corner) if not os.environ.get("SIGNOFF_CORNER") else None
     vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else corner["vdd"]
@@ -509,6 +547,15 @@ def main():
     cscale = header_param(folder / "header.spice", "cscale")
     bypass = {n: bypass_farads((folder / "cells.spice").read_text(), sub, n, cscale)
               for sub, n in (("sreg", "vs"), ("rreg", "vrp"), ("rreg", "vrn"))}
+
+    # 0. the model bench: block runs, the model's eyes, the trim codes the logic finds
+    model = model_run(folder, args.corner, DEEMPH)
+    TRIM_UP, TRIM_DN = int(model["trim_up"]), int(model["trim_dn"])
+    if not (-16 <= TRIM_UP <= 15 and -16 <= TRIM_DN <= 15):
+        fail(f"model bench: trim codes {TRIM_UP}, {TRIM_DN} are out of -16..15")
+    print(f"trim_up_code = {TRIM_UP}")
+    print(f"trim_dn_code = {TRIM_DN}")
+    print(f"model_train_us = {model['train_us']:.3f}")
 
     # 1. the regulators' data-mode operating point
     loads, ics = regulator_op(folder, args.wscale, options, vdd)
@@ -548,6 +595,8 @@ def main():
         thresholds = (means[:-1] + means[1:]) / 2
         decided = rx.slice_levels(samples[:, p_slice], thresholds)
         errors, bits = rx.bit_errors(decided, sent)
+        model_eyes = [model[f"eye_model_{k}_mv"] * 1e-3 for k in ("lower", "middle", "upper")]
+        eye_error = eye_error_pct(model_eyes, heights)
         n_bits = 2 * COUNT_SYMBOLS
         e_iref = vdd * IREF_A * (t_count1 - t_count0) / n_bits
         e_total = rx.energy_per_bit(t, -col["i(vdd)"], vdd, t_count0, t_count1, n_bits) + e_iref
@@ -617,6 +666,9 @@ def main():
     print(f"eye_lower_mv = {heights[0]*1e3:.2f}")
     print(f"eye_middle_mv = {heights[1]*1e3:.2f}")
     print(f"eye_upper_mv = {heights[2]*1e3:.2f}")
+    for k, name in enumerate(("lower", "middle", "upper")):
+        print(f"model_eye_{name}_mv = {model_eyes[k]*1e3:.2f}")
+    print(f"eye_error_pct = {eye_error:.2f}")
     print(f"level_span_rx_mvppd = {(means[3] - means[0])*1e3:.2f}")   # mean levels at the slicing phase, PRBS run (not the static swing)
     for n in REG_RAILS:
         print(f"{n}_drift_mv = {drift[n]*1e3:.3f}")

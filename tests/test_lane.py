@@ -163,3 +163,32 @@ def test_lane_ics_names_and_supplies():
     assert ics["iref"] == pytest.approx(0.3) and ics["en_rreg"] == pytest.approx(0.7)     # bench nets stay top level
     for n in ("vdd", "vddb", "vdd_sreg", "vdd_rreg", "vdd_clk", "vdd_data"):
         assert ics[n] == pytest.approx(0.665)
+
+
+def test_eye_error_pct_takes_the_worst_eye_in_either_order():
+    lane_v = [0.040, 0.035, 0.038]
+    assert lane.eye_error_pct([0.040, 0.042, 0.038], lane_v) == pytest.approx(20.0)      # middle 7 mV high
+    assert lane.eye_error_pct([0.032, 0.035, 0.038], lane_v) == pytest.approx(20.0)      # lower 8 mV low
+    assert lane.eye_error_pct([0.038, 0.035, 0.040], [0.040, 0.035, 0.038]) == pytest.approx(5.263, rel=1e-3)
+    assert lane.eye_error_pct([0.040, 0.035, 0.038], [0.038, 0.035, 0.040]) == pytest.approx(5.263, rel=1e-3)
+    assert lane.eye_error_pct([0.080, 0.070, 0.076], lane_v) == pytest.approx(100.0)     # a factor of 2
+
+
+def test_eye_error_pct_fails_on_a_closed_or_garbled_eye():
+    with pytest.raises(lane.rx.MeasureError):
+        lane.eye_error_pct([0.04, 0.03, 0.03], [0.04, -0.001, 0.03])
+    with pytest.raises(lane.rx.MeasureError):
+        lane.eye_error_pct([0.04, 0.03], [0.04, 0.03, 0.03])
+    with pytest.raises(lane.rx.MeasureError):
+        lane.eye_error_pct([0.04, float("nan"), 0.03], [0.04, 0.03, 0.03])
+
+
+def test_model_run_fails_without_the_lanes_figures(monkeypatch, tmp_path):
+    class Done:
+        returncode, stdout, stderr = 0, "trim_up = 0\ntrim_dn = -1\n", ""
+    monkeypatch.setattr(lane.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(SystemExit, match="printed no train_us"):
+        lane.model_run(tmp_path, "tt", 1)
+    Done.returncode, Done.stderr = 1, "model: the regulators' operating point failed\n"
+    with pytest.raises(SystemExit, match="exited 1"):
+        lane.model_run(tmp_path, "tt", 1)
