@@ -149,6 +149,9 @@ NOTES = [
     "sreg at the hot crossings: V_s runs high at code 0 and, on fast parts, at code 8, while V_ref "
     "(iref x R_ext, R_ext without spread) reads high too: the reference and its copies lose current to "
     "leakage on a fast part at 125 C. rdy stays high past the +-6 % window it states.",
+    "txdrv_levels (33 operating points of the whole driver, pads and channel) took 14.7 CPU-minutes at "
+    "ff_hot_lv; at ss_cold_hv it was stopped after 25 CPU-minutes without a result, and the other four "
+    "crossings were not run in the time.",
     "rreg at the crossings: the pull-down's dV/dI falls below 48.5 Ohm on hot parts at codes 0 and 8, and the "
     "pull-up's rises above 51.5 Ohm at code 0 cold; the locked corners' open cases (doc/failures.md, replica "
     "regulator) are of the same kind.",

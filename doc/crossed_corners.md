@@ -61,11 +61,11 @@ Worst and status are over the crossings; a locked corner that misses is named af
 | sacmp | sacmp_decide | wrong decisions at +-1 mV, of 24 | = 0 (resolves the DAC's step) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (ss_cold_hv) | pass |
 | sacmp | sacmp_decide | decision time, clock to out, worst (ps) | locked corners: <= 78.07 | 54.04 | 78.07 | 64.67 | 40.82 | 55.95 | 56.42 | 74.04 | 61.87 | 42.5 | 53.86 | 74.04 (ss_hot_rc09) | within |
 | vrefdac | vrefdac_static | largest step at swing code 15 (mV) | <= 1 (doc/architecture.md, trim loop: step <= 1 mV at the pad) | not run | not run | not run | not run | 0.986 | 0.998 | 0.992 | 0.984 | 0.984 | 0.998 | 0.998 (ff_hot_lv) | pass |
-| txdrv | txdrv_levels | RLM before trim | >= 0.85 (doc/architecture.md, budgets: RLM, pre-trim) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| txdrv | txdrv_levels | upper trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| txdrv | txdrv_levels | lower trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| txdrv | txdrv_levels | upper trim range, up (%) | >= 6 (doc/architecture.md, driver: range >= +-6 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
-| txdrv | txdrv_levels | upper trim range, down (%) | <= -6 (doc/architecture.md, driver: range >= +-6 %) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | - | not run at ss_cold_hv, ff_hot_lv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| txdrv | txdrv_levels | RLM before trim | >= 0.85 (doc/architecture.md, budgets: RLM, pre-trim) | not run | not run | not run | not run | not run | 0.997 | not run | not run | not run | not run | 0.997 (ff_hot_lv) | not run at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| txdrv | txdrv_levels | upper trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | 0.462 | not run | not run | not run | not run | 0.462 (ff_hot_lv) | not run at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| txdrv | txdrv_levels | lower trim step (% of swing) | -0.5 .. 0.5 (doc/architecture.md, driver: steps <= 0.5 %) | not run | not run | not run | not run | not run | 0.462 | not run | not run | not run | not run | 0.462 (ff_hot_lv) | not run at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| txdrv | txdrv_levels | upper trim range, up (%) | >= 6 (doc/architecture.md, driver: range >= +-6 %) | not run | not run | not run | not run | not run | 6.933 | not run | not run | not run | not run | 6.933 (ff_hot_lv) | not run at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
+| txdrv | txdrv_levels | upper trim range, down (%) | <= -6 (doc/architecture.md, driver: range >= +-6 %) | not run | not run | not run | not run | not run | -7.388 | not run | not run | not run | not run | -7.388 (ff_hot_lv) | not run at ss_cold_hv, ss_hot_rc09, ss_cold_rc09, ff_cold_rc11, ff_hot_rc11 |
 
 ## Notes
 
@@ -73,6 +73,7 @@ Worst and status are over the crossings; a locked corner that misses is named af
 - The clock and data path blocks meet their budgets at every crossing. ss_hot_rc09 (slow devices, hot, small passives) is the worst crossing for every timing figure but hold, and is near ss_hot; hold is tightest at ff_cold_rc11. The retime flop's hold at ff_cold misses the -13.4 ps that datapath_chain takes by less than the deck's bisection step (1.6 ps).
 - sreg_dc finds no operating point at the three -40 C crossings: gmin stepping, source stepping and the transient operating point fail ('timestep too small' at iref0), so those columns have no figure. The deck solves by .op; benches/static.py is the project's static solve for -40 C.
 - sreg at the hot crossings: V_s runs high at code 0 and, on fast parts, at code 8, while V_ref (iref x R_ext, R_ext without spread) reads high too: the reference and its copies lose current to leakage on a fast part at 125 C. rdy stays high past the +-6 % window it states.
+- txdrv_levels (33 operating points of the whole driver, pads and channel) took 14.7 CPU-minutes at ff_hot_lv; at ss_cold_hv it was stopped after 25 CPU-minutes without a result, and the other four crossings were not run in the time.
 - rreg at the crossings: the pull-down's dV/dI falls below 48.5 Ohm on hot parts at codes 0 and 8, and the pull-up's rises above 51.5 Ohm at code 0 cold; the locked corners' open cases (doc/failures.md, replica regulator) are of the same kind.
 
 ## Runs
@@ -91,7 +92,7 @@ CPU seconds of each run (one ngspice thread) and the version of its deck and cir
 | rreg_dc | not run | not run | not run | not run | 5.2 | 2.8 | 4 | 5.3 | 5.9 | 3.2 | rreg_dc d01aa50, rreg b2fb0b9 |
 | sacmp_decide | 26.8 | 25.6 | 26.2 | 30.4 | 33.1 | 38 | 32.1 | 28.9 | 29.1 | 25.3 | sacmp_decide 45723c1, sacmp 7fe64f9 |
 | vrefdac_static | not run | not run | not run | not run | 604 | 353 | 316 | 519 | 131 | 300 | vrefdac_static 7fe64f9, sacmp 7fe64f9, vrefdac d7388e5 |
-| txdrv_levels | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |  |
+| txdrv_levels | not run | not run | not run | not run | not run | 882 | not run | not run | not run | not run | txdrv_levels 3eb2825, channel ebafef8, drv 6fa69a2, drvin 6fa69a2, drvsel 6fa69a2, pad 99323cb, predrv 6fa69a2, txdrv 6fa69a2 |
 
 ## Failed runs
 
