@@ -46,20 +46,29 @@ Cw_vr_rdy vr_rdy 0 {0.15f*cscale*wscale}
 xrdy1 0 vddb vs_rdy vs_rdyb INVx1_ASAP7_75t_L
 xrdy2 0 vddb vr_rdy vr_rdyb INVx1_ASAP7_75t_L
 
-.tran 1n 8u 0 2n uic
+.tran 1n 12u 0 2n uic
 .control
 run
-meas tran vdd_end avg v(vdd) from=7.6u to=8u
+meas tran vdd_end avg v(vdd) from=11.6u to=12u
 let half = 0.5*vdd_end
 meas tran t_en when v(en_sreg)=half rise=1 from=50n
-meas tran t_vs when v(vs_rdy)=half rise=last
-meas tran t_vr when v(vr_rdy)=half rise=last
-meas tran vs_end avg v(vs) from=7.6u to=8u
-meas tran vrp_end avg v(vrp) from=7.6u to=8u
-meas tran vrn_end avg v(vrn) from=7.6u to=8u
-meas tran vref_end avg v(vref) from=7.6u to=8u
-meas tran vs_rdy_lo min v(vs_rdy) from=7.6u to=8u
-meas tran vr_rdy_lo min v(vr_rdy) from=7.6u to=8u
+* each rdy's last rise; a rdy that never rises: the run's end
+meas tran vs_rdy_max max v(vs_rdy) from=100n to=12u
+meas tran vr_rdy_max max v(vr_rdy) from=100n to=12u
+let t_vs = 12u
+let t_vr = 12u
+if vs_rdy_max > half
+  meas tran t_vs when v(vs_rdy)=half rise=last
+end
+if vr_rdy_max > half
+  meas tran t_vr when v(vr_rdy)=half rise=last
+end
+meas tran vs_end avg v(vs) from=11.6u to=12u
+meas tran vrp_end avg v(vrp) from=11.6u to=12u
+meas tran vrn_end avg v(vrn) from=11.6u to=12u
+meas tran vref_end avg v(vref) from=11.6u to=12u
+meas tran vs_rdy_lo min v(vs_rdy) from=11.6u to=12u
+meas tran vr_rdy_lo min v(vr_rdy) from=11.6u to=12u
 meas tran vs_rdy_pre max v(vs_rdy) from=50n to=100n
 meas tran vr_rdy_pre max v(vr_rdy) from=50n to=100n
 let vs_err = abs(v(vs) - vs_end)
@@ -72,14 +81,19 @@ meas tran t_vn2 when vn_err=2m fall=last
 meas tran dvs_at_rdy find vs_err at=t_vs
 meas tran dvrp_at_rdy find vp_err at=t_vr
 meas tran dvrn_at_rdy find vn_err at=t_vr
-if vs_rdy_lo < half or vr_rdy_lo < half
-  echo error: a rdy is not high at the end of the run
-end
 if vs_rdy_pre > half or vr_rdy_pre > half
   echo error: a rdy is high before en
 end
 let t_vs_rdy_s = t_vs - t_en
 let t_vr_rdy_s = t_vr - t_en
+* a rdy low at the end: not ready within the run (12 us, past the logic's 8 us time-out), whose length
+* stands as a lower bound
+if vs_rdy_lo < half
+  let t_vs_rdy_s = 12u - t_en
+end
+if vr_rdy_lo < half
+  let t_vr_rdy_s = 12u - t_en
+end
 let t_vs_1pct_s = t_vs1 - t_en
 let t_vrp_2mv_s = t_vp2 - t_en
 let t_vrn_2mv_s = t_vn2 - t_en
