@@ -39,6 +39,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
 import rx     # noqa: E402
+import regop   # noqa: E402
 import static  # noqa: E402
 
 ROOT = ngrun.ROOT
@@ -193,14 +194,9 @@ def driver_tran_deck(rails, wscale, options):
     return "\n".join(lines) + "\n"
 
 
-def reg_body(rails, loads, wscale, ramped):
+def reg_body(rails, loads, wscale):
     """The regulators at their data-mode loads, each a resistor at its rail's voltage."""
-    if ramped:
-        head = [supplies(wscale)[0], static.ramp("vddb", "vddb", "{vdd}"), *supplies(wscale)[2:],
-                static.ramp("vdd", "vdd", "{vdd}"), *group_supplies()[1:]]
-    else:
-        head = [*supplies(wscale), *group_supplies()]
-    return [*head, *static_codes(),
+    return [*supplies(wscale), *group_supplies(), *static_codes(),
             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg 0 sreg",
             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
             *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS),
@@ -208,45 +204,15 @@ def reg_body(rails, loads, wscale, ramped):
 
 
 def reg_dc_deck(rails, loads, wscale, guess=None):
-    """A DC deck (op) of the regulators at their data-mode loads; guess ({node: volts}) as .nodeset."""
+    """A DC deck (op) of the regulators at their data-mode loads; guess ({node: volts}) as .nodeset.
+    benches/regop.py runs it as a temperature sweep."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
-             *reg_body(rails, loads, wscale, False), *(f".nodeset v({n})={v:.6g}" for n, v in (guess or {}).items()),
+             *reg_body(rails, loads, wscale), *(f".nodeset v({n})={v:.6g}" for n, v in (guess or {}).items()),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def subckt_nodes(cells, subckt):
-    """The local nodes of a subcircuit (every node of its devices and instances that is not a port)."""
-    block = re.search(rf"(?ms)^\.subckt\s+{subckt}\s(.*?)^\.ends", cells)
-    if not block:
-        fail(f"the netlist has no subcircuit {subckt}")
-    lines = re.sub(r"\n\+", " ", block[0]).splitlines()
-    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
-    nodes = set()
-    for line in lines[1:]:
-        words = [w for w in line.split(";")[0].split() if "=" not in w]
-        if not words or words[0].startswith("*"):
-            continue
-        kind = words[0][0].lower()
-        if kind in "rcl":
-            nodes.update(words[1:3])
-        elif kind in "nm":
-            nodes.update(words[1:5])
-        elif kind == "x":
-            nodes.update(words[1:-1])
-        elif kind in "vi":
-            nodes.update(words[1:3])
-    return sorted(n.lower() for n in nodes if n.lower() not in ports | {"0", "vss", "vdd"})
 REG_RAILS = ("vs", "vrp", "vrn")
-
-
-def op_nodes(text, prefixes):
-    """Node voltages 'name = value' of op's print all, for nodes under the instances named."""
-    nodes = {}
-    for name, value in re.findall(r"(?m)^\s*(?:v\()?([\w.#:]+)\)?\s*=\s*([-+\d.eE]+)\s*$", text):
-        if name.lower().startswith(prefixes) and "#" not in name:
-            nodes[name.lower()] = float(value)
-    return nodes
 
 
 def run_beside(folder, name, deck, what):
@@ -261,35 +227,14 @@ def run_beside(folder, name, deck, what):
         fail(f"{what}: {error}")
 
 
-REG_SETTLE_S = 3e-6               # the regulators' static solve: their slow loops settle within it
-REG_MAX_STEP_S = 100e-12
-REG_INNER_TOL_V = 5e-3             # inner nodes (gates of off switches creep by leakage): a start value only
-
-
-def regulators(folder, name, rails, loads, wscale, guess=None):
-    """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg (and
-    of the bench's nets at their pins). ngspice's op where it converges, from guess (.nodeset, another
-    solution) if given; else the project's static solve (a ramped transient)."""
-    sub = folder / name
-    sub.mkdir(exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
+def regulators(folder, name, rails, loads, wscale):
+    """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg (and of
+    the bench's nets at their pins), by benches/regop.py's temperature sweep from 25 C to the corner's
+    (ngspice's op of this deck fails at -40 C)."""
     try:
-        text, _ = ngrun.run(reg_dc_deck(rails, loads, wscale, guess), sub)
-        nodes = op_nodes(text, ("xsreg.", "xrreg.", *REG_NETS, *REG_PINS))
+        nodes = regop.solve(folder, name, reg_dc_deck(rails, loads, wscale), regop.temperature(folder))
     except ngrun.SpiceError as error:
-        print(f"# {name}: op failed ({str(error).splitlines()[0][-80:]}); static solve instead")
-        cells = (folder / "cells.spice").read_text()
-        names = [*REG_NETS, *REG_PINS, *(f"{x}.{n}" for sub_name, x in (("sreg", "xsreg"), ("rreg", "xrreg"))
-                              for n in subckt_nodes(cells, sub_name))]
-        try:
-            tol = {f"v({n})": REG_INNER_TOL_V for n in names if n not in REG_NETS}
-            [state] = static.solve(folder, name + "_static", reg_body(rails, loads, wscale, True),
-                                   [f"v({n})" for n in names], states=[(REG_SETTLE_S, {})], tol=tol,
-                                   max_step=REG_MAX_STEP_S)
-        except ngrun.SpiceError as error2:
-            fail(f"regulator operating point: {error2}")
-        nodes = {n: state[f"v({n})"] for n in names}
+        fail(f"regulator operating point: {error}")
     nodes = {n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS + REG_PINS}
     if not all(n in nodes for n in REG_NETS + REG_PINS):
         fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS + REG_PINS))
@@ -321,19 +266,12 @@ def driver_loads(folder, rails, wscale, options):
 
 
 def regulator_op(folder, wscale, options, vdd):
-    """The regulators' data-mode operating point: rails from first-guess loads (started from code 0's
-    solution, which ngspice's op finds at -40 C where code 8's alone it does not), the driver's data-mode
+    """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
     loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane)."""
-    global SWING_CODE
-    code, SWING_CODE = SWING_CODE, 0
-    try:
-        start = regulators(folder, "reg_c0", RAILS_V, FIRST_LOADS_A, wscale)
-    finally:
-        SWING_CODE = code
-    first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale, start)
+    first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale)
     rails = {n: first[n] for n in REG_RAILS}
     loads = driver_loads(folder, rails, wscale, options)
-    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, first), vdd)
+    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale), vdd)
 
 
 RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors

@@ -12,15 +12,6 @@ import ngrun   # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_op_nodes_reads_top_nets_and_instances():
-    text = "vs = 2.5951e-01\nvrp = 4.597e-01\nxsreg.ch = 5.39e-04\nxrreg.a#branch = 1e-3\nvdd = 7.0e-01\nv(ib_r) = 3.155e-01\n"
-    nodes = lane.op_nodes(text, ("xsreg.", "xrreg.", *lane.REG_NETS))
-    assert nodes["vs"] == pytest.approx(0.25951)        # not read as node 's'
-    assert nodes["vrp"] == pytest.approx(0.4597)
-    assert nodes["ib_r"] == pytest.approx(0.3155)
-    assert "xsreg.ch" in nodes and "xrreg.a#branch" not in nodes and "vdd" not in nodes
-
-
 def test_check_log_fails_an_aborted_run():
     with pytest.raises(ngrun.SpiceError):
         ngrun.check_log("Doing analysis at TEMP = 25\ndoAnalyses: TRAN:  Timestep too small; trouble with node x\n", "deck")
