@@ -330,6 +330,18 @@ block; figures are from the schematic runs named.
   twice the 5 ps run's cost).
 - Open: after rreg's latest change the regulators' operating point fails at ff_cold at code 0 and, with
   no start, at code 8 (98 CPU-s a failed attempt), so ss_cold and ff_cold print no transistor figure.
+  Fix: the operating point is found at 25 C and carried to the corner's temperature by a DC sweep of
+  temperature in 5 C steps (benches/regop.py); it solves at all four corners and codes 0, 8, 15 in 21-22
+  CPU-s for the three codes, and gives op's figures where op converges (tt, code 8: 294.53 / 474.37 /
+  414.98 mV for V_s / V_rp / V_rn, as before).
+- The DAC's figures came from vrefdac_static (256 operating points, gmin-stepped), about 300 CPU-s a
+  corner, and it failed at ss_cold. A ramped transient of the DAC with its codes stepped through kit
+  buffers (codes 0, 1, 127, 128, 255, 254) cost 103 CPU-s at a 5 ps largest step and did not settle to
+  50 uV after the 0-to-1 step in 2.5 ns; at 10, 20 or 50 ps it ended "timestep too small" at vs (0.5 Ohm
+  and 200 pF) on the first code step or the supplies' ramp. Fix: operating points at codes 0, 127, 128
+  and 255 by the same temperature sweep, 21-27 CPU-s; frac0 and frac_step agree with vrefdac_static to
+  2e-6 and 3e-6 relative at tt and ss_hot, and solve at ss_cold. vrefdac_static stays the DAC's full
+  INL/DNL deck outside the bench.
 - A static state of 0.3 ns after a symbol change left the V_s current moving at ss_cold and ss_hot (the
   predrivers take about 0.25 ns to settle cold; the V_s current keeps a 50 ps tail hot). Fix: 0.35 ns,
   and the V_s current (printed only) settles to 10 uA; the levels still settle to 0.3 mV.
