@@ -4,17 +4,32 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks. The design itself is doc/architecture.md; design failures
-met while building are in doc/failures.md; what is not met or not built is in signoff/pending.
+S1..S4 from the review of the first blocks, F1..F13 from the design failures met since, which a
+reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
+building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
+in signoff/pending.
 
 Severity: **high** when the failing case fails a binding row or stops the lane at some corner;
 **medium** when it moves a figure or the run time enough to fail a row under plausible conditions;
 **low** when it costs traceability or margin only.
 
 Status: **handled** (the named run shows it), **first cut** (built; the named run shows it at some
-corners or in part), **open** (not built or not fixed; the row or part stands in signoff/pending).
-All runs named are schematic runs (ngspice, the kit's BSIM-CMG models, estimated wire loads) unless a
-row says model.
+corners or in part), **open** (not built or not fixed; the row or part stands in signoff/pending),
+**to be confirmed by CI's run** (built, and the decisive run is CI's whole `signoff run` at the four
+corners, whose figures are entered here once it has run).
+
+Runs named below, all on the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
+with the kit's BSIM-CMG models) unless a row says model:
+
+- lane tt_c, ss_hot_c: benches/lane.py at tt and ss_hot, sreg's nominal V_s 295.8 mV, supply and
+  pin nets set at the start, trims 0 (before the lane ran the model bench and took its codes);
+- lane ss_cold_b, ff_cold_b: the same bench with sreg's earlier nominal (261.1 mV) and the supply
+  nets not yet set at the start;
+- model bench at tt, ss_hot, ss_cold: `signoff sim signoff/pam4tx.toml model --corner C` on the
+  current sreg and rreg, the regulators' operating point by benches/regop.py at ss_cold; ff_cold has
+  no completed model bench run on this version;
+- logic bench: `python3 benches/logic.py` on model/blocks_tt.toml (model), 13 cases;
+- block decks under benches/blocks/ and benches/crossed.py, named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +50,9 @@ row says model.
        from main lane k-1 on the same phase, each stable >= 0.4 UI around its window.
      - `lane` prints handoff_margin_ui over every main and post lane and retime input (row
        handoff_margin) and the PRBS rows; benches/blocks/datapath_chain.sp at the four corners.
-     - first cut: lane at tt 0 errors in 256 bits, hand-off 0.83 UI; CI's lane at ss_hot 0 errors,
-       0.74 UI; datapath_chain 0.95-0.97 UI and 0 order errors at all four corners (rerun with mux41's
-       4-fin select stacks, doc/datasheet.md); the lane at ss_cold and ff_cold prints no figure yet
-       (R2).
+     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt_c), 0 errors
+       and 0.724 UI (lane ss_hot_c), 0 errors and 0.798 / 0.873 UI (lane ss_cold_b, ff_cold_b);
+       datapath_chain 0.95-0.97 UI and 0 order errors at the four corners.
    * - D2
      - One pull-down replica set a single V_r: the pull-up, with ~125 mV less gate drive, moves with
        mobility and V_s (estimated 38-67 Ohm over corners and codes); the replica sat at 150 mV, not
@@ -47,10 +61,9 @@ row says model.
      - Two replica loops in rreg, V_rn for the pull-down gates and V_rp for the pull-up gates, each
        replica biased by a current copy scaled with the swing code.
      - `zout` row at codes 0, 8, 15, pull-up and pull-down, every corner (model bench);
-       benches/blocks/rreg_dc.sp meanwhile.
-     - first cut: the model bench by hand gives zout 49.0-51.7 Ohm at tt and 48.6-51.1 Ohm at ss_hot,
-       pull-up and pull-down, codes 0, 8, 15 (doc/datasheet.md); the model bench has no figure at ss_cold
-       and ff_cold yet (C2).
+       benches/blocks/rreg_dc.sp.
+     - to be confirmed by CI's run: zout 49.9-53.7 Ohm at tt, 48.5-53.7 at ss_hot, 51.1-54.5 at
+       ss_cold (model bench); rreg_dc at ff_cold 45.4-50.6 Ohm (rreg alone, ideal ib_r).
    * - D3
      - The trim search moved the driver's trim code, so a comparator offset of ~10 mV clipped one of
        the two searches: a wrong mean, trim_oor on a good part, RLM left near its pre-trim value.
@@ -59,9 +72,11 @@ row says model.
        0.1..0.9 V_s), straight and swapped, mean taken; offset sigma <= 4 mV keeps +-5 sigma in span.
      - logic bench cases with comparator offset +-25 mV; `rlm_mismatch` over 8 seeds; sacmp and
        vrefdac block decks.
-     - first cut: vrefdac, sacmp and the sequencer are built; the model bench by hand trained at ss_hot
-       with the swapped searches (RLM after trim 0.993); sacmp's offset over 8 seeds at tt has sigma
-       3.0 mV (sacmp decks); the mismatch bench stands in signoff/pending.
+     - first cut: logic bench cases offset_pos and offset_neg (+-25 mV) train to RLM 0.987 and
+       0.990 (model); sacmp's offset over seeds 1-8 at tt has sigma 3.01 mV (benches/sacmp_seeds.py);
+       the DAC's step <= 0.998 mV at V_s = 313.6 mV at the four corners and six crossings
+       (vrefdac_static, crossed corners), but 1.10 mV at the current code 15 (F13). Open:
+       `rlm_mismatch`, the mismatch bench is not built.
    * - D4
      - Trimming pad P against fixed taps is right only at exactly 50 Ohm and no DC loss (RLM 0.95 on a
        perfect part at 45 Ohm); one pass leaves 4/9 of level 2's error; de-emphasis left on during
@@ -72,20 +87,19 @@ row says model.
        cursor while training; retrain after a swing write.
      - logic bench cases (de-emphasis on at training, swing write, coupled levels); `rlm` at every
        corner.
-     - first cut: the sequencer forces the post group to the main cursor while training (rtl/tx_digital.sv)
-       and sets inner targets from the measured outer levels; the model bench by hand at ss_hot trained
-       to RLM 0.993 (trims 0, 0); no training figure at tt yet (doc/datasheet.md, model bench); the logic
-       bench's cases have no recorded run.
+     - to be confirmed by CI's run: logic bench cases deemph_forced, swing_writes_offset_pos and
+       _neg and late_regulators_four_passes pass (0 failed checks); `rlm` 0.986 at tt, 0.989 at
+       ss_hot, 0.984 at ss_cold (model bench); see F8.
    * - D5
      - Codes 0..15 spanning 150..300 mV put code 8 at about 226 mVppd at the receiver: the swing row
        (>= 225) fails with any error.
      - high
-     - Code 8 gives 250 mVppd at the receiver after the channel's DC gain; the codes span 0.6..1.2 x
-       nominal; the register resets to 8; benches state the code.
-     - `swing` row at code 8, every corner (model bench); benches/blocks/txdrv_levels.sp meanwhile.
-     - open: the model bench by hand gives 223.9 mVppd at tt (under 225) and 244.7 mVppd at ss_hot,
-       code 8, static: the driver's large-signal V/I at the outer levels is above 50 Ohm
-       (doc/datasheet.md, regulators, run C).
+     - Code 8 gives 250 mVppd at the receiver; the codes span 0.6..1.2 x nominal; the register resets
+       to 8; benches state the code.
+     - `swing` row at code 8, every corner (model bench).
+     - to be confirmed by CI's run: 239.7 mVppd at tt, 264.6 at ss_hot, 236.3 at ss_cold (model
+       bench), with sreg's nominal from the driver's measured static gain (F1); the register resets to
+       8 (logic bench, case nominal).
    * - D6
      - The divider's reset came from the logic it clocks: held in reset, wclk stops and nothing
        releases it; reg_timeout never fires. Benches that drive wclk themselves hide this.
@@ -94,10 +108,10 @@ row says model.
        a wclk-synchronised copy once the divider runs.
      - benches/blocks/clkdiv_reset.sp at every corner; the lane starts from rst_n; the logic bench's
        clock model stops during reset.
-     - first cut: clkdiv_reset gives sclk's first rise on the 3rd ck0 edge for both release phases at
-       all four corners (rerun at tt: build/runs/docs/clkdiv_reset_tt); the lane at tt starts from rst_n;
-       the logic bench's clock model starts three ck0 periods after release, as clkdiv; its rows
-       stand in signoff/pending.
+     - handled: clkdiv_reset gives sclk's first rise on the 3rd ck0 edge for both release phases at
+       the four corners and the six crossings (doc/crossed_corners.md); the lane starts from rst_n
+       (lane tt_c); the logic bench's clock model stops in reset, and its cases reset_mid_training
+       and regulator_never_ready (reg_timeout 8.004 us after release) pass, 0 unknown outputs.
    * - D7
      - A replica of about one fin, small mirrors and an unsized amplifier gave zout sigma ~6.5 % and
        more; one of 8 seeds outside +-10 % is likely; sreg's offset moved the swing 1:1 and no row held
@@ -106,78 +120,88 @@ row says model.
      - Replicas >= 100 unit fins, mirrors and amplifier pairs sized or degenerated: zout sigma <= 2 %,
        sreg offset <= 2.5 mV.
      - `zout_mismatch`, `swing_mismatch`, `rlm_mismatch` over 8 fixed seeds (mismatch bench).
-     - open: rreg's replicas are 30 and 72 fins and its hand estimate gives 2.2 % pull-down
-       (doc/failures.md); no seeded run; the mismatch bench stands in signoff/pending.
+     - open: rreg's replicas are 30 and 72 fins (100 pull-down fins at the leg's own operating point
+       draw 0.8 mA; doc/failures.md); sacmp is the only block with its mismatch drawn (mc); the
+       mismatch bench is not built.
    * - D8
      - The lane started from one static symbol's operating point, so V_s needed ~640 bits to settle;
        long regulator transients at <= 1 ps steps; faults aimed at lane rows: ~270 CPU-min a run.
      - medium
      - The lane starts at its data-mode operating point, >= 32 symbols of warm-up, V_s settled before
-       counting; regulator transients at a coarse step; faults aimed at DC rows.
+       counting; regulator transients at a coarse step; faults aimed at DC and model rows.
      - `lane` prints its warm-up, vs_error_mv before counting and cpu_s; CI's run time in the README.
-     - handled at tt: the lane prints vs_error_mv = 2.4 before counting (V_s still moving 0.6 mV/ns).
+     - first cut: 32 symbols of warm-up, then 127 counted; V_s error before counting 3.36 mV (lane
+       tt_c) and 2.52 mV (lane ss_hot_c); reg_settle at a 2 ns largest step, 30-42 CPU-s a corner;
+       no fault aims at a lane row. The lane's cost is R3.
    * - D9
      - The energy split added up to 9.0 mW = 0.352 pJ/b, over the 0.35 pJ/b stretch.
      - low
      - Split re-balanced to 8.9 mW (0.348 pJ/b), doc/architecture.md.
      - `energy` and `energy_stretch` rows (lane).
-     - handled at tt: 0.061 pJ/b (1.55 mW) in the lane at tt; its accounting is R1.
+     - to be confirmed by CI's run: energy row 0.0878 pJ/b, 2.25 mW (lane tt_c), under the 0.35
+       pJ/b stretch by 4x.
    * - D10
      - One bench iref net fed the mirrors of both sreg and rreg: they split the 60 uA and V_ref fell to
        ~150 mV.
      - high
      - sreg alone takes iref and passes a code-scaled copy ib_r to rreg.
      - `swing` row; the lane prints V_s at its operating point.
-     - handled: circuits/tx_lane.sp wires iref to sreg only; the lane at tt holds V_s at 262.3 mV
-       while counting.
+     - handled: circuits/tx_lane.sp wires iref to sreg only; V_ref 297.6 mV at tt (regulators'
+       data-mode DC run); V_s 298.6 mV while counting (lane tt_c).
    * - R1
      - The lane's VDD current over the counted symbols (2.12 mA) is below the regulators' own
        data-mode draw (2.70 mA) plus the clocks' (0.26 mA), and V_s, V_rp and V_rn drift while
        counting: the energy row may read ~30 % low.
      - medium
-     - Each supply group on its own source; the charge each regulated rail's bypass gives up counted at
-       VDD; groups add up to the total within 2 %; the regulators' bias cut where the loops don't need
-       it.
+     - Each supply group on its own pin and source; the charge each regulated rail's bypass gives up
+       counted at VDD; groups add up to the total within 2 %; supply and pin nets set at the start
+       (F2); data-mode loads from a driver run.
      - `lane` prints each group's energy and the bypass charge, every corner; `energy` row.
-     - first cut: the lane has one VDD pin a supply group and prints each group's energy and the
-       bypass charge (benches/lane.py); no recorded lane run has printed them yet.
+     - first cut: groups add up to the total within 0.001 % at the four corners (lane tt_b, ss_hot_b,
+       ss_cold_b, ff_cold_b); with the nets set, rreg draws 0.59 mA while counting and the rails drift
+       -4.1 / -0.6 / -1.4 mV (V_s / V_rp / V_rn, lane tt_c). Open: rreg still ~0.2 mA under its DC
+       draw, about 0.006 pJ/b or 7 % of the energy row (doc/failures.md, lane); the regulators' bias
+       is not cut.
    * - R2
      - At -40 C the driver's DC deck ends "no simulations run", so the ss_cold and ff_cold lanes print
        no figure and seven lane rows stay open whatever the design does.
      - high
-     - Static currents from a short transient off a supply ramp (benches/static.py, the one static
-       solve); the same for the regulators where needed.
+     - The driver's data-mode loads from a transient off ramped supplies; the regulators' operating
+       point by a DC temperature sweep from 25 C (benches/regop.py, F3); static figures by the one
+       static solve (benches/static.py).
      - every lane row prints a figure at all four corners.
-     - open: benches/static.py is committed; no lane run at ss_cold or ff_cold has printed a figure yet.
+     - to be confirmed by CI's run: every lane row printed at ss_cold and ff_cold in lane ss_cold_b
+       and ff_cold_b (earlier sreg); with the current sreg the regulators' op failed at -40 C (lane
+       ss_cold_c, ff_cold_c), now solved by regop in the lane.
    * - R3
      - The lane costs 24-30 CPU-min at tt against 14; with four corners, faults and the flow, CI on a
        2-core machine nears its 120-minute limit.
      - medium
-     - Devices that never switch leave the lane (the 18 groups' static select logic, now one drvsel);
-       points per UI measured; the bench prints its CPU seconds.
+     - Devices that never switch leave the lane (the 18 groups' static select logic, now one drvsel,
+       372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
+       seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - first cut: drvsel shares the static selects and the lane counts 127 symbols; the last recorded
-       lane at tt took 23.9 CPU-min (README), before those changes.
+     - open: 22.4 CPU-min (lane tt_c), 24.1 (ss_hot_c), 25.5 (ss_cold_b), 26.6 (ff_cold_b) at a 2 ps
+       largest step, 45.4 points a UI, before the model bench's ~6-8 CPU-min was put in front; a 2.5
+       or 3 ps step moves the eyes 1.3-2.5 % (F6) and KLU stops early (doc/failures.md, lane bench).
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
      - medium
-     - Nominal V_s from the channel's own DC gain.
+     - Nominal V_s from the gain actually measured from V_s to the receiver: 250 mV / 0.845 =
+       295.8 mV (F1).
      - `swing` row at code 8.
-     - first cut: sreg's nominal V_s from 0.9565 (261.1 mV at code 8, tt, the regulators' data-mode DC
-       run); a static run of the driver at that V_s gives 223.9 mVppd at the receiver, so the swing is
-       still short (doc/failures.md, swing regulator).
+     - handled at tt, ss_hot, ss_cold: swing 239.7, 264.6, 236.3 mVppd (model bench); ff_cold with
+       D5.
    * - R5
      - About thirty comments cited an outside design document by name, and one an outside ticket:
        the project did not stand alone.
      - low
      - The project's own doc/architecture.md; comments say "budget"; this table.
-     - reading: a case-insensitive search of circuits, benches, model, tests, Makefile, README.md and
-       doc for that document's name.
-     - first cut: doc/architecture.md written; clkbuf, clkdiv, mux84, retime, mux41, pad and their
-       block decks cleared; circuits/sreg.sp, circuits/rreg.sp, circuits/README.md,
-       benches/blocks/rreg_chord.sp, rreg_settle.sp, README.md and doc/failures.md (driver) still
-       cite it.
+     - reading: a case-insensitive search of circuits, benches, model, rtl, tests, Makefile,
+       README.md, signoff and doc for an outside document, plan or ticket.
+     - first cut: no file under circuits, benches, model, rtl, tests, signoff or doc cites one;
+       README.md still writes "plan: 14" for the lane's CPU budget.
    * - R6
      - Circuit files opened with 30-60 lines of ports, measured tables and derivations that drift from
        the benches.
@@ -185,9 +209,8 @@ row says model.
      - Title line and subcircuit first; ports and derivations in doc/architecture.md; measured tables in
        doc/datasheet.md with their decks; the reason beside each device stays.
      - reading.
-     - handled: clkbuf, clkdiv, mux84, retime, mux41 and pad (netlists unchanged by the clean-up,
-       checked line by line), sreg, rreg, drvsel, drvin, predrv, drv, txdrv and tx_lane open with their
-       title line; their measured tables are in doc/datasheet.md.
+     - handled: every file under circuits/ opens with its title line (channel.sp is generated);
+       measured tables are in doc/datasheet.md.
    * - C1
      - With the model's block runs before every lane, two circuit faults rerunning the model bench at
        four corners, mismatch and the flow, a whole CI run sums to 233-257 CPU-min, past CI's limit on
@@ -198,37 +221,42 @@ row says model.
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - open: the model bench by hand took 401 CPU-s at tt (without regulator settling) and 787 CPU-s at
-       ss_hot against 180 (doc/datasheet.md); CI's last whole run took 1497 s on 8 cores (README),
-       before the model, logic and flow benches.
+     - open: the model bench takes 473 CPU-s at ss_cold (model bench), the lane 22-27 CPU-min before
+       the model bench was put in front of it, the logic bench 35 CPU-s; by these figures a whole run
+       exceeds 200 CPU-min. The whole run's CPU time is to be confirmed by CI's run.
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
        lane row stays blank at the cold corners.
      - high
-     - One static solve (a ramped transient) for every static figure of the model, lane and mismatch
-       benches; sreg's cold start-up and rreg's en/rdy stall fixed with the model.
+     - One static solve (a ramped transient, benches/static.py, with channel_dc) for every static
+       figure; the regulators' and the DAC's operating points by a DC temperature sweep
+       (benches/regop.py); sreg's and rreg's start-up at a 2 ns step with truncation error down to the
+       wire-loaded nets.
      - every model and lane row prints a figure at all four corners.
-     - open: the model bench uses benches/static.py, but at ss_cold the regulators' operating point at
-       code 15 is not found and at ff_cold the static solve stops at code 0 (doc/datasheet.md, model
-       bench); regulator settling at tt ends "timestep too small".
+     - to be confirmed by CI's run: the model bench prints every row at ss_cold; reg_settle gives both
+       rdy at the four corners (0.79-1.25 us for rreg); sreg_startup runs at ss_cold and ff_cold.
+       The model bench at ff_cold failed at the regulators' op before regop (model bench, 07:21).
    * - C3
      - A fault of one main-l unit too many moves levels by 0.67 of a trim step; the trim removes it, so
        `rlm` after trim never fails and the fault is not caught.
      - medium
-     - The model-row fault aims at a row nothing trims (eye_width, train_time); the DC fault is sized to
-       fail at a corner where its row passes.
+     - The model-row fault aims at a row nothing trims; the DC fault at zout.
      - signoff's faults check: each fault turns a passing item into a failing one.
-     - open: the four faults stand in signoff/pending.
+     - to be confirmed by CI's run: faults rreg_pullup_copy_ratio (pull-up replica copied from the
+       pull-down's 512 units; zout), rreg_comp_unit (200n for 200p; reg_settle reports a rdy that never
+       rises in its 12 us, so train_time fails) and logic_swap_dropped (logic_failures) in
+       signoff/pam4tx.toml. Open: the flow fault; the flow is not built.
    * - C4
      - One trim pass is 512 comparator clocks = 2.56 us at 200 MHz; regulators ready at 9.8 us of a
        10 us time-out plus four passes give 20.04 us, over the 20 us row with no flag.
      - high
      - Outer levels measured once; later passes search the inner levels narrowly; regulator time-out
-       <= 8 us; the worst case fits in 20 us by design.
+       8 us; the worst case fits in 20 us by design.
      - logic bench case: regulators ready just before the time-out, then four passes; `train_time`.
-     - first cut: the model bench by hand trained in 6.91 us at ss_hot (regulators ready at 0.57 and
-       3.27 us); the logic bench's late-regulator case has no recorded run.
+     - handled (model): case late_regulators_four_passes, regulators ready 7.9 us after enable, trains
+       in 4 passes in 15.26 us; case regulator_never_ready sets reg_timeout at 8.004 us;
+       `train_time` 6.72 / 6.88 / 8.61 us at tt / ss_hot / ss_cold (model bench).
    * - C5
      - Single-ended pad levels are about 0.24..0.76 V_s: 238 mV at code 15, over a 50-200 mV
        comparator; at code 0 the lowest level has 22 mV to the DAC's floor, so a 25 mV offset clips a
@@ -238,26 +266,27 @@ row says model.
        <= 4 mV, or a search ending at a DAC end flags the part; swing writes to codes 0 and 15 with
        +-25 mV offset in the logic bench.
      - logic bench cases; sacmp block decks at the three codes' levels.
-     - first cut: sacmp and vrefdac are built; one seed gives 4.47 mV offset at tt and 6.49 mV at
-       ss_hot, vrefdac's code 0 sits at 0.100 V_s (model bench by hand); the swing-write cases at codes
-       0 and 15 have no recorded run.
+     - handled: sacmp_decide 24 of 24 right at +-1 mV at 38, 130 and 238 mV at the four corners and
+       six crossings; offset sigma 3.01 mV (seeds 1-8, tt); logic bench cases swing_writes_offset_pos
+       and _neg: code 15 trains, code 0 with +-25 mV offset sets trim_oor (a level past the DAC's end,
+       as designed), 0 failed checks (model).
    * - S1
      - The replica loops set V/I, but output impedance is dV/dI, 20-30 % off for a bare triode leg.
      - high
      - Legs linearised by series resistors on the pad side; rreg's replicas sit on chords whose V/I
        equals the slope at V_s/2.
      - benches/blocks/drv_zout.sp and rreg_dc.sp print dV/dI; `zout` row (model bench).
-     - first cut: dV/dI within 45..55 Ohm at tt and ss_hot, codes 0, 8, 15 (model bench by hand); rreg's
-       pull-up replica sources cut from 443 to 434 units for ff_cold, where rreg's block run gives 45.3 Ohm
-       at code 15; no model-bench figure at ss_cold and ff_cold.
+     - first cut: `zout` within 45..55 Ohm at tt, ss_hot and ss_cold (model bench, D2); rreg_dc at
+       ff_cold code 15 gives 45.4 Ohm (pull-up); at each of the six crossings some code misses each
+       loop's +-3 % (43.4..53.9 Ohm, doc/crossed_corners.md, F10).
    * - S2
      - V_rp and V_rn lose their load with static data or in idle; nothing covered the step into data.
      - medium
      - Rail currents measured in data mode; rreg stepped with a load larger than the data-mode one; a
        lane run from settled static symbols and from idle into data.
      - benches/blocks/txdrv_tran.sp, rreg_step.sp; lane_idle_to_data.
-     - open: txdrv_tran at tt gives 149 uA (V_rp) and 71 uA (V_rn) in data mode; rreg_step droops 16 mV
-       at tt for a 1 mA step; lane_idle_to_data stands in signoff/pending.
+     - open: data-mode rail loads 138-145 uA (V_rp) and 68-120 uA (V_rn) at the four corners (lane,
+       driver run); rreg_step droops 16 mV at tt for a 1 mA step; lane_idle_to_data is not built.
    * - S3
      - No timing contract joined the routed logic to mux84.
      - medium
@@ -265,12 +294,141 @@ row says model.
        data through kit inverters at a stated phase and prints its input margin.
      - benches/blocks/mux84_window.sp at every corner; `lane` prints mux84_input_margin_ui; the logic's
        output constraints in the flow.
-     - first cut: the window (doc/datasheet.md) holds at all four corners; the lane at tt prints
-       1.22 UI; the flow's constraints stand in signoff/pending.
+     - first cut: the window holds at the four corners and six crossings (mux84_window); the lane
+       prints 1.224 UI (tt_c), 1.078 (ss_hot_c), 1.211 (ss_cold_b), 1.303 (ff_cold_b). Open: the
+       flow's output constraints; the flow is not built.
    * - S4
      - The hand-off row looked only after the retime flops, not at their inputs.
      - medium
      - The lane measures every retime flop input against its capture edge and includes the worst in
        handoff_margin_ui.
      - `lane` row handoff_margin.
-     - handled at tt: retime_input_margin_ui = 0.83 UI (the post-lane flop of l bit lane 1).
+     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (tt_c), 0.724 (ss_hot_c), 0.798
+       (ss_cold_b), 0.873 (ff_cold_b), the post-lane flop of l bit lane 1 in each.
+   * - F1
+     - The driver's static gain from V_s to the receiver is 0.845, not the channel's 0.9565: at the
+       outer symbol the pull-up's V/I is 76.6 Ohm (its source at the pad, near threshold) and the
+       pull-down's 47.4 Ohm, so the outer levels close in; sreg set for the channel's gain gave 223.9
+       mVppd at tt, under the swing row.
+     - high
+     - sreg's nominal V_s = 250 mV / 0.845 = 295.8 mV (m_ext 142), and the ladder's beta 0.9 -> 0.8
+       so that tap 15 stays under V_ref; rreg's replica ratios 512 and 421 units re-centre zout at the
+       higher V_s.
+     - `swing` row (model bench); the regulators' data-mode DC run at codes 0, 8, 15.
+     - to be confirmed by CI's run: swing 239.7 / 264.6 / 236.3 mVppd at tt / ss_hot / ss_cold (model
+       bench); at ss_cold code 15 the pass device has 3.5 mV of Vds left (doc/failures.md, swing
+       regulator).
+   * - F2
+     - The lane's transient starts with uic, which takes every node not given an .ic, the supply nets
+       too, as 0 V when it sets the capacitors' initial charge: rreg's capacitors to VDD started wrong,
+       rreg drew 0.05-0.12 mA while counting for 0.82 mA in its DC run, and its rails drained.
+     - medium
+     - The supply nets and the bench's nets at the regulators' pins (iref, R_ext, enables, code) set at
+       the start with the regulators' nodes.
+     - `lane` energy by group and rail drift.
+     - first cut: rreg 0.0162 pJ/b (0.59 mA), V_rp and V_rn drift -0.6 and -1.4 mV (lane tt_c, against
+       -3.5 and -2.1 in tt_b). Open: nodes held only by device capacitance still lose their .ic with
+       the kit's OSDI models; V_s falls 4.1 mV over the counted window (R1).
+   * - F3
+     - With the current sreg and rreg, ngspice's op of the regulators at their data-mode loads fails at
+       -40 C (ss_cold code 8, ff_cold code 0, "no simulations run"), and the static solve's fallback
+       stopped on its settling check: the lane and the model bench stopped at the cold corners.
+     - high
+     - The operating point found at 25 C and carried to the corner's temperature by a DC sweep in 5 C
+       steps (benches/regop.py), in the lane, the model bench and for the DAC; op and its fallback
+       removed.
+     - benches/regop.py with tests/test_regop.py; the model bench and the lane at ss_cold and
+       ff_cold.
+     - to be confirmed by CI's run: regop solves at the four corners and codes 0, 8, 15 in 21-22 CPU-s
+       for the three codes, with op's figures where op converges (tt code 8: V_s 294.53 mV); the model
+       bench at ss_cold solves every step.
+   * - F4
+     - mux41's duty error was -2.5 % at tt and -4.5 % at ss_hot (UI width error 3.9 and 7.0 ps), and
+       -1.7..-3.9 % at the crossings: q rose through the 2-fin NMOS select stack against the previous
+       lane's 3-fin PMOS stack while their windows overlap.
+     - medium
+     - NMOS select stacks 2 -> 4 fins.
+     - benches/blocks/mux41_edge.sp at the four corners; benches/crossed.py at the six crossings.
+     - handled: duty -0.89..+0.43 % and UI width error <= 1.39 ps at the four corners and the six
+       crossings, edges 14.9 ps (tt) and 23.9 ps (ss_hot) against 25.
+   * - F5
+     - vrefdac_static (256 gmin-stepped operating points) cost 125-355 CPU-s a corner inside the model
+       bench, and with the final sacmp as its load one of its operating points at ss_cold has no
+       solution: the model bench stopped at ss_cold.
+     - medium
+     - The model bench's DAC figures from operating points at codes 0, 127, 128 and 255 by regop's
+       temperature sweep (21-27 CPU-s); vrefdac_static stays the DAC's INL/DNL deck outside the bench.
+     - the model bench's DAC step; vrefdac_static at the four corners.
+     - first cut: frac0 0.10000 and step 0.00313724 of V_s at ss_cold (model bench), agreeing with
+       vrefdac_static to 3e-6 relative at tt and ss_hot. Open: vrefdac_static at ss_cold with the
+       final sacmp; its ss_cold column is from the earlier one-stage sacmp.
+   * - F6
+     - The lane's eye heights move 1.3-2.5 % from a 2 ps to a 2.5 ps largest step (1.9 % middle eye at
+       3 ps): 2 ps is not shown converged, and the lane's cost grows as the step shrinks.
+     - medium
+     - none yet: 2 ps kept (45.4 points a UI); KLU stops at 0.27 ns at a kit tie cell.
+     - lane at 2, 2.5 and 3 ps on one netlist (tt_b, tt_s25, tt_s3).
+     - open: with 10-14 mV of margin on every eye at tt and ss_hot a 2 % error is not decisive there;
+       at a corner near 30 mV it is (F7).
+   * - F7
+     - The middle eye at ff_cold is 27.4 mV, under the 30 mV row (lane ff_cold_b, sreg's earlier V_s,
+       0 errors in 254 bits): the levels span 159 mVppd at the slicing phase against 177 at tt, the
+       pull-up near threshold at mid-level.
+     - high
+     - sreg's nominal V_s raised 13 % (F1); no driver change.
+     - `eye_middle` at ff_cold (lane).
+     - to be confirmed by CI's run: no lane has run at ff_cold with the current sreg.
+   * - F8
+     - At ss_cold the trim moved trim_dn to -1 and the RLM after trim (0.9839) is below the RLM before
+       it (0.9886) (model bench); the trim targets the pads' differential levels through the DAC's
+       steps, the row is read at the receiver.
+     - low
+     - none yet: the row holds with 0.034 of margin; cause not analysed.
+     - `rlm` and `rlm_pretrim` (model bench).
+     - open.
+   * - F9
+     - rreg's rdy rises while V_rn is still 44 mV from its end at ss_hot (4.81 us to within 2 mV): near
+       VDD the pull-down replica's gain to its gate is small and the outer loop is slow, so training
+       there may start on a rail still moving.
+     - medium
+     - none yet: the replica itself is within 5 mV at rdy; the training at ss_hot trims to RLM 0.989.
+     - benches/blocks/reg_settle.sp at the four corners.
+     - open (reg_settle: error at rdy's rise 44.0 mV on V_rn at ss_hot, <= 1 mV at the other corners).
+   * - F10
+     - At the crossed corners sreg misses its +-2 % V_s budget on hot parts (V_s +10.5 and +11.0 % at
+       code 0 at ff_hot_lv and ff_hot_rc11, +4.9 % at code 8) and sreg_dc's op fails at the three
+       -40 C crossings; rreg's dV/dI misses each loop's +-3 % at some code at every crossing, down to
+       43.4 Ohm (pull-down, code 0, ff_hot_lv), under the zout row's 45.
+     - medium
+     - none yet: the hot errors come from leakage into the reference and its copies on fast parts at
+       125 C; rdy stays high outside its +-6 % window.
+     - benches/crossed.py (doc/crossed_corners.md), outside CI.
+     - open: no crossing is a locked corner; the -40 C crossings need regop in sreg_dc.
+   * - F11
+     - The regulators' transients stopped ("timestep too small") when a gate switched from a slowly
+       moving input (rdy at the end of start-up): ngspice's charge tolerance of 10 fC, a hundred times
+       a wire-loaded net's charge, let one step span the transition.
+     - medium
+     - abstol 1 pA, chgtol 1e-19, trtol 1 in the regulators' and comparators' decks, so the error
+       control follows the wire-loaded nets.
+     - reg_settle, sreg_startup, rreg_step, rreg_settle, sacmp decks at the four corners.
+     - handled: reg_settle runs at the four corners in 30-42 CPU-s with the kit's BUFx2 on en and
+       INVx1 on rdy.
+   * - F12
+     - The retime flops' worst set-up margin is 0.19 UI at ss_hot (less 43.4 ps of set-up), and the
+       flop's hold at ff_cold (-13.35 ps) misses datapath_chain's assumed -13.4 ps by less than the
+       deck's bisection step.
+     - low
+     - none yet: a 2-fin master stage would widen the set-up margin.
+     - benches/blocks/datapath_chain.sp, retime_dff.sp.
+     - open: the hand-off row itself has 0.72 UI or more at every corner (S4).
+   * - F13
+     - With sreg's nominal at 295.8 mV, V_s at swing code 15 is 352.1 mV (tt), so the DAC's step is
+       0.0031372 x 352.1 = 1.10 mV, over the trim loop's <= 1 mV at the pad; vrefdac_static still
+       runs at the earlier code 15's 313.6 mV.
+     - medium
+     - none yet: the trim's decisions at code 15 rest on the mean of the straight and swapped
+       searches (0.55 mV of resolution) against a trim unit of about 0.7 mV at the pad.
+     - vrefdac_static at the current code 15's V_s; the logic bench's swing-write cases at code 15.
+     - open: code 15 trains in swing_writes_offset_pos and _neg (model, typical table), RLM 0.988
+       and 0.989; no transistor run at code 15's V_s.
