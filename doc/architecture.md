@@ -11,7 +11,7 @@ the logic's sequencer) measures the four static levels at the pads and trims the
 The design is pre-layout, on the kit's predictive models; nothing analog is drawn. The requirements are
 the project's specification; the locked limits are in signoff/pam4tx.limits.toml. Measured figures are
 in doc/datasheet.md with the run that made each; design failures in doc/failures.md; the findings of the
-design reviews (ids D, R, C, S) in doc/design_review.rst.
+design reviews and of the failures met since (ids D, R, C, S, F) in doc/design_review.rst.
 
 ## Conditions
 
@@ -65,8 +65,12 @@ can measure each group's current.
 
 Symbols are Gray-coded at din, symbol 0 in din[1:0] and sent first. The logic turns each into binary
 m, l with m = g1 and l = g1 XOR g0. A side's Thevenin level is V_s x (2m + l)/3; pad P carries the
-symbol and pad N its complement. Into the 100 Ohm receiver the differential levels are +-V_s/2 and
-+-V_s/6 times the channel's DC gain (0.9565), so the swing is V_s x 0.9565 peak to peak.
+symbol and pad N its complement. With an ideal 50 Ohm source the differential levels at the 100 Ohm
+receiver would be +-V_s/2 and +-V_s/6 times the channel's DC gain (0.9565). The legs are not linear
+over the whole swing: at the outer symbols the pull-up's V/I is well above 50 Ohm (its source sits at
+the pad, near threshold) and the outer levels close in, so the swing at the receiver is 0.845 x V_s at
+tt (a static run of txdrv, pads, channel and receiver on rreg's rails), and sreg's nominal V_s allows
+for it (sreg, below).
 
 | Gray g1 g0 | m l | level k | P side (x V_s) | N side (x V_s) |
 |---|---|---|---|---|
@@ -426,8 +430,10 @@ R_ext (bench, precision) = 5.00 kOhm; iref (bench) = 60 uA into sreg only; V_ref
   onto the inner loop's gate) that integrates tap - V_s, so the DC error is the OTA's offset, budget
   <= 2.5 mV (D7).
 - codes: u(c) = 84 + 7c for c <= 8 and 108 + 4c above; V_s(c) = V_s(8) x u/140, so code 0 gives 0.6 x,
-  code 15 1.2 x the nominal (D5). Nominal V_s = 250 mVppd / channel DC gain, quantised by the unit
-  count of R_ext's copy; the DC gain is the channel's own, 0.9565 (R4).
+  code 15 1.2 x the nominal (D5). Nominal V_s = 250 mVppd / 0.845 = 295.8 mV, where 0.845 is the
+  static gain from V_s to the receiver measured at tt with the driver's own legs (R4, F1), quantised by
+  the unit count of R_ext's copy (m_ext = 142); the codes span 177.5..354.9 mV. The ladder's top sits
+  at beta = 0.8 of V_s so that tap 15 stays under V_ref with the amplifier's inputs where they were.
 - ib_r: a DAC of the same PMOS units gives I_ext x u(c)/m_ext = V_s / R_ext, so rreg's replicas sit at
   the same fraction of V_s at every code.
 - rdy: two comparators on a V_s divider, high while V_s is within -6 %..+6 % of its target; held low
@@ -448,11 +454,16 @@ FET with 65 % of its resistance in a series resistor, is close to quadratic, so:
   1.05 x. At ff_cold the pull-up FET runs near threshold at mid-level and the chord reads high.
 
 Structure: a cascoded NMOS diode sinks ib_r; PMOS copies with source resistors (ratio exact),
-cascoded so that their drain voltage matches the master's, feed the two replicas. Each loop has an
-outer amplifier that integrates replica - target onto a set point, and an inner amplifier that holds
-rail/2 at that set point through a PMOS pass device onto the 400 pF bypass; the outer loop removes the
-inner one's offset and load regulation. rdy: four comparators with a
-built-in offset of nU_T ln 2. V_rp and V_rn are budgeted <= VDD - 60 mV at ss_hot and ss_cold.
+cascoded so that their drain voltage matches the master's, feed the two replicas: 512/128 of ib_r to
+the pull-down replica and 421/128 to the pull-up's, ratios that centre each side's zout over corners
+and codes 0, 8, 15 at the nominal V_s. Each loop has an outer amplifier that integrates replica -
+target onto a set point (C_c 50 pF for V_rn, 200 pF for V_rp, whose replica near threshold has about
+four times the rail-to-replica gain), and an inner amplifier that holds rail/2 at that set point
+through a PMOS pass device onto the 400 pF bypass; the outer loop removes the inner one's offset and
+load regulation. Start-up boost: while rdy's comparators see a rail low, a copy of ib_r charges that
+loop's set point, so the outer amplifier's 16 uA tail does not slew C_c alone; it is off inside the
+window. rdy: four comparators with a built-in offset of nU_T ln 2. V_rp and V_rn are budgeted
+<= VDD - 60 mV at ss_hot and ss_cold.
 
 Mismatch: replicas >= 100 unit fins, mirrors and amplifier pairs sized or degenerated so that zout
 sigma <= 2 % (D7). A replica at the leg's own operating point draws its share of the leg's current
@@ -461,11 +472,13 @@ replica; where the replicas stand against D7 is in doc/design_review.rst.
 
 ## Trim loop
 
-vrefdac is an ideal-R ladder on V_s, 8 bits, span 0.1..0.9 V_s, step <= 1 mV at the pad at every swing
-code; its output settles to 1/4 LSB within one cmp_clk period. sacmp is a PMOS-input StrongARM for
-inputs at 30..250 mV (the single-ended pad levels, 0.24..0.76 V_s, at codes 0..15, C5), with pad select
-and swap switches on its inputs and an SR latch on its output; input offset sigma <= 4 mV, so each
-level +-5 sigma stays inside the DAC's span.
+vrefdac is a string of ideal resistors on V_s with a binary switch tree, 8 bits, span 0.1..0.9 V_s, a
+step of 0.8 V_s / 255, meant to be <= 1 mV at the pad at every swing code; its output settles to 1/4
+LSB within one cmp_clk period. With sreg's nominal at 295.8 mV the step is 0.56 mV at code 0 and
+1.10 mV at code 15 (F13, open). sacmp is a PMOS-input StrongARM for inputs at 30..250 mV (the
+single-ended pad levels with the channel and the floating receiver attached, 37..216 mV at codes 0..15
+at tt, about 0.18..0.68 V_s, C5), with pad select and swap switches on its inputs and an SR latch on
+its output; input offset sigma <= 4 mV, so each level +-5 sigma stays inside the DAC's span.
 
 The sequencer (tx_seq):
 
@@ -476,18 +489,22 @@ The sequencer (tx_seq):
 3. holds each symbol k = 0..3 static with the channel and receiver attached, and finds pad P's and pad
    N's levels by a binary search of dac, once straight and once with cmp_swap set; each level is the
    mean of the two searches, so the comparator's offset cancels whatever its size within the DAC's span
-   (D3); each decision is the majority of >= 4 samples at cmp_clk <= 200 MHz;
+   (D3); each decision is the majority of 5 samples at cmp_clk = 200 MHz, and cmp_clk runs only once a
+   search has set its inputs; a held symbol settles 80 ns before its first search;
 4. forms Vdiff(k) = P(k) - N(k) and puts the targets of Vdiff(1) and Vdiff(2) at 1/3 and 2/3 between
    the measured Vdiff(0) and Vdiff(3) (D4);
-5. steps the two inner trim codes from the measured errors and repeats until neither moves, at most 4
-   passes; the outer levels are measured once, and later passes search only the inner levels, narrowly
-   around their last result (C4);
-6. sets trim_oor when a code reaches its limit or a search ends at a DAC end (C5), and trained when done;
-   a swing write retrains.
+5. steps the two inner trim codes from the measured errors, n = floor(72 |e| / swing + 1/4) units, so a
+   level moves only when it is 3/4 of a unit off and a code of noise does not dither it; repeats until
+   neither moves, at most 4 passes; the outer levels are measured once, and later passes search only
+   the inner levels, in a window of 32 DAC codes around their last result, or the whole span again
+   when a level has left it (C4);
+6. sets trim_oor when a code reaches its limit (-16 or +15) or a search ends at a DAC end (C5), and
+   trained when done; a swing write or a 1 written to cal_start retrains.
 
-Time: a full pass is 4 symbols x 2 pads x 2 searches x 8 decisions x 4 samples = 512 comparator clocks,
-2.56 us at 200 MHz; later passes are narrower. With the regulators ready at their 8 us time-out and four
-passes the worst case fits in 20 us (C4).
+Time: a full pass is 4 symbols x 2 pads x 2 searches x 8 decisions x 5 samples = 640 comparator clocks,
+3.2 us at 200 MHz; later passes search 2 symbols over 5 bits. With the regulators ready at their 8 us
+time-out and four passes the worst case fits in 20 us (C4): the logic bench's case of regulators
+ready 7.9 us after enable trains in 4 passes in 15.3 us (model, doc/datasheet.md).
 
 ## Logic
 
@@ -520,9 +537,9 @@ Registers (rtl/tx_regs.sv; 8-bit data, unused bits read 0):
 | 0x2 | de-emphasis | [1:0] | 1 | n/24 of the driver on the inverted previous symbol, 0 off; forced to 0 while training |
 | 0x3 | trim_up override | [4:0] | 0 | two's complement |
 | 0x4 | trim_dn override | [4:0] | 0 | two's complement |
-| 0x5 | trim_up | [4:0] | | read only: the code on the pins |
-| 0x6 | trim_dn | [4:0] | | read only: the code on the pins |
-| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes | | read only |
+| 0x5 | trim_up | [4:0] | 0 | read only: the code on the pins |
+| 0x6 | trim_dn | [4:0] | 0 | read only: the code on the pins |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes | 0 | read only |
 
 ## Model
 
@@ -538,14 +555,39 @@ model/ is Python (numpy, scipy, scikit-rf), read top to bottom like the signal p
 | model/trim_plant.py | the analog as the sequencer sees it, from a table of block figures |
 
 The model takes its parameters from block simulations at the same corner, made by the `model` bench
-through signoff's header and netlist: the static level table against codes (by the one static solve,
-benches/static.py, a ramped transient that works at -40 C), output impedance, one pulse response of the
-transistor txdrv, pads and channel (the quarter phases share one driver, so one pulse run serves all;
-their skew and duty come from mux41's block run), regulator settling, comparator offset and noise.
-Training runs the RTL sequencer in cocotb (Icarus) around model/trim_plant.py. The logic's own bench
-uses model/blocks_tt.toml, a committed table of typical block figures generated by benches/model.py
---table, instead of block runs. A `make wireload` target is to record eye heights and RLM at wscale 1
-and 2 (not built: signoff/pending).
+(benches/model.py) through signoff's header and netlist:
+
+1. the regulators' data-mode operating point at swing codes 0, 8 and 15 (regop, below);
+2. the static levels of txdrv, pads, channel_dc and the 100 Ohm receiver on those rails, symbols 0..3
+   at trims 0 and symbols 1 and 2 with each trim moved, all three codes in one static solve;
+3. zout: pad P forced at V_s/2 +- 5 mV, pulling up and pulling down, at each code;
+4. one step response of the transistor txdrv, pads and channel ladder at code 8 (the quarter phases
+   share one driver, so one run serves all; their UI widths come from mux41's block run);
+5. the comparator's offset, noise and decision time (sacmp decks), the DAC's end and step (operating
+   points at codes 0, 127, 128 and 255 by regop), the regulators' ready times (reg_settle);
+6. the block-figures table, the model's eyes and width, and the training: the RTL sequencer in cocotb
+   (Icarus) around model/trim_plant.py on that table;
+7. the static levels at code 8 with the trim codes found: rlm.
+
+The logic's own bench uses model/blocks_tt.toml, a committed table of typical block figures generated
+by `make blocktable` (benches/model.py --table) from the model bench's block runs at tt, instead of
+block runs. A `make wireload` target is to record eye heights and RLM at wscale 1 and 2 (not built:
+signoff/pending).
+
+### Static solve and operating points
+
+At -40 C ngspice's operating point fails on several of the project's circuits (the driver with its
+pads and channel; sreg and rreg together at their data-mode loads), so no bench relies on op:
+
+- benches/static.py, the one static solve: a transient from supplies ramped up from 0 V in 20 ps, held
+  until every probe settles; a list of static states steps named sources in sequence, each state's
+  figures the probes' means over its last 20 %, and the solve fails when a probe has not settled. Its
+  static decks use channel_dc (circuits/channel.sp), each line's whole R_dc, which agrees with op of
+  the ladder to 1e-7 where that op exists and settles within 0.6 ns where the ladder rings for
+  nanoseconds;
+- benches/regop.py, the regulators' (and the DAC's) operating point: found at 25 C and carried to the
+  corner's temperature by a DC sweep in 5 C steps, each point started from the last; where op
+  converges both give the same figures.
 
 ## Sizing
 
@@ -566,20 +608,60 @@ signoff/pending.
 | bench | corners | what it runs | rows |
 |---|---|---|---|
 | model | all four | block runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model, training | swing, zout (codes 0, 8, 15, pull-up and pull-down), rlm, rlm_pretrim, eye_width, train_time |
-| lane | all four | the model bench's steps, then the corner's whole transistor lane with the trained codes, from its data-mode operating point, >= 32 symbols of warm-up, PRBS7 >= 254 bits (D8) | prbs_errors(_tt), prbs_bits(_tt), eye_upper, eye_middle, eye_lower, energy, energy_stretch, handoff_margin, model_agreement |
+| lane | all four | the model bench's steps, then the corner's whole transistor lane with the trained codes, from its data-mode operating point, 32 symbols of warm-up, 127 counted (254 bits, D8) | prbs_errors(_tt), prbs_bits(_tt), eye_upper, eye_middle, eye_lower, energy, energy_stretch, handoff_margin, model_agreement |
 | mismatch | tt, 8 fixed seeds | delvtrand on every device with sigma = 30 mV / sqrt(nfin x nf x m) | rlm_mismatch, zout_mismatch, swing_mismatch, mismatch_samples |
 | channel | none (bench model) | .ac of the ladder | channel_loss |
-| logic | none | cocotb and Icarus around the model; reset test | logic_failures, logic_unknown_outputs |
+| logic | none | cocotb and Icarus around model/trim_plant.py on model/blocks_tt.toml: 13 cases; reset test | logic_failures, logic_unknown_outputs |
 | flow | none | the kit's stock OpenROAD flow, one short script | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
 
 Mismatch is a threshold offset on each device, delvtrand = mc x agauss(0, 30 mV / sqrt(nfin x nf x m), 1)
 (circuits/sacmp.sp), with mc = 1 in mismatch runs and the deck's `.option seed` fixing the draw.
 
+The lane bench (benches/lane.py) at a corner:
+
+0. runs the model bench in a sub-folder: its block runs, the model's eye heights for the lane's own
+   pattern and de-emphasis, and the trim codes that the logic finds on the model, which the lane then
+   applies;
+1. finds the regulators' data-mode operating point: the regulators alone at first-guess loads give the
+   rails; the driver alone carries PRBS7 on bench rails at those values, from ramped supplies, and its
+   mean V_s, V_rp and V_rn currents are the data-mode loads; regop at those loads gives every node of
+   sreg and rreg;
+2. runs the transient: bench quarter phases and the PRBS7 data through kit cells, rst_n released by
+   the bench so that clkdiv starts sclk; it starts from the regulators' operating point (.ic) with uic,
+   with the supply nets and the nets at the regulators' pins set too (uic takes every other node as
+   0 V); 32 symbols of warm-up, then 127 counted;
+3. measures at the receiver (benches/rx.py): each symbol's centre phase, bit errors, eye heights; the
+   energy from one bench VDD source and from each supply group's own (sreg with iref, rreg, clocks,
+   data path), which add up to the total, plus the charge each regulated rail's bypass gave up over the
+   counted window; hand-off margins of the main and post lanes, the retime and the mux84 inputs; the
+   model's worst eye error against the transistors' (eye_error_pct).
+
 A command bench uses one core; signoff runs the corners side by side. Every bench prints its CPU
-seconds. Faults, each a slip a designer could make, none aimed at a lane row: a circuit slip caught by
-a DC row of the model bench, sized to fail where its row passes; a circuit slip that moves a model row
-the trim cannot remove (eye_width or train_time, C3); a logic slip caught by the logic bench; a flow
-slip caught by a slack or violation row.
+seconds. Faults, each a slip a designer could make, planted by a patch under tests/faults/ and none
+aimed at a lane row:
+
+| fault | slip | row that catches it |
+|---|---|---|
+| rreg_pullup_copy_ratio | rreg's pull-up replica source, resistor and cascode copied from the pull-down's lines (512 units for 421), so V_rp is set for a lower pull-up resistance | zout (model bench, a DC row) |
+| rreg_comp_unit | the pull-up loop's compensation written 200n for 200p, so V_rp slews a thousand times slower and rreg's rdy does not rise before the logic's time-out | train_time (model bench, a row the trim cannot remove, C3) |
+| logic_swap_dropped | the sequencer never sets cmp_swap, so the comparator's offset is not cancelled | logic_failures (logic bench) |
+| (flow) | a flow slip caught by a slack or violation row | not built: the flow is not built |
+
+The logic bench's cases (benches/logic/test_tx_digital.py), each a check list on the plant:
+
+| case | what it holds |
+|---|---|
+| nominal | register reset values; regulators enabled; trained with RLM >= 0.95; de-emphasis restored after training |
+| trim_override | override registers used only with trim_ovr, read back, trained codes back after it |
+| offset_pos, offset_neg | comparator offset +-25 mV: trained, RLM >= 0.95 (D3) |
+| unreachable | levels beyond the trim range: trim_oor alone, comparator stopped |
+| regulator_never_ready | reg_timeout alone at 8 us, comparator never clocked |
+| late_regulators_four_passes | regulators ready at 7.9 us and a weak trim: four passes within 20 us (C4) |
+| deemph_forced | de-emphasis 3 written, retrain by cal_start: post group at the main cursor while training (D4) |
+| swing_writes_offset_pos, _neg | swing writes to codes 15 and 0 with +-25 mV offset: retrain; trim_oor where a level and the offset pass a DAC end (C5) |
+| idle_entry_exit | static pads in idle, trained kept, data after exit |
+| reset_mid_training | reset 1 us after the first comparator clock, then trained within 20 us; no unknown output (D6) |
+| data_mapping | din's Gray words and PRBS7 on d_m, d_l in order |
 
 Block decks under benches/blocks/ are plain ngspice decks printing `name = number`, run by
 `python3 benches/ngrun.py DECK --corner C --cells BLOCK ...`; they start from ramped supplies or from
@@ -595,24 +677,25 @@ the budgets; it is a longer sweep outside CI.
 | eye height, each, at the receiver | >= 30 mV | ideal step ~80 mV; channel, mux and predriver ISI <= 35 mV; V_s ripple <= 2 % pk-pk |
 | eye width at 1e-12 | >= 0.2 UI | RJ 0.5 ps rms costs 7 ps; deterministic width >= 0.3 UI at the noise-reduced threshold |
 | reset to trained | <= 20 us | regulators <= 5 us (time-out 8 us); trim <= 5 us typical; worst case (time-out and four passes) < 20 us |
-| swing at code 8 | 250 mVppd +-10 % | V_s +-2 %, impedance +-5 %, channel DC gain known |
+| swing at code 8 | 250 mVppd +-10 % | V_s +-2 %, impedance +-5 %, static gain from V_s to the receiver known (0.845 at tt) |
 | RLM after trim | >= 0.95 | pre-trim >= 0.85; level measured to 1 mV; trim step 0.46 % |
 | zout | 50 Ohm +-10 % | each replica loop +-3 %; mismatch sigma <= 2 % |
 | hand-off margin | >= 0.25 UI | >= 0.4 UI at every corner |
 | final mux edge | | 20-80 % <= 25 ps at the ss corners; clkbuf's p, pb <= 15 ps |
 | logic | slack >= 0, slow and fast, 5 % derate | 1.6 GHz serialiser, 800 MHz word |
 
-CPU time (one core):
+CPU time (one core), budget and measured (schematic runs named in doc/datasheet.md):
 
-| bench | a corner | runs | CPU-min |
-|---|---|---|---|
-| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 |
-| mismatch | <= 16 min in all | 1 | 16 |
-| channel | <= 2 min | 1 | 2 |
-| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 |
-| flow | <= 8 min | 1 | 8 |
-| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 |
-| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 |
+| bench | budget a corner | runs | budget CPU-min | measured a corner |
+|---|---|---|---|---|
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | about 6-8 min (473 CPU-s at ss_cold); being cut |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 22-27 min before the model bench was put in front of it (R3) |
+| mismatch | <= 16 min in all | 1 | 16 | not built |
+| channel | <= 2 min | 1 | 2 | not recorded (the bench prints no CPU seconds) |
+| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (35 CPU-s, 13 cases) |
+| flow | <= 8 min | 1 | 8 | not built |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches |
+| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | to be measured by CI's run |
 
-A 2-core machine then finishes well inside CI's 120-minute limit.
+With the budget a 2-core machine finishes well inside CI's 120-minute limit; with the measured lane and
+model benches it does not (C1, doc/design_review.rst).
