@@ -1,31 +1,166 @@
 # pam4tx datasheet (preliminary)
 
-A 12.8 GBd PAM4 transmitter lane (25.6 Gb/s) on ASAP7 LVT FinFETs, 0.70 V +-5 %, -40..125 C: a
-regulated-swing, replica-calibrated N-over-N voltage-mode driver. Pre-layout: every figure below is
-from the schematic (hand-written subcircuits with estimated wire loads of 0.15 fF a net, ideal R and C
-with the corner's spread) in ngspice 45 with the kit's BSIM-CMG models, and names the run that made
-it. No figure here comes from an extracted layout (on ASAP7 nothing analog is drawn) or from the model
-(not built yet). ngspice's devices are silent in transient: a lane run proves no error rate, and the
-count of bits simulated is given with each lane figure. No compliance with a standard is claimed.
+pam4tx is a PAM4 transmitter lane for the host link of an accelerator SoC: 12.8 GBd, 25.6 Gb/s, on
+ASAP7 LVT FinFETs at 0.70 V +-5 %, -40..125 C. A swing regulator (sreg) sets the driver supply V_s from
+a reference current in a precision resistor; two replica loops (rreg) set the predriver rails V_rp and
+V_rn so that each side of the N-over-N voltage-mode driver presents 50 Ohm; the driver is segmented
+2:1 between MSB and LSB, with a trim group that moves each inner level alone and a post-cursor
+de-emphasis group. A trim loop (a fine DAC on V_s, a StrongARM comparator and the logic's sequencer)
+measures the four static levels at the pads after reset and trims the inner two. The design is
+doc/architecture.md.
 
-## Interface
+Pre-layout: every figure below is from the schematic (hand-written subcircuits with estimated wire
+loads of 0.15 fF a net, ideal R and C with the corner's spread) in ngspice 45 with the kit's BSIM-CMG
+models, or from the model (model/, on block runs at the same corner), and says which, with the run that
+made it. No figure comes from an extracted layout (on ASAP7 nothing analog is drawn). ngspice's devices
+are silent in transient: a lane run proves no error rate, and the count of bits simulated is given with
+each lane figure; a rate from the model is an estimate with the jitter and noise it assumes. No
+compliance with a standard is claimed.
 
-| item | value |
-|---|---|
-| data in | d_m[7:0], d_l[7:0] at 1.6 Gb/s from the logic (Gray-decoded), launched after a rising edge of sclk, captured at the next (circuits/mux84.sp states the window) |
-| clocks in | ck0, ck90, ck180, ck270: quarter phases at 3.2 GHz from the bench |
-| clocks out | sclk, sclkb 1.6 GHz; wclk 800 MHz; phase fixed: first rise on the 3rd ck0 edge after rst_n rises |
-| reference | iref 60 uA into sreg only; R_ext 5.00 kOhm; V_ref = 300 mV |
-| codes | swing[3:0] (nominal 8), trim_up[4:0], trim_dn[4:0] (two's complement, 0.46 % of the swing a step), de-emphasis[1:0] (n/24), idle |
-| output | 100 Ohm differential pads, 150 fF a side, into the project's channel (3.0 dB at 6.4 GHz) and a 100 Ohm receiver |
+## Operating conditions
+
+| item | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD (every supply group) | 0.665 | 0.700 | 0.735 | V |
+| junction temperature | -40 | 25 | 125 | C |
+| symbol rate | | 12.8 | | GBd |
+| quarter-phase clocks ck0..ck270 (bench) | | 3.2 | | GHz |
+| word clock wclk (from clkdiv) | | 800 | | MHz |
+| reference current iref, into sreg's pin | | 60 | | uA |
+| precision resistor R_ext, rext to vss | | 5.00 | | kOhm |
+| V_ref = iref x R_ext, inside sreg | | 300 | | mV |
+| load a side: pad and ESD capacitance | | 150 | | fF |
+| load: the project's channel (3.0 dB at 6.4 GHz, DC gain 0.9565) into a 100 Ohm receiver with 150 fF pads | | | | |
+| swing code (nominal 8), V_s at sreg's design values | 177.5 | 295.8 | 354.9 | mV |
+
+Corners simulated (signoff/pam4tx.limits.toml): tt (0.700 V, 25 C, R and C x 1.0), ss_hot (0.665 V,
+125 C, x 1.1), ss_cold (0.665 V, -40 C, x 1.1), ff_cold (0.735 V, -40 C, x 0.9). The bench's R_ext,
+iref, channel and receiver do not spread.
+
+## Ports
+
+tx_lane (circuits/tx_lane.sp, the analog lane; SPICE ports, bit 0 first):
+
+| port | dir | domain | function |
+|---|---|---|---|
+| dm0..dm7, dl0..dl7 | in | VDD | m and l bits of 8 symbols a sclk cycle from tx_digital's d_m, d_l; launched after a rising edge of sclk, valid from that edge to 590 ps after it |
+| ck0 ck90 ck180 ck270 | in | VDD | bench quarter phases, 3.2 GHz |
+| rst_n | in | VDD | chip reset, active low, asynchronous; clkdiv synchronises it on ck0 |
+| s0..s3 | in | VDD | swing code, nominal 8 |
+| tu0..tu4, td0..td4 | in | VDD | trim codes of the upper and lower inner levels, two's complement, 0.46 % of the swing a unit |
+| de0 de1 | in | VDD | de-emphasis n = de0 + 2 de1: n/24 of the driver on the inverted previous symbol |
+| idle | in | VDD | electrical idle: P and N carry the same static symbol |
+| en_sreg en_rreg | in | VDD | regulator enables |
+| iref | in | analog | bench reference current, 60 uA |
+| rext | io | analog | bench precision resistor, 5.00 kOhm to vss |
+| padp padn | out | 0..V_s | output pads |
+| sclk sclkb wclk | out | VDD | 1.6 GHz, its complement, 800 MHz; first sclk rise on the 3rd ck0 edge after rst_n rises |
+| vs_rdy vr_rdy | out | VDD | regulators in regulation |
+| vdd_sreg vdd_rreg vdd_clk vdd_data vss | | | supply groups: sreg, rreg, clocks, data path; ground |
+
+The trim loop's cells, sacmp and vrefdac, are characterised as blocks ('Trim loop cells' below) and
+are not wired into tx_lane's netlist.
+
+tx_digital (rtl/tx_digital.sv, synthesisable SystemVerilog):
+
+| port | dir | function |
+|---|---|---|
+| wclk | in | 800 MHz word clock from clkdiv |
+| sclk | in | 1.6 GHz from clkdiv |
+| rst_n | in | chip reset, active low; released inside from a wclk-synchronised copy |
+| din[31:0] | in | 16 Gray-coded symbols a wclk, symbol 0 in din[1:0], sent first |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port (on wclk) |
+| reg_rdata[7:0] | out | register read-back |
+| d_m[7:0], d_l[7:0] | out | to tx_lane's dm, dl: symbol k of 8 a sclk period |
+| swing[3:0], deemph[1:0], idle | out | to sreg and the driver; deemph is 0 while training |
+| trim_up[4:0], trim_dn[4:0] | out | to the driver |
+| en_sreg, en_rreg | out | regulator enables |
+| cmp_clk, cmp_swap, cmp_pad, dac[7:0] | out | to sacmp (clk, swap, sel) and vrefdac (code) |
+| cmp_out, vs_rdy, vr_rdy | in | from sacmp, sreg, rreg |
+| trained, trim_oor, reg_timeout | out | status |
+
+## Registers
+
+rtl/tx_regs.sv; 8-bit data, written on wclk; unused bits read 0, bits 7:5 of a write are ignored.
+
+| address | register | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0x0 | control | [0] idle, [1] prbs_en, [2] cal_start, [3] trim_ovr | 0x00 | read/write; cal_start reads 0 | electrical idle; PRBS7 in place of din; a 1 written to cal_start starts a calibration; trim codes from the override registers while not training |
+| 0x1 | swing | [3:0] | 0x08 | read/write | sreg's swing code; a write retrains |
+| 0x2 | de-emphasis | [1:0] | 0x01 | read/write | n/24 of the driver on the inverted previous symbol, 0 off; forced to 0 on the pins while training |
+| 0x3 | trim_up override | [4:0] | 0x00 | read/write | two's complement |
+| 0x4 | trim_dn override | [4:0] | 0x00 | read/write | two's complement |
+| 0x5 | trim_up | [4:0] | 0x00 | read only | the code on the pins |
+| 0x6 | trim_dn | [4:0] | 0x00 | read only | the code on the pins |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes | 0x00 | read only | training state; passes of the last training |
+
+After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (reg_timeout after
+8 us), then trains (at most 4 passes); trained rises when done, trim_oor when a trim code reaches -16 or
++15 or a level lies outside the DAC's span.
+
+## Specification rows at the four corners
+
+Every row of signoff/pam4tx.limits.toml, from CI's whole `signoff run signoff/pam4tx.toml`. A dash:
+the row holds at tt alone. Source: transistors (schematic runs), model, or both as the row states.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| prbs_errors_tt | 0 bits | CI run | - | - | - | transistors (lane) |
+| prbs_bits_tt | >= 254 bits | CI run | - | - | - | transistors (lane) |
+| prbs_errors | 0 bits | CI run | CI run | CI run | CI run | transistors (lane) |
+| prbs_bits | >= 254 bits | CI run | CI run | CI run | CI run | transistors (lane) |
+| eye_upper | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
+| eye_middle | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
+| eye_lower | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
+| energy | <= 0.6 pJ/b | CI run | - | - | - | transistors (lane) |
+| energy_stretch | <= 0.35 pJ/b (stretch) | CI run | - | - | - | transistors (lane) |
+| handoff_margin | >= 0.25 UI | CI run | CI run | CI run | CI run | transistors (lane) |
+| model_agreement | <= 20 % | CI run | CI run | CI run | CI run | model against transistors (lane) |
+| swing | 225..275 mVppd | CI run | CI run | CI run | CI run | transistors (model bench) |
+| zout | 45..55 Ohm | CI run | CI run | CI run | CI run | transistors (model bench) |
+| rlm | >= 0.95 | CI run | CI run | CI run | CI run | transistors, codes from the logic on the model (model bench) |
+| rlm_pretrim | printed (stretch) | CI run | CI run | CI run | CI run | transistors (model bench) |
+| eye_width | >= 0.2 UI | CI run | CI run | CI run | CI run | model (an estimate at 1e-12) |
+| train_time | <= 20 us | CI run | CI run | CI run | CI run | model with the logic |
+| rlm_mismatch | >= 0.95 | CI run | - | - | - | transistors and model (mismatch) |
+| zout_mismatch | 45..55 Ohm | CI run | - | - | - | transistors (mismatch) |
+| swing_mismatch | 225..275 mVppd | CI run | - | - | - | transistors (mismatch) |
+| mismatch_samples | >= 8 | CI run | - | - | - | mismatch |
+| channel_loss | 2.85..3.15 dB | CI run | - | - | - | channel model (channel) |
+| logic_failures | 0 | CI run | - | - | - | RTL in Icarus, model plant (logic) |
+| logic_unknown_outputs | 0 | CI run | - | - | - | RTL in Icarus (logic) |
+| flow_violations | 0 | CI run | - | - | - | stock OpenROAD flow (flow) |
+| setup_slack_slow | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
+| hold_slack_slow | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
+| setup_slack_fast | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
+| hold_slack_fast | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
+
+## Versions of the figures below
+
+sreg's nominal V_s changed from 261.1 mV (250 mV / 0.9565, the channel's DC gain) to 295.8 mV
+(250 mV / 0.845, the driver's measured static gain to the receiver; doc/failures.md, swing regulator),
+with rreg's replica ratios after it; the lane now runs the trim codes that the logic finds on the
+model, where the runs below held trims at 0. Figures taken before either change are marked so:
+
+| section, runs | sreg's nominal V_s | trim codes |
+|---|---|---|
+| Lane, runs tt_b, ss_hot_b, ss_cold_b, ff_cold_b | earlier, 261.1 mV; supply nets not yet set at the start | 0 |
+| Lane, runs tt_c, ss_hot_c | current, 295.8 mV | 0 |
+| Driver | earlier (drv_zout at V_s = 257.7 mV) | 0 |
+| Model bench | current | trained by the logic on the model |
+| Blocks: drv, rreg + drv, txdrv, rreg rows | earlier | 0 |
+| Blocks: clocks and data path | no dependence on V_s | |
+| Regulators, runs A-H | current | |
+| Trim loop cells: the DAC at V_s = 313.6 mV and sacmp at 38, 130, 238 mV | earlier code 15's V_s and earlier codes' pad levels | |
 
 ## Lane at the four corners (transistors, schematic)
 
 Runs: the `lane` bench (benches/lane.py), runs tt_b, ss_hot_b, ss_cold_b and ff_cold_b: swing code 8,
 trims at 0, de-emphasis 1/24, 2 ps largest step; 32 symbols of warm-up at the receiver, then 127 symbols
-(254 bits, one PRBS7 period) compared. sreg with its V_s nominal at 0.25/0.9565 V; the regulators start
-from their data-mode operating point with the supply nets not yet set at the start (doc/failures.md,
-Lane), so rreg's bias is missing from these energy figures. Schematic; 254 bits prove no error rate.
+(254 bits, one PRBS7 period) compared. **These four runs predate the current sreg and the trained
+codes**: sreg with its V_s nominal at 0.25/0.9565 V, trims at 0, and the regulators started from their
+data-mode operating point with the supply nets not yet set at the start (doc/failures.md, Lane), so
+rreg's bias is missing from these energy figures. Schematic; 254 bits prove no error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -45,17 +180,38 @@ Lane), so rreg's bias is missing from these energy figures. Schematic; 254 bits 
 | worst mux84 input margin to sclk (UI) | 1.224 | 1.078 | 1.211 | 1.303 |
 | CPU time of the bench's ngspice runs (min) | 25.5 | 22.7 | 25.5 | 26.6 |
 
-Run tt_c (tt, sreg's V_s nominal at 0.25/0.845 V, supply nets set at the start): 0 errors in 254 bits,
-eyes 44.8 / 40.6 / 44.6 mV, span 195.3 mVppd, V_s 298.6 mV while counting; energy total 0.0834 pJ/b (sreg
-0.0482, rreg 0.0162, clocks 0.0035, data path 0.0155), bypass 0.0022 / 0.0007 / 0.0015, energy row
-0.0878 pJ/b (2.25 mW); rails drift -4.1 / -0.6 / -1.4 mV; hand-off 0.820 UI; 22.4 CPU-min.
+On the current sreg (V_s nominal 0.25/0.845 V), supply and pin nets set at the start, trims still at 0
+(before the lane ran the model bench and took its codes); same bench, count and step:
+
+| figure | tt (run tt_c) | ss_hot (run ss_hot_c) |
+|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 |
+| eyes at each centre phase, lower / middle / upper (mV) | 44.8 / 40.6 / 44.6 | 53.4 / 43.8 / 44.5 |
+| mean levels at the slicing phase, span (mVppd) | 195.3 | 210.4 |
+| energy: total (pJ/b) | 0.0834 | 0.0896 |
+| energy by group: sreg + iref / rreg / clocks / data path (pJ/b) | 0.0482 / 0.0162 / 0.0035 / 0.0155 | 0.0546 / 0.0181 / 0.0031 / 0.0139 |
+| groups against the total (%) | 0.000 | 0.000 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | 0.0022 / 0.0007 / 0.0015 | 0.0019 / 0.0008 / 0.0009 |
+| energy row: total + bypass (pJ/b; mW) | 0.0878; 2.25 | 0.0932; 2.39 |
+| rail drift over the counted window, V_s / V_rp / V_rn (mV) | -4.1 / -0.6 / -1.4 | -3.3 / -0.7 / -0.8 |
+| data-mode loads from the driver run: V_s (mA) / V_rp / V_rn (uA) | 1.640 / 142 / 77 | 2.016 / 146 / 120 |
+| V_s, V_rp, V_rn at the regulators' operating point (mV) | 294.5, 481.8, 411.2 | 295.8, 506.6, 594.5 |
+| V_s mean while counting (mV); its error before counting (mV); ripple (% pk-pk) | 298.6; 3.36; 1.66 | 300.5; 2.52; 1.37 |
+| worst hand-off margin (UI) | 0.820 | 0.724 |
+| worst mux84 input margin to sclk (UI) | 1.224 | 1.078 |
+| CPU time of the bench's ngspice runs (min) | 22.4 | 24.1 |
+
+At ss_cold and ff_cold the lane on the current sreg stopped at the regulators' operating point (runs
+ss_cold_c and ff_cold_c: op "no simulations run", the static fallback unsettled); the bench now finds it
+by the temperature sweep (benches/regop.py), and those corners' figures are CI's run's.
 
 ## Driver
 
 The unit leg of circuits/drv.sp (1/216 of a side, pull-up 9 fins and 7 kOhm on the pad side, pull-down
 7 kOhm and 3 fins). Schematic. Runs: unit-leg I-V sweeps at the four corners (a scratch script, not
 kept; its figures are not reproduced by a committed bench) and benches/blocks/drv_zout.sp (whole side,
-V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2).
+V_s = 0.2577 V, code 8, rails set by a unit replica at V_s/2). **These predate the current sreg**: the
+driver's zout at the current V_s is the model bench's.
 
 | figure | value | run |
 |---|---|---|
@@ -133,7 +289,9 @@ operating point is not found at every code (doc/failures.md, 'Model bench').
 | rreg | current from VDD, code 8, rails idle (uA) | 655 | | | | rreg_dc |
 | channel | differential loss at 6.4 / 12.8 GHz (dB); DC gain | 3.00 / 4.68; 0.9565 | | | | channel bench (no corner) |
 
-Figures left blank were not run at that corner.
+Figures left blank were not run at that corner. **The drv, rreg + drv, txdrv and rreg rows predate the
+current sreg** (V_s at code 8 near 258-261 mV, rreg's earlier replica ratios); the same figures at the
+current V_s are in 'Model bench' and 'Regulators'.
 
 ### Clocks and data path
 
@@ -275,6 +433,11 @@ ngspice's `.option seed`.
 tree of NMOS switches (2 fins at the 256 leaves up to 16 at the root), bit k picking a half at level
 k + 1; each code bit buffered twice in the VDD domain for the two sides of its level.
 
+**The DAC's rows at V_s = 313.6 mV and sacmp's decisions at 38, 130 and 238 mV predate the current
+sreg**: 313.6 mV was code 15's V_s and those the pad levels of codes 0, 8, 15 on the earlier nominal;
+on the current one code 15's V_s is 352.1 mV at tt, where the DAC's step is 1.10 mV (doc/design_review.rst,
+F13), and the pad levels span 37..216 mV (model/blocks_tt.toml).
+
 | port | direction, domain | |
 |---|---|---|
 | sacmp padp, padn | in, 30..250 mV | the driver's pads; 1-fin switch on each, always attached |
@@ -326,3 +489,25 @@ tree's nodes; at the other corners the string's exact ratios show. vrefdac and s
 swing code 8: 35.7 uW from VDD and 8.2 uA x 261 mV = 2.1 uW from V_s (budget 100 uW). The 1-fin pad
 switch puts about 0.1 fF of junction on each pad and, on the selected pad, the preamplifier's ~15 fF behind
 about 10 kOhm (by hand: under 1 % of the 50 Ohm termination's conductance at 6.4 GHz); no run measures it.
+
+## Logic bench (RTL in Icarus, model plant)
+
+Run: `python3 benches/logic.py` (build/runs/logic/bench): tx_digital in Icarus under cocotb, its loops
+closed around model/trim_plant.py on the typical block table as generated before its regeneration on
+the current sreg and rreg (model/blocks_tt.toml), comparator noise from a fixed seed. Model: the analog
+is the plant's table, not transistors. 13 cases, 0 failed checks, 0 unknown outputs, 35.1 CPU-s.
+
+| case | figures |
+|---|---|
+| nominal | trained in 7.95 us from release, 2 passes, trim_up 0, trim_dn -1; RLM 0.9874 before, 0.9897 after |
+| trim_override | override codes 5, -4 on the pins with trim_ovr, read back; trained codes back after |
+| offset_pos (+25 mV) | trained in 6.71 us, 1 pass, codes 0, 0; RLM 0.9874 |
+| offset_neg (-25 mV) | trained in 7.95 us, 2 passes, codes 0, -1; RLM 0.9897 |
+| unreachable | trim_oor alone 6.71 us after release, comparator stopped |
+| regulator_never_ready | reg_timeout alone 8.004 us after release, no comparator clock |
+| late_regulators_four_passes (ready at 7.9 us, trim at 0.45 of its weight) | trained in 15.26 us, 4 passes, codes 10, -11; RLM 0.8498 before, 0.9757 after |
+| deemph_forced | retrain by cal_start with de-emphasis 3 written: de-emphasis 0 on the pins while training, 1 pass |
+| swing_writes_offset_pos, _neg | code 15 retrains (RLM 0.9882, 0.9888); code 0 with +-25 mV offset sets trim_oor (a level and the offset past the DAC's end) |
+| idle_entry_exit | static pads in idle, trained kept; din's symbols in order on d_m, d_l after exit (latency 32 symbols) |
+| reset_mid_training | reset 1 us after the first comparator clock; trained 6.71 us after the second release |
+| data_mapping | din's Gray words and PRBS7 in order on d_m, d_l (latency 40 symbols) |
