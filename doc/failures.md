@@ -188,6 +188,9 @@ block; figures are from the schematic runs named.
   regulators' rails. The energy row is the total plus the charge the three bypasses give up (C x dV at
   VDD). Open: V_s still falls 4.1 mV over the counted window (sreg's slow loop recovering from the start),
   and rreg is still ~0.2 mA under its DC current; a start that keeps the device-held nodes is needed.
+  Closed for the energy row: groups add up to the total within 0.001 % with the bypass charge counted,
+  rreg draws 0.59 / 0.70 mA, energy row 0.0878 / 0.0932 pJ/b (lane tt_c / ss_hot_c); rreg's last ~0.2 mA
+  (about 7 % of the row) stays open (doc/design_review.rst, R1).
 - The middle eye at ff_cold is 27.4 mV (lower 35.5, upper 32.6 mV; 0 errors in 254 bits; lane run
   ff_cold_b): the levels span 159 mVppd at the slicing phase against 177 at tt. Cause, as far as the
   block runs show: at ff_cold the pull-up leg runs near threshold at mid-level (46 Ohm with rreg's chord,
@@ -322,14 +325,15 @@ block; figures are from the schematic runs named.
   small" at iref, then "no simulations run") where code 0 solved. Fix: each code starts from the last
   code's solution (.nodeset on every node of sreg and rreg): code 8 solves at ss_cold and ff_cold. Open:
   at ss_cold code 15 fails from code 8's solution, from code 0's, from no start and from a start
-  extrapolated from codes 0 and 8.
+  extrapolated from codes 0 and 8. Closed by regop's temperature sweep (below): the model bench at
+  ss_cold solves codes 0, 8 and 15 (V_s 174.1 / 288.0 / 344.7 mV; signoff sim, schematic).
 - At ff_cold the static solve stopped ("timestep too small", node vs) on the first change into symbol 2
   at code 0, whatever the order of the states (symbols 1 to 2 or 3 to 2), with 1 or 10 kOhm or kit
   buffers on the inputs, Gear or trapezoidal integration, gmin 1e-10, rshunt 1e10 or abstol 1 nA. Fix: a
   2 ps largest step below 0 C (the levels at ff_cold on rails of an earlier regulator run: 152 CPU-s,
   twice the 5 ps run's cost).
-- Open: after rreg's latest change the regulators' operating point fails at ff_cold at code 0 and, with
-  no start, at code 8 (98 CPU-s a failed attempt), so ss_cold and ff_cold print no transistor figure.
+- After rreg's latest change the regulators' operating point failed at ff_cold at code 0 and, with
+  no start, at code 8 (98 CPU-s a failed attempt), so ss_cold and ff_cold printed no transistor figure.
   Fix: the operating point is found at 25 C and carried to the corner's temperature by a DC sweep of
   temperature in 5 C steps (benches/regop.py); it solves at all four corners and codes 0, 8, 15 in 21-22
   CPU-s for the three codes, and gives op's figures where op converges (tt, code 8: 294.53 / 474.37 /
