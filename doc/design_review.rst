@@ -199,9 +199,10 @@ with the kit's BSIM-CMG models) unless a row says model:
      - low
      - The project's own doc/architecture.md; comments say "budget"; this table.
      - reading: a case-insensitive search of circuits, benches, model, rtl, tests, Makefile,
-       README.md, signoff and doc for an outside document, plan or ticket.
+       README.md, signoff and doc for an outside document or ticket.
      - first cut: no file under circuits, benches, model, rtl, tests, signoff or doc cites one;
-       README.md still writes "plan: 14" for the lane's CPU budget.
+       README.md's cost line still names the lane's 14 CPU-min by the outside document, not as the
+       budget of doc/architecture.md.
    * - R6
      - Circuit files opened with 30-60 lines of ports, measured tables and derivations that drift from
        the benches.
