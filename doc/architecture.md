@@ -386,7 +386,7 @@ the pad, and a pull-down of 7 kOhm x rscale from the pad to node y with an nmos_
 vss. The resistor takes about 65 % of the leg's resistance, which linearises it (output impedance is
 dV/dI, S1) and leaves the FET a share large enough to absorb rscale. The pull-up's resistor is on the
 pad side: on the V_s side the FET, acting as a source follower, hid it. 9 pull-up fins are the fewest
-that keep V_rp <= VDD - 60 mV at code 15 at ss_cold; 3 pull-down fins put V_rn at about 0.39 V at tt.
+that keep V_rp <= VDD - 60 mV at code 15 at ss_cold; 3 pull-down fins put V_rn at about 0.41 V at tt, code 8.
 Every leg always pulls up or down: there is no tri-state.
 
 Segmentation (units of a side; a group of k units is k unit legs in parallel):

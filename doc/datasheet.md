@@ -28,10 +28,10 @@ compliance with a standard is claimed.
 | word clock wclk (from clkdiv) | | 800 | | MHz |
 | reference current iref, into sreg's pin | | 60 | | uA |
 | precision resistor R_ext, rext to vss | | 5.00 | | kOhm |
-| V_ref = iref x R_ext, inside sreg | | 300 | | mV |
+| V_ref = iref x R_ext, at sreg's rext pin | | 300 | | mV |
 | load a side: pad and ESD capacitance | | 150 | | fF |
 | load: the project's channel (3.0 dB at 6.4 GHz, DC gain 0.9565) into a 100 Ohm receiver with 150 fF pads | | | | |
-| swing code (nominal 8), V_s at sreg's design values | 177.5 | 295.8 | 354.9 | mV |
+| V_s at swing codes 0 / 8 (nominal) / 15, sreg's design values | 177.5 | 295.8 | 354.9 | mV |
 
 Corners simulated (signoff/pam4tx.limits.toml): tt (0.700 V, 25 C, R and C x 1.0), ss_hot (0.665 V,
 125 C, x 1.1), ss_cold (0.665 V, -40 C, x 1.1), ff_cold (0.735 V, -40 C, x 0.9). The bench's R_ext,
