@@ -227,48 +227,58 @@ driver's zout at the current V_s is the model bench's.
 
 ## Model bench: static levels, impedance, step response and block figures
 
-Runs: `signoff sim signoff/pam4tx.toml model --corner tt` and `... --corner ss_hot`; every step ran at
-both. Transistor figures are from the schematic: the regulators'
-data-mode operating point at codes 0, 8, 15 (benches/lane.py's DC deck, .op); the driver (txdrv), pads,
-the channel at DC and the 100 Ohm receiver on those rails in one ramped static solve (benches/static.py),
-de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5 mV; the 0-to-3 step through the channel
-ladder at code 8. Eye heights and width are from the model (model/eye.py) on that step, with the UI
-widths of mux41_edge and the static levels, de-emphasis off; the width at 1e-12 is an estimate (0.5 ps
-rms random jitter, 1 mV rms noise). Training is the logic's (benches/logic.py --train) on the corner's
-table.
+Runs: `signoff sim signoff/pam4tx.toml model --corner C` at tt, ss_hot, ss_cold and ff_cold (run folders
+build/runs/model2/so_C, ss_cold under build/signoff/pam4tx.sim.model); every step ran at all four.
+Transistor figures are from the schematic: the regulators' data-mode operating point at codes 0, 8, 15
+(benches/lane.py's DC deck, solved by a DC sweep of temperature from 25 C to the corner's,
+benches/regop.py); the driver (txdrv), pads, the channel at DC and the 100 Ohm receiver on those rails in
+one ramped static solve (benches/static.py), de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5
+mV; the 0-to-3 step through the channel ladder at code 8; the DAC's code-0 output and step from its
+operating points at codes 0, 127, 128, 255 (the same temperature sweep) into the comparator's reference
+input. Eye heights and width are from the model (model/eye.py) on that step, with the UI widths of
+mux41_edge and the static levels, de-emphasis off; the width at 1e-12 is an estimate (0.5 ps rms random
+jitter, 1 mV rms noise). Training is the logic's (benches/logic.py --train) on the corner's table.
 
-| figure | tt | ss_hot | row |
-|---|---|---|---|
-| V_s, V_rp, V_rn at code 8 (mV) | 294.5, 474.4, 415.0 | 295.8, 506.6, 594.4 | |
-| swing at the receiver, code 8, static (mVppd) | 239.7 | 264.6 | swing, 225..275 |
-| receiver levels, code 8 (mV) | +-119.87, +-39.41 | +-132.32, +-43.62 | |
-| RLM before trim, code 8 | 0.986 | 0.989 | rlm_pretrim |
-| zout pull-up, codes 0 / 8 / 15 (Ohm) | 53.7 / 51.0 / 49.9 | 53.7 / 53.0 / 52.8 | zout, 45..55 |
-| zout pull-down, codes 0 / 8 / 15 (Ohm) | 50.6 / 51.0 / 51.4 | 48.5 / 49.1 / 49.6 | zout, 45..55 |
-| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.613 / 0.588 | 0.690 / 0.641 | |
-| DC channel (R_dc a line) against the ladder at DC | 0.0000 % | 0.0000 % | |
-| step at the receiver 1.6 ns after the inputs' step; static swing | 233.8; 239.7 mV | 258.1; 264.6 mV | |
-| start-up residue in the step record before the step arrives | 0.96 mV | 1.13 mV | |
-| quarter-phase UI widths, mux41_edge (ps) | 78.21, 78.04 | 76.74, 79.51 | |
-| eyes by superposition of PRBS7, lower / middle / upper (model) | 41.8 / 37.8 / 38.5 mV | 47.6 / 44.1 / 42.8 mV | |
-| peak-distortion eyes (model) | 27.5 / 26.2 / 27.5 mV | 28.7 / 27.5 / 28.7 mV | |
-| eye width at 1e-12, worst eye (model, an estimate) | 0.406 UI | 0.360 UI | eye_width, >= 0.2 |
-| comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | -1.07 mV, 0.59 mV, 78.1 ps | |
-| DAC: output at code 0 / V_s, step / V_s (vrefdac_static) | 0.10004, 0.0031371 | 0.10123, 0.0031322 | |
-| regulators ready from en, V_s / rails (reg_settle) | 0.52 / 3.08 us | 0.61 / 3.23 us | |
-| training, reset to trained (model with the logic); trim_up, trim_dn found | 6.72 us; 0, 0 | 6.88 us; 0, 0 | train_time, <= 20 us |
-| RLM after trim, code 8, static (transistors) | 0.986 | 0.989 | rlm, >= 0.95 |
-| CPU seconds in all | 588 | 580 | budget 180 |
-| of which this bench's transistor steps: regulators, levels, zout, step, trimmed levels | 19, 66, 35, 41, 14 | 12, 64, 33, 42, 18 | |
-| of which the block decks: mux41_edge, reg_settle, sacmp (two decks), vrefdac_static | 19, 31, 53, 304 | 22, 30, 49, 303 | |
+| figure | tt | ss_hot | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|
+| V_s, V_rp, V_rn at code 8 (mV) | 294.5, 474.4, 415.0 | 295.8, 506.6, 594.4 | 288.0, 514.4, 460.6 | 295.3, 454.2, 372.1 | |
+| swing at the receiver, code 8, static (mVppd) | 239.7 | 264.6 | 236.3 | 220.7 (missed) | swing, 225..275 |
+| receiver levels, code 8 (mV) | +-119.87, +-39.41 | +-132.31, +-43.62 | +-118.17, +-38.94 | +-110.32, +-36.31 | |
+| RLM before trim, code 8 | 0.986 | 0.989 | 0.989 | 0.987 | rlm_pretrim |
+| zout pull-up, codes 0 / 8 / 15 (Ohm) | 53.7 / 51.0 / 49.9 | 53.7 / 53.0 / 52.8 | 54.5 / 52.4 / 52.4 | 51.1 / 47.5 / 46.3 | zout, 45..55 |
+| zout pull-down, codes 0 / 8 / 15 (Ohm) | 50.6 / 51.0 / 51.4 | 48.5 / 49.1 / 49.6 | 51.1 / 52.1 / 54.5 | 50.8 / 50.8 / 50.8 | zout, 45..55 |
+| trim step at the pad, level 2 by trim_up / level 1 by trim_dn, code 8 (mV a unit) | 0.613 / 0.588 | 0.690 / 0.641 | 0.604 / 0.582 | 0.555 / 0.549 | |
+| DC channel (R_dc a line) against the ladder at DC | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | |
+| step at the receiver 1.6 ns after the inputs' step (mV) | 233.8 | 258.1 | 230.6 | 215.0 | |
+| start-up residue in the step record before the step arrives (mV) | 0.96 | 1.13 | 0.82 | 0.55 | |
+| quarter-phase UI widths, mux41_edge (ps) | 78.21, 78.04 | 76.74, 79.51 | 78.47, 77.78 | 78.80, 77.45 | |
+| eyes by superposition of PRBS7, lower / middle / upper (model, mV) | 41.8 / 37.8 / 38.5 | 47.6 / 44.1 / 42.8 | 40.5 / 37.3 / 37.8 | 41.7 / 35.0 / 37.2 | |
+| peak-distortion eyes (model, mV) | 27.5 / 26.2 / 27.5 | 28.7 / 27.5 / 28.7 | 26.0 / 24.9 / 26.0 | 28.9 / 27.7 / 28.9 | |
+| eye width at 1e-12, worst eye (model, an estimate) | 0.406 UI | 0.360 UI | 0.442 UI | 0.280 UI | eye_width, >= 0.2 |
+| comparator offset (one seed), noise, decision time (sacmp decks) | 1.10 mV, 0.42 mV, 54.0 ps | -1.07 mV, 0.59 mV, 78.1 ps | 1.16 mV, 0.37 mV, 64.7 ps | 1.45 mV, 0.35 mV, 40.8 ps | |
+| DAC: output at code 0 / V_s, step / V_s | 0.10004, 0.0031371 | 0.10123, 0.0031322 | 0.10000, 0.0031372 | 0.10000, 0.0031372 | |
+| regulators ready from en, V_s / rails (reg_settle, us) | 0.52 / 0.84 | 0.61 / 1.03 | 0.74 / 1.25 | 0.45 / 0.79 | |
+| training, reset to trained (model with the logic); trim_up, trim_dn found | 4.48 us; 0, 0 | 4.68 us; 0, 0 | 8.61 us; 0, -1 | 4.44 us; 0, 0 | train_time, <= 20 us |
+| RLM after trim, code 8, static (transistors) | 0.986 | 0.989 | 0.984 | 0.987 | rlm, >= 0.95 |
+| CPU seconds in all | 331 | 348 | 473 | 470 | budget 180 |
+| of which regulators, levels, zout, step, trimmed levels | 22, 64, 37, 52, 0 | 18, 73, 34, 44, 0 | 21, 143, 61, 56, 35 | 18, 155, 86, 57, 0 | |
+| of which mux41_edge, reg_settle, sacmp (two decks), DAC | 27, 45, 55, 21 | 23, 59, 69, 21 | 20, 40, 61, 27 | 23, 47, 53, 23 | |
+
+The four corners ran at once beside other work on the machine, so the CPU seconds of one step vary by
+up to about 30 % between runs (reg_settle at tt: 31 and 45 s). The DAC's operating points agree with
+vrefdac_static's 256-code line to 3e-6 (frac0 and frac_step at tt and ss_hot); vrefdac_static remains
+the DAC's INL/DNL and settling deck. Where the trim codes found are (0, 0) the RLM after trim is the
+static solve's own code-8 states, with no further run.
 
 The driver's static gain to the receiver is under the channel's 0.9565: with the rails that rreg's
 loops set for 50 Ohm at mid-level, the large-signal V/I at the outer levels is higher (on the earlier
 sreg at tt, at symbol 3: pad P's pull-up about 77 Ohm, its source follower near threshold there, and
 pad N's pull-down 47 Ohm), so the outer levels close in; sreg's nominal V_s now allows for it. The
-trim found nothing to move at tt and ss_hot: the inner levels sit 0.5-0.6 mV inside their targets at the
-receiver, under the logic's 3/4 of a trim unit. Not run: ss_cold and ff_cold, where the regulators'
-operating point is not found at every code (doc/failures.md, 'Model bench').
+trim found nothing to move at tt, ss_hot and ff_cold: the inner levels sit inside 3/4 of a trim unit
+of their targets. At ss_cold it moved trim_dn by one unit and the RLM went from 0.989 to 0.984; the
+comparator's offset at one seed (1.16 mV) and noise (0.37 mV) there are of the order of the 0.58 mV
+unit. At ff_cold the swing at code 8 is 220.7 mVppd, under the 225 mVppd row: V_s holds (295.3 mV)
+while the levels at the receiver are 8 % under tt's; its cause is not analysed in these runs.
 
 ## Blocks (schematic, block benches under benches/blocks/)
 
