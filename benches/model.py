@@ -11,7 +11,8 @@ Steps at the corner:
  c. zout: pad P forced at V_s/2 +- 5 mV, the side pulling up (symbol 3) and down (symbol 0), each code;
  d. the step response: txdrv, pads, channel ladder and receiver, inputs from kit buffers, code 8, a step
     from symbol 0 to symbol 3 (de-emphasis off); the quarter phases' UI widths from mux41's block run;
- e. the comparator, the DAC and the regulators' settling from their block decks;
+ e. the comparator and the regulators' settling from their block decks; the DAC's code-0 output and step
+    from its operating points at a few codes (benches/regop.py's temperature sweep);
  f. the block-figures table (model/blocks_tt.toml's format) into the run folder;
  g. the model (model.eye) on the step response and levels, and the training (benches/logic.py --train);
  h. the static levels at code 8 with the trim codes found: rlm.
