@@ -255,35 +255,41 @@ def static_levels(folder, name, rails_by_code, cases):
 
 # c. zout
 
-ZOUT_PROBES = ["i(v_force)"]
+ZOUT_PROBES = ["i(v_force)", "i(v_forcen)"]
 
 
 def zout(folder, rails_by_code):
-    """dV/dI of pad P forced at V_s/2 +- ZOUT_DELTA_V, pulling up (symbol 3) and down (symbol 0), each code.
-    Returns {(code, 'pu'|'pd'): ohm}."""
+    """dV/dI of both pads forced at V_s/2 +- ZOUT_DELTA_V with the driver at symbol 3: pad P pulling up,
+    pad N pulling down, each code. Returns {(code, 'pu'|'pd'): ohm}."""
     body = [".param wscale=1", ".option klu reltol=1e-4", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(),
             *input_sources(), f".include {ROOT / WIRING[0]}", txdrv_instance(),
-            "xpadp padp corep 0 pad", "xpadn padn coren 0 pad", "v_force padp 0 0",
-            *(wire(n) for n in ("corep", "coren", "padn"))]
+            "xpadp padp corep 0 pad", "xpadn padn coren 0 pad", "v_force padp 0 0", "v_forcen padn 0 0",
+            *(wire(n) for n in ("corep", "coren"))]
     states, keys = [], []
     for code, rails in rails_by_code.items():
-        for side, symbol in (("pu", 3), ("pd", 0)):
-            for sign in (+1, -1):
-                v = rails["vs"] / 2 + sign * ZOUT_DELTA_V
-                values = {**rail_values(rails), **input_values(symbol), "v_force": v}
-                states.append((0.8e-9 if not states else (STATE_S if sign > 0 else 0.15e-9), values))
-                keys.append((code, side, v))
+        for sign in (+1, -1):
+            v = rails["vs"] / 2 + sign * ZOUT_DELTA_V
+            values = {**rail_values(rails), **input_values(3), "v_force": v, "v_forcen": v}
+            states.append((0.8e-9 if not states else (STATE_S if sign > 0 else 0.15e-9), values))
+            keys.append((code, v))
     try:
-        result = static.solve(folder, "zout", body, ZOUT_PROBES, states, tol={"i(v_force)": 0.2e-6},
-                              max_step=static_max_step(folder))
+        result = static.solve(folder, "zout", body, ZOUT_PROBES, states,
+                              tol={"i(v_force)": 0.2e-6, "i(v_forcen)": 0.2e-6}, max_step=static_max_step(folder))
     except ngrun.SpiceError as error:
         raise BenchError(f"zout: {error}") from None
+    return zout_pairs(keys, result)
+
+
+def zout_pairs(keys, result):
+    """{(code, 'pu'|'pd'): ohm} from states run in pairs (V_s/2 + delta, then - delta) at each code."""
     out = {}
     for k in range(0, len(keys), 2):
-        code, side, v_hi = keys[k]
-        v_lo = keys[k + 1][2]
-        i_hi, i_lo = -result[k]["i(v_force)"], -result[k + 1]["i(v_force)"]   # into the pad
-        out[(code, side)] = levels.dv_di(v_hi, v_lo, i_hi, i_lo, f"zout {side} code {code}")
+        (code, v_hi), (code_lo, v_lo) = keys[k], keys[k + 1]
+        if code_lo != code or not v_hi > v_lo:
+            raise BenchError(f"zout: states {k} and {k + 1} are not a pair at one code")
+        for side, probe in (("pu", "i(v_force)"), ("pd", "i(v_forcen)")):
+            i_hi, i_lo = -result[k][probe], -result[k + 1][probe]     # into the pad
+            out[(code, side)] = levels.dv_di(v_hi, v_lo, i_hi, i_lo, f"zout {side} code {code}")
     return out
 
 

@@ -268,3 +268,15 @@ def test_dac_fractions_from_a_few_codes():
         mb.dac_fractions(codes, [bad[c] for c in codes], [vs] * len(codes))
     with pytest.raises(mb.BenchError, match="both needed"):
         mb.dac_fractions([0, 128], [line[0], line[128]], [vs, vs])
+
+
+def test_zout_pairs_take_each_pad_and_fail_on_a_broken_pair():
+    # pad P pulls up through 50 Ohm, pad N down through 40 Ohm, from 0.3 V and 0 V
+    keys = [(8, 0.155), (8, 0.145)]
+    result = [{"i(v_force)": (0.3 - v) / 50, "i(v_forcen)": (0.0 - v) / 40} for _, v in keys]   # ngspice: into the + node
+    z = mb.zout_pairs(keys, result)
+    assert z[(8, "pu")] == pytest.approx(50.0) and z[(8, "pd")] == pytest.approx(40.0)
+    with pytest.raises(mb.BenchError, match="pair"):
+        mb.zout_pairs(keys[::-1], result[::-1])
+    with pytest.raises(mb.BenchError, match="pair"):
+        mb.zout_pairs([(0, 0.155), (8, 0.145)], result)
