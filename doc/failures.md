@@ -359,6 +359,10 @@ block; figures are from the schematic runs named.
   120-150 CPU-s of it. Still open. The driver's levels by the temperature sweep instead of the static
   solve cost 14 CPU-s a state at tt and 39 at ff_cold (one state, symbol 1, code 8; same level to 0.01
   mV at tt), more than the ramped solve's 3-6: not taken.
+- zout took 12 states (pad P forced, pulling up at symbol 3 and down at symbol 0, +-5 mV, three codes),
+  34-86 CPU-s. Fix: both pads forced at once at symbol 3 (pad P pulls up, pad N pulls down), 6 states
+  and no symbol change: 14-31 CPU-s (tt, ss_hot, ff_cold scratch runs), the same six figures to 0.003
+  Ohm at each of those corners.
 - Open: at ff_cold the static swing at the receiver at code 8 is 220.65 mVppd, under the swing row's
   225 (model bench run at ff_cold, schematic); V_s is 295.3 mV as at tt, the levels 8 % under tt's. The
   cause is not yet analysed.
