@@ -52,6 +52,9 @@ block; figures are from the schematic runs named.
   ff_cold_c the op failed again ("no simulations run", code 8 at ss_cold, code 0 at ff_cold), and the
   3 us static solve stopped on its settling check at an off switch's gate (xsreg.ga0x, 13 -> 16 mV). Fix:
   inner nodes are held to 5 mV of settling (a start value only), the nets to the driver to the solve's own.
+  Closed: the lane takes the operating point from regop's temperature sweep at every corner, op and the
+  static fallback removed; at ss_cold and ff_cold it solves and the transient starts (V_s 288.0 and
+  295.3 mV; the lane at commit 6be7743, schematic).
 - Solver options against the eye heights (lane at tt, 127 symbols): a 2 ps largest step gives 45.4
   points a UI and 24.5 CPU-min (tt_a); 3 ps gives 32.7 points, 19.7 CPU-min, but eyes +0.2 / +1.9 / +1.6 %
   (lower / middle / upper) against 2 ps: more than 1 %, not kept. 2.5 ps (tt_s25 against tt_b, one
@@ -248,6 +251,10 @@ block; figures are from the schematic runs named.
   after the replica changes below (datasheet, Regulators).
   Cost: at ss_cold, code 15 with the inner symbol's load (3.2 mA) the pass device runs out of headroom
   (N_m1's Vds 3.5 mV, V_s 1 % under its V_ref-defined value), and rreg's ib_r pin reaches 0.447 V there.
+- Open: at ff_cold the swing at code 8 is 220.7 mVppd, under the row's 225, with V_s at 295.3 mV (the
+  model bench inside the lane at commit 6be7743, schematic): the static gain from V_s to the receiver is
+  0.747 there against 0.845 at tt, the pull-up near threshold at mid-level (Driver, Replica regulator).
+  sreg's nominal, set from tt's gain, does not cover ff_cold; zout there is 46.3..51.1 Ohm.
 - The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
   ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
   point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
