@@ -4,7 +4,7 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks, F1..F13 from the design failures met since, which a
+S1..S4 from the review of the first blocks, F1..F14 from the design failures met since, which a
 reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
 building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
 in signoff/pending.
@@ -26,8 +26,9 @@ with the kit's BSIM-CMG models) unless a row says model:
 - lane ss_cold_b, ff_cold_b: the same bench with sreg's earlier nominal (261.1 mV) and the supply
   nets not yet set at the start;
 - model bench at tt, ss_hot, ss_cold: `signoff sim signoff/pam4tx.toml model --corner C` on the
-  current sreg and rreg, the regulators' operating point by benches/regop.py at ss_cold; ff_cold has
-  no completed model bench run on this version;
+  current sreg and rreg, the regulators' operating point by benches/regop.py at ss_cold;
+- lane's model step at ss_cold and ff_cold: the model bench run by the lane bench (its step 0) on a
+  clone at commit 6be7743, the regulators' operating point by regop at every corner;
 - logic bench: `python3 benches/logic.py` on model/blocks_tt.toml (model), 13 cases;
 - block decks under benches/blocks/ and benches/crossed.py, named in each row.
 
@@ -63,7 +64,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - `zout` row at codes 0, 8, 15, pull-up and pull-down, every corner (model bench);
        benches/blocks/rreg_dc.sp.
      - to be confirmed by CI's run: zout 49.9-53.7 Ohm at tt, 48.5-53.7 at ss_hot, 51.1-54.5 at
-       ss_cold (model bench); rreg_dc at ff_cold 45.4-50.6 Ohm (rreg alone, ideal ib_r).
+       ss_cold (model bench), 46.3-51.1 at ff_cold (lane's model step), pull-up 46.3 at code 15.
    * - D3
      - The trim search moved the driver's trim code, so a comparator offset of ~10 mV clipped one of
        the two searches: a wrong mean, trim_oor on a good part, RLM left near its pre-trim value.
@@ -89,7 +90,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        corner.
      - to be confirmed by CI's run: logic bench cases deemph_forced, swing_writes_offset_pos and
        _neg and late_regulators_four_passes pass (0 failed checks); `rlm` 0.986 at tt, 0.989 at
-       ss_hot, 0.984 at ss_cold (model bench); see F8.
+       ss_hot, 0.984 at ss_cold (model bench), 0.987 at ff_cold (lane's model step); see F8.
    * - D5
      - Codes 0..15 spanning 150..300 mV put code 8 at about 226 mVppd at the receiver: the swing row
        (>= 225) fails with any error.
@@ -97,9 +98,9 @@ with the kit's BSIM-CMG models) unless a row says model:
      - Code 8 gives 250 mVppd at the receiver; the codes span 0.6..1.2 x nominal; the register resets
        to 8; benches state the code.
      - `swing` row at code 8, every corner (model bench).
-     - to be confirmed by CI's run: 239.7 mVppd at tt, 264.6 at ss_hot, 236.3 at ss_cold (model
-       bench), with sreg's nominal from the driver's measured static gain (F1); the register resets to
-       8 (logic bench, case nominal).
+     - open: 239.7 mVppd at tt, 264.6 at ss_hot, 236.3 at ss_cold (model bench), with sreg's nominal
+       from the driver's measured static gain (F1), but 220.7 at ff_cold (lane's model step), under
+       225 (F14); the register resets to 8 (logic bench, case nominal).
    * - D6
      - The divider's reset came from the logic it clocks: held in reset, wclk stops and nothing
        releases it; reg_timeout never fires. Benches that drive wclk themselves hide this.
@@ -191,8 +192,8 @@ with the kit's BSIM-CMG models) unless a row says model:
      - Nominal V_s from the gain actually measured from V_s to the receiver: 250 mV / 0.845 =
        295.8 mV (F1).
      - `swing` row at code 8.
-     - handled at tt, ss_hot, ss_cold: swing 239.7, 264.6, 236.3 mVppd (model bench); ff_cold with
-       D5.
+     - first cut: swing 239.7, 264.6, 236.3 mVppd at tt, ss_hot, ss_cold (model bench); at ff_cold
+       the gain from V_s is lower still (F14).
    * - R5
      - About thirty comments cited an outside design document by name, and one an outside ticket:
        the project did not stand alone.
@@ -235,9 +236,9 @@ with the kit's BSIM-CMG models) unless a row says model:
        (benches/regop.py); sreg's and rreg's start-up at a 2 ns step with truncation error down to the
        wire-loaded nets.
      - every model and lane row prints a figure at all four corners.
-     - to be confirmed by CI's run: the model bench prints every row at ss_cold; reg_settle gives both
-       rdy at the four corners (0.79-1.25 us for rreg); sreg_startup runs at ss_cold and ff_cold.
-       The model bench at ff_cold failed at the regulators' op before regop (model bench, 07:21).
+     - to be confirmed by CI's run: the model bench prints every row at ss_cold, and at ss_cold and
+       ff_cold inside the lane (lane's model step); reg_settle gives both rdy at the four corners
+       (0.79-1.25 us for rreg); sreg_startup runs at ss_cold and ff_cold.
    * - C3
      - A fault of one main-l unit too many moves levels by 0.67 of a trim step; the trim removes it, so
        `rlm` after trim never fails and the fault is not caught.
@@ -316,9 +317,9 @@ with the kit's BSIM-CMG models) unless a row says model:
        so that tap 15 stays under V_ref; rreg's replica ratios 512 and 421 units re-centre zout at the
        higher V_s.
      - `swing` row (model bench); the regulators' data-mode DC run at codes 0, 8, 15.
-     - to be confirmed by CI's run: swing 239.7 / 264.6 / 236.3 mVppd at tt / ss_hot / ss_cold (model
-       bench); at ss_cold code 15 the pass device has 3.5 mV of Vds left (doc/failures.md, swing
-       regulator).
+     - first cut: swing 239.7 / 264.6 / 236.3 mVppd at tt / ss_hot / ss_cold (model bench); at
+       ss_cold code 15 the pass device has 3.5 mV of Vds left (doc/failures.md, swing regulator); at
+       ff_cold the gain is 0.747 and the swing misses (F14).
    * - F2
      - The lane's transient starts with uic, which takes every node not given an .ic, the supply nets
        too, as 0 V when it sets the capacitors' initial charge: rreg's capacitors to VDD started wrong,
@@ -342,7 +343,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        ff_cold.
      - to be confirmed by CI's run: regop solves at the four corners and codes 0, 8, 15 in 21-22 CPU-s
        for the three codes, with op's figures where op converges (tt code 8: V_s 294.53 mV); the model
-       bench at ss_cold solves every step.
+       bench at ss_cold solves every step, and the lane at ss_cold and ff_cold finds its operating
+       point (V_s 288.0 and 295.3 mV) and starts its transient (lane at commit 6be7743).
    * - F4
      - mux41's duty error was -2.5 % at tt and -4.5 % at ss_hot (UI width error 3.9 and 7.0 ps), and
        -1.7..-3.9 % at the crossings: q rose through the 2-fin NMOS select stack against the previous
@@ -433,3 +435,15 @@ with the kit's BSIM-CMG models) unless a row says model:
      - vrefdac_static at the current code 15's V_s; the logic bench's swing-write cases at code 15.
      - open: code 15 trains in swing_writes_offset_pos and _neg (model, typical table), RLM 0.988
        and 0.989; no transistor run at code 15's V_s.
+   * - F14
+     - At ff_cold the swing at code 8 is 220.7 mVppd, under the swing row's 225: the static gain from
+       V_s (295.3 mV) to the receiver is 0.747 there against 0.845 at tt, the pull-up leg near
+       threshold at mid-level, so sreg's nominal, set from tt's gain, does not cover ff_cold.
+     - high
+     - none yet: the gain spans 0.747 (ff_cold) to 0.895 (ss_hot), a ratio of 1.20 against the row's
+       275/225 = 1.22, so raising the nominal by 2..4 % fits both ends with under 2 % of margin; the
+       lasting fix is a pull-up whose large-signal V/I follows its slope (more overdrive, doc/failures.md,
+       driver).
+     - `swing` at ff_cold (model bench).
+     - open: 220.7 mVppd at ff_cold, zout 46.3..51.1 Ohm, RLM 0.987 (lane's model step); to be
+       confirmed by CI's run.
