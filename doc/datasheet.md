@@ -227,13 +227,13 @@ driver's zout at the current V_s is the model bench's.
 
 ## Model bench: static levels, impedance, step response and block figures
 
-Runs: `signoff sim signoff/pam4tx.toml model --corner C` at tt, ss_hot, ss_cold and ff_cold (run folders
-build/runs/model2/so_C, ss_cold under build/signoff/pam4tx.sim.model); every step ran at all four.
+Runs: `signoff sim signoff/pam4tx.toml model --corner C --out build/runs/model2/so2_C` at tt, ss_hot,
+ss_cold and ff_cold; every step ran at all four.
 Transistor figures are from the schematic: the regulators' data-mode operating point at codes 0, 8, 15
 (benches/lane.py's DC deck, solved by a DC sweep of temperature from 25 C to the corner's,
 benches/regop.py); the driver (txdrv), pads, the channel at DC and the 100 Ohm receiver on those rails in
-one ramped static solve (benches/static.py), de-emphasis off; zout = dV/dI of pad P forced at V_s/2 +- 5
-mV; the 0-to-3 step through the channel ladder at code 8; the DAC's code-0 output and step from its
+one ramped static solve (benches/static.py), de-emphasis off; zout = dV/dI of both pads forced at V_s/2 +- 5
+mV with the driver at symbol 3 (pad P pulling up, pad N pulling down); the 0-to-3 step through the channel ladder at code 8; the DAC's code-0 output and step from its
 operating points at codes 0, 127, 128, 255 (the same temperature sweep) into the comparator's reference
 input. Eye heights and width are from the model (model/eye.py) on that step, with the UI widths of
 mux41_edge and the static levels, de-emphasis off; the width at 1e-12 is an estimate (0.5 ps rms random
@@ -260,12 +260,13 @@ jitter, 1 mV rms noise). Training is the logic's (benches/logic.py --train) on t
 | regulators ready from en, V_s / rails (reg_settle, us) | 0.52 / 0.84 | 0.61 / 1.03 | 0.74 / 1.25 | 0.45 / 0.79 | |
 | training, reset to trained (model with the logic); trim_up, trim_dn found | 4.48 us; 0, 0 | 4.68 us; 0, 0 | 8.61 us; 0, -1 | 4.44 us; 0, 0 | train_time, <= 20 us |
 | RLM after trim, code 8, static (transistors) | 0.986 | 0.989 | 0.984 | 0.987 | rlm, >= 0.95 |
-| CPU seconds in all | 331 | 348 | 473 | 470 | budget 180 |
-| of which regulators, levels, zout, step, trimmed levels | 22, 64, 37, 52, 0 | 18, 73, 34, 44, 0 | 21, 143, 61, 56, 35 | 18, 155, 86, 57, 0 | |
-| of which mux41_edge, reg_settle, sacmp (two decks), DAC | 27, 45, 55, 21 | 23, 59, 69, 21 | 20, 40, 61, 27 | 23, 47, 53, 23 | |
+| CPU seconds in all | 354 | 340 | 524 | 480 | budget 180 |
+| of which regulators, levels, zout, step, trimmed levels | 39, 86, 18, 43, 0 | 27, 85, 21, 55, 0 | 36, 170, 41, 54, 39 | 29, 172, 44, 53, 0 | |
+| of which mux41_edge, reg_settle, sacmp (two decks), DAC | 20, 59, 59, 23 | 24, 43, 53, 25 | 22, 64, 67, 24 | 24, 58, 70, 24 | |
 
-The four corners ran at once beside other work on the machine, so the CPU seconds of one step vary by
-up to about 30 % between runs (reg_settle at tt: 31 and 45 s). The DAC's operating points agree with
+The corners ran three at once beside other work on the machine, and the CPU seconds of one step vary by
+up to about 40 % between runs of the same deck (regulators at tt: 22 and 39 s; reg_settle: 31, 45 and
+59 s). The DAC's operating points agree with
 vrefdac_static's 256-code line to 3e-6 (frac0 and frac_step at tt and ss_hot); vrefdac_static remains
 the DAC's INL/DNL and settling deck. Where the trim codes found are (0, 0) the RLM after trim is the
 static solve's own code-8 states, with no further run.
