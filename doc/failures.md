@@ -360,9 +360,9 @@ block; figures are from the schematic runs named.
   in settled stretches at the 5 ps largest step; zout, 12 states, 29-41 CPU-s. A largest step of 10 or
   15 ps ended "timestep too small" at vs after the first symbol change: kept at 5 ps. Open: with the
   block decks of the comparator, the DAC and the regulators the bench takes about 400 CPU-s a corner,
-  not 180 (datasheet, 'Model bench'). With the DAC by operating points it takes 331-348 CPU-s at tt and
-  ss_hot and 470-473 at ss_cold and ff_cold, where the static levels and zout run at a 2 ps largest step
-  (143-155 and 61-86 CPU-s); the block decks of mux41, the regulators' settling and the comparator take
+  not 180 (datasheet, 'Model bench'). With the DAC by operating points and zout's states halved it takes
+  340-354 CPU-s at tt and ss_hot and 480-524 at ss_cold and ff_cold (runs so2_C, three at once), where
+  the static levels run at a 2 ps largest step (170-172 CPU-s); the block decks of mux41, the regulators' settling and the comparator take
   120-150 CPU-s of it. Still open. The driver's levels by the temperature sweep instead of the static
   solve cost 14 CPU-s a state at tt and 39 at ff_cold (one state, symbol 1, code 8; same level to 0.01
   mV at tt), more than the ramped solve's 3-6: not taken.
