@@ -21,6 +21,9 @@ corners, whose figures are entered here once it has run).
 Runs named below, all on the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
 with the kit's BSIM-CMG models) unless a row says model:
 
+- lane tt (signoff): `signoff sim signoff/pam4tx.toml lane --corner tt` on a clone at commit
+  281380c: the model bench first, then the lane with the codes the logic found (0, 0), every lane row
+  printed;
 - lane tt_c, ss_hot_c: benches/lane.py at tt and ss_hot, sreg's nominal V_s 295.8 mV, supply and
   pin nets set at the start, trims 0 (before the lane ran the model bench and took its codes);
 - lane ss_cold_b, ff_cold_b: the same bench with sreg's earlier nominal (261.1 mV) and the supply
@@ -51,8 +54,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        from main lane k-1 on the same phase, each stable >= 0.4 UI around its window.
      - `lane` prints handoff_margin_ui over every main and post lane and retime input (row
        handoff_margin) and the PRBS rows; benches/blocks/datapath_chain.sp at the four corners.
-     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt_c), 0 errors
-       and 0.724 UI (lane ss_hot_c), 0 errors and 0.798 / 0.873 UI (lane ss_cold_b, ff_cold_b);
+     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt (signoff) and
+       tt_c), 0 errors and 0.724 UI (lane ss_hot_c), 0 errors and 0.798 / 0.873 UI (lane ss_cold_b, ff_cold_b);
        datapath_chain 0.95-0.97 UI and 0 order errors at the four corners.
    * - D2
      - One pull-down replica set a single V_r: the pull-up, with ~125 mV less gate drive, moves with
@@ -131,16 +134,16 @@ with the kit's BSIM-CMG models) unless a row says model:
      - The lane starts at its data-mode operating point, >= 32 symbols of warm-up, V_s settled before
        counting; regulator transients at a coarse step; faults aimed at DC and model rows.
      - `lane` prints its warm-up, vs_error_mv before counting and cpu_s; CI's run time in the README.
-     - first cut: 32 symbols of warm-up, then 127 counted; V_s error before counting 3.36 mV (lane
-       tt_c) and 2.52 mV (lane ss_hot_c); reg_settle at a 2 ns largest step, 30-42 CPU-s a corner;
+     - first cut: 32 symbols of warm-up, then 127 counted; V_s error before counting 3.39 mV (lane
+       tt (signoff)) and 2.52 mV (lane ss_hot_c); reg_settle at a 2 ns largest step, 30-42 CPU-s a corner;
        no fault aims at a lane row. The lane's cost is R3.
    * - D9
      - The energy split added up to 9.0 mW = 0.352 pJ/b, over the 0.35 pJ/b stretch.
      - low
      - Split re-balanced to 8.9 mW (0.348 pJ/b), doc/architecture.md.
      - `energy` and `energy_stretch` rows (lane).
-     - to be confirmed by CI's run: energy row 0.0878 pJ/b, 2.25 mW (lane tt_c), under the 0.35
-       pJ/b stretch by 4x.
+     - to be confirmed by CI's run: energy row 0.0866 pJ/b, 2.22 mW (lane tt (signoff)), under the
+       0.35 pJ/b stretch by 4x.
    * - D10
      - One bench iref net fed the mirrors of both sreg and rreg: they split the 60 uA and V_ref fell to
        ~150 mV.
@@ -182,9 +185,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
        seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: 22.4 CPU-min (lane tt_c), 24.1 (ss_hot_c), 25.5 (ss_cold_b), 26.6 (ff_cold_b) at a 2 ps
-       largest step, 45.4 points a UI, before the model bench's ~6-8 CPU-min was put in front; a 2.5
-       or 3 ps step moves the eyes 1.3-2.5 % (F6) and KLU stops early (doc/failures.md, lane bench).
+     - open: 31.2 CPU-min with the model bench in front (lane tt (signoff)); the lane's own runs
+       22.4 CPU-min (lane tt_c), 24.1 (ss_hot_c), 25.5 (ss_cold_b), 26.6 (ff_cold_b) at a 2 ps
+       largest step, 45.4 points a UI; a 2.5 or 3 ps step moves the eyes 1.3-2.5 % (F6) and KLU stops
+       early (doc/failures.md, lane bench).
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
@@ -223,9 +227,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - open: the model bench takes 473 CPU-s at ss_cold (model bench), the lane 22-27 CPU-min before
-       the model bench was put in front of it, the logic bench 35 CPU-s; by these figures a whole run
-       exceeds 200 CPU-min. The whole run's CPU time is to be confirmed by CI's run.
+     - open: the model bench takes 473-531 CPU-s at the cold corners (model bench, lane's model
+       step), the lane 31.2 CPU-min at tt with the model bench in front (lane tt (signoff)), the logic
+       bench 35 CPU-s; by these figures a whole run exceeds 200 CPU-min. The whole run's CPU time is
+       to be confirmed by CI's run.
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -305,7 +310,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - The lane measures every retime flop input against its capture edge and includes the worst in
        handoff_margin_ui.
      - `lane` row handoff_margin.
-     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (tt_c), 0.724 (ss_hot_c), 0.798
+     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (tt (signoff), tt_c), 0.724 (ss_hot_c), 0.798
        (ss_cold_b), 0.873 (ff_cold_b), the post-lane flop of l bit lane 1 in each.
    * - F1
      - The driver's static gain from V_s to the receiver is 0.845, not the channel's 0.9565: at the
