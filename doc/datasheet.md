@@ -144,7 +144,7 @@ model, where the runs below held trims at 0. Figures taken before either change 
 
 | section, runs | sreg's nominal V_s | trim codes |
 |---|---|---|
-| Lane with the trained codes (signoff sim, commit 281380c) | current, 295.8 mV | trained by the logic on the model |
+| Lane with the trained codes (commits 281380c, 6be7743) | current, 295.8 mV | trained by the logic on the model |
 | Lane, runs tt_b, ss_hot_b, ss_cold_b, ff_cold_b | earlier, 261.1 mV; supply nets not yet set at the start | 0 |
 | Lane, runs tt_c, ss_hot_c | current, 295.8 mV | 0 |
 | Driver | earlier (drv_zout at V_s = 257.7 mV) | 0 |
@@ -156,29 +156,34 @@ model, where the runs below held trims at 0. Figures taken before either change 
 
 ## Lane at the four corners (transistors, schematic)
 
-With the trained codes, on the current sreg: `signoff sim signoff/pam4tx.toml lane --corner C` on a
-clone at commit 281380c, the lane bench as it stands: the model bench first at the same corner, then
-the lane with the trim codes that the logic found on the model; swing code 8, de-emphasis 1/24, 2 ps
-largest step, 32 symbols of warm-up, 127 symbols (254 bits) compared. Eyes and energy from the
-transistors (schematic); the model's eyes from the model on the model bench's block runs.
+With the trained codes, on the current sreg: the lane bench as it stands, the model bench first at the
+same corner, then the lane with the trim codes that the logic found on the model; swing code 8,
+de-emphasis 1/24, 2 ps largest step, 32 symbols of warm-up, 127 symbols (254 bits) compared. Eyes and
+energy from the transistors (schematic); the model's eyes from the model on the model bench's block
+runs.
 
-| figure | tt |
-|---|---|
-| trim codes found on the model (trim_up, trim_dn); training time (model with the logic, us) | 0, 0; 4.48 |
-| bit errors | 0 of 254 |
-| eyes at each centre phase, lower / middle / upper (mV) | 43.9 / 39.8 / 43.8 |
-| the model's eyes, same pattern and de-emphasis (mV) | 49.0 / 45.4 / 46.1 |
-| model against transistors, worst eye (%; row model_agreement <= 20) | 14.1 |
-| mean levels at the slicing phase, span (mVppd) | 190.8 |
-| energy: total; by group sreg + iref / rreg / clocks / data path (pJ/b) | 0.0827; 0.0471 / 0.0166 / 0.0035 / 0.0155 |
-| groups against the total (%) | 0.000 |
-| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | 0.0023 / 0.0005 / 0.0011 |
-| energy row: total + bypass (pJ/b; mW) | 0.0866; 2.22 |
-| V_s, V_rp, V_rn at the regulators' operating point (mV) | 294.6, 474.4, 415.0 |
-| V_s mean while counting (mV); its error before counting (mV); ripple (% pk-pk) | 298.5; 3.39; 1.67 |
-| rail drift over the counted window, V_s / V_rp / V_rn (mV) | -4.1 / -0.4 / -1.0 |
-| worst hand-off margin (UI); worst mux84 input margin (UI) | 0.820; 1.224 |
-| CPU time of the bench's ngspice runs, the model bench's included (min) | 31.2 |
+| figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| trim codes found on the model (trim_up, trim_dn); training time (model with the logic, us) | 0, 0; 4.48 | 0, -1; 8.61 | 0, 0; 4.44 |
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 |
+| eyes at each centre phase, lower / middle / upper (mV) | 43.9 / 39.8 / 43.8 | 38.4 / 37.8 / 40.4 | 40.2 / 33.2 / 37.8 |
+| the model's eyes, same pattern and de-emphasis (mV) | 49.0 / 45.4 / 46.1 | 47.5 / 44.8 / 45.3 | 48.3 / 41.8 / 43.7 |
+| model against transistors, worst eye (%; row model_agreement <= 20) | 14.1 | 23.9 | 25.9 |
+| mean levels at the slicing phase, span (mVppd) | 190.8 | 188.2 | 172.3 |
+| energy: total; by group sreg + iref / rreg / clocks / data path (pJ/b) | 0.0827; 0.0471 / 0.0166 / 0.0035 / 0.0155 | 0.0765; 0.0449 / 0.0166 / 0.0028 / 0.0122 | 0.0859; 0.0451 / 0.0179 / 0.0043 / 0.0186 |
+| groups against the total (%) | 0.000 | 0.000 | 0.000 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | 0.0023 / 0.0005 / 0.0011 | 0.0019 / -0.0004 / 0.0011 | 0.0022 / -0.0002 / 0.0011 |
+| energy row: total + bypass (pJ/b; mW) | 0.0866; 2.22 | 0.0791; 2.03 | 0.0891; 2.28 |
+| V_s, V_rp, V_rn at the regulators' operating point (mV) | 294.6, 474.4, 415.0 | 288.0, 514.4, 460.6 | 295.3, 454.2, 372.1 |
+| V_s mean while counting (mV); its error before counting (mV); ripple (% pk-pk) | 298.5; 3.39; 1.67 | 291.0; 2.75; 1.38 | 298.1; 3.70; 1.82 |
+| rail drift over the counted window, V_s / V_rp / V_rn (mV) | -4.1 / -0.4 / -1.0 | -3.4 / +0.4 / -0.9 | -4.3 / +0.2 / -1.1 |
+| worst hand-off margin (UI); worst mux84 input margin (UI) | 0.820; 1.224 | 0.798; 1.211 | 0.873; 1.303 |
+| CPU time of the bench's ngspice runs, the model bench's included (min) | 31.2 | 36.0 | 35.4 |
+
+tt by signoff (commit 281380c); ss_cold and ff_cold by `python3 benches/lane.py --corner C` on a clone
+at commit 6be7743 (the same lane with regop's operating point at every corner). The model's eyes are
+5-26 % above the transistors' at every eye and corner, so model_agreement is missed at ss_cold and
+ff_cold (doc/design_review.rst, F15). ss_hot on this version: CI's run.
 
 The earlier runs below show the other corners and how the figures moved.
 
