@@ -4,7 +4,7 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks, F1..F14 from the design failures met since, which a
+S1..S4 from the review of the first blocks, F1..F15 from the design failures met since, which a
 reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
 building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
 in signoff/pending.
@@ -30,8 +30,9 @@ with the kit's BSIM-CMG models) unless a row says model:
   nets not yet set at the start;
 - model bench at tt, ss_hot, ss_cold: `signoff sim signoff/pam4tx.toml model --corner C` on the
   current sreg and rreg, the regulators' operating point by benches/regop.py at ss_cold;
-- lane's model step at ss_cold and ff_cold: the model bench run by the lane bench (its step 0) on a
-  clone at commit 6be7743, the regulators' operating point by regop at every corner;
+- lane ss_cold, ff_cold (regop): `python3 benches/lane.py --corner C` on a clone at commit 6be7743
+  (the lane with regop's operating point at every corner), the model bench first, then the lane with
+  the codes the logic found; "lane's model step" names that model bench run;
 - logic bench: `python3 benches/logic.py` on model/blocks_tt.toml (model), 13 cases;
 - block decks under benches/blocks/ and benches/crossed.py, named in each row.
 
@@ -54,8 +55,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        from main lane k-1 on the same phase, each stable >= 0.4 UI around its window.
      - `lane` prints handoff_margin_ui over every main and post lane and retime input (row
        handoff_margin) and the PRBS rows; benches/blocks/datapath_chain.sp at the four corners.
-     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt (signoff) and
-       tt_c), 0 errors and 0.724 UI (lane ss_hot_c), 0 errors and 0.798 / 0.873 UI (lane ss_cold_b, ff_cold_b);
+     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt (signoff)),
+       0.724 UI (lane ss_hot_c), 0.798 and 0.873 UI (lane ss_cold, ff_cold (regop));
        datapath_chain 0.95-0.97 UI and 0 order errors at the four corners.
    * - D2
      - One pull-down replica set a single V_r: the pull-up, with ~125 mV less gate drive, moves with
@@ -134,8 +135,8 @@ with the kit's BSIM-CMG models) unless a row says model:
      - The lane starts at its data-mode operating point, >= 32 symbols of warm-up, V_s settled before
        counting; regulator transients at a coarse step; faults aimed at DC and model rows.
      - `lane` prints its warm-up, vs_error_mv before counting and cpu_s; CI's run time in the README.
-     - first cut: 32 symbols of warm-up, then 127 counted; V_s error before counting 3.39 mV (lane
-       tt (signoff)) and 2.52 mV (lane ss_hot_c); reg_settle at a 2 ns largest step, 30-42 CPU-s a corner;
+     - first cut: 32 symbols of warm-up, then 127 counted; V_s error before counting 2.5-3.7 mV at
+       the four corners (lane tt (signoff), ss_hot_c, ss_cold and ff_cold (regop)); reg_settle at a 2 ns largest step, 30-42 CPU-s a corner;
        no fault aims at a lane row. The lane's cost is R3.
    * - D9
      - The energy split added up to 9.0 mW = 0.352 pJ/b, over the 0.35 pJ/b stretch.
@@ -174,9 +175,9 @@ with the kit's BSIM-CMG models) unless a row says model:
        point by a DC temperature sweep from 25 C (benches/regop.py, F3); static figures by the one
        static solve (benches/static.py).
      - every lane row prints a figure at all four corners.
-     - to be confirmed by CI's run: every lane row printed at ss_cold and ff_cold in lane ss_cold_b
-       and ff_cold_b (earlier sreg); with the current sreg the regulators' op failed at -40 C (lane
-       ss_cold_c, ff_cold_c), now solved by regop in the lane.
+     - to be confirmed by CI's run: with the current sreg the regulators' op failed at -40 C (lane
+       ss_cold_c, ff_cold_c); with regop every lane row prints at ss_cold and ff_cold (lane ss_cold,
+       ff_cold (regop)).
    * - R3
      - The lane costs 24-30 CPU-min at tt against 14; with four corners, faults and the flow, CI on a
        2-core machine nears its 120-minute limit.
@@ -185,7 +186,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
        seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: 31.2 CPU-min with the model bench in front (lane tt (signoff)); the lane's own runs
+     - open: 31.2, 36.0 and 35.4 CPU-min with the model bench in front (lane tt (signoff), ss_cold,
+       ff_cold (regop)); the lane's own runs
        22.4 CPU-min (lane tt_c), 24.1 (ss_hot_c), 25.5 (ss_cold_b), 26.6 (ff_cold_b) at a 2 ps
        largest step, 45.4 points a UI; a 2.5 or 3 ps step moves the eyes 1.3-2.5 % (F6) and KLU stops
        early (doc/failures.md, lane bench).
@@ -242,7 +244,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        wire-loaded nets.
      - every model and lane row prints a figure at all four corners.
      - to be confirmed by CI's run: the model bench prints every row at ss_cold, and at ss_cold and
-       ff_cold inside the lane (lane's model step); reg_settle gives both rdy at the four corners
+       ff_cold inside the lane, which then prints every lane row there (lane ss_cold, ff_cold (regop)); reg_settle gives both rdy at the four corners
        (0.79-1.25 us for rreg); sreg_startup runs at ss_cold and ff_cold.
    * - C3
      - A fault of one main-l unit too many moves levels by 0.67 of a trim step; the trim removes it, so
@@ -302,7 +304,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - benches/blocks/mux84_window.sp at every corner; `lane` prints mux84_input_margin_ui; the logic's
        output constraints in the flow.
      - first cut: the window holds at the four corners and six crossings (mux84_window); the lane
-       prints 1.224 UI (tt_c), 1.078 (ss_hot_c), 1.211 (ss_cold_b), 1.303 (ff_cold_b). Open: the
+       prints 1.224 UI (tt), 1.078 (ss_hot_c), 1.211 (ss_cold), 1.303 (ff_cold). Open: the
        flow's output constraints; the flow is not built.
    * - S4
      - The hand-off row looked only after the retime flops, not at their inputs.
@@ -310,8 +312,9 @@ with the kit's BSIM-CMG models) unless a row says model:
      - The lane measures every retime flop input against its capture edge and includes the worst in
        handoff_margin_ui.
      - `lane` row handoff_margin.
-     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (tt (signoff), tt_c), 0.724 (ss_hot_c), 0.798
-       (ss_cold_b), 0.873 (ff_cold_b), the post-lane flop of l bit lane 1 in each.
+     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (lane tt (signoff)), 0.724
+       (ss_hot_c), 0.798 and 0.873 (lane ss_cold, ff_cold (regop)), the post-lane flop of l bit lane 1
+       in each.
    * - F1
      - The driver's static gain from V_s to the receiver is 0.845, not the channel's 0.9565: at the
        outer symbol the pull-up's V/I is 76.6 Ohm (its source at the pad, near threshold) and the
@@ -349,7 +352,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - to be confirmed by CI's run: regop solves at the four corners and codes 0, 8, 15 in 21-22 CPU-s
        for the three codes, with op's figures where op converges (tt code 8: V_s 294.53 mV); the model
        bench at ss_cold solves every step, and the lane at ss_cold and ff_cold finds its operating
-       point (V_s 288.0 and 295.3 mV) and starts its transient (lane at commit 6be7743).
+       point (V_s 288.0 and 295.3 mV) and prints every row (lane ss_cold, ff_cold (regop)).
    * - F4
      - mux41's duty error was -2.5 % at tt and -4.5 % at ss_hot (UI width error 3.9 and 7.0 ps), and
        -1.7..-3.9 % at the crossings: q rose through the 2-fin NMOS select stack against the previous
@@ -385,7 +388,8 @@ with the kit's BSIM-CMG models) unless a row says model:
      - high
      - sreg's nominal V_s raised 13 % (F1); no driver change.
      - `eye_middle` at ff_cold (lane).
-     - to be confirmed by CI's run: no lane has run at ff_cold with the current sreg.
+     - to be confirmed by CI's run: middle eye 33.2 mV at ff_cold (lower 40.2, upper 37.8; 0 errors
+       in 254 bits; lane ff_cold (regop)), 3.2 mV over the row.
    * - F8
      - At ss_cold the trim moved trim_dn to -1 and the RLM after trim (0.9839) is below the RLM before
        it (0.9886) (model bench); the trim targets the pads' differential levels through the DAC's
@@ -452,3 +456,14 @@ with the kit's BSIM-CMG models) unless a row says model:
      - `swing` at ff_cold (model bench).
      - open: 220.7 mVppd at ff_cold, zout 46.3..51.1 Ohm, RLM 0.987 (lane's model step); to be
        confirmed by CI's run.
+   * - F15
+     - The model's eye heights are 5-26 % above the transistors' at every eye and corner run: worst
+       14.1 % at tt, but 23.9 % at ss_cold (lower eye) and 25.9 % at ff_cold (middle eye), over the
+       model_agreement row's 20 %.
+     - high
+     - none yet: cause not analysed. The model builds its eyes from one step response of the
+       transistor driver and channel, the static levels and mux41's UI widths; what the whole lane adds
+       (the data path's and predrivers' edges and their spread over lanes, V_s ripple of 1.4-1.8 % pk-pk)
+       is where to look first.
+     - `model_agreement` (lane), every corner.
+     - open: lane tt (signoff) 14.1 %, lane ss_cold and ff_cold (regop) 23.9 and 25.9 %.
