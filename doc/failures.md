@@ -198,6 +198,11 @@ block; figures are from the schematic runs named.
   ff_cold_b): the levels span 159 mVppd at the slicing phase against 177 at tt. Cause, as far as the
   block runs show: at ff_cold the pull-up leg runs near threshold at mid-level (46 Ohm with rreg's chord,
   Driver above) and the swing is compressed. Open: a driver or rreg fix (more pull-up overdrive).
+  Closed for the row by sreg's higher nominal V_s: middle eye 33.2 mV at ff_cold (lower 40.2, upper 37.8,
+  0 errors in 254 bits; the lane at commit 6be7743 with the trained codes, schematic).
+- Open: the model's eyes are 5-26 % above the lane's: worst 14.1 % at tt (signoff sim, commit 281380c),
+  23.9 % at ss_cold and 25.9 % at ff_cold (the lane at commit 6be7743), over model_agreement's 20 %.
+  Cause not analysed (doc/design_review.rst, F15).
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
