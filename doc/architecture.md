@@ -689,7 +689,7 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
 | model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 8-9 min at the cold corners (473-531 CPU-s, model bench and lane's model step at ss_cold, 500 at ff_cold) |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 22-27 min before the model bench was put in front of it (R3) |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 31-36 min with the model bench in front (tt, ss_cold, ff_cold); 22-27 min of it the lane's own runs (R3) |
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | not recorded (the bench prints no CPU seconds) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (35 CPU-s, 13 cases) |
