@@ -33,7 +33,8 @@ with the kit's BSIM-CMG models) unless a row says model:
 - lane ss_cold, ff_cold (regop): `python3 benches/lane.py --corner C` on a clone at commit 6be7743
   (the lane with regop's operating point at every corner), the model bench first, then the lane with
   the codes the logic found; "lane's model step" names that model bench run;
-- logic bench: `python3 benches/logic.py` on model/blocks_tt.toml (model), 13 cases;
+- logic bench: `python3 benches/logic.py` on model/blocks_tt.toml as generated before its
+  regeneration on the current sreg and rreg (model), 13 cases;
 - block decks under benches/blocks/ and benches/crossed.py, named in each row.
 
 .. list-table::
