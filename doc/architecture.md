@@ -688,7 +688,7 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
-| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 8-9 min at the cold corners (473-531 CPU-s, model bench and lane's model step at ss_cold, 500 at ff_cold) |
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | about 6 min at tt and ss_hot, 8-9 min at ss_cold and ff_cold (340-524 CPU-s, doc/datasheet.md, model bench) |
 | lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 31-36 min with the model bench in front (tt, ss_cold, ff_cold); 22-27 min of it the lane's own runs (R3) |
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | not recorded (the bench prints no CPU seconds) |
