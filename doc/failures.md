@@ -152,7 +152,7 @@ block; figures are from the schematic runs named.
 - Open: electrical idle draws 25.5 % more V_s current than the data-mode mean (limit 25 %); holding the
   lower trim at -2 during idle would give 24.5 % (not done).
 - Open: the largest group's pull-down gate rises in 20.3 ps at tt (budget ~20 ps at ss); 3 PMOS fins
-  instead of 2 in its final inverter is the planned fix (not simulated).
+  instead of 2 in its final inverter would be the fix (not simulated).
 - Simulation cost: the 18 predriver groups each carried their own static select logic (sb, tb and the
   idle muxes sn, tn: 20 devices a group, 360 in all) that never switches. Fix: one shared decoder,
   drvsel (148 devices: an inverter, a NAND or NOR and two inverters a trim bit; the main, post, AND and OR
