@@ -15,8 +15,9 @@ Severity: **high** when the failing case fails a binding row or stops the lane a
 
 Status: **handled** (the named run shows it), **first cut** (built; the named run shows it at some
 corners or in part), **open** (not built or not fixed; the row or part stands in signoff/pending),
-**to be confirmed by CI's run** (built, and the decisive run is CI's whole `signoff run` at the four
-corners, whose figures are entered here once it has run).
+and **CI's run** below is the whole `signoff run signoff/pam4tx.toml` of the clean clone on
+2026-12-20 (the lane, model, logic and channel benches at their corners), whose figures agree with
+the single runs named beside them.
 
 Runs named below, all on the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
 with the kit's BSIM-CMG models) unless a row says model:
@@ -56,7 +57,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        from main lane k-1 on the same phase, each stable >= 0.4 UI around its window.
      - `lane` prints handoff_margin_ui over every main and post lane and retime input (row
        handoff_margin) and the PRBS rows; benches/blocks/datapath_chain.sp at the four corners.
-     - to be confirmed by CI's run: 0 errors in 254 bits and hand-off 0.820 UI (lane tt (signoff)),
+     - handled (CI's run): 0 errors in 254 bits at the four corners and hand-off 0.820 UI (lane tt (signoff)),
        0.724 UI (lane ss_hot_c), 0.798 and 0.873 UI (lane ss_cold, ff_cold (regop));
        datapath_chain 0.95-0.97 UI and 0 order errors at the four corners.
    * - D2
@@ -68,7 +69,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        replica biased by a current copy scaled with the swing code.
      - `zout` row at codes 0, 8, 15, pull-up and pull-down, every corner (model bench);
        benches/blocks/rreg_dc.sp.
-     - to be confirmed by CI's run: zout 49.9-53.7 Ohm at tt, 48.5-53.7 at ss_hot, 51.1-54.5 at
+     - handled (CI's run, model bench): zout 49.9-53.7 Ohm at tt, 48.5-53.7 at ss_hot, 51.1-54.5 at
        ss_cold (model bench), 46.3-51.1 at ff_cold (lane's model step), pull-up 46.3 at code 15.
    * - D3
      - The trim search moved the driver's trim code, so a comparator offset of ~10 mV clipped one of
@@ -93,7 +94,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        cursor while training; retrain after a swing write.
      - logic bench cases (de-emphasis on at training, swing write, coupled levels); `rlm` at every
        corner.
-     - to be confirmed by CI's run: logic bench cases deemph_forced, swing_writes_offset_pos and
+     - handled (CI's run): logic bench cases deemph_forced, swing_writes_offset_pos and
        _neg and late_regulators_four_passes pass (0 failed checks); `rlm` 0.986 at tt, 0.989 at
        ss_hot, 0.984 at ss_cold (model bench), 0.987 at ff_cold (lane's model step); see F8.
    * - D5
@@ -144,7 +145,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - low
      - Split re-balanced to 8.9 mW (0.348 pJ/b), doc/architecture.md.
      - `energy` and `energy_stretch` rows (lane).
-     - to be confirmed by CI's run: energy row 0.0866 pJ/b, 2.22 mW (lane tt (signoff)), under the
+     - handled (CI's run): energy row 0.0866 pJ/b, 2.22 mW (lane tt (signoff)), under the
        0.35 pJ/b stretch by 4x.
    * - D10
      - One bench iref net fed the mirrors of both sreg and rreg: they split the 60 uA and V_ref fell to
@@ -176,7 +177,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        point by a DC temperature sweep from 25 C (benches/regop.py, F3); static figures by the one
        static solve (benches/static.py).
      - every lane row prints a figure at all four corners.
-     - to be confirmed by CI's run: with the current sreg the regulators' op failed at -40 C (lane
+     - handled (CI's run: every lane row prints at the four corners): with the current sreg the regulators' op failed at -40 C (lane
        ss_cold_c, ff_cold_c); with regop every lane row prints at ss_cold and ff_cold (lane ss_cold,
        ff_cold (regop)).
    * - R3
@@ -232,8 +233,8 @@ with the kit's BSIM-CMG models) unless a row says model:
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
      - open: the model bench takes 473-531 CPU-s at the cold corners (model bench, lane's model
        step), the lane 31.2 CPU-min at tt with the model bench in front (lane tt (signoff)), the logic
-       bench 35 CPU-s; by these figures a whole run exceeds 200 CPU-min. The whole run's CPU time is
-       to be confirmed by CI's run.
+       bench 35 CPU-s. CI's run: 242 CPU-min of bench runs (lane 35-41 a corner, model bench 6.3-9.6 a
+       corner, the two circuit faults 63), 56 minutes on 8 cores; over the 200 CPU-min budget.
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -244,7 +245,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        (benches/regop.py); sreg's and rreg's start-up at a 2 ns step with truncation error down to the
        wire-loaded nets.
      - every model and lane row prints a figure at all four corners.
-     - to be confirmed by CI's run: the model bench prints every row at ss_cold, and at ss_cold and
+     - handled (CI's run: every model and lane row prints at the four corners): the model bench prints every row at ss_cold, and at ss_cold and
        ff_cold inside the lane, which then prints every lane row there (lane ss_cold, ff_cold (regop)); reg_settle gives both rdy at the four corners
        (0.79-1.25 us for rreg); sreg_startup runs at ss_cold and ff_cold.
    * - C3
@@ -313,7 +314,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - The lane measures every retime flop input against its capture edge and includes the worst in
        handoff_margin_ui.
      - `lane` row handoff_margin.
-     - to be confirmed by CI's run: retime_input_margin_ui 0.820 (lane tt (signoff)), 0.724
+     - handled (CI's run): retime_input_margin_ui 0.820 (lane tt (signoff)), 0.724
        (ss_hot_c), 0.798 and 0.873 (lane ss_cold, ff_cold (regop)), the post-lane flop of l bit lane 1
        in each.
    * - F1
@@ -350,7 +351,7 @@ with the kit's BSIM-CMG models) unless a row says model:
        removed.
      - benches/regop.py with tests/test_regop.py; the model bench and the lane at ss_cold and
        ff_cold.
-     - to be confirmed by CI's run: regop solves at the four corners and codes 0, 8, 15 in 21-22 CPU-s
+     - handled (CI's run): regop solves at the four corners and codes 0, 8, 15 in 21-22 CPU-s
        for the three codes, with op's figures where op converges (tt code 8: V_s 294.53 mV); the model
        bench at ss_cold solves every step, and the lane at ss_cold and ff_cold finds its operating
        point (V_s 288.0 and 295.3 mV) and prints every row (lane ss_cold, ff_cold (regop)).
@@ -389,7 +390,7 @@ with the kit's BSIM-CMG models) unless a row says model:
      - high
      - sreg's nominal V_s raised 13 % (F1); no driver change.
      - `eye_middle` at ff_cold (lane).
-     - to be confirmed by CI's run: middle eye 33.2 mV at ff_cold (lower 40.2, upper 37.8; 0 errors
+     - handled (CI's run): middle eye 33.2 mV at ff_cold (lower 40.2, upper 37.8; 0 errors
        in 254 bits; lane ff_cold (regop)), 3.2 mV over the row.
    * - F8
      - At ss_cold the trim moved trim_dn to -1 and the RLM after trim (0.9839) is below the RLM before

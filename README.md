@@ -32,7 +32,37 @@ compared, de-emphasis 1/24, swing code 8, with the trim codes that the logic (rt
 on the model at that corner. 254 bits prove no error rate: ngspice's devices are silent in transient.
 The eye width is the model's estimate at 1e-12 with 0.5 ps rms random jitter and 1 mV rms input noise.
 
-RESULTS_TABLE
+Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` (benches `lane`, `model`, `logic`,
+`channel`); lower / middle / upper for the eyes.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors (prbs_errors, prbs_errors_tt) | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | lane, transistors | met |
+| bits compared (prbs_bits, prbs_bits_tt) | >= 254 | 254 | 254 | 254 | 254 | lane, transistors | met |
+| eye heights at each centre phase (eye_lower, eye_middle, eye_upper) | >= 30 mV | 43.9 / 39.8 / 43.8 | 53.4 / 43.8 / 44.5 | 38.4 / 37.8 / 40.4 | 40.2 / 33.2 / 37.8 | lane, transistors | met |
+| energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.0866 (2.22 mW) | | | | lane, transistors | met, stretch met |
+| hand-off margin (handoff_margin) | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | lane, transistors | met |
+| model against transistors, worst eye (model_agreement) | <= 20 % | 14.1 | 18.2 | 23.9 | 25.9 | lane: model against transistors | met at tt, ss_hot; pending cold |
+| swing at the receiver, code 8 (swing) | 225..275 mVppd | 239.7 | 264.6 | 236.3 | 220.7 | model bench, transistors | met but ff_cold (pending) |
+| zout, codes 0 / 8 / 15, pull-up and pull-down (zout) | 45..55 Ohm | 49.9..53.7 | 48.5..53.7 | 51.1..54.5 | 46.3..51.1 | model bench, transistors | met |
+| RLM after trim, before (rlm, rlm_pretrim) | >= 0.95 | 0.986, 0.986 | 0.989, 0.989 | 0.984, 0.989 | 0.987, 0.987 | model bench, transistors, codes from the logic | met |
+| eye width at 1e-12 (eye_width) | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model bench, model (estimate) | met |
+| reset to trained (train_time) | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model bench, model with the RTL | met |
+| channel loss at 6.4 GHz (channel_loss) | 2.85..3.15 dB | 3.00 | | | | channel, .ac of the ladder | met |
+| logic bench failures, unknown outputs after reset (logic_failures, logic_unknown_outputs) | 0, 0 | 0 of 13 cases, 0 | | | | logic, RTL in Icarus around the model | met |
+| mismatch rows, flow rows | | not built | | | | | pending |
+
+The trim codes that the logic found and the lane used: trim_up 0, trim_dn 0 at tt, ss_hot and ff_cold,
+trim_dn -1 at ss_cold. The three planted faults (a logic slip, a replica ratio in rreg, a compensation
+capacitor in rreg) are caught: signoff's faults check passed 3 of 3 (logic_failures 7; zout 44.6 Ohm;
+train_us 25, the logic's time limit, after reg_timeout).
+
+Cost of CI's whole run, on a clean clone with an empty HOME, on 8 cores: `make check` took 56 minutes
+(the spec check 2487 s, then the faults 864 s). Its bench runs took 242 CPU-minutes: the lane 35-41
+CPU-min a corner (its model bench included; budget 14), the model bench 6.3-9.6 a corner (budget 3),
+the two circuit faults 63 in all (the model bench at four corners each). That is over the 200
+CPU-minute budget: on a 2-core machine the run would take about two hours, at CI's limit
+(doc/design_review.rst, R3 and C1).
 
 The datasheet (doc/datasheet.md) carries every figure at every corner with its run, the energy split
 by supply group, the block figures and the trim loop's cells; doc/architecture.md is the design;

@@ -105,35 +105,35 @@ the row holds at tt alone. Source: transistors (schematic runs), model, or both 
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | CI run | - | - | - | transistors (lane) |
-| prbs_bits_tt | >= 254 bits | CI run | - | - | - | transistors (lane) |
-| prbs_errors | 0 bits | CI run | CI run | CI run | CI run | transistors (lane) |
-| prbs_bits | >= 254 bits | CI run | CI run | CI run | CI run | transistors (lane) |
-| eye_upper | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
-| eye_middle | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
-| eye_lower | >= 30 mV | CI run | CI run | CI run | CI run | transistors (lane) |
-| energy | <= 0.6 pJ/b | CI run | - | - | - | transistors (lane) |
-| energy_stretch | <= 0.35 pJ/b (stretch) | CI run | - | - | - | transistors (lane) |
-| handoff_margin | >= 0.25 UI | CI run | CI run | CI run | CI run | transistors (lane) |
-| model_agreement | <= 20 % | CI run | CI run | CI run | CI run | model against transistors (lane) |
-| swing | 225..275 mVppd | CI run | CI run | CI run | CI run | transistors (model bench) |
-| zout | 45..55 Ohm | CI run | CI run | CI run | CI run | transistors (model bench) |
-| rlm | >= 0.95 | CI run | CI run | CI run | CI run | transistors, codes from the logic on the model (model bench) |
-| rlm_pretrim | printed (stretch) | CI run | CI run | CI run | CI run | transistors (model bench) |
-| eye_width | >= 0.2 UI | CI run | CI run | CI run | CI run | model (an estimate at 1e-12) |
-| train_time | <= 20 us | CI run | CI run | CI run | CI run | model with the logic |
-| rlm_mismatch | >= 0.95 | CI run | - | - | - | transistors and model (mismatch) |
-| zout_mismatch | 45..55 Ohm | CI run | - | - | - | transistors (mismatch) |
-| swing_mismatch | 225..275 mVppd | CI run | - | - | - | transistors (mismatch) |
-| mismatch_samples | >= 8 | CI run | - | - | - | mismatch |
-| channel_loss | 2.85..3.15 dB | CI run | - | - | - | channel model (channel) |
-| logic_failures | 0 | CI run | - | - | - | RTL in Icarus, model plant (logic) |
-| logic_unknown_outputs | 0 | CI run | - | - | - | RTL in Icarus (logic) |
-| flow_violations | 0 | CI run | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_slow | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_slow | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_fast | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_fast | >= 0 ns | CI run | - | - | - | stock OpenROAD flow (flow) |
+| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | transistors (lane) |
+| prbs_bits_tt | >= 254 bits | 254 | - | - | - | transistors (lane) |
+| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | transistors (lane) |
+| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | transistors (lane) |
+| eye_upper | >= 30 mV | 43.80 | 44.50 | 40.41 | 37.81 | transistors (lane) |
+| eye_middle | >= 30 mV | 39.79 | 43.76 | 37.78 | 33.24 | transistors (lane) |
+| eye_lower | >= 30 mV | 43.93 | 53.43 | 38.37 | 40.22 | transistors (lane) |
+| energy | <= 0.6 pJ/b | 0.0866 | - | - | - | transistors (lane) |
+| energy_stretch | <= 0.35 pJ/b (stretch) | 0.0866 (met) | - | - | - | transistors (lane) |
+| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | transistors (lane) |
+| model_agreement | <= 20 % | 14.09 | 18.15 | 23.86 (unmet) | 25.87 (unmet) | model against transistors (lane) |
+| swing | 225..275 mVppd | 239.73 | 264.63 | 236.34 | 220.65 (unmet) | transistors (model bench) |
+| zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | transistors (model bench) |
+| rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | transistors, codes from the logic on the model (model bench) |
+| rlm_pretrim | printed (stretch) | 0.9863 | 0.9889 | 0.9886 | 0.9874 | transistors (model bench) |
+| eye_width | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model (an estimate at 1e-12) |
+| train_time | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model with the logic |
+| rlm_mismatch | >= 0.95 | not built | - | - | - | transistors and model (mismatch) |
+| zout_mismatch | 45..55 Ohm | not built | - | - | - | transistors (mismatch) |
+| swing_mismatch | 225..275 mVppd | not built | - | - | - | transistors (mismatch) |
+| mismatch_samples | >= 8 | not built | - | - | - | mismatch |
+| channel_loss | 2.85..3.15 dB | 3.00 | - | - | - | channel model (channel) |
+| logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant (logic) |
+| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus (logic) |
+| flow_violations | 0 | not built | - | - | - | stock OpenROAD flow (flow) |
+| setup_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
+| hold_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
+| setup_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
+| hold_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
 
 ## Versions of the figures below
 
@@ -183,7 +183,9 @@ runs.
 tt by signoff (commit 281380c); ss_cold and ff_cold by `python3 benches/lane.py --corner C` on a clone
 at commit 6be7743 (the same lane with regop's operating point at every corner). The model's eyes are
 5-26 % above the transistors' at every eye and corner, so model_agreement is missed at ss_cold and
-ff_cold (doc/design_review.rst, F15). ss_hot on this version: CI's run.
+ff_cold (doc/design_review.rst, F15). ss_hot on this version (CI's run): 0 errors in 254 bits, eyes
+53.43 / 43.76 / 44.50 mV, model 18.15 % off, energy row 0.0932 pJ/b, hand-off 0.724 UI, 35.2 CPU-min;
+CI's run repeats the tt, ss_cold and ff_cold figures above.
 
 The earlier runs below show the other corners and how the figures moved.
 
@@ -235,7 +237,7 @@ On the current sreg (V_s nominal 0.25/0.845 V), supply and pin nets set at the s
 
 At ss_cold and ff_cold the lane on the current sreg stopped at the regulators' operating point (runs
 ss_cold_c and ff_cold_c: op "no simulations run", the static fallback unsettled); the bench now finds it
-by the temperature sweep (benches/regop.py), and those corners' figures are CI's run's.
+by the temperature sweep (benches/regop.py); the current figures at those corners are in the table above.
 
 ## Driver
 
