@@ -254,9 +254,9 @@ with the kit's BSIM-CMG models) unless a row says model:
      - medium
      - The model-row fault aims at a row nothing trims; the DC fault at zout.
      - signoff's faults check: each fault turns a passing item into a failing one.
-     - to be confirmed by CI's run: faults rreg_pullup_copy_ratio (pull-up replica copied from the
+     - handled (CI's run: the faults check passed 3 of 3): faults rreg_pullup_copy_ratio (pull-up replica copied from the
        pull-down's 512 units; zout), rreg_comp_unit (200n for 200p; reg_settle reports a rdy that never
-       rises in its 12 us, so train_time fails) and logic_swap_dropped (logic_failures) in
+       rises in its 12 us, so train_time fails: train_us 25) and logic_swap_dropped (logic_failures 7) in
        signoff/pam4tx.toml. Open: the flow fault; the flow is not built.
    * - C4
      - One trim pass is 512 comparator clocks = 2.56 us at 200 MHz; regulators ready at 9.8 us of a
