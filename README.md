@@ -68,7 +68,7 @@ The datasheet (doc/datasheet.md) carries every figure at every corner with its r
 by supply group, the block figures and the trim loop's cells; doc/architecture.md is the design;
 doc/design_review.rst the review findings; doc/failures.md each design failure with its cause and fix;
 doc/crossed_corners.md the blocks at crossed corners (outside CI). Plots: doc/plots/eye_tt.png (the
-lane at tt), doc/plots/channel_loss.png, doc/plots/training_trace.png (the logic's nominal training on
+lane at tt from an earlier run, before the current sreg and the trained codes; `make plots` redraws it), doc/plots/channel_loss.png, doc/plots/training_trace.png (the logic's nominal training on
 the typical block table).
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. Today the run
