@@ -28,7 +28,7 @@ def _finite(name, a, least=1):
     return a
 
 
-# ---- what was sent ----
+# what was sent
 
 def prbs7(n_bits, state=0x7F):
     """PRBS7, x^7 + x^6 + 1, Fibonacci form: the new bit is b[n-7] XOR b[n-6]; period 127."""
@@ -61,7 +61,7 @@ def level_bits(levels):
     return np.column_stack([m, m ^ l]).ravel()
 
 
-# ---- the received waveform, folded onto symbols ----
+# the received waveform, folded onto symbols
 
 def fold(t, v, t_first, n_symbols, ui=UI_S, phases=64):
     """Samples of v at t_first + n*ui + k*ui/phases: array [n_symbols, phases] (linear interpolation)."""
@@ -181,7 +181,7 @@ def bit_errors(decided, sent):
     return int(np.count_nonzero(a != b)), int(a.size)
 
 
-# ---- the hand-off into the 4:1 mux, and flop inputs ----
+# the hand-off into the 4:1 mux, and flop inputs
 
 def crossings(t, v, level, edge="both"):
     """Times where v crosses level (linear interpolation): edge 'rise', 'fall' or 'both'."""
@@ -241,7 +241,7 @@ def worst(named):
     return name, named[name]
 
 
-# ---- energy ----
+# energy
 
 def energy_per_bit(t, i_supply, volts, t0, t1, bits):
     """Energy drawn from a supply over [t0, t1], per bit: volts x integral of current / bits (joules)."""

@@ -55,7 +55,7 @@ TMAX_PS = 0.5           # 1 ps puts the FO1 slew 13 % high; 0.5 ps: 4 %, FO4 0.4
 HALF_PERIOD_PS = 1000   # long enough for 1 fin into 10 fF to settle at ss_cold (energy window)
 
 
-# ---------------------------------------------------------------- parsing
+# parsing
 
 def parse_rows(text, tag):
     """Rows 'TAG v1 v2 ...' echoed by a deck, as lists of floats."""
@@ -116,7 +116,7 @@ def grid(lo, hi, step=0.01):
     return pts if abs(pts[-1] - hi) < 1e-9 else pts + [round(hi, 4)]
 
 
-# ---------------------------------------------------------------- decks
+# decks
 
 def deck_gmid(dev, vdd):
     """One device, nfin=1, source at 0; PMOS biased with negative voltages (magnitudes reported)."""
@@ -266,7 +266,7 @@ def deck_delay(vdd, ratio, chain):
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- tables
+# tables
 
 def gmid_table(corner, vdd, dev, folder):
     ngrun.prepare(folder, corner, [])

@@ -48,7 +48,7 @@ UI_S = 1 / 12.8e9                 # 78.125 ps
 LOSS_TARGET_DB = 3.00             # |SDD21| at 6.4 GHz; specification row channel_loss: 2.85..3.15 dB
 
 
-# ---- the dielectric: wideband Debye (Djordjevic-Sarkar) ---------------------------------------------
+# the dielectric: wideband Debye (Djordjevic-Sarkar)
 
 DS_DECADES = (4, 12)              # the Debye poles spread evenly over 10 kHz .. 1 THz
 
@@ -73,7 +73,7 @@ def eps_complex(f_hz, eps_r, tan_d):
     return eps_inf + d_eps * debye_shape(f_hz)
 
 
-# ---- one section of the pair --------------------------------------------------------------------------
+# one section of the pair
 
 @dataclass(frozen=True)
 class Section:
@@ -160,7 +160,7 @@ BOARD = Section("board", length_m=22.7e-3, z_odd_ohm=50.0, z_even_ohm=62.0, eps_
 CHANNEL = (PACKAGE, BOARD)
 
 
-# ---- the exact channel: telegrapher solution in even and odd modes, 4-port ABCD ----------------------
+# the exact channel: telegrapher solution in even and odd modes, 4-port ABCD
 
 T_MODAL = np.array([[1.0, 1.0], [1.0, -1.0]]) / math.sqrt(2)   # line voltages = T (even, odd); T^-1 = T
 
@@ -232,7 +232,7 @@ def sdd21_exact(f_hz, sections=CHANNEL):
     return sdd21(chain([abcd_exact(s, f) for s in sections]), f)
 
 
-# ---- the ladder's frequency fits ------------------------------------------------------------------------
+# the ladder's frequency fits
 # Both are sums of first-order terms whose pole frequencies are optimised (Nelder-Mead from a log-spaced
 # start, deterministic) and whose weights are non-negative least squares, so every element is positive.
 
@@ -279,7 +279,7 @@ def debye_fit():
     return x[0], tuple((c, wk) for c, wk in zip(x[1:], w) if c > 0)
 
 
-# ---- the ladder: coupled cells with compensated inductance ------------------------------------------------
+# the ladder: coupled cells with compensated inductance
 # A cell is a T: half the inductance, a tap with the capacitance, the other half; between two taps a
 # series chain R_dc + skin elements. A plain lumped LC cell has cos(theta) = 1 - x^2/2 (x = w t_cell)
 # against the line's 1 - x^2/2 + x^4/24, so its group delay runs x^2/8 slow and edges ring. Coupling the
@@ -378,7 +378,7 @@ def sdd21_ladder(f_hz, cells=None):
     return sdd21(abcd_ladder(cells or ladder(), f), f)
 
 
-# ---- pulse response: inverse FFT of the differential transfer ------------------------------------------
+# pulse response: inverse FFT of the differential transfer
 
 F_TRANSFER_MAX_HZ = 200e9         # past it the channel and the pulse's edges leave under 1e-4 of the peak
 
@@ -407,7 +407,7 @@ def pulse_response(t_s, width_s=UI_S, rise_s=20e-12, delay_s=50e-12, amplitude_v
     return np.interp(t_s, np.arange(points) * dt_s, v)
 
 
-# ---- circuits/channel.sp --------------------------------------------------------------------------------
+# circuits/channel.sp
 
 def _v(x):
     return f"{x:.6g}"
@@ -509,7 +509,7 @@ def write_netlist(path=NETLIST):
     return path
 
 
-# ---- tuning, report, plot ---------------------------------------------------------------------------------
+# tuning, report, plot
 
 def tune_board_length(step_m=0.1e-3):
     """The board length, on a 0.1 mm grid, whose ladder loss at 6.4 GHz is closest to 3.00 dB."""

@@ -29,7 +29,7 @@ WINDOW_S = 2e-9
 RISE_S, DELAY_S = 20e-12, 50e-12           # the test pulse: 1 UI between 50 % points, 20 ps linear edges
 
 
-# ---- the ngspice pulse response against the exact line ------------------------------------------------
+# the ngspice pulse response against the exact line
 
 def spice_pulse(folder, netlist=ch.NETLIST):
     """Differential 1-UI pulse (1 V EMF, 20 ps edges) through 50 Ohm a side, into 50 Ohm a side."""
@@ -115,7 +115,7 @@ def test_tolerance_catches_double_loss_tangent(spice):
     assert not within(compare(t, v, exact_pulse(t, sections=sections)))
 
 
-# ---- known answers of the exact model -----------------------------------------------------------------
+# known answers of the exact model
 
 @dataclass(frozen=True)
 class TextbookLine(ch.Section):
@@ -198,7 +198,7 @@ def test_modal_lc_gives_the_impedances():
         assert 45 <= s.z_single_ohm <= 58
 
 
-# ---- the netlist and the bench ----------------------------------------------------------------------------
+# the netlist and the bench
 
 def test_netlist_is_generated_and_current():
     text = ch.NETLIST.read_text()

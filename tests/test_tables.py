@@ -22,7 +22,7 @@ def summary(corner):
     return {r["name"]: r["value"] for r in table("summary", corner)}
 
 
-# ---- parsing on known text
+# parsing on known text
 
 LOG = """Circuit: * gm/ID table
 opr 0.3500 0.00 1e-10
@@ -62,7 +62,7 @@ def test_ron_rows_static_and_incremental():
     assert pu[7] == pytest.approx(5000)
 
 
-# ---- the committed tables
+# the committed tables
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("dev", ["nmos", "pmos"])

@@ -37,7 +37,7 @@ ru3 x3 p3 {7k*rscale}
 .control
 let r = @rd2[resistance]
 set rv = "$&r"
-* ---- code 0 ----
+* code 0
 alter vhalf dc = 0.0773
 alter vsup dc = 0.1546
 alter vd78 dc = 0.13527499999999998
@@ -62,7 +62,7 @@ meas dc ratio_pd_c0 find qd at=vg_pd_c0
 meas dc ratio_pu_c0 find qu at=vg_pu_c0
 meas dc vi_pd_c0 find wd at=vg_pd_c0
 meas dc vi_pu_c0 find wu at=vg_pu_c0
-* ---- code 8 ----
+* code 8
 alter vhalf dc = 0.12885
 alter vsup dc = 0.2577
 alter vd78 dc = 0.22548749999999998
@@ -87,7 +87,7 @@ meas dc ratio_pd_c8 find qd at=vg_pd_c8
 meas dc ratio_pu_c8 find qu at=vg_pu_c8
 meas dc vi_pd_c8 find wd at=vg_pd_c8
 meas dc vi_pu_c8 find wu at=vg_pu_c8
-* ---- code 15 ----
+* code 15
 alter vhalf dc = 0.1546
 alter vsup dc = 0.3092
 alter vd78 dc = 0.27054999999999996

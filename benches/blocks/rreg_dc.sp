@@ -46,7 +46,7 @@ Rup2 x2 p2 {7k*rscale}
 Nup3 vs vrp x3 0 nmos_lvt l=20n nfin=9
 Rup3 x3 p3 {7k*rscale}
 .control
-* ---- code 0: V_s = 0.1775 V, ib_r = V_s / 5 kOhm ----
+* code 0: V_s = 0.1775 V, ib_r = V_s / 5 kOhm
 alter vvs dc = 0.1775
 alter iib dc = 3.549e-05
 op
@@ -72,7 +72,7 @@ let vibr_c0 = v(ib_r)
 let idd_ua_c0 = -1e6*i(vdd)
 print zout_pd_c0 zout_pu_c0 zvi_pd_c0 zvi_pu_c0 vrn_c0 vrp_c0 hr_vrn_c0 hr_vrp_c0
 print err_dn_mv_c0 err_dp_mv_c0 kerr_n_pct_c0 kerr_p_pct_c0 rdy_c0 vibr_c0 idd_ua_c0
-* ---- code 8: V_s = 0.2958 V, ib_r = V_s / 5 kOhm ----
+* code 8: V_s = 0.2958 V, ib_r = V_s / 5 kOhm
 alter vvs dc = 0.2958
 alter iib dc = 5.915e-05
 op
@@ -100,7 +100,7 @@ print zout_pd_c8 zout_pu_c8 zvi_pd_c8 zvi_pu_c8 vrn_c8 vrp_c8 hr_vrn_c8 hr_vrp_c
 print err_dn_mv_c8 err_dp_mv_c8 kerr_n_pct_c8 kerr_p_pct_c8 rdy_c8 vibr_c8 idd_ua_c8
 set vrn8 = "$&vrn_c8"
 set vrp8 = "$&vrp_c8"
-* ---- code 15: V_s = 0.3549 V, ib_r = V_s / 5 kOhm ----
+* code 15: V_s = 0.3549 V, ib_r = V_s / 5 kOhm
 alter vvs dc = 0.3549
 alter iib dc = 7.099e-05
 op
@@ -126,7 +126,7 @@ let vibr_c15 = v(ib_r)
 let idd_ua_c15 = -1e6*i(vdd)
 print zout_pd_c15 zout_pu_c15 zvi_pd_c15 zvi_pu_c15 vrn_c15 vrp_c15 hr_vrn_c15 hr_vrp_c15
 print err_dn_mv_c15 err_dp_mv_c15 kerr_n_pct_c15 kerr_p_pct_c15 rdy_c15 vibr_c15 idd_ua_c15
-* ---- code 8 with the data-mode load, 1 mA from each rail ----
+* code 8 with the data-mode load, 1 mA from each rail
 alter vvs dc = 0.2958
 alter iib dc = 5.915e-05
 alter iln dc = 1m

@@ -38,7 +38,7 @@ let cb = @c.x1.cn_out[capacitance]
 let rdiv = @r.x1.rn_d1[resistance] + @r.x1.rn_d2[resistance]
 set cbv = "$&cb"
 set rdv = "$&rdiv"
-* ==== idle: no rail load ====
+* idle: no rail load
   * --- inner loops: 1 A AC out of each rail in turn (the sign of a load) ---
   alter iln acmag = 1
   alter ilp acmag = 0
@@ -81,7 +81,7 @@ set rdv = "$&rdiv"
   echo uo_peak_db_n_idle = $&pkn
   echo uo_peak_db_p_idle = $&pkp
   alter vvs acmag = 0
-* ==== data mode: 1 mA from each rail ====
+* data mode: 1 mA from each rail
 alter iln dc = 1m
 alter ilp dc = 1m
   * --- inner loops: 1 A AC out of each rail in turn (the sign of a load) ---
