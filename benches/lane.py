@@ -203,11 +203,11 @@ def reg_body(rails, loads, wscale):
             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
 
 
-def reg_dc_deck(rails, loads, wscale, guess=None):
-    """A DC deck (op) of the regulators at their data-mode loads; guess ({node: volts}) as .nodeset.
-    benches/regop.py runs it as a temperature sweep."""
+def reg_dc_deck(rails, loads, wscale):
+    """A DC deck (op) of the regulators at their data-mode loads; benches/regop.py runs it as a
+    temperature sweep."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
-             *reg_body(rails, loads, wscale), *(f".nodeset v({n})={v:.6g}" for n, v in (guess or {}).items()),
+             *reg_body(rails, loads, wscale),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -217,12 +217,8 @@ REG_RAILS = ("vs", "vrp", "vrn")
 
 def run_beside(folder, name, deck, what):
     """Run a deck in a sub-folder of the bench's run folder, with the same header and cells."""
-    sub = folder / name
-    sub.mkdir(exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
     try:
-        return ngrun.run(deck, sub)
+        return ngrun.run(deck, ngrun.beside(folder, name))
     except ngrun.SpiceError as error:
         fail(f"{what}: {error}")
 

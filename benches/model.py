@@ -394,10 +394,7 @@ def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
 def step_response(folder, rails, rx_levels, v_cm):
     """The 0-to-3 step at the receiver, code 8 rails: (t_s from the inputs' step, S_v); rx_levels: the
     static differential levels at the receiver (symbols 0..3) on the same rails."""
-    sub = folder / "step"
-    sub.mkdir(parents=True, exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
+    sub = ngrun.beside(folder, "step")
     t_end = STEP_PRE_S + STEP_POST_S
     try:
         ngrun.run(step_deck(rails, t_end, v_cm), sub)
@@ -456,10 +453,7 @@ def block_figures(folder, name, cells):
     lacking = sorted(used - set(cells))
     if lacking:
         raise BenchError(f"{name}.sp uses kit cells that the bench's cell list lacks: {', '.join(lacking)}")
-    sub = folder / name
-    sub.mkdir(parents=True, exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        (sub / f).write_text((folder / f).read_text())
+    sub = ngrun.beside(folder, name)
     (sub / f"{name}.sp").write_text(text)
     try:
         _, figures = ngrun.run(sub / f"{name}.sp", sub)

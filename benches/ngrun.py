@@ -121,6 +121,21 @@ def prepare(folder, corner_name, cells):
         (folder / "cells.spice").write_text(cells_text(cells))
 
 
+def beside(folder, name, error=None):
+    """folder/name, a run folder of its own holding copies of folder's header.spice and cells.spice (the
+    same corner and netlist). A missing file raises error (a SpiceError class; SpiceError by default)."""
+    folder = Path(folder)
+    sub = folder / name
+    sub.mkdir(parents=True, exist_ok=True)
+    for f in ("header.spice", "cells.spice"):
+        source = folder / f
+        if not source.exists():
+            raise (error or SpiceError)(f"{name}: no {source}")
+        if source.resolve() != (sub / f).resolve():
+            shutil.copyfile(source, sub / f)
+    return sub
+
+
 def check_log(text, where):
     """Raise on anything in an ngspice log that voids the run."""
     if m := ERRORS.search(text):

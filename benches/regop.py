@@ -8,7 +8,6 @@ The solution is the sweep's last point, read from its ascii raw file.
     nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
 """
 import re
-import shutil
 from pathlib import Path
 
 import ngrun
@@ -100,14 +99,7 @@ def read_raw(path, temp=None):
 def solve(folder, name, deck_text, temp):
     """Run deck_text (an op deck) as the temperature sweep in folder/name, with folder's header.spice and
     cells.spice; returns {node: volts} at temp."""
-    sub = Path(folder) / name
-    sub.mkdir(parents=True, exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        source = Path(folder) / f
-        if not source.exists():
-            raise RegopError(f"regop {name}: no {source}")
-        if source.resolve() != (sub / f).resolve():
-            shutil.copyfile(source, sub / f)
+    sub = ngrun.beside(folder, name, RegopError)
     (sub / RAW).unlink(missing_ok=True)
     ngrun.run(sweep_deck(deck_text, temp), sub)
     return read_raw(sub / RAW, temp)

@@ -20,8 +20,6 @@ fails if a probe's mean over the 20 % before that differs by more than its toler
 not settled), or if the run fails in any way (benches/ngrun.py reads the log).
 """
 import re
-import shutil
-from pathlib import Path
 
 import numpy as np
 
@@ -150,14 +148,7 @@ def solve(folder, name, body_lines, probes, states=None, tol=None, max_step=MAX_
     states = states or [(T_FIRST_S, {})]
     if not probes:
         raise StaticError(f"static {name}: no probes")
-    sub = Path(folder) / name
-    sub.mkdir(parents=True, exist_ok=True)
-    for f in ("header.spice", "cells.spice"):
-        source = Path(folder) / f
-        if not source.exists():
-            raise StaticError(f"static {name}: no {source}")
-        if source.resolve() != (sub / f).resolve():
-            shutil.copyfile(source, sub / f)
+    sub = ngrun.beside(folder, name, StaticError)
     text, bounds = deck(name, body_lines, probes, states, max_step)
     ngrun.run(text, sub)
     t, columns = read_table(sub / "static.dat", probes)
