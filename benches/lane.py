@@ -20,7 +20,8 @@ Steps:
    heights; energy per bit of the lane from one bench VDD source and of each supply group (sreg with
    iref, rreg, clocks, data path) from its own source, and the charge each regulated rail's bypass gave
    up over the counted window; hand-off margins of the main and post lanes, retime and mux84 inputs.
-   `cpu_s` is the CPU time of all ngspice runs of the bench, the model bench's included;
+   `cpu_s` is the CPU time of all ngspice runs of the bench, the model bench's included, and cpu_model_s,
+   cpu_regop_s (step 1) and cpu_lane_s (the transient) its parts;
    `eye_error_pct` is the model's worst eye height against the transistors', in % of the transistors'.
 
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
@@ -47,8 +48,7 @@ UI = rx.UI_S
 T_CK = 4 * UI                      # 3.2 GHz quarter-phase clocks
 T_SCLK = 8 * UI                    # 1.6 GHz
 LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvsel", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
-             "INVx2_ASAP7_75t_L"]
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
 REG_NETS = ("vs", "vrp", "vrn", "vref", "ib_r")   # nets between the regulators and the driver, inside tx_lane
 REG_PINS = ("iref", "rext", "en_sreg", "en_rreg", "s0", "s1", "s2", "s3", "vs_rdy", "vr_rdy")   # the bench's nets at the
                                    # regulators' pins: set too, or the regulators start from a reference at 0 V
@@ -64,14 +64,15 @@ RX_TERM_OHM = 100.0
 RX_PAD_F = 150e-15                 # matching pad capacitance, bench side, no spread
 CLOCK_EDGE_S = 15e-12
 T_RESET_S = 0.15e-9                # rst_n released here: clkdiv raises sclk on the 3rd ck0 edge after (~1.0 ns)
-FIRST_DATA_S = 2.0e-9              # data launched at sclk's first rise reach the pads ~1 ns later
+FIRST_DATA_S = 2.0e-9 - 3 * UI     # the first data reach the pads ~0.45 ns after sclk's first rise (~1.0 ns) at tt;
+                                   # whole UIs off 2.0 ns keep the counted symbols at the fold's phases
 CHANNEL_UI = 4                     # the channel's 0.30 ns (3.9 UI)
 WARMUP_SYMBOLS = 32                # at the receiver, after the first data arrive there
 COUNT_SYMBOLS = 127                # one whole PRBS7 period of symbols: 254 bits
 TAIL_UI = 2                        # run on past the counted window: the fold and eye plot's next UI
-LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after a bench ck0 rise: 100 ps after sclk's
-                                   # rise at tt (sclk follows ck0 by 56 ps), mid-way in mux84's capture window
-T_MAX_STEP_S = 2e-12               # the transient's largest step
+LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after the ck0 rise that sclk follows: 100 ps
+                                   # after sclk's rise at tt (sclk lags ck0 by 56 ps), mid-way in mux84's window
+T_MAX_STEP_S = 2e-12               # the transient's largest step: 3 and 4 ps abort at ff_cold
 SPICE_OPTIONS = ["abstol=1e-10"]   # abstol 100 pA (default 1 pA): ~15 Newton iterations a step on ASAP7 otherwise
 PHASES = 64
 
@@ -95,23 +96,32 @@ def code_bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+CODE_SOURCE_OHM = 1e3               # a register output's impedance
+
+
+def static_input(net, bit):
+    """A static input: the bench's VDD or ground through a register's output impedance, and the net's wire load."""
+    return [f"rcode_{net} {'vddb' if bit else '0'} {net} {CODE_SOURCE_OHM:g}", f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}"]
+
+
 def tie(net, bit):
+    """A kit tie cell on net (the model bench's step deck)."""
     cell = "TIEHIx1_ASAP7_75t_L" if bit else "TIELOx1_ASAP7_75t_L"
     return f"xtie_{net} 0 vddb {net} {cell}"
 
 
 def static_codes():
-    """Static code inputs through kit tie cells: swing, trims, de-emphasis, idle, enables."""
+    """Static code inputs: swing, trims, de-emphasis, idle, enables."""
     lines = []
     for k, b in enumerate(code_bits(SWING_CODE, 4)):
-        lines.append(tie(f"s{k}", b))
+        lines += static_input(f"s{k}", b)
     for k, b in enumerate(code_bits(TRIM_UP & 0x1F, 5)):
-        lines.append(tie(f"tu{k}", b))
+        lines += static_input(f"tu{k}", b)
     for k, b in enumerate(code_bits(TRIM_DN & 0x1F, 5)):
-        lines.append(tie(f"td{k}", b))
+        lines += static_input(f"td{k}", b)
     for k, b in enumerate(code_bits(DEEMPH, 2)):
-        lines.append(tie(f"de{k}", b))
-    lines += [tie("idle", 0), tie("en_sreg", 1), tie("en_rreg", 1)]
+        lines += static_input(f"de{k}", b)
+    lines += static_input("idle", 0) + static_input("en_sreg", 1) + static_input("en_rreg", 1)
     return lines
 
 
@@ -152,6 +162,7 @@ FIRST_LOADS_A = {"vs": 1.7e-3, "vrp": 150e-6, "vrn": 70e-6}
 DRIVER_SYMBOLS = 32                # the driver's data-mode run: PRBS7 symbols, the last DRIVER_COUNT averaged
 DRIVER_COUNT = 24
 DRIVER_T0_S = 0.3e-9               # first symbol, after the ramped supplies settle
+DRIVER_MAX_STEP_S = 2e-12          # 4 ps aborts at ff_cold (timestep too small at padp)
 
 
 def symbol_pwl(values, t0, edge=10e-12):
@@ -190,7 +201,7 @@ def driver_tran_deck(rails, wscale, options):
     t0 = t1 - DRIVER_COUNT * UI
     lines += spice_options(options)
     lines += [f".meas tran i_{n} avg i(vrail_{n}) from={t0*1e12:.1f}p to={t1*1e12:.1f}p" for n in rails]
-    lines += [f".tran 0.5p {t1*1e12:.1f}p 0 {T_MAX_STEP_S*1e12:g}p uic", ".end"]
+    lines += [f".tran 0.5p {t1*1e12:.1f}p 0 {DRIVER_MAX_STEP_S*1e12:g}p uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -273,15 +284,17 @@ def regulator_op(folder, wscale, options, vdd):
 RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors
 
 
-def data_pwl(bits_per_sclk, n_periods, t0):
-    """PWL sources of the 16 flop inputs: the value for sclk period j is set at t0 + j*T_SCLK."""
+def data_pwl(bits_per_sclk, n_periods, t0, edge=10e-12):
+    """PWL sources of the 16 flop inputs: the value for sclk period j (j >= 1) is set at t0 + j*T_SCLK
+    by an edge of 10 ps from the value before it; period 0's value holds from the start."""
     pwl = {}
     for lane in range(16):
-        points = []
-        for j in range(n_periods):
-            v = "{vdd}" if not bits_per_sclk[j][lane] else "0"      # the kit inverter inverts: feed the inverse
-            t = t0 + j * T_SCLK
-            points.append(f"{t*1e12:.3f}p {v} {(t + 10e-12)*1e12:.3f}p {v}")
+        level = ["0" if frame[lane] else "{vdd}" for frame in bits_per_sclk[:n_periods]]   # the kit inverter inverts
+        points = [f"0 {level[0]}"]
+        for j in range(1, n_periods):
+            if level[j] != level[j - 1]:
+                t = t0 + j * T_SCLK
+                points.append(f"{t*1e12:.3f}p {level[j - 1]} {(t + edge)*1e12:.3f}p {level[j]}")
         pwl[lane] = " ".join(points)
     return pwl
 
@@ -311,8 +324,8 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               "rsrc_rst src_rst in_rst 100", "xbuf_rst 0 vddb in_rst rst_n BUFx2_ASAP7_75t_L",
               "Cw_rst_n rst_n 0 {0.15f*cscale*wscale}"]
     # the logic's outputs: one sclk period a frame, through 100 Ohm into kit inverters (real edges and
-    # source impedance), changing LAUNCH_AFTER_CK0_S after a bench ck0 rise (both parities of sclk are safe)
-    pwl = data_pwl(frames, len(frames), LAUNCH_AFTER_CK0_S)
+    # source impedance), changing LAUNCH_AFTER_CK0_S after the odd ck0 rises, which sclk follows
+    pwl = data_pwl(frames, len(frames), LAUNCH_AFTER_CK0_S - T_CK)
     names = [f"dm{k}" for k in range(8)] + [f"dl{k}" for k in range(8)]
     for lane, name in enumerate(names):
         lines += [f"vsrc_{name} src_{name} 0 pwl({pwl[lane]})", f"rsrc_{name} src_{name} in_{name} 100",
@@ -490,6 +503,7 @@ def main():
     print(f"trim_up_code = {TRIM_UP}")
     print(f"trim_dn_code = {TRIM_DN}")
     print(f"model_train_us = {model['train_us']:.3f}")
+    cpu = {"model": cpu_seconds()}
 
     # 1. the regulators' data-mode operating point
     loads, ics = regulator_op(folder, args.wscale, options, vdd)
@@ -498,6 +512,7 @@ def main():
     print(f"vrn_load_ua = {loads['vrn']*1e6:.2f}")
     for n in REG_RAILS:
         print(f"{n}_op_mv = {ics['xlane.' + n]*1e3:.2f}")
+    cpu["regop"] = cpu_seconds() - cpu["model"]
 
     # 2. the transient
     t_count0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
@@ -516,7 +531,7 @@ def main():
     period = rx.gray_levels(rx.prbs7(254))
     vdiff = col["v(rxp)"] - col["v(rxn)"]
     try:
-        samples = rx.fold(t, vdiff, t_count0, COUNT_SYMBOLS, UI, PHASES)
+        samples = rx.fold(t, vdiff, t_count0, COUNT_SYMBOLS, UI, PHASES, cubic=True)
         # blind first pass: the phase of widest spread, thresholds from the quarters, then alignment
         spread = [np.ptp(rx.blind_thresholds(samples[:, p])) for p in range(PHASES)]
         p0 = int(np.argmax(spread))
@@ -619,6 +634,9 @@ def main():
     print(f"mux84_input_margin_ui = {mux_margin:.3f}")
     print(f"retime_input_margin_ui = {flop_margin:.3f}")
     print(f"points_per_ui = {points / COUNT_SYMBOLS:.1f}")
+    cpu["lane"] = cpu_seconds() - cpu["model"] - cpu["regop"]
+    for step, seconds in cpu.items():
+        print(f"cpu_{step}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if args.plot:
         plot_eye(samples, p_slice, args.plot, args.corner, errors, bits)

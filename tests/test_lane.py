@@ -183,3 +183,40 @@ def test_model_run_fails_without_the_lanes_figures(monkeypatch, tmp_path):
     Done.returncode, Done.stderr = 1, "model: the regulators' operating point failed\n"
     with pytest.raises(SystemExit, match="exited 1"):
         lane.model_run(tmp_path, "tt", 1)
+
+
+def test_lane_deck_has_no_tie_cells():
+    deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
+    assert "TIE" not in deck and deck.count("rcode_") == 19
+
+
+def test_static_codes_are_resistors_with_wire_loads():
+    lines = lane.static_codes()
+    assert not any("TIE" in line for line in lines)
+    assert "rcode_en_sreg vddb en_sreg 1000" in lines and "rcode_idle 0 idle 1000" in lines
+    assert lane.tie("idle", 0) == "xtie_idle 0 vddb idle TIELOx1_ASAP7_75t_L"       # the model bench's step deck
+    nets = [line.split()[2] for line in lines if line.startswith("rcode_")]
+    assert len(nets) == 19
+    for n in nets:
+        assert f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" in lines
+    swing = {line.split()[2]: line.split()[1] for line in lines if line.startswith("rcode_s")}
+    assert [swing[f"s{k}"] for k in range(4)] == ["0", "0", "0", "vddb"]            # code 8
+
+
+def test_data_pwl_steps_once_a_change():
+    frames = [[0] * 16, [1] + [0] * 15, [1] + [0] * 15, [0] * 16]
+    t0 = -156.25e-12
+    pwl = lane.data_pwl(frames, 4, t0)
+    assert pwl[1] == "0 {vdd}"                                   # a lane that never changes: no breakpoint
+    words = pwl[0].split()
+    assert words[:2] == ["0", "{vdd}"]                           # bit 0 fed inverted
+    times = [float(w[:-1]) * 1e-12 for w in words[2::2]]
+    assert times == pytest.approx([t0 + lane.T_SCLK, t0 + lane.T_SCLK + 10e-12,
+                                   t0 + 3 * lane.T_SCLK, t0 + 3 * lane.T_SCLK + 10e-12])
+    assert words[3::2] == ["{vdd}", "0", "0", "{vdd}"]          # held, then a 10 ps edge
+
+
+def test_count_window_keeps_the_fold_phases():
+    """The counted window starts a whole number of UI from 2.0 ns (where the receiver's phases were set)."""
+    n = (lane.FIRST_DATA_S - 2.0e-9) / lane.UI
+    assert n == pytest.approx(round(n), abs=1e-6) and lane.FIRST_DATA_S < 2.0e-9

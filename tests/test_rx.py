@@ -131,8 +131,23 @@ def test_energy_known():
     assert rx.energy_per_bit(t, i, 0.7, 0, 10e-9, 28) == pytest.approx(0.5e-12)
 
 
+def test_fold_cubic_on_a_coarse_uneven_grid():
+    """A 6.4 GHz sine of 100 mV on points 1-4 ps apart: the spline's samples within 20 uV, linear's ~0.1-1 mV off."""
+    rng = np.random.default_rng(1)
+    t = np.cumsum(rng.uniform(1e-12, 4e-12, 2000))
+    v = 0.1 * np.sin(2 * np.pi * 6.4e9 * t)
+    samples = rx.fold(t, v, 0.1e-9, 40, phases=16, cubic=True)
+    want = 0.1e-9 + UI * (np.arange(40)[:, None] + np.arange(16)[None, :] / 16)
+    exact = 0.1 * np.sin(2 * np.pi * 6.4e9 * want)
+    assert np.max(np.abs(samples - exact)) < 20e-6
+    assert np.max(np.abs(rx.fold(t, v, 0.1e-9, 40, phases=16) - exact)) > 100e-6
+    assert rx.fold(t, -v, 0.1e-9, 40, phases=16, cubic=True) == pytest.approx(-samples)   # sign kept
+
+
 @pytest.mark.parametrize("call", [
     lambda: rx.fold([], [], 0, 10),
+    lambda: rx.fold([0, 1e-9], [0, np.nan], 0, 2, cubic=True),
+    lambda: rx.fold([0, 1e-9, 0.5e-9], [0, 0.1, 0.2], 0, 2, cubic=True),
     lambda: rx.fold([0, 1e-9], [0, np.nan], 0, 2),
     lambda: rx.fold([0, 1e-9], [0, 0.1], 0, 100),                     # window outside the run
     lambda: rx.fold([0, 1e-9, 0.5e-9], [0, 0.1, 0.2], 0, 2),            # time not increasing

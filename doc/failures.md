@@ -62,6 +62,39 @@ block; figures are from the schematic runs named.
   at 0.27 ns ("timestep too small" at a kit tie cell's internal node): not kept. Open: the lane costs
   22-27 CPU-min a corner at 2 ps against the budget of 14 (doc/architecture.md); that the eyes still move
   1-2 % from 2 to 2.5 ps says 2 ps is not converged either.
+- A 4 ps largest step aborts. At ff_cold the lane's transient ended "timestep too small" at node iref
+  (sreg's reference input) at 0.32 ns with a 4 ps step and at 1.52 ns with 3 ps, with kit tie cells or
+  resistors on the static inputs alike (runs C4, C4t, C3 of the lane's deck to 4.5 ns, schematic); the driver
+  alone ended at 1.58 ns at 4 ps (padp) and held at 3 ps (loads within 0.1 % of 2 ps). At tt, 4 ps ran the
+  first 4.5 ns at 4.2 Newton iterations a point and 61 CPU-s a ns against 90 at 2 ps (run P4), but the
+  whole lane with the smooth clocks below ended at 10.7 ns (iref) after 1145 CPU-s at 11 iterations a
+  point (run tt_s4), and with Gear integration at 1.32 ns (run G4). Not kept: the lane and the driver
+  alone stay at 2 ps. Open: a step that holds at every corner needs the iref node's Newton trouble
+  understood (the ideal bench current into N_ref's 3408 weak-inversion fins).
+- PULSE clocks set four breakpoints a period each, 16 every 4 UI, and ngspice cuts its step to a tenth
+  at each: 45 points a UI at a 2 ps largest step where the step alone gives 39. Each bench clock as
+  VDD/2 (1 + tanh(a sin(wt))), smooth, with the PULSE's crossings and 10-90 % edge, through the same 100
+  Ohm and kit buffer, gave 39.8 points a UI and 7 % less CPU in the transient (1118 against 1199 CPU-s),
+  but moved the lower eye by +1.02 mV (44.97 against 43.95; middle +0.12, upper +0.05 mV; runs tt_f2
+  against tt_p2, one deck but the clocks). Not kept: the clocks stay PULSE sources.
+- The driver alone over fewer symbols does not give the data-mode loads within 2 %: V_s's load over the
+  last 12 of 16 PRBS7 symbols is 1.841 mA, over the last 16 of 20 1.721 mA, over one of each of the 16
+  pairs of successive levels (a de Bruijn sequence) 1.980 mA, against 1.601 mA over the last 24 of 32
+  (tt, 4 ps; runs D16_4, D20_4, DdB, D32_4). Not kept: the driver's run stays 32 symbols. The 24-symbol
+  window is itself 4.6 % under the whole PRBS7 period (1.679 mA, run Dfull; V_rp +4.3 %, V_rn +7.3 %);
+  the regulators hold their rails over load, so the lane's start moves little. Open.
+- The logic's data sources listed each sclk period's value twice (at t and t + 10 ps), so each change
+  ramped linearly over the whole 615 ps from the previous period's second point, and the kit inverters
+  switched mid-ramp, about 4 UI before the listed time. Fix: the value holds, then changes by a 10 ps edge
+  2 UI after the odd ck0 rises (the ones sclk follows), where the mid-ramp crossings had been; the
+  worst mux84 input margin moves from 1.224 to 1.247 UI at tt (run tt_s2).
+- The counted window moved 0.25 ns earlier (3.2 UI) put the eyes' centres at phases 46-50 of 64, near the
+  fold's window edge, and the eyes came out 2-4 mV lower at tt (run tt_s2: 39.9 / 38.2 / 41.5 mV; folded
+  from the old phase, 45.0 / 40.0 / 43.9 mV). Fix: the first data are taken 3 UI (0.234 ns) earlier, a
+  whole number of UI.
+- The model bench builds its step deck with this bench's tie(); a first version of the static inputs
+  changed what tie() returns, and the model bench stopped with a TypeError (runs tt_s2, tt_s4, first
+  attempt). Fix: the lane's static inputs come from static_input(); tie() stays for the model bench.
 
 ## Replica regulator (circuits/rreg.sp)
 
