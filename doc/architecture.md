@@ -436,6 +436,15 @@ R_ext (bench, precision) = 5.00 kOhm; iref (bench) = 60 uA into sreg only; V_ref
   at beta = 0.8 of V_s so that tap 15 stays under V_ref with the amplifier's inputs where they were.
 - ib_r: a DAC of the same PMOS units gives I_ext x u(c)/m_ext = V_s / R_ext, so rreg's replicas sit at
   the same fraction of V_s at every code.
+- swing over corners: the swing at the receiver is V_s times the driver's static gain, and that gain
+  moves with the corner, 0.747 (ff_cold) to 0.894 (ss_hot), 0.814 at tt with rreg's present replica
+  ratios (benches/blocks/sreg_swing.sp). At the outer level the pull-up is a source follower near
+  threshold on the V_rp that rreg sets for the slope at mid-level: its V/I there runs 66..116 Ohm while
+  the pull-down's stays 42..49 Ohm. A V_s from V_ref alone does not follow it. A replica of the output
+  stage at the outer level follows it: 4 unit legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the
+  receiver's level within 0.04 % at the four corners. A swing loop on such a replica needs V_rp and V_rn
+  at sreg, a target on the uncorrected V_ref scaled as rscale^0.48 (the on-chip load's spread), and its
+  correction applied to V_s and ib_r alike, so that rreg keeps zout.
 - rdy: two comparators on a V_s divider, high while V_s is within -6 %..+6 % of its target; held low
   while en is low, so it does not glitch when en rises.
 

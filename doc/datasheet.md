@@ -313,7 +313,8 @@ trim found nothing to move at tt, ss_hot and ff_cold: the inner levels sit insid
 of their targets. At ss_cold it moved trim_dn by one unit and the RLM went from 0.989 to 0.984; the
 comparator's offset at one seed (1.16 mV) and noise (0.37 mV) there are of the order of the 0.58 mV
 unit. At ff_cold the swing at code 8 is 220.7 mVppd, under the 225 mVppd row: V_s holds (295.3 mV)
-while the levels at the receiver are 8 % under tt's; its cause is not analysed in these runs.
+while the driver's static gain to the receiver is 0.747 against 0.814 at tt; the cause is the pull-up's
+large-signal V/I at the outer level (Regulators, run I).
 
 ## Blocks (schematic, block benches under benches/blocks/)
 
@@ -429,7 +430,15 @@ one source through 100 Ohm) at the loads of run A, rdy into kit INVx1, 8 us at a
 from en's rise to each rdy's last rise, rdy high to the end. Run C: benches/blocks/rreg_dc.sp (rreg alone,
 ideal V_s and ib_r = V_s / R_ext, rails idle): dV/dI of the driver's unit leg at V_s/2 with rreg's rails,
 over 216. Run D: benches/blocks/sreg_dc.sp (sreg alone, V_s loaded by the inner symbol). Run F:
-benches/blocks/sreg_loop.sp; run G: benches/blocks/rreg_loop.sp (rails idle and at 1 mA). Run H: benches/blocks/sreg_startup.sp. Run E: a static
+benches/blocks/sreg_loop.sp; run G: benches/blocks/rreg_loop.sp (rails idle and at 1 mA). Run H: benches/blocks/sreg_startup.sp. Run I:
+benches/blocks/sreg_swing.sp, code 8: both regulators from en as in run B, V_s loaded by the whole driver
+(txdrv) held at symbol 3 into the pads, the channel at DC and the 100 Ohm receiver, V_rp and V_rn by their
+data-mode loads; figures are means over 5.5..6 us (their change from 4.5..5 us is under 0.03 mV). The
+outer levels are symmetric, so the swing is twice the receiver's level at symbol 3; the pull-up's V/I is
+(V_s - pad P) / I and the pull-down's pad N / I, I the receiver's current. Beside the driver, on the same
+rails, sit two bench replicas of the output stage at the outer level: 4 unit legs a side into 54 x 109.1
+Ohm (receiver and channel at DC, scaled), once with no spread and once with the corner's rscale;
+196-246 CPU-s a corner. Run E: a static
 run of the committed driver (drvin, predrv, drv), pads, channel and 100 Ohm receiver with V_s, V_rp, V_rn
 from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of them.
 
@@ -449,16 +458,39 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | CPU time of run B (s) | 39 | 30 | 31 | 42 | B |
 | pull-up zout at codes 0 / 8 / 15 (Ohm) | 53.1 / 50.4 / 49.3 | 51.7 / 52.7 / 53.2 | 53.9 / 51.9 / 52.1 | 50.6 / 46.8 / 45.4 | C |
 | pull-down zout at codes 0 / 8 / 15 (Ohm) | 49.9 / 50.3 / 50.6 | 47.4 / 48.8 / 50.2 | 50.5 / 51.5 / 54.4 | 50.0 / 49.9 / 49.7 | C |
-| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -1.84 / -0.97 / -0.84 | -4.37 / -0.54 / +1.92 | | | D |
-| sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | | | | D |
 | static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
 | sreg loop: unity gain (MHz), phase margin (deg), code 8 | 121, 85 | 252, 76 | | | F |
 | sreg alone from en, outer-symbol load: en to rdy (us), V_s overshoot (%) | | | 0.74, 8.0 | 0.45, 9.2 | H |
 | rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 64 / 44, 0 / 2.5 | 83 / 43, 0 / 2.7 | 78 / 55, 0 / 0.6 | 41 / 29, 2.9 / 6.5 | G |
 | rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 55 | 75 / 68 | 51 / 49 | 50 / 52 | G |
+| V_s, V_ref at code 8, driver at symbol 3 (mV) | 294.6, 297.6 | 296.1, 299.6 | 288.0, 292.2 | 295.4, 298.1 | I |
+| V_rp, V_rn at code 8 (mV) | 474.4, 414.9 | 506.5, 591.4 | 514.4, 460.6 | 454.2, 372.1 | I |
+| swing at the receiver, code 8 (mVppd) | 239.7 | 264.7 | 236.4 | 220.7 | I |
+| static gain from V_s to the receiver (swing / V_s) | 0.814 | 0.894 | 0.821 | 0.747 | I |
+| outer level: current (mA); pull-up, pull-down V/I (Ohm) | 1.199; 89.9, 46.7 | 1.324; 66.3, 48.3 | 1.182; 85.4, 49.2 | 1.103; 116.1, 42.5 | I |
+| 4-unit replica, no spread: receiver level / replica's | 0.9999 | 0.9996 | 0.9999 | 0.9999 | I |
+| 4-unit replica, load with rscale: receiver level / replica's | 0.9999 | 0.9546 | 0.9545 | 1.0517 | I |
+| V_s error at codes 0 / 8 / 15 against 0.3 V x u/142 (%) | +1.14 / -0.49 / -0.86 | +5.12 / -0.15 / -2.97 | -1.93 / -2.68 / -3.48 | +1.17 / -0.22 / -0.55 | D |
+| V_ref (mV) | 297.5 | 299.4 | 292.1 | 298.0 | D |
+| ib_r against V_s / R_ext at codes 0 / 8 / 15 (%) | -1.84 / -0.97 / -0.84 | -4.37 / -0.54 / +1.92 | -1.06 / -0.89 / -0.26 | -1.68 / -1.07 / -0.97 | D |
+| sreg rdy at codes 0 / 8 / 15 (V) | 0.700 / 0.700 / 0.700 | 0.474 / 0.665 / 0.665 | 0.665 / 0.665 / 0.665 | 0.735 / 0.735 / 0.735 | D |
+| pass gate: N_m1's Vds at code 15 (mV) | 69.2 | 76.6 | 3.5 | 84.7 | D |
+| sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | 159.1 | 152.6 | 156.8 | D |
 
-Blank: not run. Run D's op and run E's static run were not repeated at -40 C (they need the temperature
-sweep or the ramped solve).
+Blank: not run. Run E's static run was not repeated at -40 C (it needs the ramped solve); run D's op
+converges at all four corners with the deck's pivoting options. Runs D and I are at commit 81e960d's
+sreg and rreg.
+
+Run I decomposes the swing's spread over the corners: V_s holds within 288.0..296.1 mV (its largest
+error, -2.6 % at ss_cold, is V_ref's), while the driver's static gain from V_s to the receiver runs
+0.747..0.894. The pull-down's V/I at the outer level stays within 42.5..49.2 Ohm; the pull-up's runs
+66.3..116.1 Ohm against 47.5..53.0 Ohm of slope at mid-level (model bench, zout): at the outer level the
+pull-up FET is a source follower near threshold (at ff_cold Vgs about 0.25 V and Vds 96 mV), its gate at
+the V_rp that rreg sets for the slope at mid-level, and its V/I there follows temperature and process
+where the slope does not. A replica of the output stage at the outer level on the same rails, 4 unit
+legs a side into a scaled load, gives the receiver's level within 0.04 % at the four corners when its
+load has no spread; with the corner's rscale in its load it reads 4.8 % high at rscale 1.1 and 4.9 %
+low at 0.9. Such a replica draws 22.2 uA from V_s at tt (4/216 of the outer level's 1.199 mA).
 
 ## Trim loop cells (schematic)
 

@@ -243,9 +243,27 @@ block; figures are from the schematic runs named.
 - V_ref and start-up took over 1 us (5 pF on the PMOS bias line). Fix: 0.5 pF.
 - Code-dependent amplifier offset (+2 % at code 0, tt): the output-side copies see other drain voltages
   than their diodes. Mitigated only.
-- Open: V_s +7.2 % and rdy low at ss_hot code 0 (the PMOS input pair has no headroom at 125 C with inputs
-  at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
-  (budget 1 %).
+- Open: V_s +5.1 % at ss_hot code 0 with rdy at 0.47 V (sreg_dc, datasheet run D; +5.2 % and 0.40 V in
+  the data-mode run A), on a slope over the codes: +5.1 / -0.15 / -2.97 % at codes 0 / 8 / 15. Two
+  causes. At 125 C the input pair runs with its source under its gate (tail 0.127 V, inputs 0.149 V at
+  code 0) and its drains on the N diodes at 0.09 V: 35 mV, one U_T, across it. And the output branch's N
+  copy (N_l6, drain at oa) sees oa follow V_s and the code (0.25..0.45 V) while its twin N_l4 sits at the
+  P diode's 0.37 V, an offset that A's low gain at 125 C does not hide. Tried on sreg_dc at ss_hot, not
+  kept: load degeneration 16 -> 8 kOhm: +3.3 / -0.95 / -4.7 %; none: +1.2 / -6.1 / -10.8 %; load fins x2:
+  +3.7 / -0.97 / -4.9 %; x4: +2.6 / -3.0 / -8.2 %. Lowering the loads' voltage helps code 0 and tilts the
+  slope further. Open: the copies' drains want holding (cascodes need about 0.14 V more of oa at 125 C
+  than code 0 leaves) or A a second gain stage.
+- Open: V_ref -2.6 % at ss_cold (292.1 mV; -0.8 % tt, -0.2 % ss_hot, -0.7 % ff_cold, run D). Cause: the
+  N copy N_c (42 units) that feeds the P master runs 1.0, 2.4, 0.8, 0.8 % under N_ref's current at tt,
+  ss_cold, ss_hot, ff_cold (its source resistor's drop against N_ref's, at the model bench's regulator
+  operating point): its drain sits at the P master's drain (V_ref less N_sw1's drop), 42..109 mV above its
+  0.2 V x rscale source resistor (42 mV, 2 U_T, at ss_cold), while N_ref's drain is its own gate, 89..196
+  mV up. V_ref - 0.2 V x rscale leaves no room for a cascode on N_c; N_ref's drain held at N_c's by an
+  amplifier on the N gate line would fix it. Not built.
+- Open: ib_r against V_s / R_ext at code 8 is -0.97 % tt, -0.54 % ss_hot, -0.89 % ss_cold, -1.07 %
+  ff_cold, and -1.06..-4.37 % at code 0 (run D). At ss_hot most of it is V_s's own error above (ib_r
+  against its V_ref-based value: +0.5 / -0.7 / -1.1 % at codes 0 / 8 / 15); the rest is the DAC's units
+  at the ib_r pin (0.31..0.45 V) against P_ext at V_ref. Not attempted.
 - The nominal V_s assumed a channel DC gain of 0.97 (the channel's own .ac run gives 0.9565) and a 50 Ohm
   Thevenin source, which does not hold: with V_s = 250 mV / 0.9565 = 261.1 mV (m_ext 161) a static run of
   the committed driver, pads, channel and receiver at rreg's rails gave 223.9 mVppd at the receiver at tt
@@ -256,10 +274,27 @@ block; figures are from the schematic runs named.
   after the replica changes below (datasheet, Regulators).
   Cost: at ss_cold, code 15 with the inner symbol's load (3.2 mA) the pass device runs out of headroom
   (N_m1's Vds 3.5 mV, V_s 1 % under its V_ref-defined value), and rreg's ib_r pin reaches 0.447 V there.
-- Open: at ff_cold the swing at code 8 is 220.7 mVppd, under the row's 225, with V_s at 295.3 mV (the
-  model bench inside the lane at commit 6be7743, schematic): the static gain from V_s to the receiver is
-  0.747 there against 0.845 at tt, the pull-up near threshold at mid-level (Driver, Replica regulator).
-  sreg's nominal, set from tt's gain, does not cover ff_cold; zout there is 46.3..51.1 Ohm.
+- Open: the swing at code 8 spans 220.7 (ff_cold) to 264.6 mVppd (ss_hot), under the row's 225 at
+  ff_cold and 44 of its 50 mV wide (model bench at commit 6be7743; sreg_swing, datasheet run I, at
+  81e960d: 239.7, 264.7, 236.4, 220.7 at tt, ss_hot, ss_cold, ff_cold). Attempts 1 and 2 are the two
+  nominals above. Decomposition (run I): V_s holds (288.0..296.1 mV; its -2.6 % at ss_cold is V_ref's,
+  above) while the driver's static gain from V_s to the receiver runs 0.747..0.894. The pull-down's V/I
+  at the outer level stays 42.5..49.2 Ohm; the pull-up's runs 66.3 (ss_hot), 85.4 (ss_cold), 89.9 (tt),
+  116.1 Ohm (ff_cold). There the pull-up is a source follower near threshold (ff_cold: Vgs 0.25 V, Vds
+  96 mV) with its gate on the V_rp that rreg sets for the slope at mid-level; rreg cannot hold this V/I
+  as well, since the pull-up's zout (46.3..54.5 Ohm over codes and corners) has no room left. Attempt 3,
+  the nominal alone, measured and not kept: V_s and ib_r together +2.8 % (m_ext 142 -> 138, the model
+  bench's regulator operating point and static solve on a copy of sreg at ff_cold and ss_hot) moved the
+  swing +2.4 % and +2.3 %: 225.9 and 270.7 mVppd; m_ext 137 would give about 227.5 and 273.8 on the same slopes. The best whole
+  m_ext leaves 0.9 or 1.2 mV of margin at one end, and 5 mV at both ends needs ss_hot / ff_cold under
+  270 / 230 = 1.174 against 1.199. What holds the swing at every corner is V_s, with ib_r in proportion
+  so that rreg keeps zout, regulated against a replica of the output stage at the outer level: 4 unit
+  legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the receiver's level within 0.04 % at the four
+  corners (run I; 22.2 uA from V_s at tt). With the corner's rscale in that load the replica reads 4.8 %
+  high at rscale 1.1 and 4.9 % low at 0.9, so the loop's target must scale as rscale^0.48 (about half
+  from a tap of V_ref, half from a unit current in an on-chip resistor) and must not move with the
+  correction (V_ref stays iref x R_ext, the correction acts after it). Not built: sreg has no V_rp or
+  V_rn input.
 - The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
   ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
   point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
