@@ -440,7 +440,9 @@ R_ext (bench, precision) = 5.00 kOhm; iref (bench) = 60 uA into sreg only; V_ref
   moves with the corner, 0.747 (ff_cold) to 0.894 (ss_hot), 0.814 at tt with rreg's present replica
   ratios (benches/blocks/sreg_swing.sp). At the outer level the pull-up is a source follower near
   threshold on the V_rp that rreg sets for the slope at mid-level: its V/I there runs 66..116 Ohm while
-  the pull-down's stays 42..49 Ohm. A V_s from V_ref alone does not follow it. A replica of the output
+  the pull-down's stays 42..49 Ohm. A V_s from V_ref alone does not follow it, and its nominal has no
+  room to centre the corners: the swing at ff_cold and the pull-down's zout at ss_cold code 15 bound it
+  from both sides (doc/failures.md, Swing regulator). A replica of the output
   stage at the outer level follows it: 4 unit legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the
   receiver's level within 0.04 % at the four corners. A swing loop on such a replica needs V_rp and V_rn
   at sreg, a target on the uncorrected V_ref scaled as rscale^0.48 (the on-chip load's spread), and its

@@ -283,18 +283,26 @@ block; figures are from the schematic runs named.
   116.1 Ohm (ff_cold). There the pull-up is a source follower near threshold (ff_cold: Vgs 0.25 V, Vds
   96 mV) with its gate on the V_rp that rreg sets for the slope at mid-level; rreg cannot hold this V/I
   as well, since the pull-up's zout (46.3..54.5 Ohm over codes and corners) has no room left. Attempt 3,
-  the nominal alone, measured and not kept: V_s and ib_r together +2.8 % (m_ext 142 -> 138, the model
-  bench's regulator operating point and static solve on a copy of sreg at ff_cold and ss_hot) moved the
-  swing +2.4 % and +2.3 %: 225.9 and 270.7 mVppd; m_ext 137 would give about 227.5 and 273.8 on the same slopes. The best whole
-  m_ext leaves 0.9 or 1.2 mV of margin at one end, and 5 mV at both ends needs ss_hot / ff_cold under
-  270 / 230 = 1.174 against 1.199. What holds the swing at every corner is V_s, with ib_r in proportion
+  the nominal moved to the middle of the corners, measured and not kept. V_s and ib_r move together with
+  m_ext; 142 -> 138 (+2.8 %, the model bench's regulator operating point and static solve on a copy of
+  sreg) moved the swing +2.4 % at ff_cold and +2.3 % at ss_hot (225.9, 270.7 mVppd). With m_ext 137 (V_s
+  306.6 mV; benches/model.py by hand at the four corners on that sreg, schematic) the swing is 247.0
+  (tt), 272.2 (ss_hot), 242.5 (ss_cold), 227.3 mVppd (ff_cold): inside the row by 2.3 mV at its nearest,
+  but the pull-down's zout at ss_cold code 15 rises from 54.5 to 55.08 Ohm, over the zout row (the
+  pull-down replica's chord-to-slope ratio moves with V_s); rlm 0.985..0.989, training 4.7..8.2 us, ready
+  times unchanged. m_ext 138 leaves 0.9 mV of swing at ff_cold and, interpolated, about 0.05 Ohm of
+  zout at ss_cold; 139 would miss the swing (about 224.7 mVppd on the same slope). The nominal has no
+  room: the swing at ff_cold and the zout at ss_cold code 15 bound it from both sides, and 5 mV at both
+  ends of the swing needs ss_hot / ff_cold under 270 / 230 = 1.174 against 1.199. What holds the swing at every corner is V_s, with ib_r in proportion
   so that rreg keeps zout, regulated against a replica of the output stage at the outer level: 4 unit
   legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the receiver's level within 0.04 % at the four
   corners (run I; 22.2 uA from V_s at tt). With the corner's rscale in that load the replica reads 4.8 %
   high at rscale 1.1 and 4.9 % low at 0.9, so the loop's target must scale as rscale^0.48 (about half
   from a tap of V_ref, half from a unit current in an on-chip resistor) and must not move with the
-  correction (V_ref stays iref x R_ext, the correction acts after it). Not built: sreg has no V_rp or
-  V_rn input.
+  correction (V_ref stays iref x R_ext, the correction acts after it). Such a loop lifts V_s by about
+  6 % at ss_cold (to 305 mV at code 8), where attempt 3 moved the pull-down's zout at code 15 by +0.58
+  Ohm for +3.5 %: rreg's pull-down ratio has to make room there, with V_rn at ss_hot (67 mV under VDD)
+  bounding it from the other side. Not built: sreg has no V_rp or V_rn input.
 - The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
   ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
   point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
