@@ -212,7 +212,7 @@ Cvset vset vss {1p*cscale}                                     ; holds N_m1's ga
 Ca oa vss {4p*cscale}                                          ; A's unity gain beta gm_in / (2 pi Ca) ~ 3 MHz, well below the inner loop's 100+ MHz
 Rx vdd x {rx*rscale}                                           ; gm1 R_x = (gm/ID)_1 x Vsg_pass ~ 6; pass-gate pole 1/(2 pi R_x C_x) > 1 GHz (C_x ~ 0.1 pF)
 Crext rext vss {5p*cscale}                                     ; filters I_ext noise on V_ref: 25 ns with R_ext
-Cvs vs vss {200p*cscale}                                       ; bypass (>= 100 pF): closes the termination path; 0.2 mV per UI of 0.55 mA; 200 pF keeps the loop's unity gain <= 400 MHz
+Cvs vs vss {200p*cscale}                                       ; bypass (>= 100 pF): closes the termination path; 0.2 mV per UI of 0.55 mA; 200 pF keeps the loop's unity gain under 0.5 GHz
 
 * wire loads
 Cw_nref_s nref_s vss {0.15f*cscale*wscale}

@@ -459,8 +459,8 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | pull-up zout at codes 0 / 8 / 15 (Ohm) | 53.1 / 50.4 / 49.3 | 51.7 / 52.7 / 53.2 | 53.9 / 51.9 / 52.1 | 50.6 / 46.8 / 45.4 | C |
 | pull-down zout at codes 0 / 8 / 15 (Ohm) | 49.9 / 50.3 / 50.6 | 47.4 / 48.8 / 50.2 | 50.5 / 51.5 / 54.4 | 50.0 / 49.9 / 49.7 | C |
 | static swing at the receiver, code 8 (mVppd) | 239.8 | | | | E |
-| sreg loop: unity gain (MHz), phase margin (deg), code 8 | 121, 85 | 252, 76 | | | F |
-| sreg alone from en, outer-symbol load: en to rdy (us), V_s overshoot (%) | | | 0.74, 8.0 | 0.45, 9.2 | H |
+| sreg loop: unity gain (MHz), phase margin (deg), code 8 | 252, 76 | 121, 85 | 282, 78 | 439, 68 | F |
+| sreg alone from en, outer-symbol load: en to rdy (us), V_s overshoot (%) | 0.51, 6.7 | 0.60, 1.4 | 0.74, 8.0 | 0.45, 9.2 | H |
 | rreg loops at idle, N / P: phase margin (deg), peaking (dB) | 64 / 44, 0 / 2.5 | 83 / 43, 0 / 2.7 | 78 / 55, 0 / 0.6 | 41 / 29, 2.9 / 6.5 | G |
 | rreg loops at 1 mA, N / P: phase margin (deg) | 56 / 55 | 75 / 68 | 51 / 49 | 50 / 52 | G |
 | V_s, V_ref at code 8, driver at symbol 3 (mV) | 294.6, 297.6 | 296.1, 299.6 | 288.0, 292.2 | 295.4, 298.1 | I |
@@ -478,8 +478,8 @@ from run A at tt, symbols 0 and 3, de-emphasis off, trims 0. Schematic, all of t
 | sreg's own VDD current, code 8 (uA; of it ib_r 59) | 156.7 | 159.1 | 152.6 | 156.8 | D |
 
 Blank: not run. Run E's static run was not repeated at -40 C (it needs the ramped solve); run D's op
-converges at all four corners with the deck's pivoting options. Runs D and I are at commit 81e960d's
-sreg and rreg.
+converges at all four corners with the deck's pivoting options. Runs D, F, H and I are at commit
+81e960d's sreg and rreg; run F's tt and ss_hot figures stood in each other's column before.
 
 Run I decomposes the swing's spread over the corners: V_s holds within 288.0..296.1 mV (its largest
 error, -2.6 % at ss_cold, is V_ref's), while the driver's static gain from V_s to the receiver runs
