@@ -8,7 +8,7 @@ Steps at the corner:
     regulator DC deck at its data-mode loads, solved by benches/regop.py's temperature sweep);
  b. static levels: the driver (txdrv), pads, channel at DC and the 100 Ohm receiver on those rails, symbols
     0..3 at trims 0, symbols 1 and 2 with trim_up and trim_dn moved; all three codes in one static solve;
- c. zout: pad P forced at V_s/2 +- 5 mV, the side pulling up (symbol 3) and down (symbol 0), each code;
+ c. zout: both pads forced at V_s/2 +- 5 mV at symbol 3, pad P pulling up and pad N down, each code;
  d. the step response: txdrv, pads, channel ladder and receiver, inputs from kit buffers, code 8, a step
     from symbol 0 to symbol 3 (de-emphasis off); the quarter phases' UI widths from mux41's block run;
  e. the comparator and the regulators' settling from their block decks; the DAC's code-0 output and step
@@ -16,6 +16,9 @@ Steps at the corner:
  f. the block-figures table (model/blocks_tt.toml's format) into the run folder;
  g. the model (model.eye) on the step response and levels, and the training (benches/logic.py --train);
  h. the static levels at code 8 with the trim codes found: rlm.
+
+With --lane (the lane bench's step 0) only what the lane uses: code 8 alone in a and b (the table then
+holds code 8 only, where the training runs), no zout (c) and no static levels at the codes found (h).
 
 Prints `name = number` figures; exits non-zero, with every reason, on a failed run or a missing piece.
 """
@@ -72,9 +75,9 @@ STEP_PRE_S = 0.8e-9                # symbol 0 from the ramp until the step
 STEP_POST_S = 1.6e-9               # the channel's tail after the step
 STATE_S = 0.35e-9                  # a static state after a symbol change: the predrivers take ~0.25 ns to settle at ss_cold
 I_VS_TOL_A = 10e-6                 # the V_s current, printed only, keeps a 50 ps tail at ss_hot; levels hold 0.3 mV
-STATIC_MAX_STEP_S = static.MAX_STEP_S   # 10 and 15 ps end "timestep too small" at vs after the first symbol change
-COLD_MAX_STEP_S = 2e-12            # at -40 C (ff) 5 ps ends "timestep too small" at vs on a symbol change
-COLD_C = 0.0
+STATIC_MAX_STEP_S = 20e-12         # settled stretches; the symbol changes take the charge control's steps
+STATIC_OPTIONS = static.OPTIONS + " chgtol=1e-16"   # the default 10 fC lets one step span a gate's switching
+ZOUT_MAX_STEP_S = 10e-12           # three points at least in the last 30 ps of its 0.15 ns states
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
 
@@ -203,14 +206,6 @@ def regulator_op(folder, code, loads):
 
 # b. and h. static levels
 
-def static_max_step(folder):
-    """The static solve's largest step: COLD_MAX_STEP_S below COLD_C (the corner's .temp in header.spice)."""
-    found = re.search(r"(?im)^\.temp\s+([-+\d.eE]+)", (Path(folder) / "header.spice").read_text())
-    if not found:
-        raise BenchError(f"{folder}/header.spice sets no .temp")
-    return COLD_MAX_STEP_S if float(found[1]) < COLD_C else STATIC_MAX_STEP_S
-
-
 def level_states(rails_by_code, cases):
     """States of the static solve: for each code its rails, for each case (symbol, trim_up, trim_dn)."""
     states = []
@@ -239,7 +234,7 @@ def static_levels(folder, name, rails_by_code, cases):
     states = level_states(rails_by_code, cases)
     try:
         result = static.solve(folder, name, body, LEVEL_PROBES, states, tol={"i(v_vs)": I_VS_TOL_A},
-                              max_step=static_max_step(folder))
+                              max_step=STATIC_MAX_STEP_S, options=STATIC_OPTIONS)
     except ngrun.SpiceError as error:
         raise BenchError(f"static levels ({name}): {error}") from None
     out, k = {}, 0
@@ -274,7 +269,8 @@ def zout(folder, rails_by_code):
             keys.append((code, v))
     try:
         result = static.solve(folder, "zout", body, ZOUT_PROBES, states,
-                              tol={"i(v_force)": 0.2e-6, "i(v_forcen)": 0.2e-6}, max_step=static_max_step(folder))
+                              tol={"i(v_force)": 0.2e-6, "i(v_forcen)": 0.2e-6}, max_step=ZOUT_MAX_STEP_S,
+                              options=STATIC_OPTIONS)
     except ngrun.SpiceError as error:
         raise BenchError(f"zout: {error}") from None
     return zout_pairs(keys, result)
@@ -587,8 +583,8 @@ class Steps:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu_children_s() + cpu_self_s() - start
 
 
-def regulators_all(folder):
-    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A)[0] for code in CODES}
+def regulators_all(folder, codes=CODES):
+    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A)[0] for code in codes}
 
 
 def comparator_figures(folder, cells):
@@ -597,7 +593,7 @@ def comparator_figures(folder, cells):
     return {"offset_v": offset["offset_v"], "noise_v": decide["noise_v"], "t_decide_s": decide["t_decide_s"]}
 
 
-DAC_CODES = (0, 127, 128, 255)
+DAC_CODES = (0, 128, 255)          # the ends, and the major carry against the line through them
 DAC_VS_V = 1.2 * 0.25 / 0.9565     # V_s of code 15, as vrefdac_static
 
 
@@ -642,7 +638,7 @@ def dac_figures(folder, cells):
     out, vs = [], []
     for code in DAC_CODES:
         try:
-            nodes = regop.solve(folder, f"dac_c{code}", dac_deck(code), temp)
+            nodes = regop.solve(folder, f"dac_c{code}", dac_deck(code), temp, klu=True)
         except ngrun.SpiceError as error:
             raise BenchError(f"dac at code {code}: {error}") from None
         if "out" not in nodes or "vs" not in nodes:
@@ -680,10 +676,15 @@ def main():
     parser.add_argument("--table", help="also write the block-figures table here (typical corner only)")
     parser.add_argument("--deemph", type=int, default=0, choices=range(4),
                         help="de-emphasis code of the model's eyes (the lane's, when the lane runs this bench)")
+    parser.add_argument("--lane", action="store_true",
+                        help="the lane's part only: swing code 8 alone, no zout, no rlm at the codes found")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "model" / args.corner)
     if args.table and args.corner != "tt":
         sys.exit("model: --table writes the typical table: run it at --corner tt")
+    if args.table and args.lane:
+        sys.exit("model: --table needs every code: run it without --lane")
+    codes = (NOMINAL,) if args.lane else CODES
     cells = bench_cells()
     try:
         ngrun.prepare(folder, args.corner, cells)
@@ -693,7 +694,7 @@ def main():
     print(f"# model bench at {args.corner}: transistor block runs, then the model and training", flush=True)
 
     # a. regulators at codes 0, 8, 15
-    rails = run("regulators", regulators_all, folder)
+    rails = run("regulators", regulators_all, folder, codes)
     if rails:
         for code, r in rails.items():
             for n, v in r.items():
@@ -703,9 +704,9 @@ def main():
     rows = run("static levels", static_levels, folder, "levels", rails, LEVEL_CASES, needs=(rails,))
     rx8 = None
     if rows:
-        sym = {code: by_symbol(rows[code], LEVEL_CASES, 0, 0) for code in CODES}
+        sym = {code: by_symbol(rows[code], LEVEL_CASES, 0, 0) for code in codes}
         rx8 = [r["rx"] for r in sym[NOMINAL]]
-        for code in CODES:
+        for code in codes:
             print(f"# code {code}: receiver levels " + ", ".join(f"{r['rx'] * 1e3:.2f}" for r in sym[code]) +
                   f" mV; V_s current, static mean {np.mean([r['i_vs'] for r in sym[code]]) * 1e3:.3f} mA")
         swing_v = run("swing", levels.swing, rx8)
@@ -721,7 +722,7 @@ def main():
             run.problems.append(f"channel at DC: the DC channel differs from the ladder by {dc_err:.3f} % (> 0.5 %)")
 
     # c. zout at codes 0, 8, 15, pull-up and pull-down
-    z = run("zout", zout, folder, rails, needs=(rails,))
+    z = run("zout", zout, folder, rails, needs=(rails,)) if not args.lane else None
     if z:
         for (code, side), ohm in z.items():
             say("zout_ohm", ohm, ".3f")
@@ -797,7 +798,9 @@ def main():
             print("# training did not finish: train_us is the logic's time limit; rlm with the codes it ended with")
 
     # h. static levels with the codes found
-    if trained and rails:
+    if args.lane:
+        print("# --lane: no zout, no rlm at the codes found; code 8 alone")
+    elif trained and rails:
         tu, td = int(trained["trim_up"]), int(trained["trim_dn"])
         cases = [(k, tu, td) for k, _, _ in SYMBOL_CASES]
         if rows and set(cases) <= set(LEVEL_CASES):

@@ -3,7 +3,8 @@
 ngspice's op of sreg and rreg at their data-mode loads ends "timestep too small" at -40 C. The same deck
 solves when the operating point is found at 25 C and carried along a DC sweep of temperature to the
 corner's (5 C steps, each point started from the last); where op converges both give the same figures.
-The solution is the sweep's last point, read from its ascii raw file.
+The solution is the sweep's last point, read from its ascii raw file. KLU (klu=True) halves the gmin
+stepping's cost of the DAC's decks; with it the regulators' deck ends in a singular matrix at ff_cold.
 
     nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
 """
@@ -33,17 +34,17 @@ def temperature(folder):
     return float(found[1])
 
 
-def sweep_control(temp):
+def sweep_control(temp, klu=False):
     step = T_STEP_C if temp >= T_START_C else -T_STEP_C
-    return [".control", f"dc temp {T_START_C:g} {temp:g} {step:g}", "set filetype=ascii", f"write {RAW}", ".endc"]
+    return [".option klu"] * klu + [".control", f"dc temp {T_START_C:g} {temp:g} {step:g}", "set filetype=ascii", f"write {RAW}", ".endc"]
 
 
-def sweep_deck(deck_text, temp):
+def sweep_deck(deck_text, temp, klu=False):
     """deck_text with its .control block (op) replaced by the temperature sweep."""
     blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck_text)
     if len(blocks) != 1:
         raise RegopError(f"regop: the deck has {len(blocks)} .control blocks, expected one")
-    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp)), 1)
+    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp, klu)), 1)
 
 
 def node_name(name):
@@ -96,10 +97,10 @@ def read_raw(path, temp=None):
     return {name: v for name, v in last.items() if "#" not in name and not name.startswith("i(") and name != sweep}
 
 
-def solve(folder, name, deck_text, temp):
+def solve(folder, name, deck_text, temp, klu=False):
     """Run deck_text (an op deck) as the temperature sweep in folder/name, with folder's header.spice and
     cells.spice; returns {node: volts} at temp."""
     sub = ngrun.beside(folder, name, RegopError)
     (sub / RAW).unlink(missing_ok=True)
-    ngrun.run(sweep_deck(deck_text, temp), sub)
+    ngrun.run(sweep_deck(deck_text, temp, klu), sub)
     return read_raw(sub / RAW, temp)

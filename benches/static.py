@@ -60,7 +60,7 @@ def stepped_source(line, values, durations):
     return " ".join(head) + f" pwl({text})"
 
 
-def deck(title, body_lines, probes, states, max_step=MAX_STEP_S):
+def deck(title, body_lines, probes, states, max_step=MAX_STEP_S, options=OPTIONS):
     """The deck text and the state boundaries (start, end) of each state in seconds."""
     names = sorted({n for _, vals in states for n in vals})
     durations = [d for d, _ in states]
@@ -85,7 +85,7 @@ def deck(title, body_lines, probes, states, max_step=MAX_STEP_S):
         bounds.append((t, t + d))
         t += d
     t_end = t
-    lines = [f"static solve: {title}", ".include header.spice", ".include cells.spice", *body, OPTIONS,
+    lines = [f"static solve: {title}", ".include header.spice", ".include cells.spice", *body, options,
              ".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
              f"tran 1p {t_end * 1e12:.3f}p 0 {max_step * 1e12:g}p uic",
              f"wrdata static.dat {' '.join(probes)}", ".endc", ".end"]
@@ -139,17 +139,17 @@ def settle(t, columns, bounds, tol=None):
     return out
 
 
-def solve(folder, name, body_lines, probes, states=None, tol=None, max_step=MAX_STEP_S):
+def solve(folder, name, body_lines, probes, states=None, tol=None, max_step=MAX_STEP_S, options=OPTIONS):
     """Run the static solve in folder/name (header.spice and cells.spice copied from folder).
 
     body_lines: the circuit with its supplies written by ramp(); states: [(duration_s, {source: value})],
-    default one state of T_FIRST_S; tol: {probe: absolute tolerance} where the default does not fit.
-    Returns one {probe: value} a state."""
+    default one state of T_FIRST_S; tol: {probe: absolute tolerance} where the default does not fit;
+    options: the deck's .option line. Returns one {probe: value} a state."""
     states = states or [(T_FIRST_S, {})]
     if not probes:
         raise StaticError(f"static {name}: no probes")
     sub = ngrun.beside(folder, name, StaticError)
-    text, bounds = deck(name, body_lines, probes, states, max_step)
+    text, bounds = deck(name, body_lines, probes, states, max_step, options)
     ngrun.run(text, sub)
     t, columns = read_table(sub / "static.dat", probes)
     if t[-1] < bounds[-1][1] * 0.999:

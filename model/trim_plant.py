@@ -4,7 +4,8 @@ The table (model/blocks_tt.toml, written by benches/model.py --table) holds the 
 swing codes 0, 8 and 15 with trims 0 and de-emphasis off, the change of each pad level per trim unit,
 the receiver's differential levels, the DAC's transfer, the comparator's offset, noise and decision
 time, and the regulators' ready times. Levels are interpolated linearly in swing code between the
-table's codes. Symbol k is the driver's: pad P carries k, pad N carries 3 - k. Pads: 0 = P, 1 = N.
+table's codes; a table of one code (the model bench's --lane) serves that code alone. Symbol k is the
+driver's: pad P carries k, pad N carries 3 - k. Pads: 0 = P, 1 = N.
 """
 import math
 import tomllib
@@ -51,7 +52,7 @@ def load_table(path):
             raise TableError(f"{path}: section [{section}] is missing")
     lv = raw["levels"]
     codes = lv.get("codes")
-    if not isinstance(codes, list) or len(codes) < 2 or any(isinstance(c, bool) or not isinstance(c, int) for c in codes) \
+    if not isinstance(codes, list) or len(codes) < 1 or any(isinstance(c, bool) or not isinstance(c, int) for c in codes) \
             or sorted(set(codes)) != codes:
         raise TableError(f"{path}: levels.codes must be increasing integers, got {codes!r}")
     n = len(codes)

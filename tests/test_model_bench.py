@@ -1,5 +1,6 @@
 """Tests of the model bench's own arithmetic and failure paths (benches/model.py): no simulation."""
 import importlib.util
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -201,14 +202,11 @@ def test_say_prints_a_figure_signoff_reads(capsys):
     assert mb.ngrun.values(capsys.readouterr().out) == {"zout_ohm": pytest.approx(50.123)}
 
 
-def test_static_step_follows_the_corner_temperature(tmp_path):
-    (tmp_path / "header.spice").write_text("* corner ff_cold\n.temp -40\n.param vdd=0.735\n")
-    assert mb.static_max_step(tmp_path) == mb.COLD_MAX_STEP_S
-    (tmp_path / "header.spice").write_text("* corner ss_hot\n.temp 125\n")
-    assert mb.static_max_step(tmp_path) == mb.STATIC_MAX_STEP_S
-    (tmp_path / "header.spice").write_text("* no temperature\n")
-    with pytest.raises(mb.BenchError):
-        mb.static_max_step(tmp_path)
+def test_static_deck_carries_the_charge_tolerance():
+    text, _ = mb.static.deck("levels", [mb.static.ramp("vdd", "vdd", "{vdd}")], ["v(vdd)"], [(1e-9, {})],
+                             mb.STATIC_MAX_STEP_S, mb.STATIC_OPTIONS)
+    assert "chgtol=1e-16" in text and "method=gear" in text
+    assert " 20p uic" in text
 
 
 def test_regulators_run_every_code_and_fail_on_one(monkeypatch, tmp_path):
@@ -280,3 +278,12 @@ def test_zout_pairs_take_each_pad_and_fail_on_a_broken_pair():
         mb.zout_pairs(keys[::-1], result[::-1])
     with pytest.raises(mb.BenchError, match="pair"):
         mb.zout_pairs([(0, 0.155), (8, 0.145)], result)
+
+
+def test_help_lists_the_lane_option_and_table_refuses_it():
+    bench = mb.ROOT / "benches" / "model.py"
+    shown = subprocess.run([sys.executable, str(bench), "--help"], capture_output=True, text=True)
+    assert shown.returncode == 0 and "--lane" in shown.stdout
+    refused = subprocess.run([sys.executable, str(bench), "--lane", "--table", "x.toml", "--folder", "/nonexistent"],
+                             capture_output=True, text=True)
+    assert refused.returncode != 0 and "--lane" in refused.stderr

@@ -62,3 +62,9 @@ def test_missing_temperature_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n.param vdd=0.7\n")
     with pytest.raises(regop.RegopError, match="no .temp"):
         regop.temperature(tmp_path)
+
+
+def test_klu_only_where_asked():
+    deck = "x\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert ".option klu" not in regop.sweep_deck(deck, -40)
+    assert ".option klu" in regop.sweep_deck(deck, -40, klu=True)

@@ -2,6 +2,7 @@
 import importlib.util
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -169,3 +170,27 @@ def test_dac_span_check(table):
     assert p.in_dac_span(8, 0.025) and p.in_dac_span(15, 0.025)
     # code 8: the lowest level 62.7 mV sits 36.6 mV above the DAC's floor of 26.1 mV
     assert p.in_dac_span(8, 0.036) and not p.in_dac_span(8, 0.037)
+
+
+def test_a_table_of_one_code_serves_that_code_alone(tmp_path):
+    text = EXAMPLE.read_text()
+    full = load_table(EXAMPLE)
+    raw = tomllib.loads(text)
+    lv = raw["levels"]
+    k = lv["codes"].index(8)
+    lines = []
+    for key, value in lv.items():
+        if isinstance(value, list) and key not in ("codes",):
+            value = [value[k]]
+        elif key == "codes":
+            value = [8]
+        lines.append(f"{key} = {value!r}")
+    rest = text[text.index("[dac]"):]
+    (tmp_path / "one.toml").write_text("[levels]\n" + "\n".join(lines) + "\n\n" + rest)
+    one = TrimPlant(load_table(tmp_path / "one.toml"))
+    assert one.pad_level(2, 0, 8, trim_up=3) == pytest.approx(TrimPlant(full).pad_level(2, 0, 8, trim_up=3))
+    with pytest.raises(ValueError):
+        one.pad_level(2, 0, 9)
+    (tmp_path / "none.toml").write_text("[levels]\n" + "\n".join(lines).replace("codes = [8]", "codes = []") + "\n\n" + rest)
+    with pytest.raises(TableError):
+        load_table(tmp_path / "none.toml")

@@ -71,7 +71,8 @@ Cw_q0 q0 vss {0.15f*cscale*wscale}
 Cw_q1 q1 vss {0.15f*cscale*wscale}
 Cw_q2 q2 vss {0.15f*cscale*wscale}
 Cw_q3 q3 vss {0.15f*cscale*wscale}
-.tran 0.5p 1700p uic
+* 1 ps largest step: at 2 ps the UI widths move by 0.2 ps
+.tran 0.5p 1700p 0 1p uic
 .control
 run
 let vh = 0.5*v(vdd)[0]

@@ -52,7 +52,7 @@ let mid = 0
 let trip = vector(2)
 let it = 0
 stop when time > 7.5n
-tran 2p 117n 0 5p uic
+tran 2p 117n 0 20p uic
 set tp = $curplot
 while it lt 22
   setplot $tp
