@@ -55,7 +55,7 @@ x2 a2 b2 r2 s w clk out2 vdd vss fix
 
 .control
 set noaskquit
-tran 2p 46n 0 20p uic
+tran 2p 46n 0 40p uic
 let vh = v(vdd)[length(time) - 1]/2
 set half = "$&vh"
 * each decision read just before the inputs change
