@@ -294,7 +294,7 @@ jitter, 1 mV rms noise). Training is the logic's (benches/logic.py --train) on t
 | regulators ready from en, V_s / rails (reg_settle, us) | 0.52 / 0.84 | 0.61 / 1.03 | 0.74 / 1.25 | 0.45 / 0.79 | |
 | training, reset to trained (model with the logic); trim_up, trim_dn found | 4.48 us; 0, 0 | 4.68 us; 0, 0 | 8.61 us; 0, -1 | 4.44 us; 0, 0 | train_time, <= 20 us |
 | RLM after trim, code 8, static (transistors) | 0.986 | 0.989 | 0.984 | 0.987 | rlm, >= 0.95 |
-| CPU seconds in all | 354 | 340 | 524 | 480 | budget 180 |
+| CPU seconds in all (runs so2_C; since then see 'Model bench CPU time') | 354 | 340 | 524 | 480 | budget 180 |
 | of which regulators, levels, zout, step, trimmed levels | 39, 86, 18, 43, 0 | 27, 85, 21, 55, 0 | 36, 170, 41, 54, 39 | 29, 172, 44, 53, 0 | |
 | of which mux41_edge, reg_settle, sacmp (two decks), DAC | 20, 59, 59, 23 | 24, 43, 53, 25 | 22, 64, 67, 24 | 24, 58, 70, 24 | |
 
@@ -314,6 +314,94 @@ of their targets. At ss_cold it moved trim_dn by one unit and the RLM went from 
 comparator's offset at one seed (1.16 mV) and noise (0.37 mV) there are of the order of the 0.58 mV
 unit. At ff_cold the swing at code 8 is 220.7 mVppd, under the 225 mVppd row: V_s holds (295.3 mV)
 while the levels at the receiver are 8 % under tt's; its cause is not analysed in these runs.
+
+### Model bench CPU time
+
+The bench's steps since the step changes of doc/failures.md (Model bench): the static solve at a 20 ps
+largest step with chgtol=1e-16 at every corner, zout at 10 ps, reg_settle at 20 ns, mux41_edge at 1 ps,
+sacmp_offset at 20 ps and sacmp_decide at 40 ps, the DAC at codes 0, 128 and 255 with KLU, and on a
+corner's run the static levels at code 8 alone (codes 0, 8 and 15 with --table, for make blocktable).
+`--lane`, which the lane bench passes, runs swing code 8 alone in the regulators and the static levels,
+and neither zout nor the static levels at the codes found (RLM after trim): the lane uses the trim
+codes, the training time and the model's eyes only.
+
+Runs by hand, `python3 benches/model.py --corner C --folder build/runs/R [--deemph 1] [--lane]`,
+schematic, three at a time beside other work on the machine. Before: run base_tt (tt) and the model part
+of the lane run lane_sc (ss_cold, de-emphasis 1), at commit 81e960d. After: runs fin3_C at commit
+e4a38bc (de-emphasis 0); `--lane`: runs lane_tt and lane_sc2 (de-emphasis 1, as the lane runs it, at
+commit 3e9d369, which runs code 8 alone under --lane as e4a38bc does, sacmp_decide at 20 ps).
+
+| step (CPU-s) | tt before | tt after | ss_cold before | ss_cold after | ff_cold after | ss_hot after | --lane tt | --lane ss_cold |
+|---|---|---|---|---|---|---|---|---|
+| regulators | 30 | 22 | 28 | 17 | 19 | 25 | 11 | 10 |
+| static levels | 84 | 19 | 179 | 23 | 24 | 24 | 24 | 27 |
+| zout | 21 | 19 | 38 | 19 | 15 | 17 | - | - |
+| step response | 39 | 42 | 43 | 42 | 41 | 56 | 47 | 50 |
+| mux41_edge | 24 | 14 | 20 | 11 | 10 | 14 | 14 | 14 |
+| reg_settle | 42 | 22 | 48 | 19 | 24 | 18 | 14 | 23 |
+| sacmp (two decks) | 54 | 24 | 51 | 29 | 26 | 27 | 24 | 27 |
+| DAC | 16 | 11 | 21 | 11 | 9 | 14 | 10 | 10 |
+| model and training | 9 | 8 | 10 | 11 | 8 | 7 | 7 | 8 |
+| static levels at the codes found | - | - | 40 | 18 | - | - | - | - |
+| cpu_s | 318 | 182 | 477 | 200 | 175 | 202 | 151 | 169 |
+
+A step's CPU seconds vary by up to about 40 % between runs of the same deck with the load on the
+machine: run fin2_ss_hot, the same steps but sacmp_decide at 20 ps, took 161 CPU-s at ss_hot (step
+response 42 s against fin3_ss_hot's 56). The row at the codes found runs only where the trim codes
+found are not (0, 0): at ss_cold (0, -1).
+
+Figures before and after (transistors, schematic, but the eyes and width: model). ss_cold's before
+at de-emphasis 0 is the model on run lane_sc's step record and levels (no further transistor run).
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| swing (mVppd) | 239.73 | 239.73 | 236.34 | 236.34 |
+| RLM before trim | 0.9863 | 0.9863 | 0.9886 | 0.9886 |
+| RLM after trim | 0.9863 | 0.9863 | 0.9839 | 0.9839 |
+| zout pull-up code 0 (Ohm) | 53.659 | 53.659 | 54.503 | 54.503 |
+| zout pull-up code 8 | 50.957 | 50.957 | 52.403 | 52.402 |
+| zout pull-up code 15 | 49.895 | 49.895 | 52.353 | 52.353 |
+| zout pull-down code 0 | 50.601 | 50.601 | 51.054 | 51.054 |
+| zout pull-down code 8 | 51.018 | 51.018 | 52.120 | 52.120 |
+| zout pull-down code 15 | 51.380 | 51.380 | 54.465 | 54.465 |
+| eye lower (model, mV) | 41.77 | 41.78 | 40.49 | 40.49 |
+| eye middle (model, mV) | 37.84 | 37.86 | 37.29 | 37.31 |
+| eye upper (model, mV) | 38.47 | 38.46 | 37.76 | 37.75 |
+| eye width (model, UI) | 0.4059 | 0.4060 | 0.4417 | 0.4420 |
+| train_us | 4.479 | 4.479 | 8.609 | 8.609 |
+| comparator offset (mV) | 1.099 | 1.099 | 1.157 | 1.157 |
+| V_s ready (us) | 0.517 | 0.517 | 0.741 | 0.741 |
+| V_r ready (us) | 0.835 | 0.835 | 1.246 | 1.246 |
+| trim_up | 0 | 0 | 0 | 0 |
+| trim_dn | 0 | 0 | -1 | -1 |
+
+At de-emphasis 1/24 the model's eyes at ss_cold read 47.52 / 44.76 / 45.27 mV before (lane_sc) and
+47.52 / 44.78 / 45.26 mV after (lane_sc2), width 0.4952 and 0.4955 UI; at tt (lane_tt) 48.95 / 45.42 /
+46.06 mV. ff_cold and ss_hot after (fin3_ff_cold, fin3_ss_hot) print the figures of the table above
+(runs so2_C) to its precision. The step response keeps its 2 ps largest step and its 2.4 ns record:
+at 5 ps with chgtol=1e-16 its first post-cursor falls from 17 to 3.5 mV and the model's eyes at tt rise
+from 41.8 to 56.6 mV; trapezoidal integration at 5 ps reads them 2.5 mV lower; a record 1.4 ns long
+after the step moves them 0.4 mV.
+
+### The model's eyes against the lane's at ss_cold
+
+Run lane_sc: `python3 benches/lane.py --corner ss_cold --folder build/runs/lane_sc` at commit 81e960d
+(schematic, 254 bits, de-emphasis 1/24, trims 0 and -1 found on the model); the rows below the first
+are analyses of that run's lane.dat (the same samples folded and fitted), not further runs.
+
+| run or analysis (eyes in mV) | lower | middle | upper | model_agreement |
+|---|---|---|---|---|
+| the lane bench as it measures (fold from t_count0) | 38.37 | 37.78 | 40.41 | 23.86 % |
+| the same waveform folded half a UI later (eye not cut by the fold) | 45.17 | 39.90 | 44.76 | 12.2 % |
+| its part linear in the symbol history (28 cursors, least squares) | 45.56 | 43.12 | 43.28 | |
+| the model, same pattern and de-emphasis (lane_sc's model part) | 47.52 | 44.76 | 45.27 | |
+| the model's waveform folded 0.375 UI off its centre, as the lane's eyes lie | 42.18 | 40.09 | 41.15 | |
+
+The mean levels at the slicing phase agree (188.2 mVppd lane, 186.9 model). The middle eye's 7.0 mV:
+2.1 mV the lane's fold cutting the eye, 3.2 mV the lane's transition-dependent edges (0->2 lands 2.0
+mV low, 3->1 2.2 mV high; 1<->2 crossings 6 ps later than 0<->3), 1.6 mV its linear response (the other
+cursors sum to 14.5 mV against the model's 14.1). Supply ripple and the quarter phases explain little
+(doc/failures.md, Model bench).
 
 ## Blocks (schematic, block benches under benches/blocks/)
 

@@ -378,6 +378,59 @@ block; figures are from the schematic runs named.
 - Open: at ff_cold the static swing at the receiver at code 8 is 220.65 mVppd, under the swing row's
   225 (model bench run at ff_cold, schematic); V_s is 295.3 mV as at tt, the levels 8 % under tt's. The
   cause is not yet analysed.
+- The bench took 318 CPU-s at tt and 477 at ss_cold (runs base_tt and lane_sc's model part at commit
+  81e960d), 480-524 at the cold corners in CI, against its 180. Cause, by step: the static solves ran at
+  a 5 ps largest step (2 ps below 0 C), because ngspice's default charge tolerance (10 fC) lets one step
+  span a gate's switching after a symbol change and the run ends "timestep too small" at vs (tt at 10 and
+  15 ps, ff_cold at 5 ps; chgtol=1e-15 still ends so at 20 ps at tt and ss_cold); reg_settle took 2 ns
+  steps over its 12 us; mux41_edge 0.5 ps steps; the comparator decks 5 ps steps through 117 and 46 ns
+  of mostly settled circuit. Fix: the static solve with chgtol=1e-16 and a 20 ps largest step at every
+  corner (levels within 0.1 uV of the 5 and 2 ps runs at tt and ss_cold; the cold corners' cost halves,
+  tt's does not move), zout at 10 ps (at 20 ps the settling check found fewer than two points in the
+  last 30 ps of its 0.15 ns states); reg_settle at 20 ns (ready times within 0.03 %; 40 to 14 CPU-s
+  at tt, the rest is the start-up itself); mux41_edge at 1 ps (UI widths within 0.03 ps; at 2 ps they
+  move 0.2 ps and the middle eye 0.18 mV, not taken); both comparator decks at 20 ps (offset, decision
+  time and noise unchanged at tt and ss_cold); the DAC at codes 0, 128 and 255, with KLU. KLU on the
+  regulators' operating point halved its cost at tt and ss_cold but ended in a singular matrix at
+  ff_cold, code 0: not taken there. Not taken either: the step response at 5 ps with chgtol=1e-16 (its
+  first post-cursor fell from 17 to 3.5 mV and the eyes rose from 41.8 to 56.6 mV at tt), or
+  trapezoidal at 5 ps (eyes 2.5 mV lower); a record 1.4 ns long after the step (eyes move 0.4 mV).
+  A corner's run also solves the static levels at code 8 alone now (the table feeds only the
+  training, at code 8; --table still solves codes 0, 8 and 15 for make blocktable), sacmp_decide at 40
+  ps. After: 182, 200, 175 and 202 CPU-s at tt, ss_cold, ff_cold and ss_hot (runs fin3_C; 161 at ss_hot
+  in run fin2_ss_hot; datasheet, 'Model bench CPU time'), every figure as before within its resolution.
+  Open: tt, ss_cold and ss_hot still over 180, by 2-22 CPU-s, about the spread between runs of one deck
+  on a loaded machine; ss_cold adds 18 CPU-s for the static levels at the trim codes it finds (0, -1).
+  The largest step left is the step response (42-56 CPU-s): the driver's ~1000 BSIM-CMG devices
+  evaluated about 3 times a point at the 2 ps that the channel ladder needs. A shorter rest before the
+  step (0.4 ns) leaves 56 mV of start-up in the record. The lane's part of the bench (--lane: code 8
+  alone, no zout, no static levels at the codes found) took 151 and 169 CPU-s at tt and ss_cold (runs
+  lane_tt, lane_sc2).
+- Model agreement, second attempt (run lane_sc: benches/lane.py at ss_cold at commit 81e960d,
+  schematic, 254 bits): the lane's eyes 38.37 / 37.78 / 40.41 mV against the model's 47.52 / 44.76 /
+  45.27 mV at de-emphasis 1/24, 23.86 % (the row, <= 20 %, missed as in CI). The mean levels at the
+  slicing phase agree (188.2 mVppd lane, 186.9 model), so the gain is not the cause. Causes, with the
+  middle eye's 7.0 mV split from the lane's lane.dat (analysis of the folded samples):
+  1. The lane's receiver folds from a fixed time (t_count0) that puts the eyes' centres near phase 56
+     of 64: the middle eye is open over phases 37..63 and cut by the fold's end (30.7 mV at phase 63,
+     the next row's symbols after it), so its centre is taken at phase 50, 37.8 mV, where the eye peaks
+     at 41.6 mV. The fold half a UI later gives 45.17 / 39.90 / 44.76 mV, 12.2 % from the model (lower
+     5.2 %, upper 1.1 %). The model's own waveform, folded as far off its centre (-0.375 UI), reads
+     42.18 / 40.09 / 41.15 mV for its 47.52 / 44.74 / 45.27: the measure, not the circuit. 2.1 mV.
+  2. Transition-dependent edges: after the best linear fit of the lane's samples on the symbol history
+     (28 cursors), the residual is 1.0 mV rms (model 0.25), and it depends on the transition: 0->2
+     lands 2.0 mV low and 3->1 2.2 mV high (m moves alone, l held), which set the middle eye; symmetric
+     1<->2 transitions cross zero 6 ps later than 0<->3 with 2.4-4.8 ps spread (the model's means within
+     0.7 ps). The driver's inner-level groups (AND, OR of m and l) switch with the transition, so one
+     superposed 0-to-3 step can't hold them. The linear part alone gives a middle eye of 43.1 mV: 3.2 mV.
+  3. The linear response itself: the lane's cursors sum to 14.5 mV beside the main (model 14.1) and its
+     main cursor rises later: 1.6 mV.
+  Not the cause: the rails (the residual's correlation with V_s, V_rp, V_rn at lags 0-9 UI is under
+  0.13, V_s 0.98 mV rms) and the quarter phases (the residual by symbol mod 4 within +-0.22 mV).
+  Fix: open. Cause 1 is the lane bench's receiver (a fold centred on the blind pass's widest phase,
+  as the model centres its pulse), not the model; with it the row reads 12.2 % at ss_cold. Cause 2 in
+  the model needs transition-dependent edge responses (a run of each transition type, or a pattern
+  run long enough to fit them), several step runs' CPU a corner, against the bench's budget above.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
