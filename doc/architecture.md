@@ -569,16 +569,21 @@ The model takes its parameters from block simulations at the same corner, made b
 (benches/model.py) through signoff's header and netlist:
 
 1. the regulators' data-mode operating point at swing codes 0, 8 and 15 (regop, below);
-2. the static levels of txdrv, pads, channel_dc and the 100 Ohm receiver on those rails, symbols 0..3
-   at trims 0 and symbols 1 and 2 with each trim moved, all three codes in one static solve;
+2. the static levels of txdrv, pads, channel_dc and the 100 Ohm receiver on the rails of code 8,
+   symbols 0..3 at trims 0 and symbols 1 and 2 with each trim moved, in one static solve (the training
+   runs at code 8; `--table` solves codes 0, 8 and 15 for the committed table, whose swing writes need
+   them);
 3. zout: pad P forced at V_s/2 +- 5 mV, pulling up and pulling down, at each code;
 4. one step response of the transistor txdrv, pads and channel ladder at code 8 (the quarter phases
    share one driver, so one run serves all; their UI widths come from mux41's block run);
 5. the comparator's offset, noise and decision time (sacmp decks), the DAC's end and step (operating
-   points at codes 0, 127, 128 and 255 by regop), the regulators' ready times (reg_settle);
+   points at codes 0, 128 and 255 by regop), the regulators' ready times (reg_settle);
 6. the block-figures table, the model's eyes and width, and the training: the RTL sequencer in cocotb
    (Icarus) around model/trim_plant.py on that table;
 7. the static levels at code 8 with the trim codes found: rlm.
+
+The lane runs the same bench with `--lane` for its trim codes and model eyes: code 8 alone, no zout and
+no rlm at the codes found.
 
 The logic's own bench uses model/blocks_tt.toml, a committed table of typical block figures generated
 by `make blocktable` (benches/model.py --table) from the model bench's block runs at tt, instead of
