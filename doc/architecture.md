@@ -436,6 +436,17 @@ R_ext (bench, precision) = 5.00 kOhm; iref (bench) = 60 uA into sreg only; V_ref
   at beta = 0.8 of V_s so that tap 15 stays under V_ref with the amplifier's inputs where they were.
 - ib_r: a DAC of the same PMOS units gives I_ext x u(c)/m_ext = V_s / R_ext, so rreg's replicas sit at
   the same fraction of V_s at every code.
+- swing over corners: the swing at the receiver is V_s times the driver's static gain, and that gain
+  moves with the corner, 0.747 (ff_cold) to 0.894 (ss_hot), 0.814 at tt with rreg's present replica
+  ratios (benches/blocks/sreg_swing.sp). At the outer level the pull-up is a source follower near
+  threshold on the V_rp that rreg sets for the slope at mid-level: its V/I there runs 66..116 Ohm while
+  the pull-down's stays 42..49 Ohm. A V_s from V_ref alone does not follow it, and its nominal has no
+  room to centre the corners: the swing at ff_cold and the pull-down's zout at ss_cold code 15 bound it
+  from both sides (doc/failures.md, Swing regulator). A replica of the output
+  stage at the outer level follows it: 4 unit legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the
+  receiver's level within 0.04 % at the four corners. A swing loop on such a replica needs V_rp and V_rn
+  at sreg, a target on the uncorrected V_ref scaled as rscale^0.48 (the on-chip load's spread), and its
+  correction applied to V_s and ib_r alike, so that rreg keeps zout.
 - rdy: two comparators on a V_s divider, high while V_s is within -6 %..+6 % of its target; held low
   while en is low, so it does not glitch when en rises.
 
@@ -558,16 +569,21 @@ The model takes its parameters from block simulations at the same corner, made b
 (benches/model.py) through signoff's header and netlist:
 
 1. the regulators' data-mode operating point at swing codes 0, 8 and 15 (regop, below);
-2. the static levels of txdrv, pads, channel_dc and the 100 Ohm receiver on those rails, symbols 0..3
-   at trims 0 and symbols 1 and 2 with each trim moved, all three codes in one static solve;
+2. the static levels of txdrv, pads, channel_dc and the 100 Ohm receiver on the rails of code 8,
+   symbols 0..3 at trims 0 and symbols 1 and 2 with each trim moved, in one static solve (the training
+   runs at code 8; `--table` solves codes 0, 8 and 15 for the committed table, whose swing writes need
+   them);
 3. zout: pad P forced at V_s/2 +- 5 mV, pulling up and pulling down, at each code;
 4. one step response of the transistor txdrv, pads and channel ladder at code 8 (the quarter phases
    share one driver, so one run serves all; their UI widths come from mux41's block run);
 5. the comparator's offset, noise and decision time (sacmp decks), the DAC's end and step (operating
-   points at codes 0, 127, 128 and 255 by regop), the regulators' ready times (reg_settle);
+   points at codes 0, 128 and 255 by regop), the regulators' ready times (reg_settle);
 6. the block-figures table, the model's eyes and width, and the training: the RTL sequencer in cocotb
    (Icarus) around model/trim_plant.py on that table;
 7. the static levels at code 8 with the trim codes found: rlm.
+
+The lane runs the same bench with `--lane` for its trim codes and model eyes: code 8 alone, no zout and
+no rlm at the codes found.
 
 The logic's own bench uses model/blocks_tt.toml, a committed table of typical block figures generated
 by `make blocktable` (benches/model.py --table) from the model bench's block runs at tt, instead of

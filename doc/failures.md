@@ -276,9 +276,27 @@ block; figures are from the schematic runs named.
 - V_ref and start-up took over 1 us (5 pF on the PMOS bias line). Fix: 0.5 pF.
 - Code-dependent amplifier offset (+2 % at code 0, tt): the output-side copies see other drain voltages
   than their diodes. Mitigated only.
-- Open: V_s +7.2 % and rdy low at ss_hot code 0 (the PMOS input pair has no headroom at 125 C with inputs
-  at 0.14 V); V_s -2.2 % at ss_cold code 8 (V_ref -2.3 %); ib_r -1.2 % against V_s/R_ext at code 8
-  (budget 1 %).
+- Open: V_s +5.1 % at ss_hot code 0 with rdy at 0.47 V (sreg_dc, datasheet run D; +5.2 % and 0.40 V in
+  the data-mode run A), on a slope over the codes: +5.1 / -0.15 / -2.97 % at codes 0 / 8 / 15. Two
+  causes. At 125 C the input pair runs with its source under its gate (tail 0.127 V, inputs 0.149 V at
+  code 0) and its drains on the N diodes at 0.09 V: 35 mV, one U_T, across it. And the output branch's N
+  copy (N_l6, drain at oa) sees oa follow V_s and the code (0.25..0.45 V) while its twin N_l4 sits at the
+  P diode's 0.37 V, an offset that A's low gain at 125 C does not hide. Tried on sreg_dc at ss_hot, not
+  kept: load degeneration 16 -> 8 kOhm: +3.3 / -0.95 / -4.7 %; none: +1.2 / -6.1 / -10.8 %; load fins x2:
+  +3.7 / -0.97 / -4.9 %; x4: +2.6 / -3.0 / -8.2 %. Lowering the loads' voltage helps code 0 and tilts the
+  slope further. Open: the copies' drains want holding (cascodes need about 0.14 V more of oa at 125 C
+  than code 0 leaves) or A a second gain stage.
+- Open: V_ref -2.6 % at ss_cold (292.1 mV; -0.8 % tt, -0.2 % ss_hot, -0.7 % ff_cold, run D). Cause: the
+  N copy N_c (42 units) that feeds the P master runs 1.0, 2.4, 0.8, 0.8 % under N_ref's current at tt,
+  ss_cold, ss_hot, ff_cold (its source resistor's drop against N_ref's, at the model bench's regulator
+  operating point): its drain sits at the P master's drain (V_ref less N_sw1's drop), 42..109 mV above its
+  0.2 V x rscale source resistor (42 mV, 2 U_T, at ss_cold), while N_ref's drain is its own gate, 89..196
+  mV up. V_ref - 0.2 V x rscale leaves no room for a cascode on N_c; N_ref's drain held at N_c's by an
+  amplifier on the N gate line would fix it. Not built.
+- Open: ib_r against V_s / R_ext at code 8 is -0.97 % tt, -0.54 % ss_hot, -0.89 % ss_cold, -1.07 %
+  ff_cold, and -1.06..-4.37 % at code 0 (run D). At ss_hot most of it is V_s's own error above (ib_r
+  against its V_ref-based value: +0.5 / -0.7 / -1.1 % at codes 0 / 8 / 15); the rest is the DAC's units
+  at the ib_r pin (0.31..0.45 V) against P_ext at V_ref. Not attempted.
 - The nominal V_s assumed a channel DC gain of 0.97 (the channel's own .ac run gives 0.9565) and a 50 Ohm
   Thevenin source, which does not hold: with V_s = 250 mV / 0.9565 = 261.1 mV (m_ext 161) a static run of
   the committed driver, pads, channel and receiver at rreg's rails gave 223.9 mVppd at the receiver at tt
@@ -289,10 +307,35 @@ block; figures are from the schematic runs named.
   after the replica changes below (datasheet, Regulators).
   Cost: at ss_cold, code 15 with the inner symbol's load (3.2 mA) the pass device runs out of headroom
   (N_m1's Vds 3.5 mV, V_s 1 % under its V_ref-defined value), and rreg's ib_r pin reaches 0.447 V there.
-- Open: at ff_cold the swing at code 8 is 220.7 mVppd, under the row's 225, with V_s at 295.3 mV (the
-  model bench inside the lane at commit 6be7743, schematic): the static gain from V_s to the receiver is
-  0.747 there against 0.845 at tt, the pull-up near threshold at mid-level (Driver, Replica regulator).
-  sreg's nominal, set from tt's gain, does not cover ff_cold; zout there is 46.3..51.1 Ohm.
+- Open: the swing at code 8 spans 220.7 (ff_cold) to 264.6 mVppd (ss_hot), under the row's 225 at
+  ff_cold and 44 of its 50 mV wide (model bench at commit 6be7743; sreg_swing, datasheet run I, at
+  81e960d: 239.7, 264.7, 236.4, 220.7 at tt, ss_hot, ss_cold, ff_cold). Attempts 1 and 2 are the two
+  nominals above. Decomposition (run I): V_s holds (288.0..296.1 mV; its -2.6 % at ss_cold is V_ref's,
+  above) while the driver's static gain from V_s to the receiver runs 0.747..0.894. The pull-down's V/I
+  at the outer level stays 42.5..49.2 Ohm; the pull-up's runs 66.3 (ss_hot), 85.4 (ss_cold), 89.9 (tt),
+  116.1 Ohm (ff_cold). There the pull-up is a source follower near threshold (ff_cold: Vgs 0.25 V, Vds
+  96 mV) with its gate on the V_rp that rreg sets for the slope at mid-level; rreg cannot hold this V/I
+  as well, since the pull-up's zout (46.3..54.5 Ohm over codes and corners) has no room left. Attempt 3,
+  the nominal moved to the middle of the corners, measured and not kept. V_s and ib_r move together with
+  m_ext; 142 -> 138 (+2.8 %, the model bench's regulator operating point and static solve on a copy of
+  sreg) moved the swing +2.4 % at ff_cold and +2.3 % at ss_hot (225.9, 270.7 mVppd). With m_ext 137 (V_s
+  306.6 mV; benches/model.py by hand at the four corners on that sreg, schematic) the swing is 247.0
+  (tt), 272.2 (ss_hot), 242.5 (ss_cold), 227.3 mVppd (ff_cold): inside the row by 2.3 mV at its nearest,
+  but the pull-down's zout at ss_cold code 15 rises from 54.5 to 55.08 Ohm, over the zout row (the
+  pull-down replica's chord-to-slope ratio moves with V_s); rlm 0.985..0.989, training 4.7..8.2 us, ready
+  times unchanged. m_ext 138 leaves 0.9 mV of swing at ff_cold and, interpolated, about 0.05 Ohm of
+  zout at ss_cold; 139 would miss the swing (about 224.7 mVppd on the same slope). The nominal has no
+  room: the swing at ff_cold and the zout at ss_cold code 15 bound it from both sides, and 5 mV at both
+  ends of the swing needs ss_hot / ff_cold under 270 / 230 = 1.174 against 1.199. What holds the swing at every corner is V_s, with ib_r in proportion
+  so that rreg keeps zout, regulated against a replica of the output stage at the outer level: 4 unit
+  legs a side on V_rp and V_rn into 54 x 109.1 Ohm give the receiver's level within 0.04 % at the four
+  corners (run I; 22.2 uA from V_s at tt). With the corner's rscale in that load the replica reads 4.8 %
+  high at rscale 1.1 and 4.9 % low at 0.9, so the loop's target must scale as rscale^0.48 (about half
+  from a tap of V_ref, half from a unit current in an on-chip resistor) and must not move with the
+  correction (V_ref stays iref x R_ext, the correction acts after it). Such a loop lifts V_s by about
+  6 % at ss_cold (to 305 mV at code 8), where attempt 3 moved the pull-down's zout at code 15 by +0.58
+  Ohm for +3.5 %: rreg's pull-down ratio has to make room there, with V_rn at ss_hot (67 mV under VDD)
+  bounding it from the other side. Not built: sreg has no V_rp or V_rn input.
 - The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
   ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
   point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
@@ -411,6 +454,59 @@ block; figures are from the schematic runs named.
 - Open: at ff_cold the static swing at the receiver at code 8 is 220.65 mVppd, under the swing row's
   225 (model bench run at ff_cold, schematic); V_s is 295.3 mV as at tt, the levels 8 % under tt's. The
   cause is not yet analysed.
+- The bench took 318 CPU-s at tt and 477 at ss_cold (runs base_tt and lane_sc's model part at commit
+  81e960d), 480-524 at the cold corners in CI, against its 180. Cause, by step: the static solves ran at
+  a 5 ps largest step (2 ps below 0 C), because ngspice's default charge tolerance (10 fC) lets one step
+  span a gate's switching after a symbol change and the run ends "timestep too small" at vs (tt at 10 and
+  15 ps, ff_cold at 5 ps; chgtol=1e-15 still ends so at 20 ps at tt and ss_cold); reg_settle took 2 ns
+  steps over its 12 us; mux41_edge 0.5 ps steps; the comparator decks 5 ps steps through 117 and 46 ns
+  of mostly settled circuit. Fix: the static solve with chgtol=1e-16 and a 20 ps largest step at every
+  corner (levels within 0.1 uV of the 5 and 2 ps runs at tt and ss_cold; the cold corners' cost halves,
+  tt's does not move), zout at 10 ps (at 20 ps the settling check found fewer than two points in the
+  last 30 ps of its 0.15 ns states); reg_settle at 20 ns (ready times within 0.03 %; 40 to 14 CPU-s
+  at tt, the rest is the start-up itself); mux41_edge at 1 ps (UI widths within 0.03 ps; at 2 ps they
+  move 0.2 ps and the middle eye 0.18 mV, not taken); both comparator decks at 20 ps (offset, decision
+  time and noise unchanged at tt and ss_cold); the DAC at codes 0, 128 and 255, with KLU. KLU on the
+  regulators' operating point halved its cost at tt and ss_cold but ended in a singular matrix at
+  ff_cold, code 0: not taken there. Not taken either: the step response at 5 ps with chgtol=1e-16 (its
+  first post-cursor fell from 17 to 3.5 mV and the eyes rose from 41.8 to 56.6 mV at tt), or
+  trapezoidal at 5 ps (eyes 2.5 mV lower); a record 1.4 ns long after the step (eyes move 0.4 mV).
+  A corner's run also solves the static levels at code 8 alone now (the table feeds only the
+  training, at code 8; --table still solves codes 0, 8 and 15 for make blocktable), sacmp_decide at 40
+  ps. After: 182, 200, 175 and 202 CPU-s at tt, ss_cold, ff_cold and ss_hot (runs fin3_C; 161 at ss_hot
+  in run fin2_ss_hot; datasheet, 'Model bench CPU time'), every figure as before within its resolution.
+  Open: tt, ss_cold and ss_hot still over 180, by 2-22 CPU-s, about the spread between runs of one deck
+  on a loaded machine; ss_cold adds 18 CPU-s for the static levels at the trim codes it finds (0, -1).
+  The largest step left is the step response (42-56 CPU-s): the driver's ~1000 BSIM-CMG devices
+  evaluated about 3 times a point at the 2 ps that the channel ladder needs. A shorter rest before the
+  step (0.4 ns) leaves 56 mV of start-up in the record. The lane's part of the bench (--lane: code 8
+  alone, no zout, no static levels at the codes found) took 151 and 169 CPU-s at tt and ss_cold (runs
+  lane_tt, lane_sc2).
+- Model agreement, second attempt (run lane_sc: benches/lane.py at ss_cold at commit 81e960d,
+  schematic, 254 bits): the lane's eyes 38.37 / 37.78 / 40.41 mV against the model's 47.52 / 44.76 /
+  45.27 mV at de-emphasis 1/24, 23.86 % (the row, <= 20 %, missed as in CI). The mean levels at the
+  slicing phase agree (188.2 mVppd lane, 186.9 model), so the gain is not the cause. Causes, with the
+  middle eye's 7.0 mV split from the lane's lane.dat (analysis of the folded samples):
+  1. The lane's receiver folds from a fixed time (t_count0) that puts the eyes' centres near phase 56
+     of 64: the middle eye is open over phases 37..63 and cut by the fold's end (30.7 mV at phase 63,
+     the next row's symbols after it), so its centre is taken at phase 50, 37.8 mV, where the eye peaks
+     at 41.6 mV. The fold half a UI later gives 45.17 / 39.90 / 44.76 mV, 12.2 % from the model (lower
+     5.2 %, upper 1.1 %). The model's own waveform, folded as far off its centre (-0.375 UI), reads
+     42.18 / 40.09 / 41.15 mV for its 47.52 / 44.74 / 45.27: the measure, not the circuit. 2.1 mV.
+  2. Transition-dependent edges: after the best linear fit of the lane's samples on the symbol history
+     (28 cursors), the residual is 1.0 mV rms (model 0.25), and it depends on the transition: 0->2
+     lands 2.0 mV low and 3->1 2.2 mV high (m moves alone, l held), which set the middle eye; symmetric
+     1<->2 transitions cross zero 6 ps later than 0<->3 with 2.4-4.8 ps spread (the model's means within
+     0.7 ps). The driver's inner-level groups (AND, OR of m and l) switch with the transition, so one
+     superposed 0-to-3 step can't hold them. The linear part alone gives a middle eye of 43.1 mV: 3.2 mV.
+  3. The linear response itself: the lane's cursors sum to 14.5 mV beside the main (model 14.1) and its
+     main cursor rises later: 1.6 mV.
+  Not the cause: the rails (the residual's correlation with V_s, V_rp, V_rn at lags 0-9 UI is under
+  0.13, V_s 0.98 mV rms) and the quarter phases (the residual by symbol mod 4 within +-0.22 mV).
+  Fix: open. Cause 1 is the lane bench's receiver (a fold centred on the blind pass's widest phase,
+  as the model centres its pulse), not the model; with it the row reads 12.2 % at ss_cold. Cause 2 in
+  the model needs transition-dependent edge responses (a run of each transition type, or a pattern
+  run long enough to fit them), several step runs' CPU a corner, against the bench's budget above.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
