@@ -4,9 +4,9 @@ Signoff runs it as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNO
 in $SIGNOFF_DIR); by hand, `python3 benches/lane.py --corner tt [--plot doc/plots/eye_tt.png]`.
 
 Steps:
-0. The model bench (benches/model.py) in a sub-folder at the same corner: the block runs, the model's eye
-   heights for this lane's pattern and de-emphasis, and the trim codes that the logic (tx_seq in Icarus)
-   finds on the model; the lane then runs with those codes.
+0. The model bench (benches/model.py --lane) in a sub-folder at the same corner: the block runs the lane
+   needs, the model's eye heights for this lane's pattern and de-emphasis, and the trim codes that the
+   logic (tx_seq in Icarus) finds on the model; the lane then runs with those codes.
 1. Data-mode operating point of the regulators: the regulators alone at first-guess loads give the
    rails; the driver alone (drvsel, drvin, predrivers, legs, pads, channel, receiver) then carries PRBS7
    at 12.8 GBd on bench rails held at those values, started from ramped supplies, and its mean currents
@@ -449,12 +449,12 @@ MODEL_FIGURES = ("trim_up", "trim_dn", "train_us", "eye_model_lower_mv", "eye_mo
 
 
 def model_run(folder, corner, deemph):
-    """The model bench in folder/model at this corner, its model eyes at the lane's de-emphasis: its
-    figures {name: value}; fails if it fails or lacks a figure the lane uses."""
+    """The model bench in folder/model at this corner, its lane part only (--lane), its model eyes at the
+    lane's de-emphasis: its figures {name: value}; fails if it fails or lacks a figure the lane uses."""
     sub = folder / "model"
     sub.mkdir(parents=True, exist_ok=True)
     done = subprocess.run([sys.executable, str(MODEL_BENCH), "--corner", corner, "--folder", str(sub),
-                           "--deemph", str(deemph)], cwd=ROOT, capture_output=True, text=True)
+                           "--deemph", str(deemph), "--lane"], cwd=ROOT, capture_output=True, text=True)
     (sub / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail(f"model bench: exited {done.returncode}: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")

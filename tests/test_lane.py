@@ -174,6 +174,21 @@ def test_eye_error_pct_fails_on_a_closed_or_garbled_eye():
         lane.eye_error_pct([0.04, float("nan"), 0.03], [0.04, 0.03, 0.03])
 
 
+def test_model_run_asks_for_the_lanes_part(monkeypatch, tmp_path):
+    called = {}
+
+    class Done:
+        returncode, stderr = 0, ""
+        stdout = "".join(f"{n} = 1\n" for n in lane.MODEL_FIGURES)
+
+    def run(argv, **kw):
+        called["argv"] = argv
+        return Done()
+    monkeypatch.setattr(lane.subprocess, "run", run)
+    assert lane.model_run(tmp_path, "ss_cold", 1)["trim_up"] == 1
+    assert "--lane" in called["argv"] and called["argv"][called["argv"].index("--corner") + 1] == "ss_cold"
+
+
 def test_model_run_fails_without_the_lanes_figures(monkeypatch, tmp_path):
     class Done:
         returncode, stdout, stderr = 0, "trim_up = 0\ntrim_dn = -1\n", ""
