@@ -239,6 +239,66 @@ At ss_cold and ff_cold the lane on the current sreg stopped at the regulators' o
 ss_cold_c and ff_cold_c: op "no simulations run", the static fallback unsettled); the bench now finds it
 by the temperature sweep (benches/regop.py); the current figures at those corners are in the table above.
 
+### The lane bench's cost
+
+CPU seconds of one lane run at tt (one core, a machine shared by other runs: the same transient took
+1199 and 1305 CPU-s in runs tt_p2 and tt_final, so figures repeat to about 10 %), by step, before and
+after the bench's static inputs became resistors (19 kit tie cells, 38 devices, out of the run), the
+logic's data sources became held levels with 10 ps edges, and the counted window moved 3 UI earlier;
+the largest step is 2 ps in both. Schematic, by hand (`python3 benches/lane.py --corner tt`).
+
+| step | before: commit 81e960d | after: run tt_final (commit 9f4ac1a) |
+|---|---|---|
+| model bench (subprocess) | 352 | 306 |
+| regulators' operating point and the driver alone (32 symbols) | 123 | 96 |
+| lane transient | 1349 (14.90 ns, 8681 points, 33526 Newton iterations) | 1305 (14.66 ns, 8543 points, 33017 iterations) |
+| cpu_s | 1824 (30.4 min) | 1708 (28.5 min) |
+
+The figures the bench measures, same netlist, tt, both folded by the current receiver (cubic spline):
+
+| figure | before: commit 81e960d | after: run tt_final (its deck is run tt_p2's) |
+|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 |
+| eyes, lower / middle / upper (mV) | 43.94 / 39.84 / 43.82 | 43.95 / 39.85 / 43.82 |
+| worst hand-off margin (UI) | 0.820 | 0.820 |
+| worst mux84 input margin (UI) | 1.224 | 1.248 (the data now change where the old ramps crossed, by 10 ps edges) |
+| energy row (pJ/b) | 0.0866 | 0.0865 |
+| V_s drift over the counted window (mV) | -4.11 | -4.46 (the window starts 3 UI earlier) |
+
+Solver and bench trials at tt and ff_cold, schematic (doc/failures.md, Lane bench):
+
+| trial | runs | result |
+|---|---|---|
+| largest step 4 ps, tt | P4 (to 4.5 ns), tt_s4 | 61 against 90 CPU-s a ns over the first 4.5 ns; the whole lane (smooth clocks) aborted at 10.7 ns, node iref |
+| largest step 4 ps / 3 ps, ff_cold | C4, C4t (tie cells), C3 (to 4.5 ns) | aborted at 0.32 ns (4 ps) and 1.52 ns (3 ps), node iref |
+| driver alone at 4 ps | D32_4 (tt), ff_cold_s4 | loads within 0.04 % of 2 ps at tt, 67 against 105 CPU-s; aborted at ff_cold (padp) |
+| driver alone over 16 or 20 symbols | D16_4, D20_4, DdB | V_s load 7-24 % off the 32-symbol run's |
+| smooth clocks (no breakpoints), 2 ps | tt_f2 against tt_p2 | transient 1118 against 1199 CPU-s; eyes +1.02 / +0.12 / +0.05 mV, hand-off 0.819 against 0.820 UI, energy row equal |
+| smooth clocks, 2 ps, ff_cold | ff_cold_f2 | converged: 0 errors in 254 bits, eyes 40.44 / 33.46 / 37.99 mV, 1119 CPU-s in the transient |
+
+No paired 2 ps / 4 ps run of the whole lane exists: 4 ps does not hold at ff_cold. At ff_cold the
+bench as committed ran as run ff_cold_final (commit 9f4ac1a, by hand): 0 errors in 254 bits, eyes 40.27 /
+33.31 / 37.81 mV, hand-off margin 0.873 UI, mux84 input margin 1.398 UI, energy row 0.0889 pJ/b; cpu_s
+1854 (model bench 394, operating point 103, transient 1358: 8548 points, 34407 iterations), against
+35.4 CPU-min at commit 6be7743 (table above).
+
+Devices in the lane run (BSIM-CMG instances, counted from the netlist through tx_lane's hierarchy):
+
+| part | devices |
+|---|---|
+| txdrv: 18 predrivers (4 AOI222 and 8 rail inverter devices each) / drvin / drvsel / drv | 1008 / 160 / 148 / 72 |
+| data path: mux84 x8 / retime x2 / mux41 x4 | 320 / 440 / 120 |
+| clocks: clkbuf / clkdiv | 88 / 124 |
+| regulators: sreg / rreg | 130 / 110 |
+| the IP (tx_lane) | 2720 |
+| the bench's kit cells: before (with 19 tie cells) / after | 156 / 118 |
+
+The device load is most of the transient: 11 us a device evaluation x 2838 devices x 33017 Newton
+iterations is 1031 of the 1199 CPU-s of run tt_p2. A leaner predriver, not built: with each of the 72
+AOI222 (12 devices) replaced by a specialised two-input gate (4 devices) the run loses 576 devices,
+about 210 CPU-s of the transient at tt (17 %); by an inverter where the select is fixed (2 devices), 720
+devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed.
+
 ## Driver
 
 The unit leg of circuits/drv.sp (1/216 of a side, pull-up 9 fins and 7 kOhm on the pad side, pull-down

@@ -64,13 +64,13 @@ block; figures are from the schematic runs named.
   1-2 % from 2 to 2.5 ps says 2 ps is not converged either.
 - A 4 ps largest step aborts. At ff_cold the lane's transient ended "timestep too small" at node iref
   (sreg's reference input) at 0.32 ns with a 4 ps step and at 1.52 ns with 3 ps, with kit tie cells or
-  resistors on the static inputs alike (runs C4, C4t, C3 of the lane's deck to 4.5 ns, schematic); the driver
-  alone ended at 1.58 ns at 4 ps (padp) and held at 3 ps (loads within 0.1 % of 2 ps). At tt, 4 ps ran the
-  first 4.5 ns at 4.2 Newton iterations a point and 61 CPU-s a ns against 90 at 2 ps (run P4), but the
-  whole lane with the smooth clocks below ended at 10.7 ns (iref) after 1145 CPU-s at 11 iterations a
-  point (run tt_s4), and with Gear integration at 1.32 ns (run G4). Not kept: the lane and the driver
-  alone stay at 2 ps. Open: a step that holds at every corner needs the iref node's Newton trouble
-  understood (the ideal bench current into N_ref's 3408 weak-inversion fins).
+  resistors on the static inputs alike (runs C4, C4t, C3 of the lane's deck to 4.5 ns, schematic); the
+  driver alone ended at 1.58 ns at 4 ps (padp; run ff_cold_s4) and held at 3 ps (loads within 0.1 % of 2
+  ps). At tt, 4 ps ran the first 4.5 ns at 4.2 Newton iterations a point and 61 CPU-s a ns against 90 at
+  2 ps (run P4), but the whole lane with the smooth clocks below ended at 10.7 ns (iref) after 1145
+  CPU-s at 11 iterations a point (run tt_s4), and with Gear integration at 1.32 ns (run G4). Not kept:
+  the lane and the driver alone stay at 2 ps. Open: a step that holds at every corner needs the iref
+  node's Newton trouble understood (the ideal bench current into N_ref's 3408 weak-inversion fins).
 - PULSE clocks set four breakpoints a period each, 16 every 4 UI, and ngspice cuts its step to a tenth
   at each: 45 points a UI at a 2 ps largest step where the step alone gives 39. Each bench clock as
   VDD/2 (1 + tanh(a sin(wt))), smooth, with the PULSE's crossings and 10-90 % edge, through the same 100
@@ -87,11 +87,11 @@ block; figures are from the schematic runs named.
   ramped linearly over the whole 615 ps from the previous period's second point, and the kit inverters
   switched mid-ramp, about 4 UI before the listed time. Fix: the value holds, then changes by a 10 ps edge
   2 UI after the odd ck0 rises (the ones sclk follows), where the mid-ramp crossings had been; the
-  worst mux84 input margin moves from 1.224 to 1.247 UI at tt (run tt_s2).
+  worst mux84 input margin moves from 1.224 to 1.248 UI at tt (run tt_p2).
 - The counted window moved 0.25 ns earlier (3.2 UI) put the eyes' centres at phases 46-50 of 64, near the
-  fold's window edge, and the eyes came out 2-4 mV lower at tt (run tt_s2: 39.9 / 38.2 / 41.5 mV; folded
-  from the old phase, 45.0 / 40.0 / 43.9 mV). Fix: the first data are taken 3 UI (0.234 ns) earlier, a
-  whole number of UI.
+  fold's window edge, and the eyes came out 2-4 mV lower at tt (run tt_s2, smooth clocks: 39.9 / 38.2 /
+  41.5 mV; the same waveform folded from the old phase, 45.0 / 40.0 / 43.9 mV). Fix: the first data are
+  taken 3 UI (0.234 ns) earlier, a whole number of UI.
 - The model bench builds its step deck with this bench's tie(); a first version of the static inputs
   changed what tie() returns, and the model bench stopped with a TypeError (runs tt_s2, tt_s4, first
   attempt). Fix: the lane's static inputs come from static_input(); tie() stays for the model bench.
