@@ -531,10 +531,12 @@ def main():
     period = rx.gray_levels(rx.prbs7(254))
     vdiff = col["v(rxp)"] - col["v(rxn)"]
     try:
+        # the fold centred on the phase of widest spread, so no eye is cut at the window's ends
         samples = rx.fold(t, vdiff, t_count0, COUNT_SYMBOLS, UI, PHASES, cubic=True)
+        t_fold = rx.centred_start(t_count0, rx.widest_phase(samples), UI, PHASES)
+        samples = rx.fold(t, vdiff, t_fold, COUNT_SYMBOLS, UI, PHASES, cubic=True)
         # blind first pass: the phase of widest spread, thresholds from the quarters, then alignment
-        spread = [np.ptp(rx.blind_thresholds(samples[:, p])) for p in range(PHASES)]
-        p0 = int(np.argmax(spread))
+        p0 = rx.widest_phase(samples)
         decided = rx.slice_levels(samples[:, p0], rx.blind_thresholds(samples[:, p0]))
         shift, _ = rx.align(decided, period)
         sent = period[(np.arange(COUNT_SYMBOLS) + shift) % period.size]

@@ -83,6 +83,24 @@ def fold(t, v, t_first, n_symbols, ui=UI_S, phases=64, cubic=False):
     return np.interp(want, t, v)
 
 
+def widest_phase(samples):
+    """The phase at which the received values spread widest (the blind pass's sampling phase): the middle
+    of the phases within 1 % of the widest, taken round the UI, so a flat eye gives its centre."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 4 or not np.all(np.isfinite(samples)):
+        raise MeasureError("widest_phase: a finite [symbols, phases] array of at least 4 symbols is needed")
+    spread = np.array([np.ptp(blind_thresholds(samples[:, p])) for p in range(samples.shape[1])])
+    return centre_phase(spread - 0.99 * spread.max())
+
+
+def centred_start(t_first, phase, ui=UI_S, phases=64):
+    """The fold's start that puts phase (of a fold from t_first) at the middle of the window, so that no
+    eye is cut at the window's ends: t_first + (phase - phases/2) ui/phases, within half a UI."""
+    if not 0 <= phase < phases:
+        raise MeasureError(f"centred_start: phase {phase} is outside 0..{phases - 1}")
+    return t_first + (phase - phases // 2) * ui / phases
+
+
 def eye_heights(samples, sent):
     """Height of each of the three eyes against phase: min of the upper level less max of the lower.
 

@@ -160,3 +160,28 @@ def test_fold_cubic_on_a_coarse_uneven_grid():
 def test_garbled_input_fails(call):
     with pytest.raises(rx.MeasureError):
         call()
+
+
+@pytest.mark.parametrize("offset_ui", [0.5, -0.4])
+def test_fold_centred_on_the_widest_phase(offset_ui):
+    """A fold started off the eye (later, then earlier) is moved so the widest phase sits mid-window."""
+    levels = rx.gray_levels(rx.prbs7(254))
+    t, v = pam4_wave(levels, t_first=0.4e-9)
+    start = 0.4e-9 + offset_ui * UI
+    off = rx.fold(t, v, start, 100, phases=64)
+    t_fold = rx.centred_start(start, rx.widest_phase(off), UI, 64)
+    # the clean eye's flat part runs from the 20 ps edge to the UI's end: its middle is 49 ps into the UI,
+    # and the fold starts half a UI before it (a whole number of UIs either way)
+    slip = (t_fold - (0.4e-9 + (20e-12 + UI) / 2 - UI / 2)) / UI
+    assert abs(slip - round(slip)) <= 2 / 64
+    centred = rx.fold(t, v, t_fold, 100, phases=64)
+    assert abs(rx.widest_phase(centred) - 32) <= 2
+    heights, _ = rx.eyes_at_centre(centred[2:], np.roll(levels, -round(slip))[2:100])   # rows before the wave skipped
+    assert heights == pytest.approx([0.1] * 3, abs=1e-3)
+
+
+def test_centred_start_fails_outside_the_window():
+    with pytest.raises(rx.MeasureError):
+        rx.centred_start(0.0, 64, UI, 64)
+    with pytest.raises(rx.MeasureError):
+        rx.widest_phase(np.full((10, 8), np.nan))
