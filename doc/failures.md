@@ -92,6 +92,12 @@ block; figures are from the schematic runs named.
   fold's window edge, and the eyes came out 2-4 mV lower at tt (run tt_s2, smooth clocks: 39.9 / 38.2 /
   41.5 mV; the same waveform folded from the old phase, 45.0 / 40.0 / 43.9 mV). Fix: the first data are
   taken 3 UI (0.234 ns) earlier, a whole number of UI.
+- The fold started at a fixed time, so where the eyes' centres fell near the window's end (phase 56 of 64
+  at ss_cold) the eye was split across two rows and the middle eye read 37.8 mV where it peaks at 41.6
+  (the model bench's analysis of lane ss_cold, doc/datasheet.md). Fix: the receiver folds once, finds
+  the phase of widest spread, and folds again from a start that puts that phase mid-window
+  (rx.widest_phase, rx.centred_start); at tt the eyes are unchanged (43.94 / 39.84 / 43.82 mV from the
+  same waveform, lane tt of 81e960d).
 - The model bench builds its step deck with this bench's tie(); a first version of the static inputs
   changed what tie() returns, and the model bench stopped with a TypeError (runs tt_s2, tt_s4, first
   attempt). Fix: the lane's static inputs come from static_input(); tie() stays for the model bench.
