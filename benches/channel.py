@@ -7,6 +7,7 @@ It prints, as signoff reads them:
     loss_6g4_db   insertion loss at 6.4 GHz, positive dB (specification row channel_loss, 2.85..3.15)
     loss_12g8_db  insertion loss at 12.8 GHz, for the datasheet
     dc_gain       |SDD21| at 100 kHz: the DC differential gain into 100 Ohm, for the datasheet
+    cpu_s         CPU seconds of the ngspice run
 
 No corner moves the channel (a bench part), so it runs once. It works in $SIGNOFF_DIR when set, else
 build/runs/channel/, and exits non-zero with a message on a missing netlist, any ngspice error, or a
@@ -17,6 +18,7 @@ figure it can't read.
 import argparse
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -85,6 +87,8 @@ def main(argv=None):
         sys.exit(f"channel: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
 
 
 if __name__ == "__main__":
