@@ -244,7 +244,8 @@ def test_bench_prints_the_row(tmp_path):
     done = run_bench(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = {k: float(v) for k, v in (ln.split(" = ") for ln in done.stdout.splitlines())}
-    assert set(figures) == {"dc_gain", "loss_6g4_db", "loss_12g8_db"}
+    assert set(figures) == {"dc_gain", "loss_6g4_db", "loss_12g8_db", "cpu_s"}
+    assert 0 < figures["cpu_s"] < 60
     assert 2.85 <= figures["loss_6g4_db"] <= 3.15
     assert figures["loss_6g4_db"] == pytest.approx(ch.loss_db(ch.sdd21_ladder(6.4e9))[0], abs=0.002)
     r_total = sum(s.r_dc_ohm_per_m * s.length_m for s in ch.CHANNEL)
