@@ -71,6 +71,9 @@ block; figures are from the schematic runs named.
   CPU-s at 11 iterations a point (run tt_s4), and with Gear integration at 1.32 ns (run G4). Not kept:
   the lane and the driver alone stay at 2 ps. Open: a step that holds at every corner needs the iref
   node's Newton trouble understood (the ideal bench current into N_ref's 3408 weak-inversion fins).
+- With a 150 fF pin capacitance on the bench's iref and rext nets (a pad's, as the signal pads') the
+  lane at ff_cold and a 4 ps largest step still ended "timestep too small" at iref, now at 8 ps (run
+  fc4, schematic): the pin's capacitance is not what the iref node lacks. Not kept.
 - PULSE clocks set four breakpoints a period each, 16 every 4 UI, and ngspice cuts its step to a tenth
   at each: 45 points a UI at a 2 ps largest step where the step alone gives 39. Each bench clock as
   VDD/2 (1 + tanh(a sin(wt))), smooth, with the PULSE's crossings and 10-90 % edge, through the same 100
