@@ -48,7 +48,8 @@ UI = rx.UI_S
 T_CK = 4 * UI                      # 3.2 GHz quarter-phase clocks
 T_SCLK = 8 * UI                    # 1.6 GHz
 LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvsel", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L"]
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
+             "INVx2_ASAP7_75t_L"]
 REG_NETS = ("vs", "vrp", "vrn", "vref", "ib_r")   # nets between the regulators and the driver, inside tx_lane
 REG_PINS = ("iref", "rext", "en_sreg", "en_rreg", "s0", "s1", "s2", "s3", "vs_rdy", "vr_rdy")   # the bench's nets at the
                                    # regulators' pins: set too, or the regulators start from a reference at 0 V
@@ -105,23 +106,26 @@ def static_input(net, bit):
 
 
 def tie(net, bit):
-    """A kit tie cell on net (the model bench's step deck)."""
+    """A kit tie cell on net (the model bench's step deck, the regulators' DC deck)."""
     cell = "TIEHIx1_ASAP7_75t_L" if bit else "TIELOx1_ASAP7_75t_L"
     return f"xtie_{net} 0 vddb {net} {cell}"
 
 
-def static_codes():
-    """Static code inputs: swing, trims, de-emphasis, idle, enables."""
+def static_codes(ties=False):
+    """Static code inputs: swing, trims, de-emphasis, idle, enables; with ties, from kit tie cells (the
+    regulators' DC deck: its operating point converges from them where resistor-fed inputs stall at
+    iref, doc/failures.md, Lane bench)."""
+    source = (lambda net, bit: [tie(net, bit)]) if ties else static_input
     lines = []
     for k, b in enumerate(code_bits(SWING_CODE, 4)):
-        lines += static_input(f"s{k}", b)
+        lines += source(f"s{k}", b)
     for k, b in enumerate(code_bits(TRIM_UP & 0x1F, 5)):
-        lines += static_input(f"tu{k}", b)
+        lines += source(f"tu{k}", b)
     for k, b in enumerate(code_bits(TRIM_DN & 0x1F, 5)):
-        lines += static_input(f"td{k}", b)
+        lines += source(f"td{k}", b)
     for k, b in enumerate(code_bits(DEEMPH, 2)):
-        lines += static_input(f"de{k}", b)
-    lines += static_input("idle", 0) + static_input("en_sreg", 1) + static_input("en_rreg", 1)
+        lines += source(f"de{k}", b)
+    lines += source("idle", 0) + source("en_sreg", 1) + source("en_rreg", 1)
     return lines
 
 
@@ -207,7 +211,7 @@ def driver_tran_deck(rails, wscale, options):
 
 def reg_body(rails, loads, wscale):
     """The regulators at their data-mode loads, each a resistor at its rail's voltage."""
-    return [*supplies(wscale), *group_supplies(), *static_codes(),
+    return [*supplies(wscale), *group_supplies(), *static_codes(ties=True),
             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg 0 sreg",
             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
             *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS),

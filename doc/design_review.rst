@@ -4,7 +4,7 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks, F1..F15 from the design failures met since, which a
+S1..S4 from the review of the first blocks, F1..F17 from the design failures met since, which a
 reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
 building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
 in signoff/pending.
@@ -188,11 +188,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
        seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: 31.2, 36.0 and 35.4 CPU-min with the model bench in front (lane tt (signoff), ss_cold,
-       ff_cold (regop)); the lane's own runs
-       22.4 CPU-min (lane tt_c), 24.1 (ss_hot_c), 25.5 (ss_cold_b), 26.6 (ff_cold_b) at a 2 ps
-       largest step, 45.4 points a UI; a 2.5 or 3 ps step moves the eyes 1.3-2.5 % (F6) and KLU stops
-       early (doc/failures.md, lane bench).
+     - open: 27.2-29.9 CPU-min a corner with the model bench's `--lane` part in front (CI's run of
+       commit 43ebe19), the transient 22.6-24.8 of it at a 2 ps largest step; 19 tie cells became
+       resistor-fed inputs, the counted window starts 3 UI earlier; a 3 or 4 ps step aborts at ff_cold
+       (F17).
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
@@ -231,10 +230,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - open: the model bench takes 473-531 CPU-s at the cold corners (model bench, lane's model
-       step), the lane 31.2 CPU-min at tt with the model bench in front (lane tt (signoff)), the logic
-       bench 35 CPU-s. CI's run: 242 CPU-min of bench runs (lane 35-41 a corner, model bench 6.3-9.6 a
-       corner, the two circuit faults 63), 56 minutes on 8 cores; over the 200 CPU-min budget.
+     - handled for the whole run: about 158 CPU-min of bench runs, faults included (lane 115.6, model
+       bench 13.8, faults about 28), CI's run of commit 43ebe19; a 2-core machine needs about 80
+       minutes. Open: the model bench at 193-230 CPU-s a corner against 180, the lane at 27-30 CPU-min
+       against 14 (R3).
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -447,25 +446,44 @@ with the kit's BSIM-CMG models) unless a row says model:
      - open: code 15 trains in swing_writes_offset_pos and _neg (model, typical table), RLM 0.988
        and 0.989; no transistor run at code 15's V_s.
    * - F14
-     - At ff_cold the swing at code 8 is 220.7 mVppd, under the swing row's 225: the static gain from
-       V_s (295.3 mV) to the receiver is 0.747 there against 0.845 at tt, the pull-up leg near
-       threshold at mid-level, so sreg's nominal, set from tt's gain, does not cover ff_cold.
+     - At ff_cold the swing at code 8 is 220.7 mVppd, under the swing row's 225. V_s holds at
+       288..296 mV over the four corners, but the driver's static gain from V_s to the receiver runs
+       0.747 (ff_cold) .. 0.894 (ss_hot): at the outer level the pull-up is a source follower near
+       threshold whose large-signal V/I runs 66..116 Ohm, set by the V_rp that rreg calibrates at
+       mid-level (sreg_swing, `make swing-gain`).
      - high
-     - none yet: the gain spans 0.747 (ff_cold) to 0.895 (ss_hot), a ratio of 1.20 against the row's
-       275/225 = 1.22, so raising the nominal by 2..4 % fits both ends with under 2 % of margin; the
-       lasting fix is a pull-up whose large-signal V/I follows its slope (more overdrive, doc/failures.md,
-       driver).
-     - `swing` at ff_cold (model bench).
-     - open: 220.7 mVppd at ff_cold, zout 46.3..51.1 Ohm, RLM 0.987 (lane's model step); to be
-       confirmed by CI's run.
+     - none kept: a nominal centred on the corners (m_ext 137) gives 227.3..272.2 mVppd but zout 55.08
+       Ohm at ss_cold code 15. A swing loop on a replica of the output stage at an outer level (4 unit
+       legs a side follow the receiver within 0.04 % at every corner) needs V_rp and V_rn as sreg's
+       inputs and room in the pull-down's zout at ss_cold (doc/failures.md, swing regulator).
+     - `swing` at ff_cold (model bench); sreg_swing at the four corners.
+     - open: three attempts recorded in signoff/pending; 220.7 mVppd at ff_cold (CI's run).
    * - F15
-     - The model's eye heights are 5-26 % above the transistors' at every eye and corner run: worst
-       14.1 % at tt, but 23.9 % at ss_cold (lower eye) and 25.9 % at ff_cold (middle eye), over the
-       model_agreement row's 20 %.
+     - The model's eye heights stood 5-26 % above the transistors': 14.1 % at tt, 23.9 % at ss_cold,
+       25.9 % at ff_cold, over the model_agreement row's 20 %.
      - high
-     - none yet: cause not analysed. The model builds its eyes from one step response of the
-       transistor driver and channel, the static levels and mux41's UI widths; what the whole lane adds
-       (the data path's and predrivers' edges and their spread over lanes, V_s ripple of 1.4-1.8 % pk-pk)
-       is where to look first.
+     - The lane's receiver folded from a fixed time, so at ss_cold the eyes' centres met the window's
+       end and the middle eye read 2.1 mV low; the fold is now centred on the phase of widest spread
+       (rx.centred_start; tests/test_rx.py). Left: the lane's edges depend on the transition (the
+       inner-level groups switch per transition; 1-2 crossings 6 ps later than 0-3), which one superposed
+       step can't represent (doc/datasheet.md, the model's eyes against the lane's).
      - `model_agreement` (lane), every corner.
-     - open: lane tt (signoff) 14.1 %, lane ss_cold and ff_cold (regop) 23.9 and 25.9 %.
+     - open at ff_cold: 25.6 % (lane ff_cold of this version, by hand); ss_cold 12.1 % with the centred
+       fold; two attempts in signoff/pending.
+   * - F16
+     - The lane's data sources listed each sclk period's value twice, so every change ramped over the
+       whole 615 ps period and the kit inverters switched mid-ramp, about 4 UI before the listed time.
+     - medium
+     - Each value holds and changes by a 10 ps edge 2 UI after the ck0 rises that sclk follows.
+     - `handoff_margin` and the mux84 input margin (lane).
+     - handled: mux84 input margin 1.224 -> 1.248 UI at tt, eyes within 0.01 mV (lane tt_p2).
+   * - F17
+     - The lane's transient can't take a 3 or 4 ps largest step: at ff_cold it ends "timestep too
+       small" at iref (at 0.32 ns with 4 ps, 1.52 ns with 3 ps; with a 150 fF pin capacitance on iref
+       at 8 ps), so the lane stays at 2 ps and 20-23 CPU-min of transient a corner.
+     - medium
+     - none yet: the iref node's Newton trouble (the bench's ideal current into N_ref's 3408
+       weak-inversion fins) is not analysed; a leaner predriver (specialised gates for the 72 AOI222)
+       would take about 17-22 % off the transient (doc/datasheet.md, the lane bench's cost).
+     - cpu_s of the lane bench.
+     - open: the lane over its 14 CPU-min budget (R3).

@@ -235,3 +235,11 @@ def test_count_window_keeps_the_fold_phases():
     """The counted window starts a whole number of UI from 2.0 ns (where the receiver's phases were set)."""
     n = (lane.FIRST_DATA_S - 2.0e-9) / lane.UI
     assert n == pytest.approx(round(n), abs=1e-6) and lane.FIRST_DATA_S < 2.0e-9
+
+
+def test_regulators_dc_deck_takes_its_codes_from_tie_cells():
+    deck = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0)
+    assert "TIEHIx1_ASAP7_75t_L" in deck and "TIELOx1_ASAP7_75t_L" in deck
+    assert "rcode_" not in deck
+    body = "\n".join(lane.static_codes())                       # the transients' inputs: resistors
+    assert "rcode_" in body and "xtie_" not in body

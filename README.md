@@ -39,10 +39,10 @@ Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` (benches `la
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (prbs_errors, prbs_errors_tt) | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | lane, transistors | met |
 | bits compared (prbs_bits, prbs_bits_tt) | >= 254 | 254 | 254 | 254 | 254 | lane, transistors | met |
-| eye heights at each centre phase (eye_lower, eye_middle, eye_upper) | >= 30 mV | 43.9 / 39.8 / 43.8 | 53.4 / 43.8 / 44.5 | 38.4 / 37.8 / 40.4 | 40.2 / 33.2 / 37.8 | lane, transistors | met |
-| energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.0866 (2.22 mW) | | | | lane, transistors | met, stretch met |
+| eye heights at each centre phase (eye_lower, eye_middle, eye_upper) | >= 30 mV | 44.0 / 39.9 / 43.8 | 49.8 / 43.8 / 49.3 | 44.0 / 40.0 / 42.9 | 40.3 / 33.3 / 37.8 | lane, transistors | met |
+| energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.0865 (2.22 mW) | | | | lane, transistors | met, stretch met |
 | hand-off margin (handoff_margin) | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | lane, transistors | met |
-| model against transistors, worst eye (model_agreement) | <= 20 % | 14.1 | 18.2 | 23.9 | 25.9 | lane: model against transistors | met at tt, ss_hot; pending cold |
+| model against transistors, worst eye (model_agreement) | <= 20 % | 14.0 | 18.2 | 12.1 | 25.6 | lane: model against transistors | met but ff_cold (pending) |
 | swing at the receiver, code 8 (swing) | 225..275 mVppd | 239.7 | 264.6 | 236.3 | 220.7 | model bench, transistors | met but ff_cold (pending) |
 | zout, codes 0 / 8 / 15, pull-up and pull-down (zout) | 45..55 Ohm | 49.9..53.7 | 48.5..53.7 | 51.1..54.5 | 46.3..51.1 | model bench, transistors | met |
 | RLM after trim, before (rlm, rlm_pretrim) | >= 0.95 | 0.986, 0.986 | 0.989, 0.989 | 0.984, 0.989 | 0.987, 0.987 | model bench, transistors, codes from the logic | met |
@@ -57,18 +57,20 @@ trim_dn -1 at ss_cold. The three planted faults (a logic slip, a replica ratio i
 capacitor in rreg) are caught: signoff's faults check passed 3 of 3 (logic_failures 7; zout 44.6 Ohm;
 train_us 25, the logic's time limit, after reg_timeout).
 
-Cost of CI's whole run, on a clean clone with an empty HOME, on 8 cores: `make check` took 56 minutes
-(the spec check 2487 s, then the faults 864 s). Its bench runs took 242 CPU-minutes: the lane 35-41
-CPU-min a corner (its model bench included; budget 14), the model bench 6.3-9.6 a corner (budget 3),
-the two circuit faults 63 in all (the model bench at four corners each). That is over the 200
-CPU-minute budget: on a 2-core machine the run would take about two hours, at CI's limit
-(doc/design_review.rst, R3 and C1).
+Cost of CI's whole run, on a clean clone with an empty HOME, on 8 cores: the spec check took 1828 s
+(30 min) and `make check` about 36 minutes with the faults. Its bench runs took about 158 CPU-minutes:
+the lane 27.2-29.9 CPU-min a corner (115.6 in all; its model part 2.6-2.9, the regulators' operating
+point and the driver's data-mode run 2.1-2.3, the transient 22.6-24.8), the model bench 3.2-3.8 a corner
+(13.8), the logic bench 0.5, the channel bench under 0.01, and the faults about 28 (the two circuit
+faults rerun the model bench at four corners each). That is under the 200 CPU-minute budget, so a
+2-core machine finishes in about 80 minutes, inside CI's 120. The lane is still over its own budget of 14
+CPU-min a corner and the model bench over its 3 (doc/design_review.rst, R3, C1, F17).
 
 The datasheet (doc/datasheet.md) carries every figure at every corner with its run, the energy split
 by supply group, the block figures and the trim loop's cells; doc/architecture.md is the design;
 doc/design_review.rst the review findings; doc/failures.md each design failure with its cause and fix;
 doc/crossed_corners.md the blocks at crossed corners (outside CI). Plots: doc/plots/eye_tt.png (the
-lane at tt from an earlier run, before the current sreg and the trained codes; `make plots` redraws it), doc/plots/channel_loss.png, doc/plots/training_trace.png (the logic's nominal training on
+lane at tt, schematic, 254 bits, from `make plots` on the version of CI's run: eyes 43.95 / 39.85 / 43.82 mV), doc/plots/channel_loss.png, doc/plots/training_trace.png (the logic's nominal training on
 the typical block table).
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. Today the run

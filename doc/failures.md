@@ -101,6 +101,12 @@ block; figures are from the schematic runs named.
   the phase of widest spread, and folds again from a start that puts that phase mid-window
   (rx.widest_phase, rx.centred_start); at tt the eyes are unchanged (43.94 / 39.84 / 43.82 mV from the
   same waveform, lane tt of 81e960d).
+- With the static inputs fed through resistors in the regulators' DC deck too, the faulted copy of
+  rreg_pullup_copy_ratio gave no operating point at code 15 at ss_hot and ss_cold (gmin and source
+  stepping and the transient op all failed at 25 C, "trouble with node iref"), so signoff's faults
+  check could not judge zout there (CI's run of commit 43ebe19); the same deck with kit tie cells
+  converges by gmin stepping. Fix: the regulators' DC deck takes its codes from tie cells; the
+  transients keep the resistor-fed inputs.
 - The model bench builds its step deck with this bench's tie(); a first version of the static inputs
   changed what tie() returns, and the model bench stopped with a TypeError (runs tt_s2, tt_s4, first
   attempt). Fix: the lane's static inputs come from static_input(); tie() stays for the model bench.
