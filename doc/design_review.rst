@@ -188,8 +188,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
        seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: 27.2-29.9 CPU-min a corner with the model bench's `--lane` part in front (CI's run of
-       commit 43ebe19), the transient 22.6-24.8 of it at a 2 ps largest step; 19 tie cells became
+     - open: 27.3-28.6 CPU-min a corner with the model bench's `--lane` part in front (CI's run of
+       commit b8a3658), the transient 21.7-22.7 of it at a 2 ps largest step; 19 tie cells became
        resistor-fed inputs, the counted window starts 3 UI earlier; a 3 or 4 ps step aborts at ff_cold
        (F17).
    * - R4
@@ -230,10 +230,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - handled for the whole run: about 158 CPU-min of bench runs, faults included (lane 115.6, model
-       bench 13.8, faults about 28), CI's run of commit 43ebe19; a 2-core machine needs about 80
-       minutes. Open: the model bench at 193-230 CPU-s a corner against 180, the lane at 27-30 CPU-min
-       against 14 (R3).
+     - handled for the whole run: about 155 CPU-min of bench runs, faults included (lane 111.8, model
+       bench 16.5, faults 26.4), CI's run of commit b8a3658; a 2-core machine needs about 80 minutes.
+       Open: the model bench at 230-268 CPU-s a corner against 180, the lane at 27-29 CPU-min against 14
+       (R3).
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -469,7 +469,8 @@ with the kit's BSIM-CMG models) unless a row says model:
        step can't represent (doc/datasheet.md, the model's eyes against the lane's).
      - `model_agreement` (lane), every corner.
      - open at ff_cold: 25.6 % (lane ff_cold of this version, by hand); ss_cold 12.1 % with the centred
-       fold; two attempts in signoff/pending.
+       fold (CI's run of commit b8a3658: 25.63 % at ff_cold, 12.11 % at ss_cold); two attempts in
+       signoff/pending.
    * - F16
      - The lane's data sources listed each sclk period's value twice, so every change ramped over the
        whole 615 ps period and the kit inverters switched mid-ramp, about 4 UI before the listed time.

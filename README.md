@@ -32,7 +32,7 @@ compared, de-emphasis 1/24, swing code 8, with the trim codes that the logic (rt
 on the model at that corner. 254 bits prove no error rate: ngspice's devices are silent in transient.
 The eye width is the model's estimate at 1e-12 with 0.5 ps rms random jitter and 1 mV rms input noise.
 
-Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` (benches `lane`, `model`, `logic`,
+Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` (commit b8a3658) (benches `lane`, `model`, `logic`,
 `channel`); lower / middle / upper for the eyes.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
@@ -54,17 +54,18 @@ Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` (benches `la
 
 The trim codes that the logic found and the lane used: trim_up 0, trim_dn 0 at tt, ss_hot and ff_cold,
 trim_dn -1 at ss_cold. The three planted faults (a logic slip, a replica ratio in rreg, a compensation
-capacitor in rreg) are caught: signoff's faults check passed 3 of 3 (logic_failures 7; zout 44.6 Ohm;
+capacitor in rreg) are caught: signoff's faults check passed 3 of 3 (logic_failures 7; zout down to 41.0 Ohm at ff_cold and 44.8 at tt;
 train_us 25, the logic's time limit, after reg_timeout).
 
-Cost of CI's whole run, on a clean clone with an empty HOME, on 8 cores: the spec check took 1828 s
-(30 min) and `make check` about 36 minutes with the faults. Its bench runs took about 158 CPU-minutes:
-the lane 27.2-29.9 CPU-min a corner (115.6 in all; its model part 2.6-2.9, the regulators' operating
-point and the driver's data-mode run 2.1-2.3, the transient 22.6-24.8), the model bench 3.2-3.8 a corner
-(13.8), the logic bench 0.5, the channel bench under 0.01, and the faults about 28 (the two circuit
-faults rerun the model bench at four corners each). That is under the 200 CPU-minute budget, so a
-2-core machine finishes in about 80 minutes, inside CI's 120. The lane is still over its own budget of 14
-CPU-min a corner and the model bench over its 3 (doc/design_review.rst, R3, C1, F17).
+Cost of CI's whole run (commit b8a3658), on a clean clone with an empty HOME, on 8 cores: `make check`
+took 2179 s (36 min; the spec check 1737 s, then the faults 397 s). Its bench runs took about 155
+CPU-minutes: the lane 27.3-28.6 CPU-min a corner (111.8 in all; its model part 3.1-3.4, the regulators'
+operating point and the driver's data-mode run 2.5-2.6, the transient 21.7-22.7), the model bench
+3.8-4.5 a corner (16.5), the logic bench 0.6, the channel bench under 0.01, and the faults 26.4 (the two
+circuit faults rerun the model bench at four corners each). That is under the 200 CPU-minute budget, so
+a 2-core machine finishes in about 80 minutes, inside CI's 120. The lane is still over its own budget of
+14 CPU-min a corner, the model bench over its 3, and the whole run over its 30 minutes on 8 cores
+(doc/design_review.rst, R3, C1, F17).
 
 The datasheet (doc/datasheet.md) carries every figure at every corner with its run, the energy split
 by supply group, the block figures and the trim loop's cells; doc/architecture.md is the design;

@@ -704,14 +704,14 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
-| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.2-3.8 min (193-230 CPU-s, CI's run of commit 43ebe19); under `--lane`, inside the lane, 2.6-2.9 min |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.2-29.9 min with its model part (CI's run of commit 43ebe19); the transient 22.6-24.8 min of it at a 2 ps largest step (R3, F17) |
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.8-4.5 min (230-268 CPU-s, CI's run of commit b8a3658; 193-230 in the run before); under `--lane`, inside the lane, 3.1-3.4 min |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.3-28.6 min with its model part (CI's run of commit b8a3658); the transient 21.7-22.7 min of it at a 2 ps largest step (R3, F17) |
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
-| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.5 min (31 CPU-s, 13 cases) |
+| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |
 | flow | <= 8 min | 1 | 8 | not built |
 | faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches |
-| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 158 CPU-min, 36 min on 8 cores (CI's run of commit 43ebe19) |
+| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 155 CPU-min, 36 min on 8 cores (CI's run of commit b8a3658) |
 
 With the budget a 2-core machine finishes well inside CI's 120-minute limit; with the measured benches it
 finishes in about 80 minutes, though the lane stays over its own budget (R3, F17, doc/design_review.rst).

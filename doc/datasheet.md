@@ -101,7 +101,7 @@ After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (
 ## Specification rows at the four corners
 
 Every row of signoff/pam4tx.limits.toml, from CI's whole `signoff run signoff/pam4tx.toml` (clean clone of
-commit 43ebe19, 2026-12-20; the lane's receiver fold centred on the widest phase). A dash:
+commit b8a3658, 2026-12-20; the lane's receiver fold centred on the widest phase). A dash:
 the row holds at tt alone. Source: transistors (schematic runs), model, or both as the row states.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
@@ -111,12 +111,12 @@ the row holds at tt alone. Source: transistors (schematic runs), model, or both 
 | prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | transistors (lane) |
 | prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | transistors (lane) |
 | eye_upper | >= 30 mV | 43.82 | 49.26 | 42.91 | 37.81 | transistors (lane) |
-| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.95 | 33.31 | transistors (lane) |
+| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.94 | 33.31 | transistors (lane) |
 | eye_lower | >= 30 mV | 43.95 | 49.78 | 44.03 | 40.27 | transistors (lane) |
 | energy | <= 0.6 pJ/b | 0.0865 | - | - | - | transistors (lane) |
 | energy_stretch | <= 0.35 pJ/b (stretch) | 0.0865 (met) | - | - | - | transistors (lane) |
 | handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | transistors (lane) |
-| model_agreement | <= 20 % | 13.97 | 18.17 | 12.10 | 25.63 (unmet) | model against transistors (lane) |
+| model_agreement | <= 20 % | 13.97 | 18.17 | 12.11 | 25.63 (unmet) | model against transistors (lane) |
 | swing | 225..275 mVppd | 239.73 | 264.63 | 236.34 | 220.65 (unmet) | transistors (model bench) |
 | zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | transistors (model bench) |
 | rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | transistors, codes from the logic on the model (model bench) |
@@ -157,7 +157,7 @@ model, where the runs below held trims at 0. Figures taken before either change 
 
 ## Lane at the four corners (transistors, schematic)
 
-CI's run of commit 43ebe19 (the `lane` bench at each corner under signoff, schematic; swing code 8,
+CI's run of commit b8a3658 (the `lane` bench at each corner under signoff, schematic; swing code 8,
 de-emphasis 1/24, 2 ps largest step, 32 symbols of warm-up, 127 symbols (254 bits) compared, the
 receiver's fold centred on the widest phase; the model's eyes are model figures on the same corner's
 block runs):
@@ -166,15 +166,15 @@ block runs):
 |---|---|---|---|---|
 | trim codes found on the model (trim_up, trim_dn); training (us, model) | 0, 0; 4.48 | 0, 0; 4.68 | 0, -1; 8.61 | 0, 0; 4.44 |
 | bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
-| eyes, lower / middle / upper (mV) | 43.95 / 39.85 / 43.82 | 49.78 / 43.76 / 49.26 | 44.03 / 39.95 / 42.91 | 40.27 / 33.31 / 37.81 |
+| eyes, lower / middle / upper (mV) | 43.95 / 39.85 / 43.82 | 49.78 / 43.76 / 49.26 | 44.03 / 39.94 / 42.91 | 40.27 / 33.31 / 37.81 |
 | the model's eyes (mV) | 48.95 / 45.42 / 46.06 | 54.34 / 51.71 / 51.10 | 47.52 / 44.78 / 45.26 | 48.29 / 41.85 / 43.65 |
-| model against transistors, worst eye (%) | 13.97 | 18.17 | 12.10 | 25.63 |
+| model against transistors, worst eye (%) | 13.97 | 18.17 | 12.11 | 25.63 |
 | energy: total; sreg + iref / rreg / clocks / data path (pJ/b) | 0.0824; 0.0469 / 0.0164 / 0.0035 / 0.0155 | 0.0894; 0.0545 / 0.0179 / 0.0031 / 0.0139 | 0.0762; 0.0447 / 0.0164 / 0.0028 / 0.0123 | 0.0853; 0.0448 / 0.0176 / 0.0043 / 0.0186 |
 | bypass charge given up, V_s / V_rp / V_rn (pJ/b) | 0.0025 / 0.0005 / 0.0012 | 0.0020 / 0.0008 / 0.0009 | 0.0021 / -0.0003 / 0.0011 | 0.0025 / -0.0000 / 0.0012 |
 | energy row: total + bypass (pJ/b; mW) | 0.0865; 2.215 | 0.0931; 2.384 | 0.0790; 2.023 | 0.0889; 2.276 |
 | groups against the total (%) | 0.000 | -0.000 | -0.000 | -0.000 |
 | hand-off margin (UI); worst mux84 input (UI) | 0.820; 1.248 | 0.724; 1.023 | 0.798; 1.136 | 0.873; 1.398 |
-| CPU: model part / regulators and driver run / transient / all (s) | 172 / 140 / 1418 / 1731 | 154 / 125 / 1354 / 1634 | 171 / 137 / 1467 / 1775 | 174 / 132 / 1487 / 1794 |
+| CPU: model part / regulators and driver run / transient / all (s) | 200 / 153 / 1306 / 1659 | 189 / 150 / 1300 / 1639 | 205 / 157 / 1331 / 1693 | 205 / 151 / 1361 / 1716 |
 
 The runs below come from earlier versions of the bench.
 
