@@ -247,12 +247,15 @@ after the bench's static inputs became resistors (19 kit tie cells, 38 devices, 
 logic's data sources became held levels with 10 ps edges, and the counted window moved 3 UI earlier;
 the largest step is 2 ps in both. Schematic, by hand (`python3 benches/lane.py --corner tt`).
 
-| step | before: commit 81e960d | after: run tt_final (commit 9f4ac1a) |
-|---|---|---|
-| model bench (subprocess) | 352 | 306 |
-| regulators' operating point and the driver alone (32 symbols) | 123 | 96 |
-| lane transient | 1349 (14.90 ns, 8681 points, 33526 Newton iterations) | 1305 (14.66 ns, 8543 points, 33017 iterations) |
-| cpu_s | 1824 (30.4 min) | 1708 (28.5 min) |
+| step | before: commit 81e960d | after: run tt_final (commit 9f4ac1a) | after, model bench --lane: run tt_merged (commit c4b620b) |
+|---|---|---|---|
+| model bench (subprocess) | 352 | 306 | 154 |
+| regulators' operating point and the driver alone (32 symbols) | 123 | 96 | 146 |
+| lane transient | 1349 (14.90 ns, 8681 points, 33526 Newton iterations) | 1305 (14.66 ns, 8543 points, 33017 iterations) | 1201 (the same points and iterations) |
+| cpu_s | 1824 (30.4 min) | 1708 (28.5 min) | 1501 (25.0 min) |
+
+Run tt_merged, on main's sreg and the model bench's lane part, measured the same figures as tt_final
+below (eyes, margins, energy to the last digit; the model's middle eye 45.42 against 45.40 mV).
 
 The figures the bench measures, same netlist, tt, both folded by the current receiver (cubic spline):
 

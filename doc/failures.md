@@ -96,8 +96,8 @@ block; figures are from the schematic runs named.
   changed what tie() returns, and the model bench stopped with a TypeError (runs tt_s2, tt_s4, first
   attempt). Fix: the lane's static inputs come from static_input(); tie() stays for the model bench.
 - Open: with the changes above the lane costs 28.5 CPU-min at tt (run tt_final) and 30.9 at ff_cold (run
-  ff_cold_final) against the budget of 14, the full model bench included; the transient alone is 22-23
-  CPU-min at a 2 ps largest step. The predrivers hold 1008 of the run's 2838 devices (doc/datasheet.md,
+  ff_cold_final) with the full model bench, 25.0 at tt with its lane part (run tt_merged), against the
+  budget of 14; the transient alone is 20-23 CPU-min at a 2 ps largest step. The predrivers hold 1008 of the run's 2838 devices (doc/datasheet.md,
   the lane bench's cost).
 
 ## Replica regulator (circuits/rreg.sp)
