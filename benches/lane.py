@@ -480,6 +480,12 @@ def eye_error_pct(model_v, lane_v):
     return float(np.max(np.abs(model_v - lane_v) / lane_v) * 100)
 
 
+def counted_window():
+    """(start, end) of the counted symbols at the receiver (s)."""
+    t0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
+    return t0, t0 + COUNT_SYMBOLS * UI
+
+
 def main():
     global TRIM_UP, TRIM_DN
     args = bench_corner()
@@ -519,8 +525,7 @@ def main():
     cpu["regop"] = cpu_seconds() - cpu["model"]
 
     # 2. the transient
-    t_count0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
-    t_count1 = t_count0 + COUNT_SYMBOLS * UI
+    t_count0, t_count1 = counted_window()
     t_end = t_count1 + TAIL_UI * UI
     levels, frames = pattern(int((t_end // T_SCLK + 2) * 8))
     deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step)
@@ -535,21 +540,9 @@ def main():
     period = rx.gray_levels(rx.prbs7(254))
     vdiff = col["v(rxp)"] - col["v(rxn)"]
     try:
-        # the fold centred on the phase of widest spread, so no eye is cut at the window's ends
-        samples = rx.fold(t, vdiff, t_count0, COUNT_SYMBOLS, UI, PHASES, cubic=True)
-        t_fold = rx.centred_start(t_count0, rx.widest_phase(samples), UI, PHASES)
-        samples = rx.fold(t, vdiff, t_fold, COUNT_SYMBOLS, UI, PHASES, cubic=True)
-        # blind first pass: the phase of widest spread, thresholds from the quarters, then alignment
-        p0 = rx.widest_phase(samples)
-        decided = rx.slice_levels(samples[:, p0], rx.blind_thresholds(samples[:, p0]))
-        shift, _ = rx.align(decided, period)
-        sent = period[(np.arange(COUNT_SYMBOLS) + shift) % period.size]
-        heights, phases = rx.eyes_at_centre(samples, sent)
-        p_slice = phases[1]                                   # one sampling phase: the middle eye's centre
-        means = rx.level_means(samples[:, p_slice], sent)
-        thresholds = (means[:-1] + means[1:]) / 2
-        decided = rx.slice_levels(samples[:, p_slice], thresholds)
-        errors, bits = rx.bit_errors(decided, sent)
+        got = rx.receive(t, vdiff, t_count0, COUNT_SYMBOLS, period, UI, PHASES)
+        heights, means = got["heights"], got["means"]
+        errors, bits = got["errors"], got["bits"]
         model_eyes = [model[f"eye_model_{k}_mv"] * 1e-3 for k in ("lower", "middle", "upper")]
         eye_error = eye_error_pct(model_eyes, heights)
         n_bits = 2 * COUNT_SYMBOLS
@@ -645,24 +638,9 @@ def main():
         print(f"cpu_{step}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if args.plot:
-        plot_eye(samples, p_slice, args.plot, args.corner, errors, bits)
-
-
-def plot_eye(samples, p_slice, path, corner, errors, bits):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    x = (np.arange(2 * PHASES) / PHASES - 0.5 + 0.0)
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
-    for n in range(samples.shape[0] - 1):
-        trace = np.concatenate([samples[n], samples[n + 1]]) * 1e3
-        ax.plot(np.arange(2 * PHASES) / PHASES, trace, color="tab:blue", alpha=0.25, lw=0.6)
-    ax.axvline(p_slice / PHASES, color="k", lw=0.6, ls="--")
-    ax.set_xlabel("time (UI)")
-    ax.set_ylabel("V(rxp) - V(rxn) (mV)")
-    ax.set_title(f"lane at {corner}: PRBS7, {bits} bits, {errors} errors (transistors)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(path)
+        import plots
+        plots.eye_png(got, args.plot, f"lane at {args.corner}, schematic: PRBS7, {bits} bits, {errors} errors\n"
+                                      f"run: {folder}")
 
 
 if __name__ == "__main__":

@@ -125,7 +125,7 @@ def run_cases(table, folder, cases, seed=1, trace=None, netlist=None):
     return read_results(results, cases, xml)
 
 
-def plot_trace(trace_path, png, table):
+def plot_trace(trace_path, png, table, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -143,7 +143,7 @@ def plot_trace(trace_path, png, table):
         top.plot([p[0] for p in pts], [p[1] for p in pts], ".", ms=1.5, color=colour, label=name)
     top.set_ylabel("DAC level (mV)")
     top.legend(loc="upper right", markerscale=6, fontsize=8)
-    top.set_title(f"Training, nominal case, {Path(table).name} (RTL in Icarus around the model)", fontsize=9)
+    top.set_title(title or f"Training, nominal case, {Path(table).name} (RTL in Icarus around the model)", fontsize=9)
     times = [r[0] - t0 for r in rows]
     bottom.step(times, [r[5] for r in rows], where="post", label="trim_up")
     bottom.step(times, [r[6] for r in rows], where="post", label="trim_dn")

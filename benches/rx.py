@@ -204,6 +204,33 @@ def bit_errors(decided, sent):
     return int(np.count_nonzero(a != b)), int(a.size)
 
 
+# the receiver as the lane bench runs it
+
+def receive(t, v, t_first, n_symbols, period, ui=UI_S, phases=64):
+    """The lane's receiver on the differential waveform v(t) from t_first, n_symbols long: the fold centred on
+    the phase of widest spread (so no eye is cut at the window's ends), a blind first pass at that phase
+    (thresholds from the quarters, alignment to the periodic pattern of levels), each eye's height at its
+    own centre, then the slicer at the middle eye's centre with thresholds between the mean levels.
+
+    Returns {samples [n_symbols, phases], sent, heights [lower, middle, upper], phases (each eye's centre),
+    p_slice, means, errors, bits}."""
+    period = np.asarray(period, dtype=int)
+    samples = fold(t, v, t_first, n_symbols, ui, phases, cubic=True)
+    t_fold = centred_start(t_first, widest_phase(samples), ui, phases)
+    samples = fold(t, v, t_fold, n_symbols, ui, phases, cubic=True)
+    p0 = widest_phase(samples)
+    decided = slice_levels(samples[:, p0], blind_thresholds(samples[:, p0]))
+    shift, _ = align(decided, period)
+    sent = period[(np.arange(n_symbols) + shift) % period.size]
+    heights, eye_phases = eyes_at_centre(samples, sent)
+    p_slice = eye_phases[1]                                   # one sampling phase: the middle eye's centre
+    means = level_means(samples[:, p_slice], sent)
+    decided = slice_levels(samples[:, p_slice], (means[:-1] + means[1:]) / 2)
+    errors, bits = bit_errors(decided, sent)
+    return {"samples": samples, "sent": sent, "heights": heights, "phases": eye_phases, "p_slice": p_slice,
+            "means": means, "errors": errors, "bits": bits}
+
+
 # the hand-off into the 4:1 mux, and flop inputs
 
 def crossings(t, v, level, edge="both"):

@@ -643,7 +643,8 @@ def plot(path):
     ax.set_xlim(0, 20)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="lower left")
-    ax.set_title("channel: package trace + board route", fontsize=9)
+    ax.set_title("channel, package trace + board route: the exact line (model) and\n"
+                 "circuits/channel.sp (ngspice .ac); no corner moves it", fontsize=8)
     fig.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)

@@ -1,0 +1,163 @@
+"""Tests of benches/plots.py's folder reading and its checks against the figures a bench printed: no simulation."""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import plots   # noqa: E402
+import lane    # noqa: E402
+import rx      # noqa: E402
+
+SPACING_V = 0.080
+LEVELS_V = np.array([-1.5, -0.5, 0.5, 1.5]) * SPACING_V
+
+
+def pam4_wave(points_per_ui=32, sign=1.0):
+    """The lane's PRBS7 levels from t = 0, one a UI, raised-cosine changes over half a UI: no ISI, so each
+    eye at its centre is the level spacing."""
+    _, t1 = lane.counted_window()
+    n_symbols = int(t1 / lane.UI) + 4
+    levels = rx.gray_levels(rx.prbs7(2 * n_symbols))
+    t = np.arange(n_symbols * points_per_ui) * lane.UI / points_per_ui
+    k = np.minimum((t / lane.UI).astype(int), n_symbols - 1)
+    x = t / lane.UI - k                                    # 0..1 within the symbol
+    now, before = LEVELS_V[levels[k]], LEVELS_V[levels[np.maximum(k - 1, 0)]]
+    edge = np.clip(x / 0.5, 0, 1)
+    v = before + (now - before) * (1 - np.cos(np.pi * edge)) / 2
+    return t, sign * v
+
+
+def lane_folder(path, eyes_mv=(80.0, 80.0, 80.0), errors=0, sign=1.0, header="time v(rxp) v(rxn) v(sclk)"):
+    path.mkdir(parents=True, exist_ok=True)
+    t, v = pam4_wave(sign=sign)
+    data = np.column_stack([t, v / 2 + 0.3, -v / 2 + 0.3, np.zeros_like(t)])
+    np.savetxt(path / "lane.dat", data, header=header, comments=" ", fmt="%.10e")
+    log = [f"eye_{k}_mv = {h:.2f}" for k, h in zip(plots.EYES, eyes_mv)]
+    (path / "command.log").write_text("\n".join(log + [f"bit_errors = {errors}", "bits_compared = 254"]) + "\n")
+    return path
+
+
+def test_eyes_read_the_level_spacing(tmp_path):
+    got = plots.lane_eyes(lane_folder(tmp_path / "tt"))
+    assert np.allclose(got["heights"], SPACING_V, atol=0.05e-3)
+    assert (got["errors"], got["bits"]) == (0, 254)
+    assert got["samples"].shape == (lane.COUNT_SYMBOLS, lane.PHASES)
+
+
+def test_eyes_fail_when_the_log_says_otherwise(tmp_path):
+    with pytest.raises(plots.PlotError, match="lower eye"):
+        plots.lane_eyes(lane_folder(tmp_path / "tt", eyes_mv=(40.0, 80.0, 80.0)))     # a factor of 2
+    with pytest.raises(plots.PlotError):
+        plots.lane_eyes(lane_folder(tmp_path / "inv", sign=-1.0))                     # pads swapped
+
+
+def test_eyes_fail_on_a_missing_or_garbled_folder(tmp_path):
+    folder = lane_folder(tmp_path / "tt")
+    (folder / "lane.dat").unlink()
+    with pytest.raises(plots.PlotError, match="no .*lane.dat"):
+        plots.lane_eyes(folder)
+    folder = lane_folder(tmp_path / "ss_hot", header="time v(rxp) v(padn) v(sclk)")
+    with pytest.raises(plots.PlotError, match="v\\(rxn\\)"):
+        plots.lane_eyes(folder)
+    folder = lane_folder(tmp_path / "ss_cold")
+    lines = (folder / "lane.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (folder / "lane.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.lane_eyes(folder)
+    folder = lane_folder(tmp_path / "ff_cold")
+    (folder / "command.log").write_text("bit_errors = 0\n")
+    with pytest.raises(plots.PlotError, match="eye_lower_mv"):
+        plots.lane_eyes(folder)
+
+
+def test_a_missing_corner_fails(tmp_path):
+    lane_folder(tmp_path / "tt")
+    with pytest.raises(plots.PlotError, match="ss_hot"):
+        plots.run_folders(tmp_path, plots.CORNERS)
+
+
+def test_eye_png_is_small(tmp_path):
+    got = plots.lane_eyes(lane_folder(tmp_path / "tt"))
+    path = plots.eye_png(got, tmp_path / "eye_tt.png", "lane at tt, schematic\nrun: test")
+    assert 0 < path.stat().st_size < 150_000
+
+
+# the model bench's folder
+
+def unit_step(t, delay=0.35e-9, rise=25e-12):
+    x = np.clip((t - delay) / (2 * rise), 0, 1)
+    return (1 - np.cos(np.pi * x)) / 2
+
+
+def model_folder(path, rx8=(-0.12, -0.04, 0.04, 0.12), swap=False, width_ui=None):
+    mb = plots.model_bench()
+    path.mkdir(parents=True, exist_ok=True)
+    t = np.arange(0, mb.STEP_PRE_S + mb.STEP_POST_S + 1e-12, 1e-12)
+    v = rx8[0] * unit_step(t) + (rx8[3] - rx8[0]) * unit_step(t - mb.STEP_PRE_S)
+    if swap:
+        v = -v
+    (path / "step").mkdir()
+    np.savetxt(path / "step" / "step.dat", np.column_stack([t, v / 2, -v / 2]), header="time v(rxp) v(rxn)",
+               comments=" ", fmt="%.10e")
+    (path / "blocks_tt.toml").write_text(f"corner = \"tt\"\n[levels]\ncodes = [8]\nrx_v = [{list(rx8)}]\n")
+    (path / "mux41_edge").mkdir()
+    (path / "mux41_edge" / "mux41_edge.log").write_text("".join(f"ui{k}_s = 7.8125e-11\n" for k in range(4)))
+    if width_ui is not None:
+        (path / "command.log").write_text(f"eye_width_ui = {width_ui:.4f}\n")
+    return path
+
+
+def test_model_folder_reads_the_step_and_levels(tmp_path):
+    t, s, widths, rx8 = plots.read_model(model_folder(tmp_path / "tt"), "tt")
+    assert rx8 == [-0.12, -0.04, 0.04, 0.12]
+    assert widths == [7.8125e-11] * 4
+    assert s[-1] == pytest.approx(0.24, rel=1e-3)            # the 0-to-3 step, the ramp taken out
+    assert abs(np.interp(0.2e-9, t, s)) < 1e-4
+
+
+def test_bathtub_checks_the_printed_width(tmp_path):
+    folder = model_folder(tmp_path / "tt", width_ui=0.0)
+    with pytest.raises(plots.PlotError, match="eye width reads ([0-9.]+) UI") as caught:
+        plots.model_bathtub(folder, "tt")
+    width = float(caught.value.args[0].split("reads ")[1].split(" UI")[0])
+    assert 0.5 < width < 1.0                                  # a clean step: most of the UI open
+    (folder / "command.log").write_text(f"eye_width_ui = {width:.4f}\n")
+    assert plots.model_bathtub(folder, "tt")["eye_width_ui"] == pytest.approx(width, abs=1e-4)
+    (folder / "command.log").write_text(f"eye_width_ui = {width / 2:.4f}\n")
+    with pytest.raises(plots.PlotError):
+        plots.model_bathtub(folder, "tt")
+
+
+def test_model_folder_fails_on_missing_or_wrong_pieces(tmp_path):
+    folder = model_folder(tmp_path / "a")
+    (folder / "step" / "step.dat").unlink()
+    with pytest.raises(plots.PlotError, match="step.dat"):
+        plots.read_model(folder, "tt")
+    folder = model_folder(tmp_path / "b")
+    (folder / "blocks_tt.toml").write_text("corner = \"tt\"\n[levels]\ncodes = [0]\nrx_v = [[1, 2, 3, 4]]\n")
+    with pytest.raises(plots.PlotError, match="code-8"):
+        plots.read_model(folder, "tt")
+    folder = model_folder(tmp_path / "c")
+    (folder / "mux41_edge" / "mux41_edge.log").write_text("ui0_s = 7.8e-11\n")
+    with pytest.raises(plots.PlotError, match="UI widths"):
+        plots.read_model(folder, "tt")
+    with pytest.raises(plots.PlotError, match="step"):
+        plots.read_model(model_folder(tmp_path / "d", swap=True), "tt")      # pads swapped
+    folder = model_folder(tmp_path / "e")
+    with pytest.raises(plots.PlotError, match="command.log"):
+        plots.model_bathtub(folder, "tt")
+
+
+def test_training_needs_the_runs_table_and_time(tmp_path):
+    folder = model_folder(tmp_path / "tt")
+    with pytest.raises(plots.PlotError, match="train.json"):
+        plots.training(tmp_path, tmp_path, "test")
+    (folder / "train.json").write_text(json.dumps({"train_us": 4.479}))
+    (folder / "blocks_tt.toml").unlink()
+    with pytest.raises(plots.PlotError, match="blocks_tt.toml"):
+        plots.training(tmp_path, tmp_path, "test")
