@@ -122,41 +122,105 @@ After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (
 
 ## Specification rows at the four corners
 
-Every row of signoff/pam4tx.limits.toml, from CI's whole `signoff run signoff/pam4tx.toml` (clean clone of
-commit b8a3658, 2026-12-20; the lane's receiver fold centred on the widest phase). A dash:
-the row holds at tt alone. Source: transistors (schematic runs), model, or both as the row states.
+Every row of signoff/pam4tx.limits.toml with CI's figures of commit b8a3658: its whole `signoff run
+signoff/pam4tx.toml` on a clean clone, 2026-12-20 (the run's spec/table.md and spec/values.csv; the
+lane's receiver fold centred on the widest phase). A dash: the row holds at tt alone. Source:
+schematic (transistor runs of the hand-written subcircuits in ngspice), model, or RTL, as the row
+states. That run ended SIGNOFF OPEN: model_agreement and swing are missed at ff_cold, and the mismatch
+and flow benches are not built.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | schematic | CI b8a3658, lane bench |
+| prbs_bits_tt | >= 254 bits | 254 | - | - | - | schematic | CI b8a3658, lane bench |
+| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | schematic | CI b8a3658, lane bench |
+| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | schematic | CI b8a3658, lane bench |
+| eye_upper | >= 30 mV | 43.82 | 49.26 | 42.91 | 37.81 | schematic | CI b8a3658, lane bench |
+| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.94 | 33.31 | schematic | CI b8a3658, lane bench |
+| eye_lower | >= 30 mV | 43.95 | 49.78 | 44.03 | 40.27 | schematic | CI b8a3658, lane bench |
+| energy | <= 0.6 pJ/b | 0.0865 | - | - | - | schematic | CI b8a3658, lane bench |
+| energy_stretch | <= 0.35 pJ/b (stretch) | 0.0865 (met) | - | - | - | schematic | CI b8a3658, lane bench |
+| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI b8a3658, lane bench |
+| model_agreement | <= 20 % | 13.97 | 18.17 | 12.11 | 25.63 (unmet) | model against schematic | CI b8a3658, lane bench |
+| swing | 225..275 mVppd | 239.73 | 264.63 | 236.34 | 220.65 (unmet) | schematic | CI b8a3658, model bench |
+| zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | schematic | CI b8a3658, model bench |
+| rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | schematic, trim codes found by the logic on the model | CI b8a3658, model bench |
+| rlm_pretrim | printed (stretch) | 0.9863 | 0.9889 | 0.9886 | 0.9874 | schematic | CI b8a3658, model bench |
+| eye_width | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model on the schematic's step response (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) | CI b8a3658, model bench |
+| train_time | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model with the logic (RTL) | CI b8a3658, model bench |
+| rlm_mismatch | >= 0.95 | not built | - | - | - | schematic and model | none: the bench is not built |
+| zout_mismatch | 45..55 Ohm | not built | - | - | - | schematic | none: the bench is not built |
+| swing_mismatch | 225..275 mVppd | not built | - | - | - | schematic | none: the bench is not built |
+| mismatch_samples | >= 8 | not built | - | - | - | schematic | none: the bench is not built |
+| channel_loss | 2.85..3.15 dB | 3.0015 | - | - | - | circuits/channel.sp, ngspice .ac (the exact line of doc/channel.s4p: 3.031) | CI b8a3658, channel bench |
+| logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant | CI b8a3658, logic bench |
+| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI b8a3658, logic bench |
+| flow_violations | 0 | not built | - | - | - | stock OpenROAD flow | none: the bench is not built |
+| setup_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow | none: the bench is not built |
+| hold_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow | none: the bench is not built |
+| setup_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow | none: the bench is not built |
+| hold_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow | none: the bench is not built |
+
+## Energy by supply group
+
+CI's run of commit b8a3658, the `lane` bench at each corner (schematic; swing code 8, de-emphasis 1/24,
+PRBS7, over the 254 counted bits): each supply group's energy from its own bench source
+(energy_sreg, energy_rreg, energy_clock, energy_data in each corner's command.log), their total from
+one VDD source, and the charge each regulated rail's bypass gave up over the counted window. The
+energy row of the specification is the total plus that charge.
+
+| group | pin | what it feeds | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | transistors (lane) |
-| prbs_bits_tt | >= 254 bits | 254 | - | - | - | transistors (lane) |
-| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | transistors (lane) |
-| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | transistors (lane) |
-| eye_upper | >= 30 mV | 43.82 | 49.26 | 42.91 | 37.81 | transistors (lane) |
-| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.94 | 33.31 | transistors (lane) |
-| eye_lower | >= 30 mV | 43.95 | 49.78 | 44.03 | 40.27 | transistors (lane) |
-| energy | <= 0.6 pJ/b | 0.0865 | - | - | - | transistors (lane) |
-| energy_stretch | <= 0.35 pJ/b (stretch) | 0.0865 (met) | - | - | - | transistors (lane) |
-| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | transistors (lane) |
-| model_agreement | <= 20 % | 13.97 | 18.17 | 12.11 | 25.63 (unmet) | model against transistors (lane) |
-| swing | 225..275 mVppd | 239.73 | 264.63 | 236.34 | 220.65 (unmet) | transistors (model bench) |
-| zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | transistors (model bench) |
-| rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | transistors, codes from the logic on the model (model bench) |
-| rlm_pretrim | printed (stretch) | 0.9863 | 0.9889 | 0.9886 | 0.9874 | transistors (model bench) |
-| eye_width | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) |
-| train_time | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model with the logic |
-| rlm_mismatch | >= 0.95 | not built | - | - | - | transistors and model (mismatch) |
-| zout_mismatch | 45..55 Ohm | not built | - | - | - | transistors (mismatch) |
-| swing_mismatch | 225..275 mVppd | not built | - | - | - | transistors (mismatch) |
-| mismatch_samples | >= 8 | not built | - | - | - | mismatch |
-| channel_loss | 2.85..3.15 dB | 3.00 | - | - | - | channel model (channel) |
-| logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant (logic) |
-| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus (logic) |
-| flow_violations | 0 | not built | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
+| sreg, with iref (pJ/b) | vdd_sreg, iref | V_s: the driver's legs into the pads and channel; sreg's own bias | 0.0469 | 0.0545 | 0.0447 | 0.0448 |
+| rreg (pJ/b) | vdd_rreg | V_rp, V_rn: the 18 predrivers' switching; rreg's loops and replicas | 0.0164 | 0.0179 | 0.0164 | 0.0176 |
+| clocks (pJ/b) | vdd_clk | clkbuf, clkdiv | 0.0035 | 0.0031 | 0.0028 | 0.0043 |
+| data path (pJ/b) | vdd_data | mux84 x8, retime x2, mux41 x4, drvsel, drvin | 0.0155 | 0.0139 | 0.0123 | 0.0186 |
+| total, one VDD source (pJ/b) | | | 0.0824 | 0.0894 | 0.0762 | 0.0853 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | | | 0.0025 / 0.0005 / 0.0012 | 0.0020 / 0.0008 / 0.0009 | 0.0021 / -0.0003 / 0.0011 | 0.0025 / -0.0000 / 0.0012 |
+| energy row (pJ/b; limit 0.6, stretch 0.35, at tt) | | | 0.0865 | 0.0931 | 0.0790 | 0.0889 |
+| power at 25.6 Gb/s (mW) | | | 2.215 | 2.384 | 2.023 | 2.276 |
+| share of the total, sreg / rreg / clocks / data path (%) | | | 56.9 / 19.9 / 4.2 / 18.8 | 61.0 / 20.0 / 3.5 / 15.5 | 58.7 / 21.5 / 3.7 / 16.1 | 52.5 / 20.6 / 5.0 / 21.8 |
+
+The groups add up to the total within 0.001 % at every corner (energy_groups_error_pct). The trim loop's
+cells (vrefdac, sacmp) are not in tx_lane's netlist and not in these figures: 38 uW together at tt
+(Trim loop cells), while training only.
+
+## Channel
+
+The channel is the project's own model of the link from the pads to the bench receiver: a package
+trace (25.0 mm, 153.8 ps) and a board route (22.7 mm, 149.5 ps), each a coupled differential pair
+(model/channel.py). It is a bench part: no corner moves it. Every bench simulates the ladder
+circuits/channel.sp (38 coupled RLGC cells); doc/channel.s4p holds the exact line's S-parameters for a
+link tool.
+
+| figure | ladder, circuits/channel.sp | exact line, doc/channel.s4p |
+|---|---|---|
+| differential insertion loss, the magnitude of SDD21 at 6.4 GHz, 100 Ohm (dB; row channel_loss 2.85..3.15) | 3.0015 | 3.031 |
+| at 12.8 GHz (dB) | 4.683 | 4.571 |
+| at 20 GHz (dB) | 6.507 | 6.078 |
+| DC gain into 100 Ohm | 0.9565 | 0.9557 |
+| source | ngspice .ac: CI's run of commit b8a3658, channel bench (to 12.8 GHz); 20 GHz from model/channel.py's ladder response, which matches ngspice within 0.002 dB to 20 GHz (tests/test_channel.py) | model: `python3 -m model.channel` |
+
+doc/channel.s4p (Touchstone 1.0, real and imaginary parts): ports 1 inp, 2 inn (the transmitter's
+pads), 3 outp, 4 outn (the receiver's pads); 50 Ohm reference at each port, 100 Ohm differential;
+SDD21 is the mixed-mode gain from (1, 2) to (3, 4). 25 MHz to 40 GHz in steps of 25 MHz (1600
+points, no DC point), 0.7 MB. Generated by `python3 -m model.channel --touchstone doc/channel.s4p`;
+tests/test_touchstone.py reads it back (SDD21 at 6.4 GHz equal to the model's within 0.01 dB, within
+0.035 dB of the channel bench's ladder) and fails on a garbled file. The file holds the exact line,
+not the ladder: a lumped ladder of 8 ps cells departs from the line above 20 GHz (4.4 dB more loss at
+40 GHz), and the lane's figures are measured through the ladder, 0.03 dB under the exact line at
+6.4 GHz.
+
+## Not run
+
+| what | why | what stands in |
+|---|---|---|
+| the lane and model benches at crossed corners (ss at 0.735 V, ff at 0.665 V, R and C against process) | a lane run costs 27-29 CPU-min a corner; the specification's corners are the four locked ones | each block's shortest decks at six crossed corners, outside CI (`make crossed`, about 3 CPU-h): doc/crossed_corners.md. There sreg_dc finds no operating point at the three -40 C crossings, txdrv_levels ran at ff_hot_lv alone, and the retime flop's hold at the locked ff_cold misses datapath_chain's -13.4 ps by 0.05 ps (under the deck's 1.6 ps bisection step) |
+| the flow's LVS | the stock OpenROAD flow's `make lvs` fails as installed on this machine | none |
+| the logic's layout and timing | the flow bench is not built at commit b8a3658 (rows flow_violations, setup and hold slack) | 'Logic layout' below |
+| device noise in the lane's transient | ngspice's transient analysis carries no device noise, and its trnoise sources can't be seeded: the lane's eyes are noiseless and its 254 bits prove no error rate | the model's statistical eye with 1 mV rms input noise and 0.5 ps rms random jitter (eye_width, an estimate); sacmp's input noise from .noise (Trim loop cells) |
+| mismatch on the lane, driver and regulators | the mismatch bench is not built at commit b8a3658 (rows rlm_mismatch, zout_mismatch, swing_mismatch, mismatch_samples) | sacmp's offset over seeds 1..8 (Trim loop cells); 'Mismatch' below |
+| an extracted layout | on ASAP7 nothing analog is drawn | 0.15 fF a net; doubled in the wire-load study ('Wire loads' below) |
 
 ## Versions of the figures below
 
@@ -783,3 +847,38 @@ is the plant's table, not transistors. 13 cases, 0 failed checks, 0 unknown outp
 | idle_entry_exit | static pads in idle, trained kept; din's symbols in order on d_m, d_l after exit (latency 32 symbols) |
 | reset_mid_training | reset 1 us after the first comparator clock; trained 6.71 us after the second release |
 | data_mapping | din's Gray words and PRBS7 in order on d_m, d_l (latency 40 symbols) |
+
+## Plots
+
+Small PNGs under doc/plots/, each drawn from a finished run folder by a committed script; titles say
+schematic or model, the run and the corner. benches/plots.py checks each redraw against the figures
+its run printed (eye heights and bit errors, eye width, training time) and fails where they differ.
+
+| file | content | source | command |
+|---|---|---|---|
+| channel_loss.png | the magnitude of SDD21 to 20 GHz, exact line and ladder | model; ngspice .ac of circuits/channel.sp | `make channel` |
+| eye_tt.png, eye_ss_hot.png, eye_ss_cold.png, eye_ff_cold.png | the lane's eye at the receiver, 254 bits, folded by the lane bench's receiver | schematic | `python3 benches/plots.py eyes --runs RUN/pam4tx/spec/lane --out doc/plots --label LABEL` |
+| bathtub.png | BER against sampling phase of each eye, the four corners, widths at 1e-12 | model on the model bench's step response (schematic) | `python3 benches/plots.py bathtub --runs RUN/pam4tx/spec/model --out doc/plots --label LABEL` |
+| training_trace.png | the nominal training: DAC level of every comparison, trim codes | RTL in Icarus around the model, on the run's tt block table | `python3 benches/plots.py training --runs RUN/pam4tx/spec/model --out doc/plots --label LABEL` |
+| gmid.png | gm/ID and ID per fin against Vgs, N and P, tt | schematic (kit devices) | `make tables` |
+
+RUN is a signoff run folder (CI's, or build/signoff locally). Of the committed PNGs, eye_tt.png is
+the lane at tt from `make plots` on commit b8a3658's lane (eyes 43.95 / 39.85 / 43.82 mV, as CI's run);
+the four eyes and the bathtub drawn from CI's run of commit b8a3658 give that run's printed figures to
+their last digit (eyes within 0.0045 mV, widths within 0.00005 UI); those PNGs are not committed.
+
+## Idle to data
+
+See the run named below.
+
+## Mismatch
+
+See the run named below.
+
+## Wire loads
+
+See the run named below.
+
+## Logic layout
+
+See the run named below.
