@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds check test signoff channel tables plots clean
+.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds check test signoff channel touchstone tables plots clean
 
 help:
 	@echo "make lane     the lane at the typical corner through signoff (CORNER=tt), its figures printed"
@@ -23,7 +23,8 @@ help:
 	@echo "make signoff  signoff run on signoff/pam4tx.toml only"
 	@echo "make channel  regenerate circuits/channel.sp and its loss plot from model/channel.py"
 	@echo "make tables   regenerate the gm/ID and delay tables in doc/tables/ (four corners)"
-	@echo "make plots    the eye at tt (doc/plots/eye_tt.png) from a fresh lane run"
+	@echo "make touchstone  doc/channel.s4p (four-port S-parameters) from model/channel.py"
+	@echo "make plots    eyes at each corner, bathtubs and training trace from a finished signoff run (RUNS=..., LABEL=...)"
 	@echo "make setup    install the Python packages the project imports (requirements.txt)"
 
 setup: build/.setup
@@ -87,9 +88,15 @@ channel: setup
 tables: setup
 	$(PYTHON) benches/tables.py --all
 
+RUNS ?= build/signoff/pam4tx
+LABEL ?= $(RUNS)
 plots: setup
-	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
-	$(PYTHON) benches/logic.py --plot doc/plots/training_trace.png
+	$(PYTHON) benches/plots.py eyes --runs $(RUNS)/spec/lane --out doc/plots --label "$(LABEL)"
+	$(PYTHON) benches/plots.py bathtub --runs $(RUNS)/spec/model --out doc/plots --label "$(LABEL)"
+	$(PYTHON) benches/plots.py training --runs $(RUNS)/spec/model --out doc/plots --label "$(LABEL)"
+
+touchstone: setup
+	$(PYTHON) -m model.channel --touchstone doc/channel.s4p
 
 clean:
 	rm -rf build
