@@ -2,7 +2,7 @@
 .subckt retime_dff d ck ckb q vdd vss
 * master, open while ck low
 Nmp1 mp d vdd vdd pmos_lvt l=20n nfin=1         ; 1 fin into 0.55 fF: ~16 ps at tt, the set-up time
-Nmp2 mb ck mp vdd vdd pmos_lvt l=20n nfin=1     ; clock next to the held node: hold
+Nmp2 mb ck mp vdd pmos_lvt l=20n nfin=1         ; clock next to the held node: hold
 Nmn2 mb ckb mn vss nmos_lvt l=20n nfin=1
 Nmn1 mn d vss vss nmos_lvt l=20n nfin=1
 Nkmp m mb vdd vdd pmos_lvt l=20n nfin=1         ; master keeper, minimum

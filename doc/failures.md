@@ -278,6 +278,11 @@ block; figures are from the schematic runs named.
   UI width error <= 1.39 ps at the four locked corners and the six crossings, edges unchanged (14.9 ps
   at tt, 23.9 ps at ss_hot); p_k carries 4 gate fins an instance instead of 2 (mux41_edge, schematic).
 
+- retime's master PMOS on the clock (Nmp2) was written with a fifth terminal, vdd, which the kit's
+  FinFET model takes as its thermal node. Found by reading the netlist while building the mismatch bench.
+  Fix: four terminals, as every other device. No lane figure was rerun for it alone; CI's release run
+  carries it.
+
 ## Swing regulator (circuits/sreg.sp)
 
 - V_ref read 2.3 % high at tt and 6 % at ss_hot. Cause: the diode-connected PMOS master sat at a lower
