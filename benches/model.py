@@ -249,6 +249,21 @@ def static_levels(folder, name, rails_by_code, cases):
     return out
 
 
+def trims_run(trim_up, trim_dn):
+    """Whether the level solve's states hold the four symbols at these trim codes."""
+    return {(k, trim_up, trim_dn) for k in range(4)} <= set(LEVEL_CASES)
+
+
+def trimmed_levels(folder, rails, rows, trim_up, trim_dn):
+    """The rows of symbols 0..3 at code 8 with the trim codes given: from the level solve's rows
+    (LEVEL_CASES order, code 8) where its states hold those codes, else from a static solve of their own."""
+    if rows and trims_run(trim_up, trim_dn):
+        return by_symbol(rows, LEVEL_CASES, trim_up, trim_dn)
+    cases = [(k, trim_up, trim_dn) for k, _, _ in SYMBOL_CASES]
+    after = static_levels(folder, "trimmed", {NOMINAL: rails}, cases)
+    return by_symbol(after[NOMINAL], cases, trim_up, trim_dn)
+
+
 # c. zout
 
 ZOUT_PROBES = ["i(v_force)", "i(v_forcen)"]
@@ -805,14 +820,12 @@ def main():
         print("# --lane: no zout, no rlm at the codes found; code 8 alone")
     elif trained and rails:
         tu, td = int(trained["trim_up"]), int(trained["trim_dn"])
-        cases = [(k, tu, td) for k, _, _ in SYMBOL_CASES]
-        if rows and set(cases) <= set(LEVEL_CASES):
+        if rows and trims_run(tu, td):
             print("# the trim codes found are among the static states run: rlm from those")   # the same solve
-            after = {NOMINAL: [dict(zip(LEVEL_CASES, rows[NOMINAL]))[c] for c in cases]}
-        else:
-            after = run("static levels, trimmed", static_levels, folder, "trimmed", {NOMINAL: rails[NOMINAL]}, cases)
+        after = run("static levels, trimmed", trimmed_levels, folder, rails[NOMINAL], rows[NOMINAL] if rows else None,
+                    tu, td)
         if after:
-            value = run("rlm", levels.rlm, [r["rx"] for r in by_symbol(after[NOMINAL], cases, tu, td)])
+            value = run("rlm", levels.rlm, [r["rx"] for r in after])
             if value is not None:
                 say("rlm", value, ".4f")
     else:
