@@ -127,9 +127,10 @@ with the kit's BSIM-CMG models) unless a row says model:
      - Replicas >= 100 unit fins, mirrors and amplifier pairs sized or degenerated: zout sigma <= 2 %,
        sreg offset <= 2.5 mV.
      - `zout_mismatch`, `swing_mismatch`, `rlm_mismatch` over 8 fixed seeds (mismatch bench).
-     - open: rreg's replicas are 30 and 72 fins (100 pull-down fins at the leg's own operating point
-       draw 0.8 mA; doc/failures.md); sacmp is the only block with its mismatch drawn (mc); the
-       mismatch bench is not built.
+     - open: the four mismatch rows are met at 8 seeds (mismatch bench at tt: rlm 0.977 and over, zout
+       50.3..53.4 Ohm, swing 225.2..247.0 mVppd), but zout's sample sigma is 2.2 % (pull-up) and 2.0 %
+       (pull-down) and sreg's V_s error reaches 13.6 mV (doc/failures.md, Mismatch); rreg's replicas
+       are 30 and 72 fins (100 pull-down fins at the leg's own operating point draw 0.8 mA).
    * - D8
      - The lane started from one static symbol's operating point, so V_s needed ~640 bits to settle;
        long regulator transients at <= 1 ps steps; faults aimed at lane rows: ~270 CPU-min a run.

@@ -630,9 +630,6 @@ signoff/pending.
 | logic | none | cocotb and Icarus around model/trim_plant.py on model/blocks_tt.toml: 13 cases; reset test | logic_failures, logic_unknown_outputs |
 | flow | none | the kit's stock OpenROAD flow, one short script | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
 
-Mismatch is a threshold offset on each device, delvtrand = mc x agauss(0, 30 mV / sqrt(nfin x nf x m), 1)
-(circuits/sacmp.sp), with mc = 1 in mismatch runs and the deck's `.option seed` fixing the draw.
-
 The lane bench (benches/lane.py) at a corner:
 
 0. runs the model bench in a sub-folder: its block runs, the model's eye heights for the lane's own
@@ -685,6 +682,47 @@ zero (uic) where an operating point fails at -40 C. benches/crossed.py runs each
 at crossed corners of the specification's ranges (benches/crossings.toml) and holds their figures to
 the budgets; it is a longer sweep outside CI.
 
+### Mismatch
+
+Mismatch is a threshold offset on each MOSFET, delvtrand, drawn from N(0, sigma) with
+
+    sigma = 30 mV / sqrt(nfin x nf x m)
+
+per device line. A line with m > 1 (a group of m equal devices in parallel) takes one draw with the
+m-scaled sigma, the usual approximation of m independent draws (their mean offset); where m or nf is a
+parameter (predrv's mu, md, ms; sreg's m_ext) the sigma is written as that expression. Samples are
+seeds 1..8 at tt, fixed: seed s draws z for every device line of the netlist in its order from numpy's
+default_rng(s), delvtrand = z x sigma, and writes the netlist copy in the sample's run folder
+(benches/mismatch.py). The draws are those of each subcircuit's lines: the instances of a block used
+more than once (predrv's 18 groups, the two pads, the kit cells) share their block's draws, while drv,
+sreg, rreg and sacmp, on which the rows rest, are each used once; predrv and the kit cells sit at their
+rails in these static runs. The kit's standard cells are drawn as the blocks are. sacmp carries its own
+draw, mc x agauss(0, 30 mV / sqrt(nfin x nf x m), 1) on each line (mc = 1 in its offset deck), from the
+header's `.option seed` set to the sample's seed, so its offset at seed s is that of
+benches/sacmp_seeds.py; the bench checks that each of its lines states the same sigma.
+
+Each sample runs, on its netlist, the model bench's steps at code 8 (their functions, imported):
+
+1. the regulators' data-mode operating point (regop): V_s, V_rp, V_rn with sreg's and rreg's offsets;
+2. the static levels of the driver with pads, channel at DC and receiver, at the states of the model
+   bench's table (symbols 0..3, symbols 1 and 2 with each trim moved by 8), and from them the sample's
+   [levels] table;
+3. the comparator's offset (sacmp_offset);
+4. the sample's block table and training by benches/logic.py --train (the nominal training case, noise
+   seed 1), which gives the trim codes;
+5. the four static levels with the codes found (from step 2 where the codes are among its states): rlm
+   and swing, de-emphasis off; zout, pull-up and pull-down at V_s/2 +- 5 mV at symbol 3 (the trim codes
+   do not act at symbol 3).
+
+The DAC's fractions, the comparator's noise and decision time and the regulators' settling times fill
+the rest of each sample's table; no mismatch row reads them, and they are run once, on the netlist without
+offsets (the DAC's switches carry no DC current into the comparator's gate). A sample that fails fails
+the bench. The bench prints each sample's rlm, both zout and swing as the rows' lines, samples and cpu_s.
+
+Cost: one ngspice run at a time, about 75 CPU-s a sample (the static levels, the comparator's offset
+search and zout the largest steps) and 45 CPU-s for the decks run once: under 10 CPU-min in all, inside
+the 16 budgeted (Budgets; the run's figures by step in doc/datasheet.md).
+
 ## Budgets
 
 | budget | limit | split |
@@ -706,7 +744,7 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 |---|---|---|---|---|
 | model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.8-4.5 min (230-268 CPU-s, CI's run of commit b8a3658; 193-230 in the run before); under `--lane`, inside the lane, 3.1-3.4 min |
 | lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.3-28.6 min with its model part (CI's run of commit b8a3658); the transient 21.7-22.7 min of it at a 2 ps largest step (R3, F17) |
-| mismatch | <= 16 min in all | 1 | 16 | not built |
+| mismatch | <= 16 min in all | 1 | 16 | 9.7 min for 8 samples (584 CPU-s: 45 for the decks run once, 53-88 a sample) |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |
 | flow | <= 8 min | 1 | 8 | not built |

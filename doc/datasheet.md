@@ -150,6 +150,7 @@ model, where the runs below held trims at 0. Figures taken before either change 
 | Lane, runs tt_c, ss_hot_c | current, 295.8 mV | 0 |
 | Driver | earlier (drv_zout at V_s = 257.7 mV) | 0 |
 | Model bench | current | trained by the logic on the model |
+| Mismatch (8 samples at tt) | current | trained by the logic on each sample's table |
 | Blocks: drv, rreg + drv, txdrv, rreg rows | earlier | 0 |
 | Blocks: clocks and data path | no dependence on V_s | |
 | Regulators, runs A-H | current | |
@@ -488,6 +489,57 @@ The mean levels at the slicing phase agree (188.2 mVppd lane, 186.9 model). The 
 mV low, 3->1 2.2 mV high; 1<->2 crossings 6 ps later than 0<->3), 1.6 mV its linear response (the other
 cursors sum to 14.5 mV against the model's 14.1). Supply ripple and the quarter phases explain little
 (doc/failures.md, Model bench).
+
+## Mismatch (8 samples at tt)
+
+Run: `signoff sim signoff/pam4tx.toml mismatch --corner tt` at commit 75ef41b (benches/mismatch.py),
+schematic; one ngspice run at a time. Each sample is seed s = 1..8: delvtrand = z x 30 mV / sqrt(nfin x nf x m)
+on every MOSFET of the netlist (992 device lines of the blocks and kit cells from numpy's default_rng(s);
+sacmp's 43 from its own agauss at `.option seed=s`), then the regulators' operating point at code 8, the
+static levels and the sample's block table, the comparator's offset, training by the logic on the model
+(benches/logic.py --train), and on transistors the four static levels with the codes found (rlm, swing,
+code 8, de-emphasis off) and zout at code 8 (pad P pulling up, pad N pulling down, V_s/2 +- 5 mV). The
+nominal line is the same steps on the netlist without offsets (by hand, the same commit); it agrees with
+the model bench's figures at tt to the digits shown.
+
+| seed | rlm (before trim) | trim up / dn | zout up / down (Ohm) | swing (mVppd) | comparator offset (mV) | V_s / V_rp / V_rn (mV) | training (us) | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 0.9863 (0.9863) | 0 / 0 | 50.96 / 51.02 | 239.73 | | 294.53 / 474.37 / 414.98 | | |
+| 1 | 0.9868 (0.9769) | 0 / -1 | 51.15 / 52.83 | 244.66 | +1.10 | 308.13 / 479.53 / 408.26 | 5.72 | 88 |
+| 2 | 0.9770 (0.9770) | 0 / 0 | 50.61 / 50.85 | 243.02 | -3.94 | 296.62 / 477.95 / 418.98 | 4.48 | 57 |
+| 3 | 0.9818 (0.9818) | 0 / 0 | 51.43 / 53.33 | 235.43 | -2.65 | 294.22 / 469.94 / 400.60 | 4.48 | 53 |
+| 4 | 0.9847 (0.9809) | 0 / -1 | 53.28 / 53.39 | 226.01 | -4.06 | 292.65 / 460.18 / 401.07 | 8.20 | 81 |
+| 5 | 0.9790 (0.9790) | 0 / -1 | 50.31 / 51.18 | 244.70 | -3.12 | 295.98 / 479.68 / 414.23 | 5.72 | 75 |
+| 6 | 0.9800 (0.9800) | 0 / 0 | 53.18 / 53.41 | 225.21 | +3.41 | 290.69 / 458.59 / 401.25 | 4.48 | 64 |
+| 7 | 0.9786 (0.9786) | 0 / 0 | 50.93 / 51.75 | 238.75 | +2.77 | 293.32 / 474.11 / 409.91 | 6.96 | 66 |
+| 8 | 0.9909 (0.9909) | 0 / 0 | 50.74 / 53.27 | 247.01 | -0.81 | 307.32 / 482.92 / 402.38 | 4.48 | 55 |
+| worst, row | 0.9770, rlm_mismatch >= 0.95 | | 50.31..53.41, zout_mismatch 45..55 | 225.21..247.01, swing_mismatch 225..275 | | | | |
+
+samples = 8 (mismatch_samples >= 8). Over the eight samples (sample standard deviation, and mean less
+nominal): zout pull-up 1.15 Ohm (2.2 %), +0.50 Ohm; pull-down 1.07 Ohm (2.0 %), +1.48 Ohm; swing 8.5 mVppd
+(3.6 %), -1.6 mVppd; V_s 6.7 mV (2.2 %), +2.8 mV; V_rn 6.9 mV, -7.9 mV; rlm 0.0048. The driver's static
+gain from V_s to the receiver runs 0.772..0.827 (0.814 nominal). The training moved trim_dn by one unit at seeds 1, 4
+and 5 and nothing else; at seed 5 the RLM after trim equals its pre-trim value to four digits.
+
+Where the spread comes from, by runs of the regulators' operating point with one sample's offsets kept
+on some devices only (runs s1_GROUP and s6_GROUP by hand with the bench's functions, the same commit,
+schematic):
+
+| sample, devices with offsets | V_s (mV) | V_rp (mV) | V_rn (mV) |
+|---|---|---|---|
+| seed 1, all | 308.13 | 479.53 | 408.26 |
+| seed 1, sreg only | 308.13 | 478.35 | 410.52 |
+| seed 1, sreg's N_pd2, N_c2, N_prep only (the pb2 bias and the unit from it into R_ext) | 306.23 | 476.88 | 409.95 |
+| seed 1, N_pd2 only (8 fins, -29.1 mV) / N_prep only (4 fins, +21.5 mV) | 300.55 / 298.64 | | |
+| seed 1, sreg's amplifier only / its pass device only | 294.63 / 294.51 | | |
+| seed 6, all | 290.69 | 458.59 | 401.25 |
+| seed 6, rreg only | 294.53 | 461.38 | 402.16 |
+| seed 6, rreg's replicas only (N_rn 30 fins, N_rp 72 fins) | 294.53 | 470.58 | 408.45 |
+| seed 6, rreg's current copies only (ib_r diode, P master, the replicas' copies) | 294.53 | 466.10 | 407.08 |
+
+CPU by step, all eight samples (s): static levels 179.7, sacmp_offset 103.0, zout 89.5, regulators 77.6,
+static levels at the codes found 50.6, training 37.9; the decks run once (DAC, sacmp_decide, reg_settle)
+45; cpu_s = 584.0 (9.7 min, budget 16).
 
 ## Blocks (schematic, block benches under benches/blocks/)
 

@@ -567,3 +567,30 @@ block; figures are from the schematic runs named.
   (dynamic gmin, true gmin and source stepping fail; 716 CPU-s), and the run fails. Open: a static sweep
   by one ramped transient, as benches/static.py does, is the fix not yet made. The settling run after the operating points aborted at a code pin with a
   20 ps largest step: 5 ps kept.
+
+## Mismatch (benches/mismatch.py; circuits/sreg.sp, circuits/rreg.sp)
+
+The four mismatch rows are met at the eight samples (doc/datasheet.md, Mismatch), but two of D7's
+budgets are not, and the swing row is met by 0.2 mVppd at one sample.
+
+- sreg's offset: V_s is 13.6 and 12.8 mV above nominal at seeds 1 and 8 (4.6 % and 4.3 %; sample sigma
+  6.7 mV over the eight), against D7's 2.5 mV. Cause: the one unit of current that N_prep (4 fins, gate
+  on pb2) adds to P_ext's m_ext - 1 units into R_ext comes from an undegenerated weak-inversion copy of
+  N_pd2 (8 fins); their threshold difference (sigma 18 mV) moves that unit's current exponentially, by
+  a factor of about 3 at 2 sigma and more beyond, and V_ref and V_s with it. At seed 1, N_pd2 (-29.1 mV) alone gives +6.0 mV on
+  V_s, N_prep (+21.5 mV) alone +4.1 mV, the pb2 path's three devices +11.7 of the +13.6 mV. What would fix
+  it: the unit from pb (with its source resistor, as P_ext's units) where the headroom above vg allows it,
+  or N_pd2 and N_prep of 64 fins or more each (sigma of the difference about 5 mV, about 0.1 % of V_s).
+  Open: sreg not changed here.
+- zout: sample sigma 2.2 % (pull-up) and 2.0 % (pull-down) against D7's <= 2 %, and the pull-down's
+  mean 1.5 Ohm above nominal, with V_rn 7.9 mV low on average (eight samples: a sigma of the mean of
+  2.4 mV). Cause, at seed 6 (both zout 53.2-53.4 Ohm): rreg's replicas alone move V_rn by -6.5 mV and V_rp
+  by -3.8 mV (N_rn is 30 fins, N_rp 72, under D7's 100), its current copies alone by -7.9 and -8.3 mV.
+  What would fix it: replicas of 100 fins or more (D7; the pull-down replica at the leg's own operating
+  point then draws about 0.8 mA, doc/design_review.rst) and larger ib_r copies. Open: rreg not changed
+  here; the mean shift's cause is not established.
+- swing: 225.21 mVppd at seed 6 and 226.01 at seed 4, against the row's 225 (sample sigma 8.5 mVppd about
+  a mean of 238.1). Cause: at both, rreg's rails sit low (V_rp about 459, V_rn about 401 mV) and both
+  zout are high (53.2-53.4 Ohm), so the driver's static gain from V_s falls to 0.772-0.775 (0.814
+  nominal), with V_s 2-4 mV low as well. What would fix it: the two items above, and a nominal swing with
+  room on both sides (Swing regulator, F14). Open.
