@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds check test signoff channel touchstone tables plots clean
+.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds mismatch check test signoff channel touchstone tables plots clean
 
 help:
 	@echo "make lane     the lane at the typical corner through signoff (CORNER=tt), its figures printed"
@@ -17,6 +17,7 @@ help:
 	@echo "make blocktable  regenerate model/blocks_tt.toml from the model bench's block runs at tt"
 	@echo "make regulators  sreg and rreg started from en at the four corners (reg_settle)"
 	@echo "make swing-gain   the driver's static gain from V_s to the receiver at the four corners (sreg_swing)"
+	@echo "make mismatch the mismatch bench: 8 fixed delvtrand seeds at tt (about 10 CPU-min)"
 	@echo "make sacmp-seeds the comparator's offset over seeds 1..8 at tt"
 	@echo "make crossed  each block deck at the crossed corners (outside CI, about 3 CPU-h): doc/crossed_corners.md"
 	@echo "make test     the project's tests only"
@@ -67,6 +68,9 @@ swing-gain: setup
 	for c in tt ss_hot ss_cold ff_cold; do $(PYTHON) benches/ngrun.py benches/blocks/sreg_swing.sp --corner $$c \
 	  --cells sreg rreg txdrv drvsel drvin predrv drv pad channel TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L BUFx2_ASAP7_75t_L \
 	  INVx1_ASAP7_75t_L --folder build/runs/sreg_swing/$$c || exit 1; done
+
+mismatch: setup
+	signoff sim signoff/pam4tx.toml mismatch --corner tt
 
 sacmp-seeds: setup
 	$(PYTHON) benches/sacmp_seeds.py --corner tt --folder build/runs/sacmp_seeds
