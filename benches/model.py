@@ -11,7 +11,8 @@ Steps at the corner:
     in one static solve (the table of a corner's run holds code 8, where the training runs);
  c. zout: both pads forced at V_s/2 +- 5 mV at symbol 3, pad P pulling up and pad N down, each code;
  d. the step response: txdrv, pads, channel ladder and receiver, inputs from kit buffers, code 8, a step
-    from symbol 0 to symbol 3 (de-emphasis off); the quarter phases' UI widths from mux41's block run;
+    from symbol 0 to symbol 3 (de-emphasis off), then one transition of each of the six edge classes, whose
+    delays the model takes (model/pulse.py); the quarter phases' UI widths from mux41's block run;
  e. the comparator and the regulators' settling from their block decks; the DAC's code-0 output and step
     from its operating points at a few codes (benches/regop.py's temperature sweep);
  f. the block-figures table (model/blocks_tt.toml's format) into the run folder;
@@ -43,6 +44,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))      # ahead of benches/: `model` is the project's package, not this file
 from model import levels   # noqa: E402  (before lane, which puts benches/ first again)
+from model.pulse import EDGE_CLASSES   # noqa: E402
 import ngrun           # noqa: E402
 import static          # noqa: E402
 import regop           # noqa: E402
@@ -81,6 +83,10 @@ STATIC_OPTIONS = static.OPTIONS + " chgtol=1e-16"   # the default 10 fC lets one
 ZOUT_MAX_STEP_S = 10e-12           # three points at least in the last 30 ps of its 0.15 ns states
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
+EDGE_SEQUENCE = (0, 2, 3, 2, 1, 3)  # after the step's 3: the six edge classes once each
+EDGE_LEAD_S = 0.25e-9              # the sequence starts this long before the step's record ends: under the channel's delay
+EDGE_TAIL_S = 0.6e-9               # the last edge's pulse centre (~0.43 ns) and a UI
+EDGE_ARRIVED = 0.01                # the step's share of its final value by EDGE_LEAD_S: none of the sequence in the record
 
 
 class BenchError(RuntimeError):
@@ -323,11 +329,29 @@ def channel_rest(v_cm):
     return dict(zip(nodes, spsolve(g_mat.tocsc(), rhs)))
 
 
+def edge_times_s():
+    """The input edges of the step (symbol 0 to 3) and of each symbol of EDGE_SEQUENCE, from time 0."""
+    first = STEP_PRE_S + STEP_POST_S - EDGE_LEAD_S
+    return [STEP_PRE_S] + [first + k * UI_S for k in range(len(EDGE_SEQUENCE))]
+
+
+def input_pwl(bits, delay_s, edge_s=15e-12):
+    """PWL of one driver input: its value before the step, then bits[k] from edge_times_s()[k] + delay."""
+    level = bits[0]
+    points = ["0 0"] + ([f"{static.T_RAMP_S * 1e12:g}p {{vdd}}"] if level else [])
+    for t, bit in zip(edge_times_s(), bits[1:]):
+        if bit != level:
+            a, b = ("{vdd}", "0") if level else ("0", "{vdd}")
+            points.append(f"{(t + delay_s) * 1e12:.3f}p {a} {(t + delay_s + edge_s) * 1e12:.3f}p {b}")
+            level = bit
+    return " ".join(points)
+
+
 def step_deck(rails, t_end, v_cm):
     """txdrv, pads, channel ladder and receiver at code 8 rails; every data input from a kit buffer (real
-    edges) fed through 100 Ohm by a PWL that steps from symbol 0 to symbol 3 at STEP_PRE_S (post lanes one
-    UI later); static codes from kit tie cells."""
-    t0, t1 = STEP_PRE_S, STEP_PRE_S + 15e-12
+    edges) fed through 100 Ohm by a PWL that steps from symbol 0 to symbol 3 at STEP_PRE_S, then carries
+    EDGE_SEQUENCE (post lanes one UI later); static codes from kit tie cells."""
+    symbols = (0, 3) + EDGE_SEQUENCE
     lines = ["step response: txdrv, pads, channel and receiver", ".include header.spice", ".include cells.spice",
              ".param wscale=1", f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}",
              static.ramp("vdd", "vdd", "{vdd}"), static.ramp("vddb", "vddb", "{vdd}"),
@@ -336,14 +360,9 @@ def step_deck(rails, t_end, v_cm):
              static.ramp("v_vrn", "s_vrn", f"{rails['vrn']:.6f}"), "r_vrn s_vrn vrn 20",
              wire("vs"), wire("vrp"), wire("vrn")]
     for net in ("mm", "mmb", "ml", "mlb", "pm", "pmb", "pl", "plb"):
-        rising = not net.endswith("b")
         delay = UI_S if net.startswith("p") else 0.0
-        a, b = ("0", "{vdd}") if rising else ("{vdd}", "0")
-        ramp_end = static.T_RAMP_S * 1e12
-        if rising:
-            pwl = f"0 0 {(t0 + delay) * 1e12:.3f}p 0 {(t1 + delay) * 1e12:.3f}p {b}"
-        else:
-            pwl = f"0 0 {ramp_end:g}p {a} {(t0 + delay) * 1e12:.3f}p {a} {(t1 + delay) * 1e12:.3f}p {b}"
+        bits = [(s >> 1 if net[1] == "m" else s & 1) ^ net.endswith("b") for s in symbols]
+        pwl = input_pwl(bits, delay)
         lines += [f"v_{net} s_{net} 0 pwl({pwl})", f"r_{net} s_{net} in_{net} 100",
                   f"xb_{net} 0 vddb in_{net} {net} BUFx2_ASAP7_75t_L", wire(net), wire(f"in_{net}")]
     for net in ("tu0", "tu1", "tu2", "tu3", "tu4", "td0", "td1", "td2", "td3", "td4", "de0", "de1", "idle"):
@@ -389,10 +408,12 @@ def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
 
 
 def step_response(folder, rails, rx_levels, v_cm):
-    """The 0-to-3 step at the receiver, code 8 rails: (t_s from the inputs' step, S_v); rx_levels: the
-    static differential levels at the receiver (symbols 0..3) on the same rails."""
+    """The 0-to-3 step at the receiver, code 8 rails, and the edge sequence's record after it:
+    (t_s from the inputs' step, S_v, edges) with edges {t_s, v, symbols, edges_s} on the same time axis;
+    rx_levels: the static differential levels at the receiver (symbols 0..3) on the same rails."""
     sub = ngrun.beside(folder, "step")
-    t_end = STEP_PRE_S + STEP_POST_S
+    t_record = STEP_PRE_S + STEP_POST_S
+    t_end = edge_times_s()[-1] + EDGE_TAIL_S
     try:
         ngrun.run(step_deck(rails, t_end, v_cm), sub)
         t, col = static.read_table(sub / "step.dat", ["v(rxp)", "v(rxn)"])
@@ -402,7 +423,16 @@ def step_response(folder, rails, rx_levels, v_cm):
         raise BenchError(f"step response: the run ended at {t[-1] * 1e9:.3f} ns")
     v = col["v(rxp)"] - col["v(rxn)"]
     l0, l3 = rx_levels[0], rx_levels[3]
-    return ramp_free_step(t, v, STEP_PRE_S, l0 / (l3 - l0), l3 - l0)
+    mine = t <= t_record
+    t_s, s_v = ramp_free_step(t[mine], v[mine], STEP_PRE_S, l0 / (l3 - l0), l3 - l0)
+    arrived = np.interp(EDGE_LEAD_S, t_s, s_v) / s_v[-1]
+    if arrived > EDGE_ARRIVED:
+        raise BenchError(f"step response: the step reaches {arrived:.1%} of its final value within {EDGE_LEAD_S * 1e9:.2f} ns, "
+                         f"so the edge sequence reaches the step's record")
+    later = t > t_record
+    edges = {"t_s": t[later] - STEP_PRE_S, "v": v[later], "symbols": (3,) + EDGE_SEQUENCE,
+             "edges_s": np.array(edge_times_s()) - STEP_PRE_S}
+    return t_s, s_v, edges
 
 
 def channel_dc_error_pct(folder):
@@ -662,12 +692,19 @@ def ui_widths(folder, cells):
     return widths
 
 
-def link_model(t_s, step_v, widths, rx_levels, deemph=0):
-    from model import eye
+def link_model(t_s, step_v, widths, rx_levels, deemph=0, edges=None):
+    """The model's eyes from the step, with the six edge classes' delays fitted to the edge sequence."""
+    from model import eye, pulse
     try:
-        return eye.link(t_s, step_v, widths, rx_levels, deemph, kind="step")
+        delays = None
+        if edges is not None:
+            step = pulse.step_from_record(t_s, step_v)
+            delays = pulse.edge_delays_s(step, edges["t_s"], edges["v"], edges["symbols"], edges["edges_s"], rx_levels)
+        result = eye.link(t_s, step_v, widths, rx_levels, deemph, kind="step", delays_s=delays)
     except Exception as error:         # the model's own input checks (MeasureError) and any slip in it
         raise BenchError(f"model: {type(error).__name__}: {error}") from None
+    result["edge_delays_s"] = delays
+    return result
 
 
 def main():
@@ -737,7 +774,7 @@ def main():
     step = run("step response", step_response, folder, rails[NOMINAL] if rails else None, rx8, v_cm,
                needs=(rails, rx8))
     if step:
-        t_step, s_step = step
+        t_step, s_step, edges = step
         rest = float(np.max(np.abs(s_step[t_step < 0.2e-9])))
         say("step_rest_mv", rest * 1e3, ".3f")         # before the step reaches the receiver: the start-up's residue
         say("step_final_mv", s_step[-1] * 1e3, ".2f")
@@ -781,8 +818,10 @@ def main():
 
     # g. the model and training
     if step and widths and rx8:
-        result = run("model", link_model, t_step, s_step, widths, rx8, args.deemph)
+        result = run("model", link_model, t_step, s_step, widths, rx8, args.deemph, edges)
         if result:
+            for (a, b), tau in zip(EDGE_CLASSES, result["edge_delays_s"]):
+                say(f"edge_delay_{a}{b}_ps", tau * 1e12, ".2f")
             for k, name in enumerate(("lower", "middle", "upper")):
                 say(f"eye_model_{name}_mv", result["eye_v"][k] * 1e3, ".2f")
                 say(f"eye_pd_{name}_mv", result["eye_pd_v"][k] * 1e3, ".2f")

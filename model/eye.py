@@ -2,9 +2,10 @@
 
 Three eyes, lower (levels 0/1), middle (1/2), upper (2/3), each at its own centre phase.
 
-Superposition: the lane's own PRBS7 through the pulse (model/pulse.py), folded and measured by the lane
-bench's receiver (benches/rx.py: fold, eye heights, centre phase), so the model's eyes and the transistor
-lane's are the same quantity.
+Superposition: the lane's own PRBS7 through the pulse (model/pulse.py), each edge delayed by its
+transition's delay where those are given, folded and measured by the lane bench's receiver (benches/rx.py:
+fold, eye heights, centre phase), so the model's eyes and the transistor lane's are the same quantity.
+Peak distortion and the statistical eye below take the linear response (no transition delays).
 
 Peak distortion, the worst case over every symbol pattern, with h_j the cursors of a unit symbol:
 
@@ -43,9 +44,9 @@ def q_of_ber(ber=BER_TARGET):
     return float(-ndtri(ber))
 
 
-def superposition_eyes_v(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128):
+def superposition_eyes_v(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128, delays_s=None):
     """Each eye's height at its centre phase, and that phase (UI), from the superposed symbols, as rx measures."""
-    t, v, sent, t_first = superposed(step, symbols, ui_widths_s, taps, levels_v, count, PHASES_FOLD)
+    t, v, sent, t_first = superposed(step, symbols, ui_widths_s, taps, levels_v, count, PHASES_FOLD, delays_s)
     samples = rx.fold(t, v, t_first, count, UI_S, PHASES_FOLD)
     heights, phases = rx.eyes_at_centre(samples, sent)
     return heights, np.array(phases) / PHASES_FOLD
@@ -219,14 +220,16 @@ def response(t_s, v, kind, width_s):
 
 
 def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=None, *, kind="pulse",
-         width_s=UI_S, noise_rms_v=NOISE_RMS_V, rj_rms_s=RJ_RMS_S, vs_ripple_pkpk=None, count=128, map_points=0):
+         width_s=UI_S, noise_rms_v=NOISE_RMS_V, rj_rms_s=RJ_RMS_S, vs_ripple_pkpk=None, count=128, map_points=0,
+         delays_s=None):
     """The model of the lane from one response record: eyes, eye width and the budgets.
 
     t_s, pulse_v: the differential receiver voltage for one symbol 3 in 0s (kind 'pulse', of width_s) or a
     0-to-3 step (kind 'step'), de-emphasis off; ui_widths_s: the four quarter-phase unit intervals (None:
     equal; symbol n of the pattern lasts ui_widths_s[n mod 4]); levels_v: the four static differential
     levels at the receiver (None: uniform); deemph_code 0..3 (n/24); symbols: levels 0..3, repeated (None:
-    the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a fraction (None: not given). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
+    the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a fraction (None: not given); delays_s: the six edge
+    classes' delays (pulse.edge_delays_s; None: none). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
     middle, upper]), eye_pd_v and eye_pd_phase_ui (peak distortion), eye_widths_ui, eye_width_ui and
     eye_width_worst (the worst eye at BER 1e-12, an estimate), ber and phases_ui (bathtubs),
     thresholds_v, voltage_budget and timing_budget (rows), step_final_v, and map_v, map_ber if map_points."""
@@ -234,7 +237,7 @@ def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=N
     taps = deemph_taps(deemph_code)
     symbols = lane_symbols() if symbols is None else symbols
     y = symbol_levels(levels_v)
-    heights, phases = superposition_eyes_v(step, symbols, ui_widths_s, taps, levels_v, count)
+    heights, phases = superposition_eyes_v(step, symbols, ui_widths_s, taps, levels_v, count, delays_s)
     h, j = cursors_v(step, np.arange(PHASES_FOLD) * UI_S / PHASES_FOLD, ui_widths_s, taps)
     pd, pd_phase = at_centre(peak_distortion_v(h, j, y))
     h0 = main_and_isi(h, j)[0].min(axis=0)

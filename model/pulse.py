@@ -23,6 +23,21 @@ centre, between its 50 % crossings, at phi = UI/2), symbol n - j sends y h_kj(ph
 j = 0 is the main cursor, j > 0 post-cursors; with de-emphasis h_kj -> (1 - w) h_kj - w h_k(j-1).
 y of each symbol is its static level at the receiver, normalised so that levels 0 and 3 are -1 and 1
 (the trims' inner levels carry through; the post group is taken to follow the same levels).
+
+The driver's edges depend on the transition: a level is built from leg groups (m, l, m AND l, m OR l)
+that switch with the transition, each through its own predriver. Each tap's change at T_n is delayed by
+tau of its own transition a -> b, so the superposition reads
+
+    v(t) = sum_n sum_i c_i (y[n-i] - y[n-i-1]) s(t - T_n - tau(a[n-i-1], a[n-i])) / 2      c = (1 - w, -w)
+
+P carries the symbol and N its complement, so a -> b and (3-a) -> (3-b) are one edge of the differential
+output: six classes 0-1, 0-2, 0-3, 1-0, 1-2, 1-3. The six delays come from the step run's record of
+one transition of each class after the step (edge_delays_s): with T_k the symbol edges of that record,
+
+    v(t) = c_0 + c_1 t + sum_k (y[a_k] - y[a_(k-1)]) s(t - T_k - tau(a_(k-1), a_k)) / 2
+
+fitted by least squares (Gauss-Newton from tau = 0); c_0 + c_1 t takes the level held before and the
+slow tails of the step. The cursors, peak distortion and statistical eye stay linear (tau = 0).
 Times in seconds, voltages in volts. Every function raises rx.MeasureError on an input it can't use.
 """
 import importlib.util
@@ -52,6 +67,11 @@ rx = lane_receiver()
 MeasureError = rx.MeasureError
 UI_S = rx.UI_S
 POINTS_PER_UI = 256             # the response's grid: 0.31 ps
+EDGE_CLASSES = ((0, 1), (0, 2), (0, 3), (1, 0), (1, 2), (1, 3))
+DELAY_STEP_S = 0.1e-12          # the fit's finite difference
+DELAY_ITERATIONS = 8
+DELAY_MAX_S = 0.25 * 78.125e-12  # a fitted delay beyond a quarter UI is not an edge of that transition
+DELAY_RESIDUAL = 0.1            # nor a fit that leaves a tenth of the record's rms variation
 REST_FRACTION = 0.02            # a record must end within 2 % of its peak of rest
 CODES_DEEMPH = range(4)         # n/24 of the driver
 
@@ -191,28 +211,116 @@ def cursors_v(step, phases_s, ui_widths_s=None, taps=(1.0, 0.0)):
     return taps[0] * h[..., 1:] + taps[1] * h[..., :-1], j
 
 
-def superposed(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128, points_per_ui=64):
-    """v(t) = sum_n (d[n] - d[n-1]) s(t - T_n)/2 for the periodic symbol pattern, about the levels' mid-point.
-
-    Runs a warm-up longer than the step's record, then `count` symbols sampled points_per_ui a UI from
-    t_0 + n UI (the pulse's centre at mid-UI). Returns (t, v, sent, t_first): sent are the counted symbols,
-    and the fold from t_first puts symbol i of sent in row i."""
+def checked_symbols(symbols):
     symbols = np.asarray(symbols)
     if symbols.size == 0 or symbols.ndim != 1 or np.any((symbols < 0) | (symbols > 3)) \
             or not np.all(symbols == np.round(symbols)):
         raise MeasureError("symbols: levels 0..3 expected")
-    symbols = symbols.astype(int)
+    return symbols.astype(int)
+
+
+def edge_class(a, b):
+    """Index in EDGE_CLASSES of the transition a -> b, or of its mirror (3-a) -> (3-b)."""
+    for pair in ((a, b), (3 - a, 3 - b)):
+        if pair in EDGE_CLASSES:
+            return EDGE_CLASSES.index(pair)
+    raise MeasureError(f"edge class: {a} -> {b} is not a transition")
+
+
+def delay_table(delays_s=None):
+    """tau[a, b] of every transition from the six class delays (zeros if None)."""
+    tau = np.zeros((4, 4))
+    if delays_s is None:
+        return tau
+    delays = rx._finite("edge delays", delays_s, len(EDGE_CLASSES))
+    if delays.shape != (len(EDGE_CLASSES),):
+        raise MeasureError(f"edge delays: {len(EDGE_CLASSES)} expected, one a class")
+    for a in range(4):
+        for b in range(4):
+            if a != b:
+                tau[a, b] = delays[edge_class(a, b)]
+    return tau
+
+
+def superposed(step, symbols, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, count=128, points_per_ui=64,
+               delays_s=None):
+    """v(t) = sum_n sum_i c_i (y[n-i] - y[n-i-1]) s(t - T_n - tau)/2 for the periodic symbol pattern, about
+    the levels' mid-point; tau of each tap's own transition (delays_s, the six classes; None: no delays).
+
+    Runs a warm-up longer than the step's record, then `count` symbols sampled points_per_ui a UI from
+    t_0 + n UI (the pulse's centre at mid-UI). Returns (t, v, sent, t_first): sent are the counted symbols,
+    and the fold from t_first puts symbol i of sent in row i."""
+    symbols = checked_symbols(symbols)
     y = symbol_levels(levels_v)
     e = edge_offsets_s(ui_widths_s)
+    tau = delay_table(delays_s)
     t0 = step.centre_s() - UI_S / 2
     warm = int(np.ceil((step.t_s[-1] - step.t_s[0]) / UI_S)) + 4
     n = np.arange(warm + count + 2)
-    yn = y[symbols[n % symbols.size]]
-    d = taps[0] * yn + taps[1] * y[symbols[(n - 1) % symbols.size]]
+    a = symbols[n % symbols.size]
     t_first = t0 + warm * UI_S
     t = t_first + np.arange((count + 1) * points_per_ui) * UI_S / points_per_ui
-    v = np.full_like(t, d[0] * step.final_v / 2)
-    for m in np.nonzero(np.diff(d))[0] + 1:
-        v += (d[m] - d[m - 1]) * step.at(t - m * UI_S - e[m % 4]) / 2
+    v = np.full_like(t, (taps[0] + taps[1]) * y[a[0]] * step.final_v / 2)
+    for i, c in enumerate(taps):
+        for m in range(1 + i, n.size):
+            before, after = a[m - i - 1], a[m - i]
+            if before != after and c != 0:
+                v += c * (y[after] - y[before]) * step.at(t - m * UI_S - e[m % 4] - tau[before, after]) / 2
     sent = symbols[(warm + np.arange(count)) % symbols.size]
     return t, v, sent, t_first
+
+
+def transitions_v(step, t_s, symbols, edges_s, y, tau):
+    """sum_k (y[a_k] - y[a_(k-1)]) s(t - T_k - tau(a_(k-1), a_k)) / 2 over the record's symbol edges."""
+    v = np.zeros_like(t_s)
+    for k in range(1, symbols.size):
+        before, after = symbols[k - 1], symbols[k]
+        if before != after:
+            v += (y[after] - y[before]) * step.at(t_s - edges_s[k] - tau[before, after]) / 2
+    return v
+
+
+def edge_delays_s(step, t_s, v, symbols, edges_s, levels_v=None):
+    """The six classes' edge delays tau (s) from a record of transitions after the step (equation above).
+
+    t_s, v: the receiver's differential voltage on the step's time axis, from before the first transition
+    reaches the receiver; symbols: the level held before, then one a symbol edge; edges_s: T_k of each
+    symbol (edges_s[0] unused). Every class must be among the record's transitions."""
+    t, v = record(t_s, v)
+    symbols = checked_symbols(symbols)
+    edges = rx._finite("symbol edges", edges_s, 2)
+    if edges.size != symbols.size or np.any(np.diff(edges) <= 0):
+        raise MeasureError("symbol edges: one rising time a symbol is needed")
+    found = {edge_class(a, b) for a, b in zip(symbols[:-1], symbols[1:]) if a != b}
+    lacking = [f"{a}-{b}" for k, (a, b) in enumerate(EDGE_CLASSES) if k not in found]
+    if lacking:
+        raise MeasureError(f"edge delays: the record has no transition of class {', '.join(lacking)}")
+    if t[0] > edges[1] + step.centre_s() - UI_S or t[-1] < edges[-1] + step.centre_s() + UI_S:
+        raise MeasureError("edge delays: the record does not hold every transition's edge at the receiver")
+    y = symbol_levels(levels_v)
+    span = (t - t.mean()) / (t[-1] - t[0])
+
+    def model(delays):
+        return transitions_v(step, t, symbols, edges, y, delay_table(delays))
+
+    delays = np.zeros(len(EDGE_CLASSES))
+    for _ in range(DELAY_ITERATIONS):
+        base = model(delays)
+        columns = [np.ones_like(t), span]
+        for k in range(delays.size):
+            moved = delays.copy()
+            moved[k] += DELAY_STEP_S
+            columns.append((model(moved) - base) / DELAY_STEP_S)
+        columns = np.stack(columns, axis=1)
+        change = np.linalg.lstsq(columns, v - base, rcond=None)[0][2:]
+        delays += change
+        if np.abs(change).max() < 1e-15:
+            break
+    if not np.all(np.isfinite(delays)) or np.abs(delays).max() > DELAY_MAX_S:
+        raise MeasureError(f"edge delays: {np.round(delays * 1e12, 1)} ps, beyond a quarter UI (not this record's edges)")
+    rest = v - model(delays)
+    rest = rest - columns[:, :2] @ np.linalg.lstsq(columns[:, :2], rest, rcond=None)[0]
+    if rest.std() > DELAY_RESIDUAL * v.std():
+        raise MeasureError(f"edge delays: the fit leaves {rest.std() * 1e3:.2f} mV rms of {v.std() * 1e3:.2f} "
+                           f"(not this step's edges)")
+    return delays

@@ -15,7 +15,7 @@ _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" /
 mb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mb)
 
-from model import trim_plant   # noqa: E402
+from model import pulse, trim_plant   # noqa: E402
 
 
 def unit_step(t, delay=0.35e-9):
@@ -287,3 +287,46 @@ def test_help_lists_the_lane_option_and_table_refuses_it():
     refused = subprocess.run([sys.executable, str(bench), "--lane", "--table", "x.toml", "--folder", "/nonexistent"],
                              capture_output=True, text=True)
     assert refused.returncode != 0 and "--lane" in refused.stderr
+
+
+def pwl_value(line, t_s):
+    """The value of a deck's PWL source (VDD as 1) at t_s."""
+    words = line.split("pwl(")[1].rstrip(")").split()
+    times = [float(w.rstrip("p")) * 1e-12 for w in words[0::2]]
+    values = [1.0 if v == "{vdd}" else float(v) for v in words[1::2]]
+    return float(np.interp(t_s, times, values))
+
+
+def test_step_deck_carries_the_step_then_the_edge_sequence():
+    deck = mb.step_deck({"vs": 0.295, "vrp": 0.45, "vrn": 0.37}, 3.2e-9, 0.107)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v_")}
+    symbols = (0, 3) + mb.EDGE_SEQUENCE
+    for k, t in enumerate([0.5e-9] + [e + 30e-12 for e in mb.edge_times_s()]):
+        m, l = symbols[k] >> 1, symbols[k] & 1
+        assert [pwl_value(lines[f"v_{n}"], t) for n in ("mm", "mmb", "ml", "mlb")] == [m, 1 - m, l, 1 - l]
+        assert pwl_value(lines["v_pm"], t + mb.UI_S) == m and pwl_value(lines["v_plb"], t + mb.UI_S) == 1 - l
+    assert mb.edge_times_s()[1] == pytest.approx(mb.STEP_PRE_S + mb.STEP_POST_S - mb.EDGE_LEAD_S)
+    classes = {pulse.edge_class(a, b) for a, b in zip((3,) + mb.EDGE_SEQUENCE[:-1], mb.EDGE_SEQUENCE)}
+    assert classes == set(range(len(mb.EDGE_CLASSES)))
+
+
+def test_step_response_cuts_the_step_record_and_refuses_an_early_arrival(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    l0, l3 = -0.11, 0.11
+    t_end = mb.edge_times_s()[-1] + mb.EDGE_TAIL_S
+
+    def run_with(delay):
+        t = np.arange(0, t_end, 1e-12)
+        v = l0 * unit_step(t, delay) + (l3 - l0) * unit_step(t - mb.STEP_PRE_S, delay)
+        v = v - 0.05 * unit_step(t - mb.edge_times_s()[1], delay)
+        monkeypatch.setattr(mb.ngrun, "run", lambda deck, folder: ("", {}))
+        monkeypatch.setattr(mb.static, "read_table", lambda path, probes: (t, {"v(rxp)": v / 2, "v(rxn)": -v / 2}))
+        return mb.step_response(tmp_path, {"vs": 0.3, "vrp": 0.45, "vrn": 0.37}, [l0, -0.04, 0.04, l3], 0.1)
+
+    t_s, s, edges = run_with(0.35e-9)
+    assert s[-1] == pytest.approx((l3 - l0) * unit_step(np.array([mb.STEP_POST_S]))[0], abs=1e-3)   # no sequence in it
+    assert edges["t_s"][0] > mb.STEP_POST_S and edges["symbols"] == (3,) + mb.EDGE_SEQUENCE
+    assert edges["edges_s"][1] == pytest.approx(mb.STEP_POST_S - mb.EDGE_LEAD_S)
+    with pytest.raises(mb.BenchError):
+        run_with(0.1e-9)                         # a channel this short would carry the sequence into the record

@@ -167,3 +167,63 @@ def test_superposition_equals_a_filtered_symbol_train():
         out[i] = out[i - 1] * decay + source[i] * (1 - decay)
     direct = np.interp(tw - step.t_s[0], grid, out)
     assert np.abs(v - direct).max() < 2e-4 * amp
+
+
+def edge_record(delays_s, offset_v=0.0, slope_v_per_s=0.0, symbols=(3, 0, 2, 3, 2, 1, 3), first_s=1.2e-9):
+    """A record of transitions after a step, on the step's time axis, with known class delays."""
+    t, s = rc_step(tau_s=20e-12)
+    step = pulse.step_from_record(t, s)
+    edges = first_s + UI_S * (np.arange(len(symbols)) - 1)
+    tr = np.arange(first_s - 0.1e-9, edges[-1] + 0.8e-9, 0.5e-12)
+    v = offset_v + slope_v_per_s * (tr - tr[0]) + pulse.transitions_v(
+        step, tr, np.array(symbols), edges, pulse.symbol_levels(), pulse.delay_table(delays_s))
+    return step, tr, v, symbols, edges
+
+
+def test_edge_delays_recovers_known_delays_with_their_sign():
+    want = np.array([2.0, -3.0, 0.5, -8.0, 4.0, -5.0]) * 1e-12
+    step, t, v, symbols, edges = edge_record(want, offset_v=0.05, slope_v_per_s=2e6)
+    got = pulse.edge_delays_s(step, t, v, symbols, edges)
+    assert got == pytest.approx(want, abs=0.02e-12)
+    # a record 3 ps later reads every delay 3 ps later
+    later = pulse.edge_delays_s(step, t, np.interp(t - 3e-12, t, v), symbols, edges)
+    assert later == pytest.approx(want + 3e-12, abs=0.05e-12)
+
+
+def test_delay_table_mirrors_each_class():
+    tau = pulse.delay_table(np.arange(6) * 1e-12)
+    for k, (a, b) in enumerate(pulse.EDGE_CLASSES):
+        assert tau[a, b] == tau[3 - a, 3 - b] == k * 1e-12
+    assert np.all(np.diag(tau) == 0) and np.array_equal(pulse.delay_table(None), np.zeros((4, 4)))
+
+
+def test_superposition_with_one_class_delayed_is_that_edge_moved():
+    """0 and 3 alternating: only class 0-3 switches, so its delay moves the whole wave by that much."""
+    step = pulse.step_from_record(*rc_step(tau_s=20e-12))
+    shift = 16 * UI_S / 256
+    t, v, _, _ = pulse.superposed(step, [0, 3], count=8, points_per_ui=256)
+    _, moved, _, _ = pulse.superposed(step, [0, 3], count=8, points_per_ui=256,
+                                      delays_s=[0, 0, shift, 0, 0, 0])
+    assert moved[16:] == pytest.approx(v[:-16], abs=1e-12)
+    _, other, _, _ = pulse.superposed(step, [0, 3], count=8, points_per_ui=256, delays_s=[5e-12, 5e-12, 0, 5e-12,
+                                                                                         5e-12, 5e-12])
+    assert other == pytest.approx(v, abs=1e-12)
+    _, zero, _, _ = pulse.superposed(step, pulse.lane_symbols(), taps=pulse.deemph_taps(2), count=8,
+                                     delays_s=np.zeros(6))
+    _, none, _, _ = pulse.superposed(step, pulse.lane_symbols(), taps=pulse.deemph_taps(2), count=8)
+    assert zero == pytest.approx(none, abs=1e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: pulse.edge_delays_s(*edge_record(np.zeros(6), symbols=(3, 0, 3, 0, 3, 0, 3))),      # classes missing
+    lambda: pulse.edge_delays_s(*edge_record(np.zeros(6))[:2], np.full(10, np.nan), *edge_record(np.zeros(6))[3:]),
+    lambda: pulse.edge_delays_s(*edge_record(np.zeros(6))[:4], edge_record(np.zeros(6))[4][:-1]),   # an edge short
+    lambda: (lambda s, t, v, y, e: pulse.edge_delays_s(s, t[t < e[-1]], v[t < e[-1]], y, e))(
+        *edge_record(np.zeros(6))),                                                                # cut short
+    lambda: (lambda s, t, v, y, e: pulse.edge_delays_s(s, t, -v, y, e))(*edge_record(np.zeros(6))),  # swapped sign
+    lambda: pulse.delay_table([1e-12] * 5),
+    lambda: pulse.superposed(pulse.step_from_record(*rc_step()), [0, 3], delays_s=[0, 0, np.nan, 0, 0, 0]),
+])
+def test_edge_delays_garbled_inputs_fail(call):
+    with pytest.raises(MeasureError):
+        call()
