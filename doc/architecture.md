@@ -560,7 +560,7 @@ model/ is Python (numpy, scipy, scikit-rf), read top to bottom like the signal p
 |---|---|
 | model/channel.py | the coupled RLGC channel, its S-parameters, its pulse response and the ladder circuits/channel.sp |
 | model/levels.py | static levels, RLM, swing and zout from the static runs |
-| model/pulse.py | pulse responses and the superposition of the lane's own PRBS7 |
+| model/pulse.py | pulse responses, the driver's edge delay by transition and the superposition of the lane's own PRBS7 |
 | model/eye.py | peak-distortion worst eyes; the statistical eye with 0.5 ps rms RJ and 1 mV rms noise, width at 1e-12 (an estimate) |
 | model/budget.py | the voltage and timing budget |
 | model/trim_plant.py | the analog as the sequencer sees it, from a table of block figures |
@@ -575,7 +575,9 @@ The model takes its parameters from block simulations at the same corner, made b
    them);
 3. zout: pad P forced at V_s/2 +- 5 mV, pulling up and pulling down, at each code;
 4. one step response of the transistor txdrv, pads and channel ladder at code 8 (the quarter phases
-   share one driver, so one run serves all; their UI widths come from mux41's block run);
+   share one driver, so one run serves all; their UI widths come from mux41's block run), and in the
+   same run, after the step's 2.4 ns record, one transition of each of the driver's six edge classes
+   (below);
 5. the comparator's offset, noise and decision time (sacmp decks), the DAC's end and step (operating
    points at codes 0, 128 and 255 by regop), the regulators' ready times (reg_settle);
 6. the block-figures table, the model's eyes and width, and the training: the RTL sequencer in cocotb
@@ -584,6 +586,20 @@ The model takes its parameters from block simulations at the same corner, made b
 
 The lane runs the same bench with `--lane` for its trim codes and model eyes: code 8 alone, no zout and
 no rlm at the codes found.
+
+The driver's edges depend on the transition: a level is the sum of leg groups (m, l, m AND l, m OR l),
+each switched by its own predriver, and a transition switches some of them. An edge into an outer
+level comes before one into an inner level (datasheet, Model bench). P carries the symbol and N its
+complement, so a -> b and (3-a) -> (3-b) are one edge: six classes, 0-1, 0-2, 0-3, 1-0, 1-2 and 1-3.
+The superposition delays each edge by its class's delay tau:
+
+    v(t) = sum_n sum_i c_i (y[n-i] - y[n-i-1]) s(t - T_n - tau(a[n-i-1], a[n-i])) / 2,   c = (1 - w, -w)
+
+with s the 0-to-3 step, y the normalised static levels, T_n the symbol edges with the quarter phases'
+widths. The step run carries the symbols 3, 0, 2, 3, 2, 1, 3 (each class once) from 0.25 ns before its
+step record ends, under the channel's delay; the six delays are fitted to that record by least squares,
+with a level and a slope for the tails before it (pulse.edge_delays_s). Peak distortion and the
+statistical eye take the step alone.
 
 The logic's own bench uses model/blocks_tt.toml, a committed table of typical block figures generated
 by `make blocktable` (benches/model.py --table) from the model bench's block runs at tt, instead of

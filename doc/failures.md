@@ -526,6 +526,46 @@ block; figures are from the schematic runs named.
   as the model centres its pulse), not the model; with it the row reads 12.2 % at ss_cold. Cause 2 in
   the model needs transition-dependent edge responses (a run of each transition type, or a pattern
   run long enough to fit them), several step runs' CPU a corner, against the bench's budget above.
+- Model agreement, third attempt (CI's lane runs of commit b8a3658 at the four corners, schematic, 254
+  bits, de-emphasis 1/24; analyses of their lane.dat, no further lane run): the model's eyes were
+  14.0 / 18.2 / 12.1 / 25.6 % above the lane's at tt / ss_hot / ss_cold / ff_cold. Cause: the driver's
+  edges depend on the transition, and one superposed 0-to-3 step gives every edge the same time. At
+  each level crossing of the lane's waveform against the model's on the same symbols (ff_cold, 7-8
+  crossings a transition): edges into an outer level (1->0, 2->3, 1->3, 2->0) come 10.7-15.6 ps early,
+  edges into an inner level (0->1, 3->2, 0->2, 3->1) 0.5-4.8 ps late, 0<->3 6.5-7.0 ps early; a spread
+  of 19 ps at ff_cold, 16 at tt, 15 at ss_cold, 11 at ss_hot (the model's own spread 5 ps). Least
+  squares of the lane's samples on the symbol history read those edges as a wider pulse (50 % width
+  1.125 UI against the model's 1.047 at ff_cold, other cursors 15.3 mV against 10.9) and its linear
+  part alone has eyes of 40.1 / 37.1 / 37.0 mV against the model's 47.7 / 42.5 / 43.0. The cause is
+  the driver itself: the model bench's step deck (txdrv from kit buffers, rails held by bench sources)
+  carrying 40 symbols of the lane's PRBS7 (run seq_ff_cold, 137 CPU-s) crosses as the lane does, each
+  transition's shift from the model within 1-3 ps of the lane's. P carries the symbol and N its
+  complement, so a -> b and (3-a) -> (3-b) are one differential edge: six classes. Fix: the step run
+  carries one transition of each class after the step's 2.4 ns record (3, 0, 2, 3, 2, 1, 3, started
+  0.25 ns before the record ends, under the channel's delay; the run is 3.14 ns), the model fits the six
+  classes' delays to that record by least squares (model/pulse.py, edge_delays_s) and delays each
+  edge of the superposition by its transition's class. The class delays (0-1, 0-2, 0-3, 1-0, 1-2, 1-3)
+  are 1.7, 4.9, -0.7, -8.9, 6.3, -4.2 ps at tt and 2.4, 5.6, -0.7, -9.9, 4.5, -5.6 ps at ff_cold (runs
+  step_C: the new step deck at each corner on the code-8 rails and levels of CI's runs, schematic).
+  The model's eyes on those records against CI's lane waveforms:
+
+  | corner | model before (mV) | model now (mV) | lane (mV) | before | now |
+  |---|---|---|---|---|---|
+  | tt | 48.95 / 45.42 / 46.06 | 46.77 / 41.06 / 44.31 | 43.95 / 39.85 / 43.82 | 14.0 % | 6.4 % |
+  | ss_hot | 54.34 / 51.72 / 51.10 | 53.06 / 49.58 / 50.12 | 49.78 / 43.76 / 49.26 | 18.2 % | 13.3 % |
+  | ss_cold | 47.52 / 44.78 / 45.26 | 45.93 / 41.87 / 43.99 | 44.03 / 39.94 / 42.91 | 12.1 % | 4.8 % |
+  | ff_cold | 48.29 / 41.86 / 43.64 | 44.85 / 32.06 / 41.56 | 40.27 / 33.31 / 37.81 | 25.6 % | 11.4 % |
+
+  The step response took 67-75 CPU-s in runs step_C, one at a time beside other work, against 57-60
+  in CI's runs (0.74 ns more record); the fit takes 0.02 CPU-s, the model's step as before (2.4-2.6 s). What is left,
+  at ff_cold: the best delays fitted to the lane's own waveform give 45.05 / 31.22 / 40.68 mV (11.9 %),
+  so delays alone go no further; after them the lane's samples at the middle eye's centre differ from
+  the model's by about 1.9 mV a unit of (y[n-1] - y[n]) (the lane's edges slower) and its outer levels
+  sit 2.2 mV further in (level 0 +2.35, level 3 -2.14 mV). Not the predriver rails' stiffness: the
+  step deck with rreg's 400 pF on V_rp and V_rn gives 11.2 % (run stepbyp_ff_cold, not kept). Not V_s's
+  ripple: at ff_cold its 1.6 mV rms does not follow the outer symbols (a fit on them leaves 1.59 mV).
+  Open: the shape of each class's edge (a per-class edge spread fitted to run seq_ff_cold took the
+  middle eye to 27.5 mV against the lane's 33.3, not kept) and the outer levels' compression in the lane.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
