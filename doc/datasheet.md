@@ -489,6 +489,46 @@ mV low, 3->1 2.2 mV high; 1<->2 crossings 6 ps later than 0<->3), 1.6 mV its lin
 cursors sum to 14.5 mV against the model's 14.1). Supply ripple and the quarter phases explain little
 (doc/failures.md, Model bench).
 
+### The model's eyes with the driver's edge delays by transition
+
+The model at commit 70c81ad: each edge of the superposition delayed by its transition's class (0-1, 0-2,
+0-3, 1-0, 1-2, 1-3; a -> b and (3-a) -> (3-b) are one class), the six delays fitted to one transition of
+each class that the step run carries after its step record (doc/architecture.md, Model). Runs step_C:
+the model bench's step response (benches/model.py, step_response) at each corner on the code-8 rails,
+receiver levels and pad common mode of CI's runs of commit b8a3658, schematic, one at a time. The lane's
+eyes and waveforms are CI's (the `lane` bench, schematic, de-emphasis 1/24, 254 bits); the model's eyes
+are the model on the step_C records with CI's UI widths, de-emphasis 1/24. No lane was run for this
+table.
+
+Crossing times of the lane's waveform less the model's (b8a3658's model, no delays) at each level
+crossing, the same symbols, mean of 7-8 crossings a transition (analysis of CI's lane.dat at ff_cold).
+Run seq_ff_cold: the model bench's step deck (txdrv from kit buffers, rails from bench sources,
+de-emphasis off) carrying 40 symbols of the lane's PRBS7, 137 CPU-s, less the model on the same symbols
+(1-3 crossings a transition). Both in ps:
+
+| transition | 0->1 | 3->2 | 0->2 | 3->1 | 0->3 | 3->0 | 1->2 | 2->1 | 1->0 | 2->3 | 1->3 | 2->0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lane less model, ff_cold | +3.3 | +0.5 | +4.8 | +4.0 | -6.5 | -7.0 | -2.0 | +0.3 | -13.3 | -15.6 | -10.7 | -10.7 |
+| run seq_ff_cold less model | +5.0 | +3.1 | +7.6 | +6.1 | -1.8 | -0.9 | +2.4 | +2.1 | -11.4 | -10.8 | -5.6 | -7.0 |
+
+A common shift of the whole waveform only moves the fold (the lane's fold and the model's start at
+different phases); the spread between transitions is the driver's: 20 ps in the lane at ff_cold, 19 ps
+in run seq_ff_cold, 5 ps in the model without delays.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| class delays 0-1 / 0-2 / 0-3 / 1-0 / 1-2 / 1-3 (ps; model from runs step_C) | 1.7 / 4.9 / -0.7 / -8.9 / 6.3 / -4.2 | 0.0 / 3.9 / -0.4 / -4.5 / 8.1 / -1.9 | 1.5 / 4.4 / -1.2 / -8.0 / 6.6 / -3.6 | 2.4 / 5.6 / -0.7 / -9.9 / 4.5 / -5.6 |
+| lane's eyes, lower / middle / upper (mV; transistors, CI) | 43.95 / 39.85 / 43.82 | 49.78 / 43.76 / 49.26 | 44.03 / 39.94 / 42.91 | 40.27 / 33.31 / 37.81 |
+| model without delays (mV; CI's model part) | 48.95 / 45.42 / 46.06 | 54.34 / 51.71 / 51.10 | 47.52 / 44.78 / 45.26 | 48.29 / 41.85 / 43.65 |
+| model with delays (mV; runs step_C) | 46.77 / 41.06 / 44.31 | 53.06 / 49.58 / 50.12 | 45.93 / 41.87 / 43.99 | 44.85 / 32.06 / 41.56 |
+| model against transistors, worst eye: without / with delays (%; row model_agreement <= 20) | 13.97 / 6.4 | 18.17 / 13.3 | 12.11 / 4.8 | 25.63 / 11.4 |
+| step response, CPU-s: CI's (2.4 ns) / runs step_C (3.14 ns) | 58.0 / 73.5 | 59.3 / 74.7 | 58.3 / 70.4 | 58.6 / 67.0 |
+
+The delays' fit takes 0.02 CPU-s; the model's step (eyes, statistical eye, budgets) 2.4-2.6 CPU-s with
+or without them. The step_C runs ran beside other work on the machine (a step's CPU seconds vary by up to
+about 40 % between runs of the same deck). At ff_cold the best delays fitted to the lane's own waveform
+give 45.05 / 31.22 / 40.68 mV (11.9 %): delays alone go no further there (doc/failures.md, Model bench).
+
 ## Blocks (schematic, block benches under benches/blocks/)
 
 | block | figure | tt | ss_hot | ss_cold | ff_cold | run |

@@ -533,7 +533,7 @@ block; figures are from the schematic runs named.
   each level crossing of the lane's waveform against the model's on the same symbols (ff_cold, 7-8
   crossings a transition): edges into an outer level (1->0, 2->3, 1->3, 2->0) come 10.7-15.6 ps early,
   edges into an inner level (0->1, 3->2, 0->2, 3->1) 0.5-4.8 ps late, 0<->3 6.5-7.0 ps early; a spread
-  of 19 ps at ff_cold, 16 at tt, 15 at ss_cold, 11 at ss_hot (the model's own spread 5 ps). Least
+  of 20 ps at ff_cold, 16 at tt, 15 at ss_cold, 11 at ss_hot (the model's own spread 5 ps). Least
   squares of the lane's samples on the symbol history read those edges as a wider pulse (50 % width
   1.125 UI against the model's 1.047 at ff_cold, other cursors 15.3 mV against 10.9) and its linear
   part alone has eyes of 40.1 / 37.1 / 37.0 mV against the model's 47.7 / 42.5 / 43.0. The cause is
