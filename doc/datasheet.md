@@ -527,7 +527,10 @@ in run seq_ff_cold, 5 ps in the model without delays.
 The delays' fit takes 0.02 CPU-s; the model's step (eyes, statistical eye, budgets) 2.4-2.6 CPU-s with
 or without them. The step_C runs ran beside other work on the machine (a step's CPU seconds vary by up to
 about 40 % between runs of the same deck). At ff_cold the best delays fitted to the lane's own waveform
-give 45.05 / 31.22 / 40.68 mV (11.9 %): delays alone go no further there (doc/failures.md, Model bench).
+give 45.05 / 31.22 / 40.68 mV (11.9 %): delays alone go no further there. Run seq_ff_cold's samples at
+the pulse's centre lie 0.89 mV rms from the model with delays (34 symbols); the lane's at its middle
+eye's centre 2.84 mV rms at ff_cold and 1.65 mV at tt: the rest lies in what the lane gives the driver
+and the step deck does not (doc/failures.md, Model bench).
 
 ## Blocks (schematic, block benches under benches/blocks/)
 

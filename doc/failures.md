@@ -564,8 +564,11 @@ block; figures are from the schematic runs named.
   sit 2.2 mV further in (level 0 +2.35, level 3 -2.14 mV). Not the predriver rails' stiffness: the
   step deck with rreg's 400 pF on V_rp and V_rn gives 11.2 % (run stepbyp_ff_cold, not kept). Not V_s's
   ripple: at ff_cold its 1.6 mV rms does not follow the outer symbols (a fit on them leaves 1.59 mV).
-  Open: the shape of each class's edge (a per-class edge spread fitted to run seq_ff_cold took the
-  middle eye to 27.5 mV against the lane's 33.3, not kept) and the outer levels' compression in the lane.
+  Nor the driver: run seq_ff_cold's samples at the pulse's centre lie 0.89 mV rms from the delayed
+  model's (34 symbols, no pattern by transition), the lane's 2.84 mV rms at the middle eye's centre
+  (1.65 at tt). Open: what the lane gives its driver that the step deck does not (inputs from mux41
+  rather than kit buffers, rails from sreg and rreg under data); a per-class edge spread fitted to run
+  seq_ff_cold took the middle eye to 27.5 mV against the lane's 33.3 and was not kept.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
