@@ -820,7 +820,7 @@ def main():
     if step and widths and rx8:
         result = run("model", link_model, t_step, s_step, widths, rx8, args.deemph, edges)
         if result:
-            for (a, b), tau in zip(EDGE_CLASSES, result["edge_delays_s"]):
+            for (a, b), tau in zip(EDGE_CLASSES, result["edge_delays_s"] if result["edge_delays_s"] is not None else []):
                 say(f"edge_delay_{a}{b}_ps", tau * 1e12, ".2f")
             for k, name in enumerate(("lower", "middle", "upper")):
                 say(f"eye_model_{name}_mv", result["eye_v"][k] * 1e3, ".2f")
