@@ -569,6 +569,9 @@ block; figures are from the schematic runs named.
   (1.65 at tt). Open: what the lane gives its driver that the step deck does not (inputs from mux41
   rather than kit buffers, rails from sreg and rreg under data); a per-class edge spread fitted to run
   seq_ff_cold took the middle eye to 27.5 mV against the lane's 33.3 and was not kept.
+  The lane at ff_cold under signoff with this model (run agree_ff_cold, schematic): model 44.86 / 32.05 /
+  41.57 mV against the lane's 40.27 / 33.31 / 37.81, model_agreement 11.40 %, met; its step response
+  took 83.5 CPU-s against CI's 58.6 and the model part 203.3 against 204.6.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
