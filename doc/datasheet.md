@@ -532,8 +532,8 @@ the pulse's centre lie 0.89 mV rms from the model with delays (34 symbols); the 
 eye's centre 2.84 mV rms at ff_cold and 1.65 mV at tt: the rest lies in what the lane gives the driver
 and the step deck does not (doc/failures.md, Model bench).
 
-Run agree_ff_cold: `signoff sim signoff/pam4tx.toml lane --corner ff_cold` at commit 19c1b2f (the model
-of commit 70c81ad), schematic, de-emphasis 1/24, 254 bits, 0 errors. The lane's eyes are CI's to the
+Run agree_ff_cold: `signoff sim signoff/pam4tx.toml lane --corner ff_cold` on the code of commit 70c81ad
+(the model with edge delays), schematic, de-emphasis 1/24, 254 bits, 0 errors. The lane's eyes are CI's to the
 0.01 mV, 40.27 / 33.31 / 37.81 mV; the model's 44.86 / 32.05 / 41.57 mV; model_agreement 11.40 %, met
 (<= 20 %). CPU: the model part 203.3 s (its step response 83.5 s, the model 3.5 s, the bench's
 cpu_s 201.6 against 202.8 in CI's run, where the step took 58.6 s), regulators and driver run 142.6 s,
