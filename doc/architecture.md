@@ -552,6 +552,69 @@ Registers (rtl/tx_regs.sv; 8-bit data, unused bits read 0):
 | 0x6 | trim_dn | [4:0] | 0 | read only: the code on the pins |
 | 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes | 0 | read only |
 
+## Logic layout (stock flow)
+
+The logic is laid out by the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform asap7) with no
+step of the project's own: flow/config.mk holds the design's settings, flow/constraints.sdc its
+constraints, and flow/run.sh runs `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` with its work
+folder (WORK_HOME) under build/ and one thread (NUM_CORES = 1), then flow/sta.tcl once for each library
+corner. flow/layout_png.py draws the routed layout (doc/plots/layout_flow.png) from the flow's GDS with
+klayout in batch. Figures are in doc/datasheet.md (Logic layout).
+
+| setting | value | reason |
+|---|---|---|
+| PLATFORM, ASAP7_USE_VT | asap7, LVT | the lane's devices are LVT; the lane's benches use the kit's *_L cells |
+| SYNTH_HDL_FRONTEND | slang | rtl/ is SystemVerilog; read_slang is built into the kit's yosys |
+| CORNER | WC | synthesis maps against the slow library (the platform's default is the fast one) |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | the flow repairs set-up and hold at both library corners |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 10 ps each | the flow repairs past zero, so that timing one corner at a time keeps positive slack |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30 %, 1, 1 um | a square core with room for hold buffers and clock tree |
+| PLACE_DENSITY | 0.40 | spreads the 552 flops' pins for the detailed router |
+| NUM_CORES | 1 | one thread a run (flow/run.sh) |
+
+The library corners are the kit's Liberty views, not the lane's: slow is SS at 0.63 V and 100 C, fast
+FF at 0.77 V and 0 C (the files' nominal conditions).
+
+Clocks (flow/constraints.sdc, in ps and fF as the kit's Liberty):
+
+| clock | port | period | waveform | source |
+|---|---|---|---|---|
+| sclk | sclk | 625 ps (1.6 GHz) | 0, 312.5 | clkdiv, ck0/2 |
+| wclk | wclk | 1250 ps (800 MHz) | 0, 625 | clkdiv, ck0/4; every wclk edge is a sclk rising edge |
+
+Both clocks come from one divider, so the timer relates them: a word launched on wclk is captured by
+the serialiser's sclk flops one sclk period later, and the toggle that marks a new word is checked for
+hold on the common edge. The flow builds a tree for each clock; no generated clock is declared.
+
+| constraint | value | source |
+|---|---|---|
+| clock uncertainty, setup | 10 ps | 7 ps of the quarter phases' 0.5 ps rms random jitter at 1e-12 (as in the eye-width budget), 2 ps of skew between sclk and wclk at clkdiv's pins (wclk rises 0.8-1.2 ps early, clkdiv_timing), 1 ps spare |
+| clock uncertainty, hold | 5 ps | one edge, so no jitter: 2 ps of skew at clkdiv's pins and 3 ps for the two clock wires to the logic |
+| clock transition at the ports | 36 ps (10-90 %) | clkdiv's worst 20-80 % edge, 26.6 ps at ss_hot (clkdiv_timing), times 4/3 |
+| derate | 0.95 early, 1.05 late | the specification's 5 %, on cells and nets |
+| d_m, d_l output delay to sclk | max 35 ps, min 0 | mux84's set-up at its pins, 34.9 ps (ss_hot, mux84_window); its hold, -10.2 ps at worst (ff_cold), taken as 0: the data may change from the launching edge on and must settle 590 ps after it (the timing contract at mux84's pins, above) |
+| din, reg_we, reg_addr, reg_wdata input delay to wclk | max 400 ps, min 0 | a third of the word for the SoC's word-clock flops and route; none at least |
+| static and status outputs, reg_rdata, output delay to wclk | max 400 ps, min 0 | a third of the word for the route to the analog blocks or the SoC; reg_addr to reg_rdata is combinational, so a third is left for the read |
+| rst_n, cmp_out, vs_rdy, vr_rdy | max delay 1250 ps without clock latency, no hold check | asynchronous: rst_n clears the reset synchroniser, the others enter two-flop synchronisers |
+| inputs' driver | BUFx2_ASAP7_75t_L | a kit buffer, as the lane's benches drive the logic's neighbours |
+| output load | 2 fF | mux84's data pin (0.12 fF) and a short route, 1 fF, doubled for layout not drawn |
+
+The output delays count from the clock at the logic's port, while the flops see it after the
+logic's own tree: mux84 takes sclk from clkdiv directly, so the tree's insertion delay is the logic's
+to pay.
+
+What the flow's rows judge (`flow` bench, benches/flow.py, no corner):
+
+| row | figure | read from |
+|---|---|---|
+| flow_violations | route_violations | the detailed router's last "Number of violations" (5_2_route.log) |
+| setup_slack_slow, hold_slack_slow | setup_slack_slow_ns, hold_slack_slow_ns | OpenSTA on 6_final.odb and the flow's OpenRCX parasitics (6_final.spef), the slow library alone, flow/constraints.sdc with its derate, clocks propagated: the worst path of each group and report_worst_slack, which must agree |
+| setup_slack_fast, hold_slack_fast | setup_slack_fast_ns, hold_slack_fast_ns | the same with the fast library alone |
+
+The bench fails when the flow fails or a report, a section or a number is missing or garbled. The
+flow's own `make lvs` fails as installed on this machine, so it is not run: the logic's layout is not
+compared with its netlist by a layout-versus-schematic check.
+
 ## Model
 
 model/ is Python (numpy, scipy, scikit-rf), read top to bottom like the signal path:
