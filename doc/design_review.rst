@@ -4,7 +4,7 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks, F1..F17 from the design failures met since, which a
+S1..S4 from the review of the first blocks, F1..F18 from the design failures met since, which a
 reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
 building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
 in signoff/pending.
@@ -256,7 +256,9 @@ with the kit's BSIM-CMG models) unless a row says model:
      - handled (CI's run: the faults check passed 3 of 3): faults rreg_pullup_copy_ratio (pull-up replica copied from the
        pull-down's 512 units; zout), rreg_comp_unit (200n for 200p; reg_settle reports a rdy that never
        rises in its 12 us, so train_time fails: train_us 25) and logic_swap_dropped (logic_failures 7) in
-       signoff/pam4tx.toml. Open: the flow fault; the flow is not built.
+       signoff/pam4tx.toml. Flow fault flow_output_delay_window_end (the serialiser's output delay
+       written as mux84's window end, 590 ps, for its set-up, 35 ps): setup_slack_slow -0.1447 ns
+       (fault copy by hand, doc/datasheet.md, Logic layout); not yet in a CI run.
    * - C4
      - One trim pass is 512 comparator clocks = 2.56 us at 200 MHz; regulators ready at 9.8 us of a
        10 us time-out plus four passes give 20.04 us, over the 20 us row with no flag.
@@ -488,3 +490,13 @@ with the kit's BSIM-CMG models) unless a row says model:
        would take about 17-22 % off the transient (doc/datasheet.md, the lane bench's cost).
      - cpu_s of the lane bench.
      - open: the lane over its 14 CPU-min budget (R3).
+   * - F18
+     - The logic's stock flow costs 1640 CPU-s (27 min) against 8 min, and its fault as much again, so
+       CI's whole run comes to about 212 CPU-min, over the 200 of R3 and C1. The detailed router's first
+       two iterations take 8.2 and 9.8 CPU-min on 4883 instances (792 and 53 violations, 0 after four).
+     - medium
+     - In part: two and one sites of cell padding cut the router's pin access from 200 to 36 CPU-s a
+       routing step (doc/failures.md, Logic flow); wider padding did not shorten the first iteration.
+     - cpu_s of the flow bench.
+     - open: the flow over its 8 CPU-min budget; all five flow rows met (`signoff sim
+       signoff/pam4tx.toml flow`, doc/datasheet.md, Logic layout).

@@ -569,7 +569,8 @@ klayout in batch. Figures are in doc/datasheet.md (Logic layout).
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | the flow repairs set-up and hold at both library corners |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 10 ps each | the flow repairs past zero, so that timing one corner at a time keeps positive slack |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30 %, 1, 1 um | a square core with room for hold buffers and clock tree |
-| PLACE_DENSITY | 0.40 | spreads the 552 flops' pins for the detailed router |
+| PLACE_DENSITY | 0.55 | with the padding below, about the core utilisation the padded cells reach |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 sites | room between abutting cells for the router's pin access, which unpadded cost 200 CPU-s a routing step (doc/failures.md, Logic flow) |
 | NUM_CORES | 1 | one thread a run (flow/run.sh) |
 
 The library corners are the kit's Liberty views, not the lane's: slow is SS at 0.63 V and 100 C, fast
@@ -691,7 +692,7 @@ signoff/pending.
 | mismatch | tt, 8 fixed seeds | delvtrand on every device with sigma = 30 mV / sqrt(nfin x nf x m) | rlm_mismatch, zout_mismatch, swing_mismatch, mismatch_samples |
 | channel | none (bench model) | .ac of the ladder | channel_loss |
 | logic | none | cocotb and Icarus around model/trim_plant.py on model/blocks_tt.toml: 13 cases; reset test | logic_failures, logic_unknown_outputs |
-| flow | none | the kit's stock OpenROAD flow, one short script | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
+| flow | none | the kit's stock OpenROAD flow (flow/run.sh), then OpenSTA at the slow and the fast library alone (Logic layout, above) | flow_violations, setup and hold slack at slow and fast corners with 5 % derate |
 
 Mismatch is a threshold offset on each device, delvtrand = mc x agauss(0, 30 mV / sqrt(nfin x nf x m), 1)
 (circuits/sacmp.sp), with mc = 1 in mismatch runs and the deck's `.option seed` fixing the draw.
@@ -724,7 +725,7 @@ aimed at a lane row:
 | rreg_pullup_copy_ratio | rreg's pull-up replica source, resistor and cascode copied from the pull-down's lines (512 units for 421), so V_rp is set for a lower pull-up resistance | zout (model bench, a DC row) |
 | rreg_comp_unit | the pull-up loop's compensation written 200n for 200p, so V_rp slews a thousand times slower and rreg's rdy does not rise before the logic's time-out | train_time (model bench, a row the trim cannot remove, C3) |
 | logic_swap_dropped | the sequencer never sets cmp_swap, so the comparator's offset is not cancelled | logic_failures (logic bench) |
-| (flow) | a flow slip caught by a slack or violation row | not built: the flow is not built |
+| flow_output_delay_window_end | the serialiser's output delay written as the end of mux84's window (590 ps) in place of its set-up (35 ps), leaving 35 ps less the uncertainty for the logic's tree, clock-to-q and route | setup_slack_slow (flow bench) |
 
 The logic bench's cases (benches/logic/test_tx_digital.py), each a check list on the plant:
 
@@ -772,9 +773,11 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |
-| flow | <= 8 min | 1 | 8 | not built |
-| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches |
+| flow | <= 8 min | 1 | 8 | 27.3 min (1640 CPU-s, doc/datasheet.md, Logic layout), 23 of it the detailed router (F18) |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches; the flow fault 29.4 min (1764 CPU-s) |
 | whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 155 CPU-min, 36 min on 8 cores (CI's run of commit b8a3658) |
 
 With the budget a 2-core machine finishes well inside CI's 120-minute limit; with the measured benches it
 finishes in about 80 minutes, though the lane stays over its own budget (R3, F17, doc/design_review.rst).
+The flow bench and its fault add about 57 CPU-min to CI's 155, so a whole run comes to about 212 CPU-min,
+over the 200 (F18).

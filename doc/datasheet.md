@@ -130,11 +130,11 @@ the row holds at tt alone. Source: transistors (schematic runs), model, or both 
 | channel_loss | 2.85..3.15 dB | 3.00 | - | - | - | channel model (channel) |
 | logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant (logic) |
 | logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus (logic) |
-| flow_violations | 0 | not built | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_slow | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| setup_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
-| hold_slack_fast | >= 0 ns | not built | - | - | - | stock OpenROAD flow (flow) |
+| flow_violations | 0 | 0 | - | - | - | routed layout, stock OpenROAD flow (flow; run under Logic layout) |
+| setup_slack_slow | >= 0 ns | 0.0564 | - | - | - | OpenSTA on the routed layout's OpenRCX parasitics, SS library (flow; run under Logic layout) |
+| hold_slack_slow | >= 0 ns | 0.0314 | - | - | - | OpenSTA on the routed layout's OpenRCX parasitics, SS library (flow; run under Logic layout) |
+| setup_slack_fast | >= 0 ns | 0.2342 | - | - | - | OpenSTA on the routed layout's OpenRCX parasitics, FF library (flow; run under Logic layout) |
+| hold_slack_fast | >= 0 ns | 0.0122 | - | - | - | OpenSTA on the routed layout's OpenRCX parasitics, FF library (flow; run under Logic layout) |
 
 ## Versions of the figures below
 
@@ -761,3 +761,42 @@ is the plant's table, not transistors. 13 cases, 0 failed checks, 0 unknown outp
 | idle_entry_exit | static pads in idle, trained kept; din's symbols in order on d_m, d_l after exit (latency 32 symbols) |
 | reset_mid_training | reset 1 us after the first comparator clock; trained 6.71 us after the second release |
 | data_mapping | din's Gray words and PRBS7 in order on d_m, d_l (latency 40 symbols) |
+
+## Logic layout (routed layout, stock OpenROAD flow)
+
+Run: `signoff sim signoff/pam4tx.toml flow` in the project's worktree (branch s4-flow, 2026-12-20; run folder
+build/signoff/pam4tx.sim.flow/spec/flow/tt/). tx_digital synthesised by the kit's yosys (read_slang) at
+the slow library, placed, given its clock trees, repaired at both library corners and routed by the
+kit's stock ORFS flow for asap7 (LVT cells), one thread; the timing is OpenSTA on the routed layout with
+the flow's OpenRCX parasitics, one library corner a session, flow/constraints.sdc with its 5 % derate.
+Library corners, not the lane's: slow SS 0.63 V 100 C, fast FF 0.77 V 0 C. Not run: layout against
+netlist (the flow's `make lvs` fails as installed) and the flow's DRC deck.
+
+| figure | value |
+|---|---|
+| route_violations (detailed router, last iteration) | 0 (792, 53, 29, 0 over four iterations) |
+| setup_slack_slow_ns | 0.0564 (reg_addr[0] to reg_rdata[3], the combinational read) |
+| hold_slack_slow_ns | 0.0314 (u_rst.sync_q[0] to sync_q[1], wclk) |
+| setup_slack_fast_ns | 0.2342 |
+| hold_slack_fast_ns | 0.0122 (u_rst.sync_q[0] to sync_q[1], wclk; the same path at slow) |
+| standard-cell area | 566.6 um^2 (35.2 % of the 1607.6 um^2 core; die 1787.9 um^2) |
+| instances | 4883, of them 458 hold buffers; 3484 cells out of synthesis, 552 of them flops |
+| routed wire | 13017 um, 33626 vias |
+| cpu_s (flow and both timing runs) | 1640.1 |
+
+Timing at mux84's pins (the same layout and parasitics, OpenSTA by hand with flow/constraints.sdc):
+
+| figure | slow | fast |
+|---|---|---|
+| d_m, d_l settled after sclk's edge at the logic's pin, latest (ps; the window ends at 590) | 179.7 | 98.3 |
+| d_m, d_l first change after that edge (ps; the window opens at 0) | 142.7 | 80.2 |
+| sclk tree latency to the serialiser's flops, rise (ps) | 56.1..65.8 | |
+
+Time by step (wall seconds of the run's log, one thread; the machine was shared): synthesis 30,
+floorplan 46, placement 88, clock tree and repair 39, global routing 70, detailed routing 1383, fill and
+final report 78; 1734 in all. The detailed router's first two iterations took 8.2 and 9.8 CPU-min.
+
+The flow fault (tests/faults/flow_output_delay_window_end.patch applied to a copy of the worktree,
+`python3 benches/flow.py` there): route_violations 0, setup_slack_slow_ns -0.1447, hold_slack_slow_ns
+0.0330, setup_slack_fast_ns -0.0695, hold_slack_fast_ns 0.0133, cpu_s 1763.9; setup_slack_slow fails.
+

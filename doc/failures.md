@@ -399,6 +399,28 @@ block; figures are from the schematic runs named.
   search's inputs; the logic discarded that sample, but it cost a comparison (seen in the training
   trace). Fix: cmp_clk runs only once a search has set its inputs.
 
+## Logic flow (flow/, benches/flow.py)
+
+- The first flow run missed set-up by 87 ps at the slow library after clock tree repair, on reg_addr to
+  reg_rdata. Cause: that path is combinational, and the first SDC gave the SoC 500 ps of the 1250 ps
+  word before the inputs and 625 ps after the outputs, leaving 115 ps less the uncertainty for the
+  read. Fix: a third of the word on each side (400 ps), a third for the read; the clean run's worst
+  set-up path is still this one, at 56 ps.
+- The flow took far longer than its 8-minute aim. Unpadded (43 % and 30 % core utilisation, placement
+  density 0.55 and 0.40), the router's pin access took 187-200 CPU-s and ran twice (global and detailed
+  routing), and the detailed router's first iteration took 8.7 CPU-min with 770 violations (M1 spacing and
+  shorts, M2 end-of-line keep-out), its second about as long (the runs were stopped in the first and
+  the second iteration). Cause: pin access among abutting cells, 552 DFFASRHQNx1 flops with their tie cells. Fix in
+  part: two sites of padding in global placement and one in detailed placement cut pin access to 33-36 s.
+  Open: the detailed router's first two iterations still take 8.2 and 9.8 CPU-min (792 and 53
+  violations; 0 after four iterations), so the flow bench takes 1640 CPU-s (27 min) against 8, and its
+  fault as much again. A wider padding (four and two sites, 25 % utilisation, fault copy) gave 710
+  violations after 7.9 CPU-min in the first iteration: no better.
+- The flow repairs hold with 458 buffers on 53 endpoints, 9 % of the instances, nearly all at the word
+  inputs. Cause: their input delay is 0 at least, counted from wclk at the port, while the logic's flops
+  see wclk 100-126 ps later (slow) through its tree. Open: a minimum input delay from the SoC's own
+  word-clock tree would need its figure, which the specification does not give.
+
 ## Link model (model/pulse.py, model/eye.py, model/budget.py)
 
 - The eye width, read over phases [0, UI), failed on an ideal one-UI pulse: its eye stays open up to the
