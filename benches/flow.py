@@ -21,6 +21,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -145,6 +146,8 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "orfs"
+    # a fresh flow: make would keep a stale step's results
+    shutil.rmtree(work, ignore_errors=True)
     log = folder / "flow.log"
     with open(log, "w") as out:
         done = subprocess.run(["bash", str(RUN), str(work)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
