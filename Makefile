@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds mismatch check test signoff channel touchstone tables plots clean
+.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds mismatch flow layout-plot check test signoff channel touchstone tables plots clean
 
 help:
 	@echo "make lane     the lane at the typical corner through signoff (CORNER=tt), its figures printed"
@@ -17,6 +17,8 @@ help:
 	@echo "make blocktable  regenerate model/blocks_tt.toml from the model bench's block runs at tt"
 	@echo "make regulators  sreg and rreg started from en at the four corners (reg_settle)"
 	@echo "make swing-gain   the driver's static gain from V_s to the receiver at the four corners (sreg_swing)"
+	@echo "make flow     tx_digital through the kit's stock OpenROAD flow and OpenSTA at the slow and fast libraries"
+	@echo "make layout-plot  doc/plots/layout_flow.png from the flow's routed layout (after make flow)"
 	@echo "make mismatch the mismatch bench: 8 fixed delvtrand seeds at tt (about 10 CPU-min)"
 	@echo "make sacmp-seeds the comparator's offset over seeds 1..8 at tt"
 	@echo "make crossed  each block deck at the crossed corners (outside CI, about 3 CPU-h): doc/crossed_corners.md"
@@ -68,6 +70,12 @@ swing-gain: setup
 	for c in tt ss_hot ss_cold ff_cold; do $(PYTHON) benches/ngrun.py benches/blocks/sreg_swing.sp --corner $$c \
 	  --cells sreg rreg txdrv drvsel drvin predrv drv pad channel TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L BUFx2_ASAP7_75t_L \
 	  INVx1_ASAP7_75t_L --folder build/runs/sreg_swing/$$c || exit 1; done
+
+flow: setup
+	$(PYTHON) benches/flow.py --folder build/runs/flow
+
+layout-plot:
+	$$PYTHON_EXE flow/layout_png.py build/runs/flow/orfs/results/asap7/tx_digital/base/6_final.gds doc/plots/layout_flow.png
 
 mismatch: setup
 	signoff sim signoff/pam4tx.toml mismatch --corner tt
