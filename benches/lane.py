@@ -87,7 +87,8 @@ def bench_corner():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
     parser.add_argument("--plot", help="write a PNG of the eye here")
-    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale (2 in the wire-load study)")
+    parser.add_argument("--wscale", type=float, default=1.0,
+                        help="wire-load scale of every deck of the run, the model bench's included (2 in the wire-load study)")
     parser.add_argument("--max-step", type=float, default=T_MAX_STEP_S, help="the transient's largest step (s)")
     parser.add_argument("--option", action="append", help="a .option of the transients in place of the bench's own")
     return parser.parse_args()
@@ -452,13 +453,14 @@ MODEL_BENCH = ROOT / "benches" / "model.py"
 MODEL_FIGURES = ("trim_up", "trim_dn", "train_us", "eye_model_lower_mv", "eye_model_middle_mv", "eye_model_upper_mv")
 
 
-def model_run(folder, corner, deemph):
-    """The model bench in folder/model at this corner, its lane part only (--lane), its model eyes at the
-    lane's de-emphasis: its figures {name: value}; fails if it fails or lacks a figure the lane uses."""
+def model_run(folder, corner, deemph, wscale=1.0):
+    """The model bench in folder/model at this corner and wire-load scale, its lane part only (--lane), its
+    model eyes at the lane's de-emphasis: its figures {name: value}; fails if it fails or lacks a figure the lane uses."""
     sub = folder / "model"
     sub.mkdir(parents=True, exist_ok=True)
     done = subprocess.run([sys.executable, str(MODEL_BENCH), "--corner", corner, "--folder", str(sub),
-                           "--deemph", str(deemph), "--lane"], cwd=ROOT, capture_output=True, text=True)
+                           "--deemph", str(deemph), "--lane", "--wscale", f"{wscale:g}"], cwd=ROOT,
+                          capture_output=True, text=True)
     (sub / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail(f"model bench: exited {done.returncode}: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
@@ -499,8 +501,10 @@ def main():
     bypass = {n: bypass_farads((folder / "cells.spice").read_text(), sub, n, cscale)
               for sub, n in (("sreg", "vs"), ("rreg", "vrp"), ("rreg", "vrn"))}
 
+    if args.wscale != 1:
+        print(f"wscale = {args.wscale:g}")
     # 0. the model bench: block runs, the model's eyes, the trim codes the logic finds
-    model = model_run(folder, args.corner, DEEMPH)
+    model = model_run(folder, args.corner, DEEMPH, args.wscale)
     TRIM_UP, TRIM_DN = int(model["trim_up"]), int(model["trim_dn"])
     if not (-16 <= TRIM_UP <= 15 and -16 <= TRIM_DN <= 15):
         fail(f"model bench: trim codes {TRIM_UP}, {TRIM_DN} are out of -16..15")

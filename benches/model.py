@@ -18,6 +18,7 @@ Steps at the corner:
  g. the model (model.eye) on the step response and levels, and the training (benches/logic.py --train);
  h. the static levels at code 8 with the trim codes found: rlm.
 
+With --wscale W every deck of the run, the block decks' included, takes wire loads of W times 0.15 fF.
 With --lane (the lane bench's step 0) only what the lane uses: code 8 alone in a, no zout (c) and no
 static levels at the codes found (h).
 
@@ -140,6 +141,13 @@ def channel_has(name):
     return re.search(rf"(?im)^\.subckt\s+{name}\s", (ROOT / WIRING[1]).read_text()) is not None
 
 
+WSCALE = 1.0                       # wire-load scale of every deck of the run (--wscale)
+
+
+def wscale_param():
+    return f".param wscale={WSCALE:g}"
+
+
 def wire(net):
     return f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}"
 
@@ -192,7 +200,7 @@ def regulator_op(folder, code, loads):
     saved = lane.SWING_CODE
     lane.SWING_CODE = code
     try:
-        deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
+        deck = lane.reg_dc_deck(lane.RAILS_V, loads, WSCALE)
     finally:
         lane.SWING_CODE = saved
     try:
@@ -230,7 +238,7 @@ def static_levels(folder, name, rails_by_code, cases):
     {code: [ {padp, padn, rx, i_vs} for each case ]}."""
     if not channel_has("channel_dc"):
         raise BenchError(f"{WIRING[1]} has no channel_dc (the ladder's DC equivalent)")
-    body = [".param wscale=1", ".option klu", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(), *input_sources(),
+    body = [wscale_param(), ".option klu", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(), *input_sources(),
             f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}", txdrv_instance(), *receiver("channel_dc")]
     states = level_states(rails_by_code, cases)
     try:
@@ -257,7 +265,7 @@ ZOUT_PROBES = ["i(v_force)", "i(v_forcen)"]
 def zout(folder, rails_by_code):
     """dV/dI of both pads forced at V_s/2 +- ZOUT_DELTA_V with the driver at symbol 3: pad P pulling up,
     pad N pulling down, each code. Returns {(code, 'pu'|'pd'): ohm}."""
-    body = [".param wscale=1", ".option klu reltol=1e-4", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(),
+    body = [wscale_param(), ".option klu reltol=1e-4", static.ramp("vdd", "vdd", "{vdd}"), *rails_sources(),
             *input_sources(), f".include {ROOT / WIRING[0]}", txdrv_instance(),
             "xpadp padp corep 0 pad", "xpadn padn coren 0 pad", "v_force padp 0 0", "v_forcen padn 0 0",
             *(wire(n) for n in ("corep", "coren"))]
@@ -329,7 +337,7 @@ def step_deck(rails, t_end, v_cm):
     UI later); static codes from kit tie cells."""
     t0, t1 = STEP_PRE_S, STEP_PRE_S + 15e-12
     lines = ["step response: txdrv, pads, channel and receiver", ".include header.spice", ".include cells.spice",
-             ".param wscale=1", f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}",
+             wscale_param(), f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[1]}",
              static.ramp("vdd", "vdd", "{vdd}"), static.ramp("vddb", "vddb", "{vdd}"),
              static.ramp("v_vs", "s_vs", f"{rails['vs']:.6f}"), "r_vs s_vs vs 0.1", "c_vs vs 0 {200p*cscale}",
              static.ramp("v_vrp", "s_vrp", f"{rails['vrp']:.6f}"), "r_vrp s_vrp vrp 20",
@@ -434,7 +442,9 @@ def adapted_deck(name):
     path = ROOT / "benches" / "blocks" / f"{name}.sp"
     if not path.exists():
         raise BenchError(f"no block deck {path.relative_to(ROOT)}")
-    text = path.read_text()
+    text, found = re.subn(r"(?m)^\.param\s+wscale\s*=\s*\S+[ \t]*$", wscale_param(), path.read_text())
+    if found != 1:
+        raise BenchError(f"{name}.sp sets wscale {found} times (once is needed: the run's wire-load scale replaces it)")
     if name == "mux41_edge":
         if "let uiw = vector(4)" not in text or not re.search(r"(?m)^print mux41_edge_ps", text):
             raise BenchError("mux41_edge.sp no longer measures its UI widths as uiw")
@@ -602,7 +612,7 @@ def dac_deck(code):
     """vrefdac at one code on V_s (sreg's output resistance), its code pins from kit buffers fed by bench
     sources through 1 kOhm, its output into sacmp's reference input (comparator in reset), as
     vrefdac_static loads it: an op deck for benches/regop.py's temperature sweep."""
-    lines = [f"vrefdac at code {code}", ".include header.spice", ".include cells.spice", ".param wscale=1",
+    lines = [f"vrefdac at code {code}", ".include header.spice", ".include cells.spice", wscale_param(),
              "vdd vdd 0 {vdd}", f"vvs vsrc 0 {DAC_VS_V:.6f}", "rvs vsrc vs 0.5", "cvs vs 0 {200p*cscale}", wire("vs")]
     for k in range(DAC_BITS):
         level = "{vdd}" if code >> k & 1 else "0"
@@ -677,9 +687,15 @@ def main():
     parser.add_argument("--table", help="also write the block-figures table here, codes 0, 8, 15 (typical corner only)")
     parser.add_argument("--deemph", type=int, default=0, choices=range(4),
                         help="de-emphasis code of the model's eyes (the lane's, when the lane runs this bench)")
+    parser.add_argument("--wscale", type=float, default=1.0,
+                        help="wire-load scale of every deck of the run (2 in the wire-load study)")
     parser.add_argument("--lane", action="store_true",
                         help="the lane's part only: swing code 8 alone, no zout, no rlm at the codes found")
     args = parser.parse_args()
+    global WSCALE
+    if not args.wscale > 0:
+        sys.exit(f"model: --wscale {args.wscale} is not a positive scale")
+    WSCALE = args.wscale
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "model" / args.corner)
     if args.table and args.corner != "tt":
         sys.exit("model: --table writes the typical table: run it at --corner tt")
@@ -694,6 +710,8 @@ def main():
         sys.exit(f"model: {error}")
     run = Steps()
     print(f"# model bench at {args.corner}: transistor block runs, then the model and training", flush=True)
+    if WSCALE != 1:
+        say("wscale", WSCALE, "g")
 
     # a. regulators at codes 0, 8, 15
     rails = run("regulators", regulators_all, folder, codes)
