@@ -76,6 +76,11 @@ LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after the ck0 
 T_MAX_STEP_S = 2e-12               # the transient's largest step: 3 and 4 ps abort at ff_cold
 SPICE_OPTIONS = ["abstol=1e-10"]   # abstol 100 pA (default 1 pA): ~15 Newton iterations a step on ASAP7 otherwise
 PHASES = 64
+STARTS = ("data", "static", "idle")
+STATIC_SYMBOL = 0                  # the held symbol of a static or idle start: the first that training holds
+STEP_FRAME = 10                    # a static or idle start's first PRBS7 frame: 80 symbols held (6.1 ns) first;
+                                   # V_s still moves 2 mV in 8 UI at 3.6 ns of the data start at tt
+DROOP_SETTLED_UI = 8               # a rail's settled value: its mean over the 8 UI before the step
 
 
 def fail(message):
@@ -91,6 +96,9 @@ def bench_corner():
                         help="wire-load scale of every deck of the run, the model bench's included (2 in the wire-load study)")
     parser.add_argument("--max-step", type=float, default=T_MAX_STEP_S, help="the transient's largest step (s)")
     parser.add_argument("--option", action="append", help="a .option of the transients in place of the bench's own")
+    parser.add_argument("--start", choices=STARTS, default="data",
+                        help="data: PRBS7 from the start; static: a held symbol, then PRBS7; idle: electrical idle, "
+                             "then idle released as PRBS7 starts")
     return parser.parse_args()
 
 
@@ -112,10 +120,10 @@ def tie(net, bit):
     return f"xtie_{net} 0 vddb {net} {cell}"
 
 
-def static_codes(ties=False):
+def static_codes(ties=False, idle=0, idle_lines=None):
     """Static code inputs: swing, trims, de-emphasis, idle, enables; with ties, from kit tie cells (the
     regulators' DC deck: its operating point converges from them where resistor-fed inputs stall at
-    iref, doc/failures.md, Lane bench)."""
+    iref, doc/failures.md, Lane bench); idle_lines in place of idle's static input."""
     source = (lambda net, bit: [tie(net, bit)]) if ties else static_input
     lines = []
     for k, b in enumerate(code_bits(SWING_CODE, 4)):
@@ -126,7 +134,7 @@ def static_codes(ties=False):
         lines += source(f"td{k}", b)
     for k, b in enumerate(code_bits(DEEMPH, 2)):
         lines += source(f"de{k}", b)
-    lines += source("idle", 0) + source("en_sreg", 1) + source("en_rreg", 1)
+    lines += (idle_lines or source("idle", idle)) + source("en_sreg", 1) + source("en_rreg", 1)
     return lines
 
 
@@ -183,16 +191,20 @@ def symbol_pwl(values, t0, edge=10e-12):
     return " ".join(points)
 
 
-def driver_tran_deck(rails, wscale, options):
+def driver_tran_deck(rails, wscale, options, symbol=None, idle=0):
     """The driver alone in data mode: PRBS7 symbols through kit buffers (as the 4:1 muxes drive it) on
-    bench rails held at the regulators' values, from ramped supplies; mean currents from V_s, V_rp, V_rn."""
+    bench rails held at the regulators' values, from ramped supplies; mean currents from V_s, V_rp, V_rn.
+    With symbol, that symbol held instead of PRBS7; idle sets the driver's idle input."""
     levels = rx.gray_levels(rx.prbs7(2 * DRIVER_SYMBOLS))
+    if symbol is not None:
+        levels = np.full(DRIVER_SYMBOLS, symbol)
     m = [int(x >> 1) for x in levels]
     l = [int(x & 1) for x in levels]
     bits = {"mm": m, "ml": l, "pm": [0] + m[:-1], "pl": [0] + l[:-1]}
     lines = ["driver in data mode", ".include header.spice", ".include cells.spice",
              f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[2]}", supplies(wscale)[0],
-             static.ramp("vddb", "vddb", "{vdd}"), static.ramp("vdd", "vdd", "{vdd}"), *receiver(wscale), *static_codes()]
+             static.ramp("vddb", "vddb", "{vdd}"), static.ramp("vdd", "vdd", "{vdd}"), *receiver(wscale),
+             *static_codes(idle=idle)]
     lines += [static.ramp(f"vrail_{n}", n, f"{v:.6f}") for n, v in rails.items()]
     for name, values in bits.items():
         for suffix, vals in (("", values), ("b", [1 - v for v in values])):
@@ -264,25 +276,30 @@ def lane_ics(nodes, vdd):
     return ics
 
 
-def driver_loads(folder, rails, wscale, options):
-    """The driver's mean currents from V_s, V_rp and V_rn in data mode, on rails held at rails."""
-    _, figures = run_beside(folder, "drv", driver_tran_deck(rails, wscale, options), "driver in data mode")
+def driver_loads(folder, rails, wscale, options, symbol=None, idle=0):
+    """The driver's mean currents from V_s, V_rp and V_rn in data mode (or holding symbol, or in idle),
+    on rails held at rails."""
+    mode = "data mode" if symbol is None else ("idle" if idle else f"symbol {symbol} held")
+    _, figures = run_beside(folder, "drv", driver_tran_deck(rails, wscale, options, symbol, idle), f"driver in {mode}")
     loads = {}
     for n in REG_RAILS:
         if f"i_{n}" not in figures:
-            fail(f"driver in data mode: no mean current from {n}")
+            fail(f"driver in {mode}: no mean current from {n}")
         loads[n] = -figures[f"i_{n}"]
-    if not 0.2e-3 < loads["vs"] < 10e-3 or not all(1e-6 < loads[n] < 5e-3 for n in ("vrp", "vrn")):
-        fail(f"the driver's data-mode loads {loads} are not a driver's")
+    # static: the predriver rails carry leakage alone
+    low = 1e-6 if symbol is None else 0.0
+    if not 0.2e-3 < loads["vs"] < 10e-3 or not all(low < loads[n] < 5e-3 for n in ("vrp", "vrn")):
+        fail(f"the driver's loads in {mode} {loads} are not a driver's")
     return loads
 
 
-def regulator_op(folder, wscale, options, vdd):
+def regulator_op(folder, wscale, options, vdd, symbol=None, idle=0):
     """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
-    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane)."""
+    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane).
+    With symbol (and idle), the operating point with the driver holding that symbol (in idle)."""
     first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale)
     rails = {n: first[n] for n in REG_RAILS}
-    loads = driver_loads(folder, rails, wscale, options)
+    loads = driver_loads(folder, rails, wscale, options, symbol, idle)
     return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale), vdd)
 
 
@@ -304,6 +321,11 @@ def data_pwl(bits_per_sclk, n_periods, t0, edge=10e-12):
     return pwl
 
 
+def static_frame(symbol):
+    """One sclk period's 16 bits (dm0..dm7, dl0..dl7) holding symbol."""
+    return [symbol >> 1] * 8 + [symbol & 1] * 8
+
+
 def pattern(n_symbols):
     """PRBS7 levels and, per sclk period, the 16 bits (dm0..dm7, dl0..dl7) that carry them."""
     levels = rx.gray_levels(rx.prbs7(2 * n_symbols))
@@ -314,10 +336,18 @@ def pattern(n_symbols):
     return levels, frames
 
 
-def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S):
+def idle_source(t_release, edge=10e-12):
+    """The driver's idle input held at 1, released at t_release: a PWL through 100 Ohm into a kit buffer."""
+    return [f"vsrc_idle src_idle 0 pwl(0 {{vdd}} {t_release*1e12:.3f}p {{vdd}} {(t_release + edge)*1e12:.3f}p 0)",
+            "rsrc_idle src_idle in_idle 100", "xbuf_idle 0 vddb in_idle idle BUFx2_ASAP7_75t_L",
+            "Cw_idle idle 0 {0.15f*cscale*wscale}"]
+
+
+def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S, idle_release=None):
+    idle = idle_source(idle_release) if idle_release is not None else None
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
              ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *group_supplies(),
-             *receiver(wscale), *static_codes()]
+             *receiver(wscale), *static_codes(idle_lines=idle)]
     # quarter-phase clocks: PULSE through 100 Ohm into kit buffers (real edges and source impedance)
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = k * UI
@@ -348,7 +378,7 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               *(f"i(vg_{g})" for g in GROUPS), "v(sclk)",
               *(f"v(xlane.{n}{k})" for n in ("mm", "ml", "om", "ol", "lm", "ll", "p", "q") for k in range(4)),
               *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
-              *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
+              *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8)), *(["v(idle)"] if idle else [])]
     lines += spice_options(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
               f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}",
@@ -406,6 +436,19 @@ def rail_mean(t, v, t_mid, half):
     if np.count_nonzero(inside) < 2:
         raise rx.MeasureError(f"no samples around {t_mid*1e9:.3f} ns")
     return float(np.mean(v[inside]))
+
+
+def rail_droop(t, v, t_step, t1, settled_ui=DROOP_SETTLED_UI):
+    """A rail's largest excursion below its settled value (its mean over settled_ui before t_step) over
+    [t_step, t1], in volts: positive when the rail fell, 0 when it never went below."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise rx.MeasureError("droop: time and a finite rail of the same length are needed")
+    before = (t >= t_step - settled_ui * UI) & (t < t_step)
+    after = (t >= t_step) & (t <= t1)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise rx.MeasureError(f"droop: no samples before or after the step at {t_step*1e9:.3f} ns")
+    return max(0.0, float(np.mean(v[before]) - v[after].min()))
 
 
 def rail_drift(t, v, t0, t1):
@@ -514,7 +557,8 @@ def main():
     cpu = {"model": cpu_seconds()}
 
     # 1. the regulators' data-mode operating point
-    loads, ics = regulator_op(folder, args.wscale, options, vdd)
+    held = None if args.start == "data" else STATIC_SYMBOL
+    loads, ics = regulator_op(folder, args.wscale, options, vdd, held, int(args.start == "idle"))
     print(f"vs_load_ma = {loads['vs']*1e3:.4f}")
     print(f"vrp_load_ua = {loads['vrp']*1e6:.2f}")
     print(f"vrn_load_ua = {loads['vrn']*1e6:.2f}")
@@ -523,11 +567,21 @@ def main():
     cpu["regop"] = cpu_seconds() - cpu["model"]
 
     # 2. the transient
-    t_count0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
+    warmup = WARMUP_SYMBOLS
+    t_step = None
+    if args.start != "data":
+        # the step: frame STEP_FRAME is PRBS7's first, set at the data sources at t_step (idle released
+        # there too); counting starts when it reaches the receiver by the bench's timing (FIRST_DATA_S)
+        t_step = LAUNCH_AFTER_CK0_S - T_CK + STEP_FRAME * T_SCLK
+        warmup = 8 * (STEP_FRAME - 1)
+    t_count0 = FIRST_DATA_S + (CHANNEL_UI + warmup) * UI
     t_count1 = t_count0 + COUNT_SYMBOLS * UI
     t_end = t_count1 + TAIL_UI * UI
     levels, frames = pattern(int((t_end // T_SCLK + 2) * 8))
-    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step)
+    if t_step is not None:
+        frames = [static_frame(STATIC_SYMBOL)] * STEP_FRAME + frames
+    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step,
+                             t_step if args.start == "idle" else None)
     try:
         ngrun.run(deck, folder)
     except ngrun.SpiceError as error:
@@ -611,10 +665,22 @@ def main():
         vs_count = vs[(t >= t_count0) & (t <= t_count1)].mean()
         vs_before = vs[(t >= t_count0 - 4 * UI) & (t <= t_count0)].mean()
         vs_ripple = np.ptp(vs[(t >= t_count0) & (t <= t_count1)])
+        if t_step is not None:
+            droop = {n: rail_droop(t, col[f"v(xlane.{n})"], t_step, t_count1) for n in REG_RAILS}
+            hold_drift = {n: rail_drift(t, col[f"v(xlane.{n})"], t_step - 18 * UI, t_step - 2 * UI) for n in REG_RAILS}
     except rx.MeasureError as error:
         fail(str(error))
 
-    print(f"warmup_symbols = {WARMUP_SYMBOLS}")
+    if t_step is not None:
+        print(f"# start {args.start}: symbol {STATIC_SYMBOL} held{' in idle' if args.start == 'idle' else ''}, "
+              f"PRBS7 from {t_step*1e9:.4f} ns at the data sources")
+        print(f"hold_symbols = {8 * STEP_FRAME}")
+        print(f"skipped_symbols = {shift}")      # PRBS7 symbols sent before the first one counted
+        for n in REG_RAILS:
+            print(f"{n}_hold_drift_mv = {hold_drift[n]*1e3:.3f}")
+        for n in REG_RAILS:
+            print(f"{n}_droop_mv = {droop[n]*1e3:.3f}")
+    print(f"warmup_symbols = {warmup}")
     print(f"vs_error_mv = {(vs_before - vs_count)*1e3:.3f}")
     print(f"vs_mean_mv = {vs_count*1e3:.2f}")
     print(f"vs_ripple_pct = {vs_ripple / vs_count * 100:.2f}")
