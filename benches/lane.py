@@ -176,6 +176,8 @@ DRIVER_SYMBOLS = 32                # the driver's data-mode run: PRBS7 symbols, 
 DRIVER_COUNT = 24
 DRIVER_T0_S = 0.3e-9               # first symbol, after the ramped supplies settle
 DRIVER_MAX_STEP_S = 2e-12          # 4 ps aborts at ff_cold (timestep too small at padp)
+STATIC_LEAK_A = 5e-6               # a held symbol: the predriver rails carry leakage alone, either way (-0.39 uA
+                                   # on V_rp at tt); one flowing back is taken as no load
 
 
 def symbol_pwl(values, t0, edge=10e-12):
@@ -227,7 +229,7 @@ def reg_body(rails, loads, wscale):
     return [*supplies(wscale), *group_supplies(), *static_codes(ties=True),
             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg 0 sreg",
             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
-            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS),
+            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS if loads[n] > 0),
             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
 
 
@@ -286,10 +288,12 @@ def driver_loads(folder, rails, wscale, options, symbol=None, idle=0):
         if f"i_{n}" not in figures:
             fail(f"driver in {mode}: no mean current from {n}")
         loads[n] = -figures[f"i_{n}"]
-    # static: the predriver rails carry leakage alone
-    low = 1e-6 if symbol is None else 0.0
+    low = 1e-6 if symbol is None else -STATIC_LEAK_A
     if not 0.2e-3 < loads["vs"] < 10e-3 or not all(low < loads[n] < 5e-3 for n in ("vrp", "vrn")):
         fail(f"the driver's loads in {mode} {loads} are not a driver's")
+    if symbol is not None:
+        print(f"# driver in {mode}: V_rp {loads['vrp']*1e6:.3f} uA, V_rn {loads['vrn']*1e6:.3f} uA (leakage)")
+        loads.update({n: max(loads[n], 0.0) for n in ("vrp", "vrn")})
     return loads
 
 
