@@ -685,6 +685,27 @@ zero (uic) where an operating point fails at -40 C. benches/crossed.py runs each
 at crossed corners of the specification's ranges (benches/crossings.toml) and holds their figures to
 the budgets; it is a longer sweep outside CI.
 
+Two lane studies run outside CI, each writing a generated page under doc/:
+
+| target | script | runs | page |
+|---|---|---|---|
+| make wireload | benches/wireload.py | the model bench and the lane at wscale 1 and 2, at tt and ff_cold (the smallest eyes), each case one process, two at once; `--wscale` reaches every deck of a run, the model bench's block decks and the lane's own model part included | doc/wireload.md (each row's figure, change and margin to its locked limit; rows a doubled load breaks marked), doc/plots/wireload_margin.png |
+| make idle-to-data | benches/idle_to_data.py | the lane at tt with `--start static` and `--start idle` | doc/idle_to_data.md (errors, bits, eyes, rail droop after the step) |
+
+The lane's starts (`--start`, default data):
+
+| start | regulators' operating point | before the step | at the step (frame 10 at the data sources, 6.1 ns) |
+|---|---|---|---|
+| data | driver carrying PRBS7 | PRBS7 from the start, 32 symbols of warm-up | none |
+| static | driver holding symbol 0 | symbol 0 on every mux84 input for 80 symbols, as training holds it | PRBS7 |
+| idle | driver holding symbol 0 in idle | the same, with idle at 1 from a PWL through a kit buffer | PRBS7; idle falls through the buffer |
+
+After a step the count starts when the first PRBS7 frame reaches the receiver by the bench's timing
+(FIRST_DATA_S and the channel's 4 UI); `skipped_symbols` is the number of PRBS7 symbols sent before the
+first one counted, read from the alignment. A rail's droop is its largest excursion below its mean over
+the 8 UI before the step, from the step to the end of the counted window; `*_hold_drift_mv` is its
+change over the 16 UI before the step, which says how settled the hold was.
+
 ## Budgets
 
 | budget | limit | split |

@@ -114,6 +114,12 @@ block; figures are from the schematic runs named.
   ff_cold_final) with the full model bench, 25.0 at tt with its lane part (run tt_merged), against the
   budget of 14; the transient alone is 20-23 CPU-min at a 2 ps largest step. The predrivers hold 1008 of the run's 2838 devices (doc/datasheet.md,
   the lane bench's cost).
+- The static start's first run (commit 8f383ab, tt) stopped at the regulators' operating point: with
+  symbol 0 held, the driver's mean currents from the bench's rails were V_s 1.432 mA, V_rp -0.390 uA,
+  V_rn -0.143 uA, and the load check wanted every predriver rail above 1 uA. Cause: with nothing
+  switching, the predriver rails carry leakage alone, and it flows back into the rail. Fix: for a held
+  symbol a rail's load may lie within -5 uA..5 mA; one flowing back is taken as no load, and the
+  regulator is solved with no load resistor on that rail (the data start keeps its check and decks).
 
 ## Replica regulator (circuits/rreg.sp)
 
