@@ -24,6 +24,14 @@ Steps:
    cpu_regop_s (step 1) and cpu_lane_s (the transient) its parts;
    `eye_error_pct` is the model's worst eye height against the transistors', in % of the transistors'.
 
+With --start static or idle the step into data is the run's subject: step 1 solves the regulators with
+the driver holding symbol 0 (in idle for idle); the data sources hold it for 80 symbols (idle at 1 from
+a PWL through a kit buffer), then PRBS7 starts (idle falls at the same time); counting starts when the
+first PRBS7 frame reaches the receiver by the bench's timing. It prints, besides the figures above, the
+PRBS7 symbols sent before the first counted one, each rail's drift over the 16 UI before the step and its
+droop after it (largest excursion below its mean over the 8 UI before the step, up to the window's end).
+--wscale scales every wire load of the run, the model bench's decks included.
+
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
 aborted ngspice run, or a result it can't read.
 """

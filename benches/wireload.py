@@ -236,10 +236,11 @@ def markdown(rows_by_corner, cpu, commits, command):
             lines.append(f"| {r['key']} | {r['bench']} | {limit_text(r['lo'], r['hi'])} | {fmt(r['v1'])} | "
                          f"{fmt(r['v2'])} | {delta:+.3g} {unit} | {pct(r['m1'])} | {pct(r['m2'])} | "
                          f"{'**' + r['mark'] + '**' if r['mark'] else ''} |")
-    lines += ["", "## Runs", "", "| case | folder | model cpu_s | lane cpu_s (its model part included) |",
-              "|---|---|---|---|"]
-    for (corner, w), (c_model, c_lane) in cpu.items():
-        lines.append(f"| {corner}, wscale {w} | build/runs/wireload/{case_name(corner, w)} | {c_model:.0f} | {c_lane:.0f} |")
+    lines += ["", "## Runs", "", "| case | commit | folder | model cpu_s | lane cpu_s (its model part included) |",
+              "|---|---|---|---|---|"]
+    for ((corner, w), (c_model, c_lane)), sha in zip(cpu.items(), commits):
+        lines.append(f"| {corner}, wscale {w} | {sha} | build/runs/wireload/{case_name(corner, w)} | {c_model:.0f} | "
+                     f"{c_lane:.0f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -247,15 +248,16 @@ def plot(rows_by_corner, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, len(rows_by_corner), figsize=(3.2 * len(rows_by_corner), 3.4), dpi=80, sharey=True,
+    fig, axes = plt.subplots(1, len(rows_by_corner), figsize=(3.6 * len(rows_by_corner), 3.6), dpi=80, sharey=True,
                              squeeze=False)
     for ax, (corner, rows) in zip(axes[0], rows_by_corner.items()):
         for r in rows:
             if r["m1"] is None or r["m2"] is None:
                 continue
-            ax.plot([1, 2], [r["m1"], r["m2"]], marker="o", ms=3, lw=0.8, color="tab:red" if r["m2"] < 0 else None)
+            ax.plot([1, 2], [r["m1"], r["m2"]], marker="o", ms=3, lw=0.8, color="tab:red" if r["m2"] < 0 else "0.55")
             ax.annotate(r["key"].removesuffix("_ohm").removesuffix("_mv"), (2, r["m2"]), fontsize=5,
                         xytext=(3, 0), textcoords="offset points", va="center")
+        ax.set_yscale("symlog", linthresh=20)
         ax.axhline(0, color="k", lw=0.6)
         ax.set_xticks([1, 2])
         ax.set_xlim(0.8, 2.9)

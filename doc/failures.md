@@ -261,6 +261,17 @@ block; figures are from the schematic runs named.
 - Open: the model's eyes are 5-26 % above the lane's: worst 14.1 % at tt (signoff sim, commit 281380c),
   23.9 % at ss_cold and 25.9 % at ff_cold (the lane at commit 6be7743), over model_agreement's 20 %.
   Cause not analysed (doc/design_review.rst, F15).
+- With every wire load doubled (wscale 2) the middle eye at ff_cold is 28.95 mV against 30 (lower
+  38.11, upper 34.95 mV; 0 errors in 254 bits), from 40.27 / 33.31 / 37.81 mV at wscale 1; the model's
+  eyes fall less (41.69 / 35.00 / 37.21 to 40.15 / 33.82 / 35.13 mV), so its worst error against the
+  transistors grows from 25.63 to 39.34 %. The static rows (swing, zout, rlm) do not move; energy rises
+  3 % (0.0889 to 0.0917 pJ/b), the hand-off margin falls from 0.873 to 0.854 UI. Runs ff_cold_w2
+  (commit 449672b) and ff_cold_w1 (commit eaa5a0e, equal in every figure to CI's run of b8a3658),
+  schematic, doc/wireload.md: a trial of `make wireload` at one corner, tt not run. Cause: open; as far
+  as these runs show, the transistor eyes lose 2.2-4.4 mV where the model, whose step response carries the driver's, pads' and
+  channel's doubled loads and whose UI widths come from mux41's block run, loses 1.2-2.1 mV, so most of
+  the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the driver).
+  Open: the data path's or the predrivers' drive against doubled wire loads.
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
