@@ -30,6 +30,7 @@ FIGURES = [
     ("bit_errors", "bits", "bit errors over the counted window"),
     ("bits_compared", "bits", "bits counted"),
     ("hold_symbols", "symbols", "symbols held before the step"),
+    ("vs_load_ma", "mA", "V_s load of the held driver, at which the regulators were solved"),
     ("skipped_symbols", "symbols", "PRBS7 symbols sent before the first one counted"),
     ("eye_lower_mv", "mV", "lower eye at its centre phase"),
     ("eye_middle_mv", "mV", "middle eye"),

@@ -324,6 +324,49 @@ AOI222 (12 devices) replaced by a specialised two-input gate (4 devices) the run
 about 210 CPU-s of the transient at tt (17 %); by an inverter where the select is fixed (2 devices), 720
 devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed.
 
+### Wire load doubled (trial of `make wireload`)
+
+The model bench and the lane at ff_cold with every wire load at 0.15 fF (wscale 1) and at 0.30 fF
+(wscale 2), each run by hand with the case folders that benches/wireload.py uses and tabled by
+`python3 benches/wireload.py --corners ff_cold --reuse` (doc/wireload.md, doc/plots/wireload_margin.png).
+Schematic. Runs ff_cold_w1 (commit eaa5a0e; every figure equal to CI's run of b8a3658) and ff_cold_w2
+(commit 449672b). tt was not run; the whole study (`make wireload`, four cases) is left for the merged
+design.
+
+| figure | limit | wscale 1 | wscale 2 |
+|---|---|---|---|
+| eyes, lower / middle / upper (mV, transistors) | >= 30 each | 40.27 / 33.31 / 37.81 | 38.11 / 28.95 (unmet) / 34.95 |
+| the model's eyes (mV) | | 41.69 / 35.00 / 37.21 (model bench), 48.29 / 41.85 / 43.65 (lane's pattern) | 40.15 / 33.82 / 35.13, 45.90 / 40.34 / 41.04 |
+| model against transistors (%) | <= 20 | 25.63 | 39.34 |
+| bit errors | 0 | 0 of 254 | 0 of 254 |
+| hand-off margin (UI) | >= 0.25 | 0.873 | 0.854 |
+| eye width (UI, model) | >= 0.2 | 0.280 | 0.272 |
+| energy row (pJ/b) | | 0.0889 | 0.0917 |
+| swing (mVppd), zout (Ohm), rlm | | 220.65, 46.34..51.12, 0.9874 | the same to the last digit |
+| CPU: model bench / lane with its model part (s) | | 180 / 1665 | 180 / 1610 |
+
+### Into data from a held symbol and from idle (trial of `make idle-to-data`)
+
+The lane at tt started with `--start static` and `--start idle` (benches/lane.py), runs static and idle
+at commit 72fa6d2, tabled by `python3 benches/idle_to_data.py --reuse` (doc/idle_to_data.md).
+Schematic. Symbol 0 held for 80 symbols, PRBS7 from 6.09 ns at the data sources (idle released there
+through a kit buffer, 20 ps later at its pin); the count of 127 symbols starts 5 PRBS7 symbols after
+the first reaches the receiver. The data start is CI's run of b8a3658.
+
+| figure | data start | static | idle |
+|---|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 |
+| eyes, lower / middle / upper (mV) | 43.95 / 39.85 / 43.82 | 44.87 / 38.05 / 42.96 | 43.56 / 38.69 / 43.14 |
+| V_s load at the operating point (mA) | 1.601 | 1.433 | 0.412 |
+| droop after the step, V_s / V_rp / V_rn (mV) | | 5.03 / 3.55 / 2.24 | 13.52 / 3.60 / 2.23 |
+| drift over the 16 UI before the step, V_s / V_rp / V_rn (mV) | | -1.42 / -0.05 / -0.04 | -0.70 / -0.05 / -0.04 |
+| V_s mean over the counted window (mV) | 298.60 | 297.27 | 290.34 |
+| hand-off margin (UI); energy row (pJ/b) | 0.820; 0.0865 | 0.820; 0.0878 | 0.820; 0.0877 |
+| CPU: model part / regulators and driver / transient / all (s) | 200 / 153 / 1306 / 1659 | 169 / 76 / 1376 / 1620 | 173 / 92 / 1416 / 1681 |
+
+V_rp and V_rn are lowest at the window's last point after either step (still falling), so their droops
+are lower bounds (doc/failures.md, Lane).
+
 ## Driver
 
 The unit leg of circuits/drv.sp (1/216 of a side, pull-up 9 fins and 7 kOhm on the pad side, pull-down

@@ -218,6 +218,12 @@ block; figures are from the schematic runs named.
   are unchanged, so every group keeps its delay. With the shorter count (below) the lane at tt costs 24.5
   CPU-min (lane run tt_a, 2 ps largest step) against 24-30 before: the selects were ~7 % of the devices.
   Open: the budget of 14 CPU-min is not met (Lane bench, below).
+- Electrical idle holding symbol 0 draws 0.412 mA from V_s at tt, against 1.43 mA with symbol 0 held
+  out of idle and 1.60 mA in data mode (the driver alone on the regulators' rails, runs idle, static and
+  CI's lane at tt of b8a3658): 74 % under the data-mode mean, where the design holds it within 25 %
+  (doc/architecture.md, Driver). Cause: with both pads at the same level no current flows through the
+  receiver's termination, most of the data-mode load. V_s falls 13.5 mV when data start from idle
+  (Lane, below). Open: an idle symbol or a dummy load that keeps V_s's load.
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
@@ -272,6 +278,21 @@ block; figures are from the schematic runs named.
   channel's doubled loads and whose UI widths come from mux41's block run, loses 1.2-2.1 mV, so most of
   the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the driver).
   Open: the data path's or the predrivers' drive against doubled wire loads.
+- Into data from a held symbol and from electrical idle (runs static and idle, commit 72fa6d2, tt,
+  schematic, doc/idle_to_data.md: a trial of `make idle-to-data`): 0 errors in 254 bits after either
+  step, eyes 44.87 / 38.05 / 42.96 and 43.56 / 38.69 / 43.14 mV (39.85 mV middle from the data start).
+  The rails do not recover within the 11.7 ns from the step to the window's end. V_rp and V_rn fall
+  steadily after either step (3.5-3.6 and 2.2 mV, their lowest at the window's last point, so these
+  droops are lower bounds): at 0.30 and 0.19 mV/ns against 0.35 and 0.20 mV/ns for the whole
+  data-mode load (140 and 78 uA) out of the 400 pF bypass, so rreg takes up 15 % of the new load on
+  V_rp and about none on V_rn in that time. From idle V_s falls 13.5 mV (from 303.5 to about 289.5 mV
+  within 40 UI of idle's release, -4.6 %) and stays there (mean 290.3 mV over the counted window, 297.3
+  after the static start): sreg's inner loop's load regulation for a step of 1.0 mA, and its outer loop
+  does not act within the run. From the held symbol V_s moves less than its own start: it was still
+  falling 1.4 mV in the 16 UI before the step (an 80-symbol hold does not settle sreg's outer loop from
+  the lane's start), and most of its 5.0 mV droop is that fall. Open: how far V_rp and V_rn fall
+  before rreg catches them, and when V_s comes back, need a longer run after the step (the rails' slope
+  gives some tens of ns); the swing and level rows after a step are not measured.
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
