@@ -150,3 +150,47 @@ def test_script_fails_without_runs_and_writes_nothing(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no table written"):
         wireload.main(["--reuse", "--write", str(doc), "--plot", str(tmp_path / "p.png")])
     assert not doc.exists()
+
+
+def test_the_lane_passes_its_wscale_to_its_model_part(monkeypatch, tmp_path):
+    import lane
+    called = {}
+
+    class Done:
+        returncode, stderr = 0, ""
+        stdout = "".join(f"{n} = 1\n" for n in lane.MODEL_FIGURES)
+
+    def run(argv, **kw):
+        called["argv"] = argv
+        return Done()
+    monkeypatch.setattr(lane.subprocess, "run", run)
+    lane.model_run(tmp_path, "ff_cold", 1, 2.0)
+    assert called["argv"][called["argv"].index("--wscale") + 1] == "2"
+    lane.model_run(tmp_path, "ff_cold", 1)
+    assert called["argv"][called["argv"].index("--wscale") + 1] == "1"
+
+
+def model_bench():
+    import importlib.util
+    sys.path.insert(0, str(ROOT))
+    spec = importlib.util.spec_from_file_location("model_bench_w", ROOT / "benches" / "model.py")
+    mb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mb)
+    return mb
+
+
+def test_model_bench_block_decks_take_the_runs_wscale(monkeypatch, tmp_path):
+    mb = model_bench()
+    for name in mb.BLOCK_DECKS:
+        assert ".param wscale=1\n" in mb.adapted_deck(name)
+    monkeypatch.setattr(mb, "WSCALE", 2.0)
+    for name in mb.BLOCK_DECKS:
+        text = mb.adapted_deck(name)
+        assert ".param wscale=2\n" in text and ".param wscale=1\n" not in text
+    assert mb.wscale_param() == ".param wscale=2"
+    blocks = tmp_path / "benches" / "blocks"
+    blocks.mkdir(parents=True)
+    (blocks / "sacmp_offset.sp").write_text("sacmp offset\n.include header.spice\n.end\n")
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    with pytest.raises(mb.BenchError, match="sets wscale 0 times"):
+        mb.adapted_deck("sacmp_offset")
