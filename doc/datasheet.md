@@ -326,24 +326,26 @@ devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assum
 
 ### Wire load doubled (trial of `make wireload`)
 
-The model bench and the lane at ff_cold with every wire load at 0.15 fF (wscale 1) and at 0.30 fF
-(wscale 2), each run by hand with the case folders that benches/wireload.py uses and tabled by
-`python3 benches/wireload.py --corners ff_cold --reuse` (doc/wireload.md, doc/plots/wireload_margin.png).
-Schematic. Runs ff_cold_w1 (commit eaa5a0e; every figure equal to CI's run of b8a3658) and ff_cold_w2
-(commit 449672b). tt was not run; the whole study (`make wireload`, four cases) is left for the merged
-design.
+The model bench and the lane with every wire load at 0.15 fF (wscale 1) and at 0.30 fF (wscale 2),
+tabled by `python3 benches/wireload.py --reuse` (doc/wireload.md, doc/plots/wireload_margin.png).
+Schematic. Runs tt_w1 and tt_w2 (commit 224aca6, by `python3 benches/wireload.py --corners tt`, two at
+once), ff_cold_w1 (commit eaa5a0e) and ff_cold_w2 (commit 449672b), both by hand in the script's case
+folders; tt_w1 and ff_cold_w1 equal CI's runs of b8a3658 in every figure. A trial of the tooling: the
+study is to be run again on the merged design.
 
-| figure | limit | wscale 1 | wscale 2 |
-|---|---|---|---|
-| eyes, lower / middle / upper (mV, transistors) | >= 30 each | 40.27 / 33.31 / 37.81 | 38.11 / 28.95 (unmet) / 34.95 |
-| the model's eyes (mV) | | 41.69 / 35.00 / 37.21 (model bench), 48.29 / 41.85 / 43.65 (lane's pattern) | 40.15 / 33.82 / 35.13, 45.90 / 40.34 / 41.04 |
-| model against transistors (%) | <= 20 | 25.63 | 39.34 |
-| bit errors | 0 | 0 of 254 | 0 of 254 |
-| hand-off margin (UI) | >= 0.25 | 0.873 | 0.854 |
-| eye width (UI, model) | >= 0.2 | 0.280 | 0.272 |
-| energy row (pJ/b) | | 0.0889 | 0.0917 |
-| swing (mVppd), zout (Ohm), rlm | | 220.65, 46.34..51.12, 0.9874 | the same to the last digit |
-| CPU: model bench / lane with its model part (s) | | 180 / 1665 | 180 / 1610 |
+| figure | limit | tt, wscale 1 | tt, wscale 2 | ff_cold, wscale 1 | ff_cold, wscale 2 |
+|---|---|---|---|---|---|
+| eyes, lower / middle / upper (mV, transistors) | >= 30 each | 43.95 / 39.85 / 43.82 | 42.75 / 35.59 / 38.84 | 40.27 / 33.31 / 37.81 | 38.11 / 28.95 (unmet) / 34.95 |
+| the model's eyes, lane's pattern (mV) | | 48.95 / 45.42 / 46.06 | 47.78 / 44.84 / 44.29 | 48.29 / 41.85 / 43.65 | 45.90 / 40.34 / 41.04 |
+| model against transistors (%) | <= 20 | 13.97 | 25.97 (unmet) | 25.63 (unmet) | 39.34 (unmet) |
+| bit errors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| hand-off margin (UI) | >= 0.25 | 0.820 | 0.787 | 0.873 | 0.854 |
+| eye width (UI, model) | >= 0.2 | 0.406 | 0.373 | 0.280 | 0.272 |
+| trim codes; training (us, model) | <= 20 us | 0, 0; 4.48 | 1, 0; 5.72 | 0, 0; 4.44 | 0, 0; 4.44 |
+| energy row (pJ/b) | <= 0.6 at tt | 0.0865 | 0.0894 | 0.0889 | 0.0917 |
+| swing (mVppd); rlm | 225..275; >= 0.95 | 239.73; 0.9863 | 239.73; 0.9862 | 220.65 (unmet); 0.9874 | 220.65 (unmet); 0.9874 |
+| zout (Ohm) | 45..55 | 49.90..53.66 | the same | 46.34..51.12 | the same |
+| CPU: model bench / lane with its model part (s) | | 230 / 1719 | 249 / 1669 | 180 / 1665 | 180 / 1610 |
 
 ### Into data from a held symbol and from idle (trial of `make idle-to-data`)
 

@@ -268,16 +268,20 @@ block; figures are from the schematic runs named.
   23.9 % at ss_cold and 25.9 % at ff_cold (the lane at commit 6be7743), over model_agreement's 20 %.
   Cause not analysed (doc/design_review.rst, F15).
 - With every wire load doubled (wscale 2) the middle eye at ff_cold is 28.95 mV against 30 (lower
-  38.11, upper 34.95 mV; 0 errors in 254 bits), from 40.27 / 33.31 / 37.81 mV at wscale 1; the model's
-  eyes fall less (41.69 / 35.00 / 37.21 to 40.15 / 33.82 / 35.13 mV), so its worst error against the
-  transistors grows from 25.63 to 39.34 %. The static rows (swing, zout, rlm) do not move; energy rises
-  3 % (0.0889 to 0.0917 pJ/b), the hand-off margin falls from 0.873 to 0.854 UI. Runs ff_cold_w2
-  (commit 449672b) and ff_cold_w1 (commit eaa5a0e, equal in every figure to CI's run of b8a3658),
-  schematic, doc/wireload.md: a trial of `make wireload` at one corner, tt not run. Cause: open; as far
-  as these runs show, the transistor eyes lose 2.2-4.4 mV where the model, whose step response carries the driver's, pads' and
-  channel's doubled loads and whose UI widths come from mux41's block run, loses 1.2-2.1 mV, so most of
-  the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the driver).
-  Open: the data path's or the predrivers' drive against doubled wire loads.
+  38.11, upper 34.95 mV; 0 errors in 254 bits), from 40.27 / 33.31 / 37.81 mV at wscale 1; at tt the
+  eyes fall from 43.95 / 39.85 / 43.82 to 42.75 / 35.59 / 38.84 mV (0 errors), and the model's worst
+  error against the transistors grows from 13.97 to 25.97 % at tt (limit 20) and from 25.63 to
+  39.34 % at ff_cold, since the model's eyes fall less (lane pattern, tt: 48.95 / 45.42 / 46.06 to
+  47.78 / 44.84 / 44.29 mV). The static rows (swing, zout, rlm) do not move; energy rises 3 %, the
+  hand-off margin falls 2-4 % (0.820 to 0.787 UI at tt); at tt training finds trim_up 1 for 0 and takes
+  5.72 us for 4.48. Runs tt_w1, tt_w2 (commit 224aca6, `python3 benches/wireload.py --corners tt`),
+  ff_cold_w1 (commit eaa5a0e), ff_cold_w2 (commit 449672b); tt_w1 and ff_cold_w1 equal CI's runs of
+  b8a3658 in every figure. Schematic, doc/wireload.md. Cause: open; as far as these runs show, the
+  transistor eyes lose 1.2-5.0 mV where the model, whose step response carries the driver's, pads' and
+  channel's doubled loads and whose UI widths come from mux41's block run, loses 0.6-2.6 mV, so most of
+  the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the
+  driver). Open: the data path's or the predrivers' drive against doubled wire loads, and the model's
+  account of them.
 - Into data from a held symbol and from electrical idle (runs static and idle, commit 72fa6d2, tt,
   schematic, doc/idle_to_data.md: a trial of `make idle-to-data`): 0 errors in 254 bits after either
   step, eyes 44.87 / 38.05 / 42.96 and 43.56 / 38.69 / 43.14 mV (39.85 mV middle from the data start).
