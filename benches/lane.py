@@ -24,6 +24,14 @@ Steps:
    cpu_regop_s (step 1) and cpu_lane_s (the transient) its parts;
    `eye_error_pct` is the model's worst eye height against the transistors', in % of the transistors'.
 
+With --start static or idle the step into data is the run's subject: step 1 solves the regulators with
+the driver holding symbol 0 (in idle for idle); the data sources hold it for 80 symbols (idle at 1 from
+a PWL through a kit buffer), then PRBS7 starts (idle falls at the same time); counting starts when the
+first PRBS7 frame reaches the receiver by the bench's timing. It prints, besides the figures above, the
+PRBS7 symbols sent before the first counted one, each rail's drift over the 16 UI before the step and its
+droop after it (largest excursion below its mean over the 8 UI before the step, up to the window's end).
+--wscale scales every wire load of the run, the model bench's decks included.
+
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
 aborted ngspice run, or a result it can't read.
 """
@@ -76,6 +84,11 @@ LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after the ck0 
 T_MAX_STEP_S = 2e-12               # the transient's largest step: 3 and 4 ps abort at ff_cold
 SPICE_OPTIONS = ["abstol=1e-10"]   # abstol 100 pA (default 1 pA): ~15 Newton iterations a step on ASAP7 otherwise
 PHASES = 64
+STARTS = ("data", "static", "idle")
+STATIC_SYMBOL = 0                  # the held symbol of a static or idle start: the first that training holds
+STEP_FRAME = 10                    # a static or idle start's first PRBS7 frame: 80 symbols held (6.1 ns) first;
+                                   # V_s still moves 2 mV in 8 UI at 3.6 ns of the data start at tt
+DROOP_SETTLED_UI = 8               # a rail's settled value: its mean over the 8 UI before the step
 
 
 def fail(message):
@@ -87,9 +100,13 @@ def bench_corner():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
     parser.add_argument("--plot", help="write a PNG of the eye here")
-    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale (2 in the wire-load study)")
+    parser.add_argument("--wscale", type=float, default=1.0,
+                        help="wire-load scale of every deck of the run, the model bench's included (2 in the wire-load study)")
     parser.add_argument("--max-step", type=float, default=T_MAX_STEP_S, help="the transient's largest step (s)")
     parser.add_argument("--option", action="append", help="a .option of the transients in place of the bench's own")
+    parser.add_argument("--start", choices=STARTS, default="data",
+                        help="data: PRBS7 from the start; static: a held symbol, then PRBS7; idle: electrical idle, "
+                             "then idle released as PRBS7 starts")
     return parser.parse_args()
 
 
@@ -111,10 +128,10 @@ def tie(net, bit):
     return f"xtie_{net} 0 vddb {net} {cell}"
 
 
-def static_codes(ties=False):
+def static_codes(ties=False, idle=0, idle_lines=None):
     """Static code inputs: swing, trims, de-emphasis, idle, enables; with ties, from kit tie cells (the
     regulators' DC deck: its operating point converges from them where resistor-fed inputs stall at
-    iref, doc/failures.md, Lane bench)."""
+    iref, doc/failures.md, Lane bench); idle_lines in place of idle's static input."""
     source = (lambda net, bit: [tie(net, bit)]) if ties else static_input
     lines = []
     for k, b in enumerate(code_bits(SWING_CODE, 4)):
@@ -125,7 +142,7 @@ def static_codes(ties=False):
         lines += source(f"td{k}", b)
     for k, b in enumerate(code_bits(DEEMPH, 2)):
         lines += source(f"de{k}", b)
-    lines += source("idle", 0) + source("en_sreg", 1) + source("en_rreg", 1)
+    lines += (idle_lines or source("idle", idle)) + source("en_sreg", 1) + source("en_rreg", 1)
     return lines
 
 
@@ -167,6 +184,8 @@ DRIVER_SYMBOLS = 32                # the driver's data-mode run: PRBS7 symbols, 
 DRIVER_COUNT = 24
 DRIVER_T0_S = 0.3e-9               # first symbol, after the ramped supplies settle
 DRIVER_MAX_STEP_S = 2e-12          # 4 ps aborts at ff_cold (timestep too small at padp)
+STATIC_LEAK_A = 5e-6               # a held symbol: the predriver rails carry leakage alone, either way (-0.39 uA
+                                   # on V_rp at tt); one flowing back is taken as no load
 
 
 def symbol_pwl(values, t0, edge=10e-12):
@@ -182,16 +201,20 @@ def symbol_pwl(values, t0, edge=10e-12):
     return " ".join(points)
 
 
-def driver_tran_deck(rails, wscale, options):
+def driver_tran_deck(rails, wscale, options, symbol=None, idle=0):
     """The driver alone in data mode: PRBS7 symbols through kit buffers (as the 4:1 muxes drive it) on
-    bench rails held at the regulators' values, from ramped supplies; mean currents from V_s, V_rp, V_rn."""
+    bench rails held at the regulators' values, from ramped supplies; mean currents from V_s, V_rp, V_rn.
+    With symbol, that symbol held instead of PRBS7; idle sets the driver's idle input."""
     levels = rx.gray_levels(rx.prbs7(2 * DRIVER_SYMBOLS))
+    if symbol is not None:
+        levels = np.full(DRIVER_SYMBOLS, symbol)
     m = [int(x >> 1) for x in levels]
     l = [int(x & 1) for x in levels]
     bits = {"mm": m, "ml": l, "pm": [0] + m[:-1], "pl": [0] + l[:-1]}
     lines = ["driver in data mode", ".include header.spice", ".include cells.spice",
              f".include {ROOT / WIRING[0]}", f".include {ROOT / WIRING[2]}", supplies(wscale)[0],
-             static.ramp("vddb", "vddb", "{vdd}"), static.ramp("vdd", "vdd", "{vdd}"), *receiver(wscale), *static_codes()]
+             static.ramp("vddb", "vddb", "{vdd}"), static.ramp("vdd", "vdd", "{vdd}"), *receiver(wscale),
+             *static_codes(idle=idle)]
     lines += [static.ramp(f"vrail_{n}", n, f"{v:.6f}") for n, v in rails.items()]
     for name, values in bits.items():
         for suffix, vals in (("", values), ("b", [1 - v for v in values])):
@@ -214,7 +237,7 @@ def reg_body(rails, loads, wscale):
     return [*supplies(wscale), *group_supplies(), *static_codes(ties=True),
             "xsreg iref rext s0 s1 s2 s3 en_sreg vref vs ib_r vs_rdy vdd_sreg 0 sreg",
             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
-            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS),
+            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS if loads[n] > 0),
             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
 
 
@@ -263,25 +286,32 @@ def lane_ics(nodes, vdd):
     return ics
 
 
-def driver_loads(folder, rails, wscale, options):
-    """The driver's mean currents from V_s, V_rp and V_rn in data mode, on rails held at rails."""
-    _, figures = run_beside(folder, "drv", driver_tran_deck(rails, wscale, options), "driver in data mode")
+def driver_loads(folder, rails, wscale, options, symbol=None, idle=0):
+    """The driver's mean currents from V_s, V_rp and V_rn in data mode (or holding symbol, or in idle),
+    on rails held at rails."""
+    mode = "data mode" if symbol is None else ("idle" if idle else f"symbol {symbol} held")
+    _, figures = run_beside(folder, "drv", driver_tran_deck(rails, wscale, options, symbol, idle), f"driver in {mode}")
     loads = {}
     for n in REG_RAILS:
         if f"i_{n}" not in figures:
-            fail(f"driver in data mode: no mean current from {n}")
+            fail(f"driver in {mode}: no mean current from {n}")
         loads[n] = -figures[f"i_{n}"]
-    if not 0.2e-3 < loads["vs"] < 10e-3 or not all(1e-6 < loads[n] < 5e-3 for n in ("vrp", "vrn")):
-        fail(f"the driver's data-mode loads {loads} are not a driver's")
+    low = 1e-6 if symbol is None else -STATIC_LEAK_A
+    if not 0.2e-3 < loads["vs"] < 10e-3 or not all(low < loads[n] < 5e-3 for n in ("vrp", "vrn")):
+        fail(f"the driver's loads in {mode} {loads} are not a driver's")
+    if symbol is not None:
+        print(f"# driver in {mode}: V_rp {loads['vrp']*1e6:.3f} uA, V_rn {loads['vrn']*1e6:.3f} uA (leakage)")
+        loads.update({n: max(loads[n], 0.0) for n in ("vrp", "vrn")})
     return loads
 
 
-def regulator_op(folder, wscale, options, vdd):
+def regulator_op(folder, wscale, options, vdd, symbol=None, idle=0):
     """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
-    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane)."""
+    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane).
+    With symbol (and idle), the operating point with the driver holding that symbol (in idle)."""
     first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale)
     rails = {n: first[n] for n in REG_RAILS}
-    loads = driver_loads(folder, rails, wscale, options)
+    loads = driver_loads(folder, rails, wscale, options, symbol, idle)
     return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale), vdd)
 
 
@@ -303,6 +333,11 @@ def data_pwl(bits_per_sclk, n_periods, t0, edge=10e-12):
     return pwl
 
 
+def static_frame(symbol):
+    """One sclk period's 16 bits (dm0..dm7, dl0..dl7) holding symbol."""
+    return [symbol >> 1] * 8 + [symbol & 1] * 8
+
+
 def pattern(n_symbols):
     """PRBS7 levels and, per sclk period, the 16 bits (dm0..dm7, dl0..dl7) that carry them."""
     levels = rx.gray_levels(rx.prbs7(2 * n_symbols))
@@ -313,10 +348,18 @@ def pattern(n_symbols):
     return levels, frames
 
 
-def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S):
+def idle_source(t_release, edge=10e-12):
+    """The driver's idle input held at 1, released at t_release: a PWL through 100 Ohm into a kit buffer."""
+    return [f"vsrc_idle src_idle 0 pwl(0 {{vdd}} {t_release*1e12:.3f}p {{vdd}} {(t_release + edge)*1e12:.3f}p 0)",
+            "rsrc_idle src_idle in_idle 100", "xbuf_idle 0 vddb in_idle idle BUFx2_ASAP7_75t_L",
+            "Cw_idle idle 0 {0.15f*cscale*wscale}"]
+
+
+def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S, idle_release=None):
+    idle = idle_source(idle_release) if idle_release is not None else None
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
              ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *group_supplies(),
-             *receiver(wscale), *static_codes()]
+             *receiver(wscale), *static_codes(idle_lines=idle)]
     # quarter-phase clocks: PULSE through 100 Ohm into kit buffers (real edges and source impedance)
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = k * UI
@@ -347,7 +390,7 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               *(f"i(vg_{g})" for g in GROUPS), "v(sclk)",
               *(f"v(xlane.{n}{k})" for n in ("mm", "ml", "om", "ol", "lm", "ll", "p", "q") for k in range(4)),
               *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
-              *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8))]
+              *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8)), *(["v(idle)"] if idle else [])]
     lines += spice_options(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
               f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}",
@@ -407,6 +450,19 @@ def rail_mean(t, v, t_mid, half):
     return float(np.mean(v[inside]))
 
 
+def rail_droop(t, v, t_step, t1, settled_ui=DROOP_SETTLED_UI):
+    """A rail's largest excursion below its settled value (its mean over settled_ui before t_step) over
+    [t_step, t1], in volts: positive when the rail fell, 0 when it never went below."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise rx.MeasureError("droop: time and a finite rail of the same length are needed")
+    before = (t >= t_step - settled_ui * UI) & (t < t_step)
+    after = (t >= t_step) & (t <= t1)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise rx.MeasureError(f"droop: no samples before or after the step at {t_step*1e9:.3f} ns")
+    return max(0.0, float(np.mean(v[before]) - v[after].min()))
+
+
 def rail_drift(t, v, t0, t1):
     """A rail's change over [t0, t1]: its means over 4 UI around each end (ripple averaged out)."""
     return rail_mean(t, v, t1, 2 * UI) - rail_mean(t, v, t0, 2 * UI)
@@ -452,13 +508,14 @@ MODEL_BENCH = ROOT / "benches" / "model.py"
 MODEL_FIGURES = ("trim_up", "trim_dn", "train_us", "eye_model_lower_mv", "eye_model_middle_mv", "eye_model_upper_mv")
 
 
-def model_run(folder, corner, deemph):
-    """The model bench in folder/model at this corner, its lane part only (--lane), its model eyes at the
-    lane's de-emphasis: its figures {name: value}; fails if it fails or lacks a figure the lane uses."""
+def model_run(folder, corner, deemph, wscale=1.0):
+    """The model bench in folder/model at this corner and wire-load scale, its lane part only (--lane), its
+    model eyes at the lane's de-emphasis: its figures {name: value}; fails if it fails or lacks a figure the lane uses."""
     sub = folder / "model"
     sub.mkdir(parents=True, exist_ok=True)
     done = subprocess.run([sys.executable, str(MODEL_BENCH), "--corner", corner, "--folder", str(sub),
-                           "--deemph", str(deemph), "--lane"], cwd=ROOT, capture_output=True, text=True)
+                           "--deemph", str(deemph), "--lane", "--wscale", f"{wscale:g}"], cwd=ROOT,
+                          capture_output=True, text=True)
     (sub / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail(f"model bench: exited {done.returncode}: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
@@ -480,9 +537,9 @@ def eye_error_pct(model_v, lane_v):
     return float(np.max(np.abs(model_v - lane_v) / lane_v) * 100)
 
 
-def counted_window():
-    """(start, end) of the counted symbols at the receiver (s)."""
-    t0 = FIRST_DATA_S + (CHANNEL_UI + WARMUP_SYMBOLS) * UI
+def counted_window(warmup=WARMUP_SYMBOLS):
+    """(start, end) of the counted symbols at the receiver (s), after warmup symbols."""
+    t0 = FIRST_DATA_S + (CHANNEL_UI + warmup) * UI
     return t0, t0 + COUNT_SYMBOLS * UI
 
 
@@ -505,8 +562,10 @@ def main():
     bypass = {n: bypass_farads((folder / "cells.spice").read_text(), sub, n, cscale)
               for sub, n in (("sreg", "vs"), ("rreg", "vrp"), ("rreg", "vrn"))}
 
+    if args.wscale != 1:
+        print(f"wscale = {args.wscale:g}")
     # 0. the model bench: block runs, the model's eyes, the trim codes the logic finds
-    model = model_run(folder, args.corner, DEEMPH)
+    model = model_run(folder, args.corner, DEEMPH, args.wscale)
     TRIM_UP, TRIM_DN = int(model["trim_up"]), int(model["trim_dn"])
     if not (-16 <= TRIM_UP <= 15 and -16 <= TRIM_DN <= 15):
         fail(f"model bench: trim codes {TRIM_UP}, {TRIM_DN} are out of -16..15")
@@ -516,7 +575,8 @@ def main():
     cpu = {"model": cpu_seconds()}
 
     # 1. the regulators' data-mode operating point
-    loads, ics = regulator_op(folder, args.wscale, options, vdd)
+    held = None if args.start == "data" else STATIC_SYMBOL
+    loads, ics = regulator_op(folder, args.wscale, options, vdd, held, int(args.start == "idle"))
     print(f"vs_load_ma = {loads['vs']*1e3:.4f}")
     print(f"vrp_load_ua = {loads['vrp']*1e6:.2f}")
     print(f"vrn_load_ua = {loads['vrn']*1e6:.2f}")
@@ -525,10 +585,20 @@ def main():
     cpu["regop"] = cpu_seconds() - cpu["model"]
 
     # 2. the transient
-    t_count0, t_count1 = counted_window()
+    warmup = WARMUP_SYMBOLS
+    t_step = None
+    if args.start != "data":
+        # the step: frame STEP_FRAME is PRBS7's first, set at the data sources at t_step (idle released
+        # there too); counting starts when it reaches the receiver by the bench's timing (FIRST_DATA_S)
+        t_step = LAUNCH_AFTER_CK0_S - T_CK + STEP_FRAME * T_SCLK
+        warmup = 8 * (STEP_FRAME - 1)
+    t_count0, t_count1 = counted_window(warmup)
     t_end = t_count1 + TAIL_UI * UI
     levels, frames = pattern(int((t_end // T_SCLK + 2) * 8))
-    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step)
+    if t_step is not None:
+        frames = [static_frame(STATIC_SYMBOL)] * STEP_FRAME + frames
+    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step,
+                             t_step if args.start == "idle" else None)
     try:
         ngrun.run(deck, folder)
     except ngrun.SpiceError as error:
@@ -600,10 +670,22 @@ def main():
         vs_count = vs[(t >= t_count0) & (t <= t_count1)].mean()
         vs_before = vs[(t >= t_count0 - 4 * UI) & (t <= t_count0)].mean()
         vs_ripple = np.ptp(vs[(t >= t_count0) & (t <= t_count1)])
+        if t_step is not None:
+            droop = {n: rail_droop(t, col[f"v(xlane.{n})"], t_step, t_count1) for n in REG_RAILS}
+            hold_drift = {n: rail_drift(t, col[f"v(xlane.{n})"], t_step - 18 * UI, t_step - 2 * UI) for n in REG_RAILS}
     except rx.MeasureError as error:
         fail(str(error))
 
-    print(f"warmup_symbols = {WARMUP_SYMBOLS}")
+    if t_step is not None:
+        print(f"# start {args.start}: symbol {STATIC_SYMBOL} held{' in idle' if args.start == 'idle' else ''}, "
+              f"PRBS7 from {t_step*1e9:.4f} ns at the data sources")
+        print(f"hold_symbols = {8 * STEP_FRAME}")
+        print(f"skipped_symbols = {shift}")      # PRBS7 symbols sent before the first one counted
+        for n in REG_RAILS:
+            print(f"{n}_hold_drift_mv = {hold_drift[n]*1e3:.3f}")
+        for n in REG_RAILS:
+            print(f"{n}_droop_mv = {droop[n]*1e3:.3f}")
+    print(f"warmup_symbols = {warmup}")
     print(f"vs_error_mv = {(vs_before - vs_count)*1e3:.3f}")
     print(f"vs_mean_mv = {vs_count*1e3:.2f}")
     print(f"vs_ripple_pct = {vs_ripple / vs_count * 100:.2f}")

@@ -411,6 +411,51 @@ AOI222 (12 devices) replaced by a specialised two-input gate (4 devices) the run
 about 210 CPU-s of the transient at tt (17 %); by an inverter where the select is fixed (2 devices), 720
 devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed.
 
+### Wire load doubled (trial of `make wireload`)
+
+The model bench and the lane with every wire load at 0.15 fF (wscale 1) and at 0.30 fF (wscale 2),
+tabled by `python3 benches/wireload.py --reuse` (doc/wireload.md, doc/plots/wireload_margin.png).
+Schematic. Runs tt_w1 and tt_w2 (commit 224aca6, by `python3 benches/wireload.py --corners tt`, two at
+once), ff_cold_w1 (commit eaa5a0e) and ff_cold_w2 (commit 449672b), both by hand in the script's case
+folders; tt_w1 and ff_cold_w1 equal CI's runs of b8a3658 in every figure. A trial of the tooling: the
+study is to be run again on the merged design.
+
+| figure | limit | tt, wscale 1 | tt, wscale 2 | ff_cold, wscale 1 | ff_cold, wscale 2 |
+|---|---|---|---|---|---|
+| eyes, lower / middle / upper (mV, transistors) | >= 30 each | 43.95 / 39.85 / 43.82 | 42.75 / 35.59 / 38.84 | 40.27 / 33.31 / 37.81 | 38.11 / 28.95 (unmet) / 34.95 |
+| the model's eyes, lane's pattern (mV) | | 48.95 / 45.42 / 46.06 | 47.78 / 44.84 / 44.29 | 48.29 / 41.85 / 43.65 | 45.90 / 40.34 / 41.04 |
+| model against transistors (%) | <= 20 | 13.97 | 25.97 (unmet) | 25.63 (unmet) | 39.34 (unmet) |
+| bit errors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| hand-off margin (UI) | >= 0.25 | 0.820 | 0.787 | 0.873 | 0.854 |
+| eye width (UI, model) | >= 0.2 | 0.406 | 0.373 | 0.280 | 0.272 |
+| trim codes; training (us, model) | <= 20 us | 0, 0; 4.48 | 1, 0; 5.72 | 0, 0; 4.44 | 0, 0; 4.44 |
+| energy row (pJ/b) | <= 0.6 at tt | 0.0865 | 0.0894 | 0.0889 | 0.0917 |
+| swing (mVppd); rlm | 225..275; >= 0.95 | 239.73; 0.9863 | 239.73; 0.9862 | 220.65 (unmet); 0.9874 | 220.65 (unmet); 0.9874 |
+| zout (Ohm) | 45..55 | 49.90..53.66 | the same | 46.34..51.12 | the same |
+| CPU: model bench / lane with its model part (s) | | 230 / 1719 | 249 / 1669 | 180 / 1665 | 180 / 1610 |
+
+### Into data from a held symbol and from idle (trial of `make idle-to-data`)
+
+The lane at tt started with `--start static` and `--start idle` (benches/lane.py), runs static and idle
+at commit 72fa6d2, tabled by `python3 benches/idle_to_data.py --reuse` (doc/idle_to_data.md).
+Schematic. Symbol 0 held for 80 symbols, PRBS7 from 6.09 ns at the data sources (idle released there
+through a kit buffer, 20 ps later at its pin); the count of 127 symbols starts 5 PRBS7 symbols after
+the first reaches the receiver. The data start is CI's run of b8a3658.
+
+| figure | data start | static | idle |
+|---|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 |
+| eyes, lower / middle / upper (mV) | 43.95 / 39.85 / 43.82 | 44.87 / 38.05 / 42.96 | 43.56 / 38.69 / 43.14 |
+| V_s load at the operating point (mA) | 1.601 | 1.433 | 0.412 |
+| droop after the step, V_s / V_rp / V_rn (mV) | | 5.03 / 3.55 / 2.24 | 13.52 / 3.60 / 2.23 |
+| drift over the 16 UI before the step, V_s / V_rp / V_rn (mV) | | -1.42 / -0.05 / -0.04 | -0.70 / -0.05 / -0.04 |
+| V_s mean over the counted window (mV) | 298.60 | 297.27 | 290.34 |
+| hand-off margin (UI); energy row (pJ/b) | 0.820; 0.0865 | 0.820; 0.0878 | 0.820; 0.0877 |
+| CPU: model part / regulators and driver / transient / all (s) | 200 / 153 / 1306 / 1659 | 169 / 76 / 1376 / 1620 | 173 / 92 / 1416 / 1681 |
+
+V_rp and V_rn are lowest at the window's last point after either step (still falling), so their droops
+are lower bounds (doc/failures.md, Lane).
+
 ## Driver
 
 The unit leg of circuits/drv.sp (1/216 of a side, pull-up 9 fins and 7 kOhm on the pad side, pull-down

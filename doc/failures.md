@@ -114,6 +114,12 @@ block; figures are from the schematic runs named.
   ff_cold_final) with the full model bench, 25.0 at tt with its lane part (run tt_merged), against the
   budget of 14; the transient alone is 20-23 CPU-min at a 2 ps largest step. The predrivers hold 1008 of the run's 2838 devices (doc/datasheet.md,
   the lane bench's cost).
+- The static start's first run (commit 8f383ab, tt) stopped at the regulators' operating point: with
+  symbol 0 held, the driver's mean currents from the bench's rails were V_s 1.432 mA, V_rp -0.390 uA,
+  V_rn -0.143 uA, and the load check wanted every predriver rail above 1 uA. Cause: with nothing
+  switching, the predriver rails carry leakage alone, and it flows back into the rail. Fix: for a held
+  symbol a rail's load may lie within -5 uA..5 mA; one flowing back is taken as no load, and the
+  regulator is solved with no load resistor on that rail (the data start keeps its check and decks).
 
 ## Replica regulator (circuits/rreg.sp)
 
@@ -212,6 +218,12 @@ block; figures are from the schematic runs named.
   are unchanged, so every group keeps its delay. With the shorter count (below) the lane at tt costs 24.5
   CPU-min (lane run tt_a, 2 ps largest step) against 24-30 before: the selects were ~7 % of the devices.
   Open: the budget of 14 CPU-min is not met (Lane bench, below).
+- Electrical idle holding symbol 0 draws 0.412 mA from V_s at tt, against 1.43 mA with symbol 0 held
+  out of idle and 1.60 mA in data mode (the driver alone on the regulators' rails, runs idle, static and
+  CI's lane at tt of b8a3658): 74 % under the data-mode mean, where the design holds it within 25 %
+  (doc/architecture.md, Driver). Cause: with both pads at the same level no current flows through the
+  receiver's termination, most of the data-mode load. V_s falls 13.5 mV when data start from idle
+  (Lane, below). Open: an idle symbol or a dummy load that keeps V_s's load.
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
@@ -255,6 +267,36 @@ block; figures are from the schematic runs named.
 - Open: the model's eyes are 5-26 % above the lane's: worst 14.1 % at tt (signoff sim, commit 281380c),
   23.9 % at ss_cold and 25.9 % at ff_cold (the lane at commit 6be7743), over model_agreement's 20 %.
   Cause not analysed (doc/design_review.rst, F15).
+- With every wire load doubled (wscale 2) the middle eye at ff_cold is 28.95 mV against 30 (lower
+  38.11, upper 34.95 mV; 0 errors in 254 bits), from 40.27 / 33.31 / 37.81 mV at wscale 1; at tt the
+  eyes fall from 43.95 / 39.85 / 43.82 to 42.75 / 35.59 / 38.84 mV (0 errors), and the model's worst
+  error against the transistors grows from 13.97 to 25.97 % at tt (limit 20) and from 25.63 to
+  39.34 % at ff_cold, since the model's eyes fall less (lane pattern, tt: 48.95 / 45.42 / 46.06 to
+  47.78 / 44.84 / 44.29 mV). The static rows (swing, zout, rlm) do not move; energy rises 3 %, the
+  hand-off margin falls 2-4 % (0.820 to 0.787 UI at tt); at tt training finds trim_up 1 for 0 and takes
+  5.72 us for 4.48. Runs tt_w1, tt_w2 (commit 224aca6, `python3 benches/wireload.py --corners tt`),
+  ff_cold_w1 (commit eaa5a0e), ff_cold_w2 (commit 449672b); tt_w1 and ff_cold_w1 equal CI's runs of
+  b8a3658 in every figure. Schematic, doc/wireload.md. Cause: open; as far as these runs show, the
+  transistor eyes lose 1.2-5.0 mV where the model, whose step response carries the driver's, pads' and
+  channel's doubled loads and whose UI widths come from mux41's block run, loses 0.6-2.6 mV, so most of
+  the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the
+  driver). Open: the data path's or the predrivers' drive against doubled wire loads, and the model's
+  account of them.
+- Into data from a held symbol and from electrical idle (runs static and idle, commit 72fa6d2, tt,
+  schematic, doc/idle_to_data.md: a trial of `make idle-to-data`): 0 errors in 254 bits after either
+  step, eyes 44.87 / 38.05 / 42.96 and 43.56 / 38.69 / 43.14 mV (39.85 mV middle from the data start).
+  The rails do not recover within the 11.7 ns from the step to the window's end. V_rp and V_rn fall
+  steadily after either step (3.5-3.6 and 2.2 mV, their lowest at the window's last point, so these
+  droops are lower bounds): at 0.30 and 0.19 mV/ns against 0.35 and 0.20 mV/ns for the whole
+  data-mode load (140 and 78 uA) out of the 400 pF bypass, so rreg takes up 15 % of the new load on
+  V_rp and about none on V_rn in that time. From idle V_s falls 13.5 mV (from 303.5 to about 289.5 mV
+  within 40 UI of idle's release, -4.6 %) and stays there (mean 290.3 mV over the counted window, 297.3
+  after the static start): sreg's inner loop's load regulation for a step of 1.0 mA, and its outer loop
+  does not act within the run. From the held symbol V_s moves less than its own start: it was still
+  falling 1.4 mV in the 16 UI before the step (an 80-symbol hold does not settle sreg's outer loop from
+  the lane's start), and most of its 5.0 mV droop is that fall. Open: how far V_rp and V_rn fall
+  before rreg catches them, and when V_s comes back, need a longer run after the step (the rails' slope
+  gives some tens of ns); the swing and level rows after a step are not measured.
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
