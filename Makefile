@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds mismatch flow layout-plot check test signoff channel touchstone tables plots clean
+.PHONY: help setup lane model logic logic-gate rtl-lint synth blocktable crossed regulators swing-gain sacmp-seeds mismatch flow layout-plot wireload idle-to-data check test signoff channel touchstone tables plots clean
 
 help:
 	@echo "make lane     the lane at the typical corner through signoff (CORNER=tt), its figures printed"
@@ -19,6 +19,8 @@ help:
 	@echo "make swing-gain   the driver's static gain from V_s to the receiver at the four corners (sreg_swing)"
 	@echo "make flow     tx_digital through the kit's stock OpenROAD flow and OpenSTA at the slow and fast libraries"
 	@echo "make layout-plot  doc/plots/layout_flow.png from the flow's routed layout (after make flow)"
+	@echo "make wireload the model bench and the lane at wscale 1 and 2, tt and ff_cold (about 2 CPU-h): doc/wireload.md"
+	@echo "make idle-to-data  the lane at tt from held symbols and from idle into PRBS7 (about 1 CPU-h): doc/idle_to_data.md"
 	@echo "make mismatch the mismatch bench: 8 fixed delvtrand seeds at tt (about 10 CPU-min)"
 	@echo "make sacmp-seeds the comparator's offset over seeds 1..8 at tt"
 	@echo "make crossed  each block deck at the crossed corners (outside CI, about 3 CPU-h): doc/crossed_corners.md"
@@ -76,6 +78,12 @@ flow: setup
 
 layout-plot:
 	$$PYTHON_EXE flow/layout_png.py build/runs/flow/orfs/results/asap7/tx_digital/base/6_final.gds doc/plots/layout_flow.png
+
+wireload: setup
+	$(PYTHON) benches/wireload.py
+
+idle-to-data: setup
+	$(PYTHON) benches/idle_to_data.py
 
 mismatch: setup
 	signoff sim signoff/pam4tx.toml mismatch --corner tt
