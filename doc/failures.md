@@ -363,6 +363,26 @@ block; figures are from the schematic runs named.
   ff_cold, and -1.06..-4.37 % at code 0 (run D). At ss_hot most of it is V_s's own error above (ib_r
   against its V_ref-based value: +0.5 / -0.7 / -1.1 % at codes 0 / 8 / 15); the rest is the DAC's units
   at the ib_r pin (0.31..0.45 V) against P_ext at V_ref. Not attempted.
+- Attempt on the three items above, not kept (branch s4-sreg, commits 3866696..188f899, schematic): A as
+  a two-stage amplifier (five-transistor first stage, pair 1024 fins at 4.3 nA/fin, into a common-source
+  NMOS whose drain a cascode holds at the load diode's voltage; Miller capacitor with a nulling
+  resistor; an anti-windup NMOS on the first stage's output; 1 pF from A's output to ground) and NMOS
+  unit degeneration 0.2 -> 0.15 V. sreg_dc (run D on that branch): V_s at codes 0 / 8 / 15 within
+  +0.95 / +1.41 / +1.26 % at ss_hot (was +5.12 / -0.15 / -2.97 %), rdy high at every corner and code;
+  V_ref +0.05 / +1.95 / -1.47 / -0.18 % at tt, ss_hot, ss_cold, ff_cold (ss_cold was -2.6 %); ib_r
+  against V_s / R_ext at code 8 within 1 % at every corner (+1.81 % at ss_hot code 0); start-up overshoot
+  9.2 / 1.5 / 10.4 / 11.4 % (was 6.7 / 1.4 / 8.0 / 9.2 %); sreg's own current 158.9 against 156.7 uA at
+  tt. Not kept: the lane at tt (`signoff sim` lane on commit 188f899) met its rows (0 errors in 254 bits,
+  eyes 44.39 / 41.09 / 43.17 mV, energy 0.0875 pJ/b) but did not hold V_s at its operating point: 296.0
+  mV at the start, 307.3 mV at 2 ns, then falling about 2 mV/ns to 285.7 mV (ripple 5.07 % against
+  1.67 %). The lane starts from saved node voltages, and the amplifier's nodes with no grounded
+  capacitor are solved afresh at the first step; A then slews its output into 1 pF at its own current.
+  Open: the Miller and output capacitors resized together, or the lane's start holding the
+  regulators' inner nodes, then a lane run at each corner. V_s at ss_hot code 0 (+5.1 %), V_ref at
+  ss_cold (-2.6 %) and ib_r at ff_cold code 8 (-1.07 %) stay open in the committed sreg; sreg's current was
+  not cut (three cuts tried on that branch's sreg_dc: comparator tails 3 -> 2 units with the follower bias
+  halved left rdy at 0.43 V at ss_hot code 0; the follower bias halved alone raised the start-up
+  overshoot to 10.8 % at ff_cold; A's tail 24 -> 16 units lost the operating point at tt).
 - The nominal V_s assumed a channel DC gain of 0.97 (the channel's own .ac run gives 0.9565) and a 50 Ohm
   Thevenin source, which does not hold: with V_s = 250 mV / 0.9565 = 261.1 mV (m_ext 161) a static run of
   the committed driver, pads, channel and receiver at rreg's rails gave 223.9 mVppd at the receiver at tt
