@@ -20,9 +20,10 @@ set_timing_derate -late 1.05
 
 # word-clock inputs
 set word_in [get_ports {din[*] reg_we reg_addr[*] reg_wdata[*]}]
-# a third of the word for the soc's clock-to-q and route, none at least
+# a third of the word for the soc's clock-to-q and route
 set_input_delay -clock wclk -max 400 $word_in
-set_input_delay -clock wclk -min 0 $word_in
+# the soc launches them from wclk flops: the kit's fastest clock-to-q, DFFHQNx1 SLVT FF 22.3 ps
+set_input_delay -clock wclk -min 22 $word_in
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $word_in
 
 # asynchronous inputs
