@@ -492,12 +492,16 @@ with the kit's BSIM-CMG models) unless a row says model:
      - cpu_s of the lane bench.
      - open: the lane over its 14 CPU-min budget (R3).
    * - F18
-     - The logic's stock flow costs 1640 CPU-s (27 min) against 8 min, and its fault as much again, so
-       CI's whole run comes to about 212 CPU-min, over the 200 of R3 and C1. The detailed router's first
-       two iterations take 8.2 and 9.8 CPU-min on 4883 instances (792 and 53 violations, 0 after four).
+     - The logic's stock flow costs 1640-1814 CPU-s (27-30 min) against 8 min, and its fault as much
+       again, so CI's whole run comes to about 212-218 CPU-min, over the 200 of R3 and C1. The
+       detailed router's first two iterations take 8.2 and 9.8 CPU-min on 4883 instances (792 and 53
+       violations, 0 after four), 9.7 and 9.6 on 4788.
      - medium
      - In part: two and one sites of cell padding cut the router's pin access from 200 to 36 CPU-s a
        routing step (doc/failures.md, Logic flow); wider padding did not shorten the first iteration.
+       The word inputs' minimum input delay, now the SoC's flops' clock-to-q (22 ps), takes 95 of the
+       458 hold buffers off; area synthesis, a smaller core, fewer routing layers, adders as gates and
+       shared tie cells left the router's time a cell as it was (or were rejected).
      - cpu_s of the flow bench.
-     - open: the flow over its 8 CPU-min budget; all five flow rows met (`signoff sim
-       signoff/pam4tx.toml flow`, doc/datasheet.md, Logic layout).
+     - open: the flow over its 8 CPU-min budget (cpu_s 1814, its fault 1973, commit 881235e); all five
+       flow rows met (`signoff sim signoff/pam4tx.toml flow`, doc/datasheet.md, Logic layout).

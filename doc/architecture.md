@@ -594,7 +594,7 @@ hold on the common edge. The flow builds a tree for each clock; no generated clo
 | clock transition at the ports | 36 ps (10-90 %) | clkdiv's worst 20-80 % edge, 26.6 ps at ss_hot (clkdiv_timing), times 4/3 |
 | derate | 0.95 early, 1.05 late | the specification's 5 %, on cells and nets |
 | d_m, d_l output delay to sclk | max 35 ps, min 0 | mux84's set-up at its pins, 34.9 ps (ss_hot, mux84_window); its hold, -10.2 ps at worst (ff_cold), taken as 0: the data may change from the launching edge on and must settle 590 ps after it (the timing contract at mux84's pins, above) |
-| din, reg_we, reg_addr, reg_wdata input delay to wclk | max 400 ps, min 0 | a third of the word for the SoC's word-clock flops and route; none at least |
+| din, reg_we, reg_addr, reg_wdata input delay to wclk | max 400 ps, min 22 ps | max: a third of the word for the SoC's word-clock flops and route (DFFHQNx1 takes 90-106 ps at the SS library with a 40 ps edge and 40 fF); min: those flops' clock-to-q, the kit's fastest (DFFHQNx1 SLVT at the FF library, 22.3 ps, the least entry of its table) |
 | static and status outputs, reg_rdata, output delay to wclk | max 400 ps, min 0 | a third of the word for the route to the analog blocks or the SoC; reg_addr to reg_rdata is combinational, so a third is left for the read |
 | rst_n, cmp_out, vs_rdy, vr_rdy | max delay 1250 ps without clock latency, no hold check | asynchronous: rst_n clears the reset synchroniser, the others enter two-flop synchronisers |
 | inputs' driver | BUFx2_ASAP7_75t_L | a kit buffer, as the lane's benches drive the logic's neighbours |
@@ -827,11 +827,12 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 | mismatch | <= 16 min in all | 1 | 16 | 9.7 min for 8 samples (584 CPU-s: 45 for the decks run once, 53-88 a sample) |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |
-| flow | <= 8 min | 1 | 8 | 27.3 min (1640 CPU-s, doc/datasheet.md, Logic layout), 23 of it the detailed router (F18) |
-| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches; the flow fault 29.4 min (1764 CPU-s) |
+| flow | <= 8 min | 1 | 8 | 30.2 min (1814 CPU-s, doc/datasheet.md, Logic layout), 22.6 of it the detailed router (F18) |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches; the flow fault 32.9 min (1973 CPU-s) |
 | whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 155 CPU-min, 36 min on 8 cores (CI's run of commit b8a3658) |
 
 With the budget a 2-core machine finishes well inside CI's 120-minute limit; with the measured benches it
 finishes in about 80 minutes, though the lane stays over its own budget (R3, F17, doc/design_review.rst).
-The flow bench and its fault add about 57 CPU-min to CI's 155, so a whole run comes to about 212 CPU-min,
-over the 200 (F18).
+The flow bench and its fault add about 63 CPU-min to CI's 155, so a whole run comes to about 218 CPU-min,
+over the 200 (F18): the stock detailed router alone takes about 22 CPU-min a run on the logic's 4788
+cells, whatever the flow's settings (doc/failures.md, Logic flow).

@@ -156,9 +156,9 @@ and flow benches are not built.
 | logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant | CI b8a3658, logic bench |
 | logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI b8a3658, logic bench |
 | flow_violations | 0 | 0 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| setup_slack_slow | >= 0 ns | 0.0564 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
+| setup_slack_slow | >= 0 ns | 0.0879 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
 | hold_slack_slow | >= 0 ns | 0.0314 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| setup_slack_fast | >= 0 ns | 0.2342 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
+| setup_slack_fast | >= 0 ns | 0.2503 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
 | hold_slack_fast | >= 0 ns | 0.0122 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
 
 ## Energy by supply group
@@ -984,27 +984,36 @@ See the run named below.
 
 ## Logic layout (routed layout, stock OpenROAD flow)
 
-Run: `signoff sim signoff/pam4tx.toml flow` in the project's worktree (branch s4-flow, 2026-12-20; run folder
-build/signoff/pam4tx.sim.flow/spec/flow/tt/). tx_digital synthesised by the kit's yosys (read_slang) at
-the slow library, placed, given its clock trees, repaired at both library corners and routed by the
-kit's stock ORFS flow for asap7 (LVT cells), one thread; the timing is OpenSTA on the routed layout with
-the flow's OpenRCX parasitics, one library corner a session, flow/constraints.sdc with its 5 % derate.
-Library corners, not the lane's: slow SS 0.63 V 100 C, fast FF 0.77 V 0 C. Not run: layout against
-netlist (the flow's `make lvs` fails as installed) and the flow's DRC deck.
+Run: `signoff sim signoff/pam4tx.toml flow` in the project's worktree (branch s4-flow, commit 881235e,
+2026-12-20; run folder build/signoff/pam4tx.sim.flow/spec/flow/tt/). tx_digital synthesised by the kit's
+yosys (read_slang) at the slow library, placed, given its clock trees, repaired at both library corners
+and routed by the kit's stock ORFS flow for asap7 (LVT cells), one thread; the timing is OpenSTA on the
+routed layout with the flow's OpenRCX parasitics, one library corner a session, flow/constraints.sdc with
+its 5 % derate and the word inputs' 22 ps minimum input delay. Library corners, not the lane's: slow SS
+0.63 V 100 C, fast FF 0.77 V 0 C. Not run: layout against netlist (the flow's `make lvs` fails as
+installed) and the flow's DRC deck.
 
 | figure | value |
 |---|---|
-| route_violations (detailed router, last iteration) | 0 (792, 53, 29, 0 over four iterations) |
-| setup_slack_slow_ns | 0.0564 (reg_addr[0] to reg_rdata[3], the combinational read) |
-| hold_slack_slow_ns | 0.0314 (u_rst.sync_q[0] to sync_q[1], wclk) |
-| setup_slack_fast_ns | 0.2342 |
-| hold_slack_fast_ns | 0.0122 (u_rst.sync_q[0] to sync_q[1], wclk; the same path at slow) |
-| standard-cell area | 566.6 um^2 (35.2 % of the 1607.6 um^2 core; die 1787.9 um^2) |
-| instances | 4883, of them 458 hold buffers; 3484 cells out of synthesis, 552 of them flops |
-| routed wire | 13017 um, 33626 vias |
-| cpu_s (flow and both timing runs) | 1640.1 |
+| route_violations (detailed router, last iteration) | 0 (789, 55, 15, 0 over four iterations) |
+| setup_slack_slow_ns | 0.0879 |
+| hold_slack_slow_ns | 0.0314 |
+| setup_slack_fast_ns | 0.2503 |
+| hold_slack_fast_ns | 0.0122 |
+| standard-cell area | 559.7 um^2 (34.8 % of the 1607.6 um^2 core; die 1787.9 um^2) |
+| instances | 4788, of them 363 hold buffers; 552 flops |
+| routed wire | 12698 um, 33040 vias |
+| cpu_s (flow and both timing runs) | 1814.0 (over the 8 CPU-min budget: doc/failures.md, Logic flow) |
 
-Timing at mux84's pins (the same layout and parasitics, OpenSTA by hand with flow/constraints.sdc):
+The run before it, with a minimum input delay of 0 on the word inputs (same branch, before commit 881235e):
+setup/hold slack 0.0564/0.0314 ns slow, 0.2342/0.0122 ns fast, 4883 instances of them 458 hold buffers,
+566.6 um^2, cpu_s 1640.1. Its worst set-up path was reg_addr[0] to reg_rdata[3] (the combinational
+read), its worst hold path u_rst.sync_q[0] to sync_q[1] at both corners. The CPU seconds of the two runs
+are not comparable to better than about 10 %: most steps of the later run took 15-55 % more CPU
+on the shared machine, the detailed router 1354 against 1283 CPU-s with fewer instances.
+
+Timing at mux84's pins (the run before: the same constraints at the serialiser's
+outputs; OpenSTA by hand with flow/constraints.sdc; not rerun on the later layout):
 
 | figure | slow | fast |
 |---|---|---|
@@ -1012,10 +1021,11 @@ Timing at mux84's pins (the same layout and parasitics, OpenSTA by hand with flo
 | d_m, d_l first change after that edge (ps; the window opens at 0) | 142.7 | 80.2 |
 | sclk tree latency to the serialiser's flops, rise (ps) | 56.1..65.8 | |
 
-Time by step (wall seconds of the run's log, one thread; the machine was shared): synthesis 30,
-floorplan 46, placement 88, clock tree and repair 39, global routing 70, detailed routing 1383, fill and
-final report 78; 1734 in all. The detailed router's first two iterations took 8.2 and 9.8 CPU-min.
+Time by step (CPU seconds, user, of the run's logs, one thread; the machine was shared): synthesis 27,
+floorplan 51, placement 110, clock tree and repair 44, global routing 92, detailed routing 1313 (of it
+47 pin access, then four iterations of 579, 576, 101 and 16 CPU-s), fill and final report 66.
 
-The flow fault (tests/faults/flow_output_delay_window_end.patch applied to a copy of the worktree,
-`python3 benches/flow.py` there): route_violations 0, setup_slack_slow_ns -0.1447, hold_slack_slow_ns
-0.0330, setup_slack_fast_ns -0.0695, hold_slack_fast_ns 0.0133, cpu_s 1763.9; setup_slack_slow fails.
+The flow fault (tests/faults/flow_output_delay_window_end.patch applied to a copy of the worktree at
+commit 881235e, `python3 benches/flow.py` there): route_violations 0, setup_slack_slow_ns -0.1452,
+hold_slack_slow_ns 0.0312, setup_slack_fast_ns -0.0696, hold_slack_fast_ns 0.0120, cpu_s 1973.4;
+setup_slack_slow fails.

@@ -421,10 +421,32 @@ block; figures are from the schematic runs named.
   violations; 0 after four iterations), so the flow bench takes 1640 CPU-s (27 min) against 8, and its
   fault as much again. A wider padding (four and two sites, 25 % utilisation, fault copy) gave 710
   violations after 7.9 CPU-min in the first iteration: no better.
+- The detailed router's cost does not yield to the stock flow's settings. Each attempt below ran in a
+  copy of the project with the 22 ps minimum input delay (next item), its first routing iteration timed
+  against the final run's (49-53 s of the first 10 %, 5:19 to 60 %, wall, on the shared machine):
+
+  | attempt | synthesised area (um^2) | instances at routing | hold buffers | first iteration | verdict |
+  |---|---|---|---|---|---|
+  | ABC_AREA = 1 | 486.81 (486.83 without) | 4896 (4788 without) | 352 | stopped at 20 %, 2:04 | no change: flops, adders and tie cells set the area |
+  | SKIP_REPAIR_TIE_FANOUT = 1 | 486.81 | 4348 | 360 | stopped at 20 %, 1:57 | rejected: one TIEHIx1 would hold all 553 asynchronous set pins across the core |
+  | CORE_UTILIZATION 45, PLACE_DENSITY 0.70, MAX_ROUTING_LAYER M5 | 486.83 | 4683 | 328 | stopped at 70 %, 6:38, 339 violations | no faster: a third less core, same time a cell |
+  | ADDER_MAP_FILE empty (adders as gates) | 559.96 | 5258 | 357 | stopped at 10 %, 1:11 | slower: more cells |
+
+  Cause: the router's time goes with the cells it connects (on asap7, M1 pins between M1 and M2 rails),
+  not with congestion (global routing peaks at 23 % on M2), the core's area, the upper layers or the
+  adder cells. Its default end (64 iterations) is not what costs: the count reaches 0 in four, and the
+  first two iterations take 579 and 576 CPU-s of its 1313. The final run (commit 881235e, signoff) takes
+  cpu_s 1814 and its fault 1973, no less than before (1640) on a busier machine. Open: within 8 CPU-min
+  the router would have about 160 CPU-s, an eighth of its time now; the cells it connects are the
+  design's (552 asynchronously reset DFFASRHQNx1 flops, each with its TIEHIx1), not the flow's.
 - The flow repairs hold with 458 buffers on 53 endpoints, 9 % of the instances, nearly all at the word
   inputs. Cause: their input delay is 0 at least, counted from wclk at the port, while the logic's flops
-  see wclk 100-126 ps later (slow) through its tree. Open: a minimum input delay from the SoC's own
-  word-clock tree would need its figure, which the specification does not give.
+  see wclk 100-126 ps later (slow) through its tree. Fix in part: the SoC launches the word inputs from
+  wclk flops, so their minimum input delay is a flop's clock-to-q, taken as the kit's fastest (DFFHQNx1,
+  SLVT, FF library, least entry of its table: 22.3 ps; LVT 26.0 ps), 22 ps; the maximum stays 400 ps, a
+  third of the word, against DFFHQNx1's 90-106 ps at the SS library (40 ps edge, 40 fF). The flow then
+  places 363 hold buffers (458 before) on 53 endpoints. Open: the rest of the hold is the logic's own tree
+  latency, which only the SoC's word-clock tree latency (not in the specification) would offset.
 
 ## Link model (model/pulse.py, model/eye.py, model/budget.py)
 
