@@ -258,8 +258,15 @@ delay. The N side in data mode is NOT U, the same form with x, y complemented an
 NOT s); in electrical idle it is U itself. drvin therefore makes the N side's full-rate copies
 (complemented in data mode, true in idle), and drvsel makes every group's static selects for both
 sides, sN = idle ? s : NOT t and tN = idle ? t : NOT s, once for all groups: they never switch. Path of
-every group alike: drvin (VDD) -> AOI222 (VDD) -> final inverter on V_rp (pull-up gate, 0..V_rp) or on
-V_rn (pull-down gate, 0..V_rn).
+every group alike: drvin (VDD) -> first stage (VDD) -> final inverter on V_rp (pull-up gate, 0..V_rp) or
+on V_rn (pull-down gate, 0..V_rn).
+
+The first stage is the AOI222 where a group's selects are codes (AND, OR, the trims). Where they are
+fixed it is the gate the function leaves, with the AOI222's drive (its two-high 2-fin NMOS and
+three-high 3-fin PMOS each equal one fin): the main groups' selects are constants on both sides (sN,
+tN equal s, t there), so U = x and each polarity is an inverter (predrv_main); the post groups' s and t
+are static complements, so U = s ? x : y and each polarity is an AOI22, the consensus term x.y dropped
+(predrv_post, 2-fin two-high stacks). The six groups lose 144 of the predrivers' 1008 devices.
 
 drvin:
 
@@ -284,6 +291,11 @@ AOI222 for a group of k units: ceil(k/4), ceil(k/8), ceil(k/16)):
 | nu nd | out | V_rp, V_rn | N side gate nets |
 | vrp vrn | in | V_rp, V_rn | predriver rails from rreg |
 | vdd vss | | | supply |
+
+predrv_main (groups main m, main l; mu, md as predrv, ms multiplies the inverters): ports x xb (P side
+bit and complement), w wb (N side bit and complement), then pu pd nu nd vrp vrn vdd vss as predrv.
+predrv_post (post groups; ms multiplies the AOI22s): ports x xb y yb, xn xnb yn ynb as predrv, s sb
+(NOT de_k, de_k: static, both sides), then pu pd nu nd vrp vrn vdd vss.
 
 drvsel:
 

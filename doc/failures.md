@@ -212,6 +212,20 @@ block; figures are from the schematic runs named.
   are unchanged, so every group keeps its delay. With the shorter count (below) the lane at tt costs 24.5
   CPU-min (lane run tt_a, 2 ps largest step) against 24-30 before: the selects were ~7 % of the devices.
   Open: the budget of 14 CPU-min is not met (Lane bench, below).
+- The main and post groups kept the general AOI222 where their selects are constants (main) or static
+  complements (post): 48 devices a group for an inverter's or an AOI22's function, and the main groups'
+  AOI222 pulled down through one or two stacks as the other bit was 0 or 1, a data-dependent delay.
+  Fix: predrv_main (an inverter a polarity, 1 N / 1 P fin a unit of ms, the AOI222's one-fin drive)
+  and predrv_post (an AOI22 a polarity, two-high 2-fin stacks, the consensus term dropped); 144 devices
+  fewer. Driver alone (txdrv_tran cut to 1.35 ns at a 1 ps largest step, tt, runs txd_old and txd_new):
+  predrivers' VDD current 459 to 356 uA, the leg-gate edges within 0.6 ps, V_s current +0.2 %. Lane
+  (runs tt_pd, ff_cold_pd against CI's run of commit b8a3658): eyes 45.07 / 41.92 / 44.05 against
+  43.95 / 39.85 / 43.82 mV at tt, 39.73 / 35.19 / 37.95 against 40.27 / 33.31 / 37.81 at ff_cold, 0
+  errors in 254 bits; energy row 0.0840 against 0.0865 pJ/b at tt, 0.0858 against 0.0889 at ff_cold.
+  Open: the main group's P/N skew (its N-side pull-up gate falling against its P-side one rising) is
+  -5.6 ps against -2.8 (runs txd_new, txd_old): the inverter's 1-fin PMOS is stronger against its NMOS
+  than the AOI222's 3-high stack against its 2-high one. A 2-fin NMOS in predrv_main's inverters is
+  the fix to try; its run was stopped unfinished (run txd_n2).
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
