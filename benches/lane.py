@@ -75,6 +75,7 @@ LAUNCH_AFTER_CK0_S = 2 * UI        # the logic's data change 2 UI after the ck0 
                                    # after sclk's rise at tt (sclk lags ck0 by 56 ps), mid-way in mux84's window
 T_MAX_STEP_S = 2e-12               # the transient's largest step: 3 and 4 ps abort at ff_cold
 SPICE_OPTIONS = ["abstol=1e-10"]   # abstol 100 pA (default 1 pA): ~15 Newton iterations a step on ASAP7 otherwise
+DRIVER_OPTIONS = ["klu"]           # the driver alone only: under KLU the lane's transient stalls in its first clock edges
 PHASES = 64
 
 
@@ -203,7 +204,7 @@ def driver_tran_deck(rails, wscale, options):
               "Cw_corep corep 0 {0.15f*cscale*wscale}", "Cw_coren coren 0 {0.15f*cscale*wscale}"]
     t1 = DRIVER_T0_S + DRIVER_SYMBOLS * UI
     t0 = t1 - DRIVER_COUNT * UI
-    lines += spice_options(options)
+    lines += spice_options([*options, *DRIVER_OPTIONS])
     lines += [f".meas tran i_{n} avg i(vrail_{n}) from={t0*1e12:.1f}p to={t1*1e12:.1f}p" for n in rails]
     lines += [f".tran 0.5p {t1*1e12:.1f}p 0 {DRIVER_MAX_STEP_S*1e12:g}p uic", ".end"]
     return "\n".join(lines) + "\n"

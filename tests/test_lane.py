@@ -243,3 +243,12 @@ def test_regulators_dc_deck_takes_its_codes_from_tie_cells():
     assert "rcode_" not in deck
     body = "\n".join(lane.static_codes())                       # the transients' inputs: resistors
     assert "rcode_" in body and "xtie_" not in body
+
+
+def test_klu_in_the_driver_deck_alone():
+    """The driver alone takes KLU; the lane's transient stays on Sparse, under which it does not stall."""
+    rails = {"vs": 0.26, "vrp": 0.46, "vrn": 0.40}
+    drv = lane.driver_tran_deck(rails, 1.0, lane.SPICE_OPTIONS)
+    assert ".option klu" in drv.splitlines() and ".option abstol=1e-10" in drv.splitlines()
+    deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
+    assert "klu" not in deck.lower()
