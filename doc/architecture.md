@@ -717,7 +717,7 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
 | model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.8-4.5 min (230-268 CPU-s, CI's run of commit b8a3658; 193-230 in the run before); under `--lane`, inside the lane, 3.1-3.4 min |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.3-28.6 min with its model part (CI's run of commit b8a3658); the transient 21.7-22.7 min of it at a 2 ps largest step (R3, F17) |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 22.6 min at tt, 23.1 at ff_cold with its model part (runs tt_pd, ff_cold_pd, by hand; 27.6 and 28.6 in CI's run of commit b8a3658); the transient 18.4-18.9 min of it at a 2 ps largest step, Sparse; the driver-alone run under KLU (R3, F17) |
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |

@@ -263,6 +263,36 @@ by the temperature sweep (benches/regop.py); the current figures at those corner
 
 ### The lane bench's cost
 
+The lane bench after the predrivers' specialisation (doc/architecture.md, predrv; 144 devices fewer)
+and KLU in its driver-alone run, against CI's run of commit b8a3658 (`signoff sim`, the old
+predrivers, Sparse throughout). After: `python3 benches/lane.py --corner C --folder build/runs/C_pd` at
+commits cc977c6 and 441de8c, runs tt_pd and ff_cold_pd, side by side. Schematic; 2 ps largest step, 32
+symbols of warm-up, 127 counted.
+
+| figure | tt before | tt after (tt_pd) | ff_cold before | ff_cold after (ff_cold_pd) |
+|---|---|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| eyes, lower / middle / upper (mV) | 43.95 / 39.85 / 43.82 | 45.07 / 41.92 / 44.05 | 40.27 / 33.31 / 37.81 | 39.73 / 35.19 / 37.95 |
+| the model's eyes (mV); model against transistors, worst (%) | 48.95 / 45.42 / 46.06; 13.97 | 49.52 / 45.49 / 46.45; 9.88 | 48.29 / 41.85 / 43.65; 25.63 | 47.55 / 41.54 / 43.81; 19.68 |
+| energy: total; data path (pJ/b) | 0.0824; 0.0155 | 0.0798; 0.0128 | 0.0853; 0.0186 | 0.0822; 0.0152 |
+| energy row: total + bypass (pJ/b; mW) | 0.0865; 2.215 | 0.0840; 2.151 | 0.0889; 2.276 | 0.0858; 2.197 |
+| V_s load of the driver alone (mA) | 1.6011 | 1.6098 | 1.4245 | 1.4366 |
+| hand-off margin; worst mux84 input (UI) | 0.820; 1.248 | 0.820; 1.248 | 0.873; 1.398 | 0.873; 1.398 |
+| transient: points; Newton iterations | 8539; 33016 | 8540; 33024 | 8539; 34408 | 8539; 34156 |
+| CPU: model part / regulators and driver alone / transient / all (s) | 200 / 153 / 1306 / 1659 | 154 / 97 / 1103 / 1354 | 205 / 151 / 1361 / 1716 | 161 / 96 / 1133 / 1389 |
+| CPU in all (min) | 27.6 | 22.6 | 28.6 | 23.1 |
+
+The middle eye rises by 2.1 mV at tt and 1.9 mV at ff_cold and the energy row falls 3 %: a design
+change, not the solver's; the cause of the eyes' rise is not isolated (the main groups' first stage
+no longer changes its pull-down with the other bit, doc/failures.md, Driver).
+
+The machine's load moves these CPU figures by up to a quarter: run tt_pd's transient deck took 1387
+CPU-s when run again beside CI's tt deck, which took 1475 (runs new_tt, base_tt, side by side, the
+same figures as before to the last digit). The predrivers' share is that pair's 6 % (5.1 % of the
+devices, iterations and points unchanged); the driver-alone run under KLU took 104 against 116 CPU-s under
+Sparse (runs drv_klu_tt2, drv_sp_tt, side by side, CI's driver deck at tt, loads equal to 7 digits). The budget of
+14 CPU-min is not met (doc/failures.md, Lane bench).
+
 CPU seconds of one lane run at tt (one core, a machine shared by other runs: the same transient took
 1199 and 1305 CPU-s in runs tt_p2 and tt_final, so figures repeat to about 10 %), by step, before and
 after the bench's static inputs became resistors (19 kit tie cells, 38 devices, out of the run), the
@@ -322,7 +352,9 @@ The device load is most of the transient: 11 us a device evaluation x 2838 devic
 iterations is 1031 of the 1199 CPU-s of run tt_p2. A leaner predriver, not built: with each of the 72
 AOI222 (12 devices) replaced by a specialised two-input gate (4 devices) the run loses 576 devices,
 about 210 CPU-s of the transient at tt (17 %); by an inverter where the select is fixed (2 devices), 720
-devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed.
+devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed. Built since for the
+main and post groups, whose selects are fixed (144 devices; the IP now 2576, the run 2694): the
+transient fell 6 % (runs new_tt, base_tt, side by side; top of this section), where the count gives 5 %.
 
 ## Driver
 

@@ -114,6 +114,28 @@ block; figures are from the schematic runs named.
   ff_cold_final) with the full model bench, 25.0 at tt with its lane part (run tt_merged), against the
   budget of 14; the transient alone is 20-23 CPU-min at a 2 ps largest step. The predrivers hold 1008 of the run's 2838 devices (doc/datasheet.md,
   the lane bench's cost).
+- KLU in the lane's transient, with the tie cells gone: KLU cannot add a diagonal element, so ngspice
+  could not place the .ic on the bench's vdd net, which only voltage sources touch ("KLU mode cannot
+  create a new element"); without that .ic the run stalled at 96 ps at tt and at 0.32 ns at ff_cold,
+  steps cut below 0.01 ps (runs tt_klu, ff_klu on CI's decks of commit b8a3658), with Gear too (run
+  k_gear, 92 ps) and with abstol 1 nA (run k_abs9, 97 ps). The ff_cold stall is where the 4 ps step
+  aborted at iref. Over the first 90 ps at tt KLU took 32 against 40 ms a Newton iteration (runs
+  tt_klu_s, tt_sp_s), so running it would save about a fifth. Not kept in the lane's transient.
+- Tolerances: over the first 1.5 ns at tt (CI's deck), vntol 10 uV took 3180 Newton iterations and
+  abstol 1 nA 3204, against 3215 with the bench's (runs s_vntol, s_abs9, s_base; 901 points each). The
+  run takes 3.5-3.9 iterations a point, near the two that every point takes, and the tolerances do not
+  set it. Not kept; not run over the whole lane.
+- KLU in the driver-alone run: the data-mode loads of V_s, V_rp and V_rn equal Sparse's to 7 digits at
+  tt and ff_cold (runs drv_klu_tt, drv_klu_ff_cold on CI's driver decks of commit b8a3658), 104 against
+  116 CPU-s at tt side by side (runs drv_klu_tt2, drv_sp_tt). Kept. gmin 1e-10 did not cure KLU's stall
+  in the lane either (run k_gmin, 97 ps).
+- Open: with the specialised predrivers and KLU in the driver-alone run the lane costs 22.6 CPU-min at tt
+  and 23.1 at ff_cold (runs tt_pd, ff_cold_pd; doc/datasheet.md, the lane bench's cost) against 27.6
+  and 28.6 in CI's run of commit b8a3658, of which the predrivers' part is 6 % of the transient (runs
+  new_tt, base_tt side by side) and the rest the machine's load. The budget of 14 is not met: the
+  transient is 3.9 Newton iterations at each of 8540 points over 2694 devices, and halving it needs
+  half the device evaluations: fewer devices (retime 440, mux84 320, drvsel's 148 that never switch),
+  a larger step (3 and 4 ps abort at iref at ff_cold), or KLU with its stall understood (a fifth).
 
 ## Replica regulator (circuits/rreg.sp)
 
