@@ -246,8 +246,11 @@ block; figures are from the schematic runs named.
   errors in 254 bits; energy row 0.0840 against 0.0865 pJ/b at tt, 0.0858 against 0.0889 at ff_cold.
   Open: the main group's P/N skew (its N-side pull-up gate falling against its P-side one rising) is
   -5.6 ps against -2.8 (runs txd_new, txd_old): the inverter's 1-fin PMOS is stronger against its NMOS
-  than the AOI222's 3-high stack against its 2-high one. A 2-fin NMOS in predrv_main's inverters is
-  the fix to try; its run was stopped unfinished (run txd_n2).
+  than the AOI222's 3-high stack against its 2-high one. A 2-fin NMOS in predrv_main's inverters
+  (run txd_n2, the same deck with the rails set, not swept) brings it to +0.5 ps but leads the other
+  groups by 5.6 ps more (tu4 against mm 7.4 ps, pm0 against mm 8.5, against 1.8 and 2.9): the rising
+  first-stage edge, not the falling one, is too fast. Next to try: a two-high 2-fin PMOS with the 1-fin
+  NMOS (not simulated; no lane run fitted before the circuits' freeze).
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
