@@ -92,99 +92,3 @@ Cw_na2_m2 na2_m2 vss {0.15f*cscale*wscale}
 Cw_na2_p1 na2_p1 vss {0.15f*cscale*wscale}
 Cw_na2_p2 na2_p2 vss {0.15f*cscale*wscale}
 .ends predrv
-
-* predrv_main: predriver of a main group, whose selects are constants (U = x, U_n = w)
-* inverters of the aoi222's drive: its 2-high 2-fin NMOS and 3-high 3-fin PMOS each equal one fin
-.subckt predrv_main x xb w wb pu pd nu nd vrp vrn vdd vss mu=1 md=1 ms=1
-* input inverters, ms x (1 N, 1 P fin)
-Nub_p ub x vdd vdd pmos_lvt l=20n nfin=1 m={ms}
-Nub_n ub x vss vss nmos_lvt l=20n nfin=1 m={ms}
-Nuv_p uv xb vdd vdd pmos_lvt l=20n nfin=1 m={ms}
-Nuv_n uv xb vss vss nmos_lvt l=20n nfin=1 m={ms}
-Nnub_p nub w vdd vdd pmos_lvt l=20n nfin=1 m={ms}
-Nnub_n nub w vss vss nmos_lvt l=20n nfin=1 m={ms}
-Nnuv_p nuv wb vdd vdd pmos_lvt l=20n nfin=1 m={ms}
-Nnuv_n nuv wb vss vss nmos_lvt l=20n nfin=1 m={ms}
-* final inverters on the rails, as predrv
-Npu_p pu ub vrp vdd pmos_lvt l=20n nfin=2 m={mu}
-Npu_n pu ub vss vss nmos_lvt l=20n nfin=1 m={mu}
-Npd_p pd uv vrn vdd pmos_lvt l=20n nfin=2 m={md}
-Npd_n pd uv vss vss nmos_lvt l=20n nfin=1 m={md}
-Nnu_p nu nub vrp vdd pmos_lvt l=20n nfin=2 m={mu}
-Nnu_n nu nub vss vss nmos_lvt l=20n nfin=1 m={mu}
-Nnd_p nd nuv vrn vdd pmos_lvt l=20n nfin=2 m={md}
-Nnd_n nd nuv vss vss nmos_lvt l=20n nfin=1 m={md}
-* wire loads of the local nets
-Cw_ub ub vss {0.15f*cscale*wscale}
-Cw_uv uv vss {0.15f*cscale*wscale}
-Cw_nub nub vss {0.15f*cscale*wscale}
-Cw_nuv nuv vss {0.15f*cscale*wscale}
-.ends predrv_main
-
-* predrv_post: predriver of a post group, U = s ? x : y on both sides; s and sb are static, so the
-* aoi222's consensus term x.y is dropped
-.subckt predrv_post x xb y yb xn xnb yn ynb s sb pu pd nu nd vrp vrn vdd vss mu=1 md=1 ms=1
-* aoi22 stage, ms x (2 N, 2 P fins): two-high stacks of 2 fins, the aoi222's drive
-* P side, ub = NOT(x.s + y.sb)
-Npa1_n0a ub x pa1_m0 vss nmos_lvt l=20n nfin=2 m={ms}
-Npa1_n0b pa1_m0 s vss vss nmos_lvt l=20n nfin=2 m={ms}
-Npa1_n1a ub y pa1_m1 vss nmos_lvt l=20n nfin=2 m={ms}
-Npa1_n1b pa1_m1 sb vss vss nmos_lvt l=20n nfin=2 m={ms}
-Npa1_p0a pa1_p1 x vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa1_p0b pa1_p1 s vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa1_p1a ub y pa1_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa1_p1b ub sb pa1_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-* P side, uv = NOT(xb.s + yb.sb)
-Npa2_n0a uv xb pa2_m0 vss nmos_lvt l=20n nfin=2 m={ms}
-Npa2_n0b pa2_m0 s vss vss nmos_lvt l=20n nfin=2 m={ms}
-Npa2_n1a uv yb pa2_m1 vss nmos_lvt l=20n nfin=2 m={ms}
-Npa2_n1b pa2_m1 sb vss vss nmos_lvt l=20n nfin=2 m={ms}
-Npa2_p0a pa2_p1 xb vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa2_p0b pa2_p1 s vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa2_p1a uv yb pa2_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-Npa2_p1b uv sb pa2_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-* N side, nub = NOT(xn.s + yn.sb)
-Nna1_n0a nub xn na1_m0 vss nmos_lvt l=20n nfin=2 m={ms}
-Nna1_n0b na1_m0 s vss vss nmos_lvt l=20n nfin=2 m={ms}
-Nna1_n1a nub yn na1_m1 vss nmos_lvt l=20n nfin=2 m={ms}
-Nna1_n1b na1_m1 sb vss vss nmos_lvt l=20n nfin=2 m={ms}
-Nna1_p0a na1_p1 xn vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna1_p0b na1_p1 s vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna1_p1a nub yn na1_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna1_p1b nub sb na1_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-* N side, nuv = NOT(xnb.s + ynb.sb)
-Nna2_n0a nuv xnb na2_m0 vss nmos_lvt l=20n nfin=2 m={ms}
-Nna2_n0b na2_m0 s vss vss nmos_lvt l=20n nfin=2 m={ms}
-Nna2_n1a nuv ynb na2_m1 vss nmos_lvt l=20n nfin=2 m={ms}
-Nna2_n1b na2_m1 sb vss vss nmos_lvt l=20n nfin=2 m={ms}
-Nna2_p0a na2_p1 xnb vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna2_p0b na2_p1 s vdd vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna2_p1a nuv ynb na2_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-Nna2_p1b nuv sb na2_p1 vdd pmos_lvt l=20n nfin=2 m={ms}
-* final inverters on the rails, as predrv
-Npu_p pu ub vrp vdd pmos_lvt l=20n nfin=2 m={mu}
-Npu_n pu ub vss vss nmos_lvt l=20n nfin=1 m={mu}
-Npd_p pd uv vrn vdd pmos_lvt l=20n nfin=2 m={md}
-Npd_n pd uv vss vss nmos_lvt l=20n nfin=1 m={md}
-Nnu_p nu nub vrp vdd pmos_lvt l=20n nfin=2 m={mu}
-Nnu_n nu nub vss vss nmos_lvt l=20n nfin=1 m={mu}
-Nnd_p nd nuv vrn vdd pmos_lvt l=20n nfin=2 m={md}
-Nnd_n nd nuv vss vss nmos_lvt l=20n nfin=1 m={md}
-* wire loads of the local nets
-Cw_ub ub vss {0.15f*cscale*wscale}
-Cw_uv uv vss {0.15f*cscale*wscale}
-Cw_nub nub vss {0.15f*cscale*wscale}
-Cw_nuv nuv vss {0.15f*cscale*wscale}
-Cw_pa1_m0 pa1_m0 vss {0.15f*cscale*wscale}
-Cw_pa1_m1 pa1_m1 vss {0.15f*cscale*wscale}
-Cw_pa1_p1 pa1_p1 vss {0.15f*cscale*wscale}
-Cw_pa2_m0 pa2_m0 vss {0.15f*cscale*wscale}
-Cw_pa2_m1 pa2_m1 vss {0.15f*cscale*wscale}
-Cw_pa2_p1 pa2_p1 vss {0.15f*cscale*wscale}
-Cw_na1_m0 na1_m0 vss {0.15f*cscale*wscale}
-Cw_na1_m1 na1_m1 vss {0.15f*cscale*wscale}
-Cw_na1_p1 na1_p1 vss {0.15f*cscale*wscale}
-Cw_na2_m0 na2_m0 vss {0.15f*cscale*wscale}
-Cw_na2_m1 na2_m1 vss {0.15f*cscale*wscale}
-Cw_na2_p1 na2_p1 vss {0.15f*cscale*wscale}
-.ends predrv_post

@@ -13,22 +13,24 @@ xin mm mmb ml mlb pm pmb pl plb idle_s idleb_s
 * predrivers: selects s sb t tb sn snb tn tnb
 * multipliers for k units (benches/blocks/txdrv_edges.sp, 20-80 % at the leg gates at ss):
 * mu = ceil(k/4) for 9 pull-up fins a unit, md = ceil(k/8) for 3 pull-down fins, ms = ceil(k/16)
-* mm: 64 units, main m
-xp_mm m_p mb_p m_n mb_n mm_pu mm_pd mm_nu mm_nd vrp vrn vdd vss predrv_main mu=16 md=8 ms=4
-* ml: 32 units, main l
-xp_ml l_p lb_p l_n lb_n ml_pu ml_pd ml_nu ml_nd vrp vrn vdd vss predrv_main mu=8 md=4 ms=2
+* mm: 64 units, main m (s = 1, t = 0)
+xp_mm m_p mb_p l_p lb_p m_n mb_n l_n lb_n vdd vss vss vdd vdd vss vss vdd
++ mm_pu mm_pd mm_nu mm_nd vrp vrn vdd vss predrv mu=16 md=8 ms=4
+* ml: 32 units, main l (s = 0, t = 1)
+xp_ml m_p mb_p l_p lb_p m_n mb_n l_n lb_n vss vdd vdd vss vss vdd vdd vss
++ ml_pu ml_pd ml_nu ml_nd vrp vrn vdd vss predrv mu=8 md=4 ms=2
 * pm0: 6 units, post m, de0 step: de0 ? NOT previous m : m
-xp_pm0 m_p mb_p pmb_p pm_p m_n mb_n pmb_n pm_n de0b de0
-+ pm0_pu pm0_pd pm0_nu pm0_nd vrp vrn vdd vss predrv_post mu=2 md=1 ms=1
+xp_pm0 m_p mb_p pmb_p pm_p m_n mb_n pmb_n pm_n de0b de0 de0 de0b de0b de0 de0 de0b
++ pm0_pu pm0_pd pm0_nu pm0_nd vrp vrn vdd vss predrv mu=2 md=1 ms=1
 * pm1: 12 units, post m, de1 steps
-xp_pm1 m_p mb_p pmb_p pm_p m_n mb_n pmb_n pm_n de1b de1
-+ pm1_pu pm1_pd pm1_nu pm1_nd vrp vrn vdd vss predrv_post mu=3 md=2 ms=1
+xp_pm1 m_p mb_p pmb_p pm_p m_n mb_n pmb_n pm_n de1b de1 de1 de1b de1b de1 de1 de1b
++ pm1_pu pm1_pd pm1_nu pm1_nd vrp vrn vdd vss predrv mu=3 md=2 ms=1
 * pl0: 3 units, post l, de0 step
-xp_pl0 l_p lb_p plb_p pl_p l_n lb_n plb_n pl_n de0b de0
-+ pl0_pu pl0_pd pl0_nu pl0_nd vrp vrn vdd vss predrv_post mu=1 md=1 ms=1
+xp_pl0 l_p lb_p plb_p pl_p l_n lb_n plb_n pl_n de0b de0 de0 de0b de0b de0 de0 de0b
++ pl0_pu pl0_pd pl0_nu pl0_nd vrp vrn vdd vss predrv mu=1 md=1 ms=1
 * pl1: 6 units, post l, de1 steps
-xp_pl1 l_p lb_p plb_p pl_p l_n lb_n plb_n pl_n de1b de1
-+ pl1_pu pl1_pd pl1_nu pl1_nd vrp vrn vdd vss predrv_post mu=2 md=1 ms=1
+xp_pl1 l_p lb_p plb_p pl_p l_n lb_n plb_n pl_n de1b de1 de1 de1b de1b de1 de1 de1b
++ pl1_pu pl1_pd pl1_nu pl1_nd vrp vrn vdd vss predrv mu=2 md=1 ms=1
 * and: 16 units, m AND l (s = t = 0)
 xp_and m_p mb_p l_p lb_p m_n mb_n l_n lb_n vss vdd vss vdd idleb_s idle_s idleb_s idle_s
 + and_pu and_pd and_nu and_nd vrp vrn vdd vss predrv mu=4 md=2 ms=1
