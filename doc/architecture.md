@@ -266,7 +266,8 @@ fixed it is the gate the function leaves, with the AOI222's drive (its two-high 
 three-high 3-fin PMOS each equal one fin): the main groups' selects are constants on both sides (sN,
 tN equal s, t there), so U = x and each polarity is an inverter (predrv_main); the post groups' s and t
 are static complements, so U = s ? x : y and each polarity is an AOI22, the consensus term x.y dropped
-(predrv_post, 2-fin two-high stacks). The six groups lose 144 of the predrivers' 1008 devices.
+(predrv_post, 2-fin two-high stacks). The six groups lose 144 of the predrivers' 1008 devices. The
+predrv cell holds all 18 groups, so its netlist carries the three variants it instantiates.
 
 drvin:
 
@@ -278,7 +279,10 @@ drvin:
 | m_n mb_n l_n lb_n pm_n pmb_n pl_n plb_n | out | VDD | N side copies (complemented in data mode) |
 | vdd vss | | | supply |
 
-predrv (one a group; parameters mu, md, ms multiply the final pull-up inverter, pull-down inverter and
+predrv holds the 18 groups: its ports are the P and N copies from drvin, the selects from drvsel (and
+the raw trim bits, which are the P side's s or t), the 72 leg-gate nets (GROUP_pu, _pd, _nu, _nd for
+mm, ml, pm0, pm1, pl0, pl1, and, or, tu0..tu4, td0..td4), vrp vrn vdd vss. predrv_aoi (a group whose
+selects are codes; parameters mu, md, ms multiply the final pull-up inverter, pull-down inverter and
 AOI222 for a group of k units: ceil(k/4), ceil(k/8), ceil(k/16)):
 
 | port | dir | domain | function |
@@ -309,8 +313,8 @@ drvsel:
 
 ### drv and txdrv
 
-drv holds the N-over-N legs of both sides (see Driver below); txdrv wires drvsel, drvin, 18 predrv
-groups and drv.
+drv holds the N-over-N legs of both sides (see Driver below); txdrv wires drvsel, drvin, predrv
+(the 18 groups) and drv.
 
 | port (txdrv) | dir | domain | function |
 |---|---|---|---|

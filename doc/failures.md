@@ -251,6 +251,11 @@ block; figures are from the schematic runs named.
   groups by 5.6 ps more (tu4 against mm 7.4 ps, pm0 against mm 8.5, against 1.8 and 2.9): the rising
   first-stage edge, not the falling one, is too fast. Next to try: a two-high 2-fin PMOS with the 1-fin
   NMOS (not simulated; no lane run fitted before the circuits' freeze).
+- predrv_main and predrv_post first sat beside predrv in its file, instantiated by txdrv; signoff's
+  netlist of the predrv cell keeps predrv and what it instantiates, so under signoff they were missing
+  and the model bench's static levels stopped ("unknown subckt", `signoff sim ... lane --corner tt`).
+  Fix: the predrv cell holds the 18 groups (predrv_aoi, predrv_main, predrv_post), txdrv one predrv;
+  the same devices and nets as runs tt_pd and ff_cold_pd.
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
