@@ -266,7 +266,8 @@ by the temperature sweep (benches/regop.py); the current figures at those corner
 The lane bench after the predrivers' specialisation (doc/architecture.md, predrv; 144 devices fewer)
 and KLU in its driver-alone run, against CI's run of commit b8a3658 (`signoff sim`, the old
 predrivers, Sparse throughout). After: `python3 benches/lane.py --corner C --folder build/runs/C_pd` at
-commits cc977c6 and 441de8c, runs tt_pd and ff_cold_pd, side by side. Schematic; 2 ps largest step, 32
+commits cc977c6 and 441de8c (the devices and nets of commit 6bebca9, whose predrv cell holds the
+groups), runs tt_pd and ff_cold_pd, side by side. Schematic; 2 ps largest step, 32
 symbols of warm-up, 127 counted.
 
 | figure | tt before | tt after (tt_pd) | ff_cold before | ff_cold after (ff_cold_pd) |
