@@ -5,8 +5,7 @@
 * matched aoi22 and inverter, so both sides and all groups see the same delay
 * each copy: z = aoi22, out = inv(z); P copy z = NOT(q.vdd + qb.vss) = qb, N copy z = NOT(q.idle + qb.idleb)
 * aoi22 2 N / 3 P fins: each mux41 output sees 4 aoi22 inputs, 20 fins, ~1.2 fF (tables/summary_tt.csv)
-* inverters of m, l 8 N / 10 P fins (P/N 1.17), sized for ~20 fF of aoi222 inputs; ~14 fF since the main
-* and post groups took inverters and aoi22s; post m, l 3 N / 4 P (2 groups)
+* inverters of m, l 8 N / 10 P fins (P/N 1.17) for ~20 fF of aoi222 inputs in 16 groups; post m, l 3 N / 4 P (2 groups)
 * mm: P side
 Namp_n1 zmp mm amp_m1 vss nmos_lvt l=20n nfin=2
 Namp_n2 amp_m1 vdd vss vss nmos_lvt l=20n nfin=2
