@@ -258,16 +258,8 @@ delay. The N side in data mode is NOT U, the same form with x, y complemented an
 NOT s); in electrical idle it is U itself. drvin therefore makes the N side's full-rate copies
 (complemented in data mode, true in idle), and drvsel makes every group's static selects for both
 sides, sN = idle ? s : NOT t and tN = idle ? t : NOT s, once for all groups: they never switch. Path of
-every group alike: drvin (VDD) -> first stage (VDD) -> final inverter on V_rp (pull-up gate, 0..V_rp) or
-on V_rn (pull-down gate, 0..V_rn).
-
-The first stage is the AOI222 where a group's selects are codes (AND, OR, the trims). Where they are
-fixed it is the gate the function leaves, with the AOI222's drive (its two-high 2-fin NMOS and
-three-high 3-fin PMOS each equal one fin): the main groups' selects are constants on both sides (sN,
-tN equal s, t there), so U = x and each polarity is an inverter (predrv_main); the post groups' s and t
-are static complements, so U = s ? x : y and each polarity is an AOI22, the consensus term x.y dropped
-(predrv_post, 2-fin two-high stacks). The six groups lose 144 of the predrivers' 1008 devices. The
-predrv cell holds all 18 groups, so its netlist carries the three variants it instantiates.
+every group alike: drvin (VDD) -> AOI222 (VDD) -> final inverter on V_rp (pull-up gate, 0..V_rp) or on
+V_rn (pull-down gate, 0..V_rn).
 
 drvin:
 
@@ -279,10 +271,7 @@ drvin:
 | m_n mb_n l_n lb_n pm_n pmb_n pl_n plb_n | out | VDD | N side copies (complemented in data mode) |
 | vdd vss | | | supply |
 
-predrv holds the 18 groups: its ports are the P and N copies from drvin, the selects from drvsel (and
-the raw trim bits, which are the P side's s or t), the 72 leg-gate nets (GROUP_pu, _pd, _nu, _nd for
-mm, ml, pm0, pm1, pl0, pl1, and, or, tu0..tu4, td0..td4), vrp vrn vdd vss. predrv_aoi (a group whose
-selects are codes; parameters mu, md, ms multiply the final pull-up inverter, pull-down inverter and
+predrv (one a group; parameters mu, md, ms multiply the final pull-up inverter, pull-down inverter and
 AOI222 for a group of k units: ceil(k/4), ceil(k/8), ceil(k/16)):
 
 | port | dir | domain | function |
@@ -296,11 +285,6 @@ AOI222 for a group of k units: ceil(k/4), ceil(k/8), ceil(k/16)):
 | vrp vrn | in | V_rp, V_rn | predriver rails from rreg |
 | vdd vss | | | supply |
 
-predrv_main (groups main m, main l; mu, md as predrv, ms multiplies the inverters): ports x xb (P side
-bit and complement), w wb (N side bit and complement), then pu pd nu nd vrp vrn vdd vss as predrv.
-predrv_post (post groups; ms multiplies the AOI22s): ports x xb y yb, xn xnb yn ynb as predrv, s sb
-(NOT de_k, de_k: static, both sides), then pu pd nu nd vrp vrn vdd vss.
-
 drvsel:
 
 | port | dir | domain | function |
@@ -313,8 +297,8 @@ drvsel:
 
 ### drv and txdrv
 
-drv holds the N-over-N legs of both sides (see Driver below); txdrv wires drvsel, drvin, predrv
-(the 18 groups) and drv.
+drv holds the N-over-N legs of both sides (see Driver below); txdrv wires drvsel, drvin, 18 predrv
+groups and drv.
 
 | port (txdrv) | dir | domain | function |
 |---|---|---|---|
@@ -721,7 +705,7 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
 | model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.8-4.5 min (230-268 CPU-s, CI's run of commit b8a3658; 193-230 in the run before); under `--lane`, inside the lane, 3.1-3.4 min |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 22.6 min at tt, 23.1 at ff_cold with its model part (runs tt_pd, ff_cold_pd, by hand; 27.6 and 28.6 in CI's run of commit b8a3658); the transient 18.4-18.9 min of it at a 2 ps largest step, Sparse; the driver-alone run under KLU (R3, F17) |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.3-28.6 min with its model part (CI's run of commit b8a3658); the transient 21.7-22.7 min of it at a 2 ps largest step, Sparse; the driver-alone run since under KLU, 104 against 116 CPU-s at tt side by side (R3, F17) |
 | mismatch | <= 16 min in all | 1 | 16 | not built |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
 | logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |

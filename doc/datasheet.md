@@ -263,11 +263,10 @@ by the temperature sweep (benches/regop.py); the current figures at those corner
 
 ### The lane bench's cost
 
-The lane bench after the predrivers' specialisation (doc/architecture.md, predrv; 144 devices fewer)
-and KLU in its driver-alone run, against CI's run of commit b8a3658 (`signoff sim`, the old
+The lane bench with specialised predrivers (a trial, not kept: doc/failures.md, Driver; 144 devices
+fewer) and KLU in its driver-alone run (kept), against CI's run of commit b8a3658 (`signoff sim`, the old
 predrivers, Sparse throughout). After: `python3 benches/lane.py --corner C --folder build/runs/C_pd` at
-commits cc977c6 and 441de8c (the devices and nets of commit 6bebca9, whose predrv cell holds the
-groups), runs tt_pd and ff_cold_pd, side by side. Schematic; 2 ps largest step, 32
+commits cc977c6 and 441de8c, runs tt_pd and ff_cold_pd, side by side. Schematic; 2 ps largest step, 32
 symbols of warm-up, 127 counted.
 
 | figure | tt before | tt after (tt_pd) | ff_cold before | ff_cold after (ff_cold_pd) |
@@ -353,9 +352,10 @@ The device load is most of the transient: 11 us a device evaluation x 2838 devic
 iterations is 1031 of the 1199 CPU-s of run tt_p2. A leaner predriver, not built: with each of the 72
 AOI222 (12 devices) replaced by a specialised two-input gate (4 devices) the run loses 576 devices,
 about 210 CPU-s of the transient at tt (17 %); by an inverter where the select is fixed (2 devices), 720
-devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed. Built since for the
-main and post groups, whose selects are fixed (144 devices; the IP now 2576, the run 2694): the
-transient fell 6 % (runs new_tt, base_tt, side by side; top of this section), where the count gives 5 %.
+devices, about 260 CPU-s (22 %). An estimate by the count, same iterations assumed. Tried since for the
+main and post groups, whose selects are fixed (144 devices; the IP would hold 2576): the
+transient fell 6 % (runs new_tt, base_tt, side by side; top of this section), where the count gives 5 %;
+not kept (doc/failures.md, Driver).
 
 ## Driver
 

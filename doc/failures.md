@@ -129,11 +129,12 @@ block; figures are from the schematic runs named.
   tt and ff_cold (runs drv_klu_tt, drv_klu_ff_cold on CI's driver decks of commit b8a3658), 104 against
   116 CPU-s at tt side by side (runs drv_klu_tt2, drv_sp_tt). Kept. gmin 1e-10 did not cure KLU's stall
   in the lane either (run k_gmin, 97 ps).
-- Open: with the specialised predrivers and KLU in the driver-alone run the lane costs 22.6 CPU-min at tt
-  and 23.1 at ff_cold (runs tt_pd, ff_cold_pd; doc/datasheet.md, the lane bench's cost) against 27.6
-  and 28.6 in CI's run of commit b8a3658, of which the predrivers' part is 6 % of the transient (runs
-  new_tt, base_tt side by side) and the rest the machine's load. The budget of 14 is not met: the
-  transient is 3.9 Newton iterations at each of 8540 points over 2694 devices, and halving it needs
+- Open: with the specialised predrivers (not kept, Driver) and KLU in the driver-alone run the lane cost
+  22.6 CPU-min at tt and 23.1 at ff_cold (runs tt_pd, ff_cold_pd; doc/datasheet.md, the lane bench's
+  cost) against 27.6 and 28.6 in CI's run of commit b8a3658; the predrivers' part was 6 % of the
+  transient (runs new_tt, base_tt side by side), the rest the machine's load. As committed (AOI222
+  predrivers, KLU in the driver-alone run) the lane is CI's cost less about 10 s. The budget of 14 is not met: the
+  transient is 3.9 Newton iterations at each of 8540 points over 2838 devices, and halving it needs
   half the device evaluations: fewer devices (retime 440, mux84 320, drvsel's 148 that never switch),
   a larger step (3 and 4 ps abort at iref at ff_cold), or KLU with its stall understood (a fifth).
 
@@ -234,10 +235,10 @@ block; figures are from the schematic runs named.
   are unchanged, so every group keeps its delay. With the shorter count (below) the lane at tt costs 24.5
   CPU-min (lane run tt_a, 2 ps largest step) against 24-30 before: the selects were ~7 % of the devices.
   Open: the budget of 14 CPU-min is not met (Lane bench, below).
-- The main and post groups kept the general AOI222 where their selects are constants (main) or static
+- The main and post groups keep the general AOI222 where their selects are constants (main) or static
   complements (post): 48 devices a group for an inverter's or an AOI22's function, and the main groups'
-  AOI222 pulled down through one or two stacks as the other bit was 0 or 1, a data-dependent delay.
-  Fix: predrv_main (an inverter a polarity, 1 N / 1 P fin a unit of ms, the AOI222's one-fin drive)
+  AOI222 pulls down through one or two stacks as the other bit is 0 or 1, a data-dependent delay.
+  Tried (commit cc977c6, not kept): predrv_main (an inverter a polarity, 1 N / 1 P fin a unit of ms, the AOI222's one-fin drive)
   and predrv_post (an AOI22 a polarity, two-high 2-fin stacks, the consensus term dropped); 144 devices
   fewer. Driver alone (txdrv_tran cut to 1.35 ns at a 1 ps largest step, tt, runs txd_old and txd_new):
   predrivers' VDD current 459 to 356 uA, the leg-gate edges within 0.6 ps, V_s current +0.2 %. Lane
@@ -254,8 +255,12 @@ block; figures are from the schematic runs named.
 - predrv_main and predrv_post first sat beside predrv in its file, instantiated by txdrv; signoff's
   netlist of the predrv cell keeps predrv and what it instantiates, so under signoff they were missing
   and the model bench's static levels stopped ("unknown subckt", `signoff sim ... lane --corner tt`).
-  Fix: the predrv cell holds the 18 groups (predrv_aoi, predrv_main, predrv_post), txdrv one predrv;
-  the same devices and nets as runs tt_pd and ff_cold_pd.
+  With the 18 groups moved inside the predrv cell (commit 6bebca9) signoff's netlist held the variants,
+  but ngspice expanded the node vdd of predrv's group instances as the parameter vdd (xtx.{vdd} in
+  `listing e`, run lst_new), the PMOS rails floated, and the model bench's levels read 0 V at 5.0 mA of
+  V_s (by hand, run mdl, and under signoff). Both came after the runs above, at the circuits' freeze:
+  the predrivers are back to the AOI222 (commit 5fcabf3). Open: the variants as cells of their own
+  (a [[cell]] entry each in signoff/pam4tx.toml), or inside predrv with the rail ports renamed.
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
