@@ -120,6 +120,29 @@ block; figures are from the schematic runs named.
   switching, the predriver rails carry leakage alone, and it flows back into the rail. Fix: for a held
   symbol a rail's load may lie within -5 uA..5 mA; one flowing back is taken as no load, and the
   regulator is solved with no load resistor on that rail (the data start keeps its check and decks).
+- KLU in the lane's transient, with the tie cells gone: KLU cannot add a diagonal element, so ngspice
+  could not place the .ic on the bench's vdd net, which only voltage sources touch ("KLU mode cannot
+  create a new element"); without that .ic the run stalled at 96 ps at tt and at 0.32 ns at ff_cold,
+  steps cut below 0.01 ps (runs tt_klu, ff_klu on CI's decks of commit b8a3658), with Gear too (run
+  k_gear, 92 ps) and with abstol 1 nA (run k_abs9, 97 ps). The ff_cold stall is where the 4 ps step
+  aborted at iref. Over the first 90 ps at tt KLU took 32 against 40 ms a Newton iteration (runs
+  tt_klu_s, tt_sp_s), so running it would save about a fifth. Not kept in the lane's transient.
+- Tolerances: over the first 1.5 ns at tt (CI's deck), vntol 10 uV took 3180 Newton iterations and
+  abstol 1 nA 3204, against 3215 with the bench's (runs s_vntol, s_abs9, s_base; 901 points each). The
+  run takes 3.5-3.9 iterations a point, near the two that every point takes, and the tolerances do not
+  set it. Not kept; not run over the whole lane.
+- KLU in the driver-alone run: the data-mode loads of V_s, V_rp and V_rn equal Sparse's to 7 digits at
+  tt and ff_cold (runs drv_klu_tt, drv_klu_ff_cold on CI's driver decks of commit b8a3658), 104 against
+  116 CPU-s at tt side by side (runs drv_klu_tt2, drv_sp_tt). Kept. gmin 1e-10 did not cure KLU's stall
+  in the lane either (run k_gmin, 97 ps).
+- Open: with the specialised predrivers (not kept, Driver) and KLU in the driver-alone run the lane cost
+  22.6 CPU-min at tt and 23.1 at ff_cold (runs tt_pd, ff_cold_pd; doc/datasheet.md, the lane bench's
+  cost) against 27.6 and 28.6 in CI's run of commit b8a3658; the predrivers' part was 6 % of the
+  transient (runs new_tt, base_tt side by side), the rest the machine's load. As committed (AOI222
+  predrivers, KLU in the driver-alone run) the lane is CI's cost less about 10 s. The budget of 14 is not met: the
+  transient is 3.9 Newton iterations at each of 8540 points over 2838 devices, and halving it needs
+  half the device evaluations: fewer devices (retime 440, mux84 320, drvsel's 148 that never switch),
+  a larger step (3 and 4 ps abort at iref at ff_cold), or KLU with its stall understood (a fifth).
 
 ## Replica regulator (circuits/rreg.sp)
 
@@ -224,6 +247,32 @@ block; figures are from the schematic runs named.
   (doc/architecture.md, Driver). Cause: with both pads at the same level no current flows through the
   receiver's termination, most of the data-mode load. V_s falls 13.5 mV when data start from idle
   (Lane, below). Open: an idle symbol or a dummy load that keeps V_s's load.
+- The main and post groups keep the general AOI222 where their selects are constants (main) or static
+  complements (post): 48 devices a group for an inverter's or an AOI22's function, and the main groups'
+  AOI222 pulls down through one or two stacks as the other bit is 0 or 1, a data-dependent delay.
+  Tried (commit cc977c6, not kept): predrv_main (an inverter a polarity, 1 N / 1 P fin a unit of ms, the AOI222's one-fin drive)
+  and predrv_post (an AOI22 a polarity, two-high 2-fin stacks, the consensus term dropped); 144 devices
+  fewer. Driver alone (txdrv_tran cut to 1.35 ns at a 1 ps largest step, tt, runs txd_old and txd_new):
+  predrivers' VDD current 459 to 356 uA, the leg-gate edges within 0.6 ps, V_s current +0.2 %. Lane
+  (runs tt_pd, ff_cold_pd against CI's run of commit b8a3658): eyes 45.07 / 41.92 / 44.05 against
+  43.95 / 39.85 / 43.82 mV at tt, 39.73 / 35.19 / 37.95 against 40.27 / 33.31 / 37.81 at ff_cold, 0
+  errors in 254 bits; energy row 0.0840 against 0.0865 pJ/b at tt, 0.0858 against 0.0889 at ff_cold.
+  Open: the main group's P/N skew (its N-side pull-up gate falling against its P-side one rising) is
+  -5.6 ps against -2.8 (runs txd_new, txd_old): the inverter's 1-fin PMOS is stronger against its NMOS
+  than the AOI222's 3-high stack against its 2-high one. A 2-fin NMOS in predrv_main's inverters
+  (run txd_n2, the same deck with the rails set, not swept) brings it to +0.5 ps but leads the other
+  groups by 5.6 ps more (tu4 against mm 7.4 ps, pm0 against mm 8.5, against 1.8 and 2.9): the rising
+  first-stage edge, not the falling one, is too fast. Next to try: a two-high 2-fin PMOS with the 1-fin
+  NMOS (not simulated; no lane run fitted before the circuits' freeze).
+- predrv_main and predrv_post first sat beside predrv in its file, instantiated by txdrv; signoff's
+  netlist of the predrv cell keeps predrv and what it instantiates, so under signoff they were missing
+  and the model bench's static levels stopped ("unknown subckt", `signoff sim ... lane --corner tt`).
+  With the 18 groups moved inside the predrv cell (commit 6bebca9) signoff's netlist held the variants,
+  but ngspice expanded the node vdd of predrv's group instances as the parameter vdd (xtx.{vdd} in
+  `listing e`, run lst_new), the PMOS rails floated, and the model bench's levels read 0 V at 5.0 mA of
+  V_s (by hand, run mdl, and under signoff). Both came after the runs above, at the circuits' freeze:
+  the predrivers are back to the AOI222 (commit 5fcabf3). Open: the variants as cells of their own
+  (a [[cell]] entry each in signoff/pam4tx.toml), or inside predrv with the rail ports renamed.
 
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
