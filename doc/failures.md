@@ -471,6 +471,30 @@ block; figures are from the schematic runs named.
   6 % at ss_cold (to 305 mV at code 8), where attempt 3 moved the pull-down's zout at code 15 by +0.58
   Ohm for +3.5 %: rreg's pull-down ratio has to make room there, with V_rn at ss_hot (67 mV under VDD)
   bounding it from the other side. Not built: sreg has no V_rp or V_rn input.
+- Attempt 4, met on the model bench and not kept (branch s4-rreg, commit 84b250d, schematic). rreg's bias
+  rebuilt (self-cascoded mirrors, N mirror 4096 fins a side, copy ratios k_n 273/128 and k_p 224/128,
+  20 MOhm bleeds on the self-cascodes' inner nodes), its replicas >= 100 unit fins (pull-down 5 units of
+  5 x 5 FETs, 375 fins; pull-up 4 units of 2 x 2, 144 fins: D7), and the nominal moved to the middle of
+  the corners (vs_nom 250 mV / 0.816, m_ext 137). Model bench at the four corners: swing 247.6 (tt),
+  269.3 (ss_hot), 245.7 (ss_cold), 229.2 mVppd (ff_cold); zout 45.7..54.4 Ohm over codes 0, 8, 15 (the
+  pull-down at ss_cold code 15 53.2 Ohm, where attempt 3 stopped at 55.08); rlm 0.985..0.990; rreg's DC
+  current 527 against 735 uA at tt. Not kept, for what it broke elsewhere:
+  - the mismatch bench on it (main's commit with the branch merged, run integ/mismatch, schematic) found
+    no regulator operating point at seed 4 ("trouble with node iref", gmin and source stepping failed at
+    25 C), so the bench fails where the committed rreg gives all eight samples; seeds 1..3, 5, 6 gave
+    swing 244.5..251.0 mVppd and zout 50.0..53.0 Ohm;
+  - the lane at tt (`signoff sim` lane on 84b250d) counted 0.1003 pJ/b against 0.0865: while counting,
+    V_rn rose 34.1 mV and V_rp 9.2 mV, the rails' bypasses recharging (the lane starts from regop's
+    operating point by .ic, and the new bias's inner nodes, held only by device capacitance, restart);
+    0 errors in 254 bits, eyes 47.27 / 44.92 / 47.24 mV;
+  - the faulted copy of rreg_pullup_copy_ratio has no DC operating point at ss_cold code 8 and ff_cold
+    code 15, so its zout would be judged at tt and ss_hot alone;
+  - the pull-up's zout has 0.7 Ohm of room at both ends (45.69 at ff_cold code 15, 54.35 at ss_cold
+    code 0), under the 1.5 Ohm the mismatch spread wants, and V_rn at ss_hot code 15 sits 58.5 mV under
+    VDD against the budget's 60.
+  Open, in this order: the regulators' DC solve robust to the self-cascodes (a start value for their
+  inner nodes), the lane's start holding rreg's inner nodes (a check of them at t = 0 against the .ic),
+  then the mismatch bench and the lane at the four corners on it.
 - The regulators' data-mode DC run (sreg and rreg with their loads as resistors) had no operating point at
   ss_cold, and at ff_cold once m_ext changed: gmin stepping, source stepping and the transient operating
   point end with every node NaN. Each regulator alone converges, and so do both with rreg's V_s input fed
