@@ -456,11 +456,13 @@ with the kit's BSIM-CMG models) unless a row says model:
        mid-level (sreg_swing, `make swing-gain`).
      - high
      - none kept: a nominal centred on the corners (m_ext 137) gives 227.3..272.2 mVppd but zout 55.08
-       Ohm at ss_cold code 15. A swing loop on a replica of the output stage at an outer level (4 unit
-       legs a side follow the receiver within 0.04 % at every corner) needs V_rp and V_rn as sreg's
-       inputs and room in the pull-down's zout at ss_cold (doc/failures.md, swing regulator).
+       Ohm at ss_cold code 15; with rreg's bias and replicas rebuilt as well (branch s4-rreg, commit
+       84b250d) 229.2..269.3 mVppd and zout 45.7..54.4 Ohm on the model bench, but no regulator
+       operating point at mismatch seed 4 and the lane's rails recharging while counting (0.1003
+       pJ/b). A swing loop on a replica of the output stage at an outer level needs V_rp and V_rn as
+       sreg's inputs (doc/failures.md, swing regulator).
      - `swing` at ff_cold (model bench); sreg_swing at the four corners.
-     - open: three attempts recorded in signoff/pending; 220.7 mVppd at ff_cold (CI's run).
+     - open: four attempts recorded in signoff/pending; 220.7 mVppd at ff_cold (CI's run).
    * - F15
      - The model's eye heights stood 5-26 % above the transistors': 14.1 % at tt, 23.9 % at ss_cold,
        25.9 % at ff_cold, over the model_agreement row's 20 %.
@@ -471,9 +473,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        inner-level groups switch per transition; 1-2 crossings 6 ps later than 0-3), which one superposed
        step can't represent (doc/datasheet.md, the model's eyes against the lane's).
      - `model_agreement` (lane), every corner.
-     - open at ff_cold: 25.6 % (lane ff_cold of this version, by hand); ss_cold 12.1 % with the centred
-       fold (CI's run of commit b8a3658: 25.63 % at ff_cold, 12.11 % at ss_cold); two attempts in
-       signoff/pending.
+     - handled: the model delays each edge by its transition's class, six delays fitted to one
+       transition of each class that the step run carries (model/pulse.py): 11.40 % at ff_cold (lane
+       agree_ff_cold, by hand, 0 errors); 6.4 / 13.3 / 4.8 % at tt, ss_hot, ss_cold on CI's lane
+       waveforms of commit b8a3658 (doc/datasheet.md, the model's eyes with the driver's edge delays).
    * - F16
      - The lane's data sources listed each sclk period's value twice, so every change ramped over the
        whole 615 ps period and the kit inverters switched mid-ramp, about 4 UI before the listed time.
@@ -486,9 +489,11 @@ with the kit's BSIM-CMG models) unless a row says model:
        small" at iref (at 0.32 ns with 4 ps, 1.52 ns with 3 ps; with a 150 fF pin capacitance on iref
        at 8 ps), so the lane stays at 2 ps and 20-23 CPU-min of transient a corner.
      - medium
-     - none yet: the iref node's Newton trouble (the bench's ideal current into N_ref's 3408
-       weak-inversion fins) is not analysed; a leaner predriver (specialised gates for the 72 AOI222)
-       would take about 17-22 % off the transient (doc/datasheet.md, the lane bench's cost).
+     - KLU in the driver-alone run (104 against 116 CPU-s at tt). Tried, not kept: KLU in the lane's
+       transient (it cannot place the .ic on a net only sources touch; without it the run stalls at
+       0.1-0.3 ns), tolerances (3.5-3.9 Newton iterations a point, not set by them), specialised
+       predriver gates (6 % of the transient side by side; under signoff the variants' netlist failed).
+       The iref node's Newton trouble is not analysed (doc/failures.md, Lane bench, Driver).
      - cpu_s of the lane bench.
      - open: the lane over its 14 CPU-min budget (R3).
    * - F18
