@@ -613,7 +613,7 @@ def main():
     try:
         got = rx.receive(t, vdiff, t_count0, COUNT_SYMBOLS, period, UI, PHASES)
         heights, means = got["heights"], got["means"]
-        errors, bits = got["errors"], got["bits"]
+        errors, bits, shift = got["errors"], got["bits"], got["shift"]
         model_eyes = [model[f"eye_model_{k}_mv"] * 1e-3 for k in ("lower", "middle", "upper")]
         eye_error = eye_error_pct(model_eyes, heights)
         n_bits = 2 * COUNT_SYMBOLS

@@ -212,8 +212,8 @@ def receive(t, v, t_first, n_symbols, period, ui=UI_S, phases=64):
     (thresholds from the quarters, alignment to the periodic pattern of levels), each eye's height at its
     own centre, then the slicer at the middle eye's centre with thresholds between the mean levels.
 
-    Returns {samples [n_symbols, phases], sent, heights [lower, middle, upper], phases (each eye's centre),
-    p_slice, means, errors, bits}."""
+    Returns {samples [n_symbols, phases], sent, shift (where sent starts in period), heights [lower,
+    middle, upper], phases (each eye's centre), p_slice, means, errors, bits}."""
     period = np.asarray(period, dtype=int)
     samples = fold(t, v, t_first, n_symbols, ui, phases, cubic=True)
     t_fold = centred_start(t_first, widest_phase(samples), ui, phases)
@@ -227,7 +227,7 @@ def receive(t, v, t_first, n_symbols, period, ui=UI_S, phases=64):
     means = level_means(samples[:, p_slice], sent)
     decided = slice_levels(samples[:, p_slice], (means[:-1] + means[1:]) / 2)
     errors, bits = bit_errors(decided, sent)
-    return {"samples": samples, "sent": sent, "heights": heights, "phases": eye_phases, "p_slice": p_slice,
+    return {"samples": samples, "sent": sent, "shift": int(shift), "heights": heights, "phases": eye_phases, "p_slice": p_slice,
             "means": means, "errors": errors, "bits": bits}
 
 

@@ -185,3 +185,15 @@ def test_centred_start_fails_outside_the_window():
         rx.centred_start(0.0, 64, UI, 64)
     with pytest.raises(rx.MeasureError):
         rx.widest_phase(np.full((10, 8), np.nan))
+
+
+@pytest.mark.parametrize("start", [0, 37])
+def test_receive_reports_where_the_sent_symbols_start(start):
+    """The receiver's shift is the index in the pattern of the first symbol counted (the idle-to-data
+    runs print it as skipped_symbols)."""
+    period = rx.gray_levels(rx.prbs7(254))
+    levels = np.roll(np.tile(period, 2), -start)[:130]
+    t, v = pam4_wave(levels)
+    got = rx.receive(t, v, 0.2e-9, 127, period)
+    assert got["shift"] == start
+    assert (got["errors"], got["bits"]) == (0, 254)
