@@ -122,48 +122,47 @@ After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (
 
 ## Specification rows at the four corners
 
-Every row of signoff/pam4tx.limits.toml with CI's figures of commit b8a3658: its whole `signoff run
-signoff/pam4tx.toml` on a clean clone, 2026-12-20 (the run's spec/table.md and spec/values.csv; the
-lane's receiver fold centred on the widest phase). A dash: the row holds at tt alone. Source:
-schematic (transistor runs of the hand-written subcircuits in ngspice), model, or RTL, as the row
-states. That run ended SIGNOFF OPEN: model_agreement and swing are missed at ff_cold, and the mismatch
-and flow benches are not built.
+Every row of signoff/pam4tx.limits.toml with CI's figures of commit 12728af: its whole `signoff run
+signoff/pam4tx.toml` on a clean clone with an empty HOME, 2026-12-20 (the run's spec/table.md and
+spec/values.csv). A dash: the row holds at tt alone. Source: schematic (transistor runs of the
+hand-written subcircuits in ngspice), model, RTL, or the logic's routed layout, as the row states. That
+run ended SIGNOFF OPEN: swing is missed at ff_cold (signoff/pending, four attempts).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | schematic | CI b8a3658, lane bench |
-| prbs_bits_tt | >= 254 bits | 254 | - | - | - | schematic | CI b8a3658, lane bench |
-| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | schematic | CI b8a3658, lane bench |
-| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | schematic | CI b8a3658, lane bench |
-| eye_upper | >= 30 mV | 43.82 | 49.26 | 42.91 | 37.81 | schematic | CI b8a3658, lane bench |
-| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.94 | 33.31 | schematic | CI b8a3658, lane bench |
-| eye_lower | >= 30 mV | 43.95 | 49.78 | 44.03 | 40.27 | schematic | CI b8a3658, lane bench |
-| energy | <= 0.6 pJ/b | 0.0865 | - | - | - | schematic | CI b8a3658, lane bench |
-| energy_stretch | <= 0.35 pJ/b (stretch) | 0.0865 (met) | - | - | - | schematic | CI b8a3658, lane bench |
-| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI b8a3658, lane bench |
-| model_agreement | <= 20 % | 13.97 | 18.17 | 12.11 | 25.63 (unmet) | model against schematic | CI b8a3658, lane bench |
-| swing | 225..275 mVppd | 239.73 | 264.63 | 236.34 | 220.65 (unmet) | schematic | CI b8a3658, model bench |
-| zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | schematic | CI b8a3658, model bench |
-| rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | schematic, trim codes found by the logic on the model | CI b8a3658, model bench |
-| rlm_pretrim | printed (stretch) | 0.9863 | 0.9889 | 0.9886 | 0.9874 | schematic | CI b8a3658, model bench |
-| eye_width | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model on the schematic's step response (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) | CI b8a3658, model bench |
-| train_time | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model with the logic (RTL) | CI b8a3658, model bench |
-| rlm_mismatch | >= 0.95 | not built | - | - | - | schematic and model | none: the bench is not built |
-| zout_mismatch | 45..55 Ohm | not built | - | - | - | schematic | none: the bench is not built |
-| swing_mismatch | 225..275 mVppd | not built | - | - | - | schematic | none: the bench is not built |
-| mismatch_samples | >= 8 | not built | - | - | - | schematic | none: the bench is not built |
-| channel_loss | 2.85..3.15 dB | 3.0015 | - | - | - | circuits/channel.sp, ngspice .ac (the exact line of doc/channel.s4p: 3.031) | CI b8a3658, channel bench |
-| logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant | CI b8a3658, logic bench |
-| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI b8a3658, logic bench |
-| flow_violations | 0 | 0 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| setup_slack_slow | >= 0 ns | 0.0879 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| hold_slack_slow | >= 0 ns | 0.0314 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| setup_slack_fast | >= 0 ns | 0.2503 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
-| hold_slack_fast | >= 0 ns | 0.0122 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, branch s4-flow (Logic layout) |
+| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | schematic | CI 12728af, lane bench |
+| prbs_bits_tt | >= 254 bits | 254 | - | - | - | schematic | CI 12728af, lane bench |
+| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | schematic | CI 12728af, lane bench |
+| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | schematic | CI 12728af, lane bench |
+| eye_upper | >= 30 mV | 43.82 | 49.26 | 42.91 | 37.81 | schematic | CI 12728af, lane bench |
+| eye_middle | >= 30 mV | 39.85 | 43.76 | 39.94 | 33.31 | schematic | CI 12728af, lane bench |
+| eye_lower | >= 30 mV | 43.95 | 49.78 | 44.03 | 40.27 | schematic | CI 12728af, lane bench |
+| energy | <= 0.6 pJ/b | 0.0865 | - | - | - | schematic | CI 12728af, lane bench |
+| energy_stretch | <= 0.35 pJ/b (stretch) | 0.0865 (met) | - | - | - | schematic | CI 12728af, lane bench |
+| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI 12728af, lane bench |
+| model_agreement | <= 20 % | 6.41 | 13.28 | 4.85 | 11.40 | model against schematic | CI 12728af, lane bench |
+| swing | 225..275 mVppd | 239.7 | 264.6 | 236.3 | 220.7 (unmet) | schematic | CI 12728af, model bench |
+| zout | 45..55 Ohm | 49.90..53.66 | 48.54..53.69 | 51.05..54.50 | 46.34..51.12 | schematic | CI 12728af, model bench |
+| rlm | >= 0.95 | 0.9863 | 0.9889 | 0.9839 | 0.9874 | schematic, trim codes found by the logic on the model | CI 12728af, model bench |
+| rlm_pretrim | printed (stretch) | 0.9863 | 0.9889 | 0.9886 | 0.9874 | schematic | CI 12728af, model bench |
+| eye_width | >= 0.2 UI | 0.406 | 0.360 | 0.442 | 0.280 | model on the schematic's step response (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) | CI 12728af, model bench |
+| train_time | <= 20 us | 4.48 | 4.68 | 8.61 | 4.44 | model with the logic (RTL) | CI 12728af, model bench |
+| rlm_mismatch | >= 0.95 | 0.9770..0.9909 | - | - | - | schematic and model | CI 12728af, mismatch bench |
+| zout_mismatch | 45..55 Ohm | 50.31..53.41 | - | - | - | schematic | CI 12728af, mismatch bench |
+| swing_mismatch | 225..275 mVppd | 225.2..247.0 | - | - | - | schematic | CI 12728af, mismatch bench |
+| mismatch_samples | >= 8 | 8 | - | - | - | schematic | CI 12728af, mismatch bench |
+| channel_loss | 2.85..3.15 dB | 3.001 | - | - | - | circuits/channel.sp, ngspice .ac (the exact line of doc/channel.s4p: 3.031) | CI 12728af, channel bench |
+| logic_failures | 0 | 0 (13 cases) | - | - | - | RTL in Icarus, model plant | CI 12728af, logic bench |
+| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI 12728af, logic bench |
+| flow_violations | 0 | 0 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, CI 12728af (Logic layout) |
+| setup_slack_slow | >= 0 ns | 0.0879 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, CI 12728af (Logic layout) |
+| hold_slack_slow | >= 0 ns | 0.0314 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, CI 12728af (Logic layout) |
+| setup_slack_fast | >= 0 ns | 0.2503 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, CI 12728af (Logic layout) |
+| hold_slack_fast | >= 0 ns | 0.0122 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | flow bench, CI 12728af (Logic layout) |
 
 ## Energy by supply group
 
-CI's run of commit b8a3658, the `lane` bench at each corner (schematic; swing code 8, de-emphasis 1/24,
+CI's runs of commits b8a3658 and 12728af (the same figures to the digits shown), the `lane` bench at each corner (schematic; swing code 8, de-emphasis 1/24,
 PRBS7, over the 254 counted bits): each supply group's energy from its own bench source
 (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's command.log), their total from
 one VDD source, and the charge each regulated rail's bypass gave up over the counted window. The
@@ -1042,23 +1041,14 @@ its run printed (eye heights and bit errors, eye width, training time) and fails
 | bathtub.png | BER against sampling phase of each eye, the four corners, widths at 1e-12 | model on the model bench's step response (schematic) | `python3 benches/plots.py bathtub --runs RUN/pam4tx/spec/model --out doc/plots --label LABEL` |
 | training_trace.png | the nominal training: DAC level of every comparison, trim codes | RTL in Icarus around the model, on the run's tt block table | `python3 benches/plots.py training --runs RUN/pam4tx/spec/model --out doc/plots --label LABEL` |
 | gmid.png | gm/ID and ID per fin against Vgs, N and P, tt | schematic (kit devices) | `make tables` |
+| wireload_margin.png | each row's margin to its limit at wscale 1 and 2, tt and ff_cold | schematic and model | `make wireload` |
+| layout_flow.png | the logic's routed layout | stock OpenROAD flow | `make flow`, then `make layout-plot` |
 
-RUN is a signoff run folder (CI's, or build/signoff locally). Of the committed PNGs, eye_tt.png is
-the lane at tt from `make plots` on commit b8a3658's lane (eyes 43.95 / 39.85 / 43.82 mV, as CI's run);
-the four eyes and the bathtub drawn from CI's run of commit b8a3658 give that run's printed figures to
-their last digit (eyes within 0.0045 mV, widths within 0.00005 UI); those PNGs are not committed.
-
-## Idle to data
-
-See the run named below.
-
-## Mismatch
-
-See the run named below.
-
-## Wire loads
-
-See the run named below.
+RUN is a signoff run folder (CI's, or build/signoff locally): `make plots RUNS=... LABEL=...`. The
+committed eyes, bathtubs and training trace are drawn from CI's run of commit 12728af (`make plots
+RUNS=/tmp/ci/build/signoff/pam4tx LABEL="CI, commit 12728af"`); each redraw gave that run's printed
+figures (eye heights and errors, eye widths, training time). wireload_margin.png is drawn by `make
+wireload` (doc/wireload.md), layout_flow.png by `make layout-plot` from the flow's routed layout.
 
 ## Logic layout (routed layout, stock OpenROAD flow)
 
