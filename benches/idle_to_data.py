@@ -17,6 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
 import lane   # noqa: E402
+import wireload  # noqa: E402
 
 ROOT = ngrun.ROOT
 RUNS = ROOT / "build" / "runs" / "idle_to_data"
@@ -64,15 +65,7 @@ def run_start(start, runs=None):
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", CORNER, "--start", start,
                                "--folder", str(folder / "lane")], cwd=ROOT, stdout=out, stderr=err)
     (folder / "lane.rc").write_text(f"{done.returncode}\n")
-    return None if done.returncode == 0 else f"{start}: lane exited {done.returncode}: {last_line(folder / 'lane.err')}"
-
-
-def last_line(path):
-    try:
-        lines = Path(path).read_text().strip().splitlines()
-    except OSError:
-        return "(no output)"
-    return lines[-1] if lines else "(no output)"
+    return None if done.returncode == 0 else f"{start}: lane exited {done.returncode}: {wireload.last_line(folder / 'lane.err')}"
 
 
 def start_figures(start, runs=None):
@@ -83,7 +76,7 @@ def start_figures(start, runs=None):
     except (OSError, ValueError):
         raise IdleError(f"{start}: the lane did not finish (no lane.rc)") from None
     if code != 0:
-        raise IdleError(f"{start}: the lane exited {code}: {last_line(folder / 'lane.err')}")
+        raise IdleError(f"{start}: the lane exited {code}: {wireload.last_line(folder / 'lane.err')}")
     try:
         figures = ngrun.values((folder / "lane.out").read_text())
     except OSError as error:
@@ -124,14 +117,11 @@ def markdown(by_start, commits, command):
 
 
 def commit():
+    """HEAD's short hash, -dirty when the benches' sources differ from it (wireload.commit)."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "circuits", "model", "rtl", "signoff"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise IdleError(f"git: {error}") from None
-    return head + ("-dirty" if dirty else "")
+        return wireload.commit()
+    except wireload.WireloadError as error:
+        raise IdleError(str(error)) from None
 
 
 def main(argv=None):

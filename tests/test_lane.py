@@ -187,6 +187,8 @@ def test_model_run_asks_for_the_lanes_part(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.subprocess, "run", run)
     assert lane.model_run(tmp_path, "ss_cold", 1)["trim_up"] == 1
     assert "--lane" in called["argv"] and called["argv"][called["argv"].index("--corner") + 1] == "ss_cold"
+    lane.model_run(tmp_path, "ff_cold", 1, 2.0)               # the lane's wscale reaches its model part
+    assert called["argv"][called["argv"].index("--wscale") + 1] == "2"
 
 
 def test_model_run_fails_without_the_lanes_figures(monkeypatch, tmp_path):

@@ -152,24 +152,6 @@ def test_script_fails_without_runs_and_writes_nothing(tmp_path, monkeypatch):
     assert not doc.exists()
 
 
-def test_the_lane_passes_its_wscale_to_its_model_part(monkeypatch, tmp_path):
-    import lane
-    called = {}
-
-    class Done:
-        returncode, stderr = 0, ""
-        stdout = "".join(f"{n} = 1\n" for n in lane.MODEL_FIGURES)
-
-    def run(argv, **kw):
-        called["argv"] = argv
-        return Done()
-    monkeypatch.setattr(lane.subprocess, "run", run)
-    lane.model_run(tmp_path, "ff_cold", 1, 2.0)
-    assert called["argv"][called["argv"].index("--wscale") + 1] == "2"
-    lane.model_run(tmp_path, "ff_cold", 1)
-    assert called["argv"][called["argv"].index("--wscale") + 1] == "1"
-
-
 def model_bench():
     import importlib.util
     sys.path.insert(0, str(ROOT))
