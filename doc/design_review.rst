@@ -4,7 +4,7 @@ pam4tx design review table
 Each finding of the project's design reviews, with the fix and the test or run that covers it; each
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
-S1..S4 from the review of the first blocks, F1..F18 from the design failures met since, which a
+S1..S4 from the review of the first blocks, F1..F20 from the design failures met since, which a
 reviewer tracks here as well. The design itself is doc/architecture.md; design failures met while
 building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
 in signoff/pending.
@@ -82,8 +82,9 @@ with the kit's BSIM-CMG models) unless a row says model:
      - first cut: logic bench cases offset_pos and offset_neg (+-25 mV) train to RLM 0.987 and
        0.990 (model); sacmp's offset over seeds 1-8 at tt has sigma 3.01 mV (benches/sacmp_seeds.py);
        the DAC's step <= 0.998 mV at V_s = 313.6 mV at the four corners and six crossings
-       (vrefdac_static, crossed corners), but 1.10 mV at the current code 15 (F13). Open:
-       `rlm_mismatch`, the mismatch bench is not built.
+       (vrefdac_static, crossed corners), but 1.10 mV at the current code 15 (F13). handled by
+       `rlm_mismatch`: 0.977..0.991 after trim over seeds 1..8, each sample trained on its own model
+       with its comparator offset (-4.06..+3.41 mV) (CI's run of commit 12728af, mismatch bench).
    * - D4
      - Trimming pad P against fixed taps is right only at exactly 50 Ohm and no DC loss (RLM 0.95 on a
        perfect part at 45 Ohm); one pass leaves 4/9 of level 2's error; de-emphasis left on during
@@ -127,10 +128,12 @@ with the kit's BSIM-CMG models) unless a row says model:
      - Replicas >= 100 unit fins, mirrors and amplifier pairs sized or degenerated: zout sigma <= 2 %,
        sreg offset <= 2.5 mV.
      - `zout_mismatch`, `swing_mismatch`, `rlm_mismatch` over 8 fixed seeds (mismatch bench).
-     - open: the four mismatch rows are met at 8 seeds (mismatch bench at tt: rlm 0.977 and over, zout
-       50.3..53.4 Ohm, swing 225.2..247.0 mVppd), but zout's sample sigma is 2.2 % (pull-up) and 2.0 %
-       (pull-down) and sreg's V_s error reaches 13.6 mV (doc/failures.md, Mismatch); rreg's replicas
-       are 30 and 72 fins (100 pull-down fins at the leg's own operating point draw 0.8 mA).
+     - open: the four mismatch rows are met at 8 seeds (CI's run of commit 12728af, mismatch bench at
+       tt: rlm 0.977 and over, zout 50.3..53.4 Ohm, swing 225.2..247.0 mVppd, 0.2 mVppd from the row at
+       seed 6), but zout's sample sigma is 2.2 % (pull-up) and 2.0 % (pull-down) and sreg's V_s error
+       reaches 13.6 mV, from two small unit devices (N_pd2, N_prep) in its reference path
+       (doc/failures.md, Mismatch); rreg's replicas are 30 and 72 fins. Replicas of 375 and 144 fins
+       were built and not kept (F14's fourth attempt: no regulator operating point at seed 4).
    * - D8
      - The lane started from one static symbol's operating point, so V_s needed ~640 bits to settle;
        long regulator transients at <= 1 ps steps; faults aimed at lane rows: ~270 CPU-min a run.
@@ -510,3 +513,23 @@ with the kit's BSIM-CMG models) unless a row says model:
      - cpu_s of the flow bench.
      - open: the flow over its 8 CPU-min budget (cpu_s 1814, its fault 1973, commit 881235e); all five
        flow rows met (`signoff sim signoff/pam4tx.toml flow`, doc/datasheet.md, Logic layout).
+
+   * - F19
+     - A doubled wire load (wscale 2 on every local net) breaks the middle eye at ff_cold: 28.95 mV against 30 (33.31 at wscale 1);
+       the transistor eyes lose 1.2-5 mV while the model's lose 0.6-2.6 mV (doc/wireload.md).
+     - medium
+     - none yet. The loss is larger in the transistor lane than in the model's step, so it lies in the
+       data path ahead of the driver (the quarter-rate nets of 1-2 fin gates, where 0.15 fF is a large
+       part of the load) more than in the driver; not isolated.
+     - `make wireload` (doc/wireload.md, doc/plots/wireload_margin.png).
+     - open: a design failure of the layout stand-in; every row but swing holds at wscale 1 (CI's run
+       of commit 12728af); runs tt_w1, tt_w2, ff_cold_w1, ff_cold_w2 (doc/wireload.md).
+   * - F20
+     - In electrical idle the driver draws 0.412 mA from V_s at tt against 1.60 mA in data mode, 74 %
+       under where the design holds it within 25 %; V_s falls 13.5 mV (4.6 %) when data start from idle.
+     - low
+     - none yet: with both pads at one level no current flows in the receiver's termination; an idle
+       symbol or a dummy load on V_s would keep the load (doc/failures.md, Driver).
+     - `make idle-to-data` (doc/idle_to_data.md).
+     - open: 0 errors in 254 bits after either step, from a held symbol and from idle (runs static
+       and idle, commit b6eff47, schematic; droop of V_s 5.0 and 13.5 mV).

@@ -443,36 +443,38 @@ main and post groups, whose selects are fixed (144 devices; the IP would hold 25
 transient fell 6 % (runs new_tt, base_tt, side by side; top of this section), where the count gives 5 %;
 not kept (doc/failures.md, Driver).
 
-### Wire load doubled (trial of `make wireload`)
+### Wire load doubled (`make wireload`)
 
-The model bench and the lane with every wire load at 0.15 fF (wscale 1) and at 0.30 fF (wscale 2),
-tabled by `python3 benches/wireload.py --reuse` (doc/wireload.md, doc/plots/wireload_margin.png).
-Schematic. Runs tt_w1 and tt_w2 (commit 224aca6, by `python3 benches/wireload.py --corners tt`, two at
-once), ff_cold_w1 (commit eaa5a0e) and ff_cold_w2 (commit 449672b), both by hand in the script's case
-folders; tt_w1 and ff_cold_w1 equal CI's runs of b8a3658 in every figure. A trial of the tooling: the
-study is to be run again on the merged design.
+The model bench and the lane with every wire load at 0.15 fF (wscale 1) and at 0.30 fF (wscale 2), at
+tt and at ff_cold (the smallest eyes), tabled in doc/wireload.md with each row's margin
+(doc/plots/wireload_margin.png). Schematic; the model eyes and the eye width are the model's on those
+transistor runs. Runs tt_w1, tt_w2 (commit 12728af) and ff_cold_w1, ff_cold_w2 (commit 016efda, the
+same circuits and benches), by `make wireload`, two at a time; tt_w1 and ff_cold_w1 give CI's figures
+of commit 12728af.
 
 | figure | limit | tt, wscale 1 | tt, wscale 2 | ff_cold, wscale 1 | ff_cold, wscale 2 |
 |---|---|---|---|---|---|
 | eyes, lower / middle / upper (mV, transistors) | >= 30 each | 43.95 / 39.85 / 43.82 | 42.75 / 35.59 / 38.84 | 40.27 / 33.31 / 37.81 | 38.11 / 28.95 (unmet) / 34.95 |
-| the model's eyes, lane's pattern (mV) | | 48.95 / 45.42 / 46.06 | 47.78 / 44.84 / 44.29 | 48.29 / 41.85 / 43.65 | 45.90 / 40.34 / 41.04 |
-| model against transistors (%) | <= 20 | 13.97 | 25.97 (unmet) | 25.63 (unmet) | 39.34 (unmet) |
+| model against transistors (%) | <= 20 | 6.41 | 9.97 | 11.40 | 10.71 |
 | bit errors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
 | hand-off margin (UI) | >= 0.25 | 0.820 | 0.787 | 0.873 | 0.854 |
 | eye width (UI, model) | >= 0.2 | 0.406 | 0.373 | 0.280 | 0.272 |
-| trim codes; training (us, model) | <= 20 us | 0, 0; 4.48 | 1, 0; 5.72 | 0, 0; 4.44 | 0, 0; 4.44 |
+| training (us, model) | <= 20 | 4.48 | 5.72 | 4.44 | 4.44 |
 | energy row (pJ/b) | <= 0.6 at tt | 0.0865 | 0.0894 | 0.0889 | 0.0917 |
-| swing (mVppd); rlm | 225..275; >= 0.95 | 239.73; 0.9863 | 239.73; 0.9862 | 220.65 (unmet); 0.9874 | 220.65 (unmet); 0.9874 |
+| swing (mVppd); rlm | 225..275; >= 0.95 | 239.7; 0.9863 | 239.7; 0.9862 | 220.7 (unmet); 0.9874 | 220.7 (unmet); 0.9874 |
 | zout (Ohm) | 45..55 | 49.90..53.66 | the same | 46.34..51.12 | the same |
-| CPU: model bench / lane with its model part (s) | | 230 / 1719 | 249 / 1669 | 180 / 1665 | 180 / 1610 |
+| CPU: model bench / lane with its model part (s) | | 262 / 1685 | 281 / 1612 | 242 / 1654 | 239 / 1701 |
 
-### Into data from a held symbol and from idle (trial of `make idle-to-data`)
+A doubled load breaks the middle eye at ff_cold (28.95 mV): a design failure, open (doc/failures.md,
+Lane; doc/design_review.rst, F19). The static figures (swing, zout, rlm) do not move with the wire load.
+
+### Into data from a held symbol and from idle (`make idle-to-data`)
 
 The lane at tt started with `--start static` and `--start idle` (benches/lane.py), runs static and idle
-at commit 72fa6d2, tabled by `python3 benches/idle_to_data.py --reuse` (doc/idle_to_data.md).
-Schematic. Symbol 0 held for 80 symbols, PRBS7 from 6.09 ns at the data sources (idle released there
-through a kit buffer, 20 ps later at its pin); the count of 127 symbols starts 5 PRBS7 symbols after
-the first reaches the receiver. The data start is CI's run of b8a3658.
+at commit b6eff47 by `make idle-to-data` (doc/idle_to_data.md); the trial at commit 72fa6d2 gave the
+same figures. Schematic. Symbol 0 held for 80 symbols, PRBS7 from 6.09 ns at the data sources (idle
+released there through a kit buffer, 20 ps later at its pin); the count of 127 symbols starts 5 PRBS7
+symbols after the first reaches the receiver. The data start is CI's run of commit 12728af.
 
 | figure | data start | static | idle |
 |---|---|---|---|
@@ -483,7 +485,7 @@ the first reaches the receiver. The data start is CI's run of b8a3658.
 | drift over the 16 UI before the step, V_s / V_rp / V_rn (mV) | | -1.42 / -0.05 / -0.04 | -0.70 / -0.05 / -0.04 |
 | V_s mean over the counted window (mV) | 298.60 | 297.27 | 290.34 |
 | hand-off margin (UI); energy row (pJ/b) | 0.820; 0.0865 | 0.820; 0.0878 | 0.820; 0.0877 |
-| CPU: model part / regulators and driver / transient / all (s) | 200 / 153 / 1306 / 1659 | 169 / 76 / 1376 / 1620 | 173 / 92 / 1416 / 1681 |
+| CPU, all (s) | 1702 | 1791 | 1782 |
 
 V_rp and V_rn are lowest at the window's last point after either step (still falling), so their droops
 are lower bounds (doc/failures.md, Lane).

@@ -313,24 +313,23 @@ block; figures are from the schematic runs named.
   Driver above) and the swing is compressed. Open: a driver or rreg fix (more pull-up overdrive).
   Closed for the row by sreg's higher nominal V_s: middle eye 33.2 mV at ff_cold (lower 40.2, upper 37.8,
   0 errors in 254 bits; the lane at commit 6be7743 with the trained codes, schematic).
-- Open: the model's eyes are 5-26 % above the lane's: worst 14.1 % at tt (signoff sim, commit 281380c),
+- The model's eyes were 5-26 % above the lane's: worst 14.1 % at tt (signoff sim, commit 281380c),
   23.9 % at ss_cold and 25.9 % at ff_cold (the lane at commit 6be7743), over model_agreement's 20 %.
-  Cause not analysed (doc/design_review.rst, F15).
+  Fix: the fold centred (ss_cold), then the model's edges delayed by transition (Model bench): 6.41 /
+  13.28 / 4.85 / 11.40 % at tt, ss_hot, ss_cold, ff_cold in CI's run of commit 12728af (F15).
 - With every wire load doubled (wscale 2) the middle eye at ff_cold is 28.95 mV against 30 (lower
   38.11, upper 34.95 mV; 0 errors in 254 bits), from 40.27 / 33.31 / 37.81 mV at wscale 1; at tt the
-  eyes fall from 43.95 / 39.85 / 43.82 to 42.75 / 35.59 / 38.84 mV (0 errors), and the model's worst
-  error against the transistors grows from 13.97 to 25.97 % at tt (limit 20) and from 25.63 to
-  39.34 % at ff_cold, since the model's eyes fall less (lane pattern, tt: 48.95 / 45.42 / 46.06 to
-  47.78 / 44.84 / 44.29 mV). The static rows (swing, zout, rlm) do not move; energy rises 3 %, the
-  hand-off margin falls 2-4 % (0.820 to 0.787 UI at tt); at tt training finds trim_up 1 for 0 and takes
-  5.72 us for 4.48. Runs tt_w1, tt_w2 (commit 224aca6, `python3 benches/wireload.py --corners tt`),
-  ff_cold_w1 (commit eaa5a0e), ff_cold_w2 (commit 449672b); tt_w1 and ff_cold_w1 equal CI's runs of
-  b8a3658 in every figure. Schematic, doc/wireload.md. Cause: open; as far as these runs show, the
-  transistor eyes lose 1.2-5.0 mV where the model, whose step response carries the driver's, pads' and
-  channel's doubled loads and whose UI widths come from mux41's block run, loses 0.6-2.6 mV, so most of
-  the loss would lie in what the model does not carry (edges and ISI of the data path ahead of the
-  driver). Open: the data path's or the predrivers' drive against doubled wire loads, and the model's
-  account of them.
+  eyes fall from 43.95 / 39.85 / 43.82 to 42.75 / 35.59 / 38.84 mV (0 errors). The static rows (swing,
+  zout, rlm) do not move; energy rises 3 %, the hand-off margin falls 2-4 % (0.820 to 0.787 UI at tt);
+  at tt training finds trim_up 1 for 0 and takes 5.72 us for 4.48. The model's worst error against the
+  transistors stays within its row (6.41 -> 9.97 % at tt, 11.40 -> 10.71 % at ff_cold). Runs tt_w1,
+  tt_w2 (commit 12728af), ff_cold_w1, ff_cold_w2 (commit 016efda, the same circuits and benches), `make
+  wireload`, schematic, doc/wireload.md; the trial before (commits 224aca6, 449672b, with the model of
+  then) gave the same transistor eyes. Cause: open; the transistor eyes lose 1.2-5.0 mV where the
+  model's step (the driver's, pads' and channel's doubled loads; UI widths from mux41's block run) loses
+  1.8-4.7 mV at de-emphasis 0 (model bench), so part of the loss lies in the data path ahead of the
+  driver (edges and ISI of nets of 1-2 fin gates, where 0.15 fF is a large part of the load). Not fixed
+  in this release: the data path's or the predrivers' drive against doubled wire loads (F19).
 - Into data from a held symbol and from electrical idle (runs static and idle, commit 72fa6d2, tt,
   schematic, doc/idle_to_data.md: a trial of `make idle-to-data`): 0 errors in 254 bits after either
   step, eyes 44.87 / 38.05 / 42.96 and 43.56 / 38.69 / 43.14 mV (39.85 mV middle from the data start).
