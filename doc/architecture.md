@@ -845,17 +845,17 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
-| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.8-4.5 min (230-268 CPU-s, CI's run of commit b8a3658; 193-230 in the run before); under `--lane`, inside the lane, 3.1-3.4 min |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.3-28.6 min with its model part (CI's run of commit b8a3658); the transient 21.7-22.7 min of it at a 2 ps largest step, Sparse; the driver-alone run since under KLU, 104 against 116 CPU-s at tt side by side (R3, F17) |
-| mismatch | <= 16 min in all | 1 | 16 | 9.7 min for 8 samples (584 CPU-s: 45 for the decks run once, 53-88 a sample) |
-| channel | <= 2 min | 1 | 2 | under 0.01 min (0.26 CPU-s) |
-| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.6 min (33 CPU-s, 13 cases) |
-| flow | <= 8 min | 1 | 8 | 30.2 min (1814 CPU-s, doc/datasheet.md, Logic layout), 22.6 of it the detailed router (F18) |
-| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | as the model and logic benches; the flow fault 32.9 min (1973 CPU-s) |
-| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 155 CPU-min, 36 min on 8 cores (CI's run of commit b8a3658) |
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 4.0-4.7 min (240-281 CPU-s, CI's run of commit 12728af; its step run carries the edge sequence since) |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 27.8-29.3 min with its model part (CI's run of commit 12728af); the transient 22.3-23.4 min of it at a 2 ps largest step, Sparse; the driver-alone run under KLU (R3, F17) |
+| mismatch | <= 16 min in all | 1 | 16 | 10.9 min for 8 samples (655 CPU-s, CI's run of commit 12728af) |
+| channel | <= 2 min | 1 | 2 | under 0.01 min (0.31 CPU-s) |
+| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | about 0.5 min (27 CPU-s, 13 cases) |
+| flow | <= 8 min | 1 | 8 | 27.9 min (1675 CPU-s, CI's run of commit 12728af), most of it the detailed router (F18) |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 8 | the two circuit faults 31.4 min (the model bench at four corners each), the logic fault 0.5, the flow fault 28.6 (CI's run of commit 12728af) |
+| whole CI run | <= 30 min on 8 cores; <= 200 CPU-min in all (R3, C1) | | 130 | about 232 CPU-min; make check 71 min on 8 cores shared with six lane runs of the wire-load and idle-to-data studies (CI's run of commit 12728af) |
 
-With the budget a 2-core machine finishes well inside CI's 120-minute limit; with the measured benches it
-finishes in about 80 minutes, though the lane stays over its own budget (R3, F17, doc/design_review.rst).
-The flow bench and its fault add about 63 CPU-min to CI's 155, so a whole run comes to about 218 CPU-min,
-over the 200 (F18): the stock detailed router alone takes about 22 CPU-min a run on the logic's 4788
-cells, whatever the flow's settings (doc/failures.md, Logic flow).
+With the budget a 2-core machine would finish well inside CI's 120-minute limit; with the measured
+benches (about 232 CPU-min) it needs about 116 minutes, at the edge of that limit. The lane, the model
+bench and the flow are over their own budgets (R3, F17, F18, doc/design_review.rst): the stock detailed
+router alone takes about 22 CPU-min a run on the logic's 4788 cells, whatever the flow's settings
+(doc/failures.md, Logic flow).
