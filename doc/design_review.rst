@@ -192,10 +192,11 @@ with the kit's BSIM-CMG models) unless a row says model:
        372 -> 148 devices); 127 symbols counted; points per UI measured; the bench prints its CPU
        seconds.
      - `lane` <= 14 CPU-min a corner, recorded in the README.
-     - open: 27.3-28.6 CPU-min a corner with the model bench's `--lane` part in front (CI's run of
-       commit b8a3658), the transient 21.7-22.7 of it at a 2 ps largest step; 19 tie cells became
+     - open: 27.8-29.3 CPU-min a corner with the model bench's `--lane` part in front (CI's run of
+       commit 12728af), the transient 22.3-23.4 of it at a 2 ps largest step; 19 tie cells became
        resistor-fed inputs, the counted window starts 3 UI earlier; a 3 or 4 ps step aborts at ff_cold
-       (F17).
+       (F17). With the flow and its fault CI's whole run is about 232 CPU-min: about 116 minutes on a
+       2-core machine, at the edge of its 120 (F18).
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
@@ -234,10 +235,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        instead of block runs; every bench prints its CPU seconds; the README records the sum (budget
        130 CPU-min, doc/architecture.md).
      - CPU seconds printed by every bench; whole run <= 200 CPU-min.
-     - handled for the whole run: about 155 CPU-min of bench runs, faults included (lane 111.8, model
-       bench 16.5, faults 26.4), CI's run of commit b8a3658; a 2-core machine needs about 80 minutes.
-       Open: the model bench at 230-268 CPU-s a corner against 180, the lane at 27-29 CPU-min against 14
-       (R3).
+     - open: about 232 CPU-min of bench runs, faults included (lane 114.6, model bench 17.2, mismatch
+       10.9, flow 27.9, faults 60.5), CI's run of commit 12728af, over the 200: the flow and its fault
+       added about 57 (F18); a 2-core machine needs about 116 minutes. The model bench at 240-281 CPU-s
+       a corner against 180, the lane at 28-29 CPU-min against 14 (R3).
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
