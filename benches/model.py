@@ -430,6 +430,14 @@ def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
     return np.concatenate([before, tau]), np.concatenate([pre, s])
 
 
+def step_record(t, v, rx_levels):
+    """The step's part of the step run's receiver waveform v(t) (to STEP_PRE_S + STEP_POST_S; the edge
+    sequence follows it), the start-up ramp taken out: (t_s from the inputs' step, S_v)."""
+    l0, l3 = rx_levels[0], rx_levels[3]
+    mine = t <= STEP_PRE_S + STEP_POST_S
+    return ramp_free_step(t[mine], v[mine], STEP_PRE_S, l0 / (l3 - l0), l3 - l0)
+
+
 def step_response(folder, rails, rx_levels, v_cm):
     """The 0-to-3 step at the receiver, code 8 rails, and the edge sequence's record after it:
     (t_s from the inputs' step, S_v, edges) with edges {t_s, v, symbols, edges_s} on the same time axis;
@@ -445,9 +453,7 @@ def step_response(folder, rails, rx_levels, v_cm):
     if t[-1] < t_end * 0.999:
         raise BenchError(f"step response: the run ended at {t[-1] * 1e9:.3f} ns")
     v = col["v(rxp)"] - col["v(rxn)"]
-    l0, l3 = rx_levels[0], rx_levels[3]
-    mine = t <= t_record
-    t_s, s_v = ramp_free_step(t[mine], v[mine], STEP_PRE_S, l0 / (l3 - l0), l3 - l0)
+    t_s, s_v = step_record(t, v, rx_levels)
     arrived = np.interp(EDGE_LEAD_S, t_s, s_v) / s_v[-1]
     if arrived > EDGE_ARRIVED:
         raise BenchError(f"step response: the step reaches {arrived:.1%} of its final value within {EDGE_LEAD_S * 1e9:.2f} ns, "

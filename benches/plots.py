@@ -180,9 +180,7 @@ def read_model(folder, corner, code=8):
     if t[-1] < (mb.STEP_PRE_S + mb.STEP_POST_S) * 0.999:
         raise PlotError(f"{record}: the record ends at {t[-1] * 1e9:.3f} ns")
     l0, l3 = rx8[0], rx8[3]
-    mine = t <= mb.STEP_PRE_S + mb.STEP_POST_S                 # the step's record; the edge sequence follows it
-    t_step, s_step = mb.ramp_free_step(t[mine], (col["v(rxp)"] - col["v(rxn)"])[mine], mb.STEP_PRE_S,
-                                       l0 / (l3 - l0), l3 - l0)
+    t_step, s_step = mb.step_record(t, col["v(rxp)"] - col["v(rxn)"], rx8)
     if abs(s_step[-1] / (l3 - l0) - 1) > 0.1:
         raise PlotError(f"{record}: the step ends at {s_step[-1] * 1e3:.1f} mV, the levels span {(l3 - l0) * 1e3:.1f} mV")
     return t_step, s_step, widths, rx8
