@@ -85,6 +85,7 @@ STATIC_MAX_STEP_S = 20e-12         # settled stretches; the symbol changes take 
 STATIC_OPTIONS = static.OPTIONS + " chgtol=1e-16"   # the default 10 fC lets one step span a gate's switching
 ZOUT_MAX_STEP_S = 10e-12           # three points at least in the last 30 ps of its 0.15 ns states
 STEP_REST_MAX_V = 2e-3            # the step record's largest excursion before the step arrives
+STEP_ARRIVAL = 0.02                # the step has arrived at 2 % of its static swing
 STEP_MAX_S = 2e-12                 # 1 ps moves the edge by ~1 ps and nothing else; it doubles the cost
 EDGE_SEQUENCE = (0, 2, 3, 2, 1, 3)  # after the step's 3: the six edge classes once each
 EDGE_LEAD_S = 0.25e-9              # the sequence starts this long before the step's record ends: under the channel's delay
@@ -447,6 +448,23 @@ def ramp_free_step(t_s, v, t_step_s, ratio, settled_v):
     before = np.arange(-0.1e-9, 0.0, dt)
     pre = np.interp(t_step_s + before, t_s, v) - ratio * np.interp(t_step_s + before, tau, s)
     return np.concatenate([before, tau]), np.concatenate([pre, s])
+
+
+def causal_step(t_s, s_v, swing_v):
+    """The step record held at its value one UI before it first reaches STEP_ARRIVAL of swing_v: what the
+    record shows earlier is the start-up's echo, not the step's (the ramp's wave returns from the
+    receiver's pads and the driver after a round trip of the channel, about 0.6 ns, and the ramp is not a
+    scaled symbol step, so ramp_free_step leaves it). Returns (S_v, the window's time, the largest
+    excursion it removed)."""
+    t_s, s_v = np.asarray(t_s, dtype=float), np.asarray(s_v, dtype=float)
+    reached = np.nonzero(s_v >= STEP_ARRIVAL * swing_v)[0]
+    if reached.size == 0 or t_s[reached[0]] - UI_S <= t_s[0]:
+        raise BenchError("step response: the step does not arrive inside its record")
+    t_w = t_s[reached[0]] - UI_S
+    held = np.interp(t_w, t_s, s_v)
+    early = t_s < t_w
+    out = np.where(early, held, s_v)
+    return out, t_w, float(np.abs(s_v[early] - held).max()) if early.any() else 0.0
 
 
 def step_record(t, v, rx_levels):
@@ -883,8 +901,9 @@ def ui_widths(folder, cells):
 
 def link_model(t_s, step_v, widths, rx_levels, deemph=0, edges=None, eye_levels=None):
     """The model's eyes and width from the step: the six edge classes' delays fitted to the edge sequence on
-    the step run's own levels rx_levels (trims 0), the eyes on eye_levels (the levels at the trim codes
-    the lane uses; rx_levels if None)."""
+    the step run's own levels rx_levels (trims 0); the step held before it arrives (causal_step) and its
+    tail carried on to their static swing and counted as ISI; the eyes on eye_levels (the levels at the
+    trim codes the lane uses; rx_levels if None)."""
     from model import eye, pulse
     try:
         delays = None
@@ -892,11 +911,14 @@ def link_model(t_s, step_v, widths, rx_levels, deemph=0, edges=None, eye_levels=
             step = pulse.step_from_record(t_s, step_v)
             delays = pulse.edge_delays_s(step, edges["t_s"], edges["v"], edges["symbols"], edges["edges_s"], rx_levels)
         levels_v = rx_levels if eye_levels is None else eye_levels
-        result = eye.link(t_s, step_v, widths, levels_v, deemph, kind="step", delays_s=delays)
+        causal, t_window, removed = causal_step(t_s, step_v, rx_levels[3] - rx_levels[0])
+        result = eye.link(t_s, causal, widths, levels_v, deemph, kind="step", delays_s=delays,
+                          settled_v=rx_levels[3] - rx_levels[0])
     except Exception as error:         # the model's own input checks (MeasureError) and any slip in it
         raise BenchError(f"model: {type(error).__name__}: {error}") from None
     result["edge_delays_s"] = delays
     result["levels_v"] = np.asarray(levels_v, dtype=float)
+    result["step_window_s"], result["step_echo_v"] = t_window, removed
     return result
 
 
@@ -1094,6 +1116,12 @@ def main():
                 say(f"eye_model_{name}_mv", result["eye_v"][k] * 1e3, ".2f")
                 say(f"eye_pd_{name}_mv", result["eye_pd_v"][k] * 1e3, ".2f")
             say("eye_width_ui", result["eye_width_ui"], ".4f")
+            static = rx_found[3] - rx_found[0]
+            say("step_static_mv", static * 1e3, ".2f")
+            say("step_record_short_pct", (1 - result["step_final_v"] / static) * 100, ".2f")
+            say("step_carried_ns", result["tail_end_s"] * 1e9, ".2f")      # the record and its tail, to 0.5 % of the static swing
+            say("step_window_ns", result["step_window_s"] * 1e9, ".3f")
+            say("step_echo_mv", result["step_echo_v"] * 1e3, ".3f")        # the start-up's echo held out before the window
             print(f"# worst eye at 1e-12: {result['eye_width_worst']} (model, an estimate)")
     else:
         run.problems.append("model: not run, the step response, the UI widths or the levels at the codes found are missing")

@@ -37,7 +37,8 @@ from scipy.special import ndtri
 
 from model import budget
 from model.pulse import (MeasureError, UI_S, cursors_v, deemph_taps, edge_offsets_s, lane_symbols, rx,
-                         step_from_pulse, step_from_record, superposed, symbol_levels, transition_cursors_v)
+                         step_from_pulse, step_from_record, superposed, symbol_levels, tail_cursors_v,
+                         tail_extended, transition_cursors_v)
 
 EYES = ("lower", "middle", "upper")
 PHASES_FOLD = 64                # as the lane bench folds
@@ -46,6 +47,7 @@ BER_TARGET = 1e-12
 NOISE_RMS_V = 1e-3
 RJ_RMS_S = 0.5e-12
 SIGMAS_KEPT = 8                 # Gaussians kept to 8 sigma (6e-16)
+TAIL_FINE = 64                  # the tail's sum on bins of dv / 64 before it joins the eye's bins
 
 
 def q_of_ber(ber=BER_TARGET):
@@ -171,6 +173,37 @@ def with_noise(lo, pdf, dv_v, noise_rms_v):
     return lo - reach, np.maximum(noisy, 0.0)
 
 
+def tail_pdf(cursors_v, y, dv_v, fine=TAIL_FINE):
+    """The distribution of sum_j c_j y_(n-j), the symbols independent and uniform over the four levels y:
+    (lo, pdf [1, bins]), bin x at (lo + x) dv. Each term lands on bins of dv / fine (rounded to the
+    nearest); the sum is then split linearly onto the bins of dv, which keeps its mean and adds at most
+    dv^2/4 of variance once."""
+    h = dv_v / fine
+    lo, pdf = 0, np.ones(1)
+    for c in np.asarray(cursors_v, dtype=float):
+        shifts = np.rint(c * np.asarray(y) / h).astype(int)
+        new_lo = lo + int(shifts.min())
+        out = np.zeros(pdf.size + int(shifts.max() - shifts.min()))
+        for k in shifts:
+            start = lo + int(k) - new_lo
+            out[start:start + pdf.size] += pdf / 4
+        lo, pdf = new_lo, out
+    at = (lo + np.arange(pdf.size)) / fine
+    low = np.floor(at).astype(int)
+    frac = at - low
+    binned = np.bincount(low - low[0], weights=pdf * (1 - frac), minlength=low[-1] - low[0] + 2)
+    binned[1:] += np.bincount(low - low[0], weights=pdf * frac, minlength=low[-1] - low[0] + 1)
+    return int(low[0]), binned[None, :]
+
+
+def with_tail(lo, pdf, tail):
+    """The distribution of v + the tail's sum (tail_pdf's (lo, pdf)), same bins."""
+    if tail is None:
+        return lo, pdf
+    t_lo, t_pdf = tail
+    return lo + t_lo, np.maximum(fftconvolve(pdf, t_pdf, mode="full", axes=1), 0.0)
+
+
 def mean_v(lo, pdf, dv_v):
     """Each row's mean, volts."""
     return (pdf * (lo + np.arange(pdf.shape[1])) * dv_v).sum(axis=1) / pdf.sum(axis=1)
@@ -236,9 +269,10 @@ def open_width_ui(ber, points_per_ui, target=BER_TARGET):
 
 
 def statistical_eye(step, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, noise_rms_v=NOISE_RMS_V,
-                    rj_rms_s=RJ_RMS_S, phases=PHASES_STAT, dv_v=1e-4, map_points=0, delays_s=None):
+                    rj_rms_s=RJ_RMS_S, phases=PHASES_STAT, dv_v=1e-4, map_points=0, delays_s=None, tail_v=None):
     """BER against phase for each eye (a bathtub), each eye's width at 1e-12 (estimate) and thresholds, with
-    the six edge classes' delays (pulse.delay_table; None: none) as deterministic jitter.
+    the six edge classes' delays (pulse.delay_table; None: none) as deterministic jitter and the step's
+    tail past its record (pulse.tail_cursors_v; None: none) as the ISI of symbols independent of the rest.
 
     map_points > 0 adds the BER over phase x voltage (the statistical eye) on that many voltages."""
     if noise_rms_v < 0 or rj_rms_s < 0:
@@ -252,7 +286,8 @@ def statistical_eye(step, ui_widths_s=None, taps=(1.0, 0.0), levels_v=None, nois
         g = g[:1]                                              # equal widths: one class serves
     classes, rows = g.shape[:2]
     held = (taps[0] + taps[1]) * y * step.final_v / 2
-    given = [with_noise(lo, pdf, dv_v, noise_rms_v)
+    tail = tail_pdf(tail_v, y, dv_v) if tail_v is not None and len(tail_v) else None
+    given = [with_tail(*with_noise(lo, pdf, dv_v, noise_rms_v), tail)
              for lo, pdf in level_pdfs(g.reshape(classes * rows, *g.shape[2:]), j, held, dv_v)]
     means = np.stack([mean_v(lo, pdf, dv_v) for lo, pdf in given]).reshape(4, classes, rows).mean(axis=1)
     centre = int(np.argmax((means[3] - means[0])[reach:rows - reach])) + reach
@@ -293,7 +328,7 @@ def response(t_s, v, kind, width_s):
 
 def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=None, *, kind="pulse",
          width_s=UI_S, noise_rms_v=NOISE_RMS_V, rj_rms_s=RJ_RMS_S, vs_ripple_pkpk=None, count=128, map_points=0,
-         delays_s=None):
+         delays_s=None, settled_v=None):
     """The model of the lane from one response record: eyes, eye width and the budgets.
 
     t_s, pulse_v: the differential receiver voltage for one symbol 3 in 0s (kind 'pulse', of width_s) or a
@@ -301,30 +336,42 @@ def link(t_s, pulse_v, ui_widths_s=None, levels_v=None, deemph_code=0, symbols=N
     equal; symbol n of the pattern lasts ui_widths_s[n mod 4]); levels_v: the four static differential
     levels at the receiver (None: uniform); deemph_code 0..3 (n/24); symbols: levels 0..3, repeated (None:
     the lane's PRBS7); vs_ripple_pkpk: V_s ripple as a fraction (None: not given); delays_s: the six edge
-    classes' delays (pulse.edge_delays_s; None: none). Keys of the result: eye_v and eye_phase_ui (superposition, [lower,
-    middle, upper]), eye_pd_v and eye_pd_phase_ui (peak distortion), eye_widths_ui, eye_width_ui and
-    eye_width_worst (the worst eye at BER 1e-12, an estimate), ber and phases_ui (bathtubs),
-    thresholds_v, voltage_budget and timing_budget (rows), step_final_v, and map_v, map_ber if map_points.
-    The statistical eye and the superposition take the delays, peak distortion and the voltage budget not."""
+    classes' delays (pulse.edge_delays_s; None: none); settled_v: the step's static swing (kind 'step'; None:
+    the record's end), to which its tail is carried on (pulse.tail_extended) and counted as ISI: in full in
+    the superposition and peak distortion, in the statistical eye as the sum of symbols independent of
+    those the record reaches (they share one, whose tail cursor is the tail's largest). Keys of the
+    result: eye_v and eye_phase_ui (superposition, [lower, middle, upper]), eye_pd_v and eye_pd_phase_ui
+    (peak distortion), eye_widths_ui, eye_width_ui and eye_width_worst (the worst eye at BER 1e-12, an
+    estimate), ber and phases_ui (bathtubs), thresholds_v, voltage_budget and timing_budget (rows),
+    step_final_v (the record's end), tail_end_v and tail_end_s (the carried step's end, from the record's
+    start), and map_v, map_ber if map_points. The statistical eye and the superposition take the delays,
+    peak distortion and the voltage budget not."""
     step = response(t_s, pulse_v, kind, width_s)
     taps = deemph_taps(deemph_code)
+    full, tail_v = step, None
+    if settled_v is not None:
+        if kind != "step":
+            raise MeasureError("link: a static swing goes with a step record")
+        full = tail_extended(step, settled_v)
+        tail_v = tail_cursors_v(full, step, taps) if full is not step else None
     symbols = lane_symbols() if symbols is None else symbols
     y = symbol_levels(levels_v)
-    heights, phases = superposition_eyes_v(step, symbols, ui_widths_s, taps, levels_v, count, delays_s)
-    h, j = cursors_v(step, np.arange(PHASES_FOLD) * UI_S / PHASES_FOLD, ui_widths_s, taps)
+    heights, phases = superposition_eyes_v(full, symbols, ui_widths_s, taps, levels_v, count, delays_s)
+    h, j = cursors_v(full, np.arange(PHASES_FOLD) * UI_S / PHASES_FOLD, ui_widths_s, taps)
     pd, pd_phase = at_centre(peak_distortion_v(h, j, y))
     h0 = main_and_isi(h, j)[0].min(axis=0)
     main = np.array([(y[i + 1] - y[i]) * h0[p] for i, p in enumerate(pd_phase)])
     stat = statistical_eye(step, ui_widths_s, taps, levels_v, noise_rms_v, rj_rms_s, map_points=map_points,
-                           delays_s=delays_s)
-    ideal_edges = statistical_eye(step, None, taps, levels_v, noise_rms_v, 0.0)
+                           delays_s=delays_s, tail_v=tail_v)
+    ideal_edges = statistical_eye(step, None, taps, levels_v, noise_rms_v, 0.0, tail_v=tail_v)
     worst = int(np.argmin(stat["widths_ui"]))
     spacing = np.diff(levels_v) if levels_v is not None else np.diff(y) * step.final_v / 2
     levels = np.asarray(levels_v, dtype=float) if levels_v is not None else y * step.final_v / 2
     result = {
         "eye_v": heights, "eye_phase_ui": phases, "eye_pd_v": pd, "eye_pd_phase_ui": pd_phase / PHASES_FOLD,
         "eye_widths_ui": stat["widths_ui"], "eye_width_ui": float(stat["widths_ui"][worst]),
-        "eye_width_worst": EYES[worst], "step_final_v": step.final_v,
+        "eye_width_worst": EYES[worst], "step_final_v": step.final_v, "tail_end_v": full.final_v,
+        "tail_end_s": float(full.t_s[-1] - full.t_s[0]),
         "voltage_budget": budget.voltage_rows(spacing, main, pd, noise_rms_v, q_of_ber(), levels, vs_ripple_pkpk),
         "timing_budget": budget.timing_rows(rj_rms_s, q_of_ber(), edge_offsets_s(ui_widths_s), delays_s,
                                             ideal_edges["widths_ui"], stat["widths_ui"]),

@@ -83,6 +83,8 @@ DELAY_ITERATIONS = 8
 DELAY_MAX_S = 0.25 * 78.125e-12  # a fitted delay beyond a quarter UI is not an edge of that transition
 DELAY_RESIDUAL = 0.1            # nor a fit that leaves a tenth of the record's rms variation
 REST_FRACTION = 0.02            # a record must end within 2 % of its peak of rest
+TAIL_FRACTION = 0.005           # a step is carried on until within 0.5 % of its static swing
+TAIL_SHORT = 0.1                # a record short of its static swing by more is not a step of that swing
 CODES_DEEMPH = range(4)         # n/24 of the driver
 
 
@@ -166,6 +168,49 @@ def step_from_record(t_s, step_v):
     if np.abs(p[-POINTS_PER_UI:]).max() > REST_FRACTION * p.max():
         raise MeasureError("step: the record ends before the step has settled")
     return Step(grid, s)
+
+
+def tail_extended(step, settled_v, fraction=TAIL_FRACTION):
+    """The step carried past its record's end t_e until within fraction of settled_v, the static swing:
+
+        s(t) = S + (s(t_e) - S) sqrt((t_e - t_a) / (t - t_a)),      t_a the step's 50 % crossing
+
+    a skin-effect line's tail. A record already within fraction of S comes back as it is; one beyond S by
+    more than fraction, or short of it by more than TAIL_SHORT, fails."""
+    settled = float(settled_v)
+    if not np.isfinite(settled) or settled <= 0:
+        raise MeasureError(f"tail: the static swing {settled_v!r} is not a positive number")
+    end_v = step.final_v
+    if end_v > settled * (1 + fraction):
+        raise MeasureError(f"tail: the record ends at {end_v * 1e3:.2f} mV, beyond the static swing "
+                           f"{settled * 1e3:.2f} mV (not a settling tail)")
+    if end_v < settled * (1 - TAIL_SHORT):
+        raise MeasureError(f"tail: the record ends at {end_v * 1e3:.2f} mV, more than {TAIL_SHORT:.0%} short "
+                           f"of the static swing {settled * 1e3:.2f} mV")
+    if end_v >= settled * (1 - fraction):
+        return step
+    t, v = step.t_s, step.v
+    t_a = float(t[np.nonzero(v >= end_v / 2)[0][0]])
+    span = (t[-1] - t_a) * ((settled - end_v) / (fraction * settled)) ** 2
+    dt = t[1] - t[0]
+    more = t[-1] + dt * np.arange(1, int(np.ceil((t_a + span - t[-1]) / dt)) + 1)
+    tail = settled + (end_v - settled) * np.sqrt((t[-1] - t_a) / (more - t_a))
+    return Step(np.concatenate([t, more]), np.concatenate([v, tail]))
+
+
+def tail_cursors_v(full, step, taps=(1.0, 0.0)):
+    """c_j per unit level y of what full adds to step beyond step's record, R(t) = full(t) - step(t), at
+    the pulse's centre: c_j = t_0 r_j + t_1 r_(j-1), r_j = (R(t_0 + j UI) - R(t_0 + (j - 1) UI)) / 2, for
+    every j where R moves (phase-independent: R changes slowly over a UI)."""
+    t0 = step.centre_s()
+    first = int(np.floor((step.t_s[-1] - t0) / UI_S))
+    last = int(np.ceil((full.t_s[-1] - t0) / UI_S)) + 1
+    jj = np.arange(first - 1, last + 1)
+    at = t0 + jj * UI_S
+    r = full.at(at) - step.at(at)
+    r = (r[1:] - r[:-1]) / 2
+    c = taps[0] * r[1:] + taps[1] * r[:-1]
+    return c[np.abs(c) > 0]
 
 
 def deemph_taps(code):

@@ -43,6 +43,24 @@ def test_ramp_free_step_recovers_the_step():
     assert np.max(np.abs(naive - want)) > 5 * np.max(np.abs(s - want))
 
 
+def test_causal_step_holds_out_the_echo_before_arrival():
+    """A step arriving at 0.4 ns with a 0.7 mV echo 2 UI earlier: the echo is held out, the step kept; an
+    echo the other way reads the same size; a record whose step arrives within a UI of its start fails."""
+    t = np.arange(-0.1e-9, 1.6e-9, 0.5e-12)
+    swing = 0.25
+    step = swing * np.clip((t - 0.4e-9) / 20e-12, 0, 1)
+    for sign in (1, -1):
+        echo = sign * 0.7e-3 * np.exp(-0.5 * ((t - (0.4e-9 - 2 * mb.UI_S)) / 5e-12) ** 2)
+        out, t_w, removed = mb.causal_step(t, step + echo, swing)
+        assert t_w == pytest.approx(0.4e-9 + 0.02 * 20e-12 - mb.UI_S, abs=1e-12)
+        assert removed == pytest.approx(0.7e-3, rel=0.01)
+        assert np.abs(out[t < t_w]).max() < 1e-6 and np.array_equal(out[t >= t_w], (step + echo)[t >= t_w])
+    with pytest.raises(mb.BenchError, match="arrive"):
+        mb.causal_step(t, swing * np.clip((t + 0.09e-9) / 20e-12, 0, 1), swing)
+    with pytest.raises(mb.BenchError, match="arrive"):
+        mb.causal_step(t, 0.01 * step, swing)
+
+
 def test_ramp_free_step_scales_and_keeps_its_sign():
     t, v = record(-0.22, 0.22)
     tau, s = mb.ramp_free_step(t, v, 0.8e-9, -0.5, 0.44)
@@ -465,8 +483,10 @@ def test_link_model_fits_the_delays_on_the_runs_levels_and_takes_the_eye_on_the_
     assert on_rx0["edge_delays_s"] == pytest.approx(on_found["edge_delays_s"], abs=1e-18)
     assert list(on_found["levels_v"]) == found and list(on_rx0["levels_v"]) == rx0
     direct = mb.link_model(t_s, s_v, widths, found, 0, None)
-    assert eye.link(t_s, s_v, widths, found, 0, kind="step", delays_s=on_found["edge_delays_s"])["eye_width_ui"] \
-        == pytest.approx(on_found["eye_width_ui"], abs=1e-9)
+    held = mb.causal_step(t_s, s_v, rx0[3] - rx0[0])[0]
+    assert eye.link(t_s, held, widths, found, 0, kind="step", delays_s=on_found["edge_delays_s"],
+                    settled_v=rx0[3] - rx0[0])["eye_width_ui"] == pytest.approx(on_found["eye_width_ui"], abs=1e-9)
+    assert on_found["tail_end_v"] >= 0.995 * (rx0[3] - rx0[0]) * (1 - 1e-9)    # carried to the run's static swing
     assert direct["eye_width_ui"] - on_found["eye_width_ui"] > 0.03                # what the delays cost
     with pytest.raises(mb.BenchError, match="edge"):
         mb.link_model(t_s, s_v, widths, rx0, 0, {**edges, "v": v[:100], "t_s": tr[:100]}, found)

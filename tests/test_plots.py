@@ -214,8 +214,9 @@ def test_bathtub_reads_the_step_on_the_printed_levels(tmp_path):
     t, s, widths, rx, edges = plots.read_model(folder, "tt", levels=trained)
     want = mb.link_model(t, s, widths, list(trained), 0, edges, list(trained))["eye_width_ui"]
     t0, s0, _, rx0, edges0 = plots.read_model(folder, "tt")
-    table = mb.link_model(t0, s0, widths, rx0, 0, edges0, list(trained))["eye_width_ui"]
-    assert rx0 == [-0.12, -0.04, 0.04, 0.12] and abs(table - want) > 0.002
+    assert rx0 == [-0.12, -0.04, 0.04, 0.12]
+    with pytest.raises(mb.BenchError, match="beyond the static swing"):      # the step overshoots the table's swing
+        mb.link_model(t0, s0, widths, rx0, 0, edges0, list(trained))
     log = (folder / "command.log").read_text().replace("eye_width_ui = 0.0000", f"eye_width_ui = {want:.4f}")
     (folder / "command.log").write_text(log)
     assert plots.model_bathtub(folder, "tt")["eye_width_ui"] == pytest.approx(want, abs=1e-4)

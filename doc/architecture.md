@@ -866,6 +866,21 @@ step record ends, under the channel's delay; the six delays are fitted to that r
 with a level and a slope for the tails before it (pulse.edge_delays_s). Peak distortion and the
 voltage budget take the step alone.
 
+The step record has two things taken out before the model uses it. The start-up's echo: the supplies'
+ramp launches a wave that returns from the receiver's pads and the driver after one round trip of the
+channel (about 0.6 ns); the ramp is not a scaled symbol step, so the superposition that removes the
+ramp's tail (ramp_free_step) leaves about 0.7 mV of it 0.2 ns after the inputs' step, before the step
+itself can reach the receiver. The record is held at its value one UI before the step first reaches
+2 % of its static swing (causal_step; the bench prints what it held out, `step_echo_mv`). And its
+tail: 1.6 ns after the step the record ends about 2.4 % short of the static swing L3 - L0 at the
+same codes, the channel's skin-effect tail still rising. The model carries it on as a skin-effect
+line's tail, s(t) = S + (s(t_e) - S) sqrt((t_e - t_a) / (t - t_a)) from the record's end t_e (t_a
+the step's 50 % crossing), until within 0.5 % of S (pulse.tail_extended; about 28 ns), and counts it
+as ISI: in full in the superposition and peak distortion, and in the statistical eye as the sum of
+the tail's cursors on symbols independent of those the record reaches (eye.tail_pdf), convolved into
+each level's distribution after the noise. The bench prints the static swing, how short the record
+ends and how far the step is carried (`step_static_mv`, `step_record_short_pct`, `step_carried_ns`).
+
 The logic's own bench uses model/blocks_tt.toml, a committed table of typical block figures generated
 by `make blocktable` (benches/model.py --table) from the model bench's block runs at tt, instead of
 block runs. A `make wireload` target is to record eye heights and RLM at wscale 1 and 2 (not built:
@@ -899,7 +914,11 @@ spread as its own deterministic-jitter row beside the quarter phases' skew.
 On the step records of the model bench the recursion takes about 4-5 CPU-s for the four classes on
 0.1 mV bins (0.31 ps phases); tests/test_eye.py holds it to a closed form on an ideal pulse with one
 delayed class and to every pattern enumerated on an ISI-limited two-pole pulse with unequal levels,
-de-emphasis and six delays (widths within 0.002 UI).
+de-emphasis and six delays (widths within 0.002 UI). tests/test_tail.py holds the tail's
+distribution to every pattern of three cursors enumerated and the tail taken as independent symbols to
+the carried step taken edge by edge (within 0.002 UI, on bins fine enough that the recursion's splits
+add little: at 0.1 mV bins each of the tail's hundreds of small edges adds up to dv^2/4 of variance,
+which is why the tail is not taken edge by edge).
 
 ### Static solve and operating points
 

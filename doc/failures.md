@@ -921,6 +921,28 @@ block; figures are from the schematic runs named.
 
 ## Model bench (benches/model.py, model/levels.py)
 
+- The step record ended 1.6 ns after the step 2.4 % short of the static swing (243.16 against 249.41 mV
+  at tt, CI's run of commit 7d9f998), and the model took the record's end as the step's final value:
+  the channel's skin-effect tail beyond it was counted neither as ISI nor in the levels. Fix: the
+  model carries the step on as a 1/sqrt(t) tail to within 0.5 % of the static swing (about 28 ns) and
+  counts the tail as ISI (model/pulse.py tail_extended, model/eye.py tail_pdf). First taken edge by
+  edge in the statistical eye's recursion, the carried step cost 77 CPU-s at tt against 8, and read
+  the width at 0.4777 UI against 0.4936: each of the tail's hundreds of sub-bin edges adds up to
+  dv^2/4 of variance in the recursion's linear splits, about 1 mV rms at 0.1 mV bins. Taken as the
+  sum of independent symbols on bins of dv/64, the tail costs under a CPU-second and agrees with the
+  recursion at fine bins (tests/test_tail.py: within 0.0003 UI at 12.5 uV bins on a test step).
+- About 1 mV moved at the receiver 0.2 ns after the inputs' step, before the step could arrive
+  (the channel's delay is 0.30 ns), and the model read it as cursors of about +-1 mV at -3 and -2 UI.
+  Cause: the start-up. The supplies' ramp launches a wave that returns from the receiver's pads and
+  the driver after one round trip of the channel (0.6 ns, so 0.94 ns into the run, 0.14 ns after the
+  step at 0.8 ns); the ramp is not a scaled symbol step, so ramp_free_step's superposition leaves it.
+  It is not the channel (a step into the ladder alone reaches its far end after 0.28 ns, common or
+  differential), nor the time step (0.25 ps moves it by under 0.1 mV), nor the receiver's open
+  common mode (a centre-tapped 2 x 50 Ohm termination with 10 pF leaves 0.69 mV at the same place).
+  Fix: the model holds the record at its value one UI before the step first reaches 2 % of its
+  static swing (benches/model.py causal_step); the bench prints what it held out (step_echo_mv 1.28
+  mV at tt). Model bench at tt on the change (signoff sim, schematic): eye_width 0.4951 UI (0.4936
+  before), model eyes 42.36 / 38.06 / 38.87 mV (43.03 / 39.13 / 39.36 before).
 - The step response's rest level at symbol 0 still crept by 1.2 mV in 0.2 ns a nanosecond after the
   supplies' ramp, and 2.4 mV of start-up stayed in the step after taking out the ramp's differential
   tail. Cause: the ramp from 0 V launches a common-mode wave of about V_s/2 that the receiver leaves
