@@ -678,6 +678,22 @@ with the kit's BSIM-CMG models) unless a row says model:
      - handled in the model bench (runs model_C_a, model_C_b print model_level0..3_mv; at ss_cold the
        codes 0, -1 move level 1 from -38.94 to -40.03 mV); model_agreement 6.84 % at tt and 4.18 % at
        ff_cold (runs lane_tt_b, lane_ffc_b, commit 1b11f47; 11.40 % at ff_cold in CI's run of 12728af).
+   * - V13
+     - The step record ended 1.6 ns after the step short of the static swing (2.4 % at tt), and the model
+       took its end as the step's final value, so the tail beyond it was not counted; the record moved
+       by about 1 mV 0.2 ns after the inputs' step, before the channel's delay, read as cursors at -3
+       and -2 UI.
+     - medium
+     - The model carries the step as a skin-effect tail to within 0.5 % of the static swing and counts
+       it as ISI (the statistical eye takes it as the sum of independent symbols on fine bins); the
+       early movement traced to the start-up's echo (one round trip of the channel, left by the ramp's
+       superposition), not the channel, the time step or the receiver's common mode, and held out
+       before the step arrives (doc/failures.md, Model bench; doc/architecture.md, Model bench).
+     - tests/test_tail.py (the tail's distribution against every pattern, the tail against the carried
+       step taken edge by edge), tests/test_model_bench.py (causal_step); the model bench prints
+       step_static_mv, step_record_short_pct, step_carried_ns and step_echo_mv at every corner.
+     - handled: model bench at tt on commit 2a8cff9 (signoff sim, schematic; model): record 2.42 % short,
+       carried 28.7 ns, echo 1.28 mV held out, eye_width 0.4951 UI (0.4936 before).
    * - V14
      - The budget tests checked an identity; no test compared a 1e-12 width on an ISI-limited pulse
        with an independent figure.
