@@ -253,13 +253,39 @@ def reg_body(rails, loads, wscale, swing_fine=SWING_FINE):
 REG_DC_OPTIONS = ".option pivrel=0.1"   # the default 1e-3 lost the 25 C point at code 15 (ss, iref's node): doc/failures.md
 
 
-def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE):
+def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE, start=None):
     """A DC deck (op) of the regulators at their data-mode loads; benches/regop.py runs it as a
-    temperature sweep."""
+    temperature sweep. start: where its 25 C point starts (reg_start)."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
              *reg_body(rails, loads, wscale, swing_fine), REG_DC_OPTIONS,
+             *(reg_start(start, swing_fine) if start is not None else []),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+CODE_NETS = ("s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3", "f4")   # sreg's code pins; sreg.sp names each complement <pin>b
+
+
+def reg_start(start, swing_fine=SWING_FINE):
+    """.nodeset lines of the regulators' DC deck from start, {node: volts} at the 25 C point of a solved
+    sweep at the same corner and swing code (regop.start_point), usually swing_fine 0: every node of sreg,
+    rreg and their pins, the code pins and sreg's complements of them set to this deck's codes at the
+    start's enable level. Newton's first try at 25 C fails from 0 V (gmin and source stepping follow, and
+    at ss_cold, code 8, swing_fine +2 they fail) and from a start whose complement of a code bit sits at
+    the other rail; from this start it converges (doc/failures.md, Model bench)."""
+    high = start.get("en_sreg")
+    if high is None or not 0.3 < high < 1.2:
+        raise ValueError(f"regulator start: its enable level {high} is not a supply's")
+    bits = dict(zip(CODE_NETS, code_bits(SWING_CODE, 4) + code_bits(swing_fine & 0x1F, 5)))
+    nodes = {n: v for n, v in start.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS + REG_PINS}
+    for net, bit in bits.items():
+        if f"xsreg.{net}b" not in nodes:
+            raise ValueError(f"regulator start: no xsreg.{net}b (sreg's complement of {net}) in the start")
+        nodes[net], nodes[f"xsreg.{net}b"] = high * bit, high * (1 - bit)
+    lacking = [n for n in REG_NETS if n not in nodes]
+    if lacking:
+        raise ValueError(f"regulator start: no {', '.join(lacking)} in the start")
+    return [f".nodeset v({n})={v:.9g}" for n, v in sorted(nodes.items())]
 
 
 REG_RAILS = ("vs", "vrp", "vrn")
@@ -273,13 +299,15 @@ def run_beside(folder, name, deck, what):
         fail(f"{what}: {error}")
 
 
-def regulators(folder, name, rails, loads, wscale, swing_fine=SWING_FINE):
+def regulators(folder, name, rails, loads, wscale, swing_fine=SWING_FINE, start=None):
     """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg (and of
     the bench's nets at their pins, vrtap among them), by benches/regop.py's temperature sweep from 25 C
-    to the corner's (ngspice's op of this deck fails at -40 C)."""
+    to the corner's (ngspice's op of this deck fails at -40 C); start: the raw file of a sweep at the same
+    corner and swing code that the sweep starts from (reg_start)."""
     try:
-        nodes = regop.solve(folder, name, reg_dc_deck(rails, loads, wscale, swing_fine), regop.temperature(folder))
-    except ngrun.SpiceError as error:
+        first = regop.start_point(start) if start is not None else None
+        nodes = regop.solve(folder, name, reg_dc_deck(rails, loads, wscale, swing_fine, first), regop.temperature(folder))
+    except (ngrun.SpiceError, ValueError) as error:
         fail(f"regulator operating point: {error}")
     nodes = {n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS + REG_PINS}
     if not all(n in nodes for n in REG_NETS + REG_PINS):
@@ -319,12 +347,13 @@ def driver_loads(folder, rails, wscale, options, symbol=None, idle=0):
 
 def regulator_op(folder, wscale, options, vdd, symbol=None, idle=0, swing_fine=SWING_FINE):
     """The regulators' data-mode operating point: rails from first-guess loads, the driver's data-mode
-    loads on those rails, then the regulators at those loads. Returns (loads, {node: volts} of the lane).
-    With symbol (and idle), the operating point with the driver holding that symbol (in idle)."""
-    first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale, swing_fine)
+    loads on those rails, then the regulators at those loads, the first started from the model run's
+    solution at swing code 8, swing_fine 0, the second from the first. Returns (loads, {node: volts} of
+    the lane). With symbol (and idle), the operating point with the driver holding that symbol (in idle)."""
+    first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale, swing_fine, folder / "model" / "reg_c8" / regop.RAW)
     rails = {n: first[n] for n in REG_RAILS}
     loads = driver_loads(folder, rails, wscale, options, symbol, idle)
-    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, swing_fine), vdd)
+    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, swing_fine, folder / "reg0" / regop.RAW), vdd)
 
 
 RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors

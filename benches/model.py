@@ -204,19 +204,20 @@ def rail_values(rails):
 def regulator_op(folder, code, loads, swing_fine=0):
     """sreg and rreg at one code (and fine code), each rail loaded by a resistor drawing loads[rail] at
     lane.RAILS_V[rail]: benches/lane.py's regulator DC deck, solved by a DC temperature sweep from 25 C to
-    the corner's (benches/regop.py). Returns ({'vs', 'vrp', 'vrn'} in volts, {node: volts} of sreg and
-    rreg, vrtap among them)."""
+    the corner's (benches/regop.py); at a swing_fine other than 0 the sweep starts from the same code's
+    solution at swing_fine 0 (run first, in reg_c<code>). Returns ({'vs', 'vrp', 'vrn'} in volts,
+    {node: volts} of sreg and rreg, vrtap among them)."""
     saved = lane.SWING_CODE
     lane.SWING_CODE = code
     try:
-        deck = lane.reg_dc_deck(lane.RAILS_V, loads, WSCALE, swing_fine)
-    finally:
-        lane.SWING_CODE = saved
-    try:
+        start = regop.start_point(Path(folder) / f"reg_c{code}" / regop.RAW) if swing_fine else None
+        deck = lane.reg_dc_deck(lane.RAILS_V, loads, WSCALE, swing_fine, start)
         nodes = regop.solve(folder, f"reg_c{code}" + (f"_f{swing_fine}" if swing_fine else ""), deck,
                             regop.temperature(folder))
-    except ngrun.SpiceError as error:
+    except (ngrun.SpiceError, ValueError) as error:
         raise BenchError(f"regulators at code {code}, swing_fine {swing_fine}: {error}") from None
+    finally:
+        lane.SWING_CODE = saved
     missing = [n for n in (*lane.REG_RAILS, "vrtap") if n not in nodes]
     if missing:
         raise BenchError(f"regulators at code {code}, swing_fine {swing_fine}: the sweep wrote no {', '.join(missing)}")
@@ -513,7 +514,8 @@ def channel_dc_error_pct(folder):
 # e. block decks of the other cells
 
 def adapted_deck(name):
-    """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw)."""
+    """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw); sacmp_offset runs
+    its first search alone (pad P straight: offset_v), a quarter of its run."""
     path = ROOT / "benches" / "blocks" / f"{name}.sp"
     if not path.exists():
         raise BenchError(f"no block deck {path.relative_to(ROOT)}")
@@ -525,6 +527,10 @@ def adapted_deck(name):
             raise BenchError("mux41_edge.sp no longer measures its UI widths as uiw")
         widths = "".join(f"let ui{k}_s = uiw[{k}]\n" for k in range(4))
         text = re.sub(r"(?m)^print mux41_edge_ps", widths.replace("\\", "\\\\") + "print ui0_s ui1_s ui2_s ui3_s mux41_edge_ps", text)
+    if name == "sacmp_offset":
+        text, found = re.subn(r"(?m)^let searches = 4$", "let searches = 1", text)
+        if found != 1:
+            raise BenchError("sacmp_offset.sp sets its searches (let searches = 4) " + f"{found} times, not once")
     return text
 
 

@@ -6,8 +6,11 @@ corner's (5 C steps, each point started from the last); where op converges both 
 The solution is the sweep's last point, read from its ascii raw file. KLU (klu=True) halves the gmin
 stepping's cost of the DAC's decks; with it the regulators' deck ends in a singular matrix at ff_cold, so
 there it is one of the retries, with other pivot thresholds, of a regulator deck whose sweep fails.
+start_point() reads a sweep's first point (25 C): the start of another deck's sweep at the same corner
+(benches/lane.py's reg_dc_deck, start=).
 
     nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
+    start = regop.start_point(folder / "reg_c8" / regop.RAW)
 """
 import re
 from pathlib import Path
@@ -65,10 +68,10 @@ def node_name(name):
     return found[1] if found else name
 
 
-def read_raw(path, temp=None):
-    """{node: volts} at the last point of an ascii raw file; currents ('#branch', 'i(...)') and the sweep
-    variable are dropped. Fails on a missing, short or garbled file, or (temp given) a last point
-    that is not at temp."""
+def read_raw(path, temp=None, first=False):
+    """{node: volts} at the last point of an ascii raw file (with first, its first point); currents
+    ('#branch', 'i(...)') and the sweep variable are dropped. Fails on a missing, short or garbled file,
+    or (temp given) a point that is not at temp."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -102,11 +105,17 @@ def read_raw(path, temp=None):
             raise RegopError(f"regop: {path}: point {point} holds a word that is not a number") from None
     if len(numbers) != n * m:
         raise RegopError(f"regop: {path}: {len(numbers)} values, expected {n} x {m}")
-    last = dict(zip(names, numbers[-n:]))
+    last = dict(zip(names, numbers[:n] if first else numbers[-n:]))
     sweep = names[0]
     if temp is not None and abs(last[sweep] - temp) > 1e-6:
-        raise RegopError(f"regop: {path}: the sweep ended at {last[sweep]:g} C, not {temp:g} C")
+        raise RegopError(f"regop: {path}: the sweep {'started' if first else 'ended'} at {last[sweep]:g} C, not {temp:g} C")
     return {name: v for name, v in last.items() if "#" not in name and not name.startswith("i(") and name != sweep}
+
+
+def start_point(path):
+    """{node: volts} at the first point (T_START_C) of a sweep's ascii raw file: where the sweep of another
+    deck at the same corner starts."""
+    return read_raw(path, T_START_C, first=True)
 
 
 PIVREL_RETRIES = ("0.01", "0.3", "0.001", "0.05", "0.5")   # where the deck's own pivrel loses the 25 C point (doc/failures.md)

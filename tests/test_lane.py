@@ -1,4 +1,5 @@
 """Tests of the lane bench's own parsing and failure paths (benches/lane.py, benches/ngrun.py): no simulation."""
+import re
 import sys
 from pathlib import Path
 
@@ -285,3 +286,62 @@ def test_klu_in_the_driver_deck_alone():
     assert ".option klu" in drv.splitlines() and ".option abstol=1e-10" in drv.splitlines()
     deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
     assert "klu" not in deck.lower()
+
+
+def start_nodes(high=0.7):
+    """A start as regop.start_point gives it: swing code 8, swing_fine 0 (f pins low, complements high)."""
+    start = {"vs": 0.29, "vrp": 0.47, "vrn": 0.41, "vref": 0.3, "ib_r": 0.3, "iref": 0.38, "rext": 0.29,
+             "vrtap": 0.12, "en_sreg": high, "en_rreg": high, "vs_rdy": high, "vr_rdy": high,
+             "xsreg.oa": 0.314, "xrreg.dp": 0.298, "xtie_f1.n_3_1": 0.2, "vddb": high}
+    for k, b in enumerate([0, 0, 0, 1, 0, 0, 0, 0, 0]):
+        net = lane.CODE_NETS[k]
+        start[net], start[f"xsreg.{net}b"] = high * b, high * (1 - b)
+    return start
+
+
+def test_regulator_start_takes_the_deck_codes():
+    lines = lane.reg_start(start_nodes(), swing_fine=-3)               # -3 = 11101: f1 low, the others high
+    sets = dict(re.fullmatch(r"\.nodeset v\((\S+)\)=(\S+)", s).groups() for s in lines)
+    sets = {k: float(v) for k, v in sets.items()}
+    assert [sets[f"f{k}"] for k in range(5)] == [0.7, 0.0, 0.7, 0.7, 0.7]
+    assert [sets[f"xsreg.f{k}b"] for k in range(5)] == [0.0, 0.7, 0.0, 0.0, 0.0]
+    assert [sets[f"s{k}"] for k in range(4)] == [0.0, 0.0, 0.0, 0.7] and sets["xsreg.s3b"] == 0.0
+    assert sets["xsreg.oa"] == 0.314 and sets["vs"] == 0.29 and sets["iref"] == 0.38
+    assert "xtie_f1.n_3_1" not in sets and "vddb" not in sets      # the bench's tie cells and supplies start free
+    low = dict(re.fullmatch(r"\.nodeset v\((\S+)\)=(\S+)", s).groups() for s in lane.reg_start(start_nodes(0.665), 5))
+    assert float(low["f0"]) == 0.665 and float(low["f1"]) == 0.0 and float(low["xsreg.f2b"]) == 0.0   # 5 = 00101
+
+
+def test_regulator_start_fails_without_its_nets():
+    start = start_nodes()
+    del start["xsreg.f2b"]
+    with pytest.raises(ValueError, match="xsreg.f2b"):
+        lane.reg_start(start, 2)
+    with pytest.raises(ValueError, match="enable level"):
+        lane.reg_start({**start_nodes(), "en_sreg": 0.0}, 2)
+    with pytest.raises(ValueError, match="enable level"):
+        lane.reg_start({k: v for k, v in start_nodes().items() if k != "en_sreg"}, 2)
+    with pytest.raises(ValueError, match="no ib_r"):
+        lane.reg_start({k: v for k, v in start_nodes().items() if k != "ib_r"}, 2)
+
+
+def test_regulators_dc_deck_starts_where_asked():
+    plain = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2)
+    assert ".nodeset" not in plain
+    started = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2, start_nodes())
+    assert started.index(".nodeset v(f1)=0.7\n") < started.index(".control")
+    assert started.replace("\n".join(lane.reg_start(start_nodes(), 2)) + "\n", "") == plain
+
+
+def test_lane_regulators_start_from_the_model_run(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(lane.regop, "start_point", lambda path: (seen.append(path), start_nodes())[1])
+    monkeypatch.setattr(lane.regop, "temperature", lambda folder: -40.0)
+    nodes = {n: 0.3 for n in lane.REG_NETS + lane.REG_PINS}
+    monkeypatch.setattr(lane.regop, "solve", lambda folder, name, deck, temp: (seen.append(".nodeset" in deck), nodes)[1])
+    monkeypatch.setattr(lane, "driver_loads", lambda *a: dict(lane.FIRST_LOADS_A))
+    lane.regulator_op(tmp_path, 1.0, [], 0.7, swing_fine=2)
+    assert seen == [tmp_path / "model" / "reg_c8" / "reg.raw", True, tmp_path / "reg0" / "reg.raw", True]
+    monkeypatch.setattr(lane.regop, "start_point", lambda path: (_ for _ in ()).throw(lane.regop.RegopError("no raw")))
+    with pytest.raises(SystemExit, match="no raw"):
+        lane.regulators(tmp_path, "reg0", lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2, tmp_path / "x.raw")

@@ -348,8 +348,20 @@ def test_regulator_op_reads_the_sweep_and_needs_every_rail(monkeypatch, tmp_path
     rails, nodes = mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A)
     assert rails == {"vs": 0.29, "vrp": 0.47, "vrn": 0.41, "vrtap": 0.119} and nodes["xsreg.a"] == 0.5
     assert seen["temp"] == -40.0 and seen["name"] == "reg_c8" and "xsreg" in seen["deck"]
-    mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A, -3)
-    assert seen["name"] == "reg_c8_f-3" and "xtie_f4 0 vddb f4 TIEHIx1_ASAP7_75t_L" in seen["deck"]
+    assert ".nodeset" not in seen["deck"]                     # swing_fine 0: no start
+    starts = []
+    start = {"en_sreg": 0.7, **{n: 0.0 for n in mb.lane.CODE_NETS}, **{f"xsreg.{n}b": 0.7 for n in mb.lane.CODE_NETS},
+             "vs": 0.29, "vrp": 0.47, "vrn": 0.41, "vref": 0.3, "ib_r": 0.3, "xsreg.oa": 0.31}
+    monkeypatch.setattr(mb.regop, "start_point", lambda path: (starts.append(path), start)[1])
+    mb.regulator_op(tmp_path, 15, mb.lane.FIRST_LOADS_A, -3)
+    assert seen["name"] == "reg_c15_f-3" and "xtie_f4 0 vddb f4 TIEHIx1_ASAP7_75t_L" in seen["deck"]
+    assert starts == [tmp_path / "reg_c15" / "reg.raw"]       # the same code's swing_fine-0 solution
+    assert ".nodeset v(f4)=0.7\n" in seen["deck"] and ".nodeset v(xsreg.s3b)=0\n" in seen["deck"]   # code 15, -3 = 11101
+    assert mb.lane.SWING_CODE == 8
+    monkeypatch.setattr(mb.regop, "start_point", lambda path: (_ for _ in ()).throw(mb.regop.RegopError("no reg.raw")))
+    with pytest.raises(mb.BenchError, match="code 8, swing_fine 2: regop: no reg.raw|no reg.raw"):
+        mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A, 2)
+    assert mb.lane.SWING_CODE == 8
     monkeypatch.setattr(mb.regop, "solve", lambda *a: {"vs": 0.29, "vrp": 0.47, "vrtap": 0.119})
     with pytest.raises(mb.BenchError, match="vrn"):
         mb.regulator_op(tmp_path, 8, mb.lane.FIRST_LOADS_A)
@@ -475,3 +487,17 @@ def test_link_model_fits_the_delays_on_the_runs_levels_and_takes_the_eye_on_the_
 def test_symbol_cases_carry_the_trims():
     assert mb.symbol_cases(3, -2) == [(0, 3, -2), (1, 3, -2), (3, 3, -2), (2, 3, -2)]
     assert mb.symbol_cases(-2, 3) != mb.symbol_cases(3, -2)
+
+
+def test_sacmp_offset_runs_its_first_search_alone(monkeypatch, tmp_path):
+    text = mb.adapted_deck("sacmp_offset")
+    assert "\nlet searches = 1\n" in text and "let searches = 4" not in text
+    assert "while it lt 11*searches" in text and "print offset_v\n  quit" in text
+    plain = (mb.ROOT / "benches" / "blocks" / "sacmp_offset.sp").read_text()
+    assert "\nlet searches = 4\n" in plain                 # the block deck itself runs all four
+    blocks = tmp_path / "benches" / "blocks"
+    blocks.mkdir(parents=True)
+    (blocks / "sacmp_offset.sp").write_text(plain.replace("let searches = 4\n", ""))
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    with pytest.raises(mb.BenchError, match="searches"):
+        mb.adapted_deck("sacmp_offset")

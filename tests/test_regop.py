@@ -53,10 +53,22 @@ def test_last_point_is_read(tmp_path):
         regop.read_raw(tmp_path / "ok.raw", 25.0)
 
 
+def test_first_point_is_the_start(tmp_path):
+    text = (CASES / "regop_short.raw").read_text() + "\t4.800000000000000e-01\n"
+    (tmp_path / "ok.raw").write_text(text)
+    assert regop.start_point(tmp_path / "ok.raw") == {"a": 1.0, "b": 0.5}
+    assert regop.read_raw(tmp_path / "ok.raw", first=True)["b"] == 0.5 != regop.read_raw(tmp_path / "ok.raw")["b"]
+    (tmp_path / "late.raw").write_text(text.replace(" 0\t2.500000000000000e+01", " 0\t3.000000000000000e+01"))
+    with pytest.raises(regop.RegopError, match="started at 30 C, not 25"):
+        regop.start_point(tmp_path / "late.raw")
+
+
 @pytest.mark.parametrize("name", ["regop_garbled.raw", "regop_short.raw", "absent.raw"])
 def test_bad_raw_fails(name):
     with pytest.raises(regop.RegopError):
         regop.read_raw(CASES / name)
+    with pytest.raises(regop.RegopError):
+        regop.start_point(CASES / name)
 
 
 def test_missing_temperature_fails(tmp_path):

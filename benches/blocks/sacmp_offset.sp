@@ -55,7 +55,9 @@ setplot const
 * four bisections of input minus ref, +-30 mV in 11 halvings each, one decision a clock (rising edges at
 * 7 + 5k ns, after the ref node has settled from start-up; the next input 0.5 ns after each edge): pad P
 * straight and swapped, moving the pad; then vrtap straight and swapped, moving ref as the dac does, each
-* after 10 and 5 clocks for the tap's settling through its 240 kOhm from the select and from the swap
+* after 10 and 5 clocks for the tap's settling through its 240 kOhm from the select and from the swap;
+* searches 1: pad P straight alone (offset_v), the model bench's figure
+let searches = 4
 let lo = -0.03
 let hi = 0.03
 let sw = 0
@@ -67,7 +69,7 @@ let t_sel = 0
 stop when time > 7.5n
 tran 2p 302n 0 20p uic
 set tp = $curplot
-while it lt 44
+while it lt 11*searches
   setplot $tp
   let n = length(time) - 1
   let vo = v(out)[n]
@@ -117,11 +119,19 @@ while it lt 44
   end
   let tnext = 7.5e-9 + 5e-9*(it + skip)
   set ts = "$&tnext"
-  if it lt 44
+  if it lt 11*searches
     delete all
     stop when time > $ts
     resume
   end
+end
+if searches eq 1
+  let offset_v = trip[0]
+  if abs(offset_v) gt 0.029
+    echo error: the trip point lies at the end of the search span
+  end
+  print offset_v
+  quit
 end
 let trip[3] = (lo + hi)/2
 if vecmax(abs(trip)) gt 0.029
