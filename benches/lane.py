@@ -251,14 +251,16 @@ def reg_body(rails, loads, wscale, swing_fine=SWING_FINE):
 
 
 REG_DC_OPTIONS = ".option pivrel=0.1"   # the default 1e-3 lost the 25 C point at code 15 (ss, iref's node): doc/failures.md
+REG_DC_FROM_ZERO = ".option gminsteps=0"  # from 0 V, source stepping at once: gmin stepping fails at ss and ff first
 
 
 def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE, start=None):
     """A DC deck (op) of the regulators at their data-mode loads; benches/regop.py runs it as a
-    temperature sweep. start: where its 25 C point starts (reg_start)."""
+    temperature sweep. start: where its 25 C point starts (reg_start); without it, from 0 V by source
+    stepping."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
              *reg_body(rails, loads, wscale, swing_fine), REG_DC_OPTIONS,
-             *(reg_start(start, swing_fine) if start is not None else []),
+             *(reg_start(start, swing_fine) if start is not None else [REG_DC_FROM_ZERO]),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -809,8 +809,13 @@ class Steps:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu_children_s() + cpu_self_s() - start
 
 
+def regulator_ops(folder, codes=CODES):
+    """{code: (rails, nodes)} at swing_fine 0 (regulator_op)."""
+    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A) for code in codes}
+
+
 def regulators_all(folder, codes=CODES):
-    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A)[0] for code in codes}
+    return {code: op[0] for code, op in regulator_ops(folder, codes).items()}
 
 
 def comparator_figures(folder, cells):
@@ -940,7 +945,8 @@ def main():
         say("wscale", WSCALE, "g")
 
     # a. regulators at codes 0, 8, 15, swing_fine 0
-    rails = run("regulators", regulators_all, folder, codes)
+    ops = run("regulators", regulator_ops, folder, codes)
+    rails = {code: op[0] for code, op in ops.items()} if ops else None
     if rails:
         for code, r in rails.items():
             for n in lane.REG_RAILS:
@@ -1051,8 +1057,11 @@ def main():
     # g. the regulators at the other codes' swing_fine, zout at codes 0, 8, 15, and the rails' headroom
     if trained and not args.lane:
         for code in other_codes:
-            r = run(f"regulators at code {code}", regulator_op, folder, code, lane.FIRST_LOADS_A,
-                    fine_of(trained, code))
+            fine = fine_of(trained, code)
+            if fine == 0:             # step a's solve at this code
+                r = ops[code] if ops else None
+            else:
+                r = run(f"regulators at code {code}", regulator_op, folder, code, lane.FIRST_LOADS_A, fine)
             if r:
                 rails_found[code], nodes_found[code] = r
                 say(f"swing_fine_c{code}", fine_of(trained, code), "d")

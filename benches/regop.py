@@ -7,7 +7,8 @@ The solution is the sweep's last point, read from its ascii raw file. KLU (klu=T
 stepping's cost of the DAC's decks; with it the regulators' deck ends in a singular matrix at ff_cold, so
 there it is one of the retries, with other pivot thresholds, of a regulator deck whose sweep fails.
 start_point() reads a sweep's first point (25 C): the start of another deck's sweep at the same corner
-(benches/lane.py's reg_dc_deck, start=).
+(benches/lane.py's reg_dc_deck, start=). A deck whose first try fails is tried without its start, then
+with other pivot thresholds (attempts()).
 
     nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
     start = regop.start_point(folder / "reg_c8" / regop.RAW)
@@ -122,12 +123,23 @@ PIVREL_RETRIES = ("0.01", "0.3", "0.001", "0.05", "0.5")   # where the deck's ow
 KLU_PIVRELS = (None, "0.01", "0.001")   # tried first: a failed KLU sweep costs a fifth of a failed sparse one (ss_cold, code 8)
 
 
+def plain_deck(deck_text):
+    """deck_text without its start: no .nodeset lines, no gminsteps=0 (ngspice's own order of gmin and
+    source stepping from 0 V)."""
+    text = re.sub(r"(?m)^\.nodeset .*\n", "", deck_text)
+    return re.sub(r"(?m)^\.option gminsteps=0\n", "", text)
+
+
 def attempts(deck_text, klu=False):
-    """(deck, klu) in the order tried: the deck as given; where it sets pivrel, then KLU at its own pivrel
-    and at KLU_PIVRELS, then the sparse solver at each of PIVREL_RETRIES."""
+    """(deck, klu) in the order tried: the deck as given; where it sets a start (nodesets or source
+    stepping at once), the deck without it (plain_deck); where it sets pivrel, then KLU at its own pivrel
+    and at KLU_PIVRELS, then the sparse solver at each of PIVREL_RETRIES, on the deck without its start."""
     tries = [(deck_text, klu)]
-    if re.search(r"(?m)^\.option\b.*\bpivrel=", deck_text):
-        at = lambda p: deck_text if p is None else re.sub(r"\bpivrel=[\d.eE+-]+", f"pivrel={p}", deck_text)
+    plain = plain_deck(deck_text)
+    if plain != deck_text:
+        tries.append((plain, klu))
+    if re.search(r"(?m)^\.option\b.*\bpivrel=", plain):
+        at = lambda p: plain if p is None else re.sub(r"\bpivrel=[\d.eE+-]+", f"pivrel={p}", plain)
         tries += [(at(p), True) for p in KLU_PIVRELS if not (klu and p is None)]
         tries += [(at(p), False) for p in PIVREL_RETRIES]
     return tries

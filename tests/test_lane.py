@@ -326,11 +326,11 @@ def test_regulator_start_fails_without_its_nets():
 
 
 def test_regulators_dc_deck_starts_where_asked():
-    plain = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2)
-    assert ".nodeset" not in plain
+    zero = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2)
+    assert ".nodeset" not in zero and ".option gminsteps=0\n" in zero        # from 0 V: source stepping at once
     started = lane.reg_dc_deck(lane.RAILS_V, lane.FIRST_LOADS_A, 1.0, 2, start_nodes())
-    assert started.index(".nodeset v(f1)=0.7\n") < started.index(".control")
-    assert started.replace("\n".join(lane.reg_start(start_nodes(), 2)) + "\n", "") == plain
+    assert started.index(".nodeset v(f1)=0.7\n") < started.index(".control") and "gminsteps" not in started
+    assert lane.regop.plain_deck(started) == lane.regop.plain_deck(zero) == zero.replace(".option gminsteps=0\n", "")
 
 
 def test_lane_regulators_start_from_the_model_run(monkeypatch, tmp_path):

@@ -325,6 +325,8 @@ def test_regulators_run_every_code_and_fail_on_one(monkeypatch, tmp_path):
     rails = mb.regulators_all(tmp_path)
     assert rails[15]["vs"] == pytest.approx(0.25) and rails[0]["vs"] == pytest.approx(0.1)
     assert calls == [0, 8, 15]
+    ops = mb.regulator_ops(tmp_path, (8, 0))                # the nodes too: a code trained to swing_fine 0 reuses them
+    assert list(ops) == [8, 0] and ops[0][1] == {"vs": 0.1} and ops[8][0]["vs"] == pytest.approx(0.18)
 
     def cold(folder, code, loads):
         if code == 8:

@@ -122,3 +122,16 @@ def test_supply_from_the_header_and_its_absence_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n.temp -40\n")
     with pytest.raises(regop.RegopError, match="no vdd"):
         regop.supply(tmp_path)
+
+
+def test_a_start_is_tried_first_then_the_plain_deck():
+    deck = "t\n.option pivrel=0.1\n.nodeset v(a)=0.5\n.nodeset v(b)=0.2\n.control\nop\n.endc\n.end\n"
+    plain = "t\n.option pivrel=0.1\n.control\nop\n.endc\n.end\n"
+    assert regop.plain_deck(deck) == plain
+    tries = regop.attempts(deck)
+    assert tries[0] == (deck, False) and tries[1] == (plain, False)
+    assert len(tries) == 2 + len(regop.KLU_PIVRELS) + len(regop.PIVREL_RETRIES)
+    assert all(".nodeset" not in d for d, _ in tries[1:])                   # the retries start from 0 V, as before
+    zero = plain.replace(".control", ".option gminsteps=0\n.control")
+    assert regop.attempts(zero)[:2] == [(zero, False), (plain, False)]      # then ngspice's own gmin stepping
+    assert regop.attempts(plain)[0] == (plain, False) and len(regop.attempts(plain)) == len(tries) - 1
