@@ -50,17 +50,25 @@ def supply(folder):
     return header_value(folder, r"\.param\s+vdd\s*=", "vdd")
 
 
-def sweep_control(temp, klu=False):
+NEWTON_ALONE = "optran 1 0 0 0 0 0"    # Newton's iteration, then neither gmin nor source stepping nor a transient
+
+
+def sweep_control(temp, klu=False, newton_alone=False):
     step = T_STEP_C if temp >= T_START_C else -T_STEP_C
-    return [".option klu"] * klu + [".control", f"dc temp {T_START_C:g} {temp:g} {step:g}", "set filetype=ascii", f"write {RAW}", ".endc"]
+    return [".option klu"] * klu + [".control", *[NEWTON_ALONE] * newton_alone, f"dc temp {T_START_C:g} {temp:g} {step:g}",
+                                    "set filetype=ascii", f"write {RAW}", ".endc"]
 
 
 def sweep_deck(deck_text, temp, klu=False):
-    """deck_text with its .control block (op) replaced by the temperature sweep."""
+    """deck_text with its .control block (op) replaced by the temperature sweep. A deck with a start
+    (.nodeset) takes Newton's iteration from it alone at 25 C: where Newton fails there, gmin or source
+    stepping from the start cost more than ngspice's own order from 0 V (the deck without its start,
+    attempts())."""
     blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck_text)
     if len(blocks) != 1:
         raise RegopError(f"regop: the deck has {len(blocks)} .control blocks, expected one")
-    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp, klu)), 1)
+    started = re.search(r"(?m)^\.nodeset ", deck_text) is not None
+    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp, klu, started)), 1)
 
 
 def node_name(name):

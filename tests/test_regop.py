@@ -35,6 +35,17 @@ def test_sweep_ends_at_the_corner(tmp_path, temp):
     assert not any(n.startswith("i(") or "#" in n or "sweep" in n for n in nodes)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_started_sweep_solves_by_newton_alone(tmp_path):
+    folder = folder_at(tmp_path, -40.0)
+    deck = (CASES / "regop_divider.sp").read_text().replace(".control", ".nodeset v(b)=0.4\n.control")
+    nodes = regop.solve(folder, "div", deck, -40.0)
+    assert nodes["b"] == pytest.approx(divider(-40.0), rel=1e-6)
+    ran = (folder / "div" / "deck.sp").read_text()               # the first try ran: ngspice took its optran line
+    assert regop.NEWTON_ALONE in ran and ".nodeset v(b)=0.4" in ran
+    assert "error" not in (folder / "div" / "deck.log").read_text().lower()
+
+
 def test_sweep_replaces_op_and_steps_toward_the_corner():
     deck = (CASES / "regop_divider.sp").read_text()
     cold = regop.sweep_deck(deck, -40)
@@ -75,6 +86,14 @@ def test_missing_temperature_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n.param vdd=0.7\n")
     with pytest.raises(regop.RegopError, match="no .temp"):
         regop.temperature(tmp_path)
+
+
+def test_a_start_takes_newton_alone():
+    deck = "x\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert regop.NEWTON_ALONE not in regop.sweep_deck(deck, -40)
+    started = regop.sweep_deck(deck.replace(".control", ".nodeset v(a)=0.1\n.control"), -40)
+    assert f".control\n{regop.NEWTON_ALONE}\ndc temp 25 -40 -5\n" in started
+    assert regop.NEWTON_ALONE == "optran 1 0 0 0 0 0"
 
 
 def test_klu_only_where_asked():
