@@ -734,6 +734,19 @@ at 5 ps with chgtol=1e-16 its first post-cursor falls from 17 to 3.5 mV and the 
 from 41.8 to 56.6 mV; trapezoidal integration at 5 ps reads them 2.5 mV lower; a record 1.4 ns long
 after the step moves them 0.4 mV.
 
+The regulators' starts and sacmp_offset's first search (doc/failures.md, Model bench): runs of
+`signoff sim signoff/pam4tx.toml model --corner C` side by side, one corner at a time, before (commit
+984220a, runs cpu_oldrun_C) and after (commit 2025956, runs cpu_model_C), schematic, on a machine that
+other runs kept at a load of 6-10 of its 8 cores; CI's run of 7d9f998 for reference (the same code as
+before). Every printed figure after equals CI's to its precision (table in doc/failures.md).
+
+| CPU-s of the bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| CI, commit 7d9f998 | 215.0 | 265.2 | 464.2 | 225.5 |
+| before, side by side | 302.7 | 237.2 | 549.1 | 224.9 |
+| after, side by side | 228.0 | 202.2 | 264.2 | 182.5 |
+| after / before | 0.75 | 0.85 | 0.48 | 0.81 |
+
 ### The model's eyes against the lane's at ss_cold
 
 Run lane_sc: `python3 benches/lane.py --corner ss_cold --folder build/runs/lane_sc` at commit 81e960d

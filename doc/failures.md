@@ -764,6 +764,9 @@ block; figures are from the schematic runs named.
   0.001, 0.05 and 0.5. Open: which pivot threshold converges is not a property of the circuit; the cause
   is Newton's start at sreg's iref node (the 60 uA bench reference into its weak-inversion diode), which
   a reference source modelled with its own output impedance, or a start-up path in sreg, would address.
+  Closed: the cause is the start of sreg's code complements, not iref's source; a deck at a swing_fine
+  other than 0 now starts from the same code's solution at swing_fine 0 with its own codes, and solves
+  at the first attempt (Model bench, below).
 - reg_settle at ss_cold stopped at 1.49 us ("timestep too small", node iref) with the new replicas at a
   20 ns largest step. Fix: 10 ns (benches/blocks/reg_settle.sp); pivrel does not help a transient.
 
@@ -1083,6 +1086,83 @@ block; figures are from the schematic runs named.
   symbol_cases, with its body; no test called it, and the single runs that followed did not reach it.
   Fix: the helper restored, with a test of its cases, and tests/test_names.py, which fails when a
   function of a bench or of the model reads a global name that its module never binds.
+- CI's run of commit 7d9f998 spent 3.6 / 4.4 / 7.7 / 3.8 CPU-min on the bench at tt / ss_hot / ss_cold /
+  ff_cold against its 3. At ss_cold 254 CPU-s went to the codes found: the regulators' deck at code 8,
+  swing_fine +2 ended "trouble with node iref" at its 25 C point on the sparse solver at pivrel 0.1
+  (Newton, dynamic and true gmin stepping, source stepping and the transient op: 115 CPU-s by hand),
+  and KLU then solved it; every regulator deck took 6-13 CPU-s at 25 C, most of it in gmin stepping,
+  which fails at ss_hot, ss_cold and ff_cold before source stepping solves. Cause, by hand on CI's decks
+  (ss_cold, code 8, +2; sparse, pivrel 0.1): not the bench's reference current. A diode clamp from iref
+  to the bench supply (so that Newton's first step can't throw the node to 600 V), rshunt 1e12 and a
+  .nodeset of iref alone each fail as before. Newton's basin at 25 C is narrow and its edge is a digital
+  node: from the deck's own 25 C solution (.nodeset of every node of sreg and rreg) the sweep solves in
+  0.5 CPU-s with no stepping; from code 8's swing_fine-0 solution it fails; from its own solution with
+  only sreg's f1b (the complement of fine bit f1: at VDD in the swing_fine-0 solution, at 0 V in this
+  deck) taken from swing_fine 0 it fails; from the swing_fine-0 solution (every node of sreg a few mV
+  off, the fine DAC's switched branch at 0 V) with f1b at this deck's rail it solves in 0.3 CPU-s. From
+  0 V every complement starts at the wrong rail, so Newton fails and gmin stepping decides, with a
+  success that turns on the pivot threshold. Fix (benches/lane.py reg_start, benches/regop.py):
+  1. a deck at a swing_fine other than 0 starts from the same code's swing_fine-0 solution at 25 C (a
+     .nodeset of every node of sreg, rreg and their pins; regop.start_point), the code pins and sreg's
+     complements of them at its own codes, and takes Newton's iteration from there alone (optran 1 0 0 0
+     0 0); where that fails (code 0 at -10 to -16, code 15 at -7, +14 and +15, code 8 at ss_hot's -13
+     and -16), the deck without its start follows: CI's own first try, the same path and figures. The lane's decks start
+     from its model run's code-8 solution (reg0) and from reg0 (reg);
+  2. a deck from 0 V (swing_fine 0) takes source stepping at once (.option gminsteps=0); where that
+     fails, ngspice's own order follows, then the other pivot thresholds.
+  By hand on CI's decks: ss_cold code 8 +2 solves at the first try in 0.4 CPU-s; the twelve decks at
+  swing_fine 0 (codes 0, 8, 15, four corners) in 1.0-2.7 CPU-s against 6-13, V_s, V_rp and V_rn within
+  0.003 mV of CI's; from the start Newton alone solves code 8 at +2 (tt, ss_cold) and +15 (ff_cold),
+  code 15 at +8 (tt) and the lane's reg0 and reg at every corner but ss_hot's reg0 (-16) in 0.1-0.4
+  CPU-s, V_s, V_rp, V_rn within 0.012 mV of CI's; a start that Newton can't use costs 2.5-3 CPU-s
+  before the deck without it (an itl1 of 10-20 does not shorten it). Not kept: gmin stepping
+  from the start where Newton fails (7-20 CPU-s, more than from 0 V: ss_hot code 0 at -16 took 20.5
+  against 11.1 side by side); source stepping from the start or from 0 V on those decks (1.3-8 CPU-s):
+  at ss_hot, code 0, swing_fine -16 (vs_rdy low there) it ends at an operating point 0.23 mV higher in
+  V_rn and 0.10 mV in V_rp than gmin stepping's, both at reltol 1e-4 as well, and 0.08-0.09 mV off at
+  ss_hot code 15 -7 and ss_cold code 0 -11; ss_hot's code 8 at -16 started from the solution at -13
+  ends 0.24 mV off in V_rn. The DAC's decks by source stepping (0.3-1.0 against 1.5-3 CPU-s) move its
+  output by up to 1.2 uV, the sixth digit of dac_frac_step: not taken.
+  Also: sacmp_offset ran its four searches (44 decisions, 302 ns) where the bench reads the first (pad P
+  straight, 11 decisions): the model bench sets the deck's searches to 1 (5.2 against 20.7 CPU-s at tt,
+  the same trip point); a code that training leaves at swing_fine 0 (code 0 at ff_cold) takes the
+  regulators' first solve there instead of solving it again.
+  Every printed figure at the four corners equals CI's to its printed precision (runs cpu_model_C,
+  `signoff sim signoff/pam4tx.toml model --corner C`, commit 2025956, schematic, compared line by line
+  with CI's logs): the largest changes are V_s and V_rp 0.01 mV (vs_c8_mv at ss_cold and ff_cold,
+  vrp_c8_mv and vrp_c15_f0_mv at ff_cold), swing 0.01 mVppd (tt), zout 0.002 Ohm (ff_cold), step_final
+  0.01 mV (ff_cold) and the model's levels 0.0004 mV; the eyes, eye width, edge delays, RLM, the codes,
+  train_us and the comparator's figures are equal, and ss_hot's every line. CPU-s by step, before
+  (commit 984220a, runs cpu_oldrun_C) and after (commit 2025956, runs cpu_model_C) side by side, one
+  corner at a time, on a machine that other runs kept at a load of 6-10 of its 8 cores, with CI's run of
+  7d9f998 (the code before) for reference:
+
+  | step (CPU-s) | tt CI | tt before | tt after | ss_hot CI | ss_hot before | ss_hot after | ss_cold CI | ss_cold before | ss_cold after | ff_cold CI | ff_cold before | ff_cold after |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | regulators | 20.1 | 39.5 | 11.1 | 26.4 | 26.6 | 8.1 | 28.1 | 44.7 | 9.5 | 16.3 | 15.6 | 5.9 |
+  | static levels | 17.1 | 29.3 | 29.2 | 22.2 | 17.5 | 16.1 | 20.7 | 29.8 | 26.3 | 19.8 | 21.7 | 19.6 |
+  | mux41_edge | 8.0 | 11.1 | 10.6 | 8.5 | 5.5 | 5.6 | 8.0 | 9.3 | 10.6 | 7.8 | 6.8 | 7.2 |
+  | reg_settle | 15.4 | 25.6 | 25.6 | 10.8 | 10.6 | 9.7 | 17.9 | 26.9 | 28.3 | 21.1 | 16.6 | 19.2 |
+  | sacmp | 37.5 | 57.4 | 24.0 | 33.8 | 29.4 | 13.7 | 40.4 | 54.0 | 25.5 | 41.6 | 43.9 | 16.0 |
+  | dac | 5.0 | 7.4 | 7.8 | 5.3 | 4.5 | 4.6 | 8.8 | 8.6 | 7.8 | 4.3 | 6.0 | 3.7 |
+  | training | 7.4 | 10.8 | 10.8 | 8.2 | 8.3 | 7.1 | 8.4 | 9.1 | 9.3 | 6.6 | 7.0 | 7.6 |
+  | codes found | 18.2 | 19.9 | 15.4 | 62.8 | 49.8 | 51.2 | 253.6 | 293.3 | 37.4 | 23.4 | 27.8 | 22.7 |
+  | regulators at code 0 | 8.1 | 10.6 | 15.3 | 20.0 | 14.1 | 14.2 | 11.6 | 6.6 | 16.0 | 7.7 | 7.9 | 0.0 |
+  | regulators at code 15 | 10.1 | 11.9 | 0.2 | 7.8 | 6.8 | 11.5 | 5.8 | 6.4 | 11.7 | 8.7 | 5.6 | 10.4 |
+  | zout | 11.3 | 13.5 | 15.4 | 9.9 | 10.3 | 9.0 | 11.3 | 14.1 | 16.2 | 13.5 | 12.2 | 13.2 |
+  | step response | 49.8 | 59.2 | 56.3 | 41.7 | 47.9 | 45.3 | 44.0 | 41.7 | 59.2 | 48.2 | 48.2 | 51.1 |
+  | model | 7.0 | 6.5 | 6.3 | 7.8 | 5.9 | 6.1 | 5.6 | 4.6 | 6.4 | 6.5 | 5.6 | 5.9 |
+  | cpu_s | 215.0 | 302.7 | 228.0 | 265.2 | 237.2 | 202.2 | 464.2 | 549.1 | 264.2 | 225.5 | 224.9 | 182.5 |
+
+  After against before: 0.75 / 0.85 / 0.48 / 0.81 at tt / ss_hot / ss_cold / ff_cold; on CI's figures
+  that would be about 161 / 226 / 223 / 183 CPU-s (an estimate: the ratio of a loaded machine applied to
+  CI's run). Where Newton fails from the start the deck costs CI's path and 2.5-3 CPU-s more.
+  Open: the bench over its 3 CPU-min at ss_hot and ss_cold (and at the others on this machine's load):
+  ss_hot's four regulator decks at swing_fine -16, -7, -13 and -16 take CI's gmin stepping (the last two
+  through dynamic and true gmin stepping, which fail, to source stepping), about 50 CPU-s; the step
+  response (42-59 CPU-s), the static solves, zout and reg_settle are unchanged. reg_settle's 12 us record
+  is not cut: a ready time is its rdy's last rise in the record, and the logic's 8 us time-out has to
+  lie inside it.
 
 ## Trim loop cells (circuits/sacmp.sp, circuits/vrefdac.sp)
 
