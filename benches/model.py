@@ -205,19 +205,20 @@ def rail_values(rails):
 def regulator_op(folder, code, loads, swing_fine=0):
     """sreg and rreg at one code (and fine code), each rail loaded by a resistor drawing loads[rail] at
     lane.RAILS_V[rail]: benches/lane.py's regulator DC deck, solved by a DC temperature sweep from 25 C to
-    the corner's (benches/regop.py). Returns ({'vs', 'vrp', 'vrn'} in volts, {node: volts} of sreg and
-    rreg, vrtap among them)."""
+    the corner's (benches/regop.py); at a swing_fine other than 0 the sweep starts from the same code's
+    solution at swing_fine 0 (run first, in reg_c<code>). Returns ({'vs', 'vrp', 'vrn'} in volts,
+    {node: volts} of sreg and rreg, vrtap among them)."""
     saved = lane.SWING_CODE
     lane.SWING_CODE = code
     try:
-        deck = lane.reg_dc_deck(lane.RAILS_V, loads, WSCALE, swing_fine)
-    finally:
-        lane.SWING_CODE = saved
-    try:
+        start = regop.start_point(Path(folder) / f"reg_c{code}" / regop.RAW) if swing_fine else None
+        deck = lane.reg_dc_deck(lane.RAILS_V, loads, WSCALE, swing_fine, start)
         nodes = regop.solve(folder, f"reg_c{code}" + (f"_f{swing_fine}" if swing_fine else ""), deck,
                             regop.temperature(folder))
-    except ngrun.SpiceError as error:
+    except (ngrun.SpiceError, ValueError) as error:
         raise BenchError(f"regulators at code {code}, swing_fine {swing_fine}: {error}") from None
+    finally:
+        lane.SWING_CODE = saved
     missing = [n for n in (*lane.REG_RAILS, "vrtap") if n not in nodes]
     if missing:
         raise BenchError(f"regulators at code {code}, swing_fine {swing_fine}: the sweep wrote no {', '.join(missing)}")
@@ -531,7 +532,8 @@ def channel_dc_error_pct(folder):
 # e. block decks of the other cells
 
 def adapted_deck(name):
-    """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw)."""
+    """A block deck's text; mux41_edge also prints the four UI widths it measures (uiw); sacmp_offset runs
+    its first search alone (pad P straight: offset_v), a quarter of its run."""
     path = ROOT / "benches" / "blocks" / f"{name}.sp"
     if not path.exists():
         raise BenchError(f"no block deck {path.relative_to(ROOT)}")
@@ -543,6 +545,10 @@ def adapted_deck(name):
             raise BenchError("mux41_edge.sp no longer measures its UI widths as uiw")
         widths = "".join(f"let ui{k}_s = uiw[{k}]\n" for k in range(4))
         text = re.sub(r"(?m)^print mux41_edge_ps", widths.replace("\\", "\\\\") + "print ui0_s ui1_s ui2_s ui3_s mux41_edge_ps", text)
+    if name == "sacmp_offset":
+        text, found = re.subn(r"(?m)^let searches = 4$", "let searches = 1", text)
+        if found != 1:
+            raise BenchError("sacmp_offset.sp sets its searches (let searches = 4) " + f"{found} times, not once")
     return text
 
 
@@ -821,8 +827,13 @@ class Steps:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu_children_s() + cpu_self_s() - start
 
 
+def regulator_ops(folder, codes=CODES):
+    """{code: (rails, nodes)} at swing_fine 0 (regulator_op)."""
+    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A) for code in codes}
+
+
 def regulators_all(folder, codes=CODES):
-    return {code: regulator_op(folder, code, lane.FIRST_LOADS_A)[0] for code in codes}
+    return {code: op[0] for code, op in regulator_ops(folder, codes).items()}
 
 
 def comparator_figures(folder, cells):
@@ -956,7 +967,8 @@ def main():
         say("wscale", WSCALE, "g")
 
     # a. regulators at codes 0, 8, 15, swing_fine 0
-    rails = run("regulators", regulators_all, folder, codes)
+    ops = run("regulators", regulator_ops, folder, codes)
+    rails = {code: op[0] for code, op in ops.items()} if ops else None
     if rails:
         for code, r in rails.items():
             for n in lane.REG_RAILS:
@@ -1067,8 +1079,11 @@ def main():
     # g. the regulators at the other codes' swing_fine, zout at codes 0, 8, 15, and the rails' headroom
     if trained and not args.lane:
         for code in other_codes:
-            r = run(f"regulators at code {code}", regulator_op, folder, code, lane.FIRST_LOADS_A,
-                    fine_of(trained, code))
+            fine = fine_of(trained, code)
+            if fine == 0:             # step a's solve at this code
+                r = ops[code] if ops else None
+            else:
+                r = run(f"regulators at code {code}", regulator_op, folder, code, lane.FIRST_LOADS_A, fine)
             if r:
                 rails_found[code], nodes_found[code] = r
                 say(f"swing_fine_c{code}", fine_of(trained, code), "d")

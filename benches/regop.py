@@ -6,8 +6,12 @@ corner's (5 C steps, each point started from the last); where op converges both 
 The solution is the sweep's last point, read from its ascii raw file. KLU (klu=True) halves the gmin
 stepping's cost of the DAC's decks; with it the regulators' deck ends in a singular matrix at ff_cold, so
 there it is one of the retries, with other pivot thresholds, of a regulator deck whose sweep fails.
+start_point() reads a sweep's first point (25 C): the start of another deck's sweep at the same corner
+(benches/lane.py's reg_dc_deck, start=). A deck whose first try fails is tried without its start, then
+with other pivot thresholds (attempts()).
 
     nodes = regop.solve(folder, "reg_c8", lane.reg_dc_deck(rails, loads, 1.0), regop.temperature(folder))
+    start = regop.start_point(folder / "reg_c8" / regop.RAW)
 """
 import re
 from pathlib import Path
@@ -46,17 +50,25 @@ def supply(folder):
     return header_value(folder, r"\.param\s+vdd\s*=", "vdd")
 
 
-def sweep_control(temp, klu=False):
+NEWTON_ALONE = "optran 1 0 0 0 0 0"    # Newton's iteration, then neither gmin nor source stepping nor a transient
+
+
+def sweep_control(temp, klu=False, newton_alone=False):
     step = T_STEP_C if temp >= T_START_C else -T_STEP_C
-    return [".option klu"] * klu + [".control", f"dc temp {T_START_C:g} {temp:g} {step:g}", "set filetype=ascii", f"write {RAW}", ".endc"]
+    return [".option klu"] * klu + [".control", *[NEWTON_ALONE] * newton_alone, f"dc temp {T_START_C:g} {temp:g} {step:g}",
+                                    "set filetype=ascii", f"write {RAW}", ".endc"]
 
 
 def sweep_deck(deck_text, temp, klu=False):
-    """deck_text with its .control block (op) replaced by the temperature sweep."""
+    """deck_text with its .control block (op) replaced by the temperature sweep. A deck with a start
+    (.nodeset) takes Newton's iteration from it alone at 25 C: where Newton fails there, gmin or source
+    stepping from the start cost more than ngspice's own order from 0 V (the deck without its start,
+    attempts())."""
     blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck_text)
     if len(blocks) != 1:
         raise RegopError(f"regop: the deck has {len(blocks)} .control blocks, expected one")
-    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp, klu)), 1)
+    started = re.search(r"(?m)^\.nodeset ", deck_text) is not None
+    return deck_text.replace(blocks[0], "\n".join(sweep_control(temp, klu, started)), 1)
 
 
 def node_name(name):
@@ -65,10 +77,10 @@ def node_name(name):
     return found[1] if found else name
 
 
-def read_raw(path, temp=None):
-    """{node: volts} at the last point of an ascii raw file; currents ('#branch', 'i(...)') and the sweep
-    variable are dropped. Fails on a missing, short or garbled file, or (temp given) a last point
-    that is not at temp."""
+def read_raw(path, temp=None, first=False):
+    """{node: volts} at the last point of an ascii raw file (with first, its first point); currents
+    ('#branch', 'i(...)') and the sweep variable are dropped. Fails on a missing, short or garbled file,
+    or (temp given) a point that is not at temp."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -102,23 +114,40 @@ def read_raw(path, temp=None):
             raise RegopError(f"regop: {path}: point {point} holds a word that is not a number") from None
     if len(numbers) != n * m:
         raise RegopError(f"regop: {path}: {len(numbers)} values, expected {n} x {m}")
-    last = dict(zip(names, numbers[-n:]))
+    last = dict(zip(names, numbers[:n] if first else numbers[-n:]))
     sweep = names[0]
     if temp is not None and abs(last[sweep] - temp) > 1e-6:
-        raise RegopError(f"regop: {path}: the sweep ended at {last[sweep]:g} C, not {temp:g} C")
+        raise RegopError(f"regop: {path}: the sweep {'started' if first else 'ended'} at {last[sweep]:g} C, not {temp:g} C")
     return {name: v for name, v in last.items() if "#" not in name and not name.startswith("i(") and name != sweep}
+
+
+def start_point(path):
+    """{node: volts} at the first point (T_START_C) of a sweep's ascii raw file: where the sweep of another
+    deck at the same corner starts."""
+    return read_raw(path, T_START_C, first=True)
 
 
 PIVREL_RETRIES = ("0.01", "0.3", "0.001", "0.05", "0.5")   # where the deck's own pivrel loses the 25 C point (doc/failures.md)
 KLU_PIVRELS = (None, "0.01", "0.001")   # tried first: a failed KLU sweep costs a fifth of a failed sparse one (ss_cold, code 8)
 
 
+def plain_deck(deck_text):
+    """deck_text without its start: no .nodeset lines, no gminsteps=0 (ngspice's own order of gmin and
+    source stepping from 0 V)."""
+    text = re.sub(r"(?m)^\.nodeset .*\n", "", deck_text)
+    return re.sub(r"(?m)^\.option gminsteps=0\n", "", text)
+
+
 def attempts(deck_text, klu=False):
-    """(deck, klu) in the order tried: the deck as given; where it sets pivrel, then KLU at its own pivrel
-    and at KLU_PIVRELS, then the sparse solver at each of PIVREL_RETRIES."""
+    """(deck, klu) in the order tried: the deck as given; where it sets a start (nodesets or source
+    stepping at once), the deck without it (plain_deck); where it sets pivrel, then KLU at its own pivrel
+    and at KLU_PIVRELS, then the sparse solver at each of PIVREL_RETRIES, on the deck without its start."""
     tries = [(deck_text, klu)]
-    if re.search(r"(?m)^\.option\b.*\bpivrel=", deck_text):
-        at = lambda p: deck_text if p is None else re.sub(r"\bpivrel=[\d.eE+-]+", f"pivrel={p}", deck_text)
+    plain = plain_deck(deck_text)
+    if plain != deck_text:
+        tries.append((plain, klu))
+    if re.search(r"(?m)^\.option\b.*\bpivrel=", plain):
+        at = lambda p: plain if p is None else re.sub(r"\bpivrel=[\d.eE+-]+", f"pivrel={p}", plain)
         tries += [(at(p), True) for p in KLU_PIVRELS if not (klu and p is None)]
         tries += [(at(p), False) for p in PIVREL_RETRIES]
     return tries

@@ -35,6 +35,17 @@ def test_sweep_ends_at_the_corner(tmp_path, temp):
     assert not any(n.startswith("i(") or "#" in n or "sweep" in n for n in nodes)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_started_sweep_solves_by_newton_alone(tmp_path):
+    folder = folder_at(tmp_path, -40.0)
+    deck = (CASES / "regop_divider.sp").read_text().replace(".control", ".nodeset v(b)=0.4\n.control")
+    nodes = regop.solve(folder, "div", deck, -40.0)
+    assert nodes["b"] == pytest.approx(divider(-40.0), rel=1e-6)
+    ran = (folder / "div" / "deck.sp").read_text()               # the first try ran: ngspice took its optran line
+    assert regop.NEWTON_ALONE in ran and ".nodeset v(b)=0.4" in ran
+    assert "error" not in (folder / "div" / "deck.log").read_text().lower()
+
+
 def test_sweep_replaces_op_and_steps_toward_the_corner():
     deck = (CASES / "regop_divider.sp").read_text()
     cold = regop.sweep_deck(deck, -40)
@@ -53,16 +64,36 @@ def test_last_point_is_read(tmp_path):
         regop.read_raw(tmp_path / "ok.raw", 25.0)
 
 
+def test_first_point_is_the_start(tmp_path):
+    text = (CASES / "regop_short.raw").read_text() + "\t4.800000000000000e-01\n"
+    (tmp_path / "ok.raw").write_text(text)
+    assert regop.start_point(tmp_path / "ok.raw") == {"a": 1.0, "b": 0.5}
+    assert regop.read_raw(tmp_path / "ok.raw", first=True)["b"] == 0.5 != regop.read_raw(tmp_path / "ok.raw")["b"]
+    (tmp_path / "late.raw").write_text(text.replace(" 0\t2.500000000000000e+01", " 0\t3.000000000000000e+01"))
+    with pytest.raises(regop.RegopError, match="started at 30 C, not 25"):
+        regop.start_point(tmp_path / "late.raw")
+
+
 @pytest.mark.parametrize("name", ["regop_garbled.raw", "regop_short.raw", "absent.raw"])
 def test_bad_raw_fails(name):
     with pytest.raises(regop.RegopError):
         regop.read_raw(CASES / name)
+    with pytest.raises(regop.RegopError):
+        regop.start_point(CASES / name)
 
 
 def test_missing_temperature_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n.param vdd=0.7\n")
     with pytest.raises(regop.RegopError, match="no .temp"):
         regop.temperature(tmp_path)
+
+
+def test_a_start_takes_newton_alone():
+    deck = "x\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert regop.NEWTON_ALONE not in regop.sweep_deck(deck, -40)
+    started = regop.sweep_deck(deck.replace(".control", ".nodeset v(a)=0.1\n.control"), -40)
+    assert f".control\n{regop.NEWTON_ALONE}\ndc temp 25 -40 -5\n" in started
+    assert regop.NEWTON_ALONE == "optran 1 0 0 0 0 0"
 
 
 def test_klu_only_where_asked():
@@ -110,3 +141,16 @@ def test_supply_from_the_header_and_its_absence_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n.temp -40\n")
     with pytest.raises(regop.RegopError, match="no vdd"):
         regop.supply(tmp_path)
+
+
+def test_a_start_is_tried_first_then_the_plain_deck():
+    deck = "t\n.option pivrel=0.1\n.nodeset v(a)=0.5\n.nodeset v(b)=0.2\n.control\nop\n.endc\n.end\n"
+    plain = "t\n.option pivrel=0.1\n.control\nop\n.endc\n.end\n"
+    assert regop.plain_deck(deck) == plain
+    tries = regop.attempts(deck)
+    assert tries[0] == (deck, False) and tries[1] == (plain, False)
+    assert len(tries) == 2 + len(regop.KLU_PIVRELS) + len(regop.PIVREL_RETRIES)
+    assert all(".nodeset" not in d for d, _ in tries[1:])                   # the retries start from 0 V, as before
+    zero = plain.replace(".control", ".option gminsteps=0\n.control")
+    assert regop.attempts(zero)[:2] == [(zero, False), (plain, False)]      # then ngspice's own gmin stepping
+    assert regop.attempts(plain)[0] == (plain, False) and len(regop.attempts(plain)) == len(tries) - 1
