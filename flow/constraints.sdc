@@ -45,7 +45,7 @@ set_output_delay -clock sclk -min 0 $ser_out
 # static and comparator outputs
 # codes, enables and status to the analog blocks and the soc: a third of the word for their route
 # reg_addr to reg_rdata is combinational: a third of the word is left for the read
-set word_out [get_ports {reg_rdata[*] swing[*] deemph[*] idle trim_up[*] trim_dn[*] swing_fine[*] en_sreg en_rreg cmp_clk cmp_swap cmp_sel[*] dac[*] trained trim_oor swing_lim reg_timeout}]
+set word_out [get_ports {reg_rdata[*] swing[*] deemph[*] idle trim_up[*] trim_dn[*] swing_fine[*] en_sreg en_rreg en_trim cmp_clk cmp_swap cmp_sel[*] dac[*] trained trim_oor swing_lim reg_timeout}]
 set_output_delay -clock wclk -max 400 $word_out
 set_output_delay -clock wclk -min 0 $word_out
 

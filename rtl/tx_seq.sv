@@ -10,6 +10,7 @@ module tx_seq (
   input  logic       cmp_out,
   output logic       en_sreg,
   output logic       en_rreg,
+  output logic       en_trim,
   output logic       cmp_clk,
   output logic       cmp_swap,
   output logic [1:0] cmp_sel,
@@ -66,6 +67,7 @@ module tx_seq (
   logic [12:0] wmin_q, wmin_d;
   logic        outer_q, outer_d;
   logic        en_q, en_d;
+  logic        en_trim_q;
   logic [1:0]  ph_q;
   logic        cmp_clk_q;
   logic [1:0]  vs_s_q, vr_s_q, cmp_s_q;
@@ -636,6 +638,7 @@ module tx_seq (
       wmin_q    <= '0;
       outer_q   <= 1'b0;
       en_q      <= 1'b0;
+      en_trim_q <= 1'b0;
       ph_q      <= '0;
       cmp_clk_q <= 1'b0;
       vs_s_q    <= '0;
@@ -686,6 +689,8 @@ module tx_seq (
       wmin_q    <= wmin_d;
       outer_q   <= outer_d;
       en_q      <= en_d;
+      // the trim cells (vrefdac, sacmp) powered from the regulators' wait to the end of training
+      en_trim_q <= (state_d != StDone);
       ph_q      <= ph_q + 2'd1;
       cmp_clk_q <= (state_q == StSearch) && armed_q && (ph_q == 2'd1 || ph_q == 2'd2);
       vs_s_q    <= {vs_s_q[0], vs_rdy};
@@ -761,6 +766,7 @@ module tx_seq (
 
   assign en_sreg     = en_q;
   assign en_rreg     = en_q;
+  assign en_trim     = en_trim_q;
   assign cmp_clk     = cmp_clk_q;
   assign cmp_swap    = swap_q;
   assign cmp_sel     = csel_q;

@@ -19,7 +19,7 @@ BENCH = """module regmap_tb;
   wire [1:0] deemph;
   wire [4:0] trim_up, trim_dn, swing_fine;
   wire [1:0] cmp_sel;
-  wire idle, en_sreg, en_rreg, cmp_clk, cmp_swap, trained, trim_oor, swing_lim, reg_timeout;
+  wire idle, en_sreg, en_rreg, en_trim, cmp_clk, cmp_swap, trained, trim_oor, swing_lim, reg_timeout;
   tx_digital dut (.*);
   always #625 wclk = ~wclk;
   always #312 sclk = ~sclk;

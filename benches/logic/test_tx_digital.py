@@ -40,7 +40,7 @@ TIMEOUT_US = 8.0
 RLM_MIN = 0.95
 
 OUTPUTS = ("reg_rdata", "d_m", "d_l", "swing", "deemph", "idle", "trim_up", "trim_dn", "swing_fine", "en_sreg",
-           "en_rreg", "cmp_clk", "cmp_swap", "cmp_sel", "dac", "trained", "trim_oor", "swing_lim", "reg_timeout")
+           "en_rreg", "en_trim", "cmp_clk", "cmp_swap", "cmp_sel", "dac", "trained", "trim_oor", "swing_lim", "reg_timeout")
 
 (REG_CTRL, REG_SWING, REG_DEEMPH, REG_UP_OVR, REG_DN_OVR, REG_TRIM_UP, REG_TRIM_DN, REG_STATUS, REG_FINE_OVR,
  REG_FINE) = range(10)
@@ -169,6 +169,8 @@ class Bench:
         while True:
             await RisingEdge(dut.cmp_clk)
             self.cmp_clocks += 1
+            if uint(dut.en_trim) != 1:
+                case.check(False, f"comparator clocked with en_trim low (its bias off), {now_us():.3f} us")
             d_m, d_l = uint(dut.d_m), uint(dut.d_l)
             codes = [uint(dut.swing), uint(dut.trim_up), uint(dut.trim_dn), uint(dut.deemph), uint(dut.dac),
                      uint(dut.cmp_sel), uint(dut.cmp_swap), uint(dut.idle), uint(dut.swing_fine)]
@@ -216,8 +218,8 @@ async def reset(dut, case, hold_ns=20):
     dut.rst_n.value = 0
     await Timer(hold_ns, "ns")
     case.check_known("in reset")
-    case.check(uint(dut.en_sreg) == 0 and uint(dut.trained) == 0 and uint(dut.d_m) == 0,
-               "reset values: en_sreg, trained and d_m not 0 in reset")
+    case.check(uint(dut.en_sreg) == 0 and uint(dut.en_trim) == 0 and uint(dut.trained) == 0 and uint(dut.d_m) == 0,
+               "reset values: en_sreg, en_trim, trained and d_m not 0 in reset")
     dut.rst_n.value = 1
     case.t0_us = now_us()
 
@@ -275,6 +277,7 @@ async def trained_levels(dut, case, plant, expect_reach=True, label="", swing_tr
     case.check(sint5(tu_reg) == tu and sint5(td_reg) == td, f"{label}trim read-back {tu_reg}, {td_reg} against pins {tu}, {td}")
     case.check(sint5(fine_reg) == fine, f"{label}swing_fine read-back {sint5(fine_reg)} against pins {fine}")
     case.check((status >> 3) & 1 == 0, f"{label}sequencer still busy when done (status 0x{status:02x})")
+    case.check(uint(dut.en_trim) == 0, f"{label}en_trim still high when done: the trim cells draw in data mode")
     case.check(status >> 7 == uint(dut.swing_lim), f"{label}status swing_lim {status >> 7} against pin {uint(dut.swing_lim)}")
     case.figures[f"{label}passes"] = (status >> 4) & 7
     case.figures[f"{label}trim_up"], case.figures[f"{label}trim_dn"] = tu, td
@@ -397,6 +400,7 @@ async def nominal(dut):
     case, bench = await begin(dut, "nominal", plant)
     await Timer(100, "ns")
     case.check(uint(dut.en_sreg) == 1 and uint(dut.en_rreg) == 1, "regulators not enabled 100 ns after release")
+    case.check(uint(dut.en_trim) == 1, "trim cells not enabled 100 ns after release")
     regs = (REG_CTRL, REG_SWING, REG_DEEMPH, REG_UP_OVR, REG_DN_OVR, REG_FINE_OVR, REG_FINE)
     resets = [await read(dut, a) for a in regs]
     case.check(resets == [0, 8, 1, 0, 0, 0, 0],
@@ -537,6 +541,7 @@ async def unreachable(dut):
     status = await read(dut, REG_STATUS)
     case.check(status is not None and (status >> 3) & 1 == 0, "sequencer still busy after trim_oor")
     case.check(bench.cmp_clocks == clocks, "comparator still clocked after trim_oor")
+    case.check(uint(dut.en_trim) == 0, "en_trim still high after trim_oor")
     case.write()
 
 
@@ -550,6 +555,7 @@ async def regulator_never_ready(dut):
     case.check(flags == {"trained": 0, "trim_oor": 0, "reg_timeout": 1}, f"flags {flags}, expected reg_timeout alone")
     case.check(TIMEOUT_US - 0.1 <= t <= TIMEOUT_US + 0.1, f"reg_timeout at {t:.3f} us after release, expected 8 us")
     case.check(bench.cmp_clocks == 0, "the comparator was clocked although a regulator never reported ready")
+    case.check(uint(dut.en_trim) == 0, "en_trim still high after reg_timeout")
     case.write()
 
 
@@ -599,6 +605,7 @@ async def swing_writes(dut, name, offset_v=None):
         await write(dut, REG_SWING, code)
         await Timer(20, "ns")
         case.check(uint(dut.trained) == 0 and uint(dut.swing) == code, f"code {code}: no retrain, or swing pin not {code}")
+        case.check(uint(dut.en_trim) == 1, f"code {code}: en_trim not raised for the retrain")
         bench.sent_deemph.clear()
         bench.seen.clear()
         flags = await wait_done(dut, TRAIN_LIMIT_US)
