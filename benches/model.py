@@ -827,9 +827,9 @@ def dac_deck(code):
         level = "{vdd}" if code >> k & 1 else "0"
         lines += [f"v_c{k} s_c{k} 0 {level}", f"r_c{k} s_c{k} in_c{k} 1k",
                   f"xb_c{k} 0 vdd in_c{k} code{k} BUFx2_ASAP7_75t_L", wire(f"in_c{k}"), wire(f"code{k}")]
-    lines += ["xd vs " + " ".join(f"code{k}" for k in range(DAC_BITS)) + " out vdd 0 vrefdac", wire("out"),
+    lines += ["xd vs " + " ".join(f"code{k}" for k in range(DAC_BITS)) + " vdd out vdd 0 vrefdac", wire("out"),
               "vpad pad 0 0.13", "rpp pad padp 50", "rpn pad padn 50", "vtp tp 0 0.1193", "rvt tp vrtap 240k",
-              "xc padp padn vrtap out 0 0 0 0 cmpout vdd 0 sacmp", wire("cmpout"), ".control", "op", ".endc", ".end"]
+              "xc padp padn vrtap out 0 0 0 0 vdd cmpout vdd 0 sacmp", wire("cmpout"), ".control", "op", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,5 @@
 * sacmp: comparator of the trim loop: input select and swap, static pmos preamplifier, pmos-input strongarm, sr latch
-.subckt sacmp padp padn vrtap ref sel0 sel1 swap clk out vdd vss mc=0
+.subckt sacmp padp padn vrtap ref sel0 sel1 swap clk en out vdd vss mc=0
 * mismatch: each device's threshold offset, sigma 30 mV / sqrt(fins); mc = 1 in mismatch runs
 
 * control inverters
@@ -10,7 +10,7 @@ Ns1b_n s1b sel1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1
 Nswpb_p swapb swap vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
 Nswpb_n swapb swap vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
 Nclkb_p clkb clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.03/sqrt(3),1)}  ; drives the tail and four resets, ~3 fF
-Nclkb_n clkb clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
+Nclkb_n clkb clk clkb_s vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; clkb = nand(clk, en): en low holds the strongarm in reset
 
 * select decode: 00 pad P, 01 pad N, 1x vrtap
 Ngp_p1 gp_m sel0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; gp = nor(sel0, sel1)
@@ -38,7 +38,7 @@ Nswb1 gb swap pad vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),
 
 * bias
 Nbias bp bp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; diode: 5 uA, 1.2 uA a fin as the tails
-Rbias bp vss {84k*rscale}                          ; (vdd - 0.28 V) / 5 uA
+Rbias bp br {83k*rscale}                           ; (vdd - 0.28 V) / 5 uA, less the enable switch's 1.3 kOhm
 
 * preamplifier, two static stages: the pads and the dac see no kickback
 Nptail ptail bp vdd vdd pmos_lvt l=20n nfin=4 m=4 delvtrand={mc*agauss(0,0.03/sqrt(16),1)}  ; 20 uA: four diode copies
@@ -85,6 +85,15 @@ Nout_n out qb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),
 Nqd_p qd q vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}  ; dummy: q loaded as qb
 Nqd_n qd q vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.03/sqrt(2),1)}
 
+* enable: last, so each mismatch seed draws the other devices as before
+Nben br en vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; en low: no bias current; 1.3 kOhm at vgs = vdd (ron_nmos_tt)
+Nbpu bp en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; en low: bp to vdd, both preamplifier tails off
+Nclkb_e clkb_s en vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.03/sqrt(4),1)}  ; series pair of 4 fins: the former 2-fin pull-down
+Nclkb_pe clkb en vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.03/sqrt(3),1)}
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}
+Nqclr q enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.03/sqrt(1),1)}  ; en low clears the latch, out low: held with both inputs low it may sit balanced, 31 uA at tt
+
 * wire loads
 Cw_s0b s0b vss {0.15f*cscale*wscale}
 Cw_s1b s1b vss {0.15f*cscale*wscale}
@@ -95,6 +104,9 @@ Cw_gn gn vss {0.15f*cscale*wscale}
 Cw_gt gt vss {0.15f*cscale*wscale}
 Cw_swapb swapb vss {0.15f*cscale*wscale}
 Cw_clkb clkb vss {0.15f*cscale*wscale}
+Cw_clkb_s clkb_s vss {0.15f*cscale*wscale}
+Cw_br br vss {0.15f*cscale*wscale}
+Cw_enb enb vss {0.15f*cscale*wscale}
 Cw_pad pad vss {0.15f*cscale*wscale}
 Cw_refs refs vss {0.15f*cscale*wscale}
 Cw_ga ga vss {0.15f*cscale*wscale}

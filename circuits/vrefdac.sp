@@ -1,8 +1,9 @@
 * vrefdac: 8-bit resistor-string dac on V_s, 0.08..0.9 V_s, binary switch tree
-.subckt vrefdac vs code0 code1 code2 code3 code4 code5 code6 code7 out vdd vss
+.subckt vrefdac vs code0 code1 code2 code3 code4 code5 code6 code7 en out vdd vss
 
 * string: 255 units of 100 ohm between codes 0 and 255, 24.878 units below, 30.098 above the tree's top
-Rbot t0 vss {24.878*100*rscale}                ; code 0 at 0.08 V_s: the lowest pad level sits at 0.176 V_s (code 8), 25 mV of offset below it; 311 units, 31 kOhm
+Rbot t0 tf {(24.878*100 - 82)*rscale}         ; code 0 at 0.08 V_s with the foot switch's 82 Ohm: the lowest pad level sits at 0.176 V_s (code 8), 25 mV of offset below it; 311 units, 31 kOhm
+Nfoot tf en vss vss nmos_lvt l=20n nfin=4 nf=16  ; en low: the string carries no current from V_s; 64 fins, 82 Ohm at tt (ron_nmos_tt, vgs = vdd); at the top it would see only vdd - V_s
 Rtop vs ttop {30.098*100*rscale}              ; the tree's top end is code 256, one unit above code 255 = 0.9 V_s
 xt t0 ttop b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b b6 b6b b7 b7b out vss vrefdac_t8
 
@@ -42,6 +43,7 @@ Nc7n b7 b7b vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
 Cw_t0 t0 vss {0.15f*cscale*wscale}
+Cw_tf tf vss {0.15f*cscale*wscale}
 Cw_ttop ttop vss {0.15f*cscale*wscale}
 Cw_b0 b0 vss {0.15f*cscale*wscale}
 Cw_b0b b0b vss {0.15f*cscale*wscale}

@@ -769,7 +769,8 @@ module tx_seq (
   assign en_trim     = en_trim_q;
   assign cmp_clk     = cmp_clk_q;
   assign cmp_swap    = swap_q;
-  assign cmp_sel     = csel_q;
+  // out of training the comparator looks at sreg's tap: the pads see its switches off
+  assign cmp_sel     = en_trim_q ? csel_q : 2'd2;
   assign dac         = dac_q;
   assign busy        = (state_q != StDone);
   assign hold        = busy;

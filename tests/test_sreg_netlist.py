@@ -124,7 +124,7 @@ def test_fine_line_copies_84_plus_k_units_into_100():
 
 def test_ports_follow_the_interface():
     assert re.search(r"(?m)^\.subckt sreg iref rext s0 s1 s2 s3 f0 f1 f2 f3 f4 en vref vrtap vs ib_r rdy vdd vss$", SREG)
-    assert re.search(r"(?m)^\.subckt sacmp padp padn vrtap ref sel0 sel1 swap clk out vdd vss mc=0$", SACMP)
+    assert re.search(r"(?m)^\.subckt sacmp padp padn vrtap ref sel0 sel1 swap clk en out vdd vss mc=0$", SACMP)
 
 
 def test_sacmp_every_input_has_one_1_fin_switch():

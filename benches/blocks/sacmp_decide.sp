@@ -25,7 +25,9 @@ rswp w swap 1k
 cwsel sel0 vss {0.15f*cscale}
 cwsel1 sel1 vss {0.15f*cscale}
 cwswp swap vss {0.15f*cscale}
-xc padp padn vrtap ref sel0 sel1 swap clk out vdd vss sacmp
+ren vdd en 1k
+cwen en vss {0.15f*cscale}
+xc padp padn vrtap ref sel0 sel1 swap clk en out vdd vss sacmp
 cout out vss {1f*cscale}
 .ends
 

@@ -44,8 +44,12 @@ cw4 code4 0 {0.15f*cscale}
 cw5 code5 0 {0.15f*cscale}
 cw6 code6 0 {0.15f*cscale}
 cw7 code7 0 {0.15f*cscale}
-xd vs code0 code1 code2 code3 code4 code5 code6 code7 out vdd vss vrefdac
+xd vs code0 code1 code2 code3 code4 code5 code6 code7 en out vdd vss vrefdac
 cwout out 0 {0.15f*cscale}
+* en_trim from the logic through 1 kohm: high, the trim loop running; low for the data-mode draw
+ven ens 0 {vdd}
+ren ens en 1k
+cwen en 0 {0.15f*cscale}
 
 * the next stage: sacmp's ref input, comparator held in reset, pads at their code-8 middle, vrtap on its 240 kOhm
 vpad pad 0 0.13
@@ -53,7 +57,7 @@ rpp pad padp 50
 rpn pad padn 50
 vtp tp 0 0.1193
 rvt tp vrtap 240k
-xc padp padn vrtap out vss vss vss vss cmpout vdd vss sacmp
+xc padp padn vrtap out vss vss vss vss en cmpout vdd vss sacmp
 
 .control
 set noaskquit
@@ -104,6 +108,26 @@ let vs_v = vsv
 let ivs_a = $sivs
 
 print vs_v ivs_a frac0 frac_step step_v_max step_v_min inl_lsb dnl_lsb
+
+* draw of the trim cells at code 255, en_trim high (the comparator's clock held low) and low (data mode)
+foreach e 1 0
+  let ve = $e*$svdd
+  alter ven dc = $&ve
+  op
+  let ivs = -i(vvs)
+  let idd = -i(vdd)
+  set sivs$e = "$&ivs"
+  set sidd$e = "$&idd"
+  set tp = $curplot
+  setplot const
+  destroy $tp
+end
+let ivs_on_a = $sivs1
+let idd_on_a = $sidd1
+let ivs_off_a = $sivs0
+let idd_off_a = $sidd0
+print ivs_on_a idd_on_a ivs_off_a idd_off_a
+alter ven dc = $svdd
 
 * full-scale settling to 1/4 lsb, from the code's 50 % at the pins
 foreach b 0 1 2 3 4 5 6 7

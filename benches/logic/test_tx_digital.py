@@ -278,6 +278,7 @@ async def trained_levels(dut, case, plant, expect_reach=True, label="", swing_tr
     case.check(sint5(fine_reg) == fine, f"{label}swing_fine read-back {sint5(fine_reg)} against pins {fine}")
     case.check((status >> 3) & 1 == 0, f"{label}sequencer still busy when done (status 0x{status:02x})")
     case.check(uint(dut.en_trim) == 0, f"{label}en_trim still high when done: the trim cells draw in data mode")
+    case.check(uint(dut.cmp_sel) == TAP, f"{label}cmp_sel {uint(dut.cmp_sel)} when done: a pad's switch on in data mode")
     case.check(status >> 7 == uint(dut.swing_lim), f"{label}status swing_lim {status >> 7} against pin {uint(dut.swing_lim)}")
     case.figures[f"{label}passes"] = (status >> 4) & 7
     case.figures[f"{label}trim_up"], case.figures[f"{label}trim_dn"] = tu, td
