@@ -55,7 +55,8 @@ ROOT = ngrun.ROOT
 UI = rx.UI_S
 T_CK = 4 * UI                      # 3.2 GHz quarter-phase clocks
 T_SCLK = 8 * UI                    # 1.6 GHz
-LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvsel", "drvin", "predrv", "drv", "pad", "sreg", "rreg"]
+LEAF_BLOCKS = ["clkbuf", "clkdiv", "mux84", "retime", "mux41", "drvsel", "drvin", "predrv", "drv", "pad", "sreg", "rreg",
+               "sacmp", "vrefdac"]
 KIT_CELLS = ["BUFx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "TIEHIx1_ASAP7_75t_L", "TIELOx1_ASAP7_75t_L",
              "INVx2_ASAP7_75t_L"]
 REG_NETS = ("vs", "vrp", "vrn", "vref", "ib_r")   # nets between the regulators and the driver, inside tx_lane
@@ -164,7 +165,24 @@ def supplies(wscale):
         "Cw_iref iref 0 {0.15f*cscale*wscale}", "Cw_rext rext 0 {0.15f*cscale*wscale}"]
 
 
-GROUPS = ("sreg", "rreg", "clk", "data")       # the lane's VDD pins, one a supply group
+GROUPS = ("sreg", "rreg", "clk", "data", "trim")       # the lane's VDD pins, one a supply group
+
+# the trim loop's inputs as the logic holds them in data mode: en_trim low, the comparator on sreg's tap
+# (cmp_sel 2) with its clock low, the DAC at a code (its string is cut, so any)
+TRIM_HELD = {"en_trim": 0, "cmp_sel0": 0, "cmp_sel1": 1, "cmp_swap": 0, "cmp_clk": 0, **{f"dac{k}": 0 for k in range(8)}}
+TRIM_PINS = tuple(TRIM_HELD) + ("cmp_out",)
+TRIM_NETS = ("dacout",)                        # between vrefdac and sacmp, inside tx_lane
+
+
+def trim_inputs(ties=False):
+    """The trim loop's inputs in data mode: en_trim from a kit tie cell; the others as the other static
+    codes (ties in the regulators' DC deck)."""
+    source = (lambda net, bit: [tie(net, bit)]) if ties else static_input
+    lines = [tie("en_trim", TRIM_HELD["en_trim"]), "Cw_en_trim en_trim 0 {0.15f*cscale*wscale}"]
+    for net, bit in TRIM_HELD.items():
+        if net != "en_trim":
+            lines += source(net, bit)
+    return lines + ["xcmpo 0 vddb cmp_out cmp_out_b INVx2_ASAP7_75t_L", "Cw_cmp_out cmp_out 0 {0.15f*cscale*wscale}"]
 
 
 def group_supplies():
@@ -239,25 +257,34 @@ def driver_tran_deck(rails, wscale, options, symbol=None, idle=0):
     return "\n".join(lines) + "\n"
 
 
-def reg_body(rails, loads, wscale, swing_fine=SWING_FINE):
+def reg_body(rails, loads, wscale, swing_fine=SWING_FINE, trim=False):
     """The regulators at their data-mode loads, each a resistor at its rail's voltage; vrtap into its
-    wire load (sacmp's input is off while the driver carries data)."""
-    return [*supplies(wscale), *group_supplies(), *static_codes(ties=True, swing_fine=swing_fine),
-            "xsreg iref rext s0 s1 s2 s3 f0 f1 f2 f3 f4 en_sreg vref vrtap vs ib_r vs_rdy vdd_sreg 0 sreg",
-            "Cw_vrtap vrtap 0 {0.15f*cscale*wscale}",
-            "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
-            *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS if loads[n] > 0),
-            "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
+    wire load (sacmp's input is off while the driver carries data). With trim, the trim loop's cells as
+    the lane holds them in data mode, on vrtap and V_s, their pad inputs on 50 Ohm."""
+    lines = [*supplies(wscale), *group_supplies(), *static_codes(ties=True, swing_fine=swing_fine),
+             "xsreg iref rext s0 s1 s2 s3 f0 f1 f2 f3 f4 en_sreg vref vrtap vs ib_r vs_rdy vdd_sreg 0 sreg",
+             "Cw_vrtap vrtap 0 {0.15f*cscale*wscale}",
+             "xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg 0 rreg",
+             *(f"rload_{n} {n} 0 {rails[n] / loads[n]:.4f}" for n in REG_RAILS if loads[n] > 0),
+             "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
+    if trim:
+        lines += [*trim_inputs(ties=True), "rpad_p padp 0 50", "rpad_n padn 0 50",
+                  "xdac vs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en_trim dacout vdd_trim 0 vrefdac",
+                  "xsacmp padp padn vrtap dacout cmp_sel0 cmp_sel1 cmp_swap cmp_clk en_trim cmp_out vdd_trim 0 sacmp",
+                  "Cw_dacout dacout 0 {0.15f*cscale*wscale}"]
+    return lines
 
 
 REG_DC_OPTIONS = ".option pivrel=0.1"   # the default 1e-3 lost the 25 C point at code 15 (ss, iref's node): doc/failures.md
 
 
-def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE):
+def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE, trim=False, sense=False):
     """A DC deck (op) of the regulators at their data-mode loads; benches/regop.py runs it as a
-    temperature sweep."""
+    temperature sweep. trim: the trim loop's cells too (reg_body); sense: each group's supply current
+    as the voltage of node isense_<group> (1 V an ampere), which the sweep's raw file keeps."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
-             *reg_body(rails, loads, wscale, swing_fine), REG_DC_OPTIONS,
+             *reg_body(rails, loads, wscale, swing_fine, trim), REG_DC_OPTIONS,
+             *(f"hsense_{g} isense_{g} 0 vg_{g} 1" for g in GROUPS if sense),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -273,15 +300,16 @@ def run_beside(folder, name, deck, what):
         fail(f"{what}: {error}")
 
 
-def regulators(folder, name, rails, loads, wscale, swing_fine=SWING_FINE):
+def regulators(folder, name, rails, loads, wscale, swing_fine=SWING_FINE, trim=False):
     """The regulators' DC operating point at loads: {node: volts} of every node of sreg and rreg (and of
     the bench's nets at their pins, vrtap among them), by benches/regop.py's temperature sweep from 25 C
-    to the corner's (ngspice's op of this deck fails at -40 C)."""
+    to the corner's (ngspice's op of this deck fails at -40 C). With trim, the trim loop's cells' nodes too."""
     try:
-        nodes = regop.solve(folder, name, reg_dc_deck(rails, loads, wscale, swing_fine), regop.temperature(folder))
+        nodes = regop.solve(folder, name, reg_dc_deck(rails, loads, wscale, swing_fine, trim), regop.temperature(folder))
     except ngrun.SpiceError as error:
         fail(f"regulator operating point: {error}")
-    nodes = {n: v for n, v in nodes.items() if n.startswith(("xsreg.", "xrreg.")) or n in REG_NETS + REG_PINS}
+    inside = ("xsreg.", "xrreg.") + (("xsacmp.", "xdac.") if trim else ())
+    nodes = {n: v for n, v in nodes.items() if n.startswith(inside) or n in REG_NETS + REG_PINS + TRIM_NETS * trim}
     if not all(n in nodes for n in REG_NETS + REG_PINS):
         fail("the regulators' operating point lacks one of " + ", ".join(REG_NETS + REG_PINS))
     return nodes
@@ -324,7 +352,7 @@ def regulator_op(folder, wscale, options, vdd, symbol=None, idle=0, swing_fine=S
     first = regulators(folder, "reg0", RAILS_V, FIRST_LOADS_A, wscale, swing_fine)
     rails = {n: first[n] for n in REG_RAILS}
     loads = driver_loads(folder, rails, wscale, options, symbol, idle)
-    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, swing_fine), vdd)
+    return loads, lane_ics(regulators(folder, "reg", rails, loads, wscale, swing_fine, trim=True), vdd)
 
 
 RAILS_V = {"vs": 0.258, "vrp": 0.46, "vrn": 0.40}      # where the first-guess loads are taken as resistors
@@ -368,11 +396,11 @@ def idle_source(t_release, edge=10e-12):
 
 
 def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S, idle_release=None,
-              swing_fine=SWING_FINE):
+              swing_fine=SWING_FINE, rail_loads=None):
     idle = idle_source(idle_release) if idle_release is not None else None
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
              ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *group_supplies(),
-             *receiver(wscale), *static_codes(idle_lines=idle, swing_fine=swing_fine)]
+             *receiver(wscale), *static_codes(idle_lines=idle, swing_fine=swing_fine), *trim_inputs()]
     # quarter-phase clocks: PULSE through 100 Ohm into kit buffers (real edges and source impedance)
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = k * UI
@@ -393,7 +421,9 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
                   f"Cw_{name} {name} 0 {{0.15f*cscale*wscale}}"]
     lines += ["xlane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7",
               "+ ck0 ck90 ck180 ck270 rst_n s0 s1 s2 s3 f0 f1 f2 f3 f4 tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle",
-              "+ en_sreg en_rreg iref rext vrtap padp padn sclk sclkb wclk vs_rdy vr_rdy vdd_sreg vdd_rreg vdd_clk vdd_data 0 tx_lane",
+              "+ en_sreg en_rreg iref rext vrtap padp padn sclk sclkb wclk vs_rdy vr_rdy",
+              "+ " + " ".join(TRIM_PINS),
+              "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 tx_lane",
               *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("sclk", "sclkb", "wclk", "vrtap")),
               "xwclk 0 vddb wclk wclk_b INVx2_ASAP7_75t_L", "xsclkb 0 vddb sclkb sclkb_b INVx2_ASAP7_75t_L", "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
     # the regulators start at their data-mode operating point (uic: no operating point of the whole lane,
@@ -405,10 +435,118 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               *(f"v(xlane.{r}.r{k})" for r in ("xrtm", "xrtl") for k in (1, 2, 3)),
               *(f"v(dm{k})" for k in range(8)), *(f"v(dl{k})" for k in range(8)), *(["v(idle)"] if idle else [])]
     lines += spice_options(options)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", f"wrdata lane.dat {' '.join(probes)}",
+    # each rail's load in the lane (rail_load_terms): the sum of its device currents, column load_<rail>
+    terms = rail_loads or {}
+    save = ["save all " + " ".join(v for n in terms for v, _ in terms[n])] if terms else []
+    sums = [f"let load_{n} = {f'load_{n} + ' if k else ''}{f:g}*{v}" for n in terms for k, (v, f) in enumerate(terms[n])]
+    probes += [f"load_{n}" for n in terms]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit", *save,
+              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", *sums, f"wrdata lane.dat {' '.join(probes)}",
               "rusage traniter tranpoints accept rejected trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def subckt_lines(text, name):
+    """The device lines of subcircuit name in a netlist text, continuations joined, comments dropped."""
+    block = re.search(rf"(?msi)^\.subckt\s+{name}\s.*?^\.ends", text)
+    if not block:
+        raise rx.MeasureError(f"rail loads: no subcircuit {name}")
+    joined = re.sub(r"\n\+", " ", block[0])
+    return [line.split(";")[0].split() for line in joined.splitlines()[1:-1]
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def rail_load_terms(cells, txdrv):
+    """The lane's load on each regulated rail as (vector, factor) terms whose sum is the current that
+    the rail gives: V_s, the current in the resistor on every pull-up leg's source (drv); V_rp and V_rn,
+    minus ids x m of every predriver PMOS whose source is on the rail (ids is per unit, negative as the
+    rail sources it). cells: the netlist holding drv and predrv; txdrv: circuits/txdrv.sp's text."""
+    drv = subckt_lines(cells, "drv")
+    terms = {"vs": [], "vrp": [], "vrn": []}
+    for words in drv:
+        if words[0][0].lower() == "n" and words[1].lower() == "vs":
+            source = words[3].lower()
+            found = [w for w in drv if w[0][0].lower() == "r" and source in (w[1].lower(), w[2].lower())]
+            if len(found) != 1:
+                raise rx.MeasureError(f"rail loads: drv's pull-up {words[0]} has {len(found)} resistors on its source")
+            sign = 1 if found[0][1].lower() == source else -1          # positive from its first node
+            terms["vs"].append((f"@r.xlane.xtxdrv.xdrv.{found[0][0].lower()}[i]", sign))
+    predrv = subckt_lines(cells, "predrv")
+    head = re.search(r"(?msi)^\.subckt\s+predrv\s+(.*?)$", re.sub(r"\n\+", " ", cells))
+    ports = [w.lower() for w in head[1].split() if "=" not in w]
+    defaults = dict(w.lower().split("=", 1) for w in head[1].split() if "=" in w)
+    fets = []
+    for words in predrv:
+        if words[0][0].lower() == "n" and words[3].lower() in ("vrp", "vrn"):
+            if "pmos" not in words[5].lower():
+                raise rx.MeasureError(f"rail loads: predrv's {words[0]} on {words[3]} is not a PMOS")
+            m = re.fullmatch(r"m=\{?(\w+)\}?", next((w for w in words if w.lower().startswith("m=")), "m=1").lower())
+            fets.append((words[0].lower(), words[3].lower(), m[1]))
+    for words in subckt_lines(txdrv, "txdrv"):
+        if words[0][0].lower() != "x" or "predrv" not in [w.lower() for w in words]:
+            continue
+        at = [w.lower() for w in words].index("predrv")
+        nodes = [w.lower() for w in words[1:at]]
+        params = {**defaults, **dict(w.lower().split("=", 1) for w in words[at + 1:] if "=" in w)}
+        if len(nodes) != len(ports):
+            raise rx.MeasureError(f"rail loads: txdrv's {words[0]} has {len(nodes)} nodes for predrv's {len(ports)} ports")
+        for name, rail, m in fets:
+            net = nodes[ports.index(rail)]
+            value = float(m) if re.fullmatch(r"[\d.]+", m) else float(params.get(m, "nan"))
+            if net not in terms or not value > 0:
+                raise rx.MeasureError(f"rail loads: {words[0]}.{name} on {net}, m = {m}: not a predriver on a rail")
+            terms[net].append((f"@n.xlane.xtxdrv.{words[0].lower()}.{name}[ids]", -value))
+    for n, found in terms.items():
+        if not found:
+            raise rx.MeasureError(f"rail loads: no device found on {n}")
+    return terms
+
+
+def group_dc_currents(folder, rails, loads, wscale, swing_fine):
+    """Each DC_GROUPS group's supply current (A) in the regulators' DC deck with the trim loop's cells, at
+    rails and loads (the lane's means), by regop's sweep; sreg's with the bench's iref, as the lane counts it."""
+    try:
+        nodes = regop.solve(folder, "reg_energy", reg_dc_deck(rails, loads, wscale, swing_fine, trim=True, sense=True),
+                            regop.temperature(folder))
+    except ngrun.SpiceError as error:
+        fail(f"the regulators' DC deck at the lane's loads: {error}")
+    lacking = [g for g in DC_GROUPS if f"isense_{g}" not in nodes]
+    if lacking:
+        fail(f"the regulators' DC deck at the lane's loads wrote no supply current of {', '.join(lacking)}")
+    amps = {g: nodes[f"isense_{g}"] for g in DC_GROUPS}
+    amps["sreg"] += IREF_A
+    return amps
+
+
+def window_mean(t, y, t0, t1):
+    """The mean of y over [t0, t1]."""
+    return rx.energy_per_bit(t, y, 1.0, t0, t1, 1) / (t1 - t0)
+
+
+GROUP_DC_PCT = 5.0                 # a group against its block's DC current at the lane's loads
+TRIM_LEAK_FLOOR_A = 0.1e-6         # the trim group's current resolved in the transient: 70 nW, against ~10 uA
+                                   # of vrefdac's string and ~50 uA of sacmp enabled
+DC_GROUPS = {"sreg": ("vs",), "rreg": ("vrp", "vrn"), "trim": ()}     # a group's rails, their bypass added
+
+
+def dc_comparison(lane_e, dc_e, floors=None):
+    """{group: (lane - dc) / dc in %} and the problems: a group further than GROUP_DC_PCT % from its DC
+    figure, or, where floors gives a larger one, than floors[group] (joules a bit). lane_e, dc_e: {group:
+    J/bit}, each of DC_GROUPS in both, finite; a DC figure positive, or not negative where floors gives one."""
+    floors = floors or {}
+    diffs, problems = {}, []
+    for g in DC_GROUPS:
+        if g not in lane_e or g not in dc_e:
+            raise rx.MeasureError(f"energy: no {'lane' if g not in lane_e else 'DC'} figure of group {g}")
+        a, b = lane_e[g], dc_e[g]
+        if not (np.isfinite(a) and np.isfinite(b)) or b < 0 or (b == 0 and g not in floors):
+            raise rx.MeasureError(f"energy: group {g}: lane {a!r}, DC {b!r}; a finite lane and a positive DC figure are needed")
+        diffs[g] = (a - b) / b * 100 if b > 0 else float("inf") * np.sign(a)
+        allowed = max(GROUP_DC_PCT / 100 * b, floors.get(g, 0.0))
+        if abs(a - b) > allowed:
+            problems.append(f"energy: group {g} {a*1e12:.5f} pJ/b against its DC {b*1e12:.5f} pJ/b ({diffs[g]:+.2f} %; "
+                            f"allowed +-{allowed*1e12:.5f} pJ/b)")
+    return diffs, problems
 
 
 def header_param(path, name):
@@ -614,8 +752,12 @@ def main():
     levels, frames = pattern(int((t_end // T_SCLK + 2) * 8))
     if t_step is not None:
         frames = [static_frame(STATIC_SYMBOL)] * STEP_FRAME + frames
+    try:
+        terms = rail_load_terms((folder / "cells.spice").read_text(), (ROOT / WIRING[0]).read_text())
+    except (OSError, rx.MeasureError) as error:
+        fail(str(error))
     deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step,
-                             t_step if args.start == "idle" else None, fine)
+                             t_step if args.start == "idle" else None, fine, terms)
     try:
         ngrun.run(deck, folder)
     except ngrun.SpiceError as error:
@@ -641,6 +783,8 @@ def main():
                     for n in REG_RAILS}
         drift = {n: rail_drift(t, col[f"v(xlane.{n})"], t_count0, t_count1) for n in REG_RAILS}
         e_bit = e_total + sum(e_bypass.values())
+        rail_v = {n: window_mean(t, col[f"v(xlane.{n})"], t_count0, t_count1) for n in REG_RAILS}
+        rail_a = {n: window_mean(t, col[f"load_{n}"], t_count0, t_count1) for n in REG_RAILS}
         points = int(np.count_nonzero((t >= t_count0) & (t <= t_count1)))
         # hand-off: every main and post lane around its select window p_k at the 4:1 mux
         half = vdd / 2
@@ -693,6 +837,20 @@ def main():
     except rx.MeasureError as error:
         fail(str(error))
 
+    # each group with its rails' bypass against its block's DC current at the lane's mean loads
+    cpu["lane"] = cpu_seconds() - cpu["model"] - cpu["regop"]
+    if not all(0 < rail_a[n] < 10e-3 for n in REG_RAILS):
+        fail(f"the lane's mean rail loads {rail_a} are not a driver's")
+    dc_a = group_dc_currents(folder, rail_v, rail_a, args.wscale, fine)
+    per_bit = vdd * (t_count1 - t_count0) / n_bits
+    e_dc = {g: a * per_bit for g, a in dc_a.items()}
+    e_lane = {g: e_group[g] + sum(e_bypass[n] for n in DC_GROUPS[g]) for g in DC_GROUPS}
+    try:
+        dc_diff, problems = dc_comparison(e_lane, e_dc, {"trim": TRIM_LEAK_FLOOR_A * per_bit})
+    except rx.MeasureError as error:
+        fail(str(error))
+    cpu["energy_dc"] = cpu_seconds() - cpu["model"] - cpu["regop"] - cpu["lane"]
+
     if t_step is not None:
         print(f"# start {args.start}: symbol {STATIC_SYMBOL} held{' in idle' if args.start == 'idle' else ''}, "
               f"PRBS7 from {t_step*1e9:.4f} ns at the data sources")
@@ -725,6 +883,17 @@ def main():
     print(f"energy_groups_error_pct = {groups_error_pct(e_group, e_total):.3f}")
     for n in REG_RAILS:
         print(f"bypass_{n}_pj_per_bit = {e_bypass[n]*1e12:.4f}")
+    print("# each group against its block's DC current at the lane's mean loads (sreg with iref, its own DC deck "
+          "with the trim cells): the group's energy with its rails' bypass charge; clock and data switch "
+          "capacitance, no DC counterpart: their share is checked by energy_groups_error_pct")
+    for n in REG_RAILS:
+        print(f"lane_{n}_load_ua = {rail_a[n]*1e6:.2f}")
+    for g in DC_GROUPS:
+        print(f"energy_{g}_bypassed_pj_per_bit = {e_lane[g]*1e12:.5f}")
+        print(f"energy_{g}_dc_pj_per_bit = {e_dc[g]*1e12:.5f}")
+        print(f"energy_{g}_dc_error_pct = {dc_diff[g]:.2f}")
+    print(f"trim_group_ua = {e_group['trim'] / per_bit * 1e6:.4f}")
+    print(f"trim_group_dc_ua = {dc_a['trim']*1e6:.4f}")
     print(f"energy_pj_per_bit = {e_bit*1e12:.4f}")
     print(f"power_mw = {e_bit * 25.6e9 * 1e3:.3f}")
     print(f"handoff_margin_ui = {handoff:.3f}")
@@ -732,7 +901,6 @@ def main():
     print(f"mux84_input_margin_ui = {mux_margin:.3f}")
     print(f"retime_input_margin_ui = {flop_margin:.3f}")
     print(f"points_per_ui = {points / COUNT_SYMBOLS:.1f}")
-    cpu["lane"] = cpu_seconds() - cpu["model"] - cpu["regop"]
     for step, seconds in cpu.items():
         print(f"cpu_{step}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
@@ -740,6 +908,10 @@ def main():
         import plots
         plots.eye_png(got, args.plot, f"lane at {args.corner}, schematic: PRBS7, {bits} bits, {errors} errors\n"
                                       f"run: {folder}")
+    if problems:
+        for p in problems:
+            print(f"lane: {p}", file=sys.stderr)
+        sys.exit(f"lane: {len(problems)} supply groups disagree with their DC currents; the first: {problems[0]}")
 
 
 if __name__ == "__main__":

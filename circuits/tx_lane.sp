@@ -1,8 +1,11 @@
 * tx_lane: the pam4tx lane, wiring only
 .subckt tx_lane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + ck0 ck90 ck180 ck270 rst_n s0 s1 s2 s3 f0 f1 f2 f3 f4 tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 de0 de1 idle
-+ en_sreg en_rreg iref rext vrtap padp padn sclk sclkb wclk vs_rdy vr_rdy vdd_sreg vdd_rreg vdd_clk vdd_data vss
-* one VDD pin a supply group: sreg, rreg, clocks, data path (mux84 to the predrivers)
++ en_sreg en_rreg iref rext vrtap padp padn sclk sclkb wclk vs_rdy vr_rdy
++ en_trim cmp_sel0 cmp_sel1 cmp_swap cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_out
++ vdd_sreg vdd_rreg vdd_clk vdd_data vdd_trim vss
+* one VDD pin a supply group: sreg, rreg, clocks, data path (mux84 to the predrivers), trim loop (sacmp, vrefdac's
+* code buffers); vrefdac's string hangs on V_s, sreg's group
 
 * clocks
 xclkbuf ck0 ck90 ck180 ck270 q0 q1 q2 q3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd_clk vss clkbuf
@@ -39,6 +42,10 @@ xpadn padn coren vss pad
 * regulators
 xsreg iref rext s0 s1 s2 s3 f0 f1 f2 f3 f4 en_sreg vref vrtap vs ib_r vs_rdy vdd_sreg vss sreg
 xrreg ib_r vref vs en_rreg vrn vrp vr_rdy vdd_rreg vss rreg
+
+* trim loop: en_trim low in data mode
+xdac vs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en_trim dacout vdd_trim vss vrefdac
+xsacmp padp padn vrtap dacout cmp_sel0 cmp_sel1 cmp_swap cmp_clk en_trim cmp_out vdd_trim vss sacmp
 
 * wire loads of the nets between blocks
 Cw_q0 q0 vss {0.15f*cscale*wscale}
@@ -92,4 +99,5 @@ Cw_vrp vrp vss {0.15f*cscale*wscale}
 Cw_vrn vrn vss {0.15f*cscale*wscale}
 Cw_vref vref vss {0.15f*cscale*wscale}
 Cw_ib_r ib_r vss {0.15f*cscale*wscale}
+Cw_dacout dacout vss {0.15f*cscale*wscale}
 .ends tx_lane

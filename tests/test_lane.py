@@ -145,7 +145,7 @@ def test_lane_deck_has_one_total_and_group_sources():
     assert "vdd vdd 0 {vdd}" in deck
     for g in lane.GROUPS:
         assert f"vg_{g} vdd vdd_{g} 0" in deck and f"i(vg_{g})" in probes
-    assert "vdd_sreg vdd_rreg vdd_clk vdd_data 0 tx_lane" in deck
+    assert "vdd_sreg vdd_rreg vdd_clk vdd_data vdd_trim 0 tx_lane" in deck
 
 
 def test_lane_ics_names_and_supplies():
@@ -202,9 +202,16 @@ def test_model_run_fails_without_the_lanes_figures(monkeypatch, tmp_path):
         lane.model_run(tmp_path, "tt", 1)
 
 
-def test_lane_deck_has_no_tie_cells():
+def test_lane_deck_ties_en_trim_alone():
     deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
-    assert "TIE" not in deck and deck.count("rcode_") == 24
+    assert deck.count("TIE") == 1 and "xtie_en_trim 0 vddb en_trim TIELOx1_ASAP7_75t_L" in deck
+    assert deck.count("rcode_") == 24 + 12                          # the codes, then the trim loop's inputs
+    assert "rcode_cmp_sel1 vddb cmp_sel1 1000" in deck and "rcode_cmp_sel0 0 cmp_sel0 1000" in deck   # sreg's tap
+    assert "+ en_trim cmp_sel0 cmp_sel1 cmp_swap cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_out" in deck
+    ports = (lane.ROOT / "circuits" / "tx_lane.sp").read_text()
+    assert "+ en_trim cmp_sel0 cmp_sel1 cmp_swap cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_out" in ports
+    assert "xsacmp padp padn vrtap dacout cmp_sel0 cmp_sel1 cmp_swap cmp_clk en_trim cmp_out vdd_trim vss sacmp" in ports
+    assert "xdac vs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en_trim dacout vdd_trim vss vrefdac" in ports
 
 
 def test_static_codes_are_resistors_with_wire_loads():
@@ -285,3 +292,120 @@ def test_klu_in_the_driver_deck_alone():
     assert ".option klu" in drv.splitlines() and ".option abstol=1e-10" in drv.splitlines()
     deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
     assert "klu" not in deck.lower()
+
+
+def test_rail_load_terms_known_netlist():
+    text = (CASES / "lane_loads.sp").read_text()
+    terms = lane.rail_load_terms(text, text)
+    assert terms["vs"] == [("@r.xlane.xtxdrv.xdrv.rup_a[i]", 1), ("@r.xlane.xtxdrv.xdrv.rup_b[i]", -1)]   # written pad first
+    assert terms["vrp"] == [("@n.xlane.xtxdrv.xp_a.npu_p[ids]", -3.0), ("@n.xlane.xtxdrv.xp_b.npu_p[ids]", -5.0)]
+    assert terms["vrn"] == [("@n.xlane.xtxdrv.xp_a.npd_p[ids]", -2.0), ("@n.xlane.xtxdrv.xp_b.npd_p[ids]", -4.0)]
+
+
+def test_rail_load_terms_of_the_lane():
+    cells = "".join((lane.ROOT / "circuits" / f"{b}.sp").read_text() for b in ("drv", "predrv"))
+    txdrv = (lane.ROOT / "circuits" / "txdrv.sp").read_text()
+    terms = lane.rail_load_terms(cells, txdrv)
+    assert len(terms["vs"]) == 36 and all(f == 1 for _, f in terms["vs"])      # 18 groups, P and N
+    import re
+    mu = sum(int(m) for m in re.findall(r"predrv mu=(\d+)", txdrv))
+    md = sum(int(m) for m in re.findall(r"predrv mu=\d+ md=(\d+)", txdrv))
+    assert -sum(f for _, f in terms["vrp"]) == 2 * mu and -sum(f for _, f in terms["vrn"]) == 2 * md
+
+
+@pytest.mark.parametrize("case", ["lane_loads_open.sp", "lane_loads_no_m.sp"])
+def test_rail_load_terms_fail_on_a_garbled_netlist(case):
+    text = (CASES / case).read_text()
+    with pytest.raises(lane.rx.MeasureError):
+        lane.rail_load_terms(text, text)
+    with pytest.raises(lane.rx.MeasureError):
+        lane.rail_load_terms("* nothing\n", text)
+
+
+def test_lane_deck_sums_the_rail_loads():
+    terms = {"vs": [("@r.a[i]", 1), ("@r.b[i]", -1)], "vrp": [("@n.c[ids]", -3.0)], "vrn": [("@n.d[ids]", -2.0)]}
+    deck, probes = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2, rail_loads=terms)
+    lines = deck.splitlines()
+    assert "save all @r.a[i] @r.b[i] @n.c[ids] @n.d[ids]" in lines
+    assert lines.index("save all @r.a[i] @r.b[i] @n.c[ids] @n.d[ids]") < [k for k, x in enumerate(lines) if x.startswith("tran ")][0]
+    assert "let load_vs = 1*@r.a[i]" in lines and "let load_vs = load_vs + -1*@r.b[i]" in lines
+    assert "let load_vrp = -3*@n.c[ids]" in lines and probes[-3:] == ["load_vs", "load_vrp", "load_vrn"]
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    assert lane.window_mean(t, 2e-3 * t / 10e-9, 2e-9, 6e-9) == pytest.approx(0.8e-3, rel=1e-6)
+    with pytest.raises(lane.rx.MeasureError):
+        lane.window_mean(t, t, 2e-9, 12e-9)
+
+
+DC = {"sreg": 0.06e-12, "rreg": 0.025e-12, "trim": 1e-19}
+FLOOR = {"trim": 4e-18}
+
+
+def test_dc_comparison_known_answer():
+    lane_e = {"sreg": 0.0624e-12, "rreg": 0.0245e-12, "trim": 1e-19 + 3e-18}
+    diffs, problems = lane.dc_comparison(lane_e, DC, FLOOR)
+    assert diffs["sreg"] == pytest.approx(4.0) and diffs["rreg"] == pytest.approx(-2.0) and problems == []
+
+
+@pytest.mark.parametrize("high, low", [("sreg", "rreg"), ("rreg", "sreg")])
+def test_dc_comparison_catches_a_5_pct_miss_either_way(high, low):
+    lane_e = dict(DC)
+    lane_e[high] = DC[high] * 1.06
+    lane_e[low] = DC[low] * 0.94
+    diffs, problems = lane.dc_comparison(lane_e, DC, FLOOR)
+    assert diffs[high] == pytest.approx(6.0) and diffs[low] == pytest.approx(-6.0)
+    assert len(problems) == 2 and any(f"group {high} " in p for p in problems) and any(f"group {low} " in p for p in problems)
+    lane_e[high], lane_e[low] = DC[high] * 1.049, DC[low] * 0.951
+    assert lane.dc_comparison(lane_e, DC, FLOOR)[1] == []
+
+
+def test_dc_comparison_holds_the_trim_group_to_its_leakage():
+    enabled = dict(DC, trim=DC["trim"] + 2 * FLOOR["trim"])               # a cell left on
+    problems = lane.dc_comparison(enabled, DC, FLOOR)[1]
+    assert len(problems) == 1 and "group trim" in problems[0]
+    assert lane.dc_comparison(dict(DC, trim=0.0), DC, FLOOR)[1] == []     # under its leakage by less than the floor
+    assert len(lane.dc_comparison(dict(DC, trim=DC["trim"] - 2 * FLOOR["trim"]), DC, FLOOR)[1]) == 1
+    assert len(lane.dc_comparison(dict(DC, trim=DC["trim"] * 2), DC)[1]) == 1   # without a floor: 5 %
+
+
+@pytest.mark.parametrize("lane_e, dc_e", [
+    ({"sreg": 1e-13, "rreg": 1e-13}, DC),                                 # a group missing from the lane
+    (DC, {"sreg": 1e-13, "trim": 0.0}),                                   # and from the DC deck
+    (dict(DC, sreg=float("nan")), DC),
+    (DC, dict(DC, rreg=0.0)),                                             # no DC current
+    (DC, dict(DC, trim=-1e-19)),
+])
+def test_dc_comparison_fails_on_a_missing_or_garbled_figure(lane_e, dc_e):
+    with pytest.raises(lane.rx.MeasureError):
+        lane.dc_comparison(lane_e, dc_e, FLOOR)
+
+
+def test_energy_dc_deck_carries_the_trim_cells_and_senses_each_group():
+    loads = {"vs": 1.7e-3, "vrp": 130e-6, "vrn": 94e-6}
+    plain = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
+    assert "sacmp" not in plain and "hsense_" not in plain
+    deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0, trim=True, sense=True)
+    for g in lane.GROUPS:
+        assert f"hsense_{g} isense_{g} 0 vg_{g} 1" in deck
+    assert "xtie_en_trim 0 vddb en_trim TIELOx1_ASAP7_75t_L" in deck and "xtie_cmp_sel1 0 vddb cmp_sel1 TIEHIx1_ASAP7_75t_L" in deck
+    assert "xdac vs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en_trim dacout vdd_trim 0 vrefdac" in deck
+    assert "xsacmp padp padn vrtap dacout cmp_sel0 cmp_sel1 cmp_swap cmp_clk en_trim cmp_out vdd_trim 0 sacmp" in deck
+    assert f"rload_vs vs 0 {lane.RAILS_V['vs'] / 1.7e-3:.4f}" in deck
+
+
+def test_group_dc_currents_add_iref_and_need_every_group(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 25\n")
+    got = {}
+
+    def solve(folder, name, deck, temp, klu=False):
+        got["deck"] = deck
+        return {"vs": 0.3, "isense_sreg": 2.0e-3, "isense_rreg": 0.6e-3, "isense_trim": 1e-8}
+    monkeypatch.setattr(lane.regop, "solve", solve)
+    amps = lane.group_dc_currents(tmp_path, lane.RAILS_V, {"vs": 1.7e-3, "vrp": 1e-4, "vrn": 1e-4}, 1.0, 0)
+    assert amps == pytest.approx({"sreg": 2.0e-3 + lane.IREF_A, "rreg": 0.6e-3, "trim": 1e-8})
+    assert "hsense_trim" in got["deck"]
+    monkeypatch.setattr(lane.regop, "solve", lambda *a, **k: {"isense_sreg": 2e-3, "isense_rreg": 6e-4})
+    with pytest.raises(SystemExit, match="trim"):
+        lane.group_dc_currents(tmp_path, lane.RAILS_V, {"vs": 1.7e-3, "vrp": 1e-4, "vrn": 1e-4}, 1.0, 0)
