@@ -18,8 +18,15 @@ Steps:
    the data-mode operating point of the regulators (.ic), warms up, then counts.
 3. The receiver (benches/rx.py): each symbol's centre phase, slicing, PRBS7 alignment, bit errors, eye
    heights; energy per bit of the lane from one bench VDD source and of each supply group (sreg with
-   iref, rreg, clocks, data path) from its own source, and the charge each regulated rail's bypass gave
-   up over the counted window; hand-off margins of the main and post lanes, retime and mux84 inputs.
+   iref, rreg, clocks, data path, trim loop) from its own source, and the charge each regulated rail's
+   bypass gave up over the counted window; hand-off margins of the main and post lanes, retime and mux84
+   inputs.
+4. Energy against DC: each rail's mean load over the counted window, summed from its devices' currents
+   in the transient; the regulators' DC deck with the trim loop's cells at those loads; sreg's group
+   (with iref) and rreg's, each with its rails' bypass charge, within 5 % of their DC supply currents,
+   the trim group (en_trim low) within 0.1 uA of its leakage, or the bench fails after printing every
+   figure (after a static or idle start the comparison is printed, not held). The clock and data
+   groups switch capacitance and have no DC counterpart.
    `cpu_s` is the CPU time of all ngspice runs of the bench, the model bench's included, and cpu_model_s,
    cpu_regop_s (step 1) and cpu_lane_s (the transient) its parts;
    `eye_error_pct` is the model's worst eye height against the transistors', in % of the transistors'.
@@ -33,7 +40,7 @@ droop after it (largest excursion below its mean over the 8 UI before the step, 
 --wscale scales every wire load of the run, the model bench's decks included.
 
 Prints `name = number` figures; exits non-zero, with the reason, on a missing netlist, a failed or
-aborted ngspice run, or a result it can't read.
+aborted ngspice run, a result it can't read, or a supply group off its DC current.
 """
 import argparse
 import os
@@ -908,7 +915,11 @@ def main():
         import plots
         plots.eye_png(got, args.plot, f"lane at {args.corner}, schematic: PRBS7, {bits} bits, {errors} errors\n"
                                       f"run: {folder}")
-    if problems:
+    if problems and t_step is not None:
+        # after a step into data the regulators still move over the window: printed, not held
+        for p in problems:
+            print(f"# after the step, not held: {p}")
+    elif problems:
         for p in problems:
             print(f"lane: {p}", file=sys.stderr)
         sys.exit(f"lane: {len(problems)} supply groups disagree with their DC currents; the first: {problems[0]}")

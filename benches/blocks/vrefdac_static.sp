@@ -109,24 +109,16 @@ let ivs_a = $sivs
 
 print vs_v ivs_a frac0 frac_step step_v_max step_v_min inl_lsb dnl_lsb
 
-* draw of the trim cells at code 255, en_trim high (the comparator's clock held low) and low (data mode)
-foreach e 1 0
-  let ve = $e*$svdd
-  alter ven dc = $&ve
-  op
-  let ivs = -i(vvs)
-  let idd = -i(vdd)
-  set sivs$e = "$&ivs"
-  set sidd$e = "$&idd"
-  set tp = $curplot
-  setplot const
-  destroy $tp
-end
-let ivs_on_a = $sivs1
-let idd_on_a = $sidd1
-let ivs_off_a = $sivs0
-let idd_off_a = $sidd0
-print ivs_on_a idd_on_a ivs_off_a idd_off_a
+* data mode: en_trim low, the string's current from V_s and the cells' from VDD (leakage); with en_trim high
+* the balanced latch of an operating point would add its crowbar current, so the enabled VDD draw is sacmp_decide's
+alter ven dc = 0
+op
+let ivs_off_a = -i(vvs)
+let idd_off_a = -i(vdd)
+print ivs_off_a idd_off_a
+set tp = $curplot
+setplot const
+destroy $tp
 alter ven dc = $svdd
 
 * full-scale settling to 1/4 lsb, from the code's 50 % at the pins

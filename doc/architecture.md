@@ -40,7 +40,7 @@ ss_cold is a corner of its own because FinFETs at low supply can be slowest cold
 ```
  din[31:0] @ wclk 800 MHz
    -> tx_digital: gray2bin, prbs7, ser16to8 @ sclk 1.6 GHz -> d_m[7:0], d_l[7:0]
-      tx_regs, tx_seq -> swing, swing_fine, deemph, idle, trim_up, trim_dn, en_sreg, en_rreg, cmp_*, dac[7:0]
+      tx_regs, tx_seq -> swing, swing_fine, deemph, idle, trim_up, trim_dn, en_sreg, en_rreg, en_trim, cmp_*, dac[7:0]
                       <- cmp_out, vs_rdy, vr_rdy
 
  ck0 ck90 ck180 ck270 (3.2 GHz, bench) -> clkbuf -> q0..q3, p0..p3, pb0..pb3
@@ -54,12 +54,14 @@ ss_cold is a corner of its own because FinFETs at low supply can be slowest cold
           -> pad x2 (150 fF) -> channel (coupled RLGC) -> receiver pads 150 fF, 100 Ohm
 
  iref 60 uA, R_ext 5.00 kOhm, swing_fine -> sreg -> V_ref, vrtap, V_s (200 pF), ib_r -> rreg -> V_rn, V_rp (400 pF each)
- V_s -> vrefdac (dac[7:0]) -> sacmp (pads or sreg's V_ref tap by cmp_sel, swap, cmp_clk) -> cmp_out
+ V_s -> vrefdac (dac[7:0], en_trim) -> sacmp (pads or sreg's V_ref tap by cmp_sel, swap, cmp_clk, en_trim) -> cmp_out
 ```
 
-circuits/tx_lane.sp wires the analog blocks and circuits/txdrv.sp the driver's; neither holds a
-device. tx_lane has one VDD pin a supply group (vdd_sreg, vdd_rreg, vdd_clk, vdd_data), so that a bench
-can measure each group's current.
+circuits/tx_lane.sp wires the analog blocks, the trim loop's vrefdac and sacmp among them, and
+circuits/txdrv.sp the driver's; neither holds a device. tx_lane has one VDD pin a supply group
+(vdd_sreg, vdd_rreg, vdd_clk, vdd_data, vdd_trim), so that a bench can measure each group's current.
+vdd_trim feeds sacmp and vrefdac's code buffers; vrefdac's string hangs on V_s and so draws through
+sreg's group.
 
 ## Symbols and levels
 
@@ -355,6 +357,7 @@ Ports below; design in Regulators and Trim loop.
 | | rdy | out | VDD | high while both replica nodes sit within about +-23 mV of their targets |
 | vrefdac | vs | in | V_s | the ladder's top |
 | | code0..code7 | in | VDD | dac[7:0] from the logic |
+| | en | in | VDD | en_trim; low: the string cut at its foot, no current from V_s, out at V_s |
 | | out | out | analog | to sacmp's ref |
 | sacmp | padp padn | in | 0..V_s | the live pads |
 | | vrtap | in | analog | sreg's tap of V_ref |
@@ -362,6 +365,7 @@ Ports below; design in Regulators and Trim loop.
 | | sel0 sel1 | in | VDD | 00: pad P, 01: pad N, 1x: vrtap |
 | | swap | in | VDD | 0: out = 1 when the pad is above ref; 1: the pair's inputs exchanged |
 | | clk | in | VDD | cmp_clk, <= 200 MHz |
+| | en | in | VDD | en_trim; low: bias off, the StrongARM held in reset whatever clk does, the latch cleared (out low) |
 | | out | out | VDD | decision, held by an SR latch |
 | | mc | parameter | | 1 in mismatch runs: each device's delvtrand drawn, else 0 |
 | all | vdd vss | | | supply |
@@ -385,7 +389,11 @@ Ports below; design in Regulators and Trim loop.
 | padp padn | out | 0..V_s | output pads |
 | sclk sclkb wclk | out | VDD | clocks for the logic |
 | vs_rdy vr_rdy | out | VDD | regulators in regulation |
-| vdd_sreg vdd_rreg vdd_clk vdd_data vss | | | supply groups: sreg, rreg, clocks, data path |
+| en_trim | in | VDD | trim loop's enable: vrefdac's and sacmp's en |
+| cmp_sel0 cmp_sel1 cmp_swap cmp_clk | in | VDD | sacmp's sel0, sel1, swap, clk |
+| dac0..dac7 | in | VDD | vrefdac's code |
+| cmp_out | out | VDD | sacmp's out |
+| vdd_sreg vdd_rreg vdd_clk vdd_data vdd_trim vss | | | supply groups: sreg, rreg, clocks, data path, trim loop (sacmp and vrefdac's code buffers) |
 
 ## Driver
 
@@ -632,6 +640,23 @@ and swap switches on its inputs and an SR latch on its output; input offset sigm
 level +-5 sigma stays inside the DAC's span. vrtap reaches sacmp through 240 kOhm: after the select
 the comparator's input settles to 0.03 mV within 5 clocks (datasheet, Trim loop cells).
 
+The trim loop's cells draw only while the sequencer trains. en_trim, a flop of tx_seq, is high from
+the regulators' wait (after reset, a cal_start or a swing write) to the end of training (trained,
+trim_oor or reg_timeout), and low in data mode and in reset; the status register's busy bit reads it.
+With en_trim low:
+
+- sacmp's bias resistor is cut by a 4-fin switch under it (1.3 kOhm, taken out of the resistor) and its
+  bias gate pulled to VDD, so both preamplifier tails are off;
+- sacmp's clock is gated (clkb = nand(clk, en)), so the StrongARM stays in reset whatever cmp_clk does,
+  and its SR latch is cleared (out low): a latch held with both inputs low may sit balanced, and an
+  operating point finds it there drawing 31 uA at tt;
+- vrefdac's string is cut at its foot by a 64-fin NMOS with the whole VDD on its gate (82 Ohm at tt,
+  taken out of the bottom resistor, so the fractions stay 0.08 V_s and 0.82 V_s / 255; at the string's
+  top the switch would have only VDD - V_s of drive); the string and the tree float up to V_s;
+- the sequencer parks cmp_sel on sreg's tap (2), so the pads see only the select switches off.
+
+The new devices come last in sacmp's netlist, so each mismatch seed draws the others' offsets as before.
+
 The swing at the receiver is V_s times the driver's static gain, and that gain moves with the corner
 (sreg, above), so V_s from V_ref alone cannot hold the swing row. The logic therefore sets the swing
 at the pads: sreg takes a fine code, swing_fine[4:0] (two's complement, -16..+15), that scales V_s and
@@ -649,8 +674,8 @@ target(c) = 272.75 mVppd x u(c) / 140, u(c) = 84 + 7c for c <= 8 and 108 + 4c ab
 
 The sequencer (tx_seq):
 
-1. raises en_sreg and en_rreg and waits for vs_rdy and vr_rdy; a time-out of 8 us sets reg_timeout and
-   stops;
+1. raises en_sreg, en_rreg and en_trim and waits for vs_rdy and vr_rdy; a time-out of 8 us sets
+   reg_timeout and stops;
 2. forces the post group to follow the main cursor (deemph output 0, whatever the register holds) for
    the whole training (D4), and restores it after;
 3. measures the tap and the outer levels: the tap by a binary search of dac, once straight and once
@@ -684,8 +709,8 @@ The sequencer (tx_seq):
    most 4 passes; the first pass searches the whole span, later ones a window of 32 DAC codes around
    the last result, or the whole span again when a level has left it (C4);
 7. sets trim_oor when a trim code reaches its limit (-16 or +15) or a search ends at a DAC end (C5),
-   and trained when done; a swing write or a 1 written to cal_start retrains, from the swing_fine it
-   holds.
+   and trained when done, and drops en_trim with either; a swing write or a 1 written to cal_start
+   retrains, from the swing_fine it holds.
 
 With fine_ovr set (control register) swing_fine is the override register's at all times; training
 skips steps 3 to 5, and its first inner pass measures all four symbols.
@@ -731,7 +756,8 @@ releases its own reset from a wclk-synchronised copy of rst_n once the divider r
 | trim_up[4:0], trim_dn[4:0] | out | to txdrv |
 | swing_fine[4:0] | out | to sreg: V_s and ib_r x (1 + swing_fine / 100) |
 | en_sreg, en_rreg | out | regulator enables |
-| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | to sacmp and vrefdac; cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused) |
+| en_trim | out | trim loop's enable (vrefdac, sacmp): high from the regulators' wait to the end of training, low in data mode and in reset |
+| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | to sacmp and vrefdac; cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused); cmp_sel 2 while en_trim is low |
 | cmp_out, vs_rdy, vr_rdy | in | from sacmp, sreg, rreg |
 | trained, trim_oor, swing_lim, reg_timeout | out | status |
 
@@ -746,7 +772,7 @@ Registers (rtl/tx_regs.sv; 8-bit data, unused bits read 0):
 | 0x4 | trim_dn override | [4:0] | 0 | two's complement |
 | 0x5 | trim_up | [4:0] | 0 | read only: the code on the pins |
 | 0x6 | trim_dn | [4:0] | 0 | read only: the code on the pins |
-| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0 | read only |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0 | read only; busy is en_trim's state |
 | 0x8 | swing_fine override | [4:0] | 0 | two's complement |
 | 0x9 | swing_fine | [4:0] | 0 | read only: the code on the pins |
 
@@ -977,9 +1003,17 @@ The lane bench (benches/lane.py) at a corner:
    0 V); 32 symbols of warm-up, then 127 counted;
 3. measures at the receiver (benches/rx.py): each symbol's centre phase, bit errors, eye heights; the
    energy from one bench VDD source and from each supply group's own (sreg with iref, rreg, clocks,
-   data path), which add up to the total, plus the charge each regulated rail's bypass gave up over the
-   counted window; hand-off margins of the main and post lanes, the retime and the mux84 inputs; the
-   model's worst eye error against the transistors' (eye_error_pct).
+   data path, trim loop), which add up to the total, plus the charge each regulated rail's bypass gave
+   up over the counted window; hand-off margins of the main and post lanes, the retime and the mux84
+   inputs; the model's worst eye error against the transistors' (eye_error_pct);
+4. checks the energy against DC: each rail's mean load over the counted window is summed from the
+   devices that draw it (the resistors on drv's pull-up legs for V_s, minus ids x m of every predriver
+   PMOS on V_rp or V_rn); the regulators' DC deck with the trim loop's cells, at the lane's mean rail
+   voltages and loads, solved by regop, gives each group's supply current; sreg's group (with iref)
+   plus V_s's bypass charge, and rreg's plus V_rp's and V_rn's, must each lie within 5 % of their DC
+   figure, and the trim group (en_trim low) within 0.1 uA of its DC leakage, or the lane fails, after
+   printing every figure. The clock and data groups switch capacitance and have no DC counterpart; the
+   groups' sum is checked against the one VDD source (energy_groups_error_pct).
 
 A command bench uses one core; signoff runs the corners side by side. Every bench prints its CPU
 seconds. Faults, each a slip a designer could make, planted by a patch under tests/faults/ and none
@@ -1088,7 +1122,7 @@ change over the 16 UI before the step, which says how settled the hold was.
 
 | budget | limit | split |
 |---|---|---|
-| energy at tt, 25.6 Gb/s | 15.4 mW (0.6 pJ/b); stretch 0.35 pJ/b | 8.9 mW (0.348 pJ/b): V_s path 1.3, sreg 0.1, predrivers and rreg 1.8, retime and mux41 1.5, mux84 0.8, clkbuf and clkdiv 2.5, vrefdac and sacmp 0.1, spare 0.8 (D9) |
+| energy at tt, 25.6 Gb/s | 15.4 mW (0.6 pJ/b); stretch 0.35 pJ/b | 8.9 mW (0.348 pJ/b): V_s path 1.3, sreg 0.1, predrivers and rreg 1.8, retime and mux41 1.5, mux84 0.8, clkbuf and clkdiv 2.5, vrefdac and sacmp 0.1 (while training; leakage in data mode, en_trim low), spare 0.8 (D9) |
 | eye height, each, at the receiver | >= 30 mV | ideal step ~80 mV; channel, mux and predriver ISI <= 35 mV; V_s ripple <= 2 % pk-pk |
 | eye width at 1e-12 | >= 0.2 UI | RJ 0.5 ps rms costs 7 ps; the edge classes' delays within 9 ps at the receiver; deterministic width >= 0.3 UI at the noise-reduced threshold |
 | reset to trained | <= 20 us | regulators <= 5 us (time-out 8 us); trim <= 5 us typical; worst case (time-out and four passes) < 20 us |

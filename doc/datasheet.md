@@ -77,10 +77,15 @@ tx_lane (circuits/tx_lane.sp, the analog lane; SPICE ports, bit 0 first):
 | padp padn | out | 0..V_s | output pads |
 | sclk sclkb wclk | out | VDD | 1.6 GHz, its complement, 800 MHz; first sclk rise on the 3rd ck0 edge after rst_n rises |
 | vs_rdy vr_rdy | out | VDD | regulators in regulation |
-| vdd_sreg vdd_rreg vdd_clk vdd_data vss | | | supply groups: sreg, rreg, clocks, data path; ground |
+| en_trim | in | VDD | tx_digital's en_trim: vrefdac's and sacmp's enable, low in data mode |
+| cmp_sel0 cmp_sel1 cmp_swap cmp_clk | in | VDD | tx_digital's cmp_sel, cmp_swap, cmp_clk, to sacmp |
+| dac0..dac7 | in | VDD | tx_digital's dac, vrefdac's code |
+| cmp_out | out | VDD | sacmp's decision, to tx_digital's cmp_out |
+| vdd_sreg vdd_rreg vdd_clk vdd_data vdd_trim vss | | | supply groups: sreg, rreg, clocks, data path, trim loop; ground |
 
-The trim loop's cells, sacmp and vrefdac, are characterised as blocks ('Trim loop cells' below) and
-are not wired into tx_lane's netlist; vrtap leaves tx_lane for sacmp's vrtap input.
+The trim loop's cells, sacmp and vrefdac, are wired into tx_lane (sacmp on the pads, sreg's vrtap and
+vrefdac's out; vrefdac on V_s) and characterised as blocks ('Trim loop cells' below). vdd_trim feeds
+sacmp and vrefdac's code buffers; vrefdac's string draws from V_s, in sreg's group.
 
 tx_digital (rtl/tx_digital.sv, synthesisable SystemVerilog):
 
@@ -97,7 +102,8 @@ tx_digital (rtl/tx_digital.sv, synthesisable SystemVerilog):
 | trim_up[4:0], trim_dn[4:0] | out | wclk, static | to the driver, two's complement |
 | swing_fine[4:0] | out | wclk, static | to sreg, two's complement: V_s and ib_r scale by 1 + swing_fine / 100 |
 | en_sreg, en_rreg | out | wclk | regulator enables, raised by the sequencer after reset |
-| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | wclk | to sacmp (clk, swap, sel) and vrefdac (code); cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused); cmp_clk runs at wclk / 4 while searching |
+| en_trim | out | wclk | trim loop's enable (vrefdac, sacmp): high from the regulators' wait (reset, cal_start, a swing write) until training ends (trained, trim_oor, reg_timeout); low in data mode and in reset; a flop |
+| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | wclk | to sacmp (clk, swap, sel) and vrefdac (code); cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused), and 2 while en_trim is low; cmp_clk runs at wclk / 4 while searching |
 | cmp_out, vs_rdy, vr_rdy | in | asynchronous | from sacmp, sreg, rreg; two wclk flops each |
 | trained, trim_oor, swing_lim, reg_timeout | out | wclk | status |
 
@@ -116,16 +122,17 @@ sequencer moves (tests/test_regmap.py reads every address back in Icarus and hol
 | 0x4 | trim_dn override | [4:0] | 0x00 | read/write | two's complement |
 | 0x5 | trim_up | [4:0] | 0x00 | read only | the code on the pins |
 | 0x6 | trim_dn | [4:0] | 0x00 | read only | the code on the pins |
-| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0x18 | read only | training state; inner passes of the last training (busy 1 and passes 1 from reset until trained); swing_lim: the swing trim ended at -16 or +15 |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0x18 | read only | training state; inner passes of the last training (busy 1 and passes 1 from reset until trained); busy reads en_trim once out of reset; swing_lim: the swing trim ended at -16 or +15 |
 | 0x8 | swing_fine override | [4:0] | 0x00 | read/write | two's complement, 1 % of V_s a step |
 | 0x9 | swing_fine | [4:0] | 0x00 | read only | the code on the pins: the trained code, or the override |
 | 0xA..0xF | none | | 0x00 | read 0; writes ignored | |
 
-After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (reg_timeout after
+After rst_n the sequencer enables both regulators and the trim loop's cells (en_trim), waits for vs_rdy and vr_rdy (reg_timeout after
 8 us), sets swing_fine from the V_ref tap and the outer levels (at most two corrections), then trims the
 inner levels (at most 4 passes); trained rises when done, trim_oor when a trim code reaches -16 or +15
 or a level or the tap lies outside the DAC's span; swing_lim when swing_fine ends at -16 or +15, and
-training goes on. A swing write or cal_start retrains; with fine_ovr set the swing trim is skipped.
+training goes on. en_trim falls with trained, trim_oor or reg_timeout. A swing write or cal_start
+retrains; with fine_ovr set the swing trim is skipped.
 
 ## Specification rows at the four corners
 

@@ -1137,6 +1137,14 @@ block; figures are from the schematic runs named.
   (vrefdac_static, `python3 benches/crossed.py --run --with-locked`, commit 7d9f998) against the 1 mV
   budget (doc/architecture.md, trim loop). The trim loop's rows (rlm, swing) are met on it; what would
   restore the budget is a ninth bit or a narrower span.
+- en_trim: with the bias cut at its resistor and the clock gated, sacmp still drew 31.1 uA from VDD with
+  en low in vrefdac_static's operating point at tt (idd_off_a; the string drew 6.5 nA from V_s). Cause:
+  the SR latch, both inputs low, sat balanced in the operating point (q = qb; 6.1 uA through each NOR
+  and 9.4 uA through the out buffer and q's dummy). A transient lets it fall to one side, so the
+  regulators' DC deck with the trim cells, which the lane's energy check compares with the lane, would
+  have carried 31 uA that the lane never draws. Fix: a 1-fin NMOS clears q while en is low (out low):
+  sacmp alone with en low then draws 11.8 nA at tt (an operating point of sacmp alone, pads at 130 mV, ref
+  at 280 mV).
 
 ## Mismatch (benches/mismatch.py; circuits/sreg.sp, circuits/rreg.sp)
 
