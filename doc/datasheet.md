@@ -1375,7 +1375,9 @@ Swap: four 2-fin NMOS exchange the selected input and ref between the two inputs
 10 uA a side, 10 kOhm loads to vss, gain 3.5 each at tt) hold the StrongARM's kickback away from the
 pads and the DAC; a PMOS-input StrongARM (64-fin pair, 16-fin PMOS and 8-fin NMOS latch) decides on
 clk's rising edge and resets while clk is low; a NOR SR latch holds out between decisions. Bias: a
-diode and 84 kOhm from VDD, 5 uA, copied to 20 uA a stage. out = 1 when the selected pad is above ref
+diode and 83 kOhm with a 4-fin switch (1.3 kOhm) from VDD, 5 uA, copied to 20 uA a stage. Enable (en,
+the logic's en_trim): low cuts the bias at its switch and pulls the bias gate to VDD (both stages' tails
+off), gates the clock (clkb = nand(clk, en): the StrongARM stays in reset) and clears the latch (out low). out = 1 when the selected pad is above ref
 (swap 0) or ref above the pad (swap 1), and likewise for vrtap. The instance parameter mc (default 0) turns on every device's
 threshold offset, delvtrand = mc x gauss(0, 30 mV / sqrt(nfin x nf x m)), drawn at parse time from
 ngspice's `.option seed`.
@@ -1383,7 +1385,20 @@ ngspice's `.option seed`.
 **vrefdac** (circuits/vrefdac.sp). A string of 255 units of 100 Ohm x rscale between codes 0 and 255,
 31.875 units below and 30.875 above (0.1..0.9 V_s, ratios exact), 32 kOhm in all; an 8-level binary
 tree of NMOS switches (2 fins at the 256 leaves up to 16 at the root), bit k picking a half at level
-k + 1; each code bit buffered twice in the VDD domain for the two sides of its level.
+k + 1; each code bit buffered twice in the VDD domain for the two sides of its level. Enable (en, the
+logic's en_trim): a 64-fin NMOS at the string's foot, its gate at VDD while enabled (82 Ohm at tt,
+ron_nmos_tt, taken out of the bottom resistor); low, the string carries no current from V_s and floats
+up to it.
+
+The foot switch against the DAC without it, the model bench's DAC deck at tt (codes 0 and 255 at V_s =
+313.6 mV, sacmp's ref input as the load; runs energy_model_tt of commit 4f693f2, and the same deck on
+commit 984220a's vrefdac and sacmp): frac0 0.0800480 against 0.0800483, frac_step 0.003215489 against
+0.003215488 (1.00850 mV a step at that V_s either way). At tt the switch adds nothing that the DAC deck
+resolves; over corners its resistance follows the FET (ron_nmos tables: 116, 92 and 62 Ohm for 64 fins
+at ss_hot, ss_cold and ff_cold) while the string follows rscale: by hand, frac0 moves +0.069, +0.004 and
+-0.038 % of V_s (under a quarter of a step) and the step -0.075, -0.004 and +0.041 %, so the step at
+swing code 15, already over its 1 mV budget by 1-3 % (failures, Trim loop cells), moves by under
+0.001 mV. Both fractions are measured by the model bench at every corner.
 
 **The DAC's rows at V_s = 313.6 mV and sacmp's decisions at 38, 130 and 238 mV predate the current
 sreg**: 313.6 mV was code 15's V_s and those the pad levels of codes 0, 8, 15 on the earlier nominal;
@@ -1396,8 +1411,9 @@ F13), and the pad levels span 37..216 mV (model/blocks_tt.toml).
 | sacmp vrtap | in, 119.3 mV | sreg's tap of V_ref through 240 kOhm; 1-fin switch |
 | sacmp ref | in, 0.1..0.9 V_s | vrefdac's out |
 | sacmp sel0, sel1, swap, clk | in, VDD | from the logic (cmp_sel, cmp_swap, cmp_clk); clk <= 200 MHz, decides on the rise |
+| sacmp en, vrefdac en | in, VDD | the logic's en_trim; low in data mode: leakage only |
 | sacmp out | out, VDD | to the logic's cmp_out |
-| vrefdac vs | in, V_s | a static load of 32 kOhm x rscale |
+| vrefdac vs | in, V_s | a static load of 31 kOhm x rscale while en is high; leakage while low |
 | vrefdac code0..code7 | in, VDD | dac[7:0]; code k = k x 0.8 V_s / 255 + 0.1 V_s |
 | vrefdac out | out | into sacmp's ref |
 
@@ -1487,6 +1503,13 @@ codes; a step is one of swing_fine there (about 1 %); the target is 250 mVppd x 
 | idle_entry_exit | static pads in idle, trained kept; din's symbols in order on d_m, d_l after exit (latency 32 symbols) |
 | reset_mid_training | reset 1 us after the first comparator clock; trained 8.90 us after the second release |
 | data_mapping | din's Gray words and PRBS7 in order on d_m, d_l (latency 40 symbols) |
+
+The cases also hold en_trim and the comparator's select: en_trim low in reset, high 100 ns after release,
+at every comparator clock and from a swing write's retrain, low after trained, trim_oor and
+reg_timeout; cmp_sel on sreg's tap once training is done. Run at commit 4f693f2 (`python3
+benches/logic.py`, seed 1): 20 cases, 0 failed checks, 0 unknown outputs, the figures above unchanged;
+a copy with en_trim held high gives 50 failed checks. `make rtl-lint` (Verilator) clean at commit
+d3524fb.
 
 Worst-case training time (train_time's bound): the case late_regulators_four_passes, 18.68 us from
 release against 20 us. Seeds 2 and 3 of the comparator's noise (`benches/logic.py --seed N`, commit
