@@ -14,8 +14,11 @@ Steps:
    operating point of every node of sreg and rreg.
 2. The transient: bench quarter-phase clocks (3.2 GHz) and the PRBS7 pattern, both through kit cells
    (real source impedance and edges), rst_n released by the bench so clkdiv starts sclk; the data are
-   launched into mux84 from PWL sources through kit inverters, as the logic would. The run starts at
-   the data-mode operating point of the regulators (.ic), warms up, then counts.
+   launched into mux84 from PWL sources through kit inverters, as the logic would. The run starts from
+   an operating point in which .ic holds every node: the regulators' and the trim cells' at their
+   data-mode DC values, every other node at 0 V (a 2 fs run of the deck lists them); with uic the
+   devices' internal nodes started at 0 V and their charges' jump at the first step kicked the
+   regulators' loops (doc/failures.md, Lane). It warms up, then counts.
 3. The receiver (benches/rx.py): each symbol's centre phase, slicing, PRBS7 alignment, bit errors, eye
    heights; energy per bit of the lane from one bench VDD source and of each supply group (sreg with
    iref, rreg, clocks, data path, trim loop) from its own source, and the charge each regulated rail's
@@ -403,7 +406,7 @@ def idle_source(t_release, edge=10e-12):
 
 
 def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_STEP_S, idle_release=None,
-              swing_fine=SWING_FINE, rail_loads=None):
+              swing_fine=SWING_FINE, rail_loads=None, uic=True):
     idle = idle_source(idle_release) if idle_release is not None else None
     lines = ["pam4tx lane: PRBS7 through the transistor lane, pads and channel", ".include header.spice",
              ".include cells.spice", *(f".include {ROOT / w}" for w in WIRING), *supplies(wscale), *group_supplies(),
@@ -433,8 +436,9 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
               "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 tx_lane",
               *(f"Cw_{n} {n} 0 {{0.15f*cscale*wscale}}" for n in ("sclk", "sclkb", "wclk", "vrtap")),
               "xwclk 0 vddb wclk wclk_b INVx2_ASAP7_75t_L", "xsclkb 0 vddb sclkb sclkb_b INVx2_ASAP7_75t_L", "cl_rdy1 vs_rdy 0 0.5f", "cl_rdy2 vr_rdy 0 0.5f"]
-    # the regulators start at their data-mode operating point (uic: no operating point of the whole lane,
-    # whose DC solution ngspice does not find at -40 C); every other node starts at 0 and settles in warm-up
+    # the regulators start at their data-mode operating point; every other node starts at 0 and settles in
+    # warm-up (the lane's own DC solution is not found at -40 C): with every node held by .ic (uic False)
+    # the operating point solves only the devices' internal nodes
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(ics.items())]
     probes = ["v(rxp)", "v(rxn)", "v(xlane.vs)", "v(xlane.vrp)", "v(xlane.vrn)", "i(vdd)",
               *(f"i(vg_{g})" for g in GROUPS), "v(sclk)",
@@ -448,7 +452,7 @@ def lane_deck(ics, t_end, wscale, frames, options=SPICE_OPTIONS, max_step=T_MAX_
     sums = [f"let load_{n} = {f'load_{n} + ' if k else ''}{f:g}*{v}" for n in terms for k, (v, f) in enumerate(terms[n])]
     probes += [f"load_{n}" for n in terms]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit", *save,
-              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p uic", *sums, f"wrdata lane.dat {' '.join(probes)}",
+              f"tran 0.5p {t_end*1e12:.1f}p 0 {max_step*1e12:g}p{' uic' * uic}", *sums, f"wrdata lane.dat {' '.join(probes)}",
               "rusage traniter tranpoints accept rejected trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
@@ -554,6 +558,46 @@ def dc_comparison(lane_e, dc_e, floors=None):
             problems.append(f"energy: group {g} {a*1e12:.5f} pJ/b against its DC {b*1e12:.5f} pJ/b ({diffs[g]:+.2f} %; "
                             f"allowed +-{allowed*1e12:.5f} pJ/b)")
     return diffs, problems
+
+
+def raw_node_names(text):
+    """The node voltages named in the header of a raw file (ascii or binary), without v( ) and without
+    devices' internal nodes (name#...)."""
+    head = text.split("Binary:")[0].split("Values:")[0]
+    if "Variables:" not in head:
+        raise rx.MeasureError("node list: the raw file has no Variables section")
+    names = []
+    for line in head.split("Variables:", 1)[1].splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[2] == "voltage":
+            name = re.fullmatch(r"v\((.*)\)", words[1])
+            names.append((name[1] if name else words[1]).lower())
+    names = [n for n in names if "#" not in n]
+    if not names:
+        raise rx.MeasureError("node list: no node voltage in the raw file")
+    return names
+
+
+def lane_nodes(folder, deck):
+    """Every node of the lane's deck, from a 2 fs run of it that writes its raw file's header."""
+    listing = re.sub(r"(?ms)^\.control\s*$.*?^\.endc\s*$",
+                     ".control\ntran 1f 2f 0 1f uic\nwrite nodes.raw\n.endc", deck, count=1)
+    sub = ngrun.beside(folder, "nodes")
+    run_beside(folder, "nodes", listing, "the lane's node list")
+    try:
+        return raw_node_names((sub / "nodes.raw").read_bytes().decode("latin-1"))
+    except (OSError, rx.MeasureError) as error:
+        fail(f"the lane's node list: {error}")
+
+
+def start_ics(ics, nodes):
+    """.ic of every node for a start from an operating point: the regulators' (and the trim cells') DC
+    values, and 0 V for every other node, as uic would take them, bar the bench's source nodes (src_*)."""
+    full = {n.lower(): v for n, v in ics.items()}
+    for n in nodes:
+        if n not in full and not n.startswith("src_"):
+            full[n] = 0.0
+    return full
 
 
 def header_param(path, name):
@@ -763,8 +807,10 @@ def main():
         terms = rail_load_terms((folder / "cells.spice").read_text(), (ROOT / WIRING[0]).read_text())
     except (OSError, rx.MeasureError) as error:
         fail(str(error))
-    deck, probes = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step,
-                             t_step if args.start == "idle" else None, fine, terms)
+    idle_at = t_step if args.start == "idle" else None
+    listing, _ = lane_deck(ics, t_end, args.wscale, frames, options, args.max_step, idle_at, fine, terms)
+    deck, probes = lane_deck(start_ics(ics, lane_nodes(folder, listing)), t_end, args.wscale, frames, options,
+                             args.max_step, idle_at, fine, terms, uic=False)
     try:
         ngrun.run(deck, folder)
     except ngrun.SpiceError as error:

@@ -409,3 +409,26 @@ def test_group_dc_currents_add_iref_and_need_every_group(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.regop, "solve", lambda *a, **k: {"isense_sreg": 2e-3, "isense_rreg": 6e-4})
     with pytest.raises(SystemExit, match="trim"):
         lane.group_dc_currents(tmp_path, lane.RAILS_V, {"vs": 1.7e-3, "vrp": 1e-4, "vrn": 1e-4}, 1.0, 0)
+
+
+def test_raw_node_names_reads_the_header():
+    names = lane.raw_node_names((CASES / "lane_nodes.raw").read_text())
+    assert names == ["ck0", "xlane.xrreg.pb", "src_ck0"]                 # no internal node, no current, no time
+    with pytest.raises(lane.rx.MeasureError):
+        lane.raw_node_names((CASES / "lane_nodes_cut.raw").read_text())
+    with pytest.raises(lane.rx.MeasureError):
+        lane.raw_node_names("Variables:\n\t0\ttime\ttime\nValues:\n")
+
+
+def test_start_ics_hold_every_node():
+    ics = {"xlane.xrreg.pb": 0.3832, "vdd": 0.7, "iref": 0.3}
+    full = lane.start_ics(ics, ["ck0", "xlane.xrreg.pb", "src_ck0", "xlane.q0", "vdd"])
+    assert full == {"xlane.xrreg.pb": 0.3832, "vdd": 0.7, "iref": 0.3, "ck0": 0.0, "xlane.q0": 0.0}
+
+
+def test_lane_deck_starts_from_an_operating_point_without_uic():
+    deck, _ = lane.lane_deck({"xlane.vs": 0.26}, 1e-9, 1.0, [[0] * 16] * 2)
+    assert [x for x in deck.splitlines() if x.startswith("tran ")][0].endswith(" uic")
+    deck, _ = lane.lane_deck({"xlane.vs": 0.26, "ck0": 0.0}, 1e-9, 1.0, [[0] * 16] * 2, uic=False)
+    tran = [x for x in deck.splitlines() if x.startswith("tran ")][0]
+    assert "uic" not in tran and ".ic v(ck0)=0.000000" in deck
