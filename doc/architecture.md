@@ -941,6 +941,10 @@ pads and channel; sreg and rreg together at their data-mode loads), so no bench 
 - benches/regop.py, the regulators' (and the DAC's) operating point: found at 25 C and carried to the
   corner's temperature by a DC sweep in 5 C steps, each point started from the last; where op
   converges both give the same figures.
+- the lane's start: .ic on every node of the deck (the regulators' from regop, the rest at 0 V) and an
+  operating point, not uic: under uic the kit's OSDI devices start with their internal nodes at 0 V,
+  and the jump of their charges at the first step kicks every high-impedance node of the regulators
+  (doc/failures.md, Lane).
 
 ## Sizing
 
@@ -998,9 +1002,11 @@ The lane bench (benches/lane.py) at a corner:
    mean V_s, V_rp and V_rn currents are the data-mode loads; regop at those loads gives every node of
    sreg and rreg;
 2. runs the transient: bench quarter phases and the PRBS7 data through kit cells, rst_n released by
-   the bench so that clkdiv starts sclk; it starts from the regulators' operating point (.ic) with uic,
-   with the supply nets and the nets at the regulators' pins set too (uic takes every other node as
-   0 V); 32 symbols of warm-up, then 127 counted;
+   the bench so that clkdiv starts sclk; it starts from an operating point in which .ic holds every
+   node of the deck: sreg's, rreg's and the trim cells' nodes, the supply nets and the nets at their
+   pins at their data-mode DC values, every other node at 0 V (a 2 fs run of the deck lists the nodes),
+   so that the operating point solves only the devices' internal nodes; 32 symbols of warm-up, then 127
+   counted;
 3. measures at the receiver (benches/rx.py): each symbol's centre phase, bit errors, eye heights; the
    energy from one bench VDD source and from each supply group's own (sreg with iref, rreg, clocks,
    data path, trim loop), which add up to the total, plus the charge each regulated rail's bypass gave

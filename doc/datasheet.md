@@ -182,11 +182,50 @@ The fine code ends at its limit at ss_hot (-16, the pads' span 3.1 steps over it
 
 ## Energy by supply group
 
-CI's run of commit 7d9f998, the `lane` bench at each corner (schematic; swing code 8 at the corner's
-trained swing_fine, de-emphasis 1/24, PRBS7, over the 254 counted bits): each supply group's energy
-from its own bench source (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's
-command.log), their total from one VDD source, and the charge each regulated rail's bypass gave up over
-the counted window. The energy row of the specification is the total plus that charge.
+The current design (en_trim, the trim loop's cells in tx_lane, the lane's start from an operating point):
+`signoff sim signoff/pam4tx.toml lane` at tt and ff_cold on commit e15c6f8 (runs energy_lane2_tt and
+energy_lane2_ff_cold; schematic; swing code 8 at the trained swing_fine, +2 at tt and +15 at ff_cold,
+trims 0 and 0, de-emphasis 1/24, PRBS7, over the 254 counted bits). Each group's energy is from its own
+bench source; the total from one VDD source; the bypass charge is what each regulated rail's bypass gave
+up over the counted window. The energy row is the total plus that charge. Each group with its rails'
+bypass charge is held to its block's own DC current at the lane's mean loads (the regulators' DC deck
+with the trim cells, by regop; each rail's load summed from its devices' currents in the transient):
+within 5 %, the trim group within 0.1 uA of its DC leakage, or the lane fails. The clock and data groups
+switch capacitance and have no DC counterpart; the groups' sum is held to the total
+(energy_groups_error_pct, 0.000 % at both corners).
+
+| group | pin | what it holds | tt | ff_cold |
+|---|---|---|---|---|
+| sreg, with iref (pJ/b) | vdd_sreg, iref | sreg's bias and its pass device's current into V_s: the driver's legs into the pads and channel, rreg's replicas and tap, vrefdac's string (cut in data mode) | 0.0603 | 0.0627 |
+| rreg (pJ/b) | vdd_rreg | rreg's loops and replicas and its rails' current into V_rp, V_rn: the 18 predrivers' switching | 0.0277 | 0.0316 |
+| clocks (pJ/b) | vdd_clk | clkbuf, clkdiv: switched capacitance | 0.0035 | 0.0043 |
+| data path (pJ/b) | vdd_data | mux84 x8, retime x2, mux41 x4, drvsel, drvin: switched capacitance | 0.0178 | 0.0214 |
+| trim loop (uA) | vdd_trim | sacmp and vrefdac's code buffers, en_trim low: leakage | 0.0234 | 0.0012 |
+| total, one VDD source (pJ/b) | | | 0.1094 | 0.1200 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | | | -0.0000 / 0.0001 / -0.0000 | -0.0000 / 0.0001 / 0.0001 |
+| rails' drift over the counted window, V_s / V_rp / V_rn (mV) | | | 0.011 / -0.047 / 0.011 | 0.029 / -0.115 / -0.099 |
+| energy row (pJ/b; limit 0.6, stretch 0.35, at tt) | | | 0.1094 | 0.1202 |
+| power at 25.6 Gb/s (mW) | | | 2.802 | 3.077 |
+
+Each group against its DC counterpart:
+
+| group | DC counterpart | | tt | ff_cold |
+|---|---|---|---|---|
+| sreg with iref, V_s's bypass added | sreg's DC supply current and iref, at the lane's mean V_s load (1940.18 uA at tt, 1903.34 at ff_cold) | lane / DC (pJ/b), difference | 0.06034 / 0.06037, -0.05 % | 0.06269 / 0.06272, -0.05 % |
+| rreg, V_rp's and V_rn's bypass added | rreg's DC supply current at the lane's mean V_rp and V_rn loads (143.15 / 96.57 uA at tt, 149.42 / 94.58 at ff_cold) | lane / DC (pJ/b), difference | 0.02776 / 0.02835, -2.07 % | 0.03179 / 0.03241, -1.91 % |
+| trim loop | its DC leakage, en_trim low | lane / DC (uA) | 0.0234 / 0.0234 | 0.0012 / 0.0012 |
+| clocks, data path | none: switched capacitance | | | |
+
+Against CI's run of commit 7d9f998 (the table below) the energy row rises 2.6 % at tt and 2.2 % at
+ff_cold, nearly all in rreg (+23 %, +15 %) and sreg (+3 %): the earlier start (uic) kicked the
+regulators' loops, rreg's supply current was still climbing while the lane counted, and the groups read
+under their DC currents (rreg -9.65 % at tt, -6.93 % at ff_cold with the bypass counted; runs
+energy_lane_tt and energy_lane_ff_cold on commit 8f7cdec, the trim cells in the lane but the start
+unchanged: energy row 0.1066 and 0.1177 pJ/b, as CI's; doc/failures.md, Lane). The trim loop's cells
+draw 0.0234 uA at tt in data mode, under 0.0001 pJ/b. ss_hot and ss_cold were not run on this commit.
+
+CI's run of commit 7d9f998, before en_trim and the start from an operating point, the `lane` bench at
+each corner (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's command.log):
 
 | group | pin | what it feeds | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -200,9 +239,8 @@ the counted window. The energy row of the specification is the total plus that c
 | power at 25.6 Gb/s (mW) | | | 2.728 | 2.701 | 2.457 | 3.012 |
 | share of the total, sreg / rreg / clocks / data path (%) | | | 57.1 / 22.0 / 3.4 / 17.5 | 61.3 / 20.1 / 3.0 / 15.6 | 59.7 / 22.0 / 3.0 / 15.2 | 53.2 / 24.1 / 3.8 / 18.8 |
 
-The groups add up to the total within 0.001 % at every corner (energy_groups_error_pct). The trim loop's
-cells (vrefdac, sacmp) are not in tx_lane's netlist and not in these figures: 38 uW together at tt
-(Trim loop cells), while training only. Against CI's run of commit 12728af (0.0865 pJ/b at tt) the
+The groups add up to the total within 0.001 % at every corner (energy_groups_error_pct); the trim loop's
+cells were not in tx_lane then. Against CI's run of commit 12728af (0.0865 pJ/b at tt) the
 energy rose 23 % at tt: sreg +25 %, rreg +37 %, the data path +15 %, the clocks unchanged. Between the two
 runs the legs (6.6 kOhm, 8 and 4 fins), rreg's replicas, the predrivers (matched edges) and the swing
 trim (V_s at the trained swing_fine +2) all changed; no run splits the rise among them.
@@ -1390,6 +1428,11 @@ logic's en_trim): a 64-fin NMOS at the string's foot, its gate at VDD while enab
 ron_nmos_tt, taken out of the bottom resistor); low, the string carries no current from V_s and floats
 up to it.
 
+In data mode (en low) the pair draws leakage alone: 6.53 nA from V_s and 23.5 nA from VDD at tt
+(vrefdac_static at V_s = 313.6 mV, code 255, commit e15c6f8; the same deck's DAC rows: frac0 0.080048,
+step 0.0032155 of V_s, largest step 1.010 mV, settling 3.27 ns). In the lane at tt the trim group
+(vdd_trim) draws 0.0234 uA (Energy by supply group).
+
 The foot switch against the DAC without it, the model bench's DAC deck at tt (codes 0 and 255 at V_s =
 313.6 mV, sacmp's ref input as the load; runs energy_model_tt of commit 4f693f2, and the same deck on
 commit 984220a's vrefdac and sacmp): frac0 0.0800480 against 0.0800483, frac_step 0.003215489 against
@@ -1446,6 +1489,7 @@ over their gain, at 130 mV; the StrongARM's own noise, divided by that gain, is 
 | DAC INL / DNL, endpoint line (LSB) | 0.014 / 0.009 | 0.50 / 0.29 | 0.0007 / 0.0011 | 0.0006 / 0.0010 | vrefdac_static |
 | DAC settling, code 0 to 255, to 1/4 LSB (ns) | 3.30 | 4.35 | 4.27 | 2.55 | vrefdac_static |
 | DAC current from V_s at 313.6 mV (uA) | 9.84 | 8.95 | 8.95 | 10.93 | vrefdac_static |
+| data mode, en low: the string's current from V_s / sacmp's and the code buffers' from VDD (nA) | 6.53 / 23.5 | not run | not run | not run | vrefdac_static, commit e15c6f8 |
 | CPU seconds: sacmp_offset, sacmp_decide, vrefdac_static (before vrtap) | 22, 31, 355 | 20, 34, 292 | 31, 33, 327 | 24, 36, 141 | |
 
 The sacmp rows are from commit d969e90 (sacmp with vrtap; sacmp_decide's figures are those of the
@@ -1553,6 +1597,12 @@ cells after synthesis (686.3 um^2), of them 629 flops; 376 hold buffers inserted
 (34 % of the 2271 um^2 core); routed wire 21340 um, 50931 vias; cpu_s 1042.6, of it the detailed
 router 738 CPU-s (its iterations 373, 317, 44 and 2). layout_flow.png is this layout. The figures below
 are the layout before the swing trim.
+
+With en_trim (a flop of tx_seq, timed with the other static outputs) and cmp_sel parked on the tap
+outside training: `signoff sim signoff/pam4tx.toml flow` on commit 9bc1e04 (its RTL as commit e15c6f8's),
+on a machine shared with other runs: route_violations 0, setup/hold slack 0.0363/0.0263 ns at the slow
+library and 0.2571/0.0093 ns at the fast, all five rows met; standard-cell area 777.5 um^2, 6769
+instances; cpu_s 1285.7.
 
 Run: `signoff sim signoff/pam4tx.toml flow` in the project's worktree (branch s4-flow, commit 881235e,
 2026-12-20; run folder build/signoff/pam4tx.sim.flow/spec/flow/tt/). tx_digital synthesised by the kit's

@@ -508,6 +508,28 @@ block; figures are from the schematic runs named.
   the lane's start), and most of its 5.0 mV droop is that fall. Open: how far V_rp and V_rn fall
   before rreg catches them, and when V_s comes back, need a longer run after the step (the rails' slope
   gives some tens of ns); the swing and level rows after a step are not measured.
+- The energy check against DC (each group with its rails' bypass charge against its block's DC current
+  at the lane's mean loads, 5 %) failed rreg at both corners run: at tt 0.02560 pJ/b against 0.02833
+  (-9.65 %), at ff_cold 0.03015 against 0.03239 (-6.93 %); sreg +1.54 % and +1.44 %, the trim group
+  within its 0.1 uA (runs energy_lane_tt and energy_lane_ff_cold, commit 8f7cdec, schematic). Adding
+  the bypass charge does not close the gap. Cause: rreg was not at its operating point while counting.
+  Its supply current, averaged over 16 UI, rose through the whole run, 0.21 mA over the first 16 UI,
+  0.71 at 5 ns, 0.86 at 10 ns, 0.90 at 12.5 ns, against 1.04 mA at DC (tt), and V_rn fell 2.35 mV over
+  the counted window. The regulators alone, started the lane's way (uic, .ic on every node of sreg
+  and rreg), draw 394 mA from rreg's supply and -550 mA from sreg's at t = 0 (nodes held by .ic read
+  -0.19 V for 0.62 V and 0.72 V for 0.38 V at the first point). Under uic the kit's OSDI devices
+  start with their internal nodes (name#di) at 0 V; .ic does not reach those nodes ("IC on
+  non-existent node"), and the jump of the devices' charges at the first step kicks every
+  high-impedance node of rreg's loops, which take tens of ns to recover. This is the ~0.2 mA that
+  R1 left open. Fix: the lane starts from an operating point in which .ic holds every node of the deck
+  (the regulators' and the trim cells' at their DC values, every other node at 0 V as uic took them;
+  a 2 fs run lists the nodes), so the operating point solves only the devices' internal nodes: a 0.4 ns
+  trial of the tt deck starts rreg at 1.025 mA and holds its bias nodes to their DC values. The lane
+  at tt then (run energy_lane2_tt, commit e15c6f8): sreg -0.05 %, rreg -2.07 %, trim group 0.0234 uA
+  against 0.0234 uA at DC; the rails drift 0.011 / -0.047 / 0.011 mV (V_s / V_rp / V_rn) over the
+  counted window against -2.07 / -0.46 / -2.35 before, the bypass charge is under 0.0001 pJ/b, and the
+  energy row reads 0.1094 pJ/b against 0.1066 (rreg 0.0277 against 0.0225 pJ/b); eyes 48.42 / 44.48 /
+  48.92 mV, 0 errors in 254 bits.
 
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
