@@ -1428,6 +1428,14 @@ logic's en_trim): a 64-fin NMOS at the string's foot, its gate at VDD while enab
 ron_nmos_tt, taken out of the bottom resistor); low, the string carries no current from V_s and floats
 up to it.
 
+With en, sacmp_offset at tt, seed 1 (commit e15c6f8): +0.54 / -0.54 mV through pad P (+0.60 / -0.60 on
+commit 984220a's sacmp, the same deck and seed: the clock's pull-down is now two 4-fin devices in series
+and the bias resistor 83 kOhm with its switch), +0.45 / -0.45 mV through vrtap (unchanged), residuals 0.
+The model bench at tt on commit 4f693f2 (run energy_model_tt: cmp_offset_mv 0.542, cmp_noise_mv 0.422,
+cmp_decide_ps 53.3) trains to swing_fine +2 and trims 0, 0 in 7.66 us, where CI's run of commit 7d9f998
+found trim_up 1 in 8.90 us; swing 249.41 mVppd, zout 48.94..51.14 Ohm, RLM 0.9868, eye width 0.4905 UI,
+all its rows met.
+
 In data mode (en low) the pair draws leakage alone: 6.53 nA from V_s and 23.5 nA from VDD at tt
 (vrefdac_static at V_s = 313.6 mV, code 255, commit e15c6f8; the same deck's DAC rows: frac0 0.080048,
 step 0.0032155 of V_s, largest step 1.010 mV, settling 3.27 ns). In the lane at tt the trim group
