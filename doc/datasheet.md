@@ -77,10 +77,15 @@ tx_lane (circuits/tx_lane.sp, the analog lane; SPICE ports, bit 0 first):
 | padp padn | out | 0..V_s | output pads |
 | sclk sclkb wclk | out | VDD | 1.6 GHz, its complement, 800 MHz; first sclk rise on the 3rd ck0 edge after rst_n rises |
 | vs_rdy vr_rdy | out | VDD | regulators in regulation |
-| vdd_sreg vdd_rreg vdd_clk vdd_data vss | | | supply groups: sreg, rreg, clocks, data path; ground |
+| en_trim | in | VDD | tx_digital's en_trim: vrefdac's and sacmp's enable, low in data mode |
+| cmp_sel0 cmp_sel1 cmp_swap cmp_clk | in | VDD | tx_digital's cmp_sel, cmp_swap, cmp_clk, to sacmp |
+| dac0..dac7 | in | VDD | tx_digital's dac, vrefdac's code |
+| cmp_out | out | VDD | sacmp's decision, to tx_digital's cmp_out |
+| vdd_sreg vdd_rreg vdd_clk vdd_data vdd_trim vss | | | supply groups: sreg, rreg, clocks, data path, trim loop; ground |
 
-The trim loop's cells, sacmp and vrefdac, are characterised as blocks ('Trim loop cells' below) and
-are not wired into tx_lane's netlist; vrtap leaves tx_lane for sacmp's vrtap input.
+The trim loop's cells, sacmp and vrefdac, are wired into tx_lane (sacmp on the pads, sreg's vrtap and
+vrefdac's out; vrefdac on V_s) and characterised as blocks ('Trim loop cells' below). vdd_trim feeds
+sacmp and vrefdac's code buffers; vrefdac's string draws from V_s, in sreg's group.
 
 tx_digital (rtl/tx_digital.sv, synthesisable SystemVerilog):
 
@@ -97,7 +102,8 @@ tx_digital (rtl/tx_digital.sv, synthesisable SystemVerilog):
 | trim_up[4:0], trim_dn[4:0] | out | wclk, static | to the driver, two's complement |
 | swing_fine[4:0] | out | wclk, static | to sreg, two's complement: V_s and ib_r scale by 1 + swing_fine / 100 |
 | en_sreg, en_rreg | out | wclk | regulator enables, raised by the sequencer after reset |
-| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | wclk | to sacmp (clk, swap, sel) and vrefdac (code); cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused); cmp_clk runs at wclk / 4 while searching |
+| en_trim | out | wclk | trim loop's enable (vrefdac, sacmp): high from the regulators' wait (reset, cal_start, a swing write) until training ends (trained, trim_oor, reg_timeout); low in data mode and in reset; a flop |
+| cmp_clk, cmp_swap, cmp_sel[1:0], dac[7:0] | out | wclk | to sacmp (clk, swap, sel) and vrefdac (code); cmp_sel 0 pad P, 1 pad N, 2 sreg's V_ref tap (3 unused), and 2 while en_trim is low; cmp_clk runs at wclk / 4 while searching |
 | cmp_out, vs_rdy, vr_rdy | in | asynchronous | from sacmp, sreg, rreg; two wclk flops each |
 | trained, trim_oor, swing_lim, reg_timeout | out | wclk | status |
 
@@ -116,16 +122,17 @@ sequencer moves (tests/test_regmap.py reads every address back in Icarus and hol
 | 0x4 | trim_dn override | [4:0] | 0x00 | read/write | two's complement |
 | 0x5 | trim_up | [4:0] | 0x00 | read only | the code on the pins |
 | 0x6 | trim_dn | [4:0] | 0x00 | read only | the code on the pins |
-| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0x18 | read only | training state; inner passes of the last training (busy 1 and passes 1 from reset until trained); swing_lim: the swing trim ended at -16 or +15 |
+| 0x7 | status | [0] trained, [1] trim_oor, [2] reg_timeout, [3] busy, [6:4] passes, [7] swing_lim | 0x18 | read only | training state; inner passes of the last training (busy 1 and passes 1 from reset until trained); busy reads en_trim once out of reset; swing_lim: the swing trim ended at -16 or +15 |
 | 0x8 | swing_fine override | [4:0] | 0x00 | read/write | two's complement, 1 % of V_s a step |
 | 0x9 | swing_fine | [4:0] | 0x00 | read only | the code on the pins: the trained code, or the override |
 | 0xA..0xF | none | | 0x00 | read 0; writes ignored | |
 
-After rst_n the sequencer enables both regulators, waits for vs_rdy and vr_rdy (reg_timeout after
+After rst_n the sequencer enables both regulators and the trim loop's cells (en_trim), waits for vs_rdy and vr_rdy (reg_timeout after
 8 us), sets swing_fine from the V_ref tap and the outer levels (at most two corrections), then trims the
 inner levels (at most 4 passes); trained rises when done, trim_oor when a trim code reaches -16 or +15
 or a level or the tap lies outside the DAC's span; swing_lim when swing_fine ends at -16 or +15, and
-training goes on. A swing write or cal_start retrains; with fine_ovr set the swing trim is skipped.
+training goes on. en_trim falls with trained, trim_oor or reg_timeout. A swing write or cal_start
+retrains; with fine_ovr set the swing trim is skipped.
 
 ## Specification rows at the four corners
 
@@ -175,11 +182,50 @@ The fine code ends at its limit at ss_hot (-16, the pads' span 3.1 steps over it
 
 ## Energy by supply group
 
-CI's run of commit 7d9f998, the `lane` bench at each corner (schematic; swing code 8 at the corner's
-trained swing_fine, de-emphasis 1/24, PRBS7, over the 254 counted bits): each supply group's energy
-from its own bench source (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's
-command.log), their total from one VDD source, and the charge each regulated rail's bypass gave up over
-the counted window. The energy row of the specification is the total plus that charge.
+The current design (en_trim, the trim loop's cells in tx_lane, the lane's start from an operating point):
+`signoff sim signoff/pam4tx.toml lane` at tt and ff_cold on commit e15c6f8 (runs energy_lane2_tt and
+energy_lane2_ff_cold; schematic; swing code 8 at the trained swing_fine, +2 at tt and +15 at ff_cold,
+trims 0 and 0, de-emphasis 1/24, PRBS7, over the 254 counted bits). Each group's energy is from its own
+bench source; the total from one VDD source; the bypass charge is what each regulated rail's bypass gave
+up over the counted window. The energy row is the total plus that charge. Each group with its rails'
+bypass charge is held to its block's own DC current at the lane's mean loads (the regulators' DC deck
+with the trim cells, by regop; each rail's load summed from its devices' currents in the transient):
+within 5 %, the trim group within 0.1 uA of its DC leakage, or the lane fails. The clock and data groups
+switch capacitance and have no DC counterpart; the groups' sum is held to the total
+(energy_groups_error_pct, 0.000 % at both corners).
+
+| group | pin | what it holds | tt | ff_cold |
+|---|---|---|---|---|
+| sreg, with iref (pJ/b) | vdd_sreg, iref | sreg's bias and its pass device's current into V_s: the driver's legs into the pads and channel, rreg's replicas and tap, vrefdac's string (cut in data mode) | 0.0603 | 0.0627 |
+| rreg (pJ/b) | vdd_rreg | rreg's loops and replicas and its rails' current into V_rp, V_rn: the 18 predrivers' switching | 0.0277 | 0.0316 |
+| clocks (pJ/b) | vdd_clk | clkbuf, clkdiv: switched capacitance | 0.0035 | 0.0043 |
+| data path (pJ/b) | vdd_data | mux84 x8, retime x2, mux41 x4, drvsel, drvin: switched capacitance | 0.0178 | 0.0214 |
+| trim loop (uA) | vdd_trim | sacmp and vrefdac's code buffers, en_trim low: leakage | 0.0234 | 0.0012 |
+| total, one VDD source (pJ/b) | | | 0.1094 | 0.1200 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | | | -0.0000 / 0.0001 / -0.0000 | -0.0000 / 0.0001 / 0.0001 |
+| rails' drift over the counted window, V_s / V_rp / V_rn (mV) | | | 0.011 / -0.047 / 0.011 | 0.029 / -0.115 / -0.099 |
+| energy row (pJ/b; limit 0.6, stretch 0.35, at tt) | | | 0.1094 | 0.1202 |
+| power at 25.6 Gb/s (mW) | | | 2.802 | 3.077 |
+
+Each group against its DC counterpart:
+
+| group | DC counterpart | | tt | ff_cold |
+|---|---|---|---|---|
+| sreg with iref, V_s's bypass added | sreg's DC supply current and iref, at the lane's mean V_s load (1940.18 uA at tt, 1903.34 at ff_cold) | lane / DC (pJ/b), difference | 0.06034 / 0.06037, -0.05 % | 0.06269 / 0.06272, -0.05 % |
+| rreg, V_rp's and V_rn's bypass added | rreg's DC supply current at the lane's mean V_rp and V_rn loads (143.15 / 96.57 uA at tt, 149.42 / 94.58 at ff_cold) | lane / DC (pJ/b), difference | 0.02776 / 0.02835, -2.07 % | 0.03179 / 0.03241, -1.91 % |
+| trim loop | its DC leakage, en_trim low | lane / DC (uA) | 0.0234 / 0.0234 | 0.0012 / 0.0012 |
+| clocks, data path | none: switched capacitance | | | |
+
+Against CI's run of commit 7d9f998 (the table below) the energy row rises 2.6 % at tt and 2.2 % at
+ff_cold, nearly all in rreg (+23 %, +15 %) and sreg (+3 %): the earlier start (uic) kicked the
+regulators' loops, rreg's supply current was still climbing while the lane counted, and the groups read
+under their DC currents (rreg -9.65 % at tt, -6.93 % at ff_cold with the bypass counted; runs
+energy_lane_tt and energy_lane_ff_cold on commit 8f7cdec, the trim cells in the lane but the start
+unchanged: energy row 0.1066 and 0.1177 pJ/b, as CI's; doc/failures.md, Lane). The trim loop's cells
+draw 0.0234 uA at tt in data mode, under 0.0001 pJ/b. ss_hot and ss_cold were not run on this commit.
+
+CI's run of commit 7d9f998, before en_trim and the start from an operating point, the `lane` bench at
+each corner (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's command.log):
 
 | group | pin | what it feeds | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -193,9 +239,8 @@ the counted window. The energy row of the specification is the total plus that c
 | power at 25.6 Gb/s (mW) | | | 2.728 | 2.701 | 2.457 | 3.012 |
 | share of the total, sreg / rreg / clocks / data path (%) | | | 57.1 / 22.0 / 3.4 / 17.5 | 61.3 / 20.1 / 3.0 / 15.6 | 59.7 / 22.0 / 3.0 / 15.2 | 53.2 / 24.1 / 3.8 / 18.8 |
 
-The groups add up to the total within 0.001 % at every corner (energy_groups_error_pct). The trim loop's
-cells (vrefdac, sacmp) are not in tx_lane's netlist and not in these figures: 38 uW together at tt
-(Trim loop cells), while training only. Against CI's run of commit 12728af (0.0865 pJ/b at tt) the
+The groups add up to the total within 0.001 % at every corner (energy_groups_error_pct); the trim loop's
+cells were not in tx_lane then. Against CI's run of commit 12728af (0.0865 pJ/b at tt) the
 energy rose 23 % at tt: sreg +25 %, rreg +37 %, the data path +15 %, the clocks unchanged. Between the two
 runs the legs (6.6 kOhm, 8 and 4 fins), rreg's replicas, the predrivers (matched edges) and the swing
 trim (V_s at the trained swing_fine +2) all changed; no run splits the rise among them.
@@ -1381,7 +1426,9 @@ Swap: four 2-fin NMOS exchange the selected input and ref between the two inputs
 10 uA a side, 10 kOhm loads to vss, gain 3.5 each at tt) hold the StrongARM's kickback away from the
 pads and the DAC; a PMOS-input StrongARM (64-fin pair, 16-fin PMOS and 8-fin NMOS latch) decides on
 clk's rising edge and resets while clk is low; a NOR SR latch holds out between decisions. Bias: a
-diode and 84 kOhm from VDD, 5 uA, copied to 20 uA a stage. out = 1 when the selected pad is above ref
+diode and 83 kOhm with a 4-fin switch (1.3 kOhm) from VDD, 5 uA, copied to 20 uA a stage. Enable (en,
+the logic's en_trim): low cuts the bias at its switch and pulls the bias gate to VDD (both stages' tails
+off), gates the clock (clkb = nand(clk, en): the StrongARM stays in reset) and clears the latch (out low). out = 1 when the selected pad is above ref
 (swap 0) or ref above the pad (swap 1), and likewise for vrtap. The instance parameter mc (default 0) turns on every device's
 threshold offset, delvtrand = mc x gauss(0, 30 mV / sqrt(nfin x nf x m)), drawn at parse time from
 ngspice's `.option seed`.
@@ -1389,7 +1436,33 @@ ngspice's `.option seed`.
 **vrefdac** (circuits/vrefdac.sp). A string of 255 units of 100 Ohm x rscale between codes 0 and 255,
 31.875 units below and 30.875 above (0.1..0.9 V_s, ratios exact), 32 kOhm in all; an 8-level binary
 tree of NMOS switches (2 fins at the 256 leaves up to 16 at the root), bit k picking a half at level
-k + 1; each code bit buffered twice in the VDD domain for the two sides of its level.
+k + 1; each code bit buffered twice in the VDD domain for the two sides of its level. Enable (en, the
+logic's en_trim): a 64-fin NMOS at the string's foot, its gate at VDD while enabled (82 Ohm at tt,
+ron_nmos_tt, taken out of the bottom resistor); low, the string carries no current from V_s and floats
+up to it.
+
+With en, sacmp_offset at tt, seed 1 (commit e15c6f8): +0.54 / -0.54 mV through pad P (+0.60 / -0.60 on
+commit 984220a's sacmp, the same deck and seed: the clock's pull-down is now two 4-fin devices in series
+and the bias resistor 83 kOhm with its switch), +0.45 / -0.45 mV through vrtap (unchanged), residuals 0.
+The model bench at tt on commit 4f693f2 (run energy_model_tt: cmp_offset_mv 0.542, cmp_noise_mv 0.422,
+cmp_decide_ps 53.3) trains to swing_fine +2 and trims 0, 0 in 7.66 us, where CI's run of commit 7d9f998
+found trim_up 1 in 8.90 us; swing 249.41 mVppd, zout 48.94..51.14 Ohm, RLM 0.9868, eye width 0.4905 UI,
+all its rows met.
+
+In data mode (en low) the pair draws leakage alone: 6.53 nA from V_s and 23.5 nA from VDD at tt
+(vrefdac_static at V_s = 313.6 mV, code 255, commit e15c6f8; the same deck's DAC rows: frac0 0.080048,
+step 0.0032155 of V_s, largest step 1.010 mV, settling 3.27 ns). In the lane at tt the trim group
+(vdd_trim) draws 0.0234 uA (Energy by supply group).
+
+The foot switch against the DAC without it, the model bench's DAC deck at tt (codes 0 and 255 at V_s =
+313.6 mV, sacmp's ref input as the load; runs energy_model_tt of commit 4f693f2, and the same deck on
+commit 984220a's vrefdac and sacmp): frac0 0.0800480 against 0.0800483, frac_step 0.003215489 against
+0.003215488 (1.00850 mV a step at that V_s either way). At tt the switch adds nothing that the DAC deck
+resolves; over corners its resistance follows the FET (ron_nmos tables: 116, 92 and 62 Ohm for 64 fins
+at ss_hot, ss_cold and ff_cold) while the string follows rscale: by hand, frac0 moves +0.069, +0.004 and
+-0.038 % of V_s (under a quarter of a step) and the step -0.075, -0.004 and +0.041 %, so the step at
+swing code 15, already over its 1 mV budget by 1-3 % (failures, Trim loop cells), moves by under
+0.001 mV. Both fractions are measured by the model bench at every corner.
 
 **The DAC's rows at V_s = 313.6 mV and sacmp's decisions at 38, 130 and 238 mV predate the current
 sreg**: 313.6 mV was code 15's V_s and those the pad levels of codes 0, 8, 15 on the earlier nominal;
@@ -1402,8 +1475,9 @@ F13), and the pad levels span 37..216 mV (model/blocks_tt.toml).
 | sacmp vrtap | in, 119.3 mV | sreg's tap of V_ref through 240 kOhm; 1-fin switch |
 | sacmp ref | in, 0.1..0.9 V_s | vrefdac's out |
 | sacmp sel0, sel1, swap, clk | in, VDD | from the logic (cmp_sel, cmp_swap, cmp_clk); clk <= 200 MHz, decides on the rise |
+| sacmp en, vrefdac en | in, VDD | the logic's en_trim; low in data mode: leakage only |
 | sacmp out | out, VDD | to the logic's cmp_out |
-| vrefdac vs | in, V_s | a static load of 32 kOhm x rscale |
+| vrefdac vs | in, V_s | a static load of 31 kOhm x rscale while en is high; leakage while low |
 | vrefdac code0..code7 | in, VDD | dac[7:0]; code k = k x 0.8 V_s / 255 + 0.1 V_s |
 | vrefdac out | out | into sacmp's ref |
 
@@ -1436,6 +1510,7 @@ over their gain, at 130 mV; the StrongARM's own noise, divided by that gain, is 
 | DAC INL / DNL, endpoint line (LSB) | 0.014 / 0.009 | 0.50 / 0.29 | 0.0007 / 0.0011 | 0.0006 / 0.0010 | vrefdac_static |
 | DAC settling, code 0 to 255, to 1/4 LSB (ns) | 3.30 | 4.35 | 4.27 | 2.55 | vrefdac_static |
 | DAC current from V_s at 313.6 mV (uA) | 9.84 | 8.95 | 8.95 | 10.93 | vrefdac_static |
+| data mode, en low: the string's current from V_s / sacmp's and the code buffers' from VDD (nA) | 6.53 / 23.5 | not run | not run | not run | vrefdac_static, commit e15c6f8 |
 | CPU seconds: sacmp_offset, sacmp_decide, vrefdac_static (before vrtap) | 22, 31, 355 | 20, 34, 292 | 31, 33, 327 | 24, 36, 141 | |
 
 The sacmp rows are from commit d969e90 (sacmp with vrtap; sacmp_decide's figures are those of the
@@ -1494,6 +1569,13 @@ codes; a step is one of swing_fine there (about 1 %); the target is 250 mVppd x 
 | reset_mid_training | reset 1 us after the first comparator clock; trained 8.90 us after the second release |
 | data_mapping | din's Gray words and PRBS7 in order on d_m, d_l (latency 40 symbols) |
 
+The cases also hold en_trim and the comparator's select: en_trim low in reset, high 100 ns after release,
+at every comparator clock and from a swing write's retrain, low after trained, trim_oor and
+reg_timeout; cmp_sel on sreg's tap once training is done. Run at commit 4f693f2 (`python3
+benches/logic.py`, seed 1): 20 cases, 0 failed checks, 0 unknown outputs, the figures above unchanged;
+a copy with en_trim held high gives 50 failed checks. `make rtl-lint` (Verilator) clean at commit
+d3524fb.
+
 Worst-case training time (train_time's bound): the case late_regulators_four_passes, 18.68 us from
 release against 20 us. Seeds 2 and 3 of the comparator's noise (`benches/logic.py --seed N`, commit
 be7aefe), the same 20 cases each: 0 failed checks, 0 unknown outputs. The planted fault
@@ -1536,6 +1618,12 @@ cells after synthesis (686.3 um^2), of them 629 flops; 376 hold buffers inserted
 (34 % of the 2271 um^2 core); routed wire 21340 um, 50931 vias; cpu_s 1042.6, of it the detailed
 router 738 CPU-s (its iterations 373, 317, 44 and 2). layout_flow.png is this layout. The figures below
 are the layout before the swing trim.
+
+With en_trim (a flop of tx_seq, timed with the other static outputs) and cmp_sel parked on the tap
+outside training: `signoff sim signoff/pam4tx.toml flow` on commit 9bc1e04 (its RTL as commit e15c6f8's),
+on a machine shared with other runs: route_violations 0, setup/hold slack 0.0363/0.0263 ns at the slow
+library and 0.2571/0.0093 ns at the fast, all five rows met; standard-cell area 777.5 um^2, 6769
+instances; cpu_s 1285.7.
 
 Run: `signoff sim signoff/pam4tx.toml flow` in the project's worktree (branch s4-flow, commit 881235e,
 2026-12-20; run folder build/signoff/pam4tx.sim.flow/spec/flow/tt/). tx_digital synthesised by the kit's
