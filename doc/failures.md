@@ -437,6 +437,23 @@ block; figures are from the schematic runs named.
   the output impedance is now centred at every corner, so the legs' gain spread (1.39) shows in full.
   The swing trim (sreg) covers it: 246.5..252.0 mVppd at the four corners with the trim emulated.
 
+- Open, not kept: the wire loads counted per net (a net that leaves its cell or spans a multiplied
+  group carries 0.15 fF for each transistor instance it reaches, m counted; a flattening checker of
+  every Cw_ line against its count) were built and run (commits 61a2989 to 52d8827, schematic). With
+  the loads alone the edges slowed and spread (the six edge-class delays 25.2 ps apart at tt) and the
+  eye width fell to 0.2083 UI at tt and 0 at ff_cold (model). The predrivers' final inverters to 6 P /
+  2 N fins a unit (3 / 1), their AOI222 to 8 N / 4 P and drvin's inverters doubled brought the spread
+  to 9.3 ps and the width to 0.4126 / 0.3485 UI at tt / ff_cold, with 0 errors in 254 bits, but: the
+  lane's model_agreement read 27.37 % at tt (limit 20; cause not found: the loads of the clocks and
+  the data path back at 0.15 fF gave 26.12 %, the rails' ripple and txdrv's input wire were ruled
+  out); the model bench's static level solve did not settle at ss_hot (it does with txdrv's and
+  predrv's loads back at 0.15 fF); rreg's outer V_rn loop fell to 43.1 deg at ff_cold code 8 and 11.5
+  deg at code 15 in data mode (rreg's own counted loads, 34.2 deg alone, and V_rn's data load, 96.6 ->
+  215 uA); and the energy rose from 0.1066 to 0.1449 pJ/b at tt (data path 0.0179 -> 0.0475, clocks
+  0.0035 -> 0.0067). The largest counted loads: rreg's bias line pb 301.7 fF (2011 instances), V_s
+  231.6 fF, ib_r 167.9 fF, the main legs' gate nets mm_pu and mm_nu 14.4 fF (64 leg gates and 32
+  predriver), q0 and q2 11.7 fF, sclk 9.9 fF. The circuits keep one 0.15 fF a net between blocks
+  until the driver's predrivers, their energy and rreg's compensation are redesigned for these loads.
 ## Lane (benches/lane.py, circuits/tx_lane.sp)
 
 - The lane's own operating point (with .ic on the regulators) had not converged after 15 minutes. Fix:
@@ -797,6 +814,16 @@ block; figures are from the schematic runs named.
   1 Hz, `python3 benches/loops.py --corners ss_cold --codes 8 15`, commit 5dbcbda), the loop-margin
   runner's one failure in 238 loop gains. Every other loop keeps 52 deg or more.
 
+- Open, not kept: an NMOS source follower between N_m1's drain x and the pass gate (1024 fins at 6.9
+  nA/fin on 56 kOhm behind an enable switch, R_x 1.8 kOhm) lifts the cap on the pass device's Vsg (VDD
+  - V_s - V_ds(N_m1), 0.175 V at ss_cold, code 15, where 2304 fins need 0.31 V for the held symbol's
+  2.66 mA). Built and run (commit 85c3fdd, schematic): V_s at code 15, f = +15 409.2 mV at ss_cold
+  (343.3 before), rdy high at every code and fine code there, every sreg loop 56 deg or more (the outer
+  loop at ss_cold code 15 held-symbol 77.4 deg at +12, which had no crossover), quiescent current +7
+  uA, load-step droop -5.99 mV against -3.75 at tt. Not kept: with V_s now held at code 15, the model
+  bench at ss_cold reads zout at code 15 55.44 Ohm pulling up and 58.83 Ohm pulling down, over the 55
+  Ohm limit; before, zout there read 48.9..51.9 Ohm only because V_s was clipped near 357 mV. The
+  legs and rreg's replicas at V_s near 0.4 V at -40 C (V_rp near its ceiling) have to hold zout first.
 ## Logic (rtl/, model/trim_plant.py, benches/logic.py)
 
 - The trim codes dithered by one unit from pass to pass, so a part already trimmed used all four passes
