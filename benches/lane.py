@@ -289,15 +289,14 @@ REG_DC_OPTIONS = ".option pivrel=0.1"   # the default 1e-3 lost the 25 C point a
 REG_DC_FROM_ZERO = ".option gminsteps=0"  # from 0 V, source stepping at once: gmin stepping fails at ss and ff first
 
 
-def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE, start=None, trim=False, sense=False):
+def reg_dc_deck(rails, loads, wscale, swing_fine=SWING_FINE, start=None, trim=False, stepping=True):
     """A DC deck (op) of the regulators at their data-mode loads; benches/regop.py runs it as a
     temperature sweep. start: where its 25 C point starts (reg_start); without it, from 0 V by source
-    stepping. trim: the trim loop's cells too (reg_body); sense: each group's supply current as the
-    voltage of node isense_<group> (1 V an ampere), which the sweep's raw file keeps."""
+    stepping at once, or (stepping False) by ngspice's own order, gmin stepping first. trim: the trim
+    loop's cells too (reg_body). The sweep's raw file keeps each group's supply current, i(vg_<group>)."""
     lines = ["regulators at the data-mode load", ".include header.spice", ".include cells.spice",
              *reg_body(rails, loads, wscale, swing_fine, trim), REG_DC_OPTIONS,
-             *(reg_start(start, swing_fine) if start is not None else [REG_DC_FROM_ZERO]),
-             *(f"hsense_{g} isense_{g} 0 vg_{g} 1" for g in GROUPS if sense),
+             *(reg_start(start, swing_fine) if start is not None else [REG_DC_FROM_ZERO] * stepping),
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -546,20 +545,22 @@ def rail_load_terms(cells, txdrv):
     return terms
 
 
-def group_dc_currents(folder, rails, loads, wscale, swing_fine, start=None):
+def group_dc_currents(folder, rails, loads, wscale, swing_fine):
     """Each DC_GROUPS group's supply current (A) in the regulators' DC deck with the trim loop's cells, at
-    rails and loads (the lane's means), by regop's sweep; sreg's with the bench's iref, as the lane counts it.
-    start: the raw file of the lane's own operating point (reg_start; None: from 0 V)."""
+    rails and loads (the lane's means), by regop's sweep, read as the group's source current i(vg_<group>);
+    sreg's with the bench's iref, as the lane counts it. The deck runs ngspice's own stepping from 0 V: at
+    ss_cold neither the lane's own operating point as a start nor source stepping at once solves it, and
+    the supply currents as controlled sources' voltages left it unsolved too (doc/failures.md, Lane)."""
     try:
-        first = regop.start_point(start) if start is not None else None
-        nodes = regop.solve(folder, "reg_energy", reg_dc_deck(rails, loads, wscale, swing_fine, first, trim=True,
-                                                              sense=True), regop.temperature(folder))
-    except (ngrun.SpiceError, ValueError) as error:
+        nodes = regop.solve(folder, "reg_energy", reg_dc_deck(rails, loads, wscale, swing_fine, trim=True,
+                                                              stepping=False), regop.temperature(folder),
+                            currents=True)
+    except ngrun.SpiceError as error:
         fail(f"the regulators' DC deck at the lane's loads: {error}")
-    lacking = [g for g in DC_GROUPS if f"isense_{g}" not in nodes]
+    lacking = [g for g in DC_GROUPS if f"i(vg_{g})" not in nodes]
     if lacking:
         fail(f"the regulators' DC deck at the lane's loads wrote no supply current of {', '.join(lacking)}")
-    amps = {g: nodes[f"isense_{g}"] for g in DC_GROUPS}
+    amps = {g: nodes[f"i(vg_{g})"] for g in DC_GROUPS}
     amps["sreg"] += IREF_A
     return amps
 
@@ -929,7 +930,7 @@ def main():
     cpu["lane"] = cpu_seconds() - cpu["model"] - cpu["regop"]
     if not all(0 < rail_a[n] < 10e-3 for n in REG_RAILS):
         fail(f"the lane's mean rail loads {rail_a} are not a driver's")
-    dc_a = group_dc_currents(folder, rail_v, rail_a, args.wscale, fine, folder / "reg" / regop.RAW)
+    dc_a = group_dc_currents(folder, rail_v, rail_a, args.wscale, fine)
     per_bit = vdd * (t_count1 - t_count0) / n_bits
     e_dc = {g: a * per_bit for g, a in dc_a.items()}
     e_lane = {g: e_group[g] + sum(e_bypass[n] for n in DC_GROUPS[g]) for g in DC_GROUPS}

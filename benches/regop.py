@@ -77,10 +77,11 @@ def node_name(name):
     return found[1] if found else name
 
 
-def read_raw(path, temp=None, first=False):
-    """{node: volts} at the last point of an ascii raw file (with first, its first point); currents
-    ('#branch', 'i(...)') and the sweep variable are dropped. Fails on a missing, short or garbled file,
-    or (temp given) a point that is not at temp."""
+def read_raw(path, temp=None, first=False, currents=False):
+    """{node: volts} at the last point of an ascii raw file (with first, its first point); the sweep
+    variable and currents ('#branch', 'i(...)') are dropped, unless currents: then the sources' currents
+    'i(v...)' stay, in amperes. Fails on a missing, short or garbled file, or (temp given) a point that
+    is not at temp."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -118,7 +119,8 @@ def read_raw(path, temp=None, first=False):
     sweep = names[0]
     if temp is not None and abs(last[sweep] - temp) > 1e-6:
         raise RegopError(f"regop: {path}: the sweep {'started' if first else 'ended'} at {last[sweep]:g} C, not {temp:g} C")
-    return {name: v for name, v in last.items() if "#" not in name and not name.startswith("i(") and name != sweep}
+    return {name: v for name, v in last.items()
+            if name != sweep and "#" not in name and (not name.startswith("i(") or currents)}
 
 
 def start_point(path):
@@ -153,7 +155,7 @@ def attempts(deck_text, klu=False):
     return tries
 
 
-def solve(folder, name, deck_text, temp, klu=False):
+def solve(folder, name, deck_text, temp, klu=False, currents=False):
     """Run deck_text (an op deck) as the temperature sweep in folder/name, with folder's header.spice and
     cells.spice; returns {node: volts} at temp. A deck that sets pivrel is tried again (attempts()) when a
     sweep fails; the first that converges gives the answer."""
@@ -167,4 +169,4 @@ def solve(folder, name, deck_text, temp, klu=False):
             if k == len(tries) - 1:
                 raise
             continue
-        return read_raw(sub / RAW, temp)
+        return read_raw(sub / RAW, temp, currents=currents)

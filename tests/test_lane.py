@@ -442,13 +442,14 @@ def test_dc_comparison_fails_on_a_missing_or_garbled_figure(lane_e, dc_e):
         lane.dc_comparison(lane_e, dc_e, FLOOR)
 
 
-def test_energy_dc_deck_carries_the_trim_cells_and_senses_each_group():
+def test_energy_dc_deck_carries_the_trim_cells_and_takes_ngspices_own_stepping():
     loads = {"vs": 1.7e-3, "vrp": 130e-6, "vrn": 94e-6}
     plain = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0)
-    assert "sacmp" not in plain and "hsense_" not in plain
-    deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0, trim=True, sense=True)
+    assert "sacmp" not in plain and lane.REG_DC_FROM_ZERO in plain
+    deck = lane.reg_dc_deck(lane.RAILS_V, loads, 1.0, trim=True, stepping=False)
+    assert lane.REG_DC_FROM_ZERO not in deck and ".nodeset" not in deck and "hsense" not in deck
     for g in lane.GROUPS:
-        assert f"hsense_{g} isense_{g} 0 vg_{g} 1" in deck
+        assert f"vg_{g} vdd vdd_{g} 0" in deck
     assert "xtie_en_trim 0 vddb en_trim TIELOx1_ASAP7_75t_L" in deck and "xtie_cmp_sel1 0 vddb cmp_sel1 TIEHIx1_ASAP7_75t_L" in deck
     assert "xdac vs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 en_trim dacout vdd_trim 0 vrefdac" in deck
     assert "xsacmp padp padn vrtap dacout cmp_sel0 cmp_sel1 cmp_swap cmp_clk en_trim cmp_out vdd_trim 0 sacmp" in deck
@@ -459,14 +460,14 @@ def test_group_dc_currents_add_iref_and_need_every_group(monkeypatch, tmp_path):
     (tmp_path / "header.spice").write_text(".temp 25\n")
     got = {}
 
-    def solve(folder, name, deck, temp, klu=False):
-        got["deck"] = deck
-        return {"vs": 0.3, "isense_sreg": 2.0e-3, "isense_rreg": 0.6e-3, "isense_trim": 1e-8}
+    def solve(folder, name, deck, temp, klu=False, currents=False):
+        got["deck"], got["currents"] = deck, currents
+        return {"vs": 0.3, "i(vg_sreg)": 2.0e-3, "i(vg_rreg)": 0.6e-3, "i(vg_trim)": 1e-8}
     monkeypatch.setattr(lane.regop, "solve", solve)
     amps = lane.group_dc_currents(tmp_path, lane.RAILS_V, {"vs": 1.7e-3, "vrp": 1e-4, "vrn": 1e-4}, 1.0, 0)
     assert amps == pytest.approx({"sreg": 2.0e-3 + lane.IREF_A, "rreg": 0.6e-3, "trim": 1e-8})
-    assert "hsense_trim" in got["deck"]
-    monkeypatch.setattr(lane.regop, "solve", lambda *a, **k: {"isense_sreg": 2e-3, "isense_rreg": 6e-4})
+    assert "xsacmp" in got["deck"] and got["currents"]
+    monkeypatch.setattr(lane.regop, "solve", lambda *a, **k: {"i(vg_sreg)": 2e-3, "i(vg_rreg)": 6e-4})
     with pytest.raises(SystemExit, match="trim"):
         lane.group_dc_currents(tmp_path, lane.RAILS_V, {"vs": 1.7e-3, "vrp": 1e-4, "vrn": 1e-4}, 1.0, 0)
 

@@ -36,6 +36,16 @@ def test_sweep_ends_at_the_corner(tmp_path, temp):
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_sources_currents_kept_where_asked(tmp_path):
+    """v1 drives 1 V into 1 kOhm + r2: its branch current flows out of its + node, -1 / (1k + r2)."""
+    folder = folder_at(tmp_path, -40.0)
+    nodes = regop.solve(folder, "div", (CASES / "regop_divider.sp").read_text(), -40.0, currents=True)
+    assert nodes["i(v1)"] == pytest.approx(-1.0 / (1e3 * (1 + 1 + 0.01 * (-40 - 25))), rel=1e-6)
+    assert nodes["b"] == pytest.approx(divider(-40.0), rel=1e-6)
+    assert not any("#" in n or "sweep" in n for n in nodes)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_started_sweep_solves_by_newton_alone(tmp_path):
     folder = folder_at(tmp_path, -40.0)
     deck = (CASES / "regop_divider.sp").read_text().replace(".control", ".nodeset v(b)=0.4\n.control")

@@ -548,6 +548,13 @@ block; figures are from the schematic runs named.
   energy row reads 0.1094 pJ/b against 0.1066 (rreg 0.0277 against 0.0225 pJ/b); eyes 48.42 / 44.48 /
   48.92 mV, 0 errors in 254 bits.
 
+- The energy check's DC deck (the regulators with the trim cells at the lane's mean loads) did not
+  solve at ss_cold: each group's supply current as a controlled source's voltage (hsense, 1 V an
+  ampere) left Newton unsolved from 0 V through every retry of regop (more than 15 CPU-min; a by-hand
+  run without the controlled sources solved in 36 CPU-s), and neither the lane's own operating point
+  as a start (.nodeset) nor source stepping at once solved it (run chk_lane_ss_cold on commit d3a5cc1,
+  schematic). Fix: the deck carries no controlled source; regop keeps the sources' currents of the
+  sweep's raw file where asked (i(vg_<group>)), and the deck takes ngspice's own stepping from 0 V.
 ## Data path (circuits/mux84.sp, retime.sp, mux41.sp)
 
 - At ss_cold and ff_cold, decks with kit cells had no transient operating point (gmin and source
@@ -824,6 +831,21 @@ block; figures are from the schematic runs named.
   bench at ss_cold reads zout at code 15 55.44 Ohm pulling up and 58.83 Ohm pulling down, over the 55
   Ohm limit; before, zout there read 48.9..51.9 Ohm only because V_s was clipped near 357 mV. The
   legs and rreg's replicas at V_s near 0.4 V at -40 C (V_rp near its ceiling) have to hold zout first.
+- Open, not kept: a larger fine step, for 3 spare swing_fine codes at each end at code 8 (W2), built
+  twice through sreg, the logic, the plant and the table, every model-bench row met at the four corners
+  (schematic). At 1.25 % of V_s a step (-20..+18.75 %, beta 0.68; commit 9ab9a82) training gave +1 /
+  -13 / +1 / +14 at tt / ss_hot / ss_cold / ff_cold: 3 spare at ss_hot, 1 at ff_cold, whose need by hand
+  is about +19.6 % (248.58 mVppd at +15). At 1/64 a step (-25..+23.4 %, nominal re-centred to m_ext
+  135, beta 0.64; commit 4704a97) it gave 0 / -12 / +1 / +11 with ff_cold's need near +11.5: 3 or more
+  spare at every corner, worst-case training 18.68 us, flow slack 0.0743 ns slow. Not kept: the lower
+  beta that tap 15 needs under V_ref moves sreg's amplifier down, and vs_rdy at ss_hot code 0 fell from
+  0.44 V (beta 0.7) to 0.15 V (0.68) and 0.003 V (0.64), and at tt code 0, f = -16 to 0.056 V (F21);
+  beta 0.64 was the one value at which reg_settle at ss_cold solved (0.645, 0.62 and m_ext 136 stopped
+  at node iref); and with mismatch (samples 0..+4 at tt) ff_cold would reach +15. The logic's secant
+  also fired on comparator noise at the finer step (a threshold of 8 half codes in place of 4 cured it)
+  and, where it fires for a driver whose gain rises with V_s, throws the code: its slope should come
+  from the two errors (needed - span) at both codes. The fine step goes with sreg's amplifier range
+  (F21) and the pass stage (V3), which it moves.
 ## Logic (rtl/, model/trim_plant.py, benches/logic.py)
 
 - The trim codes dithered by one unit from pass to pass, so a part already trimmed used all four passes
