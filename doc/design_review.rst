@@ -17,7 +17,7 @@ Severity: **high** when the failing case fails a binding row or stops the lane a
 Status: **handled** (the named run shows it), **first cut** (built; the named run shows it at some
 corners or in part), **open** (not built or not fixed; where a row is unmet it stands in
 signoff/pending, where a margin or a part alone is, it is named here and in doc/failures.md), and
-**CI's run of commit 7d9f998** is the whole `signoff run signoff/pam4tx.toml` of a clean clone on
+**CI's run of commit 2a98d8e** is the whole `signoff run signoff/pam4tx.toml` of a clean clone on
 2026-12-21 (every bench at its corners); an earlier CI run is named by its commit.
 
 Runs named below, all on the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
@@ -172,11 +172,11 @@ with the kit's BSIM-CMG models) unless a row says model:
        counted at VDD; groups add up to the total within 2 %; supply and pin nets set at the start
        (F2); data-mode loads from a driver run.
      - `lane` prints each group's energy and the bypass charge, every corner; `energy` row.
-     - first cut: groups add up to the total within 0.001 % at the four corners (lane tt_b, ss_hot_b,
-       ss_cold_b, ff_cold_b); with the nets set, rreg draws 0.59 mA while counting and the rails drift
-       -4.1 / -0.6 / -1.4 mV (V_s / V_rp / V_rn, lane tt_c). Open: rreg still ~0.2 mA under its DC
-       draw, about 0.006 pJ/b or 7 % of the energy row (doc/failures.md, lane); the regulators' bias
-       is not cut.
+     - handled: the ~0.2 mA that rreg read under its DC draw was the lane's start (under uic the
+       devices' internal nodes began at 0 V and the first step kicked rreg's loops, which took tens of
+       ns to recover); the lane now starts from an operating point that holds every node (V4, W4). In
+       CI's run of commit 2a98d8e each regulator group is within 2.3 % of its block's DC current at the
+       four corners and the rails move under 0.12 mV while counting. The regulators' bias is not cut.
    * - R2
      - At -40 C the driver's DC deck ends "no simulations run", so the ss_cold and ff_cold lanes print
        no figure and seven lane rows stay open whatever the design does.
@@ -201,7 +201,9 @@ with the kit's BSIM-CMG models) unless a row says model:
        resistor-fed inputs, the counted window starts 3 UI earlier; a 3 or 4 ps step aborts at ff_cold
        (F17). With the flow and its fault CI's whole run is about 232 CPU-min: about 116 minutes on a
        2-core machine, at the edge of its 120 (F18). CI's run of commit 7d9f998: 18.7 / 18.8 / 22.2 /
-       19.7 CPU-min at tt / ss_hot / ss_cold / ff_cold, the transient 12.2-15.5 of it; still open.
+       19.7 CPU-min at tt / ss_hot / ss_cold / ff_cold, the transient 12.2-15.5 of it; CI's run of
+       commit 2a98d8e: 21.1 / 22.0 / 21.2 / 21.8, the transient 16.2-17.6 of it with the trim cells in
+       the lane (V4) and the DC deck of the energy check 0.3-0.7; still open.
    * - R4
      - sreg sets the nominal V_s for a channel DC gain of 0.97; the channel's is 0.9565, so code 8
        starts 1.4 % low.
@@ -246,7 +248,11 @@ with the kit's BSIM-CMG models) unless a row says model:
        a corner against 180, the lane at 28-29 CPU-min against 14 (R3). CI's run of commit 7d9f998:
        185.9 CPU-min, `.ci/run` whole with pip and pytest (lane 79.4, model bench 19.5, mismatch 15.7,
        flow 17.4, logic 0.6, faults 51.3), 43.1 minutes on 8 cores; about 108 minutes on 2 cores by
-       scaling, not measured. Still over the budget (160 CPU-min, doc/architecture.md).
+       scaling, not measured. CI's run of commit 2a98d8e: 169.8 CPU-min (lane 86.2, model bench 12.1,
+       mismatch 8.1, flow 17.6, logic 0.6, faults 42.8), 40.9 minutes on 8 cores: the model bench's
+       regulator decks start from their own code's solution or by source stepping and the comparator's
+       offset takes one search (doc/failures.md, Model bench); about 99 minutes on 2 cores by scaling,
+       not measured. Still over the architecture's budget (160 CPU-min).
    * - C2
      - The model's block runs need the same static decks that end "no simulations run" at -40 C, and
        regulator settling needs sreg's start-up, which aborts at ss_cold and ff_cold: every model and
@@ -651,6 +657,50 @@ with the kit's BSIM-CMG models) unless a row says model:
        fine code's ends where the corners train to them (ss_hot -16, ff_cold +15); every phase margin
        52 deg or more but one: sreg's outer loop at ss_cold, code 15, held-symbol load has no crossover
        (|T| 0.04 at 1 Hz), V_s out of regulation there with the pass device at its limit (F21). Open.
+       A level shift onto the pass gate (an NMOS source follower from N_m1's drain; commit 85c3fdd,
+       not merged) gave that loop 77.4 deg and every sreg loop 56 deg or more, but with V_s then held at
+       code 15 the model bench at ss_cold read zout at code 15 55.44 / 58.83 Ohm, over the row's 55
+       (doc/failures.md, Swing regulator): the legs and rreg's replicas at V_s near 0.4 V come first.
+   * - V4
+     - The lane's rreg group read below rreg's own quiescent draw and passed; sacmp and vrefdac (31 kOhm
+       on V_s) drew in data mode, which the datasheet said they did not.
+     - high
+     - sacmp and vrefdac take en_trim (the logic holds it high from the regulators' wait to the end of
+       training): sacmp's bias cut, its clock gated and its latch cleared; vrefdac's string cut at its
+       foot by a 64-fin switch whose resistance the bottom resistor gives up. The lane carries both cells
+       on a group of their own (vdd_trim; the string on V_s, sreg's group). Each regulator group's
+       energy over the counted window, its rails' bypass charge added, is held to its block's DC
+       supply current at the lane's mean loads (a DC deck of the regulators with the trim cells) within
+       5 %, the trim group to its leakage within 0.1 uA; the lane fails beyond (doc/architecture.md,
+       Energy; doc/failures.md, Lane and Trim loop cells).
+     - the lane at every corner (energy_<group>_dc_error_pct, trim_group_dc_ua); tests/test_lane.py (known
+       answers, a 5 % miss either way, missing or garbled input); the logic bench's en_trim checks.
+     - handled: CI's run of commit 2a98d8e (lane, schematic): sreg -0.05 / +0.08 / -0.03 / -0.05 %,
+       rreg -2.07 / -2.24 / -2.11 / -1.91 % at tt / ss_hot / ss_cold / ff_cold; the trim group 0.02 /
+       0.68 / 0.0005 / 0.001 uA; energy 0.1094 pJ/b at tt (0.1066 before, whose rreg group read 9.65 %
+       under its DC current).
+   * - W4
+     - The first draft's 5 % check of each group against its DC current failed the built lane: the rails
+       drifted while counting, so their bypass supplied part of the load.
+     - medium
+     - Each group with its rails' bypass charge added; and the drift's cause removed: the lane's start
+       (uic with the devices' internal nodes at 0 V) left rreg recovering through the counted window; it
+       now starts from an operating point (doc/failures.md, Lane).
+     - the lane's group check at four corners.
+     - handled: CI's run of commit 2a98d8e: the bypass charge under 0.0001 pJ/b at every corner, the
+       groups within 2.3 % of their DC currents.
+   * - V5
+     - One 0.15 fF stood for the driver's gate nets spread over 64 legs and for the quarter-phase
+       clocks; the wire-load study doubled a load that was never estimated.
+     - high
+     - Built and run, not kept (doc/failures.md, Driver): each net that leaves its cell or spans a
+       multiplied group at 0.15 fF for each transistor instance it reaches, checked by a flattening
+       counter; with the predrivers resized the lane at tt read model_agreement 27.37 % (limit 20),
+       the model bench's static solve did not settle at ss_hot, rreg's outer V_rn loop fell to 11.5 deg
+       at ff_cold code 15, and the energy rose from 0.1066 to 0.1449 pJ/b.
+     - benches/wire_counts.py and its tests (commit 52d8827, not merged); the lane at tt and ff_cold.
+     - open: the circuits keep 0.15 fF a net between blocks; the predrivers, their energy and rreg's
+       compensation have to be designed for the counted loads.
    * - V11
      - eye_width left out the driver's edge-class delays that the same bench fits: the worst eye at tt
        is the middle one at 0.338 UI, not 0.406, and at ff_cold 0.176, under the row's 0.2.
@@ -692,8 +742,10 @@ with the kit's BSIM-CMG models) unless a row says model:
      - tests/test_tail.py (the tail's distribution against every pattern, the tail against the carried
        step taken edge by edge), tests/test_model_bench.py (causal_step); the model bench prints
        step_static_mv, step_record_short_pct, step_carried_ns and step_echo_mv at every corner.
-     - handled: model bench at tt on commit 2a8cff9 (signoff sim, schematic; model): record 2.42 % short,
-       carried 28.7 ns, echo 1.28 mV held out, eye_width 0.4951 UI (0.4936 before).
+     - handled: CI's run of commit 2a98d8e (model bench, schematic; model): the record 2.42 / 2.55 / 2.39 /
+       2.57 % short of the static swing at tt / ss_hot / ss_cold / ff_cold, carried 28.7 / 31.5 / 27.8 /
+       32.5 ns, echo held out 1.28 / 1.01 / 1.40 / 0.53 mV; eye_width 0.4921 / 0.4073 / 0.4867 / 0.4438
+       UI (0.4936 / 0.4048 / 0.4857 / 0.4441 in CI's run of commit 7d9f998).
    * - V14
      - The budget tests checked an identity; no test compared a 1e-12 width on an ISI-limited pulse
        with an independent figure.
@@ -735,4 +787,9 @@ with the kit's BSIM-CMG models) unless a row says model:
        (Swing regulator, Driver): the resistor's share 50..75 %; the nominal V_s moved (m_ext 142, 138,
        137); the 6.6 kOhm legs with the split pull-up replica, whose gain runs 0.714..0.938. Open: what
        remains is a larger fine step in sreg, the logic and the plant (1.25 %: -20..+18.75 %), or legs
-       whose outer-level V/I follows the corner less.
+       whose outer-level V/I follows the corner less. Both larger steps built and run, not merged
+       (doc/failures.md, Swing regulator): at 1.25 % (commit 9ab9a82) 3 spare at ss_hot and 1 at
+       ff_cold; at 1/64 with the nominal re-centred (commit 4704a97) 3 or more at every corner, but
+       the lower beta that tap 15 then needs drops sreg's vs_rdy at ss_hot code 0 to 0.003 V (F21) and
+       leaves reg_settle at ss_cold solving at one beta only. CI's run of commit 2a98d8e: swing_fine +2 /
+       -16 / +1 / +15, swing_lim at ss_hot and ff_cold.

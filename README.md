@@ -35,54 +35,54 @@ Icarus) found on the model at that corner. 254 bits prove no error rate: ngspice
 transient. The eye width is the model's estimate at 1e-12 with 0.5 ps rms random jitter, 1 mV rms input
 noise and the driver's six edge-class delays as deterministic jitter.
 
-Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` on a clean clone (commit 7d9f998;
+Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` on a clean clone (commit 2a98d8e;
 benches `lane`, `model`, `mismatch`, `logic`, `channel`, `flow`); lower / middle / upper for the eyes.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (prbs_errors, prbs_errors_tt) | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | lane, transistors | met |
 | bits compared (prbs_bits, prbs_bits_tt) | >= 254 | 254 | 254 | 254 | 254 | lane, transistors | met |
-| eye heights at each centre phase (eye_lower, eye_middle, eye_upper) | >= 30 mV | 49.4 / 44.8 / 47.3 | 49.0 / 46.4 / 48.3 | 46.8 / 42.6 / 46.3 | 49.9 / 46.0 / 48.3 | lane, transistors | met |
-| energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.1066 (2.73 mW) | | | | lane, transistors | met, stretch met |
+| eye heights at each centre phase (eye_lower, eye_middle, eye_upper) | >= 30 mV | 48.4 / 44.5 / 48.9 | 49.3 / 46.1 / 49.1 | 46.9 / 42.9 / 46.7 | 49.4 / 46.8 / 47.9 | lane, transistors | met |
+| energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.1094 (2.80 mW) | 0.1080 | 0.0981 | 0.1202 | lane, transistors; each regulator group within 2.3 % of its block's DC current | met, stretch met |
 | hand-off margin (handoff_margin) | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | lane, transistors | met |
-| model against transistors, worst eye (model_agreement) | <= 20 % | 5.09 | 4.71 | 6.58 | 2.63 | lane: model against transistors | met |
-| swing at the receiver, code 8 (swing), and the swing_fine trained | 225..275 mVppd | 249.4 (+2) | 251.2 (-16, swing_lim) | 244.5 (+2) | 242.7 (+15, swing_lim) | model bench, transistors, swing_fine from the logic | met |
-| zout, codes 0 / 8 / 15, pull-up and pull-down (zout) | 45..55 Ohm | 48.9..51.2 | 46.2..50.2 | 48.9..51.9 | 48.6..52.5 | model bench, transistors | met |
-| RLM after trim, before (rlm, rlm_pretrim) | >= 0.95 | 0.986, 0.987 | 0.995, 0.993 | 0.989, 0.989 | 0.988, 0.987 | model bench, transistors, codes from the logic | met |
-| eye width at 1e-12, edge delays counted (eye_width) | >= 0.2 UI | 0.494 | 0.405 | 0.486 | 0.444 | model bench, model (estimate) | met |
-| reset to trained (train_time) | <= 20 us | 8.90 | 12.02 | 9.38 | 7.80 | model bench, model with the RTL | met |
+| model against transistors, worst eye (model_agreement) | <= 20 % | 3.27 | 5.38 | 2.82 | 3.37 | lane: model against transistors | met |
+| swing at the receiver, code 8 (swing), and the swing_fine trained | 225..275 mVppd | 249.4 (+2) | 251.2 (-16, swing_lim) | 243.1 (+1) | 242.7 (+15, swing_lim) | model bench, transistors, swing_fine from the logic | met |
+| zout, codes 0 / 8 / 15, pull-up and pull-down (zout) | 45..55 Ohm | 48.9..51.1 | 46.2..50.1 | 48.9..51.9 | 48.6..52.5 | model bench, transistors | met |
+| RLM after trim, before (rlm, rlm_pretrim) | >= 0.95 | 0.987, 0.987 | 0.995, 0.993 | 0.989, 0.989 | 0.988, 0.987 | model bench, transistors, codes from the logic | met |
+| eye width at 1e-12, edge delays and the step's tail counted (eye_width) | >= 0.2 UI | 0.492 | 0.407 | 0.487 | 0.444 | model bench, model (estimate) | met |
+| reset to trained (train_time) | <= 20 us | 7.66 | 10.78 | 8.46 | 7.48 | model bench, model with the RTL | met |
 | mismatch, 8 seeds: RLM, zout, swing, samples (rlm_mismatch, zout_mismatch, swing_mismatch, mismatch_samples) | >= 0.95; 45..55 Ohm; 225..275 mVppd; >= 8 | 0.979..0.994; 49.6..52.5; 244.4..259.8; 8 | | | | mismatch, transistors, codes from the logic on each sample's model | met |
 | channel loss at 6.4 GHz (channel_loss) | 2.85..3.15 dB | 3.00 | | | | channel, .ac of the ladder | met |
 | logic bench failures, unknown outputs after reset (logic_failures, logic_unknown_outputs) | 0, 0 | 0 of 20 cases, 0 | | | | logic, RTL in Icarus around the model | met |
-| logic layout: route violations; worst setup and hold slack at the slow and fast libraries, 5 % derate (flow_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast) | 0; >= 0 ns | 0; 0.0305 / 0.0391 (slow), 0.2246 / 0.0174 (fast) | | | | flow, the kit's stock OpenROAD flow, OpenSTA on the routed layout's parasitics | met |
+| logic layout: route violations; worst setup and hold slack at the slow and fast libraries, 5 % derate (flow_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast) | 0; >= 0 ns | 0; 0.0363 / 0.0263 (slow), 0.2571 / 0.0093 (fast) | | | | flow, the kit's stock OpenROAD flow, OpenSTA on the routed layout's parasitics | met |
 
-The codes that training found and the lane used (swing_fine, trim_up, trim_dn): +2, 1, 0 at tt; -16, 0,
-0 at ss_hot; +2, 0, 0 at ss_cold; +15, 0, 0 at ff_cold. At ss_hot and ff_cold the swing trim ends at its
+The codes that training found and the lane used (swing_fine, trim_up, trim_dn): +2, 0, 0 at tt; -16, 0,
+0 at ss_hot; +1, 0, 0 at ss_cold; +15, 0, 0 at ff_cold. At ss_hot and ff_cold the swing trim ends at its
 limit (swing_lim): the swing row is met there, but the 3 codes that the design keeps at each end for
 mismatch are not (doc/design_review.rst, W2). The four planted faults (a logic slip, a replica ratio in
 rreg, a compensation capacitor in rreg, an output delay in the logic's constraints) are caught:
 signoff's faults check passed 4 of 4 (logic_failures 27; zout up to 96.3 Ohm at ff_cold; train_us 25,
-the logic's time limit, after reg_timeout, at every corner; setup_slack_slow -0.1441 ns).
+the logic's time limit, after reg_timeout, at every corner; setup_slack_slow -0.1329 ns).
 
-Cost of CI's whole run (commit 7d9f998), on a clean clone with an empty HOME, on 8 cores with nothing
-else running but one logic bench run and the plots' redraw (about 2 CPU-minutes together): `.ci/run`
-took 43.1 minutes (2583 s) wall and 185.9 CPU-minutes (user and system time of the whole run, pip and
-pytest included). Its bench runs a corner: the lane 18.7 / 18.8 / 22.2 / 19.7 at tt / ss_hot / ss_cold /
-ff_cold CPU-min (its model part and regulators' operating point included; at ss_cold, with the model's
-and the regulators' solves, about 4 CPU-min of failed first tries of the solver, doc/failures.md), the
-model bench 3.6 / 4.4 / 7.7 / 3.8, the mismatch bench 15.7, the flow 17.4, the logic bench 0.6; the
-faults 51.3 (the two circuit faults rerun the model bench at four corners each, 31.7; the flow fault
-reruns the flow, 19.1). Over their own budgets: the lane (14 CPU-min a corner), the model bench (3), the
-mismatch bench (10), the flow (10), and the whole run (160 CPU-minutes, and 100 minutes on 2 cores;
-doc/architecture.md, Budgets). A 2-core machine would need about 108 minutes, inside CI's 120 with
-little to spare: an estimate scaled from CI's 2-core run of commit b82efd9 (90.5 minutes for 156
-CPU-minutes), not measured on this commit (doc/design_review.rst, R3, C1, F17, F18).
+Cost of CI's whole run (commit 2a98d8e), on a clean clone with an empty HOME, on 8 cores with nothing
+else running but a duplicate-lines check and the docs' editing (under a CPU-minute together): `.ci/run`
+took 40.9 minutes (2452 s) wall and 169.8 CPU-minutes (user and system time of the whole run, pip and
+pytest included). Its bench runs a corner: the lane 21.1 / 22.0 / 21.2 / 21.8 at tt / ss_hot / ss_cold /
+ff_cold CPU-min (its model part, the regulators' operating point and the energy check's DC deck
+included), the model bench 2.7 / 3.7 / 2.9 / 2.8, the mismatch bench 8.1, the flow 17.6, the logic bench
+0.6; the faults 42.8 (the two circuit faults rerun the model bench at four corners each, 25.3; the flow
+fault reruns the flow, 16.9; the logic fault 0.7). Over their own budgets: the lane (14 CPU-min a
+corner), the model bench at ss_hot (3), the flow (10), and the whole run (160 CPU-minutes, and 100
+minutes on 2 cores; doc/architecture.md, Budgets). A 2-core machine would need about 99 minutes, inside
+CI's 120: an estimate scaled from CI's 2-core run of commit b82efd9 (90.5 minutes for 156 CPU-minutes),
+not measured on this commit (doc/design_review.rst, R3, C1, F17, F18).
 
-Open items of the design that no row gates (doc/design_review.rst): the fine code's spare codes (W2);
-sreg's rdy low at ss_hot code 0 and ss_cold code 15 (F21), where a swing write would retrain into
-reg_timeout; sreg's outer loop at ss_cold, code 15 with a held symbol, which has no crossover (V3); the
-regulators' operating point at ss_cold, found only by a retry of the solver (doc/failures.md, Swing
-regulator).
+Open items of the design that no row gates (doc/design_review.rst): the wire loads counted per net
+(V5), built and not kept: with them the predrivers need more drive, the lane's model agreement at tt
+read 27 % and rreg's V_rn loop lost its margin at ff_cold; the fine code's spare codes (W2), two larger
+steps built and not kept; sreg's rdy low at ss_hot code 0 and ss_cold code 15 (F21), where a swing
+write would retrain into reg_timeout; sreg's outer loop at ss_cold, code 15 with a held symbol, which
+has no crossover (V3: a level-shifted pass gate fixes it but then zout at code 15 misses at ss_cold).
 
 The datasheet (doc/datasheet.md) carries every figure at every corner with its run, the ports and
 registers, the energy split by supply group, the mismatch samples, the wire-load and idle-to-data
@@ -97,7 +97,7 @@ logic's training on the typical corner's block table of that run); channel_loss.
 (`make wireload`); layout_flow.png (the logic's routed layout of that run).
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. CI's run of commit
-7d9f998 ended `SIGNOFF PASS` (spec 27 of 27, faults 4 of 4); signoff/pending is empty.
+2a98d8e ended `SIGNOFF PASS` (spec 27 of 27, faults 4 of 4); signoff/pending is empty.
 
 ## Set-up and use
 

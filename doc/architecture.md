@@ -1162,18 +1162,18 @@ CPU time (one core), budget and measured (schematic runs named in doc/datasheet.
 
 | bench | budget a corner | runs | budget CPU-min | measured a corner |
 |---|---|---|---|---|
-| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 3.6 / 4.4 / 7.7 / 3.8 min at tt / ss_hot / ss_cold / ff_cold (CI's run of commit 7d9f998; at ss_cold about 4 min of it the regulators' solver's failed first tries) |
-| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 18.7 / 18.8 / 22.2 / 19.7 min with its model part (CI's run of commit 7d9f998); the transient 12.2-15.5 min of it at a 2 ps largest step, Sparse; the driver-alone run under KLU (R3, F17) |
-| mismatch | <= 10 min in all | 1 | 10 | 15.7 min for 8 samples (943 CPU-s, CI's run of commit 7d9f998) |
+| model | <= 3 min: static tables by the one static solve, zout, regulator settling at a coarse step, comparator, one pulse run, model, cocotb | 4 | 12 | 2.7 / 3.7 / 2.9 / 2.8 min at tt / ss_hot / ss_cold / ff_cold (CI's run of commit 2a98d8e) |
+| lane | <= 14 min: the model bench's steps, then 32 symbols of warm-up and 127 counted | 4 | 56 | 21.1 / 22.0 / 21.2 / 21.8 min with its model part (CI's run of commit 2a98d8e); the transient 16.2-17.6 min of it at a 2 ps largest step, Sparse, with the trim cells; the driver-alone run under KLU (R3, F17) |
+| mismatch | <= 10 min in all | 1 | 10 | 8.1 min for 8 samples (489 CPU-s, CI's run of commit 2a98d8e) |
 | channel | <= 2 min | 1 | 2 | under 0.01 min (0.2 CPU-s) |
-| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | 0.6 min (35.7 CPU-s, 20 cases, CI's run of commit 7d9f998) |
-| flow | <= 10 min, and its fault as much again | 1 | 10 | 17.4 min (1043 CPU-s, CI's run of commit 7d9f998), 12.3 of it the detailed router (F18) |
-| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 10 | the two circuit faults 31.7 min (the model bench at four corners each), the logic fault 0.5, the flow fault 19.1 (CI's run of commit 7d9f998) |
-| whole CI run | <= 160 CPU-min, faults included; within 100 minutes held to 2 cores (R3, V15) | | 128 | 185.9 CPU-min, 43.1 min on 8 cores (CI's run of commit 7d9f998, user and system time of `.ci/run`); on 2 cores not measured since commit b82efd9 |
+| logic | <= 2 min (from model/blocks_tt.toml, no block runs) | 1 | 2 | 0.6 min (33.3 CPU-s, 20 cases, CI's run of commit 2a98d8e) |
+| flow | <= 10 min, and its fault as much again | 1 | 10 | 17.6 min (1054 CPU-s, CI's run of commit 2a98d8e), about 12 of it the detailed router (F18) |
+| faults | two circuit faults on the model bench, one logic, one flow | | 12 + 12 + 2 + 10 | the two circuit faults 25.3 min (the model bench at four corners each), the logic fault 0.7, the flow fault 16.9 (CI's run of commit 2a98d8e) |
+| whole CI run | <= 160 CPU-min, faults included; within 100 minutes held to 2 cores (R3, V15) | | 128 | 169.8 CPU-min, 40.9 min on 8 cores (CI's run of commit 2a98d8e, user and system time of `.ci/run`); on 2 cores not measured since commit b82efd9 |
 
-With the budget a 2-core machine would finish in about 75 minutes; with the measured benches (185.9
-CPU-min) it would need about 108 minutes (scaled from the 2-core run of commit b82efd9, 90.5 minutes for
-156 CPU-min), over the 100 aimed at and inside CI's 120-minute limit by little. The lane, the model
-bench, the mismatch bench and the flow are over their own budgets (R3, F17, F18, doc/design_review.rst):
-the stock detailed router alone takes about 12 CPU-min a run on the logic's cells, whatever the flow's
-settings (doc/failures.md, Logic flow).
+With the budget a 2-core machine would finish in about 75 minutes; with the measured benches (169.8
+CPU-min) it would need about 99 minutes (scaled from the 2-core run of commit b82efd9, 90.5 minutes for
+156 CPU-min), at the 100 aimed at and inside CI's 120-minute limit. The lane, the flow and the model
+bench at ss_hot are over their own budgets (R3, F17, F18, doc/design_review.rst): the stock detailed
+router alone takes about 12 CPU-min a run on the logic's cells, whatever the flow's settings
+(doc/failures.md, Logic flow).

@@ -136,93 +136,93 @@ retrains; with fine_ovr set the swing trim is skipped.
 
 ## Specification rows at the four corners
 
-Every row of signoff/pam4tx.limits.toml with CI's figures of commit 7d9f998: its whole `signoff run
+Every row of signoff/pam4tx.limits.toml with CI's figures of commit 2a98d8e: its whole `signoff run
 signoff/pam4tx.toml` on a clean clone with an empty HOME, 2026-12-21 (the run's spec/table.md and
 each bench's command.log). A dash: the row holds at tt alone. Source: schematic (transistor runs of the
 hand-written subcircuits in ngspice), model, RTL, or the logic's routed layout, as the row states. That
 run's spec check passed 27 of 27 items. The swing row's codes (f, swing_fine) are those that the logic
-found on the model at the corner; the lane ran the same codes and trims (trim_up, trim_dn): 1, 0 at tt
-and 0, 0 at the other three corners.
+found on the model at the corner; the lane ran the same codes and trims (trim_up, trim_dn): 0, 0 at
+every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | schematic | CI 7d9f998, lane bench |
-| prbs_bits_tt | >= 254 bits | 254 | - | - | - | schematic | CI 7d9f998, lane bench |
-| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | schematic | CI 7d9f998, lane bench |
-| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | schematic | CI 7d9f998, lane bench |
-| eye_upper | >= 30 mV | 47.26 | 48.33 | 46.31 | 48.28 | schematic | CI 7d9f998, lane bench |
-| eye_middle | >= 30 mV | 44.76 | 46.39 | 42.59 | 46.00 | schematic | CI 7d9f998, lane bench |
-| eye_lower | >= 30 mV | 49.42 | 48.96 | 46.79 | 49.85 | schematic | CI 7d9f998, lane bench |
-| energy | <= 0.6 pJ/b | 0.1066 | - | - | - | schematic | CI 7d9f998, lane bench |
-| energy_stretch | <= 0.35 pJ/b (stretch) | 0.1066 (met) | - | - | - | schematic | CI 7d9f998, lane bench |
-| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI 7d9f998, lane bench |
-| model_agreement | <= 20 % | 5.09 | 4.71 | 6.58 | 2.63 | model against schematic | CI 7d9f998, lane bench |
-| swing | 225..275 mVppd | 249.41 (f 2) | 251.23 (f -16) | 244.48 (f 2) | 242.69 (f 15) | schematic, swing_fine found by the logic on the model | CI 7d9f998, model bench |
-| zout | 45..55 Ohm | 48.94..51.24 | 46.19..50.21 | 48.91..51.88 | 48.59..52.50 | schematic | CI 7d9f998, model bench |
-| rlm | >= 0.95 | 0.9857 | 0.9954 | 0.9890 | 0.9884 | schematic, trim codes found by the logic on the model | CI 7d9f998, model bench |
-| rlm_pretrim | printed (stretch) | 0.9867 | 0.9930 | 0.9888 | 0.9873 | schematic | CI 7d9f998, model bench |
-| eye_width | >= 0.2 UI | 0.4936 | 0.4048 | 0.4857 | 0.4441 | model on the schematic's step response, the six edge-class delays counted (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) | CI 7d9f998, model bench |
-| train_time | <= 20 us | 8.899 | 12.024 | 9.384 | 7.799 | model with the logic (RTL) | CI 7d9f998, model bench |
-| rlm_mismatch | >= 0.95 | 0.9791..0.9942 | - | - | - | schematic and model | CI 7d9f998, mismatch bench |
-| zout_mismatch | 45..55 Ohm | 49.61..52.55 | - | - | - | schematic | CI 7d9f998, mismatch bench |
-| swing_mismatch | 225..275 mVppd | 244.44..259.79 | - | - | - | schematic, swing_fine found by the logic on each sample's model | CI 7d9f998, mismatch bench |
-| mismatch_samples | >= 8 | 8 | - | - | - | schematic | CI 7d9f998, mismatch bench |
-| channel_loss | 2.85..3.15 dB | 3.001 | - | - | - | circuits/channel.sp, ngspice .ac (the exact line of doc/channel.s4p: 3.031) | CI 7d9f998, channel bench |
-| logic_failures | 0 | 0 (20 cases) | - | - | - | RTL in Icarus, model plant | CI 7d9f998, logic bench |
-| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI 7d9f998, logic bench |
-| flow_violations | 0 | 0 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 7d9f998, flow bench (Logic layout) |
-| setup_slack_slow | >= 0 ns | 0.0305 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 7d9f998, flow bench (Logic layout) |
-| hold_slack_slow | >= 0 ns | 0.0391 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 7d9f998, flow bench (Logic layout) |
-| setup_slack_fast | >= 0 ns | 0.2246 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 7d9f998, flow bench (Logic layout) |
-| hold_slack_fast | >= 0 ns | 0.0174 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 7d9f998, flow bench (Logic layout) |
+| prbs_errors_tt | 0 bits | 0 of 254 | - | - | - | schematic | CI 2a98d8e, lane bench |
+| prbs_bits_tt | >= 254 bits | 254 | - | - | - | schematic | CI 2a98d8e, lane bench |
+| prbs_errors | 0 bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 | schematic | CI 2a98d8e, lane bench |
+| prbs_bits | >= 254 bits | 254 | 254 | 254 | 254 | schematic | CI 2a98d8e, lane bench |
+| eye_upper | >= 30 mV | 48.92 | 49.06 | 46.72 | 47.94 | schematic | CI 2a98d8e, lane bench |
+| eye_middle | >= 30 mV | 44.48 | 46.07 | 42.89 | 46.83 | schematic | CI 2a98d8e, lane bench |
+| eye_lower | >= 30 mV | 48.42 | 49.26 | 46.93 | 49.35 | schematic | CI 2a98d8e, lane bench |
+| energy | <= 0.6 pJ/b | 0.1094 | - | - | - | schematic | CI 2a98d8e, lane bench |
+| energy_stretch | <= 0.35 pJ/b (stretch) | 0.1094 (met) | - | - | - | schematic | CI 2a98d8e, lane bench |
+| handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI 2a98d8e, lane bench |
+| model_agreement | <= 20 % | 3.27 | 5.38 | 2.82 | 3.37 | model against schematic | CI 2a98d8e, lane bench |
+| swing | 225..275 mVppd | 249.41 (f 2) | 251.23 (f -16) | 243.14 (f 1) | 242.69 (f 15) | schematic, swing_fine found by the logic on the model | CI 2a98d8e, model bench |
+| zout | 45..55 Ohm | 48.94..51.14 | 46.19..50.08 | 48.91..51.95 | 48.59..52.50 | schematic | CI 2a98d8e, model bench |
+| rlm | >= 0.95 | 0.9868 | 0.9954 | 0.9889 | 0.9884 | schematic, trim codes found by the logic on the model | CI 2a98d8e, model bench |
+| rlm_pretrim | printed (stretch) | 0.9867 | 0.9930 | 0.9888 | 0.9873 | schematic | CI 2a98d8e, model bench |
+| eye_width | >= 0.2 UI | 0.4921 | 0.4073 | 0.4867 | 0.4438 | model on the schematic's step response, the six edge-class delays and the step's tail counted (an estimate at 1e-12, 0.5 ps rms RJ, 1 mV rms noise) | CI 2a98d8e, model bench |
+| train_time | <= 20 us | 7.659 | 10.784 | 8.464 | 7.479 | model with the logic (RTL) | CI 2a98d8e, model bench |
+| rlm_mismatch | >= 0.95 | 0.9791..0.9942 | - | - | - | schematic and model | CI 2a98d8e, mismatch bench |
+| zout_mismatch | 45..55 Ohm | 49.61..52.55 | - | - | - | schematic | CI 2a98d8e, mismatch bench |
+| swing_mismatch | 225..275 mVppd | 244.44..259.79 | - | - | - | schematic, swing_fine found by the logic on each sample's model | CI 2a98d8e, mismatch bench |
+| mismatch_samples | >= 8 | 8 | - | - | - | schematic | CI 2a98d8e, mismatch bench |
+| channel_loss | 2.85..3.15 dB | 3.001 | - | - | - | circuits/channel.sp, ngspice .ac (the exact line of doc/channel.s4p: 3.031) | CI 2a98d8e, channel bench |
+| logic_failures | 0 | 0 (20 cases) | - | - | - | RTL in Icarus, model plant | CI 2a98d8e, logic bench |
+| logic_unknown_outputs | 0 | 0 | - | - | - | RTL in Icarus | CI 2a98d8e, logic bench |
+| flow_violations | 0 | 0 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 2a98d8e, flow bench (Logic layout) |
+| setup_slack_slow | >= 0 ns | 0.0363 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 2a98d8e, flow bench (Logic layout) |
+| hold_slack_slow | >= 0 ns | 0.0263 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 2a98d8e, flow bench (Logic layout) |
+| setup_slack_fast | >= 0 ns | 0.2571 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 2a98d8e, flow bench (Logic layout) |
+| hold_slack_fast | >= 0 ns | 0.0093 | - | - | - | routed layout; OpenSTA on the flow's parasitics (SS or FF library) | CI 2a98d8e, flow bench (Logic layout) |
 
-The fine code ends at its limit at ss_hot (-16, the pads' span 3.1 steps over its target) and ff_cold
-(+15, 3.3 steps under), swing_lim set at both: the rows hold there, with no code to spare
-(doc/design_review.rst, W2).
+The fine code ends at its limit at ss_hot (-16) and ff_cold (+15), swing_lim set at both: the rows hold
+there, with no code to spare (doc/design_review.rst, W2).
 
 ## Energy by supply group
 
-The current design (en_trim, the trim loop's cells in tx_lane, the lane's start from an operating point):
-`signoff sim signoff/pam4tx.toml lane` at tt and ff_cold on commit e15c6f8 (runs energy_lane2_tt and
-energy_lane2_ff_cold; schematic; swing code 8 at the trained swing_fine, +2 at tt and +15 at ff_cold,
-trims 0 and 0, de-emphasis 1/24, PRBS7, over the 254 counted bits). Each group's energy is from its own
-bench source; the total from one VDD source; the bypass charge is what each regulated rail's bypass gave
-up over the counted window. The energy row is the total plus that charge. Each group with its rails'
-bypass charge is held to its block's own DC current at the lane's mean loads (the regulators' DC deck
-with the trim cells, by regop; each rail's load summed from its devices' currents in the transient):
-within 5 %, the trim group within 0.1 uA of its DC leakage, or the lane fails. The clock and data groups
-switch capacitance and have no DC counterpart; the groups' sum is held to the total
-(energy_groups_error_pct, 0.000 % at both corners).
+CI's run of commit 2a98d8e, the `lane` bench at each corner (en_trim, the trim loop's cells in
+tx_lane, the lane's start from an operating point; schematic; swing code 8 at the trained swing_fine,
++2 / -16 / +1 / +15 at tt / ss_hot / ss_cold / ff_cold, trims 0 and 0, de-emphasis 1/24, PRBS7, over the
+254 counted bits). Each group's energy is from its own bench source; the total from one VDD source; the
+bypass charge is what each regulated rail's bypass gave up over the counted window. The energy row is the
+total plus that charge. Each group with its rails' bypass charge is held to its block's own DC current at
+the lane's mean loads (the regulators' DC deck with the trim cells, by regop; each rail's load summed
+from its devices' currents in the transient): within 5 %, the trim group within 0.1 uA of its DC
+leakage, or the lane fails. The clock and data groups switch capacitance and have no DC counterpart; the
+groups' sum is held to the total (energy_groups_error_pct, 0.000 % at every corner).
 
-| group | pin | what it holds | tt | ff_cold |
-|---|---|---|---|---|
-| sreg, with iref (pJ/b) | vdd_sreg, iref | sreg's bias and its pass device's current into V_s: the driver's legs into the pads and channel, rreg's replicas and tap, vrefdac's string (cut in data mode) | 0.0603 | 0.0627 |
-| rreg (pJ/b) | vdd_rreg | rreg's loops and replicas and its rails' current into V_rp, V_rn: the 18 predrivers' switching | 0.0277 | 0.0316 |
-| clocks (pJ/b) | vdd_clk | clkbuf, clkdiv: switched capacitance | 0.0035 | 0.0043 |
-| data path (pJ/b) | vdd_data | mux84 x8, retime x2, mux41 x4, drvsel, drvin: switched capacitance | 0.0178 | 0.0214 |
-| trim loop (uA) | vdd_trim | sacmp and vrefdac's code buffers, en_trim low: leakage | 0.0234 | 0.0012 |
-| total, one VDD source (pJ/b) | | | 0.1094 | 0.1200 |
-| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | | | -0.0000 / 0.0001 / -0.0000 | -0.0000 / 0.0001 / 0.0001 |
-| rails' drift over the counted window, V_s / V_rp / V_rn (mV) | | | 0.011 / -0.047 / 0.011 | 0.029 / -0.115 / -0.099 |
-| energy row (pJ/b; limit 0.6, stretch 0.35, at tt) | | | 0.1094 | 0.1202 |
-| power at 25.6 Gb/s (mW) | | | 2.802 | 3.077 |
+| group | pin | what it holds | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sreg, with iref (pJ/b) | vdd_sreg, iref | sreg's bias and its pass device's current into V_s: the driver's legs into the pads and channel, rreg's replicas and tap, vrefdac's string (cut in data mode) | 0.0603 | 0.0638 | 0.0562 | 0.0627 |
+| rreg (pJ/b) | vdd_rreg | rreg's loops and replicas and its rails' current into V_rp, V_rn: the 18 predrivers' switching | 0.0277 | 0.0253 | 0.0250 | 0.0316 |
+| clocks (pJ/b) | vdd_clk | clkbuf, clkdiv: switched capacitance | 0.0035 | 0.0031 | 0.0028 | 0.0043 |
+| data path (pJ/b) | vdd_data | mux84 x8, retime x2, mux41 x4, drvsel, drvin: switched capacitance | 0.0178 | 0.0159 | 0.0140 | 0.0214 |
+| trim loop (uA) | vdd_trim | sacmp and vrefdac's code buffers, en_trim low: leakage | 0.0234 | 0.6847 | 0.0005 | 0.0012 |
+| total, one VDD source (pJ/b) | | | 0.1094 | 0.1081 | 0.0980 | 0.1200 |
+| bypass charge given up, V_s / V_rp / V_rn (pJ/b) | | | -0.0000 / 0.0001 / -0.0000 | 0.0000 / -0.0000 / -0.0001 | -0.0000 / 0.0001 / 0.0000 | -0.0000 / 0.0001 / 0.0001 |
+| rails' drift over the counted window, V_s / V_rp / V_rn (mV) | | | 0.011 / -0.047 / 0.012 | -0.067 / 0.038 / 0.090 | 0.006 / -0.073 / -0.022 | 0.029 / -0.115 / -0.099 |
+| energy row (pJ/b; limit 0.6, stretch 0.35, at tt) | | | 0.1094 | 0.1080 | 0.0981 | 0.1202 |
+| power at 25.6 Gb/s (mW) | | | 2.802 | 2.765 | 2.512 | 3.077 |
 
 Each group against its DC counterpart:
 
-| group | DC counterpart | | tt | ff_cold |
-|---|---|---|---|---|
-| sreg with iref, V_s's bypass added | sreg's DC supply current and iref, at the lane's mean V_s load (1940.18 uA at tt, 1903.34 at ff_cold) | lane / DC (pJ/b), difference | 0.06034 / 0.06037, -0.05 % | 0.06269 / 0.06272, -0.05 % |
-| rreg, V_rp's and V_rn's bypass added | rreg's DC supply current at the lane's mean V_rp and V_rn loads (143.15 / 96.57 uA at tt, 149.42 / 94.58 at ff_cold) | lane / DC (pJ/b), difference | 0.02776 / 0.02835, -2.07 % | 0.03179 / 0.03241, -1.91 % |
-| trim loop | its DC leakage, en_trim low | lane / DC (uA) | 0.0234 / 0.0234 | 0.0012 / 0.0012 |
-| clocks, data path | none: switched capacitance | | | |
+| group | DC counterpart | | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sreg with iref, V_s's bypass added | sreg's DC supply current and iref at the lane's mean V_s load (uA) | load | 1940.18 | 2206.33 | 1903.72 | 1903.34 |
+| | | lane / DC (pJ/b), difference | 0.06034 / 0.06037, -0.05 % | 0.06383 / 0.06378, +0.08 % | 0.05621 / 0.05623, -0.03 % | 0.06269 / 0.06272, -0.05 % |
+| rreg, V_rp's and V_rn's bypass added | rreg's DC supply current at the lane's mean V_rp and V_rn loads (uA) | loads | 143.15 / 96.57 | 151.69 / 125.77 | 144.83 / 97.67 | 149.42 / 94.58 |
+| | | lane / DC (pJ/b), difference | 0.02776 / 0.02835, -2.07 % | 0.02512 / 0.02570, -2.24 % | 0.02510 / 0.02564, -2.11 % | 0.03179 / 0.03241, -1.91 % |
+| trim loop | its DC leakage, en_trim low (uA) | lane, DC | 0.0234 | 0.6847 | 0.0005 | 0.0012 |
+| clocks, data path | none: switched capacitance | | | | | |
 
-Against CI's run of commit 7d9f998 (the table below) the energy row rises 2.6 % at tt and 2.2 % at
-ff_cold, nearly all in rreg (+23 %, +15 %) and sreg (+3 %): the earlier start (uic) kicked the
-regulators' loops, rreg's supply current was still climbing while the lane counted, and the groups read
+Against CI's run of commit 7d9f998 (the table below) the energy row rises 2.6 % at tt, 2.4 % at
+ss_hot, 2.2 % at ss_cold and 2.2 % at ff_cold, nearly all in rreg (+23 / +23 / +24 / +15 %) and sreg (+2..+3 %):
+the earlier start (uic) kicked the regulators' loops, rreg's supply current was still climbing while the lane counted, and the groups read
 under their DC currents (rreg -9.65 % at tt, -6.93 % at ff_cold with the bypass counted; runs
 energy_lane_tt and energy_lane_ff_cold on commit 8f7cdec, the trim cells in the lane but the start
 unchanged: energy row 0.1066 and 0.1177 pJ/b, as CI's; doc/failures.md, Lane). The trim loop's cells
-draw 0.0234 uA at tt in data mode, under 0.0001 pJ/b. ss_hot and ss_cold were not run on this commit.
+draw 0.0234 uA at tt in data mode, under 0.0001 pJ/b.
 
 CI's run of commit 7d9f998, before en_trim and the start from an operating point, the `lane` bench at
 each corner (energy_sreg, energy_rreg, energy_clock, energy_data in each corner's command.log):
@@ -788,6 +788,7 @@ before). Every printed figure after equals CI's to its precision (table in doc/f
 | CPU-s of the bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | CI, commit 7d9f998 | 215.0 | 265.2 | 464.2 | 225.5 |
+| CI, commit 2a98d8e (the starts, one search, en_trim's decks and the step's tail) | 161.4 | 219.9 | 173.1 | 170.5 |
 | before, side by side | 302.7 | 237.2 | 549.1 | 224.9 |
 | after, side by side | 228.0 | 202.2 | 264.2 | 182.5 |
 | after / before | 0.75 | 0.85 | 0.48 | 0.81 |
@@ -1601,14 +1602,19 @@ its run printed (eye heights and bit errors, eye width, training time) and fails
 | layout_flow.png | the logic's routed layout | stock OpenROAD flow | `make flow`, then `make layout-plot` |
 
 RUN is a signoff run folder (CI's, or build/signoff locally): `make plots RUNS=... LABEL=...`. The
-committed eyes, bathtubs and training trace are drawn from CI's run of commit 7d9f998 (`make plots
-RUNS=/tmp/ci/build/signoff/pam4tx LABEL="CI, commit 7d9f998"`); each redraw gave that run's printed
-figures (eye heights and errors, the eye widths with the edge delays on the levels at the codes found,
-training time). layout_flow.png is drawn by flow/layout_png.py from that run's routed layout (the flow
+committed eyes, bathtubs and training trace are drawn from CI's run of commit 2a98d8e (`make plots
+RUNS=/tmp/ci/build/signoff/pam4tx LABEL="CI, commit 2a98d8e"`); each redraw gave that run's printed
+figures (eye heights and errors, the eye widths with the edge delays and the step's tail on the levels
+at the codes found, training time). layout_flow.png is drawn by flow/layout_png.py from that run's routed layout (the flow
 bench's 6_final.gds); wireload_margin.png by `make wireload` (doc/wireload.md), from the runs named
 there.
 
 ## Logic layout (routed layout, stock OpenROAD flow)
+
+CI's run of commit 2a98d8e (the flow bench, folder spec/flow/tt; en_trim a flop of tx_seq, timed with
+the other static outputs): route_violations 0, setup/hold slack 0.0363/0.0263 ns at the slow library and
+0.2571/0.0093 ns at the fast, all five rows met; standard-cell area 777.5 um^2, 6769 instances; cpu_s
+1053.6. layout_flow.png is this layout. The paragraphs below are earlier runs.
 
 CI's run of commit 7d9f998 (the flow bench, folder spec/flow/tt; the swing trim with its secant in
 states of their own, doc/failures.md, Logic flow): route_violations 0 (980, 51, 3, 0 over four
@@ -1616,8 +1622,8 @@ iterations), setup/hold slack 0.0305/0.0391 ns at the slow library and 0.2246/0.
 all five rows met; the worst set-up path reg_addr[3] to reg_rdata[0] (the combinational read). 5243
 cells after synthesis (686.3 um^2), of them 629 flops; 376 hold buffers inserted; design area 777 um^2
 (34 % of the 2271 um^2 core); routed wire 21340 um, 50931 vias; cpu_s 1042.6, of it the detailed
-router 738 CPU-s (its iterations 373, 317, 44 and 2). layout_flow.png is this layout. The figures below
-are the layout before the swing trim.
+router 738 CPU-s (its iterations 373, 317, 44 and 2). The figures below are the layout before the swing
+trim.
 
 With en_trim (a flop of tx_seq, timed with the other static outputs) and cmp_sel parked on the tap
 outside training: `signoff sim signoff/pam4tx.toml flow` on commit 9bc1e04 (its RTL as commit e15c6f8's),
