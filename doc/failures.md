@@ -907,6 +907,15 @@ block; figures are from the schematic runs named.
     Fix: the second correction by the secant through the two measured spans, step = (needed - span)
     x df1 / (span - span0), so the gain's fall between the two codes is counted; the linear step
     stays where the first moved nothing or the spans moved under 4 half codes.
+- Open: the swing trim's second correction by the secant (rtl/tx_seq.sv) takes its slope from the two
+  measured spans alone, in DAC codes, and leaves out that the span needed moves with V_s too (the DAC
+  runs on V_s). Found on the 1/64 fine step's branch (commit 4704a97, logic bench around the model): in
+  a case written by hand with the driver's gain rising 15 % over the fine range the secant passed its
+  threshold and training went 7 -> -1 and 7 -> +1, 3-5 steps low; and at that finer step comparator
+  noise alone moved the two spans by up to 4 half codes, enough to fire it (gain_low failed at seeds 2
+  and 12 until the threshold went to 8). No case of the logic bench takes the secant with a rising
+  gain, and by the signs of their span errors the model's corners do not; not run on this commit's 1 %
+  step. The fix: the slope from the two errors (needed - span) at both codes.
 ## Logic flow (flow/, benches/flow.py)
 
 - The first flow run missed set-up by 87 ps at the slow library after clock tree repair, on reg_addr to
