@@ -20,7 +20,7 @@ signoff/pending, where a margin or a part alone is, it is named here and in doc/
 **CI's run of commit 2a98d8e** is the whole `signoff run signoff/pam4tx.toml` of a clean clone on
 2026-12-21 (every bench at its corners); an earlier CI run is named by its commit.
 
-Runs named below, all on the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
+Runs named below, all on the schematic (hand-written subcircuits, one 0.15 fF a net between blocks (V5), ngspice 45
 with the kit's BSIM-CMG models) unless a row says model:
 
 - lane tt (signoff): `signoff sim signoff/pam4tx.toml lane --corner tt` on a clone at commit

@@ -26,7 +26,7 @@ models; nothing analog is drawn.
 
 ## Results
 
-Transistor figures are from the schematic (hand-written subcircuits, estimated wire loads, ngspice 45
+Transistor figures are from the schematic (hand-written subcircuits, ngspice 45
 with the kit's BSIM-CMG models); none is from an extracted layout. Model figures come from the model
 (model/) on block runs at the same corner. The lane runs PRBS7 from rst_n through the transistor lane,
 pads, channel and receiver: 32 symbols of warm-up at the receiver, then 127 symbols (254 bits) compared,
@@ -34,6 +34,13 @@ de-emphasis 1/24, swing code 8, with the codes (swing_fine, trim_up, trim_dn) th
 Icarus) found on the model at that corner. 254 bits prove no error rate: ngspice's devices are silent in
 transient. The eye width is the model's estimate at 1e-12 with 0.5 ps rms random jitter, 1 mV rms input
 noise and the driver's six edge-class delays as deterministic jitter.
+
+The circuits carry 0.15 fF on each net inside a cell and one 0.15 fF on each net between blocks, not
+0.15 fF for each device instance that such a net reaches: with the loads counted that way (schematic,
+commit 52d8827, not merged) the lane's model_agreement read 27.37 % at tt, over its 20 %, the model
+bench's static solve did not settle at ss_hot, and the energy read 0.1449 pJ/b at tt. The rows below
+are met on the lighter loads; the counted loads stand open in signoff/pending (wire_loads) and
+doc/failures.md (Driver).
 
 Figures by corner from CI's whole `signoff run signoff/pam4tx.toml` on a clean clone (commit 2a98d8e;
 benches `lane`, `model`, `mismatch`, `logic`, `channel`, `flow`); lower / middle / upper for the eyes.
@@ -97,7 +104,8 @@ logic's training on the typical corner's block table of that run); channel_loss.
 (`make wireload`); layout_flow.png (the logic's routed layout of that run).
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/pam4tx.toml` is signed off. CI's run of commit
-2a98d8e ended `SIGNOFF PASS` (spec 27 of 27, faults 4 of 4); signoff/pending is empty.
+2a98d8e ended `SIGNOFF PASS` (spec 27 of 27, faults 4 of 4); signoff/pending holds no row of
+signoff's items; it lists the counted wire loads (wire_loads) as not built.
 
 ## Set-up and use
 
