@@ -5,10 +5,10 @@ Each finding of the project's design reviews, with the fix and the test or run t
 row's status names the run that shows it. Ids: D1..D10 from the review of the design before the first
 lane, R1..R6 from the review of the first lane, C1..C5 from the review of the work that followed it,
 S1..S4 from the review of the first blocks, F1..F24 from the design failures met since, which a
-reviewer tracks here as well, V1..V16 from the review of the built lane and W1..W5 from the review of
-the design's revision after it. The design itself is doc/architecture.md; design failures met while
-building are in doc/failures.md; measured figures in doc/datasheet.md; what is not met or not built is
-in signoff/pending.
+reviewer tracks here as well, V1..V16 from the review of the built lane, W1..W5 from the review of
+the design's revision after it and T1 from a review of the swing over temperature. The design itself
+is doc/architecture.md; design failures met while building are in doc/failures.md; measured figures in
+doc/datasheet.md; what is not met or not built is in signoff/pending.
 
 Severity: **high** when the failing case fails a binding row or stops the lane at some corner;
 **medium** when it moves a figure or the run time enough to fail a row under plausible conditions;
@@ -793,3 +793,10 @@ with the kit's BSIM-CMG models) unless a row says model:
        the lower beta that tap 15 then needs drops sreg's vs_rdy at ss_hot code 0 to 0.003 V (F21) and
        leaves reg_settle at ss_cold solving at one beta only. CI's run of commit 2a98d8e: swing_fine +2 /
        -16 / +1 / +15, swing_lim at ss_hot and ff_cold.
+   * - T1
+     - Training sets swing_fine at one temperature; with codes held the swing leaves 225..275 mVppd
+       as the junction warms or cools.
+     - medium
+     - Documented: cal_start retrains after a temperature change (datasheet, Registers).
+     - none
+     - open: no run holds the codes over temperature.

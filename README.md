@@ -53,7 +53,7 @@ benches `lane`, `model`, `mismatch`, `logic`, `channel`, `flow`); lower / middle
 | energy of the analog path (energy; energy_stretch) | <= 0.6 (0.35) pJ/b | 0.1094 (2.80 mW) | 0.1080 | 0.0981 | 0.1202 | lane, transistors; each regulator group within 2.3 % of its block's DC current | met, stretch met |
 | hand-off margin (handoff_margin) | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | lane, transistors | met |
 | model against transistors, worst eye (model_agreement) | <= 20 % | 3.27 | 5.38 | 2.82 | 3.37 | lane: model against transistors | met |
-| swing at the receiver, code 8 (swing), and the swing_fine trained | 225..275 mVppd | 249.4 (+2) | 251.2 (-16, swing_lim) | 243.1 (+1) | 242.7 (+15, swing_lim) | model bench, transistors, swing_fine from the logic | met |
+| swing at the receiver, code 8 (swing), and the swing_fine trained | 225..275 mVppd | 249.4 (+2) | 251.2 (-16, swing_lim) | 243.1 (+1) | 242.7 (+15, swing_lim) | model bench, transistors, swing_fine from the logic, trained and measured at the same temperature | met |
 | zout, codes 0 / 8 / 15, pull-up and pull-down (zout) | 45..55 Ohm | 48.9..51.1 | 46.2..50.1 | 48.9..51.9 | 48.6..52.5 | model bench, transistors | met |
 | RLM after trim, before (rlm, rlm_pretrim) | >= 0.95 | 0.987, 0.987 | 0.995, 0.993 | 0.989, 0.989 | 0.988, 0.987 | model bench, transistors, codes from the logic | met |
 | eye width at 1e-12, edge delays and the step's tail counted (eye_width) | >= 0.2 UI | 0.492 | 0.407 | 0.487 | 0.444 | model bench, model (estimate) | met |

@@ -664,7 +664,8 @@ ib_r together by 1 + swing_fine / 100, so rreg keeps zout, and it offers sacmp a
 ladder, vrtap = 0.4 x V_ref (119.3 mV ideally; 118.4 mV on the typical part, whose V_ref copy runs
 0.8 % under iref x R_ext), selected like a pad (cmp_sel 2). The tap is a ratio of
 iref x R_ext, the bench's precision pair; the pads' span and the tap are both measured against the
-DAC on V_s, so V_s cancels and sreg's own error is trimmed out with the driver's gain.
+DAC on V_s, so V_s cancels and sreg's own error is trimmed out with the driver's gain. The swing trim is
+a one-time calibration at the temperature where training runs; nothing tracks the codes after it.
 
 Target at the pads, the one place it is stated (rtl/tx_seq.sv): the swing row asks 250 mVppd at the
 receiver at code 8; from the pads to the 100 Ohm receiver the DC ratio is 100 / (100 + 2 R_dc), with

@@ -132,7 +132,11 @@ After rst_n the sequencer enables both regulators and the trim loop's cells (en_
 inner levels (at most 4 passes); trained rises when done, trim_oor when a trim code reaches -16 or +15
 or a level or the tap lies outside the DAC's span; swing_lim when swing_fine ends at -16 or +15, and
 training goes on. en_trim falls with trained, trim_oor or reg_timeout. A swing write or cal_start
-retrains; with fine_ovr set the swing trim is skipped.
+retrains; with fine_ovr set the swing trim is skipped. swing_fine and the trim codes are not tracked
+after training, so the swing row holds at the temperature where training ran. With the codes held, the
+swing rises as the junction warms. A part trained at 25 C or colder reads above 275 mVppd near 125 C,
+and one trained at 125 C reads below 225 mVppd when cold. A system whose junction temperature moves
+after training writes cal_start to retrain.
 
 ## Specification rows at the four corners
 
@@ -157,7 +161,7 @@ every corner.
 | energy_stretch | <= 0.35 pJ/b (stretch) | 0.1094 (met) | - | - | - | schematic | CI 2a98d8e, lane bench |
 | handoff_margin | >= 0.25 UI | 0.820 | 0.724 | 0.798 | 0.873 | schematic | CI 2a98d8e, lane bench |
 | model_agreement | <= 20 % | 3.27 | 5.38 | 2.82 | 3.37 | model against schematic | CI 2a98d8e, lane bench |
-| swing | 225..275 mVppd | 249.41 (f 2) | 251.23 (f -16) | 243.14 (f 1) | 242.69 (f 15) | schematic, swing_fine found by the logic on the model | CI 2a98d8e, model bench |
+| swing | 225..275 mVppd | 249.41 (f 2) | 251.23 (f -16) | 243.14 (f 1) | 242.69 (f 15) | schematic, swing_fine found by the logic on the model, trained and measured at the same temperature | CI 2a98d8e, model bench |
 | zout | 45..55 Ohm | 48.94..51.14 | 46.19..50.08 | 48.91..51.95 | 48.59..52.50 | schematic | CI 2a98d8e, model bench |
 | rlm | >= 0.95 | 0.9868 | 0.9954 | 0.9889 | 0.9884 | schematic, trim codes found by the logic on the model | CI 2a98d8e, model bench |
 | rlm_pretrim | printed (stretch) | 0.9867 | 0.9930 | 0.9888 | 0.9873 | schematic | CI 2a98d8e, model bench |
